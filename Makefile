@@ -1,0 +1,35 @@
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CORNER ?= tt
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so an empty netlist fails here
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@
+
+# main job: the transistor loop at one corner, printing its lock figures
+loop: netlists
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py loop
+
+blocks: netlists
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py blocks
+
+line: netlists
+	python3 model/line.py
+
+test: netlists
+	python3 -m pytest -q tests
+	signoff run signoff/boomspine.toml
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+.PHONY: all netlists loop blocks line test clean

@@ -1,0 +1,285 @@
+"""Characterisation of the bandgap, bias and amplitude detector cells."""
+
+import argparse
+import os
+import re
+
+import numpy as np
+
+import ngspice
+
+TAIL_UNIT = 0.125e-3 / 32
+TAIL_BASE = 0.625e-3 / 32
+
+
+def header(cells):
+    """Corner models plus only the named cells, so a broken netlist elsewhere cannot stop these runs."""
+    lines = ngspice.header_lines()
+    if "SIGNOFF_HEADER" in os.environ:
+        return lines
+    return [line for line in lines
+            if not line.startswith(".include") or any(line.endswith(f"/{cell}.spice") for cell in cells)]
+
+
+def deck(title, cells, body):
+    return "\n".join([f"* {title}", *header(cells), body, ".end", ""])
+
+
+def printed(log, name):
+    """Every value of `print NAME` in the order printed."""
+    values = [float(v) for v in re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?:\s+from=|\s*$)", log, re.M)]
+    if not values:
+        raise ngspice.SimulationError(f"nothing printed for {name}")
+    return values
+
+
+# Receivers
+
+def receivers():
+    """NMOS diodes like the receiving cells' inputs, each behind a zero-volt ammeter."""
+    lines = []
+    for k in range(8):
+        lines.append(f"Vt{k} itail{k} rt{k} 0")
+        lines.append(f"XLt{k} rt{k} rt{k} 0 0 sg13_lv_nmos w=4u l=0.5u ng=2")
+    for k in range(4):
+        lines.append(f"Vb{k} ibuf{k} rb{k} 0")
+        lines.append(f"XLb{k} rb{k} rb{k} 0 0 sg13_lv_nmos w=10u l=0.13u ng=2")
+    lines.append("Vd idiv rd 0")
+    lines.append("XLd rd rd 0 0 sg13_lv_nmos w=10u l=0.13u ng=2")
+    lines.append("Vc icp rc 0")
+    lines.append("XLc rc rc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1")
+    return lines
+
+
+def bias_instance(iref_node="iref"):
+    tails = " ".join(f"t{b}" for b in reversed(range(5)))
+    itails = " ".join(f"itail{k}" for k in reversed(range(8)))
+    ibufs = " ".join(f"ibuf{k}" for k in reversed(range(4)))
+    return f"Xbias {iref_node} {tails} {itails} icp {ibufs} idiv vdd 0 bias"
+
+
+def iref_mirror():
+    """20 uA from a PMOS mirror, as the bandgap would send it."""
+    return ["Iset ps 0 20u",
+            "XPs ps ps vdd vdd sg13_lv_pmos w=4u l=1u ng=2",
+            "XPo iref ps vdd vdd sg13_lv_pmos w=4u l=1u ng=2"]
+
+
+# Tail DAC at one temperature, every code
+
+def bias_dc(temps=(-40, 27, 125), folder=None):
+    folder = folder or ngspice.workdir("bias_dc")
+    code_sources = [f"Vcode{b} t{b} 0 0" for b in range(5)]
+    body = ["Vdd vdd 0 {vdd}", *iref_mirror(), bias_instance(), *code_sources,
+            *receivers(), ".control", "set num_threads=1"]
+    for temp in temps:
+        body.append(f"set temp={temp}")
+        for code in range(32):
+            for b in range(5):
+                body.append(f"alter Vcode{b} dc = {'$&vdd' if code >> b & 1 else 0}")
+            body.append("op")
+            body.append("print " + " ".join(f"i(Vt{k})" for k in range(8)) +
+                        " i(Vc) i(Vb0) i(Vb3) i(Vd) i(Vdd) v(rt0) v(rb0)")
+    body.append(".endc")
+    text = deck("bias tail DAC", ["bias"], "\n".join(body))
+    text = text.replace("$&vdd", str(ngspice.corner()["vdd"]))
+    log = ngspice.run(text, "bias_dc", folder)
+    result = {}
+    columns = [f"i(vt{k})" for k in range(8)] + ["i(vc)", "i(vb0)", "i(vb3)", "i(vd)", "i(vdd)", "v(rt0)", "v(rb0)"]
+    data = {name: np.array(printed(log, name)) for name in columns}
+    for name in columns:
+        if len(data[name]) != 32 * len(temps):
+            raise ngspice.SimulationError(f"bias_dc: {name} has {len(data[name])} points")
+    for i, temp in enumerate(temps):
+        part = slice(32 * i, 32 * (i + 1))
+        result[temp] = {name: values[part] for name, values in data.items()}
+    return result
+
+
+def report_bias(result):
+    for temp, data in result.items():
+        tails = np.array([data[f"i(vt{k})"] for k in range(8)])
+        code = np.arange(32)
+        ideal = TAIL_BASE + TAIL_UNIT * code
+        fit = np.polyfit(code, tails[0], 1)
+        step = np.diff(tails[0])
+        print(f"T={temp:4} C: itail0 code0 {tails[0][0]*1e6:6.2f} uA, code31 {tails[0][31]*1e6:6.2f} uA, "
+              f"step {fit[0]*1e6:5.3f} uA (ideal {TAIL_UNIT*1e6:.3f}), DNL {((step/fit[0])-1).min():+.2f}/"
+              f"{((step/fit[0])-1).max():+.2f} LSB, spread over 8 {np.ptp(tails[:, 16])/tails[:, 16].mean()*100:.2f}%")
+        print(f"          code16 itail0 {tails[0][16]*1e6:.2f} uA (ideal {ideal[16]*1e6:.2f}), icp {data['i(vc)'][16]*1e6:.2f}, "
+              f"ibuf {data['i(vb0)'][16]*1e6:.1f}/{data['i(vb3)'][16]*1e6:.1f}, idiv {data['i(vd)'][16]*1e6:.1f} uA, "
+              f"supply {-data['i(vdd)'][16]*1e6:.0f} uA, v(itail0) {data['v(rt0)'][0]:.3f}..{data['v(rt0)'][31]:.3f} V")
+
+
+# Bandgap
+
+def bandgap_load():
+    """The bias cell's iref diode behind a 1 kohm sense resistor.
+
+    A zero-volt source reads the current badly in this transient (trap ringing in its branch
+    current), so we sense the drop across a resistor instead.
+    """
+    return ["Vi iref rs 0", "Rsense rs ri 1k", "XLi ri ri 0 0 sg13_lv_nmos w=4u l=1u ng=2"]
+
+
+def bandgap_dc(temps=(-40, 0, 27, 60, 125), folder=None):
+    folder = folder or ngspice.workdir("bandgap_dc")
+    probes = "i(Vi) v(Xbg.va) v(Xbg.vb) v(Xbg.st) v(ok) v(Xbg.vpg) i(Vdd)"
+    body = ["Vdd vdd 0 {vdd}", "Xbg iref ok vdd 0 bandgap", *bandgap_load(), ".control", "set num_threads=1"]
+    for temp in temps:
+        body += [f"set temp={temp}", "op", f"print {probes}"]
+    body.append(".endc")
+    log = ngspice.run(deck("bandgap operating point", ["bandgap"], "\n".join(body)), "bandgap_dc", folder)
+    return {name: printed(log, name.lower()) for name in probes.split()}
+
+
+def bandgap_start(ramp=100e-9, stop=2e-6, temp=None, vdd=None, folder=None):
+    """Supply ramps from 0 in RAMP; returns when iref settles within 1% and when ok rises.
+
+    TEMP and VDD override the corner's for the crossings (cold start at low supply).
+    """
+    folder = folder or ngspice.workdir("bandgap_start")
+    vdd = vdd or ngspice.corner()["vdd"]
+    temp = ngspice.corner()["temp"] if temp is None else temp
+    body = [f"Vdd vdd 0 pwl(0 0 {ramp} {vdd})", "Xbg iref ok vdd 0 bandgap", *bandgap_load(),
+            f".tran 1n {stop}",
+            ".control", "set num_threads=1", f"set temp={temp}", "run",
+            "wrdata bandgap_start.txt (v(rs)-v(ri))/1k v(ok) v(Xbg.va) v(Xbg.st)",
+            ".endc"]
+    log = ngspice.run(deck("bandgap start-up", ["bandgap"], "\n".join(body)), "bandgap_start", folder)
+    time, wave = ngspice.read_table(folder / "bandgap_start.txt", ["iref", "ok", "va", "st"])
+    final = wave["iref"][-1]
+    outside = np.nonzero(np.abs(wave["iref"] - final) > 0.01 * abs(final))[0]
+    settle = time[outside[-1]] if len(outside) else 0.0
+    high = np.nonzero(wave["ok"] > vdd / 2)[0]
+    low = np.nonzero(wave["ok"] <= vdd / 2)[0]
+    if not len(high) or not len(low) or low[-1] > high[-1]:
+        raise ngspice.SimulationError("bandgap_start: ok never stays high")
+    return dict(iref=final, settle=settle, t_ok=time[low[-1] + 1], ok_final=wave["ok"][-1])
+
+
+# Amplitude detector
+
+FREQ = 8e9
+
+
+def line_source(amplitude):
+    """Differential sine at VDD, 50 ohm a side; AMPLITUDE is the differential peak (a value or a ramp)."""
+    return [f"Bp sp 0 V={{vdd}} + 0.5*({amplitude})*sin(2*pi*{FREQ}*time)",
+            f"Bn sn 0 V={{vdd}} - 0.5*({amplitude})*sin(2*pi*{FREQ}*time)",
+            "Rp sp in_p 50", "Rn sn in_n 50"]
+
+
+def detector_levels(amplitudes, stop=80e-9, folder=None):
+    """Rectified difference det - rep (mean of the last 10 ns) and amp_ok at fixed amplitudes."""
+    folder = folder or ngspice.workdir("detector_levels")
+    body = [".param amp=0.3", "Vdd vdd 0 {vdd}", *line_source("amp"),
+            "Xdet in_p in_n amp_ok vdd 0 amplitude_detector",
+            ".control", "set num_threads=1"]
+    for amplitude in amplitudes:
+        body += [f"alterparam amp={amplitude}", "reset",
+                 f"tran 2.5p {stop} {stop - 10e-9} 2.5p",
+                 "let gap = v(Xdet.det) - v(Xdet.rep)",
+                 f"meas tran diff avg gap from={stop - 10e-9} to={stop}",
+                 f"meas tran ok avg v(amp_ok) from={stop - 10e-9} to={stop}"]
+    body.append(".endc")
+    log = ngspice.run(deck("amplitude detector levels", ["amplitude_detector"], "\n".join(body)),
+                      "detector_levels", folder)
+    diff, ok = printed(log, "diff"), printed(log, "ok")
+    if len(diff) != len(amplitudes) or len(ok) != len(amplitudes):
+        raise ngspice.SimulationError("detector_levels: a measure is missing")
+    return list(zip(amplitudes, diff, ok))
+
+
+def detector_sweep(low=0.25, high=0.45, slope=1e6, folder=None):
+    """Amplitude ramps LOW to HIGH and back at SLOPE (V/s); returns the amplitudes where amp_ok rises and falls."""
+    folder = folder or ngspice.workdir("detector_sweep")
+    settle = 40e-9
+    ramp = (high - low) / slope
+    stop = settle + 2 * ramp
+    amplitude = (f"{low} + {slope}*max(0, min(time - {settle}, {ramp}))"
+                 f" - {slope}*max(0, time - {settle + ramp})")
+    body = ["Vdd vdd 0 {vdd}", *line_source(amplitude),
+            "Xdet in_p in_n amp_ok vdd 0 amplitude_detector",
+            f".tran 2.5p {stop} 0 2.5p",
+            ".control", "set num_threads=1", "run",
+            "linearize amp_ok", "wrdata detector_sweep.txt v(amp_ok)", ".endc"]
+    ngspice.run(deck("amplitude detector threshold sweep", ["amplitude_detector"], "\n".join(body)),
+                "detector_sweep", folder)
+    time, wave = ngspice.read_table(folder / "detector_sweep.txt", ["ok"])
+    level = wave["ok"] > ngspice.corner()["vdd"] / 2
+    if level[time < settle].any():
+        raise ngspice.SimulationError("detector_sweep: amp_ok high below the sweep")
+    edges = np.nonzero(np.diff(level.astype(int)))[0]
+    rises = [time[i + 1] for i in edges if not level[i]]
+    falls = [time[i + 1] for i in edges if level[i]]
+    if not rises or not falls or not rises[0] < settle + ramp < falls[-1]:
+        raise ngspice.SimulationError(f"detector_sweep: {len(rises)} rises and {len(falls)} falls")
+    if len(rises) > 1 or len(falls) > 1:
+        print(f"detector_sweep: amp_ok chatters ({len(rises)} rises, {len(falls)} falls), first rise and last fall used")
+
+    def amplitude_at(t):
+        return low + slope * (min(t - settle, ramp) - max(0.0, t - settle - ramp))
+
+    return amplitude_at(rises[0]), amplitude_at(falls[-1])
+
+
+def detector_steps(low=0.25, high=0.45, folder=None):
+    """amp_ok delay after a step from LOW to HIGH amplitude at 20 ns and back at 220 ns."""
+    folder = folder or ngspice.workdir("detector_steps")
+    amplitude = f"{low} + {high - low}*(time > 20n)*(time < 220n)"
+    body = ["Vdd vdd 0 {vdd}", *line_source(amplitude),
+            "Xdet in_p in_n amp_ok vdd 0 amplitude_detector",
+            ".tran 2.5p 420n 0 2.5p",
+            ".control", "set num_threads=1", "run",
+            "linearize amp_ok", "wrdata detector_steps.txt v(amp_ok)", ".endc"]
+    ngspice.run(deck("amplitude detector steps", ["amplitude_detector"], "\n".join(body)), "detector_steps", folder)
+    time, wave = ngspice.read_table(folder / "detector_steps.txt", ["ok"])
+    level = wave["ok"] > ngspice.corner()["vdd"] / 2
+    up = time[(time > 20e-9) & level]
+    down = time[(time > 220e-9) & ~level]
+    if not len(up) or not len(down) or level[time < 20e-9].any():
+        raise ngspice.SimulationError("detector_steps: amp_ok did not follow the steps")
+    return up[0] - 20e-9, down[0] - 220e-9
+
+
+def detector_capacitance(folder=None):
+    """Differential input capacitance at 8 GHz, cell unpowered by signal (at its operating point)."""
+    folder = folder or ngspice.workdir("detector_capacitance")
+    body = ["Vdd vdd 0 {vdd}", "Vp in_p 0 dc {vdd} ac 0.5", "Vn in_n 0 dc {vdd} ac 0.5 180",
+            "Xdet in_p in_n amp_ok vdd 0 amplitude_detector",
+            ".control", "set num_threads=1", f"ac lin 1 {FREQ} {FREQ}",
+            f"let cdiff = -imag(i(Vp)) / (2*pi*{FREQ})", "print cdiff", ".endc"]
+    log = ngspice.run(deck("amplitude detector input", ["amplitude_detector"], "\n".join(body)),
+                      "detector_capacitance", folder)
+    return printed(log, "cdiff")[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", choices=["bias", "bandgap", "levels", "detector"])
+    args = parser.parse_args()
+    if args.what == "bias":
+        report_bias(bias_dc())
+    if args.what == "levels":
+        for amplitude, diff, ok in detector_levels([float(a) for a in os.environ.get("LEVELS", "0 0.3 0.35 0.4").split()]):
+            print(f"{amplitude*1e3:4.0f} mV: det-rep {diff*1e3:7.2f} mV, amp_ok {ok:.2f} V")
+    if args.what == "detector":
+        print(f"differential input capacitance {detector_capacitance()*1e15:.2f} fF")
+        up, down = detector_steps()
+        print(f"amp_ok after a step 250 -> 450 mV: {up*1e9:.1f} ns, 450 -> 250 mV: {down*1e9:.1f} ns")
+        rise, fall = detector_sweep()
+        print(f"threshold rising {rise*1e3:.1f} mV, falling {fall*1e3:.1f} mV, mean {(rise+fall)/2*1e3:.1f} mV "
+              f"({((rise+fall)/2/0.35-1)*100:+.1f}% of 350 mV)")
+    if args.what == "bandgap":
+        dc = bandgap_dc()
+        for i, temp in enumerate((-40, 0, 27, 60, 125)):
+            print(f"T={temp:4} C: " + ", ".join(f"{k} {v[i]:.4g}" for k, v in dc.items()))
+        for ramp, temp, vdd in ((10e-9, None, None), (1e-6, None, None), (10e-9, -40, 1.14), (10e-9, 125, 1.14)):
+            result = bandgap_start(ramp, temp=temp, vdd=vdd)
+            print(f"start, supply ramp {ramp*1e9:.0f} ns, {temp} C, {vdd} V: iref {result['iref']*1e6:.2f} uA, "
+                  f"settled to 1% at {result['settle']*1e9:.0f} ns, ok at {result['t_ok']*1e9:.0f} ns")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+"""Boomspine benches on transistors: `blocks` and `loop` at the run's corner."""
+
+import sys
+import time
+
+import numpy as np
+
+import measure
+import ngspice
+
+FREF = 250e6
+NDIV = 32
+TARGET = FREF * NDIV
+TAIL_CODE = 16
+ICP_CODE = 3
+PRESET_ERROR = 60e-12
+STEP = 2.5e-12
+SHORT_RUN = 5e-9
+PRESET_RUN = 10e-9
+SETTLE_TIME = 600e-9
+VCTRL_MID = 0.6
+LANE_LOAD = 30e-15
+LANE_WIRE = 20e-15
+
+SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
+
+
+def figure(name, value, unit=""):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def code_sources(prefix, width, code):
+    return [f"V{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}"
+            for bit in range(width)]
+
+
+# Top-level deck
+
+def reference_source(edges):
+    """Reference at CMOS levels with 30 ps edges, rising at the given times, through 50 ohm."""
+    if not edges:
+        return ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
+    ramp, half = 30e-12, 0.5 / FREF
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
+                   f"{edge + half - ramp / 2:.6e} {{vdd}}", f"{edge + half + ramp / 2:.6e} 0"]
+    return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
+
+
+def top_deck(title, band, vctrl, tstop, ref_edges=(), enable_at=None, save=()):
+    """The whole IP on transistors with preset codes, vctrl and line amplitude."""
+    vdd = ngspice.corner()["vdd"]
+    lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
+    lines += [
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        *code_sources("tail", 5, TAIL_CODE),
+        *code_sources("band", 5, band),
+        *code_sources("icp", 3, ICP_CODE),
+        "Vprecharge precharge 0 0",
+    ]
+    if enable_at is None:
+        lines.append("Venable loop_enable 0 0")
+    else:
+        lines.append(f"Venable loop_enable 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {{vdd}})")
+    lines += reference_source(ref_edges)
+    lines.append("Xtop ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0 icp2 icp1 icp0"
+                 " precharge loop_enable lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
+                 " vctrl mid low high amp_ok bg_ok VDD VSS boomspine")
+
+    # lane loads, 30 fF input and 100 um of wire a side
+    for lane in range(4):
+        for side in "pn":
+            lines.append(f"Clane{lane}{side} lane{lane}_{side} 0 {LANE_LOAD + LANE_WIRE:.3e}")
+
+    # preset vctrl on both filter nodes and a standing wave of about 300 mV at the centre
+    ics = [f"v(vctrl)={vctrl:.4f}", f"v(xtop.xfilter.n1)={vctrl:.4f}"]
+    for node in range(1, 16):
+        swing = 0.15 * np.sin(np.pi * node / 16)
+        ics.append(f"v(xtop.xswo.p{node})={vdd + swing:.4f}")
+        ics.append(f"v(xtop.xswo.n{node})={vdd - swing:.4f}")
+    lines.append(".ic " + " ".join(ics))
+
+    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", "vctrl", "xtop.xfilter.n1", *save]
+    lines += [
+        ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5",
+        ".save " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
+        "wrdata wave.dat " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", [f"v({s})" for s in signals] + ["i(Vdd)"]
+
+
+def run_top(name, **kwargs):
+    deck, signals = top_deck(name, **kwargs)
+    folder = ngspice.workdir(name)
+    started = time.time()
+    ngspice.run(deck, name, folder)
+    note(f"{name}: {time.time() - started:.0f} s")
+    return ngspice.read_table(folder / "wave.dat", signals)
+
+
+def open_loop(band, vctrl, tstop):
+    """Line frequency and feedback edges with the pump off and vctrl held by its preset charge."""
+    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", band=band, vctrl=vctrl, tstop=tstop)
+    osc = v["v(xtop.p8)"] - v["v(xtop.n8)"]
+    freq = measure.frequency(t, osc, 0.0, start=tstop - 3e-9)
+    fb = measure.crossings(t, v["v(fb)"], ngspice.corner()["vdd"] / 2, "rise")
+    return freq, fb
+
+
+def choose_band():
+    """Band whose tuning range holds 8 GHz near mid vctrl, from short open-loop runs at 0.6 V."""
+    middle = open_loop(16, VCTRL_MID, SHORT_RUN)[0]
+    top = open_loop(0, VCTRL_MID, SHORT_RUN)[0]
+    step = (top - middle) / 16
+    band = int(np.clip(round(16 - (TARGET - middle) / step), 0, 31))
+    freq = middle if band == 16 else open_loop(band, VCTRL_MID, SHORT_RUN)[0]
+    note(f"band choice: {middle / 1e9:.4f} GHz at band 16, {top / 1e9:.4f} GHz at band 0, "
+         f"band {band} gives {freq / 1e9:.4f} GHz at {VCTRL_MID} V")
+    return band, freq
+
+
+def preset(band, freq_mid):
+    """vctrl for 8 GHz at this band by secant steps on open-loop runs, and the feedback edges there."""
+    other = 0.7 if freq_mid < TARGET else 0.5
+    points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN)[0])]
+    for _ in range(3):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        slope = (f1 - f0) / (v1 - v0)
+        vctrl = v1 + (TARGET - f1) / slope
+        if not 0.3 <= vctrl <= 0.9:
+            raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
+        freq, fb = open_loop(band, vctrl, PRESET_RUN)
+        points.append((vctrl, freq))
+        note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
+        if abs(freq - TARGET) < 0.5e6:
+            return vctrl, freq, slope, fb
+    raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz after three steps")
+
+
+# Loop bench, two runs: the settling run and ten reference cycles on transistors
+
+def loop():
+    band, freq_mid = choose_band()
+    vctrl, freq, kvco, fb = preset(band, freq_mid)
+    note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V")
+    settling(vctrl, freq, kvco)
+    transistor_cycles(band, vctrl, fb)
+
+
+def settling(vctrl, freq, kvco):
+    """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted."""
+    vdd = ngspice.corner()["vdd"]
+    first_fb = 2e-9
+    phase0 = NDIV * 0.25 - freq * first_fb
+    lines = ["* settling run"] + ngspice.header_lines() + [
+        "Vdd VDD 0 {vdd}",
+        *code_sources("tail", 5, TAIL_CODE),
+        *code_sources("icp", 3, ICP_CODE),
+        "Venable loop_enable 0 {vdd}",
+        "Vprecharge precharge 0 0",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p {0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})",
+        "Rref ref_src ref_in 50",
+        "Xbandgap iref bg_ok VDD 0 bandgap",
+        "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
+        *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+        "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
+        "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
+        "Xfilter vctrl 0 loop_filter",
+        "Xmonitor vctrl precharge mid low high VDD 0 vctrl_monitor",
+
+        # line phase in cycles from the fitted tuning line, divided by 32 with a real edge
+        f"Bline 0 phase I = {freq:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f})",
+        "Cphase phase 0 1",
+        f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh(50 * sin(2 * pi * (v(phase) / {NDIV} - 0.25))))",
+        "Rdivider fb_src fb 100",
+
+        f".ic v(phase)={phase0:.6f} v(vctrl)={vctrl:.4f} v(xfilter.n1)={vctrl:.4f}",
+        ".options method=trap reltol=1e-3",
+        ".save v(ref_in) v(fb) v(vctrl)",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {SETTLE_TIME:.4e} 0 10p",
+        "wrdata wave.dat v(ref_in) v(fb) v(vctrl)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    folder = ngspice.workdir("settling")
+    started = time.time()
+    ngspice.run("\n".join(lines) + "\n", "settling", folder)
+    note(f"settling: {time.time() - started:.0f} s")
+    t, v = ngspice.read_table(folder / "wave.dat", ["ref_in", "fb", "vctrl"])
+    errors = measure.phase_error(t, v["ref_in"], v["fb"], vdd / 2)
+    note("settling run, feedback minus reference every tenth cycle, ps: "
+         + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
+    figure("phase_error_ps", measure.worst_phase_error(t, v["ref_in"], v["fb"], vdd / 2, last=10) * 1e12)
+
+
+def transistor_cycles(band, vctrl, fb):
+    """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
+    vdd = ngspice.corner()["vdd"]
+    period = 1 / FREF
+
+    # reference on a 250 MHz grid through a preset feedback edge after start-up, one edge early by the preset error
+    anchor = fb[fb > 4e-9][0]
+    first = anchor - period * np.floor((anchor - 1.5e-9) / period)
+    edges = [first + k * period for k in range(int((anchor - first) / period) + 13)]
+    kick = edges.index(min(edges, key=lambda e: abs(e - anchor))) + 1
+    edges[kick] -= PRESET_ERROR
+    enable_at = edges[kick] - period / 2
+    tstop = edges[kick + 10] + 0.5e-9
+
+    save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]
+    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, ref_edges=edges,
+                   enable_at=enable_at, save=save)
+    ref, fbv = v["v(ref_in)"], v["v(fb)"]
+    ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
+    errors = measure.phase_error(t, ref, fbv, vdd / 2)
+    note("transistor run, feedback minus reference by cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+
+    kicked = int(np.argmin(abs(ref_rises - edges[kick])))
+    preset_error = errors[kicked]
+    window = (ref_rises[kicked] - 0.2e-9, ref_rises[kicked + 10] - 0.2e-9)
+    figure("correction_ratio", correction(t, v, preset_error, window))
+    figure("cycles_per_ref", measure.cycles_per_ref(t, v["v(xtop.p8)"] - v["v(xtop.n8)"], ref, 0.0, vdd / 2, last=10))
+
+    start = ref_rises[-11]
+    lanes = {f"lane{k}": v[f"v(lane{k}_p)"] - v[f"v(lane{k}_n)"] for k in range(4)}
+    figure("skew_ps", measure.skew(t, lanes, 0.0, start=start)[0] * 1e12)
+    late = t >= start
+    figure("power_mw", -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - start) * vdd * 1e3)
+
+
+def correction(t, v, preset_error, window):
+    """Pump charge over the window from the filter's state, over Icp times the preset error."""
+    c1, c2 = filter_capacitance()
+    charge = c1 * v["v(xtop.xfilter.n1)"] + c2 * v["v(vctrl)"]
+    return measure.correction_ratio(t, np.gradient(charge, t), pump_current(), preset_error, window)
+
+
+def filter_capacitance():
+    """C1 and C2 of the loop filter at the corner, from its admittance at 10 kHz and 2 GHz."""
+    deck = "\n".join(["* loop filter admittance"] + ngspice.header_lines() + [
+        "Xfilter node 0 loop_filter",
+        "Vprobe node 0 dc 0.6 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 1e4 1e4",
+        "let ylow = imag(-i(Vprobe)) / (2 * pi * 1e4)",
+        "print ylow",
+        "ac lin 1 2e9 2e9",
+        "let yhigh = imag(-i(Vprobe)) / (2 * pi * 2e9)",
+        "print yhigh",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = ngspice.run(deck, "filter", ngspice.workdir("filter"))
+    values = ngspice.measures(log, ["ylow", "yhigh"])
+    total, c2 = values["ylow"], values["yhigh"]
+    return total - c2, c2
+
+
+def pump_current():
+    """Mean of the pump's up and down currents into vctrl held at 0.6 V."""
+    currents = []
+    for up, down in ((1, 0), (0, 1)):
+        deck = "\n".join(["* pump current"] + ngspice.header_lines() + [
+            "Vdd VDD 0 {vdd}",
+            *code_sources("tail", 5, TAIL_CODE),
+            *code_sources("icp", 3, ICP_CODE),
+            "Xbandgap iref ok VDD 0 bandgap",
+            "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
+            *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+            f"Vup up 0 {{{'vdd' if up else 0}}}",
+            f"Vupb upb 0 {{{0 if up else 'vdd'}}}",
+            f"Vdn dn 0 {{{'vdd' if down else 0}}}",
+            f"Vdnb dnb 0 {{{0 if down else 'vdd'}}}",
+            "Venable enable 0 {vdd}",
+            "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref enable VDD 0 charge_pump",
+            "Vvctrl vctrl 0 0.6",
+            ".control",
+            "set num_threads=1",
+            "op",
+            "let ipump = i(Vvctrl)",
+            "print ipump",
+            "quit",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        log = ngspice.run(deck, f"pump_{'up' if up else 'down'}", ngspice.workdir("pump"))
+        currents.append(abs(ngspice.measures(log, ["ipump"])["ipump"]))
+    return sum(currents) / 2
+
+
+# Blocks bench
+
+def blocks():
+    raise SystemExit("blocks bench: not wired yet")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "loop"):
+        raise SystemExit("usage: boomspine.py blocks|loop")
+    try:
+        {"blocks": blocks, "loop": loop}[sys.argv[1]]()
+    except (ngspice.SimulationError, measure.MeasurementError) as exc:
+        raise SystemExit(f"{sys.argv[1]}: {exc}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,123 @@
+"""ngspice runs shared by the benches."""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+
+# Same corner set as the limits file, for runs outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ", line_c=1.0, line_r=1.0),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs", line_c=1.05, line_r=1.32),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs", line_c=0.95, line_r=0.68),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The run's corner: signoff's environment, else BOOMSPINE_CORNER (default tt)."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return dict(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            line_c=float(os.environ["SIGNOFF_LINE_C"]),
+            line_r=float(os.environ["SIGNOFF_LINE_R"]),
+        )
+    name = os.environ.get("BOOMSPINE_CORNER", "tt")
+    values = CORNERS[name]
+    return dict(name=name, vdd=values["vdd"], temp=values["temp"],
+                line_c=values["line_c"], line_r=values["line_r"])
+
+
+def workdir(sub=""):
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / corner()["name"])
+    path = base / sub if sub else base
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header_lines():
+    """Model and netlist includes: signoff's files when run by signoff, else the kit and build/cells."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f".include {os.environ['SIGNOFF_HEADER']}",
+                f".include {os.environ['SIGNOFF_NETLIST']}"]
+    name = os.environ.get("BOOMSPINE_CORNER", "tt")
+    c = CORNERS[name]
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[c["process"]]
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib {dio}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param line_c={c['line_c']}",
+        f".param line_r={c['line_r']}",
+    ]
+    cells = sorted((ROOT / "build" / "cells").glob("*.spice"))
+    if not cells:
+        raise SimulationError("no netlists in build/cells: run make first")
+    lines += [f".include {path}" for path in cells]
+    return lines
+
+
+def include(path):
+    return f".include {ROOT / path}"
+
+
+def run(deck, name, folder, timeout=None):
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch, return the log text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
+    try:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice timed out") from exc
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*error|fatal|could not find|timestep too small|aborted", line, re.I)]
+    if proc.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(bad[:5]))
+    return log
+
+
+def measures(log, names):
+    """Values of ngspice .meas/print lines 'name = value'; a missing or failed one raises."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [n for n in names if n.lower() not in found]
+    if missing:
+        raise SimulationError("measure not found: " + ", ".join(missing))
+    return {n: found[n.lower()] for n in names}
+
+
+def read_table(path, columns):
+    """Read a wrdata file: pairs of (time, value) columns; returns time and a dict of signals."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: no waveform written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(f"{path.name}: {data.shape[1]} columns, expected {2 * len(columns)}")
+    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}

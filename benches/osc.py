@@ -1,0 +1,491 @@
+"""Standing-wave oscillator benches: tuning, start margin, taps, tail trim, peak voltage and mode 2."""
+
+import concurrent.futures
+import math
+import os
+import pathlib
+
+import numpy as np
+
+import measure
+import ngspice
+
+SECTIONS = 16
+CELLS = 8
+SEGMENT_NODES = range(1, 16, 2)
+TAP_NODES = (5, 7, 9, 11)
+CENTRE = 8
+
+TAIL_BASE = 0.625e-3
+TAIL_STEP = 0.125e-3
+TAIL_CODES = 32
+BAND_CODES = 32
+TRIM_CODE_FIRST = 16
+AMPLITUDE_TARGET = 0.35
+OXIDE_LIMIT = 1.5
+
+# Stand-ins for the tap buffer, divider and detector inputs, differential, where those cells are missing
+TAP_CIN = 21.6e-15
+CENTRE_CIN = 20e-15
+
+# Loads behind the real cells: a lane (10 ohm and 10 fF of wire, 30 fF of input) and the divider's next stage
+LANE_WIRE = 10e-15
+LANE_LOAD = 30e-15
+DIVIDER_LOAD = 10e-15
+
+SUPPLY_R = 0.05
+VCTRL_R = 1e3
+VCTRL_MID = 0.6
+
+# Time step: at least 50 a cycle up to 8.5 GHz, and 50 a cycle of mode 2 in its own runs
+STEP = 2.0e-12
+STEP_MODE2 = 1.2e-12
+KICK_WIDTH = 5e-12
+KICK_CHARGE = 25e-15
+
+CELL_NETLISTS = ("swo_segment", "bias", "bandgap", "amplitude_detector", "tap_buffer", "cml_divider")
+
+
+# Deck pieces
+
+def _header():
+    """Corner models and only the cells these benches use, so a broken netlist elsewhere cannot stop them."""
+    lines = ngspice.header_lines()
+    if "SIGNOFF_HEADER" in os.environ:
+        return lines
+    return [line for line in lines
+            if not line.startswith(".include") or any(line.endswith(f"/{cell}.spice") for cell in CELL_NETLISTS)]
+
+
+def _has_cell(name):
+    if "SIGNOFF_NETLIST" in os.environ:
+        text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return f".subckt {name} " in text.lower()
+    return (ngspice.ROOT / "build" / "cells" / f"{name}.spice").exists()
+
+
+def tail_total(code):
+    return TAIL_BASE + TAIL_STEP * code
+
+
+def _levels(value, bits, prefix, vdd):
+    return {f"{prefix}{b}": (vdd if value >> b & 1 else 0.0) for b in range(bits)}
+
+
+def _tail_lines(code, vdd, scale=None):
+    """Bandgap and bias cells with the tail code, feeding the segments unless SCALE sets their currents.
+
+    Where the cells are missing, or SCALE is given (0.8 of a code is not a code), each segment gets
+    its current from a source, and the bias outputs end in diodes like their receivers.
+    """
+    lines, source = [], "ideal"
+    if _has_cell("bias") and _has_cell("bandgap"):
+        tails = " ".join(f"tail{b}" for b in reversed(range(5)))
+        itails = " ".join(f"bias_out{k}" for k in reversed(range(CELLS)))
+        lines += ["Xbandgap iref bandgap_ok vdd 0 bandgap",
+                  f"Xbias iref {tails} {itails} icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv vdd 0 bias",
+                  "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"]
+        lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
+        if scale is None:
+            lines += [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
+            return lines, "bias"
+        lines += [f"Xbias_out{k}_load bias_out{k} bias_out{k} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
+                  for k in range(CELLS)]
+    weights = scale or [1.0] * CELLS
+    current = tail_total(code) / CELLS / 4
+    return lines + [f"Itail{k} vdd itail{k} {current * weights[k]:.6g}" for k in range(CELLS)], source
+
+
+def _load_lines(bias_present):
+    """Tap buffers at 5, 7, 9 and 11, divider and detector at 8, or their input capacitance as stand-ins."""
+    cells = bias_present and all(_has_cell(c) for c in ("tap_buffer", "cml_divider", "amplitude_detector"))
+    if not cells:
+        lines = []
+        for node in TAP_NODES:
+            lines += [f"Xtap{node}p p{node} 0 cparasitic c={2 * TAP_CIN:.4g}",
+                      f"Xtap{node}n n{node} 0 cparasitic c={2 * TAP_CIN:.4g}"]
+        lines += [f"Xcentre_p p{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}",
+                  f"Xcentre_n n{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}"]
+        return lines, False
+    lines = []
+    for lane, node in enumerate(TAP_NODES):
+        lines.append(f"Xtap{node} p{node} n{node} lane{lane}_p lane{lane}_n ibuf{lane} vdd 0 tap_buffer")
+        for side in "pn":
+            lines += [f"Rlane{lane}{side} lane{lane}_{side} lane{lane}_{side}w 10",
+                      f"Xlanewire{lane}{side} lane{lane}_{side}w 0 cparasitic c={LANE_WIRE:.3g}",
+                      f"Xlane{lane}{side} lane{lane}_{side}w 0 cparasitic c={LANE_LOAD:.3g}"]
+    lines += ["Xdivider p8 n8 divided_p divided_n idiv vdd 0 cml_divider",
+              f"Xdivided_p divided_p 0 cparasitic c={DIVIDER_LOAD:.3g}",
+              f"Xdivided_n divided_n 0 cparasitic c={DIVIDER_LOAD:.3g}"]
+    lines.append("Xdetector p8 n8 amp_ok vdd 0 amplitude_detector")
+    return lines, True
+
+
+def kick_weights(mode):
+    """Charge at the exposed line nodes (5, 7, 9, 11) shaped like the given mode."""
+    raw = {node: math.sin(mode * math.pi * node / SECTIONS) for node in TAP_NODES}
+    peak = max(abs(w) for w in raw.values())
+    return {node: w / peak for node, w in raw.items()}
+
+
+def _kick_lines(weights, charge, start=10e-12):
+    """Short differential current pulses into the line taps, the only start a symmetric line gets."""
+    lines = []
+    current = charge / KICK_WIDTH
+    for node, weight in weights.items():
+        if weight:
+            lines.append(f"Ikick{node} n{node} p{node} pulse(0 {current * weight:.6g} {start:.3g} 1p 1p "
+                         f"{KICK_WIDTH - 1e-12:.3g} 1)")
+    return lines
+
+
+def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_scale=None, extra=()):
+    ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl " + " ".join(f"itail{k}" for k in range(CELLS))
+             + " band0 band1 band2 band3 band4 vdd 0")
+    tail, source = _tail_lines(tail_code, vdd, tail_scale)
+    bias_present = any(line.startswith("Xbias ") for line in tail)
+    loads, real_loads = _load_lines(bias_present)
+    if bias_present and not real_loads:
+        loads += [f"X{name}_load {name} {name} 0 0 sg13_lv_nmos w=10u l=0.13u ng=2"
+                  for name in ("ibuf3", "ibuf2", "ibuf1", "ibuf0", "idiv")]
+    lines = [ngspice.include("spice/swo.spice"),
+             "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {SUPPLY_R}",
+             f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
+             *[f"V{name} {name} 0 {level}" for name, level in _levels(band, 5, "band", vdd).items()],
+             *tail, *loads, *_kick_lines(kick_weights(1) if kick is None else kick, charge),
+             *extra, f"Xswo {ports} swo"]
+    return lines, source
+
+
+def _deck(title, circuit, control):
+    return "\n".join([f"* {title}", *_header(), *circuit, ".control", "set num_threads=1", *control,
+                      ".endc", ".end", ""])
+
+
+def _tran(stop, step=STEP):
+    return f"tran {step:.3g} {stop:.4g} 0 {step:.3g}"
+
+
+# Waveform figures
+
+def _window(t, start, stop=None):
+    stop = t[-1] if stop is None else stop
+    return (t >= start) & (t <= stop)
+
+
+def frequency_of(t, v, start):
+    return measure.frequency(t, v, 0.0, start)
+
+
+def envelope(t, v, start, stop=None):
+    w = _window(t, start, stop)
+    return measure.amplitude(t[w], v[w])
+
+
+# Tuning
+
+EDGE = 20e-12
+START_TIME = 3.0e-9
+DWELL = 1.1e-9
+MEASURE = 0.5e-9
+
+
+def _pwl(name, node, values, times):
+    """Stepped levels at the given switching times, with EDGE transitions."""
+    points = [f"0 {values[0]:.4g}"]
+    for time, before, after in zip(times, values[:-1], values[1:]):
+        if after != before:
+            points.append(f"{time:.5g} {before:.4g} {time + EDGE:.5g} {after:.4g}")
+    return f"V{name} {node} 0 pwl({' '.join(points)})"
+
+
+def _sequence(folder, name, cases, vdd, tail_code):
+    """One transient through (vctrl, band) cases: a start, then DWELL on each, measured at its end."""
+    ends = [START_TIME + DWELL * k for k in range(len(cases))]
+    switches = ends[:-1]
+    circuit, source = _circuit(cases[0][0], cases[0][1], tail_code, vdd)
+    circuit = [line for line in circuit if not line.startswith(("Vband", "Vtune"))]
+    circuit.append(_pwl("tune", "tune", [case[0] for case in cases], switches))
+    for bit in range(5):
+        circuit.append(_pwl(f"band{bit}", f"band{bit}", [vdd * (case[1] >> bit & 1) for case in cases], switches))
+    control = [_tran(ends[-1]), f"wrdata {name}.txt v(p8,n8)"]
+    ngspice.run(_deck(f"swo tuning {name}", circuit, control), name, folder, timeout=3600)
+    t, s = ngspice.read_table(folder / f"{name}.txt", ["centre"])
+    results = []
+    for (vctrl, band), end in zip(cases, ends):
+        w = _window(t, end - MEASURE, end)
+        results.append(dict(vctrl=vctrl, band=band, f_ghz=frequency_of(t[w], s["centre"][w], t[w][0]) / 1e9,
+                            amplitude_v=measure.amplitude(t[w], s["centre"][w])))
+    return results, source
+
+
+def overlap(table_low, table_high):
+    """Least overlap of adjacent codes as a share of the narrower range, and the lower code of that pair."""
+    worst, where = math.inf, None
+    for code in range(len(table_low) - 1):
+        low_a, high_a = sorted((table_low[code], table_high[code]))
+        low_b, high_b = sorted((table_low[code + 1], table_high[code + 1]))
+        share = (min(high_a, high_b) - max(low_a, low_b)) / min(high_a - low_a, high_b - low_b)
+        if share < worst:
+            worst, where = share, code
+    return worst, where
+
+
+def tuning(tail_code=None, workers=4):
+    """Frequency at every band code at vctrl 0.3 and 0.9 V, and Kvco at mid vctrl in band 16."""
+    vdd = ngspice.corner()["vdd"]
+    tail_code = TRIM_CODE_FIRST if tail_code is None else tail_code
+    folder = ngspice.workdir("osc_tuning")
+    groups = {}
+    for vctrl in (0.3, 0.9):
+        for half in range(2):
+            groups[f"v{int(vctrl * 10)}_{half}"] = [(vctrl, band) for band in range(half * 16, half * 16 + 16)]
+    groups["v3_1"] += [(0.5, 16), (0.7, 16)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {name: pool.submit(_sequence, folder, name, cases, vdd, tail_code) for name, cases in groups.items()}
+        runs = {name: job.result() for name, job in jobs.items()}
+    rows = [row for name in groups for row in runs[name][0]]
+
+    def pick(vctrl, band):
+        return next(r for r in rows if r["vctrl"] == vctrl and r["band"] == band)
+
+    low = [pick(0.3, b)["f_ghz"] for b in range(BAND_CODES)]
+    high = [pick(0.9, b)["f_ghz"] for b in range(BAND_CODES)]
+    share, where = overlap(low, high)
+    return dict(fmin_ghz=min(low + high), fmax_ghz=max(low + high), overlap_pct=100 * share,
+                overlap_code=where, kvco_mhz_per_v=(pick(0.7, 16)["f_ghz"] - pick(0.5, 16)["f_ghz"]) * 1e3 / 0.2,
+                tail_code=tail_code, tail_source=runs["v3_0"][1],
+                table=[dict(band=b, f_low_ghz=low[b], f_high_ghz=high[b],
+                            amplitude_low_v=pick(0.3, b)["amplitude_v"], amplitude_high_v=pick(0.9, b)["amplitude_v"])
+                       for b in range(BAND_CODES)])
+
+
+# Mode competition
+
+MODE_BANDS_GHZ = {1: (5.5, 11.0), 2: (11.0, 20.0), 3: (20.0, 30.0)}
+
+
+def mode_amplitudes(t, v, start):
+    """Peak amplitude in each mode's frequency band after start, from a Hann-windowed spectrum."""
+    w = t >= start
+    if np.count_nonzero(w) < 64:
+        raise measure.MeasurementError("too few samples after start for a spectrum")
+    grid = np.arange(t[w][0], t[w][-1], 0.5e-12)
+    samples = np.interp(grid, t, v)
+    window = np.hanning(grid.size)
+    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * window, 16 * grid.size)) * 2 / window.sum()
+    freqs = np.fft.rfftfreq(16 * grid.size, 0.5e-12)
+    found = {}
+    for mode, (low, high) in MODE_BANDS_GHZ.items():
+        band = (freqs >= low * 1e9) & (freqs < high * 1e9)
+        k = np.argmax(spectrum[band])
+        found[mode] = (float(freqs[band][k]), float(spectrum[band][k]))
+    return found
+
+
+def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge=KICK_CHARGE, stop=8e-9,
+               name=None, tail_scale=None):
+    """Start the line from a kick shaped like MODE and report each mode's amplitude at node 5 and 8."""
+    vdd = ngspice.corner()["vdd"]
+    name = name or f"mode{mode}_t{tail_code}"
+    folder = ngspice.workdir("osc_mode")
+    weights = kick_weights(mode) if isinstance(mode, int) else mode
+    circuit, source = _circuit(vctrl, band, tail_code, vdd, kick=weights, charge=charge, tail_scale=tail_scale)
+    control = [_tran(stop, STEP_MODE2), f"wrdata {name}.txt v(p5,n5) v(p8,n8) v(p11,n11)"]
+    ngspice.run(_deck(f"swo mode start {name}", circuit, control), name, folder, timeout=3600)
+    t, s = ngspice.read_table(folder / f"{name}.txt", ["tap5", "centre", "tap11"])
+    start = stop - 2e-9
+    result = dict(tail_code=tail_code, tail_source=source)
+    for node in ("tap5", "centre"):
+        for m, (f, a) in mode_amplitudes(t, s[node], start).items():
+            result[f"{node}_mode{m}_ghz"] = f / 1e9
+            result[f"{node}_mode{m}_v"] = a
+    return result
+
+
+# Tail trim
+
+TRIAL_TIME = 3.0e-9
+TRIAL_WINDOW = 0.6e-9
+TRIAL_CHARGE = 25e-15
+PEAK_PROBES = {
+    "line_p8": "v(p8)", "line_n8": "v(n8)", "line_p7": "v(p7)", "line_n7": "v(n7)",
+    "line_p9": "v(p9)", "line_n9": "v(n9)",
+    "source7": "v(xswo.xsegment7.source)", "vctrl": "v(vctrl)",
+    "bank7_p": "v(xswo.xsegment7.bank4_p)", "bank7_n": "v(xswo.xsegment7.bank4_n)",
+}
+
+
+def threshold_detector(result):
+    """amp_ok from the simulated centre amplitude against the detector's threshold."""
+    return result["amplitude_v"] >= AMPLITUDE_TARGET
+
+
+def cell_detector(result):
+    """amp_ok from the amplitude_detector cell's comparator inputs (peak detector above its replica).
+
+    The cell's own output needs about 10 ns to slew after its inputs settle, far longer than a
+    trial here, so the trial reads the sign its comparator will resolve.
+    """
+    if "detector_mv" not in result:
+        raise ngspice.SimulationError("trial ran without the amplitude_detector cell")
+    return result["detector_mv"] > 0
+
+
+def peak_voltage(v):
+    """Largest voltage across any two terminals of the devices at the line's peak (segment at node 7)."""
+    line = [v["line_p8"], v["line_n8"], v["line_p7"], v["line_n7"], v["line_p9"], v["line_n9"]]
+    pairs = [v["line_p7"] - v["source7"], v["line_n7"] - v["source7"],
+             v["line_p7"] - v["line_n7"], v["line_p7"] - v["vctrl"], v["line_n7"] - v["vctrl"],
+             v["line_p7"] - v["bank7_p"], v["line_n7"] - v["bank7_n"], v["bank7_p"], v["bank7_n"]]
+    return dict(peak_line_v=float(max(np.max(np.abs(w)) for w in line)),
+                peak_device_v=float(max(np.max(np.abs(w)) for w in line + pairs)))
+
+
+def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None, stop=TRIAL_TIME):
+    """One trim trial: start the line from a kick near the target amplitude at TAIL_CODE and settle."""
+    vdd = ngspice.corner()["vdd"]
+    name = name or f"trial_t{tail_code:02d}_b{band:02d}"
+    folder = ngspice.workdir("osc_trim")
+    circuit, source = _circuit(vctrl, band, tail_code, vdd, charge=TRIAL_CHARGE)
+    detector = any(line.startswith("Xdetector ") for line in circuit)
+    probes = ["v(p5,n5)", "v(p7,n7)", "v(p8,n8)", "v(p9,n9)", "v(p11,n11)", *PEAK_PROBES.values()]
+    if detector:
+        probes.append("v(xdetector.det,xdetector.rep)")
+    control = [_tran(stop), f"wrdata {name}.txt {' '.join(probes)}"]
+    if source == "bias":
+        control += ["op", *[f"print i(Vitail{k})" for k in range(CELLS)]]
+    log = ngspice.run(_deck(f"swo trim trial {name}", circuit, control), name, folder, timeout=1800)
+    columns = ["tap5", "tap7", "centre", "tap9", "tap11", *PEAK_PROBES] + (["detector"] if detector else [])
+    t, s = ngspice.read_table(folder / f"{name}.txt", columns)
+    start = stop - TRIAL_WINDOW
+    amplitudes = {node: envelope(t, s[node], start) for node in ("tap5", "tap7", "centre", "tap9", "tap11")}
+    result = dict(tail_code=tail_code, band=band, tail_source=source,
+                  amplitude_v=amplitudes["centre"], amplitudes=amplitudes, **peak_voltage(s))
+    if source == "bias":
+        currents = [abs(v) for v in _printed(log, [f"i(vitail{k})" for k in range(CELLS)])]
+        result["tail_ma"] = 4e3 * sum(currents)
+    else:
+        result["tail_ma"] = 1e3 * tail_total(tail_code)
+    if detector:
+        result["detector_mv"] = 1e3 * float(np.mean(s["detector"][t >= start]))
+    return result
+
+
+def _printed(log, names):
+    found = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().lower() in names:
+            found[parts[0].strip().lower()] = float(parts[1])
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ngspice.SimulationError("not printed: " + ", ".join(missing))
+    return [found[n] for n in names]
+
+
+def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
+    """Upward trim: codes lowest, lowest+step, ... until one passes, then the code below it.
+
+    Returns the lowest passing code found and the codes tried. A controller's successive
+    approximation starts at code 16, which swings the line past the oxide limit at the fast
+    corner, so the search climbs from the bottom and never passes the target by more than
+    one step.
+    """
+    tried = []
+    code = lowest
+    while code <= highest:
+        tried.append(code)
+        if decide_at(code):
+            below = code - 1
+            if below >= lowest and below not in tried:
+                tried.append(below)
+                if decide_at(below):
+                    return below, tried
+            return code, tried
+        code += step
+    return None, tried
+
+
+def trim(detector=None, band=16):
+    """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
+
+    The default is the amplitude_detector cell where it is present, else the simulated centre
+    amplitude against 350 mV.
+    """
+    if detector is None:
+        detector = cell_detector if _has_cell("amplitude_detector") and _has_cell("bias") else threshold_detector
+    trials = {}
+
+    def decide_at(code):
+        trials[code] = trial(code, band=band)
+        return detector(trials[code])
+
+    code, tried = trim_order(decide_at)
+    if code is None:
+        raise ngspice.SimulationError("tail trim: no code reaches the amplitude target")
+    final = trials[code]
+    return dict(tail_code=code, tail_ma=final["tail_ma"], tail_source=final["tail_source"],
+                detector=detector.__name__, codes_tried=tried,
+                trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
+                amp_centre_mv=1e3 * final["amplitude_v"],
+                amp_mid_mv=1e3 * min(final["amplitudes"]["tap7"], final["amplitudes"]["tap9"]),
+                tap_ratio=min(final["amplitudes"][k] for k in ("tap5", "tap7", "tap9", "tap11"))
+                / final["amplitudes"]["centre"],
+                peak_line_v_search=max(trials[c]["peak_line_v"] for c in tried),
+                peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
+
+
+def first_trial_peak(tail_code=TRIM_CODE_FIRST):
+    """Peak voltages of a successive-approximation trim's first trial (code 16, band 16)."""
+    result = trial(tail_code, name=f"first_trial_t{tail_code:02d}")
+    return dict(tail_code=tail_code, tail_ma=result["tail_ma"], amplitude_mv=1e3 * result["amplitude_v"],
+                peak_line_v=result["peak_line_v"], peak_device_v=result["peak_device_v"],
+                within_oxide_limit=result["peak_device_v"] <= OXIDE_LIMIT)
+
+
+# Start margin
+
+MARGIN_CHARGE = 0.05e-15
+MARGIN_TIME = 3.0e-9
+
+
+def _growth_rate(t, v, start, stop):
+    """Exponential rate of the envelope (per second) from the peaks of |v| between start and stop."""
+    w = _window(t, start, stop)
+    time, value = t[w], np.abs(v[w])
+    peaks = np.flatnonzero((value[1:-1] > value[:-2]) & (value[1:-1] >= value[2:])) + 1
+    if peaks.size < 6:
+        raise measure.MeasurementError("too few envelope peaks for a growth rate")
+    slope, _ = np.polyfit(time[peaks], np.log(value[peaks]), 1)
+    return float(slope)
+
+
+def start_margin(tail_code, fraction=0.8, band=16, vctrl=VCTRL_MID):
+    """Cell gain over total loss at FRACTION of the trimmed tail current, from two tiny-kick envelopes.
+
+    One run has the tails at FRACTION of the bias's current at TAIL_CODE and grows at rate
+    (gain - loss); the other has the tails off and decays at the loss rate alone. The gain over
+    the loss is then 1 + growth / decay. Both runs use per-segment currents set directly, since
+    0.8 of a code is not a code of the tail DAC.
+    """
+    vdd = ngspice.corner()["vdd"]
+    folder = ngspice.workdir("osc_margin")
+    trimmed = trial(tail_code, band=band, vctrl=vctrl, name=f"margin_trim_t{tail_code:02d}")
+    per_segment = trimmed["tail_ma"] * 1e-3 / CELLS / 4
+    rates = {}
+    for label, scale in (("on", fraction), ("off", 0.0)):
+        current = per_segment * scale
+        circuit, _ = _circuit(vctrl, band, tail_code, vdd, charge=MARGIN_CHARGE, tail_scale=[1.0] * CELLS)
+        circuit = [line for line in circuit if not line.startswith("Itail")]
+        circuit += [f"Itail{k} vdd itail{k} {current:.6g}" for k in range(CELLS)]
+        name = f"margin_{label}"
+        control = [_tran(MARGIN_TIME), f"wrdata {name}.txt v(p8,n8)"]
+        ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
+        t, s = ngspice.read_table(folder / f"{name}.txt", ["centre"])
+        rates[label] = _growth_rate(t, s["centre"], 0.8e-9, MARGIN_TIME)
+    if rates["off"] >= 0:
+        raise measure.MeasurementError("the line without gain does not decay")
+    return dict(start_gain=1 + rates["on"] / -rates["off"], growth_per_ns=rates["on"] * 1e-9,
+                decay_per_ns=-rates["off"] * 1e-9, tail_ma=trimmed["tail_ma"] * fraction,
+                method="envelope growth of a tiny kick against the decay with the tails off")

@@ -1,0 +1,31 @@
+* boomspine: 8 GHz standing-wave transmit clock, top level
+
+.subckt boomspine ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0
++ icp2 icp1 icp0 precharge loop_enable
++ lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n
++ vctrl mid low high amp_ok bg_ok VDD VSS
+
+* references
+Xbandgap iref bg_ok VDD VSS bandgap
+Xbias iref tail4 tail3 tail2 tail1 tail0 itail7 itail6 itail5 itail4 itail3 itail2 itail1 itail0
++ icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv VDD VSS bias
+
+* resonator and lane taps at nodes 5, 7, 9, 11
+Xswo p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl itail0 itail1 itail2 itail3 itail4 itail5 itail6 itail7
++ band0 band1 band2 band3 band4 VDD VSS swo
+Xtap0 p5 n5 lane0_p lane0_n ibuf0 VDD VSS tap_buffer
+Xtap1 p7 n7 lane1_p lane1_n ibuf1 VDD VSS tap_buffer
+Xtap2 p9 n9 lane2_p lane2_n ibuf2 VDD VSS tap_buffer
+Xtap3 p11 n11 lane3_p lane3_n ibuf3 VDD VSS tap_buffer
+
+* centre node: divider and amplitude detector
+Xfbdiv p8 n8 idiv fb VDD VSS feedback_divider
+Xampdet p8 n8 amp_ok VDD VSS amplitude_detector
+
+* loop
+Xpfd ref_in fb up upb dn dnb VDD VSS pfd
+Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
+Xfilter vctrl VSS loop_filter
+Xmonitor vctrl precharge mid low high VDD VSS vctrl_monitor
+
+.ends boomspine
