@@ -26,11 +26,21 @@ def deck(title, cells, body):
 
 
 def printed(log, name):
-    """Every value of `print NAME` in the order printed."""
+    """Every value of NAME from `print` or `meas` lines, in the order printed."""
     values = [float(v) for v in re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?:\s+from=|\s*$)", log, re.M)]
     if not values:
         raise ngspice.SimulationError(f"nothing printed for {name}")
     return values
+
+
+def overrides(temp=None, vdd=None):
+    """Control lines that move the run off its corner's temperature or supply (crossing runs)."""
+    lines = []
+    if vdd is not None:
+        lines += [f"alterparam vdd={vdd}", "reset"]
+    if temp is not None:
+        lines.append(f"set temp={temp}")
+    return lines
 
 
 # Receivers
@@ -67,23 +77,24 @@ def iref_mirror():
 
 # Tail DAC at one temperature, every code
 
-def bias_dc(temps=(-40, 27, 125), folder=None):
+def bias_dc(temps=(-40, 27, 125), source="mirror", folder=None):
+    """Every tail code at each of TEMPS, fed from a bench mirror or from the bandgap cell (SOURCE)."""
     folder = folder or ngspice.workdir("bias_dc")
+    vdd = ngspice.corner()["vdd"]
     code_sources = [f"Vcode{b} t{b} 0 0" for b in range(5)]
-    body = ["Vdd vdd 0 {vdd}", *iref_mirror(), bias_instance(), *code_sources,
+    feed = iref_mirror() if source == "mirror" else ["Xbg iref ok vdd 0 bandgap"]
+    body = ["Vdd vdd 0 {vdd}", *feed, bias_instance(), *code_sources,
             *receivers(), ".control", "set num_threads=1"]
     for temp in temps:
         body.append(f"set temp={temp}")
         for code in range(32):
             for b in range(5):
-                body.append(f"alter Vcode{b} dc = {'$&vdd' if code >> b & 1 else 0}")
+                body.append(f"alter Vcode{b} dc = {vdd if code >> b & 1 else 0}")
             body.append("op")
             body.append("print " + " ".join(f"i(Vt{k})" for k in range(8)) +
                         " i(Vc) i(Vb0) i(Vb3) i(Vd) i(Vdd) v(rt0) v(rb0)")
     body.append(".endc")
-    text = deck("bias tail DAC", ["bias"], "\n".join(body))
-    text = text.replace("$&vdd", str(ngspice.corner()["vdd"]))
-    log = ngspice.run(text, "bias_dc", folder)
+    log = ngspice.run(deck("bias tail DAC", ["bias", "bandgap"], "\n".join(body)), "bias_dc", folder)
     result = {}
     columns = [f"i(vt{k})" for k in range(8)] + ["i(vc)", "i(vb0)", "i(vb3)", "i(vd)", "i(vdd)", "v(rt0)", "v(rb0)"]
     data = {name: np.array(printed(log, name)) for name in columns}
@@ -97,6 +108,7 @@ def bias_dc(temps=(-40, 27, 125), folder=None):
 
 
 def report_bias(result):
+    """Print the DAC's end points, step, DNL and the fixed outputs at code 16."""
     for temp, data in result.items():
         tails = np.array([data[f"i(vt{k})"] for k in range(8)])
         code = np.arange(32)
@@ -116,13 +128,14 @@ def report_bias(result):
 def bandgap_load():
     """The bias cell's iref diode behind a 1 kohm sense resistor.
 
-    A zero-volt source reads the current badly in this transient (trap ringing in its branch
-    current), so we sense the drop across a resistor instead.
+    In the start-up transient the branch current of a zero-volt source drifted by several percent
+    for microseconds after every device current had settled, so we read the drop across a resistor.
     """
     return ["Vi iref rs 0", "Rsense rs ri 1k", "XLi ri ri 0 0 sg13_lv_nmos w=4u l=1u ng=2"]
 
 
 def bandgap_dc(temps=(-40, 0, 27, 60, 125), folder=None):
+    """Operating point at each of TEMPS: iref, both amplifier inputs, start-up node, ok, gate and supply current."""
     folder = folder or ngspice.workdir("bandgap_dc")
     probes = "i(Vi) v(Xbg.va) v(Xbg.vb) v(Xbg.st) v(ok) v(Xbg.vpg) i(Vdd)"
     body = ["Vdd vdd 0 {vdd}", "Xbg iref ok vdd 0 bandgap", *bandgap_load(), ".control", "set num_threads=1"]
@@ -146,7 +159,7 @@ def bandgap_start(ramp=100e-9, stop=2e-6, temp=None, vdd=None, folder=None):
             ".control", "set num_threads=1", f"set temp={temp}", "run",
             "wrdata bandgap_start.txt (v(rs)-v(ri))/1k v(ok) v(Xbg.va) v(Xbg.st)",
             ".endc"]
-    log = ngspice.run(deck("bandgap start-up", ["bandgap"], "\n".join(body)), "bandgap_start", folder)
+    ngspice.run(deck("bandgap start-up", ["bandgap"], "\n".join(body)), "bandgap_start", folder)
     time, wave = ngspice.read_table(folder / "bandgap_start.txt", ["iref", "ok", "va", "st"])
     final = wave["iref"][-1]
     outside = np.nonzero(np.abs(wave["iref"] - final) > 0.01 * abs(final))[0]
@@ -191,7 +204,7 @@ def detector_levels(amplitudes, stop=80e-9, folder=None):
     return list(zip(amplitudes, diff, ok))
 
 
-def detector_sweep(low=0.25, high=0.45, slope=1e6, folder=None):
+def detector_sweep(low=0.25, high=0.45, slope=1e6, temp=None, vdd=None, folder=None):
     """Amplitude ramps LOW to HIGH and back at SLOPE (V/s); returns the amplitudes where amp_ok rises and falls."""
     folder = folder or ngspice.workdir("detector_sweep")
     settle = 40e-9
@@ -201,13 +214,12 @@ def detector_sweep(low=0.25, high=0.45, slope=1e6, folder=None):
                  f" - {slope}*max(0, time - {settle + ramp})")
     body = ["Vdd vdd 0 {vdd}", *line_source(amplitude),
             "Xdet in_p in_n amp_ok vdd 0 amplitude_detector",
-            f".tran 2.5p {stop} 0 2.5p",
-            ".control", "set num_threads=1", "run",
+            ".control", "set num_threads=1", *overrides(temp, vdd), f"tran 2.5p {stop} 0 2.5p",
             "linearize amp_ok", "wrdata detector_sweep.txt v(amp_ok)", ".endc"]
     ngspice.run(deck("amplitude detector threshold sweep", ["amplitude_detector"], "\n".join(body)),
                 "detector_sweep", folder)
     time, wave = ngspice.read_table(folder / "detector_sweep.txt", ["ok"])
-    level = wave["ok"] > ngspice.corner()["vdd"] / 2
+    level = wave["ok"] > (vdd or ngspice.corner()["vdd"]) / 2
     if level[time < settle].any():
         raise ngspice.SimulationError("detector_sweep: amp_ok high below the sweep")
     edges = np.nonzero(np.diff(level.astype(int)))[0]
@@ -255,21 +267,95 @@ def detector_capacitance(folder=None):
     return printed(log, "cdiff")[0]
 
 
+def cold_start(steps=((1.0e-6, 16), (1.2e-6, 8), (1.4e-6, 31), (1.6e-6, 0)), stop=1.8e-6, temp=None, vdd=None,
+               folder=None):
+    """Bandgap and bias from a 10 ns supply ramp at code 0, then the tail code STEPS (time, code).
+
+    Returns the time each stretch of itail[0] (sensed across 100 ohm) stays outside 1% of its final value.
+    """
+    folder = folder or ngspice.workdir("cold_start")
+    vdd = vdd or ngspice.corner()["vdd"]
+    temp = ngspice.corner()["temp"] if temp is None else temp
+    edge = 100e-12
+    sources = []
+    for b in range(5):
+        points, level = ["0 0"], 0
+        for time, code in steps:
+            new = vdd if code >> b & 1 else 0
+            points += [f"{time} {level}", f"{time + edge} {new}"]
+            level = new
+        sources += [f"Vcode{b} c{b} 0 pwl({' '.join(points)})", f"Rcode{b} c{b} t{b} 200"]
+    lines = [f"Vdd vdd 0 pwl(0 0 10n {vdd})", "Xbg iref ok vdd 0 bandgap", bias_instance(), *sources,
+             *[line for line in receivers() if not line.startswith("Vt0 ")],
+             "Rsense itail0 rt0 100",
+             f".tran 0.5n {stop}", ".control", "set num_threads=1", f"set temp={temp}", "run",
+             "linearize v(itail0) v(rt0) v(ok)",
+             "wrdata cold_start.txt (v(itail0)-v(rt0))/100 v(ok)", ".endc"]
+    ngspice.run(deck("bandgap and bias cold start", ["bandgap", "bias"], "\n".join(lines)), "cold_start", folder)
+    time, wave = ngspice.read_table(folder / "cold_start.txt", ["itail", "ok"])
+    bounds = [0.0] + [t for t, _ in steps] + [stop]
+    result = []
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        part = (time >= start) & (time < end)
+        current = wave["itail"][part]
+        final = current[-1]
+        outside = np.nonzero(np.abs(current - final) > 0.01 * abs(final))[0]
+        settle = time[part][outside[-1]] - start if len(outside) else 0.0
+        result.append((start, final, settle))
+    high = np.nonzero(wave["ok"] > vdd / 2)[0]
+    return result, (time[high[0]] if len(high) else None)
+
+
+def compliance(code=31, folder=None):
+    """itail[0] and ibuf[0] against their output voltage, 0.3 to 0.9 V, at one code."""
+    folder = folder or ngspice.workdir("compliance")
+    vdd = ngspice.corner()["vdd"]
+    codes = [f"Vcode{b} t{b} 0 {vdd if code >> b & 1 else 0}" for b in range(5)]
+    loads = [line for line in receivers() if not line.startswith(("Vt0 ", "Vb0 "))]
+    body = ["Vdd vdd 0 {vdd}", *iref_mirror(), bias_instance(), *codes, *loads,
+            "Vout itail0 0 0.6", "Vbuf ibuf0 0 0.6",
+            ".control", "set num_threads=1", "dc Vout 0.3 0.9 0.1 Vbuf 0.3 0.9 0.6",
+            "let itail = i(Vout)", "let ibuf = i(Vbuf)", "print itail ibuf", ".endc"]
+    log = ngspice.run(deck("bias output compliance", ["bias"], "\n".join(body)), "compliance", folder)
+    rows = re.findall(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)", log, re.M)
+    if len(rows) != 14:
+        raise ngspice.SimulationError(f"compliance: {len(rows)} rows")
+    volts = [float(r[0]) for r in rows[:7]]
+    return volts, [float(r[1]) for r in rows[:7]], (float(rows[0][2]), float(rows[7][2]))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["bias", "bandgap", "levels", "detector"])
+    parser.add_argument("what", choices=["bias", "bandgap", "levels", "detector", "start", "compliance"])
+    parser.add_argument("--levels", type=float, nargs="+", default=[0.0, 0.3, 0.35, 0.4],
+                        help="differential peak amplitudes for the levels run (V)")
+    parser.add_argument("--temp", type=float, help="override the corner temperature (crossing runs)")
+    parser.add_argument("--vdd", type=float, help="override the corner supply (crossing runs)")
     args = parser.parse_args()
     if args.what == "bias":
-        report_bias(bias_dc())
+        for source in ("mirror", "bandgap"):
+            print(f"iref from the {source}")
+            report_bias(bias_dc(source=source))
     if args.what == "levels":
-        for amplitude, diff, ok in detector_levels([float(a) for a in os.environ.get("LEVELS", "0 0.3 0.35 0.4").split()]):
+        for amplitude, diff, ok in detector_levels(args.levels):
             print(f"{amplitude*1e3:4.0f} mV: det-rep {diff*1e3:7.2f} mV, amp_ok {ok:.2f} V")
+    if args.what == "compliance":
+        volts, tail, buf = compliance()
+        print("V out    " + " ".join(f"{v:7.2f}" for v in volts))
+        print("itail0   " + " ".join(f"{i*1e6:7.2f}" for i in tail) + "  uA at code 31")
+        print(f"ibuf0 {buf[0]*1e6:.2f} uA at 0.3 V, {buf[1]*1e6:.2f} uA at 0.9 V")
+    if args.what == "start":
+        for temp, vdd in ((None, None), (-40, 1.14), (125, 1.14)):
+            result, t_ok = cold_start(temp=temp, vdd=vdd)
+            print(f"{temp} C, {vdd} V: ok at {t_ok*1e9:.0f} ns; " + "; ".join(
+                f"from {start*1e6:.1f} us itail0 {final*1e6:.2f} uA settled in {settle*1e9:.0f} ns"
+                for start, final, settle in result))
     if args.what == "detector":
         print(f"differential input capacitance {detector_capacitance()*1e15:.2f} fF")
         up, down = detector_steps()
         print(f"amp_ok after a step 250 -> 450 mV: {up*1e9:.1f} ns, 450 -> 250 mV: {down*1e9:.1f} ns")
-        rise, fall = detector_sweep()
-        print(f"threshold rising {rise*1e3:.1f} mV, falling {fall*1e3:.1f} mV, mean {(rise+fall)/2*1e3:.1f} mV "
+        rise, fall = detector_sweep(temp=args.temp, vdd=args.vdd)
+        print(f"{args.temp} C, {args.vdd} V: threshold rising {rise*1e3:.1f} mV, falling {fall*1e3:.1f} mV, mean {(rise+fall)/2*1e3:.1f} mV "
               f"({((rise+fall)/2/0.35-1)*100:+.1f}% of 350 mV)")
     if args.what == "bandgap":
         dc = bandgap_dc()

@@ -13,7 +13,8 @@ FREF = 250e6
 NDIV = 32
 TARGET = FREF * NDIV
 TAIL_CODE = 16
-ICP_CODE = 3
+ICP_NOMINAL = 260e-6
+KVCO_NOMINAL = 120e6
 PRESET_ERROR = 60e-12
 STEP = 2.5e-12
 SHORT_RUN = 5e-9
@@ -32,6 +33,11 @@ def figure(name, value, unit=""):
 
 def note(text):
     print(f"# {text}", file=sys.stderr, flush=True)
+
+
+def icp_code(kvco):
+    """Pump code whose nominal current brings Icp x Kvco nearest the design's 260 uA x 120 MHz/V."""
+    return min(range(8), key=lambda code: abs((0.7 + 0.1 * code) * kvco - KVCO_NOMINAL))
 
 
 def code_sources(prefix, width, code):
@@ -53,7 +59,7 @@ def reference_source(edges):
     return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
 
 
-def top_deck(title, band, vctrl, tstop, ref_edges=(), enable_at=None, save=()):
+def top_deck(title, band, vctrl, tstop, icp=3, ref_edges=(), pump_on=False, save=()):
     """The whole IP on transistors with preset codes, vctrl and line amplitude."""
     vdd = ngspice.corner()["vdd"]
     lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
@@ -62,13 +68,15 @@ def top_deck(title, band, vctrl, tstop, ref_edges=(), enable_at=None, save=()):
         "Vss VSS 0 0",
         *code_sources("tail", 5, TAIL_CODE),
         *code_sources("band", 5, band),
-        *code_sources("icp", 3, ICP_CODE),
+        *code_sources("icp", 3, icp),
         "Vprecharge precharge 0 0",
     ]
-    if enable_at is None:
-        lines.append("Venable loop_enable 0 0")
+    # the pump is enabled at the operating point in every run, so that the divider chain starts in the
+    # same state, and open-loop runs turn it off 20 ps later
+    if pump_on:
+        lines.append("Venable loop_enable 0 {vdd}")
     else:
-        lines.append(f"Venable loop_enable 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {{vdd}})")
+        lines.append("Venable loop_enable 0 pwl(0 {vdd} 20p {vdd} 70p 0)")
     lines += reference_source(ref_edges)
     lines.append("Xtop ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0 icp2 icp1 icp0"
                  " precharge loop_enable lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
@@ -111,9 +119,9 @@ def run_top(name, **kwargs):
     return ngspice.read_table(folder / "wave.dat", signals)
 
 
-def open_loop(band, vctrl, tstop):
+def open_loop(band, vctrl, tstop, icp=3):
     """Line frequency and feedback edges with the pump off and vctrl held by its preset charge."""
-    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", band=band, vctrl=vctrl, tstop=tstop)
+    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", band=band, vctrl=vctrl, tstop=tstop, icp=icp)
     osc = v["v(xtop.p8)"] - v["v(xtop.n8)"]
     freq = measure.frequency(t, osc, 0.0, start=tstop - 3e-9)
     fb = measure.crossings(t, v["v(fb)"], ngspice.corner()["vdd"] / 2, "rise")
@@ -133,20 +141,22 @@ def choose_band():
 
 
 def preset(band, freq_mid):
-    """vctrl for 8 GHz at this band by secant steps on open-loop runs, and the feedback edges there."""
+    """vctrl for 8 GHz at this band by secant steps on open-loop runs, the pump code for the Kvco found,
+    and the feedback edges at that vctrl from a run with that code, so that its start matches the loop's."""
     other = 0.7 if freq_mid < TARGET else 0.5
     points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN)[0])]
+    icp = icp_code((points[1][1] - points[0][1]) / (points[1][0] - points[0][0]))
     for _ in range(3):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         slope = (f1 - f0) / (v1 - v0)
         vctrl = v1 + (TARGET - f1) / slope
         if not 0.3 <= vctrl <= 0.9:
             raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
-        freq, fb = open_loop(band, vctrl, PRESET_RUN)
+        freq, fb = open_loop(band, vctrl, PRESET_RUN, icp)
         points.append((vctrl, freq))
         note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
         if abs(freq - TARGET) < 0.5e6:
-            return vctrl, freq, slope, fb
+            return vctrl, freq, slope, icp, fb
     raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz after three steps")
 
 
@@ -154,13 +164,13 @@ def preset(band, freq_mid):
 
 def loop():
     band, freq_mid = choose_band()
-    vctrl, freq, kvco, fb = preset(band, freq_mid)
-    note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V")
-    settling(vctrl, freq, kvco)
-    transistor_cycles(band, vctrl, fb)
+    vctrl, freq, kvco, icp, fb = preset(band, freq_mid)
+    note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V, pump code {icp}")
+    settling(vctrl, freq, kvco, icp)
+    transistor_cycles(band, vctrl, fb, icp)
 
 
-def settling(vctrl, freq, kvco):
+def settling(vctrl, freq, kvco, icp):
     """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted."""
     vdd = ngspice.corner()["vdd"]
     first_fb = 2e-9
@@ -168,7 +178,7 @@ def settling(vctrl, freq, kvco):
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
         *code_sources("tail", 5, TAIL_CODE),
-        *code_sources("icp", 3, ICP_CODE),
+        *code_sources("icp", 3, icp),
         "Venable loop_enable 0 {vdd}",
         "Vprecharge precharge 0 0",
         f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p {0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})",
@@ -209,23 +219,22 @@ def settling(vctrl, freq, kvco):
     figure("phase_error_ps", measure.worst_phase_error(t, v["ref_in"], v["fb"], vdd / 2, last=10) * 1e12)
 
 
-def transistor_cycles(band, vctrl, fb):
+def transistor_cycles(band, vctrl, fb, icp):
     """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
 
-    # reference on a 250 MHz grid through a preset feedback edge after start-up, one edge early by the preset error
+    # reference on the preset feedback edges through start-up, then on a 250 MHz grid with one edge
+    # early by the preset error; the pump runs from the start, as it does in lock
     anchor = fb[fb > 4e-9][0]
-    first = anchor - period * np.floor((anchor - 1.5e-9) / period)
-    edges = [first + k * period for k in range(int((anchor - first) / period) + 13)]
-    kick = edges.index(min(edges, key=lambda e: abs(e - anchor))) + 1
+    edges = [edge for edge in fb if edge <= anchor] + [anchor + k * period for k in range(1, 13)]
+    kick = len(edges) - 12
     edges[kick] -= PRESET_ERROR
-    enable_at = edges[kick] - period / 2
     tstop = edges[kick + 10] + 0.5e-9
 
     save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]
-    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, ref_edges=edges,
-                   enable_at=enable_at, save=save)
+    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, icp=icp, ref_edges=edges, pump_on=True,
+                   save=save)
     ref, fbv = v["v(ref_in)"], v["v(fb)"]
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     errors = measure.phase_error(t, ref, fbv, vdd / 2)
@@ -234,7 +243,7 @@ def transistor_cycles(band, vctrl, fb):
     kicked = int(np.argmin(abs(ref_rises - edges[kick])))
     preset_error = errors[kicked]
     window = (ref_rises[kicked] - 0.2e-9, ref_rises[kicked + 10] - 0.2e-9)
-    figure("correction_ratio", correction(t, v, preset_error, window))
+    figure("correction_ratio", correction(t, v, preset_error, window, icp))
     figure("cycles_per_ref", measure.cycles_per_ref(t, v["v(xtop.p8)"] - v["v(xtop.n8)"], ref, 0.0, vdd / 2, last=10))
 
     start = ref_rises[-11]
@@ -244,44 +253,43 @@ def transistor_cycles(band, vctrl, fb):
     figure("power_mw", -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - start) * vdd * 1e3)
 
 
-def correction(t, v, preset_error, window):
+def correction(t, v, preset_error, window, icp_code):
     """Pump charge over the window from the filter's state, over Icp times the preset error."""
-    c1, c2 = filter_capacitance()
+    _, c1, c2 = filter_values()
     charge = c1 * v["v(xtop.xfilter.n1)"] + c2 * v["v(vctrl)"]
-    return measure.correction_ratio(t, np.gradient(charge, t), pump_current(), preset_error, window)
+    return measure.correction_ratio(t, np.gradient(charge, t), pump_current(icp_code), preset_error, window)
 
 
-def filter_capacitance():
-    """C1 and C2 of the loop filter at the corner, from its admittance at 10 kHz and 2 GHz."""
+def filter_values():
+    """R1, C1 and C2 of the loop filter at the corner, from its admittance at 10 kHz, 100 MHz and 2 GHz."""
+    control = []
+    for name, freq in (("ylow", 1e4), ("ymid", 1e8), ("yhigh", 2e9)):
+        control += [f"ac lin 1 {freq:g} {freq:g}", f"let {name}_im = imag(-i(Vprobe)) / (2 * pi * {freq:g})",
+                    f"let {name}_re = real(-i(Vprobe))", f"print {name}_im {name}_re"]
     deck = "\n".join(["* loop filter admittance"] + ngspice.header_lines() + [
         "Xfilter node 0 loop_filter",
         "Vprobe node 0 dc 0.6 ac 1",
         ".control",
         "set num_threads=1",
-        "ac lin 1 1e4 1e4",
-        "let ylow = imag(-i(Vprobe)) / (2 * pi * 1e4)",
-        "print ylow",
-        "ac lin 1 2e9 2e9",
-        "let yhigh = imag(-i(Vprobe)) / (2 * pi * 2e9)",
-        "print yhigh",
+        *control,
         "quit",
         ".endc",
         ".end",
     ]) + "\n"
     log = ngspice.run(deck, "filter", ngspice.workdir("filter"))
-    values = ngspice.measures(log, ["ylow", "yhigh"])
-    total, c2 = values["ylow"], values["yhigh"]
-    return total - c2, c2
+    values = ngspice.measures(log, ["ylow_im", "ymid_re", "yhigh_im"])
+    c2 = values["yhigh_im"]
+    return 1 / values["ymid_re"], values["ylow_im"] - c2, c2
 
 
-def pump_current():
+def pump_current(code):
     """Mean of the pump's up and down currents into vctrl held at 0.6 V."""
     currents = []
     for up, down in ((1, 0), (0, 1)):
         deck = "\n".join(["* pump current"] + ngspice.header_lines() + [
             "Vdd VDD 0 {vdd}",
             *code_sources("tail", 5, TAIL_CODE),
-            *code_sources("icp", 3, ICP_CODE),
+            *code_sources("icp", 3, code),
             "Xbandgap iref ok VDD 0 bandgap",
             "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
             *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
@@ -309,7 +317,48 @@ def pump_current():
 # Blocks bench
 
 def blocks():
-    raise SystemExit("blocks bench: not wired yet")
+    import osc
+    import spur
+    sys.path.insert(0, str(ngspice.ROOT / "model"))
+    import loop as loop_model
+
+    # trim at band 16 on the amplitude detector, upward from code 0
+    first = osc.first_trial_peak()
+    figure("peak_code16_v", first["peak_device_v"])
+    trimmed = osc.trim()
+    note(f"trim: codes {trimmed['codes_tried']}, detector {trimmed['detector']}, "
+         f"centre {trimmed['amp_centre_mv']:.0f} mV, search peak {trimmed['peak_device_v_search']:.3f} V")
+    figure("peak_trim_v", trimmed["peak_device_v_search"])
+    if trimmed["tail_code"] is None:
+        figure("amp_mid_mv", trimmed["amp_mid_mv"])
+        raise ngspice.SimulationError("no tail code reaches the detector's threshold")
+    code = trimmed["tail_code"]
+    figure("tail_code", code)
+    figure("amp_mid_mv", trimmed["amp_mid_mv"])
+    figure("tap_ratio", trimmed["tap_ratio"])
+
+    # tuning, start margin and the second mode
+    tuning = osc.tuning(tail_code=code)
+    figure("fmin_ghz", tuning["fmin_ghz"])
+    figure("fmax_ghz", tuning["fmax_ghz"])
+    figure("overlap_pct", tuning["overlap_pct"])
+    kvco = tuning["kvco_mhz_per_v"] * 1e6
+    figure("kvco_mhz_per_v", kvco / 1e6)
+    for row in tuning["table"]:
+        note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
+    figure("start_gain", osc.start_margin(tail_code=code)["start_gain"])
+    modes = osc.mode2_start()
+    figure("mode2_wins", modes["mode2_wins"])
+    figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
+
+    # detector, pump and filter with the measured gain, and the loop at that operating point
+    icp = icp_code(kvco)
+    figure("icp_code", icp)
+    figure("spur_dbc", spur.spur(kvco, code=icp)["spur_dbc"])
+    r1, c1, c2 = filter_values()
+    loop_figures = loop_model.figures(kvco, icp=pump_current(icp), r1=r1, c1=c1, c2=c2)
+    figure("bw_mhz", loop_figures["bw_mhz"])
+    figure("pm_deg", loop_figures["pm_deg"])
 
 
 def main():

@@ -80,26 +80,31 @@ def latest_before(times, limit):
 
 def divides(time, wave, vdd, frequency, start, stages=("d2",)):
     """True when every listed stage toggles at exactly its share of the input after START."""
-    periods = {"d2": 2, "xfbdiv.c4g": 2, "xfbdiv.c2g": 4, "xfbdiv.c1g": 8, "xfbdiv.c500m": 16, "fb": 32}
+    shares = {"d2": 2, "xfbdiv.c4g": 2, "xfbdiv.c2g": 4, "xfbdiv.c1g": 8, "xfbdiv.c500m": 16, "fb": RATIO}
     for stage in stages:
         level = 0.0 if stage == "d2" else vdd / 2
         edges = crossings(time, wave[stage], level)
         edges = edges[edges > start]
-        expected = periods[stage] / frequency
+        expected = shares[stage] / frequency
         if len(edges) < 3 or time[-1] - edges[-1] > 1.5 * expected:
             return False
-        if np.any(np.abs(np.diff(edges) - expected) > 0.05 * expected):
+        # a locked stage keeps the exact mean period, a free-running one drifts
+        periods = np.diff(edges)
+        if np.any(np.abs(periods - expected) > 0.03 * expected):
+            return False
+        if abs(periods.mean() - expected) > 0.002 * expected:
             return False
     return True
 
 
-def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=30e-9, settle=10e-9):
+def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=32e-9, settle=12e-9,
+                 name="divider_nominal"):
     """Ratio, input-to-fb delay and supply current from one run at the run's corner.
 
     The delay runs from the falling zero crossing of in_p - in_n that clocks the CML stage
     to the rising fb edge it causes at VDD/2.
     """
-    time, wave, corner = simulate(amplitude, frequency, stop, "divider_nominal")
+    time, wave, corner = simulate(amplitude, frequency, stop, name)
     vdd = corner["vdd"]
 
     # fb edges after settling
@@ -107,9 +112,8 @@ def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=30e
     fb = fb[fb > settle]
     if len(fb) < 3:
         raise ngspice.SimulationError(f"divider: {len(fb)} fb edges after {settle * 1e9:g} ns")
-    inputs = crossings(time, wave["in"], 0.0)
-    counted = np.count_nonzero((inputs >= fb[0]) & (inputs < fb[-1]))
-    ratio = counted / (len(fb) - 1)
+    # input cycles elapsed per fb cycle (the source frequency is exact)
+    ratio = (fb[-1] - fb[0]) * frequency / (len(fb) - 1)
     periods = np.diff(fb) * frequency
 
     # walk back from the last fb edge through each stage's triggering edge
@@ -120,6 +124,13 @@ def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=30e
     trigger = latest_before(crossings(time, wave["in"], 0.0, rising=False), edge)
     delay = fb[-1] - trigger
 
+    # duty of the first CMOS clock, which sets the TSPC pulse widths
+    rises = crossings(time, wave["xfbdiv.c4g"], vdd / 2)
+    falls = crossings(time, wave["xfbdiv.c4g"], vdd / 2, rising=False)
+    rises = rises[(rises > fb[0]) & (rises < fb[-1])]
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1]]
+    duty = np.mean(highs) * frequency / 2
+
     # supply over whole fb cycles
     window = (time >= fb[0]) & (time <= fb[-1])
     chain = -np.trapezoid(wave["ichain"][window], time[window]) / (fb[-1] - fb[0])
@@ -127,12 +138,13 @@ def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=30e
 
     return dict(
         corner=corner["name"],
-        deck="divider_nominal",
+        deck=name,
         amplitude_mv=amplitude * 1e3,
         ratio=ratio,
         fb_cycles=len(fb) - 1,
         fb_period_spread=float(periods.max() - periods.min()),
         delay_ps=delay * 1e12,
+        clock_duty=float(duty),
         chain_ma=chain * 1e3,
         idiv_ma=idiv * 1e3,
         power_mw=(chain + idiv) * vdd * 1e3,
@@ -165,4 +177,91 @@ def frequency_range(frequencies=(7.5e9, 8.5e9), amplitude=NOMINAL_AMPLITUDE, sto
     for frequency in frequencies:
         time, wave, corner = simulate(amplitude, frequency, stop, f"divider_{frequency / 1e9:g}g")
         result[frequency] = divides(time, wave, corner["vdd"], frequency, settle)
+    return result
+
+
+def tspc_divides(frequency=5e9, periods=40):
+    """Whether a tspc_divider loaded by the next stage halves a clock of FREQUENCY.
+
+    The clock comes through two inverters sized like the cml_to_cmos output, so its edges are
+    as slow as in the chain.
+    """
+    period = 1 / frequency
+    rise = 25e-12
+    lines = [f"* tspc_divider at {frequency / 1e9:g} GHz"]
+    lines += ngspice.header_lines()
+    lines += [
+        "",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vclk ideal 0 pulse(0 {{vdd}} 0 {rise} {rise} {period / 2 - rise} {period})",
+        "Xn1 clkb ideal VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1",
+        "Xp1 clkb ideal VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1",
+        "Xn2 clk clkb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1",
+        "Xp2 clk clkb VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1",
+        "Cwclk clk 0 2f",
+        "Xfirst clk half halfb VDD VSS tspc_divider",
+        "Cwhalf half 0 2f",
+        "Xnext half quarter quarterb VDD VSS tspc_divider",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 0.5p {periods * period:.4g} 0 0.5p",
+        "wrdata tspc.txt v(half) v(halfb) v(quarter)",
+        ".endc",
+        ".end",
+    ]
+    folder = ngspice.workdir("divider")
+    name = f"tspc_{frequency / 1e9:g}g"
+    ngspice.run("\n".join(lines) + "\n", name, folder)
+    time, wave = ngspice.read_table(folder / "tspc.txt", ["half", "halfb", "quarter"])
+    vdd = ngspice.corner()["vdd"]
+    start = periods * period / 2
+    for node, ratio in (("half", 2), ("quarter", 4)):
+        edges = crossings(time, wave[node], vdd / 2)
+        edges = edges[edges > start]
+        if len(edges) < 3 or np.any(np.abs(np.diff(edges) * frequency - ratio) > 0.05 * ratio):
+            return False
+        late = time > start
+        if wave[node][late].min() > 0.1 * vdd or wave[node][late].max() < 0.9 * vdd:
+            return False
+    # every out edge follows an opposite outb edge within half a clock period
+    for rising in (True, False):
+        out_edges = crossings(time, wave["half"], vdd / 2, rising)
+        outb_edges = crossings(time, wave["halfb"], vdd / 2, not rising)
+        out_edges = out_edges[out_edges > start]
+        outb_edges = outb_edges[outb_edges > start - period]
+        for edge in out_edges:
+            earlier = outb_edges[outb_edges < edge]
+            if not len(earlier) or edge - earlier[-1] > period / 2:
+                return False
+        if abs(len(outb_edges[outb_edges > start]) - len(out_edges)) > 1:
+            return False
+    return True
+
+
+def input_capacitance(frequency=LINE_FREQUENCY):
+    """Small-signal load of the divider on each side of node 8 (F), driven differentially."""
+    text, corner = deck(0.0, frequency, 1e-9)
+    text = text.replace(f"Rp sp in_p {SOURCE_OHMS}", "Vap in_p 0 dc {vdd} ac 0.5")
+    text = text.replace(f"Rn sn in_n {SOURCE_OHMS}", "Van in_n 0 dc {vdd} ac 0.5 180")
+    kept = [line for line in text.splitlines()
+            if not line.startswith(("Vp ", "Vn ", "tran ", "wrdata "))]
+    index = kept.index("set num_threads=1") + 1
+    kept[index:index] = [
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        f"let cside = imag(i(Vap)) / (2 * pi * {frequency:g} * 0.5)",
+        "print cside",
+    ]
+    log = ngspice.run("\n".join(kept) + "\n", "divider_input", ngspice.workdir("divider"))
+    return -ngspice.measures(log, ["cside"])["cside"]
+
+
+def figures():
+    """The divider's rows for the bench script at the run's corner (schematic)."""
+    result = characterise()
+    result["min_amplitude_mv"] = minimum_amplitude() * 1e3
+    result["supply_ma"] = result["chain_ma"] + result["idiv_ma"]
+    result["input_ff"] = input_capacitance() * 1e15
     return result

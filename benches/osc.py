@@ -12,7 +12,6 @@ import ngspice
 
 SECTIONS = 16
 CELLS = 8
-SEGMENT_NODES = range(1, 16, 2)
 TAP_NODES = (5, 7, 9, 11)
 CENTRE = 8
 
@@ -139,7 +138,7 @@ def _kick_lines(weights, charge, start=10e-12):
     return lines
 
 
-def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_scale=None, extra=()):
+def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_scale=None):
     ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl " + " ".join(f"itail{k}" for k in range(CELLS))
              + " band0 band1 band2 band3 band4 vdd 0")
     tail, source = _tail_lines(tail_code, vdd, tail_scale)
@@ -153,7 +152,7 @@ def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_sc
              f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
              *[f"V{name} {name} 0 {level}" for name, level in _levels(band, 5, "band", vdd).items()],
              *tail, *loads, *_kick_lines(kick_weights(1) if kick is None else kick, charge),
-             *extra, f"Xswo {ports} swo"]
+             f"Xswo {ports} swo"]
     return lines, source
 
 
@@ -185,9 +184,9 @@ def envelope(t, v, start, stop=None):
 # Tuning
 
 EDGE = 20e-12
-START_TIME = 3.0e-9
-DWELL = 1.1e-9
-MEASURE = 0.5e-9
+START_TIME = 2.5e-9
+DWELL = 1.0e-9
+MEASURE = 0.45e-9
 
 
 def _pwl(name, node, values, times):
@@ -199,9 +198,24 @@ def _pwl(name, node, values, times):
     return f"V{name} {node} 0 pwl({' '.join(points)})"
 
 
-def _sequence(folder, name, cases, vdd, tail_code):
-    """One transient through (vctrl, band) cases: a start, then DWELL on each, measured at its end."""
-    ends = [START_TIME + DWELL * k for k in range(len(cases))]
+def gray_order(codes):
+    """Band codes in Gray order, so each step switches one bit."""
+    return [code ^ (code >> 1) for code in range(codes)]
+
+
+def _sequence(folder, name, cases, vdd, tail_code, dwell=DWELL):
+    """One transient through (vctrl, band) cases: a start, then a dwell on each, measured at its end.
+
+    Switching one of the larger bank bits moves its switch nodes between VDD and ground through
+    their capacitors, which kicks the line and dips the amplitude, and the frequency follows the
+    amplitude for a nanosecond or two. Steps that switch bit 2 or above get twice the dwell.
+    """
+    ends, end = [], START_TIME
+    for index, (vctrl, band) in enumerate(cases):
+        if index:
+            changed = cases[index - 1][1] ^ band
+            end += dwell * (2 if changed >> 2 else 1)
+        ends.append(end)
     switches = ends[:-1]
     circuit, source = _circuit(cases[0][0], cases[0][1], tail_code, vdd)
     circuit = [line for line in circuit if not line.startswith(("Vband", "Vtune"))]
@@ -231,18 +245,22 @@ def overlap(table_low, table_high):
     return worst, where
 
 
-def tuning(tail_code=None, workers=4):
-    """Frequency at every band code at vctrl 0.3 and 0.9 V, and Kvco at mid vctrl in band 16."""
+def tuning(tail_code=None, workers=3):
+    """Frequency at every band code at vctrl 0.3 and 0.9 V, and Kvco at mid vctrl in band 16.
+
+    TAIL_CODE is the trimmed code; without it the trim runs first.
+    """
     vdd = ngspice.corner()["vdd"]
-    tail_code = TRIM_CODE_FIRST if tail_code is None else tail_code
+    tail_code = trim()["tail_code"] if tail_code is None else tail_code
     folder = ngspice.workdir("osc_tuning")
-    groups = {}
-    for vctrl in (0.3, 0.9):
-        for half in range(2):
-            groups[f"v{int(vctrl * 10)}_{half}"] = [(vctrl, band) for band in range(half * 16, half * 16 + 16)]
-    groups["v3_1"] += [(0.5, 16), (0.7, 16)]
+    groups = {f"v{int(vctrl * 10)}": [(vctrl, band) for band in gray_order(BAND_CODES)] for vctrl in (0.3, 0.9)}
+
+    # Kvco on its own, because the frequency follows the amplitude, which settles slowly after a band change
+    groups["kvco"] = [(0.5, 16), (0.7, 16)]
+    dwell = {"kvco": 2 * DWELL}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {name: pool.submit(_sequence, folder, name, cases, vdd, tail_code) for name, cases in groups.items()}
+        jobs = {name: pool.submit(_sequence, folder, name, cases, vdd, tail_code, dwell.get(name, DWELL))
+                for name, cases in groups.items()}
         runs = {name: job.result() for name, job in jobs.items()}
     rows = [row for name in groups for row in runs[name][0]]
 
@@ -254,7 +272,7 @@ def tuning(tail_code=None, workers=4):
     share, where = overlap(low, high)
     return dict(fmin_ghz=min(low + high), fmax_ghz=max(low + high), overlap_pct=100 * share,
                 overlap_code=where, kvco_mhz_per_v=(pick(0.7, 16)["f_ghz"] - pick(0.5, 16)["f_ghz"]) * 1e3 / 0.2,
-                tail_code=tail_code, tail_source=runs["v3_0"][1],
+                tail_code=tail_code, tail_source=runs["v3"][1],
                 table=[dict(band=b, f_low_ghz=low[b], f_high_ghz=high[b],
                             amplitude_low_v=pick(0.3, b)["amplitude_v"], amplitude_high_v=pick(0.9, b)["amplitude_v"])
                        for b in range(BAND_CODES)])
@@ -393,8 +411,10 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     one step.
     """
     tried = []
-    code = lowest
-    while code <= highest:
+    codes = list(range(lowest, highest + 1, step))
+    if codes[-1] != highest:
+        codes.append(highest)
+    for code in codes:
         tried.append(code)
         if decide_at(code):
             below = code - 1
@@ -403,7 +423,6 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
                 if decide_at(below):
                     return below, tried
             return code, tried
-        code += step
     return None, tried
 
 
@@ -423,7 +442,13 @@ def trim(detector=None, band=16):
 
     code, tried = trim_order(decide_at)
     if code is None:
-        raise ngspice.SimulationError("tail trim: no code reaches the amplitude target")
+        top = trials[tried[-1]]
+        return dict(tail_code=None, detector=detector.__name__, codes_tried=tried,
+                    trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
+                    amp_centre_mv=1e3 * top["amplitude_v"],
+                    amp_mid_mv=1e3 * min(top["amplitudes"]["tap7"], top["amplitudes"]["tap9"]),
+                    peak_line_v_search=max(trials[c]["peak_line_v"] for c in tried),
+                    peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
     final = trials[code]
     return dict(tail_code=code, tail_ma=final["tail_ma"], tail_source=final["tail_source"],
                 detector=detector.__name__, codes_tried=tried,
@@ -446,22 +471,27 @@ def first_trial_peak(tail_code=TRIM_CODE_FIRST):
 
 # Start margin
 
-MARGIN_CHARGE = 0.05e-15
-MARGIN_TIME = 3.0e-9
+MARGIN_CHARGE = 1.5e-15
+MARGIN_TIME = 2.2e-9
 
 
 def _growth_rate(t, v, start, stop):
-    """Exponential rate of the envelope (per second) from the peaks of |v| between start and stop."""
+    """Exponential rate (per second) of the line-frequency tone, fitted in two-period windows."""
     w = _window(t, start, stop)
-    time, value = t[w], np.abs(v[w])
-    peaks = np.flatnonzero((value[1:-1] > value[:-2]) & (value[1:-1] >= value[2:])) + 1
-    if peaks.size < 6:
-        raise measure.MeasurementError("too few envelope peaks for a growth rate")
-    slope, _ = np.polyfit(time[peaks], np.log(value[peaks]), 1)
+    f = measure.frequency(t[w], v[w], 0.0)
+    edges = np.arange(t[w][0], t[w][-1] - 2 / f, 2 / f)
+    if edges.size < 3:
+        raise measure.MeasurementError("too few windows for a growth rate")
+    centres, amplitudes = [], []
+    for edge in edges:
+        inside = (t >= edge) & (t <= edge + 2 / f)
+        centres.append(edge + 1 / f)
+        amplitudes.append(measure.tone_amplitude(t[inside], v[inside], f))
+    slope, _ = np.polyfit(centres, np.log(amplitudes), 1)
     return float(slope)
 
 
-def start_margin(tail_code, fraction=0.8, band=16, vctrl=VCTRL_MID):
+def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
     """Cell gain over total loss at FRACTION of the trimmed tail current, from two tiny-kick envelopes.
 
     One run has the tails at FRACTION of the bias's current at TAIL_CODE and grows at rate
@@ -471,21 +501,53 @@ def start_margin(tail_code, fraction=0.8, band=16, vctrl=VCTRL_MID):
     """
     vdd = ngspice.corner()["vdd"]
     folder = ngspice.workdir("osc_margin")
+    tail_code = trim()["tail_code"] if tail_code is None else tail_code
     trimmed = trial(tail_code, band=band, vctrl=vctrl, name=f"margin_trim_t{tail_code:02d}")
     per_segment = trimmed["tail_ma"] * 1e-3 / CELLS / 4
     rates = {}
-    for label, scale in (("on", fraction), ("off", 0.0)):
+    # The passive line starts ten times higher, so the divider's own free-running pull stays small beside it.
+    for label, scale, charge, window in (("on", fraction, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME)),
+                                         ("off", 0.0, 10 * MARGIN_CHARGE, (0.3e-9, 1.4e-9))):
         current = per_segment * scale
-        circuit, _ = _circuit(vctrl, band, tail_code, vdd, charge=MARGIN_CHARGE, tail_scale=[1.0] * CELLS)
+        circuit, _ = _circuit(vctrl, band, tail_code, vdd, charge=charge, tail_scale=[1.0] * CELLS)
         circuit = [line for line in circuit if not line.startswith("Itail")]
         circuit += [f"Itail{k} vdd itail{k} {current:.6g}" for k in range(CELLS)]
         name = f"margin_{label}"
-        control = [_tran(MARGIN_TIME), f"wrdata {name}.txt v(p8,n8)"]
+        control = [_tran(window[1]), f"wrdata {name}.txt v(p8,n8)"]
         ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
         t, s = ngspice.read_table(folder / f"{name}.txt", ["centre"])
-        rates[label] = _growth_rate(t, s["centre"], 0.8e-9, MARGIN_TIME)
+        rates[label] = _growth_rate(t, s["centre"], *window)
     if rates["off"] >= 0:
         raise measure.MeasurementError("the line without gain does not decay")
     return dict(start_gain=1 + rates["on"] / -rates["off"], growth_per_ns=rates["on"] * 1e-9,
                 decay_per_ns=-rates["off"] * 1e-9, tail_ma=trimmed["tail_ma"] * fraction,
                 method="envelope growth of a tiny kick against the decay with the tails off")
+
+
+MIXED_KICK = {5: 0.37, 7: -0.81, 9: 0.55, 11: 0.12}
+MODE2_TIME = 7e-9
+
+
+def mode2_start(tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID):
+    """Which mode holds after a start in mode 2, and after a small mixed kick, at TAIL_CODE.
+
+    Returns the fundamental over the 16 GHz amplitude at tap 5 at the end of each start and
+    mode2_wins = 1 when mode 2 is the larger after either.
+    """
+    starts = {"mode2": dict(mode=2, charge=KICK_CHARGE), "mixed": dict(mode=MIXED_KICK, charge=KICK_CHARGE / 20)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {label: pool.submit(mode_start, spec["mode"], tail_code=tail_code, band=band, vctrl=vctrl,
+                                   charge=spec["charge"], stop=MODE2_TIME, name=f"{label}_t{tail_code:02d}")
+                for label, spec in starts.items()}
+        runs = {label: job.result() for label, job in jobs.items()}
+    result = dict(tail_code=tail_code)
+    wins = 0
+    for label, run in runs.items():
+        ratio = run["tap5_mode1_v"] / max(run["tap5_mode2_v"], 1e-9)
+        result[f"{label}_fundamental_over_mode2"] = ratio
+        result[f"{label}_mode1_mv"] = 1e3 * run["tap5_mode1_v"]
+        result[f"{label}_mode2_mv"] = 1e3 * run["tap5_mode2_v"]
+        result[f"{label}_mode2_ghz"] = run["tap5_mode2_ghz"]
+        wins |= ratio < 1
+    result["mode2_wins"] = int(wins)
+    return result

@@ -13,14 +13,14 @@ N = 32
 FREF = 250e6
 VMID = 0.6
 ICP_CODE = 3
-SETTLE = 300e-9
-WINDOW = 50
+SETTLE = 200e-9
+WINDOW = 25
 
 
 def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
     """Transistor pfd, charge_pump and loop_filter closed through a phase integrator for the oscillator."""
     stop = settle + cycles / FREF
-    bits = " ".join("{vdd}" if code >> k & 1 else "0" for k in (2, 1, 0))
+    level = ["{vdd}" if code >> bit & 1 else "0" for bit in range(3)]
     return "\n".join([
         "* reference spur, pfd + charge_pump + loop_filter in lock",
         *ngspice.header_lines(),
@@ -30,9 +30,9 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
         "Ibias pbias 0 26u",
         "XMB1 pbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1",
         "XMB2 iref pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1",
-        f"Vcode code2 0 {bits.split()[0]}",
-        f"Vcode1 code1 0 {bits.split()[1]}",
-        f"Vcode0 code0 0 {bits.split()[2]}",
+        f"Vcode2 code2 0 {level[2]}",
+        f"Vcode1 code1 0 {level[1]}",
+        f"Vcode0 code0 0 {level[0]}",
         "Ven enable 0 {vdd}",
         "",
         "* oscillator and divider as a phase integrator, phase in cycles of fref",
@@ -59,7 +59,6 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
         "set num_threads=1",
         f"tran 2p {stop:.6g} 0 5p",
         f"meas tran vavg avg v(vctrl) from={settle:.6g} to={stop:.6g}",
-        f"meas tran vpp pp v(vctrl) from={settle:.6g} to={stop:.6g}",
         f"meas tran iavg avg i(vdd) from={settle:.6g} to={stop:.6g}",
         "wrdata spur.txt v(vctrl) v(ref) v(fb)",
         ".endc",
@@ -68,31 +67,40 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
     ])
 
 
-def tones(time, signal, start, cycles=WINDOW, harmonics=5, step=1e-12):
-    """Amplitudes at fref and its harmonics over whole cycles from START, after removing a linear drift."""
+def detrended(time, signal, start, cycles=WINDOW, step=1e-12):
+    """Signal on a uniform grid over whole cycles from START, less its linear drift."""
     grid = start + np.arange(int(round(cycles / FREF / step))) * step
     if time[0] > grid[0] or time[-1] < grid[-1]:
         raise ngspice.SimulationError("waveform does not cover the analysis window")
     values = np.interp(grid, time, signal)
-    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
+    return grid, values - np.polyval(np.polyfit(grid, values, 1), grid)
+
+
+def tones(time, signal, start, cycles=WINDOW, harmonics=5):
+    """Amplitudes at fref and its harmonics over the window.
+
+    A Hann window keeps the loop's own slow settling out of the fref bins.
+    """
+    grid, values = detrended(time, signal, start, cycles)
+    window = np.hanning(len(grid))
     result = []
     for k in range(1, harmonics + 1):
         phasor = np.exp(-2j * np.pi * k * FREF * grid)
-        result.append(2 * abs(np.mean(values * phasor)))
+        result.append(float(2 * abs(np.mean(values * window * phasor)) / np.mean(window)))
     return result
 
 
 def edge_offset(time, ref, fb, start, vdd):
-    """Mean fb rising edge minus ref rising edge (s) over the window."""
+    """Mean fb rising edge minus the nearest ref rising edge (s), over ref edges after START."""
     def rising(signal):
         above = signal > vdd / 2
         index = np.nonzero(~above[:-1] & above[1:])[0]
         t0, t1 = time[index], time[index + 1]
         v0, v1 = signal[index], signal[index + 1]
-        edges = t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
-        return edges[edges > start]
+        return t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
 
     r, f = rising(ref), rising(fb)
+    r = r[r > start]
     if len(r) < 10 or len(f) < 10:
         raise ngspice.SimulationError("too few edges in the window")
     nearest = f[np.argmin(abs(f[None, :] - r[:, None]), axis=1)]
@@ -110,7 +118,7 @@ def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
     """Run the lock deck with the measured Kvco (Hz/V); return the spur and the ripple it comes from."""
     folder = folder or ngspice.workdir("spur")
     log = ngspice.run(deck(kvco_hz_per_v, vmid, code), "spur", folder)
-    found = ngspice.measures(log, ["vavg", "vpp", "iavg"])
+    found = ngspice.measures(log, ["vavg", "iavg"])
     time, waves = ngspice.read_table(f"{folder}/spur.txt", ["vctrl", "ref", "fb"])
     amplitudes = tones(time, waves["vctrl"], SETTLE)
     vdd = ngspice.corner()["vdd"]
@@ -118,7 +126,7 @@ def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
         spur_dbc=spur_dbc(amplitudes[0], kvco_hz_per_v),
         ripple_mv=1e3 * amplitudes[0],
         harmonics_mv=[1e3 * a for a in amplitudes],
-        ripple_pp_mv=1e3 * found["vpp"],
+        ripple_pp_mv=1e3 * float(np.ptp(detrended(time, waves["vctrl"], SETTLE)[1])),
         vctrl=found["vavg"],
         offset_ps=1e12 * edge_offset(time, waves["ref"], waves["fb"], SETTLE, vdd),
         supply_ua=-1e6 * found["iavg"],

@@ -21,11 +21,11 @@ T {8 units, 54 mV of dVbe at 27 C} 240 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R1 w=1u l=51u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l7 lab=vb}
 C {lab_pin.sym} 400 630 0 0 {name=l8 lab=vq}
-T {dVbe/R1 = 4 uA PTAT} 420 540 0 0 0.2 0.2 {}
+T {dVbe/R1, 4.6 uA PTAT at 27 C} 420 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2A w=0.5u l=220u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l9 lab=va}
 C {lab_pin.sym} 600 630 0 0 {name=l10 lab=VSS}
-T {Vbe/R2 = 6 uA CTAT, ratio R2/R1 sets the zero TC} 620 540 0 0 0.2 0.2 {}
+T {Vbe/R2, 6.7 uA CTAT, R2/R1 set for zero TC of the sum} 620 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R2B w=0.5u l=220u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} 800 630 0 0 {name=l12 lab=VSS}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 1020 570 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1020 630 0 0 {name=l14 lab=va}
 C {lab_pin.sym} 980 600 0 0 {name=l15 lab=vpg}
 C {lab_pin.sym} 1020 600 0 0 {name=l16 lab=VDD}
-T {10 uA branch, low Vov for 0.24 V of headroom at -40 C and 1.14 V} 1040 540 0 0 0.2 0.2 {}
+T {11 uA branch, low Vov for 0.28 V of headroom at -40 C and 1.14 V} 1040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MP2 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 570 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1220 630 0 0 {name=l18 lab=vb}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1420 570 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1420 630 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 1380 600 0 0 {name=l23 lab=vpg}
 C {lab_pin.sym} 1420 600 0 0 {name=l24 lab=VDD}
-T {20 uA to the bias cell} 1440 540 0 0 0.2 0.2 {}
+T {20 uA to the bias cell, width set by simulation} 1440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1600 630 0 0 {name=l26 lab=vpg}
@@ -150,3 +150,11 @@ C {lab_pin.sym} 1020 1030 0 0 {name=l88 lab=ok}
 C {lab_pin.sym} 980 1000 0 0 {name=l89 lab=okb}
 C {lab_pin.sym} 1020 1000 0 0 {name=l90 lab=VDD}
 T {output inverter} 1040 940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1000 0 0 {name=Cw1 m=1 value=15f}
+C {lab_pin.sym} 1200 970 0 0 {name=l91 lab=iref}
+C {lab_pin.sym} 1200 1030 0 0 {name=l92 lab=VSS}
+T {100 um to the bias cell, 0.15 fF/um} 1220 940 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1000 0 0 {name=Cw2 m=1 value=30f}
+C {lab_pin.sym} 1400 970 0 0 {name=l93 lab=ok}
+C {lab_pin.sym} 1400 1030 0 0 {name=l94 lab=VSS}
+T {200 um to the controller, 0.15 fF/um} 1420 940 0 0 0.2 0.2 {}

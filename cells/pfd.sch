@@ -17,7 +17,7 @@ C {lab_pin.sym} 220 430 0 0 {name=l1 lab=xu}
 C {lab_pin.sym} 180 400 2 0 {name=l2 lab=rst}
 C {lab_pin.sym} 220 370 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 400 0 0 {name=l4 lab=VDD}
-T {minimum, opens precharge during reset} 140 445 0 0 0.2 0.2 {}
+T {minimum, cuts the precharge path during reset} 140 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=MCu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 430 0 0 {name=l5 lab=nu}
 C {lab_pin.sym} 440 400 2 0 {name=l6 lab=ref}
@@ -60,36 +60,36 @@ C {lab_pin.sym} 2000 400 2 0 {name=l30 lab=qbu}
 C {lab_pin.sym} 2040 370 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 2040 400 0 0 {name=l32 lab=VDD}
 T {pull-up of the same stage} 1960 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNBu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNBu l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 570 0 0 {name=l33 lab=upb}
 C {lab_pin.sym} 180 600 2 0 {name=l34 lab=upi}
 C {lab_pin.sym} 220 630 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l36 lab=VSS}
-T {4/8u, main PMOS switch gate (16u)} 140 645 0 0 0.2 0.2 {}
+T {8/8u main PMOS switch, strong pull-down trimmed to centre the lock offset over vctrl} 140 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 600 0 0 {name=MPBu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 630 0 0 {name=l37 lab=upb}
 C {lab_pin.sym} 440 600 2 0 {name=l38 lab=upi}
 C {lab_pin.sym} 480 570 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 480 600 0 0 {name=l40 lab=VDD}
 T {pull-up of the same stage} 400 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MTNu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MNAu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 570 0 0 {name=l41 lab=up}
-C {lab_pin.sym} 700 600 2 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 740 630 0 0 {name=l43 lab=upi}
+C {lab_pin.sym} 700 600 2 0 {name=l42 lab=upb}
+C {lab_pin.sym} 740 630 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 740 600 0 0 {name=l44 lab=VSS}
-T {pass gate, dummy PMOS switch, about one stage} 660 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MTPu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4/8u, dummy PMOS switch after upb, so the up current starts and ends on edges of equal slope} 660 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MPAu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 630 0 0 {name=l45 lab=up}
-C {lab_pin.sym} 960 600 2 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=upi}
+C {lab_pin.sym} 960 600 2 0 {name=l46 lab=upb}
+C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1000 600 0 0 {name=l48 lab=VDD}
-T {pass gate, PMOS half} 920 645 0 0 0.2 0.2 {}
+T {pull-up of the same stage} 920 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MRd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 630 0 0 {name=l49 lab=xd}
 C {lab_pin.sym} 1220 600 2 0 {name=l50 lab=rst}
 C {lab_pin.sym} 1260 570 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 1260 600 0 0 {name=l52 lab=VDD}
-T {minimum, opens precharge during reset} 1180 645 0 0 0.2 0.2 {}
+T {minimum, cuts the precharge path during reset} 1180 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=nd}
 C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=fb}
@@ -137,8 +137,8 @@ C {lab_pin.sym} 1260 770 0 0 {name=l81 lab=dnb}
 C {lab_pin.sym} 1220 800 2 0 {name=l82 lab=dni}
 C {lab_pin.sym} 1260 830 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1260 800 0 0 {name=l84 lab=VSS}
-T {2/4u, dummy NMOS switch and the last stage} 1180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MPBd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {2/12u dummy NMOS switch, strong pull-up ends the down current early} 1180 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MPBd l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 830 0 0 {name=l85 lab=dnb}
 C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=dni}
 C {lab_pin.sym} 1520 770 0 0 {name=l87 lab=VDD}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1780 770 0 0 {name=l89 lab=dn}
 C {lab_pin.sym} 1740 800 2 0 {name=l90 lab=dnb}
 C {lab_pin.sym} 1780 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1780 800 0 0 {name=l92 lab=VSS}
-T {2/3u, trimmed so up and down charge cancel at zero phase error} 1700 845 0 0 0.2 0.2 {}
+T {2/3u, main NMOS switch, one stage after dnb} 1700 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MPCd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 830 0 0 {name=l93 lab=dn}
 C {lab_pin.sym} 2000 800 2 0 {name=l94 lab=dnb}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1780 970 0 0 {name=l121 lab=r2}
 C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=r1}
 C {lab_pin.sym} 1780 1030 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VSS}
-T {delay stage, pulses near 280 ps clear the pump turn-on} 1700 1045 0 0 0.2 0.2 {}
+T {delay stage, reset pulses of 170 ps or more clear the pump turn-on} 1700 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1030 0 0 {name=l125 lab=r2}
 C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=r1}

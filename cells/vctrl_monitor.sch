@@ -35,20 +35,20 @@ C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RL5 w=1u l=38u model=rppd body=VSS spi
 C {lab_pin.sym} 1500 370 0 0 {name=l11 lab=t1}
 C {lab_pin.sym} 1500 430 0 0 {name=l12 lab=VSS}
 T {ladder segment} 1440 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1760 400 0 0 {name=RBN w=0.5u l=78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 400 0 0 {name=RBN w=0.5u l=76u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 370 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1760 430 0 0 {name=l14 lab=nb}
-T {sets 4 uA into the NMOS diode} 1700 445 0 0 0.2 0.2 {}
+T {rhigh 225 kohm, about 4 uA into the NMOS diode} 1700 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 400 0 0 {name=MBN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 370 0 0 {name=l15 lab=nb}
 C {lab_pin.sym} 2000 400 2 0 {name=l16 lab=nb}
 C {lab_pin.sym} 2040 430 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 2040 400 0 0 {name=l18 lab=VSS}
 T {NMOS tail reference} 1960 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=RBP w=0.5u l=78u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 600 0 0 {name=RBP w=0.5u l=54u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 570 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} 200 630 0 0 {name=l20 lab=VSS}
-T {sets 4 uA out of the PMOS diode} 140 645 0 0 0.2 0.2 {}
+T {rhigh 160 kohm, about 4 uA out of the PMOS diode} 140 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 600 0 0 {name=MBP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 630 0 0 {name=l21 lab=pb}
 C {lab_pin.sym} 440 600 2 0 {name=l22 lab=pb}
@@ -90,12 +90,13 @@ C {lab_pin.sym} 2040 570 0 0 {name=l45 lab=Mx}
 C {lab_pin.sym} 2000 600 2 0 {name=l46 lab=Mo}
 C {lab_pin.sym} 2040 630 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 2040 600 0 0 {name=l48 lab=VSS}
-T {long channel limits crowbar at the OTA swing} 1960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MPM6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {trips near the balanced OTA output, long channel limits crowbar} 1960 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MPM6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 830 0 0 {name=l49 lab=Mx}
 C {lab_pin.sym} 180 800 2 0 {name=l50 lab=Mo}
 C {lab_pin.sym} 220 770 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 220 800 0 0 {name=l52 lab=VDD}
+T {pull-up of the same stage} 140 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 800 0 0 {name=MNM7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 770 0 0 {name=l53 lab=mid}
 C {lab_pin.sym} 440 800 2 0 {name=l54 lab=Mx}
@@ -107,6 +108,7 @@ C {lab_pin.sym} 740 830 0 0 {name=l57 lab=mid}
 C {lab_pin.sym} 700 800 2 0 {name=l58 lab=Mx}
 C {lab_pin.sym} 740 770 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 740 800 0 0 {name=l60 lab=VDD}
+T {pull-up of the same stage} 660 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 800 0 0 {name=MH1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 770 0 0 {name=l61 lab=Ha}
 C {lab_pin.sym} 960 800 2 0 {name=l62 lab=vctrl}
@@ -142,12 +144,13 @@ C {lab_pin.sym} 220 970 0 0 {name=l81 lab=Hx}
 C {lab_pin.sym} 180 1000 2 0 {name=l82 lab=Ho}
 C {lab_pin.sym} 220 1030 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 220 1000 0 0 {name=l84 lab=VSS}
-T {long channel limits crowbar at the OTA swing} 140 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=MPH6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {trips near the balanced OTA output, long channel limits crowbar} 140 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=MPH6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 1030 0 0 {name=l85 lab=Hx}
 C {lab_pin.sym} 440 1000 2 0 {name=l86 lab=Ho}
 C {lab_pin.sym} 480 970 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 480 1000 0 0 {name=l88 lab=VDD}
+T {pull-up of the same stage} 400 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MNH7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 970 0 0 {name=l89 lab=high}
 C {lab_pin.sym} 700 1000 2 0 {name=l90 lab=Hx}
@@ -159,6 +162,7 @@ C {lab_pin.sym} 1000 1030 0 0 {name=l93 lab=high}
 C {lab_pin.sym} 960 1000 2 0 {name=l94 lab=Hx}
 C {lab_pin.sym} 1000 970 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1000 1000 0 0 {name=l96 lab=VDD}
+T {pull-up of the same stage} 920 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=ML1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1030 0 0 {name=l97 lab=La}
 C {lab_pin.sym} 1220 1000 2 0 {name=l98 lab=t2}
@@ -189,17 +193,18 @@ C {lab_pin.sym} 180 1200 2 0 {name=l114 lab=pb}
 C {lab_pin.sym} 220 1170 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 220 1200 0 0 {name=l116 lab=VDD}
 T {4 uA tail} 140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MNL6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MNL6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 1170 0 0 {name=l117 lab=Lx}
 C {lab_pin.sym} 440 1200 2 0 {name=l118 lab=Lo}
 C {lab_pin.sym} 480 1230 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 480 1200 0 0 {name=l120 lab=VSS}
-T {long channel limits crowbar at the OTA swing} 400 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPL6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {trips near the balanced OTA output, long channel limits crowbar} 400 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPL6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1230 0 0 {name=l121 lab=Lx}
 C {lab_pin.sym} 700 1200 2 0 {name=l122 lab=Lo}
 C {lab_pin.sym} 740 1170 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 740 1200 0 0 {name=l124 lab=VDD}
+T {pull-up of the same stage} 660 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNL7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1170 0 0 {name=l125 lab=low}
 C {lab_pin.sym} 960 1200 2 0 {name=l126 lab=Lx}
@@ -211,6 +216,7 @@ C {lab_pin.sym} 1260 1230 0 0 {name=l129 lab=low}
 C {lab_pin.sym} 1220 1200 2 0 {name=l130 lab=Lx}
 C {lab_pin.sym} 1260 1170 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 1260 1200 0 0 {name=l132 lab=VDD}
+T {pull-up of the same stage} 1180 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 1170 0 0 {name=l133 lab=prechargeb}
 C {lab_pin.sym} 1480 1200 2 0 {name=l134 lab=precharge}
@@ -222,6 +228,7 @@ C {lab_pin.sym} 1780 1230 0 0 {name=l137 lab=prechargeb}
 C {lab_pin.sym} 1740 1200 2 0 {name=l138 lab=precharge}
 C {lab_pin.sym} 1780 1170 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 1780 1200 0 0 {name=l140 lab=VDD}
+T {pull-up of the same stage} 1700 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1170 0 0 {name=l141 lab=vctrl}
 C {lab_pin.sym} 2000 1200 2 0 {name=l142 lab=precharge}

@@ -1,4 +1,14 @@
-"""Line constants and sizing for the standing-wave oscillator."""
+"""Line constants and sizing for the standing-wave oscillator.
+
+L' and C' of the differential TopMetal2 pair come from the coupled-microstrip closed form of
+Garg and Bahl, "Characteristics of Coupled Microstriplines" (IEEE Trans. MTT, 1979), built on
+the single-strip formulas and thickness correction of Hammerstad and Jensen, "Accurate Models
+for Microstrip Computer-Aided Design" (IEEE MTT-S Symposium, 1980). The slotted Metal1 shield
+is taken as a solid ground and the strips as microstrip with air above, so the passivation over
+TopMetal2 is left out and C' is a little low. Length, cell count and gain per cell follow
+equation (3) of O'Mahony, Yue, Horowitz and Wong, "A 10-GHz Global Clock Distribution Using
+Coupled Standing-Wave Oscillators", Section II, with the cells and loads measured in ngspice.
+"""
 
 import cmath
 import math
@@ -28,10 +38,14 @@ F_OSC = 8.0e9
 Q_LINE = 10.0
 SECTIONS = 16
 CELLS = 8
+
 TC1 = 3.8e-3
 
+# Bias outputs feeding each segment's tail, nodes 1 to 15 (swo puts the gain in the centre four)
+TAIL_SHARE = {1: 0.0, 3: 0.0, 5: 2.0, 7: 2.0, 9: 2.0, 11: 2.0, 13: 0.0, 15: 0.0}
+
 # Trimmed tail current of the whole line at typical and the centre amplitude it gives, from the trim bench
-I_TRIM = 2.25e-3
+I_TRIM = 2.28e-3
 A_TRIM = 0.35
 
 # Loads outside the cells on the 16-section ladder: tap buffers at 5 7 9 11, divider and detector at 8
@@ -93,6 +107,7 @@ def line_constants(temp=27.0):
 
 
 def weights(node):
+    """Mode-1 weight of a load at a ladder node, 2 sin^2(pi x / l)."""
     return 2 * math.sin(math.pi * node / SECTIONS) ** 2
 
 
@@ -110,21 +125,29 @@ def _bench(title, lines, control):
 
 
 def measure_cell_small(itail_total):
-    """Differential g_d and c_d of one swo_segment at F_OSC, band 16, vctrl 0.6 V, from an AC run."""
-    lines = _segment_lines(0, itail_total / CELLS / 4, "dc {vdd} ac 0.5", "dc {vdd} ac 0.5 180")
-    control = [f"ac lin 1 {F_OSC:g} {F_OSC:g}",
-               "let y = (i(Vn0) - i(Vp0)) / 2",
-               "let gd = -real(y)",
-               f"let cd = imag(y) / (2 * pi * {F_OSC:g})",
-               "print gd cd"]
+    """Small-signal g_d and c_d at F_OSC of the segments at nodes 1, 3, 5 and 7, each at its tail share."""
+    nodes = (1, 3, 5, 7)
+    lines, control = [], [f"ac lin 1 {F_OSC:g} {F_OSC:g}"]
+    for node in nodes:
+        lines += _segment_lines(node, itail_total / CELLS / 4 * TAIL_SHARE[node],
+                                "dc {vdd} ac 0.5", "dc {vdd} ac 0.5 180")
+        control += [f"let y{node} = (i(Vn{node}) - i(Vp{node})) / 2",
+                    f"let gd{node} = -real(y{node})",
+                    f"let cd{node} = imag(y{node}) / (2 * pi * {F_OSC:g})",
+                    f"print gd{node}", f"print cd{node}"]
     log = ngspice.run(_bench("swo_segment small-signal admittance", lines, control),
                       "segment_ac", ngspice.workdir("line"))
-    found = ngspice.measures(log, ["gd", "cd"])
-    return found["gd"], found["cd"]
+    found = ngspice.measures(log, [f"{kind}{node}" for node in nodes for kind in ("gd", "cd")])
+    return {node: (found[f"gd{node}"], found[f"cd{node}"]) for node in nodes}
+
+
+def weighted(cells, index):
+    """Average of one figure over the cells with the mode-1 weights 2 sin^2(pi x / l)."""
+    return sum(weights(node) * cells[node][index] for node in cells) / sum(weights(node) for node in cells)
 
 
 def measure_cell_large(itail_total, centre_amplitude):
-    """Describing-function g_d and c_d of the segment at each odd node's share of the centre amplitude.
+    """Describing-function g_d and c_d of the segment at each odd node's amplitude and tail current.
 
     One transient drives four segments, one per mirror pair of positions, with a differential sine
     at F_OSC and reads the fundamental of each segment's line current.
@@ -134,7 +157,7 @@ def measure_cell_large(itail_total, centre_amplitude):
     lines = []
     for node in nodes:
         half = centre_amplitude / 2 * math.sin(math.pi * node / SECTIONS)
-        lines += _segment_lines(node, itail_total / CELLS / 4,
+        lines += _segment_lines(node, itail_total / CELLS / 4 * TAIL_SHARE[node],
                                 f"dc {{vdd}} sin({{vdd}} {half:.5g} {F_OSC:g})",
                                 f"dc {{vdd}} sin({{vdd}} {-half:.5g} {F_OSC:g})")
     control = [f"tran {step:.4g} {cycles / F_OSC:.4g} 0 {step:.4g}",
@@ -204,23 +227,24 @@ def main():
     print(f"Z0 = {line['z0']:.1f} ohm differential, effective permittivity {line['eps_eff']:.2f}, "
           f"bare half wave {C0 / math.sqrt(line['eps_eff']) / (2 * F_OSC) * 1e3:.2f} mm")
 
-    gd_small, cd_small = measure_cell_small(I_TRIM)
-    gd_start, cd_start = measure_cell_small(0.8 * I_TRIM)
+    small = measure_cell_small(I_TRIM)
+    start = measure_cell_small(0.8 * I_TRIM)
     cells = measure_cell_large(I_TRIM, A_TRIM)
-    weight_sum = sum(weights(node) for node in cells)
-    gd = sum(weights(node) * cells[node][0] for node in cells) / weight_sum
-    cd = sum(weights(node) * cells[node][1] for node in cells) / weight_sum
+    gd_small, cd_small = weighted(small, 0), weighted(small, 1)
+    gd_start = weighted(start, 0)
+    gd, cd = weighted(cells, 0), weighted(cells, 1)
+    print(f"cells at {I_TRIM * 1e3:.3g} mA total, small signal, weighted: g_d = {gd_small * 1e3:.3f} mS, "
+          f"c_d = {cd_small * 1e15:.1f} fF; at 0.8 of it: g_d = {gd_start * 1e3:.3f} mS")
+    for node, (g, c) in cells.items():
+        print(f"cell at node {node} and {SECTIONS - node}, {TAIL_SHARE[node] * I_TRIM / CELLS * 1e3:.3f} mA, "
+              f"{A_TRIM * math.sin(math.pi * node / SECTIONS) * 1e3:.0f} mV: "
+              f"g_d = {g * 1e3:.3f} mS, c_d = {c * 1e15:.1f} fF")
+    print(f"cells at {A_TRIM * 1e3:.0f} mV centre amplitude, weighted: g_d = {gd * 1e3:.3f} mS, c_d = {cd * 1e15:.1f} fF")
     loads = measure_loads()
     fixed = [(loads["tap"], node) for node in TAP_NODES] + [(loads["divider"], CENTRE), (loads["detector"], CENTRE)]
     fixed += [((0.0, SNUBBER_C), node) for node in SNUBBER_NODES]
     c_fixed = sum(c * weights(node) for (g, c), node in fixed)
     g_fixed = sum(g * weights(node) for (g, c), node in fixed)
-    print(f"cell at {I_TRIM * 1e3:.3g} mA total, small signal: g_d = {gd_small * 1e3:.3f} mS, "
-          f"c_d = {cd_small * 1e15:.1f} fF; at 0.8 of it: g_d = {gd_start * 1e3:.3f} mS")
-    for node, (g, c) in cells.items():
-        print(f"cell at node {node} and {SECTIONS - node}, {A_TRIM * math.sin(math.pi * node / SECTIONS) * 1e3:.0f} mV: "
-              f"g_d = {g * 1e3:.3f} mS, c_d = {c * 1e15:.1f} fF")
-    print(f"cell at {A_TRIM * 1e3:.0f} mV centre amplitude, weighted: g_d = {gd * 1e3:.3f} mS, c_d = {cd * 1e15:.1f} fF")
     for name, (g, c) in loads.items():
         print(f"{name} input: {g * 1e6:.1f} uS, {c * 1e15:.1f} fF")
     print(f"fixed loads, weighted: {c_fixed * 1e15:.1f} fF, {g_fixed * 1e6:.0f} uS")

@@ -2,27 +2,29 @@
 
 .subckt feedback_divider in_p in_n idiv fb VDD VSS
 
-* CML divide-by-2 at node 8
-Xcml in_p in_n d2p d2n idiv VDD VSS cml_divider
+* CML divide-by-2 at node 8, 20 um taps
 Cwin_p in_p VSS 3f
 Cwin_n in_n VSS 3f
+Xcml in_p in_n d2p d2n idiv VDD VSS cml_divider
 
-* to CMOS levels, 30 um from the CML pair
+* to CMOS levels, 30 um
 Cwd2p d2p VSS 4f
 Cwd2n d2n VSS 4f
 Xconv d2p d2n c4g VDD VSS cml_to_cmos
-Cwc4g c4g VSS 2f
 
-* TSPC chain, 4 GHz down to 250 MHz
+* TSPC chain, 4 GHz down to 250 MHz, 15 um between stages
+Cwc4g c4g VSS 2f
 Xtspc1 c4g c2g c2gb VDD VSS tspc_divider
 Cwc2g c2g VSS 2f
 Xtspc2 c2g c1g c1gb VDD VSS tspc_divider
 Cwc1g c1g VSS 2f
 Xtspc3 c1g c500m c500mb VDD VSS tspc_divider
 Cwc500m c500m VSS 2f
-Xtspc4 c500m fb fbb VDD VSS tspc_divider
+* fb is taken from the last stage's core output, whose 4 um pull-up gives a sharp edge; the output
+* inverter's 125 ps edge put the detector's down path 60 ps behind its up path
+Xtspc4 c500m fbn fb VDD VSS tspc_divider
 
-* 100 um of route to the PFD
+* 100 um to the PFD
 Cwfb fb VSS 15f
 
 .ends feedback_divider

@@ -1,0 +1,154 @@
+# Design failures
+
+Each entry is a failure met while building the first loop, with its cause and the fix. Figures name
+the run that showed them.
+
+## Loop
+
+**First behavioural loop slipped cycles at start.** The divided phase of the behavioural oscillator
+put the first feedback edge 3 ns from the reference edge, so the loop slipped a cycle before it
+settled (`model/first_loop.sp`, tt). Cause: the divider's sine argument was offset by half a divided
+cycle. Fix: the first feedback edge is placed at a quarter of the divided cycle, at 1 ns.
+
+**The whole transistor loop is too slow to settle in one run.** A 3 ns open-loop stretch of the
+resonator, bias and divider chain took 22 s of one core at tt, and the full deck about 10 s a
+nanosecond. Settling from a 60 ps phase error needs about 400 ns (first behavioural loop), so one
+settling run on transistors projects to over an hour a corner. Fix: the loop bench uses the two-run
+form, a settling run with the oscillator and divider fitted at the corner and ten reference cycles of
+the whole IP on transistors.
+
+**The detector's down path lagged its up path by 60 ps in the transistor loop.** In the ten-cycle run
+the up pulses were 320 ps wide and the down pulses 230 ps with the feedback edge on the reference
+edge, so vctrl climbed 50 mV in ten cycles (loop bench, tt). Cause: fb came from the last TSPC stage's
+output inverter (0.7/1.4 um) with a 125 ps edge into 15 fF of wire, against a 24 ps reference edge.
+Fix: fb is taken from that stage's core output, which has a 4 um pull-up.
+
+**Enabling the pump mid-run dropped vctrl by 100 mV.** The pump's replica loop starts from its
+disabled state (vbp at VDD) and needs about 20 ns to settle, during which the down current wins
+(loop bench, tt). Fix in the bench: the pump is enabled at the operating point in every run, and
+open-loop runs turn it off 20 ps later, so the divider chain starts in the same state in all runs.
+
+## Resonator
+
+**Bank at an eighth of its size.** The LSB unit was misread and the bank gave only 1.5% of tuning.
+Fix: each segment's bank resized to a full band step.
+
+**Lossy bank.** Single-ended switched MIMs had a Q of 8 to 12. Fix: each bit's switch sits between
+two MIMs, one on each line conductor, for a Q of 16 to 22.
+
+**Bank frequency depended on switching history.** The off switches' nodes floated. Fix: weak PMOS
+pull-ups and one pull-down per bit.
+
+**Bank not monotonic at two carries (open).** Codes 7 to 8 and 15 to 16 step by 2 and 18 MHz at tt,
+against about 30 MHz elsewhere. Larger bits 3 and 4 fixed it but dropped the overlap to 6% at slow, so
+they were reverted. The overlap row still passes.
+
+**Kvco too high.** 225 MHz/V with 1 um varactors. Fix: 0.33 um varactors, giving 162 MHz/V at tt.
+The spread over corners (83 to 177 MHz/V) remains, and the pump code is chosen from the measured Kvco.
+
+**Line length solve failed.** The square root in the propagation equation must be the root with
+positive phase constant, and the first L' and C' left out the strip thickness. Fix: both in
+`model/line.py`.
+
+**The line started and held its second mode.** Started in mode 2 at tail code 16, the line held
+281 mV at 16.4 GHz with 4.8 mV of fundamental at tap 5. Fix: 2.5 ohm silicided-poly links in each
+strip on both sides of node 8, a series R-C across the line at nodes 2 and 14, and all tail current
+in the four centre segments. The fundamental now wins from a mode-2 start and from a mixed kick.
+
+**Real loads took 20% of the loss budget.** Each tap buffer input adds 155 uS and 22 fF, and the slow
+corner reached only 308 mV at code 30. Fix: tail current moved to the four centre segments.
+
+**The first trial of a successive-approximation trim reaches 1.72 V at fast.** Fix: the trim climbs
+from code 0 in steps of two and then tests the code below; its worst trial is 1.475 V at fast.
+
+**Start-margin run polluted by the divider.** The CML divider free-runs into node 8. Fix: the passive
+run uses a ten times larger kick and a tone fit.
+
+## Tap buffer
+
+**Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
+tail node fell to 0.29 V and the tail gave 2.4 mA with a gain of 0.8. Fix: wider tail units
+(30 x 8/0.5 um) and a 223 ohm load.
+
+**Delay mismatch stuck near 0.3 ps at minimum length.** The kit's 2 nm length mismatch does not
+shrink with area. Fix: L 0.2 um, 0.276 ps at 3.2 um^2 (100 samples, tt).
+
+**AC-coupled self-biased input ran out of headroom.** Gates at 0.9 V put the tail node at 0.14 V.
+Fix: the gates stay DC-coupled to the line.
+
+**A 0.9 um^2 pair misses the mismatch row.** Delay sigma was 0.53 ps at tt (10 samples). Fix: WL of
+3.2 um^2 per device.
+
+**Bench lost its transient results.** An 8 GHz AC run after the transient switched the current plot.
+Fix: results are computed before the AC run.
+
+**Bench mirror out of saturation at slow.** The 4/1 um PMOS mirror gave 80 uA. Fix: 20/1 um devices.
+
+## Divider chain
+
+**Tails starved.** A mirrored tail with the clock biased at 0.65 V left 86 mV on the tails, and the
+chain drew 1.1 mA instead of 2 mA. Fix: no tail; the clock devices mirror idiv by five and are biased
+from the diode through rhigh.
+
+**Latch loop gain below one.** With 400 ohm loads the divider sat balanced with 60 mV of swing. Fix:
+6 um pairs and 1.1 kohm rppd loads.
+
+**Poor sensitivity at slow.** The lowest dividing amplitude was 288 mV at slow, because the divider
+free-ran far above 4 GHz at tt and not at all at slow. Fix: loads that put the free-running frequency
+at 4.1 to 5.0 GHz; the minimum is now 20 to 95 mV.
+
+**cml_to_cmos dead at slow.** Its keeper fought a weak second stage. Fix: keeper removed, 150 fF
+coupling and stronger second stage and driver.
+
+**TSPC miscounted at 5 GHz at slow.** Fix: wider evaluate stack, pull-up and input PMOS, lighter
+output inverter.
+
+**Operating point failed at fast and slow.** The held TSPC node floats, and with a mid-rail clock a
+TSPC stage is a ring. Fix: a weak outb keeper and a 50 kohm pull-up that puts the DC clock at a rail.
+
+## Detector, pump and filter
+
+**Pump up current reached 1 mA.** One amplifier drove the source gate with the dummy node as its
+replica, and its loop opened whenever the up current steered to vctrl (DC deck, tt). Fix: a separate
+always-on replica branch and amplifier, and a unity-gain buffer for the dummy.
+
+**Replica not a true fraction.** 8 um against 80 um in 8 fingers gave up 245 uA against down 259 uA.
+Fix: the replica is exactly one finger of each device; mismatch is now at most 1.2 uA at tt.
+
+**Lock offset of +26 to +29 ps.** The main PMOS switch turned off 35 to 45 ps after the NMOS switch.
+Fix: dn is taken one stage later, after dnb.
+
+**Offset swung from -11 to +16 ps over vctrl.** Up started on an 80 ps pass-gate edge and ended on a
+28 ps edge. Fix: up is driven from an inverter after upb and the drivers were re-trimmed; the spread is
+now -8.2 to +2.1 ps at tt.
+
+**Pump code steps compressed to 0.73x to 1.34x.** Fix: wider switched units, giving 0.689x to 1.393x.
+
+**Disabled pump drew 70 uA.** The amplifier's PMOS pair conducted backwards. Fix: enable low opens the
+coded current and pulls the replica node to VDD.
+
+**Spur bench paired edges a period apart.** The offset read +77 ps at fast. Fix: only reference edges
+are filtered by the window start.
+
+**Monitor drew 100 uA.** Its bias resistor was rppd instead of rhigh. Fix: rhigh, 39 uA in all.
+
+## References and detector
+
+**Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
+is fed from an rhigh resistor to VDD.
+
+**Tail DAC bits switched slowly.** NMOS pass switches on the bit lines barely turned on (body effect),
+so itail0 was 20.9 uA instead of 82 uA 0.2 us after a code step. Fix: each bit has its own PMOS diode
+fed by an NMOS leg switched at its source.
+
+**Fixed currents off by 12%.** Fix: longer mirror devices; now within 4% over corners.
+
+**PTAT slope too small.** A PTAT current over rppd rose only 1840 ppm/K against the line's 3800.
+Fix: an rhigh resistor brings it to 3900 ppm/K.
+
+**Detector tripped at 480 mV, and spread 309 to 392 mV over crossings.** Fix: the divider was re-cut,
+with an rhigh share in its top leg; now 340 to 376 mV on its own bench. On the line the cell trips
+at 370 to 400 mV at tt and above 407 mV at slow (open, see the README).
+
+**amp_ok glitched at the threshold at fast.** 16 GHz ripple on the hold node. Fix: 200 fF hold and 7%
+hysteresis.
