@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Boomspine benches on transistors: `blocks` and `loop` at the run's corner."""
 
+import math
 import sys
 import time
 
@@ -37,6 +38,8 @@ def note(text):
 
 def icp_code(kvco):
     """Pump code whose nominal current brings Icp x Kvco nearest the design's 260 uA x 120 MHz/V."""
+    if not kvco > 0:
+        raise ValueError(f"Kvco must be positive, got {kvco}")
     return min(range(8), key=lambda code: abs((0.7 + 0.1 * code) * kvco - KVCO_NOMINAL))
 
 
@@ -53,9 +56,10 @@ def reference_source(edges):
         return ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
     ramp, half = 30e-12, 0.5 / FREF
     points = ["0 0"]
-    for edge in edges:
+    for edge, following in zip(edges, list(edges[1:]) + [math.inf]):
+        fall = min(edge + half, following - 4 * ramp)
         points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
-                   f"{edge + half - ramp / 2:.6e} {{vdd}}", f"{edge + half + ramp / 2:.6e} 0"]
+                   f"{fall - ramp / 2:.6e} {{vdd}}", f"{fall + ramp / 2:.6e} 0"]
     return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
 
 
@@ -95,7 +99,7 @@ def top_deck(title, band, vctrl, tstop, icp=3, ref_edges=(), pump_on=False, save
         ics.append(f"v(xtop.xswo.n{node})={vdd - swing:.4f}")
     lines.append(".ic " + " ".join(ics))
 
-    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", "vctrl", "xtop.xfilter.n1", *save]
+    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", "vctrl", "xtop.xfilter.n1", "xtop.up", "xtop.dn", *save]
     lines += [
         ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5",
         ".save " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
@@ -124,8 +128,17 @@ def open_loop(band, vctrl, tstop, icp=3):
     t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", band=band, vctrl=vctrl, tstop=tstop, icp=icp)
     osc = v["v(xtop.p8)"] - v["v(xtop.n8)"]
     freq = measure.frequency(t, osc, 0.0, start=tstop - 3e-9)
-    fb = measure.crossings(t, v["v(fb)"], ngspice.corner()["vdd"] / 2, "rise")
-    return freq, fb
+    vdd = ngspice.corner()["vdd"]
+    fb = measure.crossings(t, v["v(fb)"], vdd / 2, "rise")
+    start = {name: v[f"v(xtop.{name})"][0] > vdd / 2 for name in ("up", "dn")}
+    return freq, fb, fb_rise_time(t, v["v(fb)"], vdd), start
+
+
+def fb_rise_time(t, fb, vdd):
+    """10 to 90% rise time of the feedback clock's last whole edge."""
+    high = measure.crossings(t, fb, 0.9 * vdd, "rise")[-1]
+    low = measure.crossings(t, fb, 0.1 * vdd, "rise")
+    return high - low[low < high][-1]
 
 
 def choose_band():
@@ -152,11 +165,11 @@ def preset(band, freq_mid):
         vctrl = v1 + (TARGET - f1) / slope
         if not 0.3 <= vctrl <= 0.9:
             raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
-        freq, fb = open_loop(band, vctrl, PRESET_RUN, icp)
+        freq, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, icp)
         points.append((vctrl, freq))
-        note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
+        note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V, fb rise {rise * 1e12:.0f} ps")
         if abs(freq - TARGET) < 0.5e6:
-            return vctrl, freq, slope, icp, fb
+            return vctrl, freq, slope, icp, fb, rise, start
     raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz after three steps")
 
 
@@ -164,15 +177,17 @@ def preset(band, freq_mid):
 
 def loop():
     band, freq_mid = choose_band()
-    vctrl, freq, kvco, icp, fb = preset(band, freq_mid)
+    vctrl, freq, kvco, icp, fb, rise, start = preset(band, freq_mid)
     note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V, pump code {icp}")
-    settling(vctrl, freq, kvco, icp)
-    transistor_cycles(band, vctrl, fb, icp)
+    settling(vctrl, freq, kvco, icp, rise)
+    transistor_cycles(band, vctrl, fb, icp, start)
 
 
-def settling(vctrl, freq, kvco, icp):
-    """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted."""
+def settling(vctrl, freq, kvco, icp, rise):
+    """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted
+    to the open-loop runs (frequency, gain and the feedback edge's rise time)."""
     vdd = ngspice.corner()["vdd"]
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * freq / NDIV * rise)
     first_fb = 2e-9
     phase0 = NDIV * 0.25 - freq * first_fb
     lines = ["* settling run"] + ngspice.header_lines() + [
@@ -194,8 +209,10 @@ def settling(vctrl, freq, kvco, icp):
         # line phase in cycles from the fitted tuning line, divided by 32 with a real edge
         f"Bline 0 phase I = {freq:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f})",
         "Cphase phase 0 1",
-        f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh(50 * sin(2 * pi * (v(phase) / {NDIV} - 0.25))))",
-        "Rdivider fb_src fb 100",
+        f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh({sharpness:.4f} * sin(2 * pi * (v(phase) / {NDIV} - 0.25))))",
+        "Rdivider fb_src fb 50",
+        "Cwire fb 0 3f",
+        "Cwref ref_in 0 15f",
 
         f".ic v(phase)={phase0:.6f} v(vctrl)={vctrl:.4f} v(xfilter.n1)={vctrl:.4f}",
         ".options method=trap reltol=1e-3",
@@ -219,7 +236,7 @@ def settling(vctrl, freq, kvco, icp):
     figure("phase_error_ps", measure.worst_phase_error(t, v["ref_in"], v["fb"], vdd / 2, last=10) * 1e12)
 
 
-def transistor_cycles(band, vctrl, fb, icp):
+def transistor_cycles(band, vctrl, fb, icp, start):
     """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
@@ -230,6 +247,13 @@ def transistor_cycles(band, vctrl, fb, icp):
     edges = [edge for edge in fb if edge <= anchor] + [anchor + k * period for k in range(1, 13)]
     kick = len(edges) - 12
     edges[kick] -= PRESET_ERROR
+
+    # The detector's state at the operating point is that of the preset runs. A down pulse held from
+    # there is cleared by one early reference edge; an up pulse held from there cannot be cleared.
+    if start["up"]:
+        raise ngspice.SimulationError("the detector starts with up asserted at the operating point")
+    if start["dn"]:
+        edges.insert(0, 20e-12)
     tstop = edges[kick + 10] + 0.5e-9
 
     save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]

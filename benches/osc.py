@@ -235,6 +235,10 @@ def _sequence(folder, name, cases, vdd, tail_code, dwell=DWELL):
 
 def overlap(table_low, table_high):
     """Least overlap of adjacent codes as a share of the narrower range, and the lower code of that pair."""
+    if len(table_low) != len(table_high) or len(table_low) < 2:
+        raise ValueError("overlap needs two equal tables of at least two codes")
+    if not np.all(np.isfinite(np.concatenate([table_low, table_high]))):
+        raise ValueError("overlap: a frequency is missing")
     worst, where = math.inf, None
     for code in range(len(table_low) - 1):
         low_a, high_a = sorted((table_low[code], table_high[code]))
@@ -285,6 +289,8 @@ MODE_BANDS_GHZ = {1: (5.5, 11.0), 2: (11.0, 20.0), 3: (20.0, 30.0)}
 
 def mode_amplitudes(t, v, start):
     """Peak amplitude in each mode's frequency band after start, from a Hann-windowed spectrum."""
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise measure.MeasurementError("mode amplitudes: NaN samples")
     w = t >= start
     if np.count_nonzero(w) < 64:
         raise measure.MeasurementError("too few samples after start for a spectrum")
@@ -356,6 +362,8 @@ def peak_voltage(v):
     pairs = [v["line_p7"] - v["source7"], v["line_n7"] - v["source7"],
              v["line_p7"] - v["line_n7"], v["line_p7"] - v["vctrl"], v["line_n7"] - v["vctrl"],
              v["line_p7"] - v["bank7_p"], v["line_n7"] - v["bank7_n"], v["bank7_p"], v["bank7_n"]]
+    if not all(np.all(np.isfinite(w)) for w in line + pairs):
+        raise measure.MeasurementError("peak voltage: a probe has NaN samples")
     return dict(peak_line_v=float(max(np.max(np.abs(w)) for w in line)),
                 peak_device_v=float(max(np.max(np.abs(w)) for w in line + pairs)))
 

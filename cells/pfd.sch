@@ -20,7 +20,7 @@ C {lab_pin.sym} 220 400 0 0 {name=l4 lab=VDD}
 T {minimum, cuts the precharge path during reset} 140 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=MCu l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 430 0 0 {name=l5 lab=nu}
-C {lab_pin.sym} 440 400 2 0 {name=l6 lab=ref}
+C {lab_pin.sym} 440 400 2 0 {name=l6 lab=refi}
 C {lab_pin.sym} 480 370 0 0 {name=l7 lab=xu}
 C {lab_pin.sym} 480 400 0 0 {name=l8 lab=VDD}
 T {minimum, precharges n while the clock is low} 400 445 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ C {lab_pin.sym} 1000 400 0 0 {name=l16 lab=VDD}
 T {2u, restores qb within the reset pulse} 920 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MEu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 370 0 0 {name=l17 lab=qbu}
-C {lab_pin.sym} 1220 400 2 0 {name=l18 lab=ref}
+C {lab_pin.sym} 1220 400 2 0 {name=l18 lab=refi}
 C {lab_pin.sym} 1260 430 0 0 {name=l19 lab=yu}
 C {lab_pin.sym} 1260 400 0 0 {name=l20 lab=VSS}
 T {2u stack, fast edge into qb} 1180 445 0 0 0.2 0.2 {}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1260 600 0 0 {name=l52 lab=VDD}
 T {minimum, cuts the precharge path during reset} 1180 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=nd}
-C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=fb}
+C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=fbi}
 C {lab_pin.sym} 1520 570 0 0 {name=l55 lab=xd}
 C {lab_pin.sym} 1520 600 0 0 {name=l56 lab=VDD}
 T {minimum, precharges n while the clock is low} 1440 645 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 2040 600 0 0 {name=l64 lab=VDD}
 T {2u, restores qb within the reset pulse} 1960 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MEd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 770 0 0 {name=l65 lab=qbd}
-C {lab_pin.sym} 180 800 2 0 {name=l66 lab=fb}
+C {lab_pin.sym} 180 800 2 0 {name=l66 lab=fbi}
 C {lab_pin.sym} 220 830 0 0 {name=l67 lab=yd}
 C {lab_pin.sym} 220 800 0 0 {name=l68 lab=VSS}
 T {2u stack, fast edge into qb} 140 845 0 0 0.2 0.2 {}
@@ -144,12 +144,12 @@ C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=dni}
 C {lab_pin.sym} 1520 770 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1520 800 0 0 {name=l88 lab=VDD}
 T {pull-up of the same stage} 1440 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNCd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 770 0 0 {name=l89 lab=dn}
 C {lab_pin.sym} 1740 800 2 0 {name=l90 lab=dnb}
 C {lab_pin.sym} 1780 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1780 800 0 0 {name=l92 lab=VSS}
-T {2/3u, main NMOS switch, one stage after dnb} 1700 845 0 0 0.2 0.2 {}
+T {1/3u, main NMOS switch, one stage after dnb; the weak pull-down trims the lock offset to -4 ps with the real fb edge} 1700 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MPCd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 830 0 0 {name=l93 lab=dn}
 C {lab_pin.sym} 2000 800 2 0 {name=l94 lab=dnb}
@@ -216,3 +216,52 @@ C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=r2}
 C {lab_pin.sym} 480 1170 0 0 {name=l135 lab=VDD}
 C {lab_pin.sym} 480 1200 0 0 {name=l136 lab=VDD}
 T {pull-up of the same stage} 400 1245 0 0 0.2 0.2 {}
+T {input buffers} 0 1160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MPref1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 1220 0 1 {name=lbMPref10 lab=VDD}
+C {lab_pin.sym} 80 1250 0 0 {name=lbMPref11 lab=ref}
+C {lab_pin.sym} 120 1280 0 1 {name=lbMPref12 lab=refx}
+C {lab_pin.sym} 120 1250 0 1 {name=lbMPref13 lab=VDD}
+T {2u, matched first stage on both inputs} 60 1295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1370 0 0 {name=MNref1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 1340 0 1 {name=lbMNref10 lab=refx}
+C {lab_pin.sym} 80 1370 0 0 {name=lbMNref11 lab=ref}
+C {lab_pin.sym} 120 1400 0 1 {name=lbMNref12 lab=VSS}
+C {lab_pin.sym} 120 1370 0 1 {name=lbMNref13 lab=VSS}
+T {1u, light load on the input} 60 1415 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1250 0 0 {name=MPref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1220 0 1 {name=lbMPref20 lab=VDD}
+C {lab_pin.sym} 380 1250 0 0 {name=lbMPref21 lab=refx}
+C {lab_pin.sym} 420 1280 0 1 {name=lbMPref22 lab=refi}
+C {lab_pin.sym} 420 1250 0 1 {name=lbMPref23 lab=VDD}
+T {4u, sharp edge into the core} 360 1295 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1370 0 0 {name=MNref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1340 0 1 {name=lbMNref20 lab=refi}
+C {lab_pin.sym} 380 1370 0 0 {name=lbMNref21 lab=refx}
+C {lab_pin.sym} 420 1400 0 1 {name=lbMNref22 lab=VSS}
+C {lab_pin.sym} 420 1370 0 1 {name=lbMNref23 lab=VSS}
+T {2u, sharp edge into the core} 360 1415 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1550 0 0 {name=MPfb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 1520 0 1 {name=lbMPfb10 lab=VDD}
+C {lab_pin.sym} 80 1550 0 0 {name=lbMPfb11 lab=fb}
+C {lab_pin.sym} 120 1580 0 1 {name=lbMPfb12 lab=fbx}
+C {lab_pin.sym} 120 1550 0 1 {name=lbMPfb13 lab=VDD}
+T {2u, matched first stage on both inputs} 60 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1670 0 0 {name=MNfb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 120 1640 0 1 {name=lbMNfb10 lab=fbx}
+C {lab_pin.sym} 80 1670 0 0 {name=lbMNfb11 lab=fb}
+C {lab_pin.sym} 120 1700 0 1 {name=lbMNfb12 lab=VSS}
+C {lab_pin.sym} 120 1670 0 1 {name=lbMNfb13 lab=VSS}
+T {1u, light load on the input} 60 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1550 0 0 {name=MPfb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1520 0 1 {name=lbMPfb20 lab=VDD}
+C {lab_pin.sym} 380 1550 0 0 {name=lbMPfb21 lab=fbx}
+C {lab_pin.sym} 420 1580 0 1 {name=lbMPfb22 lab=fbi}
+C {lab_pin.sym} 420 1550 0 1 {name=lbMPfb23 lab=VDD}
+T {4u, sharp edge into the core} 360 1595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1670 0 0 {name=MNfb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 1640 0 1 {name=lbMNfb20 lab=fbi}
+C {lab_pin.sym} 380 1670 0 0 {name=lbMNfb21 lab=fbx}
+C {lab_pin.sym} 420 1700 0 1 {name=lbMNfb22 lab=VSS}
+C {lab_pin.sym} 420 1670 0 1 {name=lbMNfb23 lab=VSS}
+T {2u, sharp edge into the core} 360 1715 0 0 0.2 0.2 {}

@@ -58,18 +58,18 @@ C {lab_pin.sym} 220 610 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 180 580 0 0 {name=l35 lab=bb}
 C {lab_pin.sym} 220 580 0 0 {name=l36 lab=VSS}
 T {pull-down} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 580 0 0 {name=M10 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.238p ad=0.238p ps=2.08u pd=2.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 580 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 940 550 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 940 610 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 900 580 0 0 {name=l39 lab=outb}
 C {lab_pin.sym} 940 580 0 0 {name=l40 lab=VSS}
-T {drives the next stage at half the rate, so kept small to lighten outb} 960 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 580 0 0 {name=M11 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.476p ad=0.476p ps=3.48u pd=3.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {1.5 um, sharp clock into the next stage and a 30 ps fb edge} 960 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1640 580 0 0 {name=M11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1660 550 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1660 610 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 1620 580 0 0 {name=l43 lab=outb}
 C {lab_pin.sym} 1660 580 0 0 {name=l44 lab=VDD}
-T {drives the next clock} 1680 540 0 0 0.2 0.2 {}
+T {3 um, twice the NMOS for a balanced edge} 1680 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2360 580 0 0 {name=M12 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2380 550 0 0 {name=l45 lab=outb}
 C {lab_pin.sym} 2380 610 0 0 {name=l46 lab=VSS}

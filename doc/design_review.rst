@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan.
-Each finding below is a failing case that they worked through by hand, with the fix that went into
-the plan and the test or run that covers it. Findings 1 to 10 come from the first review. The cases
-marked R2 come from a second review of the plan, which was also done by hand. We checked each R2 case
-with the shortest simulation that would show it, and the result is given in its row.
+Before design work the architecture was reviewed against the requirements alone. Each finding
+below is a failing case worked through by hand, with the fix that went into the architecture and the
+test or run that covers it. Findings 1 to 10 come from the first review. The cases marked R2 come
+from a second review of the architecture, also worked by hand. Each R2 case was then checked with the
+shortest simulation that would show it, and the result is given in its row.
 
 A covering test "exists" only when it runs in CI today. "Not yet" means the part that it needs
 (controller, behavioural model, corner runs) is not built, and the item stands in ``signoff/pending``.
@@ -98,9 +98,12 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - Equal pairs at the odd nodes give modes 1 to 7 equal gain, so the line can start in its
        second mode near 16 GHz and stay there.
      - serious
-     - See the R2-1 result below.
-     - ``mode2_start`` row of the project's configuration
-     - see below
+     - Held. Started in mode 2 at tail code 16, the first-cut line kept 281 mV at 16.4 GHz with
+       4.8 mV of fundamental at tap 5 (tt). Fix: all tail current in the four centre segments,
+       2.5 ohm silicided-poly links in each strip on both sides of node 8, and a series R-C across
+       the line at nodes 2 and 14. The fundamental now wins by about 840 to 1 at tt.
+     - ``mode2_start`` row of the project's configuration (blocks bench, every corner)
+     - yes
    * - R2-2
      - A band step in lock moves the lane clock by about 230 ps (1.8 periods) for some hundreds of
        nanoseconds, while lock stays high.
@@ -112,6 +115,9 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
    * - R2-3
      - The first tail trial at the fast corner may put more than 1.5 V across thin-oxide devices.
      - serious
-     - See the R2-3 result below.
-     - Blocks bench prints the peak line voltage of the first trial
-     - see below
+     - Held. The code-16 first trial reaches 1.72 V at fast (1.43 V at tt). Fix: the trim climbs
+       from code 0 in steps of two until amp_ok, then tests the code below. Its worst trial is
+       1.48 V at fast. The controller must use the same order.
+     - ``trim_peak_voltage`` row of the project's configuration (blocks bench, every corner); the
+       controller's order in the logic testbench
+     - partly (bench row yes, controller not yet)

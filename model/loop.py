@@ -47,6 +47,9 @@ def _bisect(function, low, high, steps=200):
 def figures(kvco_hz_per_v=KVCO, icp=ICP, r1=R1, c1=C1, c2=C2, n=N):
     """Crossover (MHz), phase margin (deg), closed-loop -3 dB bandwidth (MHz) and peaking (dB)."""
     values = dict(icp=icp, r1=r1, c1=c1, c2=c2, kvco=kvco_hz_per_v, n=n)
+    bad = [name for name, value in values.items() if not value > 0]
+    if bad:
+        raise ValueError("loop values must be positive: " + ", ".join(bad))
     crossover = _bisect(lambda f: abs(open_loop(f, **values)) - 1, 1e3, FREF)
     margin = 180 + math.degrees(np.angle(open_loop(crossover, **values)))
 

@@ -23,6 +23,7 @@ Xfbdiv p8 n8 idiv fb VDD VSS feedback_divider
 Xampdet p8 n8 amp_ok VDD VSS amplitude_detector
 
 * loop
+Cwref ref_in VSS 15f
 Xpfd ref_in fb up upb dn dnb VDD VSS pfd
 Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
 Xfilter vctrl VSS loop_filter

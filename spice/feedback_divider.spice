@@ -20,11 +20,10 @@ Xtspc2 c2g c1g c1gb VDD VSS tspc_divider
 Cwc1g c1g VSS 2f
 Xtspc3 c1g c500m c500mb VDD VSS tspc_divider
 Cwc500m c500m VSS 2f
-* fb is taken from the last stage's core output, whose 4 um pull-up gives a sharp edge; the output
-* inverter's 125 ps edge put the detector's down path 60 ps behind its up path
-Xtspc4 c500m fbn fb VDD VSS tspc_divider
+Xtspc4 c500m fb fbb VDD VSS tspc_divider
 
 * 100 um to the PFD
-Cwfb fb VSS 15f
+* the detector sits beside the last stage, so fb carries 20 um of wire and the reference the long run
+Cwfb fb VSS 3f
 
 .ends feedback_divider

@@ -92,18 +92,16 @@ def test_overlap_gap_is_negative(gap, expected):
 
 @pytest.mark.parametrize("low, high", [([7.0, 7.3], [7.5]), (None, [7.5, 7.8]), ([7.0, "7.3"], [7.5, 7.8])])
 def test_overlap_garbled_tables(low, high):
-    with pytest.raises((TypeError, IndexError)):
+    with pytest.raises((TypeError, ValueError)):
         osc.overlap(low, high)
 
 
-@pytest.mark.xfail(strict=True, reason="overlap() returns (inf, None) for a table of fewer than two codes")
 @pytest.mark.parametrize("low, high", [([], []), ([7.0], [7.5])])
 def test_overlap_needs_two_codes(low, high):
     with pytest.raises(ValueError):
         osc.overlap(low, high)
 
 
-@pytest.mark.xfail(strict=True, reason="overlap() skips a pair with a NaN frequency and reports the others")
 def test_overlap_rejects_nan():
     low, high = chain([0.4] * 4, [0.2, 0.2, 0.2])
     low[2] = math.nan
@@ -111,7 +109,6 @@ def test_overlap_rejects_nan():
         osc.overlap(low, high)
 
 
-@pytest.mark.xfail(strict=True, reason="overlap() ignores codes of table_high beyond the length of table_low")
 def test_overlap_rejects_unequal_tables():
     low, high = chain([0.4] * 4, [0.2, 0.2, 0.2])
     with pytest.raises(ValueError):
@@ -305,12 +302,11 @@ def test_peak_voltage_missing_probe():
         osc.peak_voltage(probes)
 
 
-@pytest.mark.xfail(strict=True, reason="peak_voltage() drops a NaN that is not in the first waveform it compares")
 def test_peak_voltage_rejects_nan():
     probes = line_probes()
     probes["source7"] = np.array([0.3, np.nan, 0.2])
-    peak = osc.peak_voltage(probes)
-    assert not np.isfinite(peak["peak_device_v"])
+    with pytest.raises(MeasurementError):
+        osc.peak_voltage(probes)
 
 
 # Envelope and frequency
@@ -379,7 +375,6 @@ def test_mode_amplitudes_too_few_samples():
         osc.mode_amplitudes(t, sine(t, 8e9), 4 * NS)
 
 
-@pytest.mark.xfail(strict=True, reason="mode_amplitudes() returns NaN amplitudes for a trace with a NaN sample")
 def test_mode_amplitudes_rejects_nan():
     t = ragged_time(3 * NS, 1 * PS)
     v = sine(t, 8e9)
@@ -483,7 +478,6 @@ def test_icp_code(kvco_mhz, code):
     assert boomspine.icp_code(kvco_mhz * 1e6) == code
 
 
-@pytest.mark.xfail(strict=True, reason="icp_code() returns code 0 for a zero, negative or NaN Kvco")
 @pytest.mark.parametrize("kvco", [0.0, -120e6, math.nan])
 def test_icp_code_rejects_bad_kvco(kvco):
     with pytest.raises(ValueError):
@@ -529,3 +523,12 @@ def test_reference_source_late_edges_keep_resolution():
 
 def test_reference_source_without_edges():
     assert boomspine.reference_source([]) == ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
+
+
+def test_reference_source_early_clearing_edge():
+    edges = [20 * PS, 1.73 * NS, 5.73 * NS]
+    times, levels = pwl_points(boomspine.reference_source(edges)[0])
+    assert np.all(np.diff(times) > 0)
+    np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "rise"), edges, rtol=0, atol=1e-3 * PS)
+    np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "fall")[0], 1.73 * NS - 120 * PS,
+                               rtol=0, atol=1e-3 * PS)

@@ -452,13 +452,16 @@ def test_good_inputs_pass():
         assert np.all(np.isfinite(result if name != "skew" else result[0])), name
 
 
-@pytest.mark.parametrize("case", sorted(GARBLED))
-@pytest.mark.parametrize("function", sorted(CALLS))
+# A flat trace is a valid input to the amplitude and charge measures, and vn=None selects the
+# single-ended amplitude, so those pairs are not garbled.
+VALID_PAIRS = {("amplitude", "v flat"), ("amplitude_vn", "v flat"), ("tone_amplitude", "v flat"),
+               ("correction_ratio", "v flat"), ("amplitude_vn", "v None")}
+GARBLED_PAIRS = [(function, case) for function in sorted(CALLS) for case in sorted(GARBLED)
+                 if (function, case) not in VALID_PAIRS]
+
+
+@pytest.mark.parametrize("function, case", GARBLED_PAIRS)
 def test_garbled_input_raises(function, case):
     t, v = GARBLED[case]
-    if case == "v flat" and function in ("amplitude", "amplitude_vn", "tone_amplitude", "correction_ratio"):
-        pytest.skip("a flat trace is a valid input here")
-    if case == "v None" and function == "amplitude_vn":
-        pytest.skip("vn=None selects the single-ended amplitude")
     with pytest.raises(ValueError):
         CALLS[function](t, v)

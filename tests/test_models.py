@@ -86,7 +86,7 @@ def test_bandwidth_is_the_3db_point():
 
 
 def test_bandwidth_over_kvco_spread():
-    # quoted as 2.7 to 3.6 MHz to 0.1 MHz, the +15% end is 3.64 MHz
+    # The range is 2.7 to 3.6 MHz to one decimal. The +15% end is 3.64 MHz.
     low = loop.figures(0.85 * KVCO, **DESIGN)
     high = loop.figures(1.15 * KVCO, **DESIGN)
     assert round(low["bw_mhz"], 1) == 2.7
@@ -119,7 +119,6 @@ def test_zero_gain_has_no_crossover(name):
         loop.figures(**values)
 
 
-@pytest.mark.xfail(strict=True, reason="figures() returns numbers for a negative gain or a zero or negative filter part")
 @pytest.mark.filterwarnings("ignore::RuntimeWarning")
 @pytest.mark.parametrize("name, value", [("icp", -260e-6), ("kvco_hz_per_v", -KVCO), ("n", -32), ("r1", 0.0),
                                          ("r1", -14.1e3), ("c1", 0.0), ("c1", -20.6e-12), ("c2", -1.6e-12)])

@@ -77,5 +77,5 @@ bash .ci/run                                               # tests: pytest, sign
 ```
 
 `make loop CORNER=slow` runs another corner, `make blocks` the block bench and `make line` the line
-sizing. Design failures and their fixes are kept in `doc/failures.md`, and the review of the plan in
+sizing. Design failures and their fixes are kept in `doc/failures.md`, and the review of the architecture in
 `doc/design_review.rst`.

@@ -20,8 +20,11 @@ the whole IP on transistors.
 **The detector's down path lagged its up path by 60 ps in the transistor loop.** In the ten-cycle run
 the up pulses were 320 ps wide and the down pulses 230 ps with the feedback edge on the reference
 edge, so vctrl climbed 50 mV in ten cycles (loop bench, tt). Cause: fb came from the last TSPC stage's
-output inverter (0.7/1.4 um) with a 125 ps edge into 15 fF of wire, against a 24 ps reference edge.
-Fix: fb is taken from that stage's core output, which has a 4 um pull-up.
+0.7/1.4 um output inverter with a 125 ps edge into 15 fF of wire, against a 24 ps reference edge, and
+the detector's dynamic input stage fires later on a slow edge. Taking fb from the stage's core output
+(84 ps) still left a 19 ps offset on a detector-and-pump deck with vctrl held at 0.68 V. Fix: the
+TSPC output inverter is 1.5/3 um, and the detector has matched two-inverter buffers on both inputs.
+The TSPC stage still halves 5 GHz at the slow corner, but no longer 5.5 GHz.
 
 **Enabling the pump mid-run dropped vctrl by 100 mV.** The pump's replica loop starts from its
 disabled state (vbp at VDD) and needs about 20 ns to settle, during which the down current wins
