@@ -24,7 +24,15 @@ edge, so vctrl climbed 50 mV in ten cycles (loop bench, tt). Cause: fb came from
 the detector's dynamic input stage fires later on a slow edge. Taking fb from the stage's core output
 (84 ps) still left a 19 ps offset on a detector-and-pump deck with vctrl held at 0.68 V. Fix: the
 TSPC output inverter is 1.5/3 um, and the detector has matched two-inverter buffers on both inputs.
-The TSPC stage still halves 5 GHz at the slow corner, but no longer 5.5 GHz.
+The TSPC stage still halves 5 GHz at the slow corner, but no longer 5.5 GHz. The detector was also
+moved beside the last divider stage, so fb carries 20 um of wire (3 fF) and the reference the long
+run, which brings the fb edge to 46 ps. With the real edges the detector-and-pump deck still locked
+7.5 ps early, so the dn driver's pull-down was cut from 2 to 1 um, giving -3.9 ps at tt.
+
+**The detector can start with dn asserted.** Its dynamic flip-flops take whatever state the
+operating point gives them, and at tt it was dn (loop bench). Held until the first reference edge,
+it pulled vctrl from 0.68 to 0.32 V. Fix in the bench: when the preset run shows dn asserted at the
+operating point, one reference edge at 20 ps clears it. A start with up asserted stops the bench.
 
 **Enabling the pump mid-run dropped vctrl by 100 mV.** The pump's replica loop starts from its
 disabled state (vbp at VDD) and needs about 20 ns to settle, during which the down current wins
