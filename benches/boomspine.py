@@ -9,6 +9,7 @@ import numpy as np
 
 import measure
 import ngspice
+import osc
 
 FREF = 250e6
 NDIV = 32
@@ -19,7 +20,9 @@ KVCO_NOMINAL = 120e6
 PRESET_ERROR = 60e-12
 STEP = 2.5e-12
 SHORT_RUN = 5e-9
-PRESET_RUN = 10e-9
+PRESET_RUN = 16e-9
+ANCHOR = 12e-9
+OPEN_LOOP_LIMIT = 600
 SETTLE_TIME = 600e-9
 VCTRL_MID = 0.6
 LANE_LOAD = 30e-15
@@ -63,14 +66,14 @@ def reference_source(edges):
     return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
 
 
-def top_deck(title, band, vctrl, tstop, icp=3, ref_edges=(), pump_on=False, save=()):
+def top_deck(title, band, vctrl, tstop, tail, icp=3, ref_edges=(), pump_on=False, save=()):
     """The whole IP on transistors with preset codes, vctrl and line amplitude."""
     vdd = ngspice.corner()["vdd"]
     lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
     lines += [
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        *code_sources("tail", 5, TAIL_CODE),
+        *code_sources("tail", 5, tail),
         *code_sources("band", 5, band),
         *code_sources("icp", 3, icp),
         "Vprecharge precharge 0 0",
@@ -91,13 +94,13 @@ def top_deck(title, band, vctrl, tstop, icp=3, ref_edges=(), pump_on=False, save
         for side in "pn":
             lines.append(f"Clane{lane}{side} lane{lane}_{side} 0 {LANE_LOAD + LANE_WIRE:.3e}")
 
-    # preset vctrl on both filter nodes and a standing wave of about 300 mV at the centre
-    ics = [f"v(vctrl)={vctrl:.4f}", f"v(xtop.xfilter.n1)={vctrl:.4f}"]
-    for node in range(1, 16):
-        swing = 0.15 * np.sin(np.pi * node / 16)
-        ics.append(f"v(xtop.xswo.p{node})={vdd + swing:.4f}")
-        ics.append(f"v(xtop.xswo.n{node})={vdd - swing:.4f}")
-    lines.append(".ic " + " ".join(ics))
+    # preset vctrl on both filter nodes, and a kick shaped like the fundamental into the lane taps.
+    # Holding the line nodes by .ic instead drives large DC currents through the line inductors.
+    lines.append(f".ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.n1)={vctrl:.4f}")
+    current = osc.TRIAL_CHARGE / osc.KICK_WIDTH
+    for node, weight in osc.kick_weights(1).items():
+        lines.append(f"Ikick{node} xtop.n{node} xtop.p{node} pulse(0 {current * weight:.6g} 10p 1p 1p "
+                     f"{osc.KICK_WIDTH - 1e-12:.3g} 1)")
 
     signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", "vctrl", "xtop.xfilter.n1", "xtop.up", "xtop.dn", *save]
     lines += [
@@ -114,20 +117,25 @@ def top_deck(title, band, vctrl, tstop, icp=3, ref_edges=(), pump_on=False, save
     return "\n".join(lines) + "\n", [f"v({s})" for s in signals] + ["i(Vdd)"]
 
 
-def run_top(name, **kwargs):
+def run_top(name, timeout=None, **kwargs):
     deck, signals = top_deck(name, **kwargs)
     folder = ngspice.workdir(name)
     started = time.time()
-    ngspice.run(deck, name, folder)
+    ngspice.run(deck, name, folder, timeout=timeout)
     note(f"{name}: {time.time() - started:.0f} s")
     return ngspice.read_table(folder / "wave.dat", signals)
 
 
-def open_loop(band, vctrl, tstop, icp=3):
+def open_loop(band, vctrl, tstop, tail, icp=3):
     """Line frequency and feedback edges with the pump off and vctrl held by its preset charge."""
-    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", band=band, vctrl=vctrl, tstop=tstop, icp=icp)
-    osc = v["v(xtop.p8)"] - v["v(xtop.n8)"]
-    freq = measure.frequency(t, osc, 0.0, start=tstop - 3e-9)
+    # A failed operating point falls back to a transient one that runs for tens of minutes (fast
+    # corner), so an open-loop run is stopped after ten minutes, several times its usual length
+    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", timeout=OPEN_LOOP_LIMIT, band=band, vctrl=vctrl,
+                   tstop=tstop, tail=tail, icp=icp)
+    line = v["v(xtop.p8)"] - v["v(xtop.n8)"]
+    freq = measure.frequency(t, line, 0.0, start=tstop - 3e-9)
+    if tstop < PRESET_RUN:
+        return freq, None, None, None
     vdd = ngspice.corner()["vdd"]
     fb = measure.crossings(t, v["v(fb)"], vdd / 2, "rise")
     start = {name: v[f"v(xtop.{name})"][0] > vdd / 2 for name in ("up", "dn")}
@@ -141,23 +149,23 @@ def fb_rise_time(t, fb, vdd):
     return high - low[low < high][-1]
 
 
-def choose_band():
+def choose_band(tail):
     """Band whose tuning range holds 8 GHz near mid vctrl, from short open-loop runs at 0.6 V."""
-    middle = open_loop(16, VCTRL_MID, SHORT_RUN)[0]
-    top = open_loop(0, VCTRL_MID, SHORT_RUN)[0]
+    middle = open_loop(16, VCTRL_MID, SHORT_RUN, tail)[0]
+    top = open_loop(0, VCTRL_MID, SHORT_RUN, tail)[0]
     step = (top - middle) / 16
     band = int(np.clip(round(16 - (TARGET - middle) / step), 0, 31))
-    freq = middle if band == 16 else open_loop(band, VCTRL_MID, SHORT_RUN)[0]
+    freq = middle if band == 16 else open_loop(band, VCTRL_MID, SHORT_RUN, tail)[0]
     note(f"band choice: {middle / 1e9:.4f} GHz at band 16, {top / 1e9:.4f} GHz at band 0, "
          f"band {band} gives {freq / 1e9:.4f} GHz at {VCTRL_MID} V")
     return band, freq
 
 
-def preset(band, freq_mid):
+def preset(band, freq_mid, tail):
     """vctrl for 8 GHz at this band by secant steps on open-loop runs, the pump code for the Kvco found,
     and the feedback edges at that vctrl from a run with that code, so that its start matches the loop's."""
     other = 0.7 if freq_mid < TARGET else 0.5
-    points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN)[0])]
+    points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN, tail)[0])]
     icp = icp_code((points[1][1] - points[0][1]) / (points[1][0] - points[0][0]))
     for _ in range(3):
         (v0, f0), (v1, f1) = points[-2], points[-1]
@@ -165,7 +173,7 @@ def preset(band, freq_mid):
         vctrl = v1 + (TARGET - f1) / slope
         if not 0.3 <= vctrl <= 0.9:
             raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
-        freq, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, icp)
+        freq, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, tail, icp)
         points.append((vctrl, freq))
         note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V, fb rise {rise * 1e12:.0f} ps")
         if abs(freq - TARGET) < 0.5e6:
@@ -176,14 +184,18 @@ def preset(band, freq_mid):
 # Loop bench, two runs: the settling run and ten reference cycles on transistors
 
 def loop():
-    band, freq_mid = choose_band()
-    vctrl, freq, kvco, icp, fb, rise, start = preset(band, freq_mid)
+    tail = osc.trim()["tail_code"]
+    if tail is None:
+        raise ngspice.SimulationError("no tail code reaches the detector's threshold")
+    note(f"tail code {tail} from the trim at band 16")
+    band, freq_mid = choose_band(tail)
+    vctrl, freq, kvco, icp, fb, rise, start = preset(band, freq_mid, tail)
     note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V, pump code {icp}")
-    settling(vctrl, freq, kvco, icp, rise)
-    transistor_cycles(band, vctrl, fb, icp, start)
+    settling(vctrl, freq, kvco, icp, rise, tail)
+    transistor_cycles(band, vctrl, fb, icp, start, tail)
 
 
-def settling(vctrl, freq, kvco, icp, rise):
+def settling(vctrl, freq, kvco, icp, rise, tail):
     """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted
     to the open-loop runs (frequency, gain and the feedback edge's rise time)."""
     vdd = ngspice.corner()["vdd"]
@@ -192,7 +204,7 @@ def settling(vctrl, freq, kvco, icp, rise):
     phase0 = NDIV * 0.25 - freq * first_fb
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
-        *code_sources("tail", 5, TAIL_CODE),
+        *code_sources("tail", 5, tail),
         *code_sources("icp", 3, icp),
         "Venable loop_enable 0 {vdd}",
         "Vprecharge precharge 0 0",
@@ -236,14 +248,14 @@ def settling(vctrl, freq, kvco, icp, rise):
     figure("phase_error_ps", measure.worst_phase_error(t, v["ref_in"], v["fb"], vdd / 2, last=10) * 1e12)
 
 
-def transistor_cycles(band, vctrl, fb, icp, start):
+def transistor_cycles(band, vctrl, fb, icp, start, tail):
     """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
 
     # reference on the preset feedback edges through start-up, then on a 250 MHz grid with one edge
     # early by the preset error; the pump runs from the start, as it does in lock
-    anchor = fb[fb > 4e-9][0]
+    anchor = fb[fb > ANCHOR][0]
     edges = [edge for edge in fb if edge <= anchor] + [anchor + k * period for k in range(1, 13)]
     kick = len(edges) - 12
     edges[kick] -= PRESET_ERROR
@@ -257,8 +269,8 @@ def transistor_cycles(band, vctrl, fb, icp, start):
     tstop = edges[kick + 10] + 0.5e-9
 
     save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]
-    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, icp=icp, ref_edges=edges, pump_on=True,
-                   save=save)
+    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, tail=tail, icp=icp, ref_edges=edges,
+                   pump_on=True, save=save)
     ref, fbv = v["v(ref_in)"], v["v(fb)"]
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     errors = measure.phase_error(t, ref, fbv, vdd / 2)
@@ -341,7 +353,6 @@ def pump_current(code):
 # Blocks bench
 
 def blocks():
-    import osc
     import spur
     sys.path.insert(0, str(ngspice.ROOT / "model"))
     import loop as loop_model

@@ -1,39 +1,22 @@
 """Checks of the oscillator, divider and top-level bench helpers without ngspice."""
 
 import math
-import pathlib
 import re
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from waveforms import NS, PS, ragged_time, sine
 
-import boomspine  # noqa: E402
-import divider  # noqa: E402
-import measure  # noqa: E402
-import ngspice  # noqa: E402
-import osc  # noqa: E402
-from measure import MeasurementError  # noqa: E402
-
-PS = 1e-12
-NS = 1e-9
+import boomspine
+import divider
+import measure
+import ngspice
+import osc
+from measure import MeasurementError
 
 
 # Waveform builders
-
-def ragged_time(stop, step, seed=1):
-    """Time axis with steps spread between half and one and a half of step, like ngspice's."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
-
-
-def sine(t, freq, amp=1.0, phase=0.0, offset=0.0):
-    return offset + amp * np.sin(2 * np.pi * freq * t + phase)
-
 
 def square(t, rises, period, low, high, edge=10 * PS):
     """Clock with linear edges centred on the given rising times and half a period high."""

@@ -1,30 +1,16 @@
 """Checks of the bench measurements on waveforms with known answers."""
 
 import math
-import pathlib
-import sys
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from waveforms import NS, PS, ragged_time, sine
 
-import measure  # noqa: E402
-from measure import MeasurementError  # noqa: E402
-
-PS = 1e-12
-NS = 1e-9
+import measure
+from measure import MeasurementError
 
 
 # Waveform builders
-
-def ragged_time(stop, step, seed=1):
-    """Time axis with steps spread between half and one and a half of step, like ngspice's."""
-    rng = np.random.default_rng(seed)
-    steps = step * rng.uniform(0.5, 1.5, int(1.2 * stop / step) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
-
 
 def pulses(t, rises, high_time, edge=20 * PS, low=0.0, high=1.2):
     """Trapezoid clock with linear edges centred on the given rising times."""
@@ -33,10 +19,6 @@ def pulses(t, rises, high_time, edge=20 * PS, low=0.0, high=1.2):
         points += [rise - edge / 2, rise + edge / 2, rise + high_time - edge / 2, rise + high_time + edge / 2]
         values += [low, high, high, low]
     return np.interp(t, points, values, left=low, right=low)
-
-
-def sine(t, freq, amp=1.0, phase=0.0, offset=0.0):
-    return offset + amp * np.sin(2 * np.pi * freq * t + phase)
 
 
 # crossings

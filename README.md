@@ -25,7 +25,39 @@ the layout are not built yet (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/boomspine.toml` (the CI job), all on transistor schematics with
+no layout extracted, except the loop bandwidth and phase margin, which come from the linear loop
+model fed with the measured Kvco, pump current and filter values of the same corner. Corners are
+tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures come from
+the typical corner only, from the runs named in the last column (see "The loop bench" below).
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| lowest frequency, GHz | at most 7.85 | 7.593 | 7.359 | 7.726 | blocks, tuning |
+| highest frequency, GHz | at least 8.15 | 8.496 | 8.353 | 8.515 | blocks, tuning |
+| least band overlap, % | at least 20 | 37.7 | 29.3 | 36.9 | blocks, tuning |
+| middle-tap amplitude after trim, mV | at least 300 | 424 | 410 | 432 | blocks, trim |
+| trimmed tail code | | 14 | 31 | 4 | blocks, trim |
+| tap ratio | at least 0.7 | 0.848 | 0.851 | 0.832 | blocks, trim |
+| start gain at 0.8 of the trimmed tail | at least 1 | 1.31 | 1.12 | 1.49 | blocks, start margin |
+| Kvco at band 16, 0.5 to 0.7 V, MHz/V | | 162 | 163 | 83 | blocks, tuning |
+| reference spur, dBc | at most -42 | -85.4 | -90.0 | -99.9 | blocks, spur deck |
+| closed-loop bandwidth, MHz | 2.5 to 4 | 2.97 | 2.79 | 3.43 | blocks, loop model |
+| phase margin, deg | at least 55 | 59.8 | 60.7 | 58.7 | blocks, loop model |
+| peak device voltage over the trim, V | at most 1.5 | 1.41 | 1.34 | 1.47 | blocks, trim |
+| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 360 | 831 | blocks, mode start |
+| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.273 | 0.297 | 0.272 | tapbuf |
+| tap-buffer duty, % (30 samples) | 47 to 53 | 49.2 to 51.1 | 49.1 to 51.3 | 49.2 to 51.1 | tapbuf |
+| lock phase error, last 10 cycles, ps | at most 10 | LOCK_TT | not run | not run | loop, settling run |
+| cycles per reference cycle | 31.99 to 32.01 | CYCLES_TT | not run | not run | loop, ten-cycle transistor run |
+| correction ratio | 0.5 to 1.5 | CORRECTION_TT | not run | not run | loop, ten-cycle transistor run |
+| tap skew, ps | at most 2 | SKEW_TT | not run | not run | loop, ten-cycle transistor run |
+| IP power, mW | at most 35 (stretch 25) | POWER_TT | | | loop, ten-cycle transistor run |
+
+Jitter, cold-start time and the model's agreement are not measured yet, because the behavioural
+model, the noise budget and the controller are not built. Random jitter and phase noise will be
+estimates when they are. The figures the specification asks for that are not met, and the parts not
+built, are listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -60,7 +92,27 @@ blocks replaced one at a time.
 | loop | band choice and vctrl preset from open-loop runs of the whole IP, the settling run, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw |
 | tapbuf | one tap buffer from a 50 ohm a side source into a lane load, 30 mismatch samples | delay_ps, duty_pct |
 
-LOOP_RUNS
+### The loop bench
+
+A settling run of the whole IP on transistors projects to over an hour a corner (about 10 s of CPU
+per simulated nanosecond against some 400 ns of settling), so the loop bench uses the two-run form:
+
+1. Band choice and preset. Short open-loop runs of the whole IP on transistors (pump off, vctrl held
+   by the filter) find the band that holds 8 GHz near mid vctrl, then secant steps on vctrl find
+   8 GHz within 0.5 MHz. The same runs give Kvco, the pump code (the one whose nominal current brings
+   Icp x Kvco nearest 260 uA x 120 MHz/V) and the feedback edges and rise time.
+2. Settling run. Bandgap, bias, detector, pump, filter and monitor on transistors, with the
+   oscillator as a phase integrator on the fitted tuning line and the divider as a clock of the fitted
+   rise time. It starts 60 ps out of phase and runs 600 ns. It gives `phase_error_ps` (the worst of
+   the last 10 reference cycles).
+3. Ten reference cycles of the whole IP on transistors, started in lock: the reference follows the
+   feedback edges of the preset run, then one reference edge comes 60 ps early. These give
+   `correction_ratio` (the pump charge over the ten cycles after that edge, from the filter's state,
+   over the measured Icp times the measured error at that edge), `cycles_per_ref`, `skew_ps` and
+   `power_mw` (the last ten cycles).
+
+Every run starts from the same operating point with the pump enabled, so the divider chain and the
+detector start in the same state in all of them.
 
 ## Use
 
