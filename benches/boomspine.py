@@ -23,6 +23,7 @@ SHORT_RUN = 5e-9
 PRESET_RUN = 16e-9
 ANCHOR = 12e-9
 OPEN_LOOP_LIMIT = 600
+SECANT_STEPS = 5
 SETTLE_TIME = 600e-9
 VCTRL_MID = 0.6
 LANE_LOAD = 30e-15
@@ -166,8 +167,8 @@ def preset(band, freq_mid, tail):
     and the feedback edges at that vctrl from a run with that code, so that its start matches the loop's."""
     other = 0.7 if freq_mid < TARGET else 0.5
     points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN, tail)[0])]
-    icp = icp_code((points[1][1] - points[0][1]) / (points[1][0] - points[0][0]))
-    for _ in range(3):
+    icp = icp_code(abs(points[1][1] - points[0][1]) / abs(points[1][0] - points[0][0]))
+    for _ in range(SECANT_STEPS):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         slope = (f1 - f0) / (v1 - v0)
         vctrl = v1 + (TARGET - f1) / slope
@@ -176,9 +177,16 @@ def preset(band, freq_mid, tail):
         freq, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, tail, icp)
         points.append((vctrl, freq))
         note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V, fb rise {rise * 1e12:.0f} ps")
+        if abs(vctrl - v1) >= 0.01:
+            slope = (freq - f1) / (vctrl - v1)
         if abs(freq - TARGET) < 0.5e6:
+            # the pump code follows the local Kvco; the run whose start the loop copies must use it too
+            if icp_code(slope) != icp:
+                icp = icp_code(slope)
+                _, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, tail, icp)
             return vctrl, freq, slope, icp, fb, rise, start
-    raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz after three steps")
+    raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz "
+                                  f"after {SECANT_STEPS} steps")
 
 
 # Loop bench, two runs: the settling run and ten reference cycles on transistors

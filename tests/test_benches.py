@@ -515,3 +515,32 @@ def test_reference_source_early_clearing_edge():
     np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "rise"), edges, rtol=0, atol=1e-3 * PS)
     np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "fall")[0], 1.73 * NS - 120 * PS,
                                rtol=0, atol=1e-3 * PS)
+
+
+def test_preset_follows_the_local_kvco(monkeypatch):
+    calls = []
+
+    def fake_open_loop(band, vctrl, tstop, tail, icp=3):
+        calls.append((round(vctrl, 4), tstop, icp))
+        # short runs read a flatter tuning line, as a line still settling does
+        if tstop < boomspine.PRESET_RUN:
+            return 8e9 + 90e6 * (vctrl - 0.76) - 8e6, None, None, None
+        freq = 8e9 + 175e6 * (vctrl - 0.76)
+        return freq, np.array([4e-9, 8e-9, 12.5e-9]), 45 * PS, {"up": False, "dn": icp == 0}
+
+    monkeypatch.setattr(boomspine, "open_loop", fake_open_loop)
+    vctrl, freq, slope, icp, fb, rise, start = boomspine.preset(15, 8e9 + 90e6 * (0.6 - 0.76) - 8e6, 14)
+    assert abs(freq - boomspine.TARGET) < 0.5e6
+    assert vctrl == pytest.approx(0.76, abs=0.003)
+    assert slope == pytest.approx(175e6, rel=0.02)
+    assert calls[1][2] == boomspine.icp_code(90e6) == 6
+    assert icp == boomspine.icp_code(175e6) == 0
+    assert calls[-1][1:] == (boomspine.PRESET_RUN, 0)
+    assert start["dn"]
+
+
+def test_preset_gives_up_outside_the_control_range(monkeypatch):
+    monkeypatch.setattr(boomspine, "open_loop",
+                        lambda band, vctrl, tstop, tail, icp=3: (7.5e9 + 10e6 * vctrl, None, None, None))
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.preset(15, 7.5e9 + 6e6, 14)
