@@ -257,3 +257,59 @@ C {iopin.sym} -200 60 0 0 {name=p3 lab=itail}
 C {iopin.sym} -200 80 0 0 {name=p4 lab=band[4:0]}
 C {iopin.sym} -200 100 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 120 0 0 {name=p6 lab=VSS}
+T {24/0.13u x8: gm/Id near 12 at 0.8 of the trimmed tail, 125 C} -50 50 0 0 0.15 0.15 {}
+T {24/0.13u x8: matches M1} 110 70 0 0 0.15 0.15 {}
+T {40/0.5u: 1:4 mirror of itail, long for output resistance} 270 50 0 0 0.15 0.15 {}
+T {10/0.5u: itail diode, a quarter of the tail} 430 70 0 0 0.15 0.15 {}
+T {0.33/0.5u varactor: sets Kvco near 160 MHz/V at tt} 590 50 0 0 0.15 0.15 {}
+T {0.33/0.5u varactor: matches M5} 750 70 0 0 0.15 0.15 {}
+T {4.81u MIM: bit 4, largest step} 910 50 0 0 0.15 0.15 {}
+T {4.81u MIM: bit 4} 1070 70 0 0 0.15 0.15 {}
+T {16u switch between the MIMs: Q of the bit} 1230 50 0 0 0.15 0.15 {}
+T {0.5u: holds the switch source at VSS when on} 1390 70 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up: off switch sits at VDD} 1550 50 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up: other side} 1710 70 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 1870 50 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 2030 70 0 0 0.15 0.15 {}
+T {3.52u MIM: bit 3} 2190 50 0 0 0.15 0.15 {}
+T {3.52u MIM: bit 3} 2350 70 0 0 0.15 0.15 {}
+T {8u switch: half of bit 4} 2510 50 0 0 0.15 0.15 {}
+T {0.5u pull-down} 2670 70 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 2830 50 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 2990 70 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 3150 50 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 3310 70 0 0 0.15 0.15 {}
+T {2.64u MIM: bit 2} 3470 50 0 0 0.15 0.15 {}
+T {2.64u MIM: bit 2} 3630 70 0 0 0.15 0.15 {}
+T {4u switch: half of bit 3} 3790 50 0 0 0.15 0.15 {}
+T {0.5u pull-down} 3950 70 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 4110 50 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 4270 70 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 4430 50 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 4590 70 0 0 0.15 0.15 {}
+T {2.64u MIM: bit 1, used in one group of four segments} 4750 50 0 0 0.15 0.15 {}
+T {2.64u MIM: bit 1} 4910 70 0 0 0.15 0.15 {}
+T {4u switch} 5070 50 0 0 0.15 0.15 {}
+T {0.5u pull-down} 5230 70 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 5390 50 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 5550 70 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 5710 50 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 5870 70 0 0 0.15 0.15 {}
+T {2u MIM: bit 0, used in the other group of four} 6030 50 0 0 0.15 0.15 {}
+T {2u MIM: bit 0} 6190 70 0 0 0.15 0.15 {}
+T {2u switch} 6350 50 0 0 0.15 0.15 {}
+T {0.5u pull-down} 6510 70 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 6670 50 0 0 0.15 0.15 {}
+T {0.15/4u weak pull-up} 6830 70 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 6990 50 0 0 0.15 0.15 {}
+T {0.3 fF bank wire, est.} 7150 70 0 0 0.15 0.15 {}
+T {3 fF: 20 um stub to the line, est.} 7310 50 0 0 0.15 0.15 {}
+T {3 fF: 20 um stub to the line, est.} 7470 70 0 0 0.15 0.15 {}
+T {3 fF: tail node wiring, est.} 7630 50 0 0 0.15 0.15 {}
+T {2 fF: itail wire in the cell, est.} 7790 70 0 0 0.15 0.15 {}
+T {2 fF: vctrl stub, est.} 7950 50 0 0 0.15 0.15 {}
+T {1 fF: code wire, est.} 8110 70 0 0 0.15 0.15 {}
+T {1 fF: code wire, est.} 8270 50 0 0 0.15 0.15 {}
+T {1 fF: code wire, est.} 8430 70 0 0 0.15 0.15 {}
+T {1 fF: code wire, est.} 8590 50 0 0 0.15 0.15 {}
+T {1 fF: code wire, est.} 8750 70 0 0 0.15 0.15 {}
