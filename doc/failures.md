@@ -163,3 +163,25 @@ at 370 to 400 mV at tt and above 407 mV at slow (open, see the README).
 
 **amp_ok glitched at the threshold at fast.** 16 GHz ripple on the hold node. Fix: 200 fF hold and 7%
 hysteresis.
+
+## Loop bench, open
+
+**The ten-cycle transistor run does not start in lock (open).** In that run the line runs 13 to
+20 MHz above the frequency that the open-loop preset runs measured at the same vctrl, so fb drifts
+about 8 ps a cycle and the correction ratio and cycle count are meaningless (loop bench, tt).
+Cause: the open-loop runs disable the pump 20 ps after the operating point, and the disable dumps
+about 0.2 pC onto vctrl, which falls from 0.76 to 0.62 V within 1 ns and then creeps back, so the
+preset frequency belongs to a vctrl 100 to 140 mV below the preset. Fix, not yet made: keep the pump
+enabled in every run and hold vctrl from the bench through a switch that the ten-cycle run opens at
+20 ps, so that all runs still share one operating point; and find the pump's disable charge.
+
+**The whole-IP deck has no operating point at the fast corner (open).** Dynamic gmin, true gmin and
+source stepping all fail, and ngspice falls back to a transient operating point that runs for tens
+of minutes; the blocks' own decks converge there. The open-loop runs are stopped after ten minutes,
+so the loop bench fails at fast. The cause is not found yet.
+
+**No feedback edge at slow within the preset run (open).** At slow, band 9, the divider chain gave
+no fb rising edge within the 16 ns open-loop run (loop bench, slow). The divider's own bench showed
+its AC-coupled converter settling for about 16 ns at slow, so the preset run needs to be longer there
+or the converter's bias faster.
+
