@@ -20,8 +20,10 @@ line to a 250 MHz reference through a divide-by-32 chain.
 ```
 
 This is the first loop. Every analog block is a first-cut transistor schematic, and the loop is run
-with preset band, tail and pump codes. The controller, the behavioural model, the corner runs and
-the layout are not built yet (see `signoff/pending`).
+with preset band, tail and pump codes. It does not yet hold lock to the 10 ps of the specification at
+the typical corner: with the design loop gain the phase error keeps swinging by about 30 ps (see
+`doc/failures.md`). The controller, the behavioural model, the corner runs and the layout are not
+built yet (see `signoff/pending`).
 
 ## Results
 
@@ -48,11 +50,16 @@ the typical corner only, from the runs named in the last column (see "The loop b
 | fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 360 | 831 | blocks, mode start |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.273 | 0.297 | 0.272 | tapbuf |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.2 to 51.1 | 49.1 to 51.3 | 49.2 to 51.1 | tapbuf |
-| lock phase error, last 10 cycles, ps | at most 10 | LOCK_TT | not run | not run | loop, settling run |
-| cycles per reference cycle | 31.99 to 32.01 | CYCLES_TT | not run | not run | loop, ten-cycle transistor run |
-| correction ratio | 0.5 to 1.5 | CORRECTION_TT | not run | not run | loop, ten-cycle transistor run |
-| tap skew, ps | at most 2 | SKEW_TT | not run | not run | loop, ten-cycle transistor run |
-| IP power, mW | at most 35 (stretch 25) | POWER_TT | | | loop, ten-cycle transistor run |
+| lock phase error, last 10 cycles, ps | at most 10 | 20.9 (not met) | no run | no run | loop, settling run |
+| cycles per reference cycle | 31.99 to 32.01 | 32.087 (not met) | no run | no run | loop, ten-cycle transistor run |
+| correction ratio | 0.5 to 1.5 | -17.8 (not met) | no run | no run | loop, ten-cycle transistor run |
+| tap skew, ps | at most 2 | 0.003 | no run | no run | loop, ten-cycle transistor run |
+| IP power, mW | at most 35 (stretch 25) | 22.1 | | | loop, ten-cycle transistor run |
+
+"No run" means the loop bench stops before its figures: at slow the divider gives no feedback edge
+within the 16 ns preset run, and at fast the whole-IP deck has no operating point. The ten-cycle
+run does not yet start in lock, so its cycle count and correction ratio are not meaningful (see
+`doc/failures.md`). The last clean-clone run of `.ci/run` took 33 minutes on 8 cores.
 
 Jitter, cold-start time and the model's agreement are not measured yet, because the behavioural
 model, the noise budget and the controller are not built. Random jitter and phase noise will be

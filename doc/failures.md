@@ -185,3 +185,11 @@ no fb rising edge within the 16 ns open-loop run (loop bench, slow). The divider
 its AC-coupled converter settling for about 16 ns at slow, so the preset run needs to be longer there
 or the converter's bias faster.
 
+**The loop does not settle at the design gain (open).** With the pump code that matches the local
+Kvco at the locked vctrl (code 0 for 175 MHz/V at tt), the settling run swings between -34 and -4 ps
+with a period of 100 to 160 ns around -17 ps, and the last ten cycles read 20.9 ps against the
+10 ps row (loop bench, settling run, tt). With code 7, twice the design loop gain, it settled to
+5.6 to 6.1 ps, but that code breaks the bandwidth row. Suspected cause: the pump's replica loop
+settles in about 50 ns, close to the loop's own time constant, and the static offset grows as Icp
+falls. Not fixed yet.
+
