@@ -26,8 +26,8 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - serious
      - Crossover at 2.0 MHz: Icp 260 uA, R1 14.1 kohm, C1 20.6 pF, C2 1.6 pF. The 1.1 pF of vctrl
        wire is counted in C2.
-     - ``loop_bandwidth`` and ``phase_margin`` from ``model/loop.py`` with the Kvco measured by the
-       loop bench's open-loop runs
+     - ``loop_bandwidth`` and ``phase_margin`` from ``model/loop.py`` with the Kvco, pump current and
+       filter values measured by the blocks bench
      - yes
    * - 2
      - Cold start took 16.5 us at typical, because the trim stepped one code at a time and lock
