@@ -1,12 +1,12 @@
 """Reference spur of the detector, pump and filter in lock."""
 
-import math
 
 import numpy as np
 
 try:
-    from . import ngspice
+    from . import measure, ngspice
 except ImportError:
+    import measure
     import ngspice
 
 N = 32
@@ -107,13 +107,6 @@ def edge_offset(time, ref, fb, start, vdd):
     return float(np.mean(nearest - r))
 
 
-def spur_dbc(ripple_volts, kvco_hz_per_v):
-    """Narrowband FM sideband of a ripple of amplitude A1 at fref, relative to the carrier."""
-    if ripple_volts <= 0 or kvco_hz_per_v <= 0:
-        raise ValueError("ripple and Kvco must be positive")
-    return 20 * math.log10(ripple_volts * kvco_hz_per_v / (2 * FREF))
-
-
 def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
     """Run the lock deck with the measured Kvco (Hz/V); return the spur and the ripple it comes from."""
     folder = folder or ngspice.workdir("spur")
@@ -123,7 +116,7 @@ def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
     amplitudes = tones(time, waves["vctrl"], SETTLE)
     vdd = ngspice.corner()["vdd"]
     return dict(
-        spur_dbc=spur_dbc(amplitudes[0], kvco_hz_per_v),
+        spur_dbc=measure.spur_dbc(amplitudes[0], kvco_hz_per_v, FREF),
         ripple_mv=1e3 * amplitudes[0],
         harmonics_mv=[1e3 * a for a in amplitudes],
         ripple_pp_mv=1e3 * float(np.ptp(detrended(time, waves["vctrl"], SETTLE)[1])),
