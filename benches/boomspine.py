@@ -15,7 +15,6 @@ FREF = 250e6
 NDIV = 32
 TARGET = FREF * NDIV
 TAIL_CODE = 16
-ICP_NOMINAL = 260e-6
 KVCO_NOMINAL = 120e6
 PRESET_ERROR = 60e-12
 STEP = 2.5e-12
@@ -32,13 +31,20 @@ LANE_WIRE = 20e-15
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
 
 
-def figure(name, value, unit=""):
+def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
 def note(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
+
+# Bandgap and bias with the outputs that go elsewhere loaded like the receiving cells' diodes
+REFERENCES = [
+    "Xbandgap iref bg_ok VDD 0 bandgap",
+    "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
+    *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+]
 
 def icp_code(kvco):
     """Pump code whose nominal current brings Icp x Kvco nearest the design's 260 uA x 120 MHz/V."""
@@ -218,9 +224,7 @@ def settling(vctrl, freq, kvco, icp, rise, tail):
         "Vprecharge precharge 0 0",
         f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p {0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})",
         "Rref ref_src ref_in 50",
-        "Xbandgap iref bg_ok VDD 0 bandgap",
-        "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
-        *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+        *REFERENCES,
         "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
@@ -334,9 +338,7 @@ def pump_current(code):
             "Vdd VDD 0 {vdd}",
             *code_sources("tail", 5, TAIL_CODE),
             *code_sources("icp", 3, code),
-            "Xbandgap iref ok VDD 0 bandgap",
-            "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
-            *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+            *REFERENCES,
             f"Vup up 0 {{{'vdd' if up else 0}}}",
             f"Vupb upb 0 {{{0 if up else 'vdd'}}}",
             f"Vdn dn 0 {{{'vdd' if down else 0}}}",
