@@ -160,7 +160,7 @@ def bandgap_start(ramp=100e-9, stop=2e-6, temp=None, vdd=None, folder=None):
             "wrdata bandgap_start.txt (v(rs)-v(ri))/1k v(ok) v(Xbg.va) v(Xbg.st)",
             ".endc"]
     ngspice.run(deck("bandgap start-up", ["bandgap"], "\n".join(body)), "bandgap_start", folder)
-    time, wave = ngspice.read_table(folder / "bandgap_start.txt", ["iref", "ok", "va", "st"])
+    time, wave = ngspice.read_table(ngspice.rundir(folder, "bandgap_start") / "bandgap_start.txt", ["iref", "ok", "va", "st"])
     final = wave["iref"][-1]
     outside = np.nonzero(np.abs(wave["iref"] - final) > 0.01 * abs(final))[0]
     settle = time[outside[-1]] if len(outside) else 0.0
@@ -218,7 +218,7 @@ def detector_sweep(low=0.25, high=0.45, slope=1e6, temp=None, vdd=None, folder=N
             "linearize amp_ok", "wrdata detector_sweep.txt v(amp_ok)", ".endc"]
     ngspice.run(deck("amplitude detector threshold sweep", ["amplitude_detector"], "\n".join(body)),
                 "detector_sweep", folder)
-    time, wave = ngspice.read_table(folder / "detector_sweep.txt", ["ok"])
+    time, wave = ngspice.read_table(ngspice.rundir(folder, "detector_sweep") / "detector_sweep.txt", ["ok"])
     level = wave["ok"] > (vdd or ngspice.corner()["vdd"]) / 2
     if level[time < settle].any():
         raise ngspice.SimulationError("detector_sweep: amp_ok high below the sweep")
@@ -246,7 +246,7 @@ def detector_steps(low=0.25, high=0.45, folder=None):
             ".control", "set num_threads=1", "run",
             "linearize amp_ok", "wrdata detector_steps.txt v(amp_ok)", ".endc"]
     ngspice.run(deck("amplitude detector steps", ["amplitude_detector"], "\n".join(body)), "detector_steps", folder)
-    time, wave = ngspice.read_table(folder / "detector_steps.txt", ["ok"])
+    time, wave = ngspice.read_table(ngspice.rundir(folder, "detector_steps") / "detector_steps.txt", ["ok"])
     level = wave["ok"] > ngspice.corner()["vdd"] / 2
     up = time[(time > 20e-9) & level]
     down = time[(time > 220e-9) & ~level]
@@ -292,7 +292,7 @@ def cold_start(steps=((1.0e-6, 16), (1.2e-6, 8), (1.4e-6, 31), (1.6e-6, 0)), sto
              "linearize v(itail0) v(rt0) v(ok)",
              "wrdata cold_start.txt (v(itail0)-v(rt0))/100 v(ok)", ".endc"]
     ngspice.run(deck("bandgap and bias cold start", ["bandgap", "bias"], "\n".join(lines)), "cold_start", folder)
-    time, wave = ngspice.read_table(folder / "cold_start.txt", ["itail", "ok"])
+    time, wave = ngspice.read_table(ngspice.rundir(folder, "cold_start") / "cold_start.txt", ["itail", "ok"])
     bounds = [0.0] + [t for t, _ in steps] + [stop]
     result = []
     for start, end in zip(bounds[:-1], bounds[1:]):

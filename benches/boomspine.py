@@ -130,7 +130,7 @@ def run_top(name, timeout=None, **kwargs):
     started = time.time()
     ngspice.run(deck, name, folder, timeout=timeout)
     note(f"{name}: {time.time() - started:.0f} s")
-    return ngspice.read_table(folder / "wave.dat", signals)
+    return ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", signals)
 
 
 def open_loop(band, vctrl, tstop, tail, icp=3):
@@ -253,7 +253,7 @@ def settling(vctrl, freq, kvco, icp, rise, tail):
     started = time.time()
     ngspice.run("\n".join(lines) + "\n", "settling", folder)
     note(f"settling: {time.time() - started:.0f} s")
-    t, v = ngspice.read_table(folder / "wave.dat", ["ref_in", "fb", "vctrl"])
+    t, v = ngspice.read_table(ngspice.rundir(folder, "settling") / "wave.dat", ["ref_in", "fb", "vctrl"])
     errors = measure.phase_error(t, v["ref_in"], v["fb"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))

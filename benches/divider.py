@@ -67,7 +67,7 @@ def simulate(amplitude, frequency, stop, name, step=2e-12):
     folder = ngspice.workdir("divider")
     ngspice.run(text, name, folder)
     columns = ["in", "d2"] + STAGES[1:] + ["ichain", "idiv"]
-    time, wave = ngspice.read_table(folder / "wave.txt", columns)
+    time, wave = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     return time, wave, corner
 
 
@@ -215,7 +215,7 @@ def tspc_divides(frequency=5e9, periods=40):
     folder = ngspice.workdir("divider")
     name = f"tspc_{frequency / 1e9:g}g"
     ngspice.run("\n".join(lines) + "\n", name, folder)
-    time, wave = ngspice.read_table(folder / "tspc.txt", ["half", "halfb", "quarter"])
+    time, wave = ngspice.read_table(ngspice.rundir(folder, name) / "tspc.txt", ["half", "halfb", "quarter"])
     vdd = ngspice.corner()["vdd"]
     start = periods * period / 2
     for node, ratio in (("half", 2), ("quarter", 4)):

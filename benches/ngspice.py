@@ -79,9 +79,15 @@ def include(path):
 
 
 def run(deck, name, folder, timeout=None):
-    """Write DECK as NAME.sp in FOLDER, run ngspice in batch, return the log text."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    """Write DECK as NAME.sp in FOLDER/NAME, run ngspice in batch there, return the log text.
+
+    Every run gets a folder of its own, because ngspice reads .spiceinit from its working folder
+    as it starts, and a run that shares one can read another's half-written files.
+    """
+    folder = rundir(folder, name)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
@@ -97,6 +103,11 @@ def run(deck, name, folder, timeout=None):
     if proc.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(bad[:5]))
     return log
+
+
+def rundir(folder, name):
+    """The folder that run() gives the deck NAME under FOLDER."""
+    return pathlib.Path(folder) / name
 
 
 def measures(log, names):

@@ -224,7 +224,7 @@ def _sequence(folder, name, cases, vdd, tail_code, dwell=DWELL):
         circuit.append(_pwl(f"band{bit}", f"band{bit}", [vdd * (case[1] >> bit & 1) for case in cases], switches))
     control = [_tran(ends[-1]), f"wrdata {name}.txt v(p8,n8)"]
     ngspice.run(_deck(f"swo tuning {name}", circuit, control), name, folder, timeout=3600)
-    t, s = ngspice.read_table(folder / f"{name}.txt", ["centre"])
+    t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
     results = []
     for (vctrl, band), end in zip(cases, ends):
         w = _window(t, end - MEASURE, end)
@@ -317,7 +317,7 @@ def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge
     circuit, source = _circuit(vctrl, band, tail_code, vdd, kick=weights, charge=charge, tail_scale=tail_scale)
     control = [_tran(stop, STEP_MODE2), f"wrdata {name}.txt v(p5,n5) v(p8,n8) v(p11,n11)"]
     ngspice.run(_deck(f"swo mode start {name}", circuit, control), name, folder, timeout=3600)
-    t, s = ngspice.read_table(folder / f"{name}.txt", ["tap5", "centre", "tap11"])
+    t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["tap5", "centre", "tap11"])
     start = stop - 2e-9
     result = dict(tail_code=tail_code, tail_source=source)
     for node in ("tap5", "centre"):
@@ -383,7 +383,7 @@ def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None, stop=TRIAL_TIME):
         control += ["op", *[f"print i(Vitail{k})" for k in range(CELLS)]]
     log = ngspice.run(_deck(f"swo trim trial {name}", circuit, control), name, folder, timeout=1800)
     columns = ["tap5", "tap7", "centre", "tap9", "tap11", *PEAK_PROBES] + (["detector"] if detector else [])
-    t, s = ngspice.read_table(folder / f"{name}.txt", columns)
+    t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", columns)
     start = stop - TRIAL_WINDOW
     amplitudes = {node: envelope(t, s[node], start) for node in ("tap5", "tap7", "centre", "tap9", "tap11")}
     result = dict(tail_code=tail_code, band=band, tail_source=source,
@@ -523,7 +523,7 @@ def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
         name = f"margin_{label}"
         control = [_tran(window[1]), f"wrdata {name}.txt v(p8,n8)"]
         ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
-        t, s = ngspice.read_table(folder / f"{name}.txt", ["centre"])
+        t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
         rates[label] = _growth_rate(t, s["centre"], *window)
     if rates["off"] >= 0:
         raise measure.MeasurementError("the line without gain does not decay")

@@ -112,7 +112,7 @@ def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
     folder = folder or ngspice.workdir("spur")
     log = ngspice.run(deck(kvco_hz_per_v, vmid, code), "spur", folder)
     found = ngspice.measures(log, ["vavg", "iavg"])
-    time, waves = ngspice.read_table(f"{folder}/spur.txt", ["vctrl", "ref", "fb"])
+    time, waves = ngspice.read_table(ngspice.rundir(folder, "spur") / "spur.txt", ["vctrl", "ref", "fb"])
     amplitudes = tones(time, waves["vctrl"], SETTLE)
     vdd = ngspice.corner()["vdd"]
     return dict(

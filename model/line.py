@@ -165,7 +165,7 @@ def measure_cell_large(itail_total, centre_amplitude):
     folder = ngspice.workdir("line")
     ngspice.run(_bench("swo_segment large-signal admittance", lines, control), "segment_tran", folder)
     columns = [f"{kind}{n}" for n in nodes for kind in ("v", "ip", "in")]
-    t, s = ngspice.read_table(folder / "segment_tran.txt", columns)
+    t, s = ngspice.read_table(ngspice.rundir(folder, "segment_tran") / "segment_tran.txt", columns)
     keep = t >= (cycles - 8) / F_OSC
     grid = np.linspace(t[keep][0], t[keep][0] + 8 / F_OSC, 8 * 64, endpoint=False)
     phasor = np.exp(-2j * math.pi * F_OSC * grid)
