@@ -332,13 +332,14 @@ def filter_values():
 
 def pump_current(code):
     """Mean of the pump's up and down currents into vctrl held at 0.6 V."""
+    import pump
+
     currents = []
     for up, down in ((1, 0), (0, 1)):
         deck = "\n".join(["* pump current"] + ngspice.header_lines() + [
             "Vdd VDD 0 {vdd}",
-            *code_sources("tail", 5, TAIL_CODE),
             *code_sources("icp", 3, code),
-            *REFERENCES,
+            *pump.references(),
             f"Vup up 0 {{{'vdd' if up else 0}}}",
             f"Vupb upb 0 {{{0 if up else 'vdd'}}}",
             f"Vdn dn 0 {{{'vdd' if down else 0}}}",

@@ -24,244 +24,243 @@ C {lab_pin.sym} 440 400 2 0 {name=l6 lab=refi}
 C {lab_pin.sym} 480 370 0 0 {name=l7 lab=xu}
 C {lab_pin.sym} 480 400 0 0 {name=l8 lab=VDD}
 T {minimum, precharges n while the clock is low} 400 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MDu l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MDu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 370 0 0 {name=l9 lab=nu}
 C {lab_pin.sym} 700 400 2 0 {name=l10 lab=rst}
 C {lab_pin.sym} 740 430 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 740 400 0 0 {name=l12 lab=VSS}
-T {minimum, reset pulls n low unopposed} 660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 400 0 0 {name=MQu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {2u, reset pulls n low unopposed and fast} 660 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 400 0 0 {name=MQu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 430 0 0 {name=l13 lab=qbu}
 C {lab_pin.sym} 960 400 2 0 {name=l14 lab=nu}
 C {lab_pin.sym} 1000 370 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1000 400 0 0 {name=l16 lab=VDD}
-T {2u, restores qb within the reset pulse} 920 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MEu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u, restores qb quickly, which sets the end of the reset pulse} 920 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MEu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 370 0 0 {name=l17 lab=qbu}
 C {lab_pin.sym} 1220 400 2 0 {name=l18 lab=refi}
 C {lab_pin.sym} 1260 430 0 0 {name=l19 lab=yu}
 C {lab_pin.sym} 1260 400 0 0 {name=l20 lab=VSS}
-T {2u stack, fast edge into qb} 1180 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MFu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u stack, fast edge into qb with both output stages on it} 1180 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=MFu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 370 0 0 {name=l21 lab=yu}
 C {lab_pin.sym} 1480 400 2 0 {name=l22 lab=nu}
 C {lab_pin.sym} 1520 430 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1520 400 0 0 {name=l24 lab=VSS}
-T {2u stack with the clock device} 1440 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 400 0 0 {name=MNIu l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 370 0 0 {name=l25 lab=upi}
+T {4u stack with the clock device} 1440 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 400 0 0 {name=MN1u l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 370 0 0 {name=l25 lab=au}
 C {lab_pin.sym} 1740 400 2 0 {name=l26 lab=qbu}
 C {lab_pin.sym} 1780 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1780 400 0 0 {name=l28 lab=VSS}
-T {3/6u, drives NAND and the next stage} 1700 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 400 0 0 {name=MPIu l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 430 0 0 {name=l29 lab=upi}
+T {first inverting stage, also feeds the reset NAND} 1700 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 400 0 0 {name=MP1u l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 430 0 0 {name=l29 lab=au}
 C {lab_pin.sym} 2000 400 2 0 {name=l30 lab=qbu}
 C {lab_pin.sym} 2040 370 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 2040 400 0 0 {name=l32 lab=VDD}
 T {pull-up of the same stage} 1960 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MNBu l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MN2u l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 570 0 0 {name=l33 lab=upb}
-C {lab_pin.sym} 180 600 2 0 {name=l34 lab=upi}
+C {lab_pin.sym} 180 600 2 0 {name=l34 lab=au}
 C {lab_pin.sym} 220 630 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 220 600 0 0 {name=l36 lab=VSS}
-T {8/8u main PMOS switch, strong pull-down trimmed to centre the lock offset over vctrl} 140 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 600 0 0 {name=MPBu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {3/6u, drives one 16u driver input} 140 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 600 0 0 {name=MP2u l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 630 0 0 {name=l37 lab=upb}
-C {lab_pin.sym} 440 600 2 0 {name=l38 lab=upi}
+C {lab_pin.sym} 440 600 2 0 {name=l38 lab=au}
 C {lab_pin.sym} 480 570 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 480 600 0 0 {name=l40 lab=VDD}
 T {pull-up of the same stage} 400 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MNAu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 570 0 0 {name=l41 lab=up}
-C {lab_pin.sym} 700 600 2 0 {name=l42 lab=upb}
-C {lab_pin.sym} 740 630 0 0 {name=l43 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=MTNu l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 570 0 0 {name=l41 lab=bu}
+C {lab_pin.sym} 700 600 2 0 {name=l42 lab=VDD}
+C {lab_pin.sym} 740 630 0 0 {name=l43 lab=qbu}
 C {lab_pin.sym} 740 600 0 0 {name=l44 lab=VSS}
-T {4/8u, dummy PMOS switch after upb, so the up current starts and ends on edges of equal slope} 660 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MPAu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 630 0 0 {name=l45 lab=up}
-C {lab_pin.sym} 960 600 2 0 {name=l46 lab=upb}
-C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=VDD}
+T {pass gate in place of the first inverter, so both outputs are two stages deep} 660 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MTPu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 630 0 0 {name=l45 lab=bu}
+C {lab_pin.sym} 960 600 2 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=qbu}
 C {lab_pin.sym} 1000 600 0 0 {name=l48 lab=VDD}
-T {pull-up of the same stage} 920 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MRd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 630 0 0 {name=l49 lab=xd}
-C {lab_pin.sym} 1220 600 2 0 {name=l50 lab=rst}
-C {lab_pin.sym} 1260 570 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1260 600 0 0 {name=l52 lab=VDD}
-T {minimum, cuts the precharge path during reset} 1180 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=nd}
-C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=fbi}
-C {lab_pin.sym} 1520 570 0 0 {name=l55 lab=xd}
+T {PMOS half of the pass gate} 920 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 600 0 0 {name=MN3u l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 570 0 0 {name=l49 lab=up}
+C {lab_pin.sym} 1220 600 2 0 {name=l50 lab=bu}
+C {lab_pin.sym} 1260 630 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 1260 600 0 0 {name=l52 lab=VSS}
+T {3/6u, same as the other output} 1180 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MP3u l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=up}
+C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=bu}
+C {lab_pin.sym} 1520 570 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1520 600 0 0 {name=l56 lab=VDD}
-T {minimum, precharges n while the clock is low} 1440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 600 0 0 {name=MDd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 570 0 0 {name=l57 lab=nd}
+T {pull-up of the same stage} 1440 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 600 0 0 {name=MRd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 630 0 0 {name=l57 lab=xd}
 C {lab_pin.sym} 1740 600 2 0 {name=l58 lab=rst}
-C {lab_pin.sym} 1780 630 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 1780 600 0 0 {name=l60 lab=VSS}
-T {minimum, reset pulls n low unopposed} 1700 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 600 0 0 {name=MQd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 630 0 0 {name=l61 lab=qbd}
-C {lab_pin.sym} 2000 600 2 0 {name=l62 lab=nd}
-C {lab_pin.sym} 2040 570 0 0 {name=l63 lab=VDD}
+C {lab_pin.sym} 1780 570 0 0 {name=l59 lab=VDD}
+C {lab_pin.sym} 1780 600 0 0 {name=l60 lab=VDD}
+T {minimum, cuts the precharge path during reset} 1700 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 600 0 0 {name=MCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 630 0 0 {name=l61 lab=nd}
+C {lab_pin.sym} 2000 600 2 0 {name=l62 lab=fbi}
+C {lab_pin.sym} 2040 570 0 0 {name=l63 lab=xd}
 C {lab_pin.sym} 2040 600 0 0 {name=l64 lab=VDD}
-T {2u, restores qb within the reset pulse} 1960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MEd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 770 0 0 {name=l65 lab=qbd}
-C {lab_pin.sym} 180 800 2 0 {name=l66 lab=fbi}
-C {lab_pin.sym} 220 830 0 0 {name=l67 lab=yd}
+T {minimum, precharges n while the clock is low} 1960 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MDd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 770 0 0 {name=l65 lab=nd}
+C {lab_pin.sym} 180 800 2 0 {name=l66 lab=rst}
+C {lab_pin.sym} 220 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 800 0 0 {name=l68 lab=VSS}
-T {2u stack, fast edge into qb} 140 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 800 0 0 {name=MFd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 770 0 0 {name=l69 lab=yd}
+T {2u, reset pulls n low unopposed and fast} 140 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 800 0 0 {name=MQd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 830 0 0 {name=l69 lab=qbd}
 C {lab_pin.sym} 440 800 2 0 {name=l70 lab=nd}
-C {lab_pin.sym} 480 830 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 480 800 0 0 {name=l72 lab=VSS}
-T {2u stack with the clock device} 400 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=MNId l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 770 0 0 {name=l73 lab=dni}
-C {lab_pin.sym} 700 800 2 0 {name=l74 lab=qbd}
-C {lab_pin.sym} 740 830 0 0 {name=l75 lab=VSS}
+C {lab_pin.sym} 480 770 0 0 {name=l71 lab=VDD}
+C {lab_pin.sym} 480 800 0 0 {name=l72 lab=VDD}
+T {4u, restores qb quickly, which sets the end of the reset pulse} 400 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=MEd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 770 0 0 {name=l73 lab=qbd}
+C {lab_pin.sym} 700 800 2 0 {name=l74 lab=fbi}
+C {lab_pin.sym} 740 830 0 0 {name=l75 lab=yd}
 C {lab_pin.sym} 740 800 0 0 {name=l76 lab=VSS}
-T {3/6u, drives NAND and the next stage} 660 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 800 0 0 {name=MPId l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 830 0 0 {name=l77 lab=dni}
-C {lab_pin.sym} 960 800 2 0 {name=l78 lab=qbd}
-C {lab_pin.sym} 1000 770 0 0 {name=l79 lab=VDD}
-C {lab_pin.sym} 1000 800 0 0 {name=l80 lab=VDD}
-T {pull-up of the same stage} 920 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 800 0 0 {name=MNBd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 770 0 0 {name=l81 lab=dnb}
-C {lab_pin.sym} 1220 800 2 0 {name=l82 lab=dni}
+T {4u stack, fast edge into qb with both output stages on it} 660 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 800 0 0 {name=MFd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 770 0 0 {name=l77 lab=yd}
+C {lab_pin.sym} 960 800 2 0 {name=l78 lab=nd}
+C {lab_pin.sym} 1000 830 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 1000 800 0 0 {name=l80 lab=VSS}
+T {4u stack with the clock device} 920 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 800 0 0 {name=MN1d l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 770 0 0 {name=l81 lab=ad}
+C {lab_pin.sym} 1220 800 2 0 {name=l82 lab=qbd}
 C {lab_pin.sym} 1260 830 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1260 800 0 0 {name=l84 lab=VSS}
-T {2/12u dummy NMOS switch, strong pull-up ends the down current early} 1180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MPBd l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 830 0 0 {name=l85 lab=dnb}
-C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=dni}
+T {first inverting stage, also feeds the reset NAND} 1180 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MP1d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 830 0 0 {name=l85 lab=ad}
+C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=qbd}
 C {lab_pin.sym} 1520 770 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1520 800 0 0 {name=l88 lab=VDD}
 T {pull-up of the same stage} 1440 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MNCd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 770 0 0 {name=l89 lab=dn}
-C {lab_pin.sym} 1740 800 2 0 {name=l90 lab=dnb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MN2d l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 770 0 0 {name=l89 lab=dnb}
+C {lab_pin.sym} 1740 800 2 0 {name=l90 lab=ad}
 C {lab_pin.sym} 1780 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1780 800 0 0 {name=l92 lab=VSS}
-T {1/3u, main NMOS switch, one stage after dnb; the weak pull-down trims the lock offset to -4 ps with the real fb edge} 1700 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MPCd l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 830 0 0 {name=l93 lab=dn}
-C {lab_pin.sym} 2000 800 2 0 {name=l94 lab=dnb}
+T {3/6u, drives one 16u driver input} 1700 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MP2d l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 830 0 0 {name=l93 lab=dnb}
+C {lab_pin.sym} 2000 800 2 0 {name=l94 lab=ad}
 C {lab_pin.sym} 2040 770 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 2040 800 0 0 {name=l96 lab=VDD}
 T {pull-up of the same stage} 1960 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MNA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 970 0 0 {name=l97 lab=rn}
-C {lab_pin.sym} 180 1000 2 0 {name=l98 lab=upi}
-C {lab_pin.sym} 220 1030 0 0 {name=l99 lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTNd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 970 0 0 {name=l97 lab=bd}
+C {lab_pin.sym} 180 1000 2 0 {name=l98 lab=VDD}
+C {lab_pin.sym} 220 1030 0 0 {name=l99 lab=qbd}
 C {lab_pin.sym} 220 1000 0 0 {name=l100 lab=VSS}
-T {NAND of up and down, minimum} 140 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1000 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 970 0 0 {name=l101 lab=z}
-C {lab_pin.sym} 440 1000 2 0 {name=l102 lab=dni}
-C {lab_pin.sym} 480 1030 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 480 1000 0 0 {name=l104 lab=VSS}
-T {NAND stack} 400 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 1030 0 0 {name=l105 lab=rn}
-C {lab_pin.sym} 700 1000 2 0 {name=l106 lab=upi}
-C {lab_pin.sym} 740 970 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 740 1000 0 0 {name=l108 lab=VDD}
-T {NAND pull-up} 660 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1000 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 1030 0 0 {name=l109 lab=rn}
-C {lab_pin.sym} 960 1000 2 0 {name=l110 lab=dni}
+T {pass gate in place of the first inverter, so both outputs are two stages deep} 140 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=MTPd l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 1030 0 0 {name=l101 lab=bd}
+C {lab_pin.sym} 440 1000 2 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 480 970 0 0 {name=l103 lab=qbd}
+C {lab_pin.sym} 480 1000 0 0 {name=l104 lab=VDD}
+T {PMOS half of the pass gate} 400 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MN3d l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 970 0 0 {name=l105 lab=dn}
+C {lab_pin.sym} 700 1000 2 0 {name=l106 lab=bd}
+C {lab_pin.sym} 740 1030 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 740 1000 0 0 {name=l108 lab=VSS}
+T {3/6u, same as the other output} 660 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1000 0 0 {name=MP3d l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 1030 0 0 {name=l109 lab=dn}
+C {lab_pin.sym} 960 1000 2 0 {name=l110 lab=bd}
 C {lab_pin.sym} 1000 970 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 1000 1000 0 0 {name=l112 lab=VDD}
-T {NAND pull-up} 920 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MND1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 970 0 0 {name=l113 lab=r1}
-C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=rn}
-C {lab_pin.sym} 1260 1030 0 0 {name=l115 lab=VSS}
+T {pull-up of the same stage} 920 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 970 0 0 {name=l113 lab=rn}
+C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=au}
+C {lab_pin.sym} 1260 1030 0 0 {name=l115 lab=z}
 C {lab_pin.sym} 1260 1000 0 0 {name=l116 lab=VSS}
-T {delay stage, small to stretch the reset} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 1030 0 0 {name=l117 lab=r1}
-C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=rn}
-C {lab_pin.sym} 1520 970 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VDD}
-T {pull-up of the same stage} 1440 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MND2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 970 0 0 {name=l121 lab=r2}
-C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=r1}
-C {lab_pin.sym} 1780 1030 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VSS}
-T {delay stage, reset pulses of 170 ps or more clear the pump turn-on} 1700 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MPD2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 1030 0 0 {name=l125 lab=r2}
-C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=r1}
+T {NAND of up and down, 2u stack} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=z}
+C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=ad}
+C {lab_pin.sym} 1520 1030 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VSS}
+T {NAND stack} 1440 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1000 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 1030 0 0 {name=l121 lab=rn}
+C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=au}
+C {lab_pin.sym} 1780 970 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VDD}
+T {NAND pull-up} 1700 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 1030 0 0 {name=l125 lab=rn}
+C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=ad}
 C {lab_pin.sym} 2040 970 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2040 1000 0 0 {name=l128 lab=VDD}
-T {pull-up of the same stage} 1960 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MND3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NAND pull-up} 1960 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MNR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1170 0 0 {name=l129 lab=rst}
-C {lab_pin.sym} 180 1200 2 0 {name=l130 lab=r2}
+C {lab_pin.sym} 180 1200 2 0 {name=l130 lab=rn}
 C {lab_pin.sym} 220 1230 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 220 1200 0 0 {name=l132 lab=VSS}
-T {drives four reset gates} 140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {2/4u, drives the four reset gates; the loop alone sets the overlap} 140 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MPR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 1230 0 0 {name=l133 lab=rst}
-C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=r2}
+C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=rn}
 C {lab_pin.sym} 480 1170 0 0 {name=l135 lab=VDD}
 C {lab_pin.sym} 480 1200 0 0 {name=l136 lab=VDD}
 T {pull-up of the same stage} 400 1245 0 0 0.2 0.2 {}
-T {input buffers} 0 1160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1250 0 0 {name=MPref1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1220 0 1 {name=lbMPref10 lab=VDD}
-C {lab_pin.sym} 80 1250 0 0 {name=lbMPref11 lab=ref}
-C {lab_pin.sym} 120 1280 0 1 {name=lbMPref12 lab=refx}
-C {lab_pin.sym} 120 1250 0 1 {name=lbMPref13 lab=VDD}
-T {2u, matched first stage on both inputs} 60 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1370 0 0 {name=MNref1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1340 0 1 {name=lbMNref10 lab=refx}
-C {lab_pin.sym} 80 1370 0 0 {name=lbMNref11 lab=ref}
-C {lab_pin.sym} 120 1400 0 1 {name=lbMNref12 lab=VSS}
-C {lab_pin.sym} 120 1370 0 1 {name=lbMNref13 lab=VSS}
-T {1u, light load on the input} 60 1415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1250 0 0 {name=MPref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 1220 0 1 {name=lbMPref20 lab=VDD}
-C {lab_pin.sym} 380 1250 0 0 {name=lbMPref21 lab=refx}
-C {lab_pin.sym} 420 1280 0 1 {name=lbMPref22 lab=refi}
-C {lab_pin.sym} 420 1250 0 1 {name=lbMPref23 lab=VDD}
-T {4u, sharp edge into the core} 360 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1370 0 0 {name=MNref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 1340 0 1 {name=lbMNref20 lab=refi}
-C {lab_pin.sym} 380 1370 0 0 {name=lbMNref21 lab=refx}
-C {lab_pin.sym} 420 1400 0 1 {name=lbMNref22 lab=VSS}
-C {lab_pin.sym} 420 1370 0 1 {name=lbMNref23 lab=VSS}
-T {2u, sharp edge into the core} 360 1415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1550 0 0 {name=MPfb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1520 0 1 {name=lbMPfb10 lab=VDD}
-C {lab_pin.sym} 80 1550 0 0 {name=lbMPfb11 lab=fb}
-C {lab_pin.sym} 120 1580 0 1 {name=lbMPfb12 lab=fbx}
-C {lab_pin.sym} 120 1550 0 1 {name=lbMPfb13 lab=VDD}
-T {2u, matched first stage on both inputs} 60 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1670 0 0 {name=MNfb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 1640 0 1 {name=lbMNfb10 lab=fbx}
-C {lab_pin.sym} 80 1670 0 0 {name=lbMNfb11 lab=fb}
-C {lab_pin.sym} 120 1700 0 1 {name=lbMNfb12 lab=VSS}
-C {lab_pin.sym} 120 1670 0 1 {name=lbMNfb13 lab=VSS}
-T {1u, light load on the input} 60 1715 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1550 0 0 {name=MPfb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 1520 0 1 {name=lbMPfb20 lab=VDD}
-C {lab_pin.sym} 380 1550 0 0 {name=lbMPfb21 lab=fbx}
-C {lab_pin.sym} 420 1580 0 1 {name=lbMPfb22 lab=fbi}
-C {lab_pin.sym} 420 1550 0 1 {name=lbMPfb23 lab=VDD}
-T {4u, sharp edge into the core} 360 1595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1670 0 0 {name=MNfb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 1640 0 1 {name=lbMNfb20 lab=fbi}
-C {lab_pin.sym} 380 1670 0 0 {name=lbMNfb21 lab=fbx}
-C {lab_pin.sym} 420 1700 0 1 {name=lbMNfb22 lab=VSS}
-C {lab_pin.sym} 420 1670 0 1 {name=lbMNfb23 lab=VSS}
-T {2u, sharp edge into the core} 360 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPref1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1230 0 0 {name=l137 lab=refx}
+C {lab_pin.sym} 700 1200 2 0 {name=l138 lab=ref}
+C {lab_pin.sym} 740 1170 0 0 {name=l139 lab=VDD}
+C {lab_pin.sym} 740 1200 0 0 {name=l140 lab=VDD}
+T {2u, matched first stage on both inputs} 660 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNref1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 1170 0 0 {name=l141 lab=refx}
+C {lab_pin.sym} 960 1200 2 0 {name=l142 lab=ref}
+C {lab_pin.sym} 1000 1230 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 1000 1200 0 0 {name=l144 lab=VSS}
+T {1u, light load on the input} 920 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 1230 0 0 {name=l145 lab=refi}
+C {lab_pin.sym} 1220 1200 2 0 {name=l146 lab=refx}
+C {lab_pin.sym} 1260 1170 0 0 {name=l147 lab=VDD}
+C {lab_pin.sym} 1260 1200 0 0 {name=l148 lab=VDD}
+T {4u, sharp edge into the core} 1180 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 1170 0 0 {name=l149 lab=refi}
+C {lab_pin.sym} 1480 1200 2 0 {name=l150 lab=refx}
+C {lab_pin.sym} 1520 1230 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 1520 1200 0 0 {name=l152 lab=VSS}
+T {2u, sharp edge into the core} 1440 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1200 0 0 {name=MPfb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 1230 0 0 {name=l153 lab=fbx}
+C {lab_pin.sym} 1740 1200 2 0 {name=l154 lab=fb}
+C {lab_pin.sym} 1780 1170 0 0 {name=l155 lab=VDD}
+C {lab_pin.sym} 1780 1200 0 0 {name=l156 lab=VDD}
+T {2u, matched first stage on both inputs} 1700 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MNfb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 1170 0 0 {name=l157 lab=fbx}
+C {lab_pin.sym} 2000 1200 2 0 {name=l158 lab=fb}
+C {lab_pin.sym} 2040 1230 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 2040 1200 0 0 {name=l160 lab=VSS}
+T {1u, light load on the input} 1960 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPfb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1430 0 0 {name=l161 lab=fbi}
+C {lab_pin.sym} 180 1400 2 0 {name=l162 lab=fbx}
+C {lab_pin.sym} 220 1370 0 0 {name=l163 lab=VDD}
+C {lab_pin.sym} 220 1400 0 0 {name=l164 lab=VDD}
+T {4u, sharp edge into the core} 140 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1400 0 0 {name=MNfb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 1370 0 0 {name=l165 lab=fbi}
+C {lab_pin.sym} 440 1400 2 0 {name=l166 lab=fbx}
+C {lab_pin.sym} 480 1430 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 480 1400 0 0 {name=l168 lab=VSS}
+T {2u, sharp edge into the core} 400 1445 0 0 0.2 0.2 {}

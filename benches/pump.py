@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+"""Held detector-and-pump bench: static offset, dummy node, enable step and pump current."""
+
+import concurrent.futures
+import os
+import re
+import sys
+
+import numpy as np
+
+try:
+    from . import ngspice
+except ImportError:
+    import ngspice
+
+FREF = 250e6
+PERIOD = 1 / FREF
+ICP_CODE = 3
+TAIL_CODE = 16
+VCTRL_POINTS = (0.4, 0.6, 0.8)
+REF_EDGE = 30e-12
+FB_EDGE = 46e-12
+SOURCE_OHMS = 50
+REF_WIRE = 10e-15
+FB_WIRE = 3e-15
+STEP = 1e-12
+MAX_STEP = 25e-12
+SETTLE_CYCLES = 6
+SEARCH_ERRORS = (-12e-12, 0.0, 12e-12)
+SEARCH_CYCLES = 4
+DUMMY_ERROR = 80e-12
+DUMMY_CYCLES = 8
+ENABLE_CYCLES = 5
+PULSE_TAIL = 60e-12
+WORKERS = 2
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# Measurements
+
+def _series(name, values, length=None):
+    if values is None:
+        raise MeasurementError(f"{name}: missing")
+    array = np.asarray(values, dtype=float) if not isinstance(values, (str, bytes)) else None
+    if array is None or array.ndim != 1 or array.size < 2:
+        raise MeasurementError(f"{name}: need a 1-D array of at least two samples")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: NaN or infinite samples")
+    if length is not None and array.size != length:
+        raise MeasurementError(f"{name}: {array.size} samples against {length} time points")
+    return array
+
+
+def window_charge(t, current, start, stop):
+    """Integral of CURRENT over [start, stop], with the ends interpolated."""
+    t = _series("t", t)
+    current = _series("current", current, t.size)
+    if np.any(np.diff(t) < 0):
+        raise MeasurementError("t: time must increase")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)])
+    return float(np.interp(stop, t, cumulative) - np.interp(start, t, cumulative))
+
+
+def zero_charge_error(errors, charges):
+    """Phase error at which the net charge per cycle is zero, from a straight-line fit.
+
+    The charge must rise with the error (fb later gives more up charge) and the zero must lie
+    within the searched span, because an extrapolated zero says nothing about the pump.
+    """
+    errors = _series("errors", errors)
+    charges = _series("charges", charges, errors.size)
+    if np.unique(errors).size < 2:
+        raise MeasurementError("errors: need at least two different values")
+    slope, intercept = np.polyfit(errors, charges, 1)
+    if not slope > 0:
+        raise MeasurementError(f"charge falls as fb comes later (slope {slope:.3g} C/s)")
+    zero = -intercept / slope
+    if not errors.min() <= zero <= errors.max():
+        raise MeasurementError(f"zero-charge error {zero * 1e12:.2f} ps is outside the searched "
+                               f"{errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} ps")
+    return float(zero), float(slope)
+
+
+def pulse_windows(t, up, dn, level, tail=PULSE_TAIL):
+    """Intervals where up or dn is above LEVEL, each held open TAIL longer."""
+    t = _series("t", t)
+    up = _series("up", up, t.size)
+    dn = _series("dn", dn, t.size)
+    active = (up > level) | (dn > level)
+    change = np.diff(active.astype(int))
+    starts = list(t[1:][change > 0])
+    stops = list(t[1:][change < 0])
+    if active[0]:
+        starts.insert(0, t[0])
+    if active[-1]:
+        stops.append(t[-1])
+    return [(a, min(b + tail, t[-1])) for a, b in zip(starts, stops)]
+
+
+def pulse_excursion(t, node, reference, windows):
+    """Largest |node - reference| inside the windows."""
+    t = _series("t", t)
+    difference = _series("node", node, t.size) - _series("reference", reference, t.size)
+    if not windows:
+        raise MeasurementError("no pulse windows")
+    worst = 0.0
+    for start, stop in windows:
+        inside = (t >= start) & (t <= stop)
+        if not inside.any():
+            raise MeasurementError(f"no samples in the pulse at {start:.4g} s")
+        worst = max(worst, float(np.max(np.abs(difference[inside]))))
+    return worst
+
+
+def rising_crossings(t, v, level):
+    t = _series("t", t)
+    v = _series("v", v, t.size)
+    index = np.nonzero((v[:-1] <= level) & (v[1:] > level))[0]
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def paired_errors(ref_edges, fb_edges, nominal):
+    """fb minus ref time for every nominal ref edge, each edge found within a quarter period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    errors = []
+    for when in nominal:
+        ref = ref_edges[np.abs(ref_edges - when) < PERIOD / 4]
+        fb = fb_edges[np.abs(fb_edges - when) < PERIOD / 4]
+        if ref.size != 1 or fb.size != 1:
+            raise MeasurementError(f"edges near {when:.4g} s: {ref.size} ref, {fb.size} fb")
+        errors.append(fb[0] - ref[0])
+    return np.array(errors)
+
+
+# Deck
+
+def subckt_ports(name):
+    """Port names of a cell, read from the netlist that the run uses."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        paths = [os.environ["SIGNOFF_NETLIST"]]
+    else:
+        paths = [ngspice.ROOT / "build" / "cells" / f"{name}.spice"]
+    for path in paths:
+        if not os.path.exists(path):
+            raise ngspice.SimulationError(f"netlist {path} is missing")
+        text = re.sub(r"\n\+", " ", open(path).read())
+        match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+        if match:
+            return match.group(1).split()
+    raise ngspice.SimulationError(f"no cell {name} in the netlist")
+
+
+def references():
+    """Bandgap and bias, tail code 16, every output but icp_ref loaded like a receiving diode."""
+    lines = ["Xbandgap iref bg_ok VDD 0 bandgap"]
+    nodes = []
+    for port in subckt_ports("bias"):
+        bare = re.sub(r"[\[\]]", "", port)
+        if port == "VDD":
+            nodes.append("VDD")
+        elif port == "VSS":
+            nodes.append("0")
+        elif port in ("iref", "icp_ref"):
+            nodes.append(port)
+        elif port.startswith("tail["):
+            bit = int(re.search(r"\d+", port).group())
+            nodes.append(f"tail{bit}")
+            lines.append(f"Vtail{bit} tail{bit} 0 {{{'vdd' if TAIL_CODE >> bit & 1 else 0}}}")
+        else:
+            nodes.append(bare)
+            lines.append(f"R{bare} {bare} 0 5k")
+    lines.insert(1, "Xbias " + " ".join(nodes) + " bias")
+    return lines
+
+
+def edge_source(name, node, edges, ramp, level="{vdd}"):
+    """CMOS-level pulse train rising at EDGES (50% times), high for half a period."""
+    points = ["0 0"]
+    for edge in edges:
+        fall = edge + PERIOD / 2
+        points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {level}",
+                   f"{fall - ramp / 2:.6e} {level}", f"{fall + ramp / 2:.6e} 0"]
+    return [f"V{name} {name}_src 0 pwl(" + " ".join(points) + ")",
+            f"R{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+def schedule():
+    """Cycle plan: (phase error, enabled) for every reference edge, and the index of each part."""
+    plan, parts = [], {}
+
+    def add(part, count, error, enabled=True):
+        parts[part] = list(range(len(plan), len(plan) + count))
+        plan.extend([(error, enabled)] * count)
+
+    add("settle", SETTLE_CYCLES, 0.0)
+    for k, error in enumerate(SEARCH_ERRORS):
+        add(f"search{k}", SEARCH_CYCLES, error)
+    add("late", DUMMY_CYCLES, DUMMY_ERROR)
+    add("early", DUMMY_CYCLES, -DUMMY_ERROR)
+    add("before", ENABLE_CYCLES, 0.0)
+    add("off", ENABLE_CYCLES, 0.0, False)
+    add("on", ENABLE_CYCLES, 0.0)
+    return plan, parts
+
+
+def ref_time(k):
+    return (k + 1.5) * PERIOD
+
+
+def deck(vctrl):
+    plan, _ = schedule()
+    refs = [ref_time(k) for k in range(len(plan))]
+    fbs = [ref_time(k) + error for k, (error, _) in enumerate(plan)]
+
+    # enable falls and rises a quarter period after the edge that opens each part
+    _, parts = schedule()
+    off_at = ref_time(parts["off"][0] - 1) + PERIOD / 4
+    on_at = ref_time(parts["on"][0] - 1) + PERIOD / 4
+    stop = ref_time(len(plan) - 1) + PERIOD / 2
+    level = ["{vdd}" if ICP_CODE >> bit & 1 else "0" for bit in range(3)]
+    vdd = ngspice.corner()["vdd"]
+    return "\n".join([
+        "* held detector and pump",
+        *ngspice.header_lines(),
+        "Vdd VDD 0 {vdd}",
+        *references(),
+        f"Vcode2 code2 0 {level[2]}",
+        f"Vcode1 code1 0 {level[1]}",
+        f"Vcode0 code0 0 {level[0]}",
+        f"Venable enable 0 pwl(0 {{vdd}} {off_at - 10e-12:.6e} {{vdd}} {off_at + 10e-12:.6e} 0 "
+        f"{on_at - 10e-12:.6e} 0 {on_at + 10e-12:.6e} {{vdd}})",
+        *edge_source("ref", "ref", refs, REF_EDGE),
+        f"Cref_wire ref 0 {REF_WIRE:.3g}",
+        *edge_source("fb", "fb", fbs, FB_EDGE),
+        f"Cfb_wire fb 0 {FB_WIRE:.3g}",
+        "Xpfd ref fb up upb dn dnb VDD 0 pfd",
+        "Xcp up upb dn dnb vctrl code2 code1 code0 icp_ref enable VDD 0 charge_pump",
+        f"Vhold vctrl 0 {vctrl}",
+        # the detector's flip-flops are dynamic and have no DC state, so it starts idle by .ic
+        f".ic v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
+        ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
+        ".save v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold)",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# Analysis of one run
+
+def analyse(t, waves, vctrl, vdd):
+    plan, parts = schedule()
+    level = vdd / 2
+    nominal = [ref_time(k) for k in range(len(plan))]
+    errors = paired_errors(rising_crossings(t, waves["ref"], level),
+                           rising_crossings(t, waves["fb"], level), nominal)
+
+    # charge into the held vctrl per cycle, window centred on the reference edge
+    charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2)
+                       for when in nominal])
+
+    # every analysed cycle must show the detector's own reset pulse on both outputs
+    up_edges = rising_crossings(t, waves["up"], level)
+    dn_edges = rising_crossings(t, waves["dn"], level)
+    for k in range(SETTLE_CYCLES, len(plan)):
+        when = nominal[k]
+        for name, edges in (("up", up_edges), ("dn", dn_edges)):
+            if not np.any(np.abs(edges - when) < PERIOD / 4):
+                raise MeasurementError(f"no {name} pulse at the edge at {when * 1e9:.2f} ns")
+
+    # static offset from the last cycles of each search step
+    search_errors, search_charges = [], []
+    for k in range(len(SEARCH_ERRORS)):
+        last = parts[f"search{k}"][-2:]
+        search_errors.append(np.mean(errors[last]))
+        search_charges.append(np.mean(charge[last]))
+    offset, slope = zero_charge_error(search_errors, search_charges)
+
+    # dummy node during every pulse of the enabled cycles after settling
+    start = nominal[parts["search0"][0]] - PERIOD / 2
+    stop = nominal[parts["before"][-1]] + PERIOD / 2
+    windows = [w for w in pulse_windows(t, waves["up"], waves["dn"], level) if start < w[0] < stop]
+    dummy = pulse_excursion(t, waves["dummy"], np.full(t.size, vctrl), windows)
+
+    # enable steps: charge beyond what the same cycles carry in their settled state
+    enabled = np.mean(charge[parts["before"][-3:]])
+    disabled = np.mean(charge[parts["off"][-2:]])
+    first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
+    off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
+    on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
+    return dict(offset=offset, icp=slope, dummy=dummy, off_charge=off_charge, on_charge=on_charge,
+                errors=errors, charge=charge)
+
+
+def run_point(vctrl, folder):
+    name = f"pump_{int(round(vctrl * 1000))}mv"
+    ngspice.run(deck(vctrl), name, folder)
+    columns = ["ref", "fb", "up", "dn", "dummy", "ipump"]
+    t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
+    vdd = ngspice.corner()["vdd"]
+    check_start(waves, vctrl, vdd)
+    return analyse(t, waves, vctrl, vdd)
+
+
+def check_start(waves, vctrl, vdd):
+    """The run must start idle: detector outputs low and the dummy at vctrl."""
+    if waves["up"][0] > 0.1 * vdd or waves["dn"][0] > 0.1 * vdd:
+        raise ngspice.SimulationError(f"detector starts with up {waves['up'][0]:.3f} V, dn {waves['dn'][0]:.3f} V")
+    if abs(waves["dummy"][0] - vctrl) > 0.02:
+        raise ngspice.SimulationError(f"dummy starts at {waves['dummy'][0]:.4f} V against vctrl {vctrl} V")
+
+
+def main():
+    folder = ngspice.workdir("pump")
+    try:
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, folder), VCTRL_POINTS)))
+    except (ngspice.SimulationError, MeasurementError) as exc:
+        raise SystemExit(f"pump: {exc}")
+
+    for vctrl, result in results.items():
+        note(f"vctrl {vctrl:.1f} V: offset {result['offset'] * 1e12:+.2f} ps, "
+             f"dummy {result['dummy'] * 1e3:.2f} mV, Icp from the charge slope {result['icp'] * 1e6:.1f} uA, "
+             f"enable off {result['off_charge'] * 1e15:+.1f} fC, on {result['on_charge'] * 1e15:+.1f} fC")
+    figure("offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
+    figure("dummy_mv", max(r["dummy"] for r in results.values()) * 1e3)
+    figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
+
+    import boomspine
+    icp = boomspine.pump_current(ICP_CODE)
+    r1, _, _ = boomspine.filter_values()
+    figure("icp_ua", icp * 1e6)
+    figure("r1_kohm", r1 / 1e3)
+    figure("icp_r1_v", icp * r1)
+
+
+if __name__ == "__main__":
+    main()
