@@ -20,6 +20,9 @@ loop: netlists
 blocks: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py blocks
 
+pump: netlists
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/pump.py
+
 line: netlists
 	python3 model/line.py
 
@@ -32,4 +35,4 @@ test: netlists
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks line test clean
+.PHONY: all netlists loop blocks pump line test clean

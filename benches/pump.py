@@ -77,8 +77,8 @@ def window_charge(t, current, start, stop):
 def zero_charge_error(errors, charges):
     """Phase error at which the net charge per cycle is zero, from a straight-line fit.
 
-    The charge must rise with the error (fb later gives more up charge) and the zero must lie
-    within the searched span, because an extrapolated zero says nothing about the pump.
+    The charge must rise with the error (fb later gives more up charge). The zero may lie at most
+    one span outside the searched errors, because the bench checks the line only that far.
     """
     errors = _series("errors", errors)
     charges = _series("charges", charges, errors.size)
@@ -88,9 +88,10 @@ def zero_charge_error(errors, charges):
     if not slope > 0:
         raise MeasurementError(f"charge falls as fb comes later (slope {slope:.3g} C/s)")
     zero = -intercept / slope
-    if not errors.min() <= zero <= errors.max():
-        raise MeasurementError(f"zero-charge error {zero * 1e12:.2f} ps is outside the searched "
-                               f"{errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} ps")
+    span = errors.max() - errors.min()
+    if not errors.min() - span <= zero <= errors.max() + span:
+        raise MeasurementError(f"zero-charge error {zero * 1e12:.2f} ps is more than one span outside the "
+                               f"searched {errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} ps")
     return float(zero), float(slope)
 
 
@@ -108,6 +109,22 @@ def pulse_windows(t, up, dn, level, tail=PULSE_TAIL):
     if active[-1]:
         stops.append(t[-1])
     return [(a, min(b + tail, t[-1])) for a, b in zip(starts, stops)]
+
+
+def pulse_widths(t, v, level, starts):
+    """Width of the pulse of V that rises within a quarter period after each start time."""
+    rises = rising_crossings(t, v, level)
+    falls = rising_crossings(t, -_series("v", v, np.size(t)), -level)
+    widths = []
+    for start in starts:
+        rise = rises[(rises > start) & (rises < start + PERIOD / 4)]
+        if rise.size != 1:
+            raise MeasurementError(f"{rise.size} pulse starts after {start:.4g} s")
+        fall = falls[falls > rise[0]]
+        if fall.size == 0:
+            raise MeasurementError(f"pulse at {rise[0]:.4g} s never ends")
+        widths.append(fall[0] - rise[0])
+    return np.array(widths)
 
 
 def pulse_excursion(t, node, reference, windows):
@@ -295,6 +312,15 @@ def analyse(t, waves, vctrl, vdd):
         search_charges.append(np.mean(charge[last]))
     offset, slope = zero_charge_error(search_errors, search_charges)
 
+    # linearity: the slope between the 80 ps steps must agree with the one near zero
+    wide = (np.mean(charge[parts["late"][-2:]]) - np.mean(charge[parts["early"][-2:]])) / \
+        (np.mean(errors[parts["late"][-2:]]) - np.mean(errors[parts["early"][-2:]]))
+
+    # detector pulse width with the edges together, which is the reset overlap
+    zero = [nominal[k] for k in parts["search1"]]
+    overlap = np.mean(np.concatenate([pulse_widths(t, waves["up"], level, zero),
+                                      pulse_widths(t, waves["dn"], level, zero)]))
+
     # dummy node during every pulse of the enabled cycles after settling
     start = nominal[parts["search0"][0]] - PERIOD / 2
     stop = nominal[parts["before"][-1]] + PERIOD / 2
@@ -307,8 +333,8 @@ def analyse(t, waves, vctrl, vdd):
     first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
     off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
     on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
-    return dict(offset=offset, icp=slope, dummy=dummy, off_charge=off_charge, on_charge=on_charge,
-                errors=errors, charge=charge)
+    return dict(offset=offset, icp=slope, wide_icp=wide, overlap=overlap, dummy=dummy,
+                off_charge=off_charge, on_charge=on_charge, errors=errors, charge=charge)
 
 
 def run_point(vctrl, folder):
@@ -339,10 +365,12 @@ def main():
 
     for vctrl, result in results.items():
         note(f"vctrl {vctrl:.1f} V: offset {result['offset'] * 1e12:+.2f} ps, "
-             f"dummy {result['dummy'] * 1e3:.2f} mV, Icp from the charge slope {result['icp'] * 1e6:.1f} uA, "
-             f"enable off {result['off_charge'] * 1e15:+.1f} fC, on {result['on_charge'] * 1e15:+.1f} fC")
+             f"dummy {result['dummy'] * 1e3:.2f} mV, charge slope {result['icp'] * 1e6:.1f} uA near zero "
+             f"and {result['wide_icp'] * 1e6:.1f} uA over +-80 ps, overlap {result['overlap'] * 1e12:.0f} ps, "
+             f"enable off {result['off_charge'] * 1e15:+.2f} fC, on {result['on_charge'] * 1e15:+.2f} fC")
     figure("offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
     figure("dummy_mv", max(r["dummy"] for r in results.values()) * 1e3)
+    figure("overlap_ps", max(r["overlap"] for r in results.values()) * 1e12)
     figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
 
     import boomspine

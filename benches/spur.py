@@ -4,10 +4,11 @@
 import numpy as np
 
 try:
-    from . import measure, ngspice
+    from . import measure, ngspice, pump
 except ImportError:
     import measure
     import ngspice
+    import pump
 
 N = 32
 FREF = 250e6
@@ -21,15 +22,14 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
     """Transistor pfd, charge_pump and loop_filter closed through a phase integrator for the oscillator."""
     stop = settle + cycles / FREF
     level = ["{vdd}" if code >> bit & 1 else "0" for bit in range(3)]
+    vdd = ngspice.corner()["vdd"]
     return "\n".join([
         "* reference spur, pfd + charge_pump + loop_filter in lock",
         *ngspice.header_lines(),
         "",
-        "* supply and bias",
+        "* supply, bandgap and bias",
         "Vdd VDD 0 {vdd}",
-        "Ibias pbias 0 26u",
-        "XMB1 pbias pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1",
-        "XMB2 iref pbias VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1",
+        *pump.references(),
         f"Vcode2 code2 0 {level[2]}",
         f"Vcode1 code1 0 {level[1]}",
         f"Vcode0 code0 0 {level[0]}",
@@ -50,17 +50,17 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
         "",
         "* device under test",
         "Xpfd ref fb up upb dn dnb VDD 0 pfd",
-        "Xcp up upb dn dnb vctrl code2 code1 code0 iref enable VDD 0 charge_pump",
+        "Xcp up upb dn dnb vctrl code2 code1 code0 icp_ref enable VDD 0 charge_pump",
         "Xlf vctrl 0 loop_filter",
-        f".ic v(vctrl)={vmid} v(xlf.n1)={vmid} v(phase)=0",
+        f".ic v(vctrl)={vmid} v(xlf.n1)={vmid} v(phase)=0 v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
         "",
         ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6g} 0 5p",
+        f"tran 2p {stop:.6g} 0 10p",
         f"meas tran vavg avg v(vctrl) from={settle:.6g} to={stop:.6g}",
         f"meas tran iavg avg i(vdd) from={settle:.6g} to={stop:.6g}",
-        "wrdata spur.txt v(vctrl) v(ref) v(fb)",
+        "wrdata spur.txt v(vctrl) v(ref) v(fb) v(up) v(dn)",
         ".endc",
         ".end",
         "",
@@ -112,9 +112,11 @@ def spur(kvco_hz_per_v, folder=None, vmid=VMID, code=ICP_CODE):
     folder = folder or ngspice.workdir("spur")
     log = ngspice.run(deck(kvco_hz_per_v, vmid, code), "spur", folder)
     found = ngspice.measures(log, ["vavg", "iavg"])
-    time, waves = ngspice.read_table(ngspice.rundir(folder, "spur") / "spur.txt", ["vctrl", "ref", "fb"])
-    amplitudes = tones(time, waves["vctrl"], SETTLE)
+    time, waves = ngspice.read_table(ngspice.rundir(folder, "spur") / "spur.txt", ["vctrl", "ref", "fb", "up", "dn"])
     vdd = ngspice.corner()["vdd"]
+    if waves["up"][0] > 0.1 * vdd or waves["dn"][0] > 0.1 * vdd or abs(waves["vctrl"][0] - vmid) > 1e-3:
+        raise ngspice.SimulationError("spur deck does not start idle at the preset vctrl")
+    amplitudes = tones(time, waves["vctrl"], SETTLE)
     return dict(
         spur_dbc=measure.spur_dbc(amplitudes[0], kvco_hz_per_v, FREF),
         ripple_mv=1e3 * amplitudes[0],

@@ -86,25 +86,25 @@ C {lab_pin.sym} 960 600 2 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1000 600 0 0 {name=l48 lab=VDD}
 T {8 x 10u, 260 uA with 0.2 V across at vctrl 0.9 V} 920 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MSU l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.72p ps=26.04u pd=17.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MSU l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 630 0 0 {name=l49 lab=vctrl}
 C {lab_pin.sym} 1220 600 2 0 {name=l50 lab=gsu}
 C {lab_pin.sym} 1260 570 0 0 {name=l51 lab=ps}
 C {lab_pin.sym} 1260 600 0 0 {name=l52 lab=VDD}
-T {16u, keeps the source saturated at vctrl 0.9 V} 1180 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MSUD l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=2.72p ps=26.04u pd=17.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {8u, small channel charge, keeps the source saturated at vctrl 0.9 V} 1180 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MSUD l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 630 0 0 {name=l53 lab=dummy}
 C {lab_pin.sym} 1480 600 2 0 {name=l54 lab=gsud}
 C {lab_pin.sym} 1520 570 0 0 {name=l55 lab=ps}
 C {lab_pin.sym} 1520 600 0 0 {name=l56 lab=VDD}
 T {equal to MSU so ps does not move} 1440 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 600 0 0 {name=MSD l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.72p ps=26.04u pd=17.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 600 0 0 {name=MSD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 570 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 1740 600 2 0 {name=l58 lab=gsd}
 C {lab_pin.sym} 1780 630 0 0 {name=l59 lab=ns}
 C {lab_pin.sym} 1780 600 0 0 {name=l60 lab=VSS}
-T {16u, same gate load as the PMOS switches} 1700 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 600 0 0 {name=MSDD l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.72p ps=26.04u pd=17.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {8u, same gate load and channel charge as the PMOS switches} 1700 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 600 0 0 {name=MSDD l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 570 0 0 {name=l61 lab=dummy}
 C {lab_pin.sym} 2000 600 2 0 {name=l62 lab=gsdd}
 C {lab_pin.sym} 2040 630 0 0 {name=l63 lab=ns}
@@ -128,97 +128,97 @@ C {lab_pin.sym} 700 800 2 0 {name=l74 lab=enable}
 C {lab_pin.sym} 740 770 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 740 800 0 0 {name=l76 lab=VDD}
 T {pull-up of the same stage} 660 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 800 0 0 {name=MUP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 800 0 0 {name=MUP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 830 0 0 {name=l77 lab=gsu}
 C {lab_pin.sym} 960 800 2 0 {name=l78 lab=up}
 C {lab_pin.sym} 1000 770 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 1000 800 0 0 {name=l80 lab=VDD}
-T {NAND, weak 2u pull-up: slow break edge} 920 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 800 0 0 {name=MUP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NAND, 8u pull-up like the NOR stacks} 920 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 800 0 0 {name=MUP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 830 0 0 {name=l81 lab=gsu}
 C {lab_pin.sym} 1220 800 2 0 {name=l82 lab=enable}
 C {lab_pin.sym} 1260 770 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 1260 800 0 0 {name=l84 lab=VDD}
 T {holds MSU off while disabled} 1180 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MUN1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MUN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 770 0 0 {name=l85 lab=gsu}
 C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=up}
 C {lab_pin.sym} 1520 830 0 0 {name=l87 lab=xu}
 C {lab_pin.sym} 1520 800 0 0 {name=l88 lab=VSS}
-T {stack of two 12u, fast make edge} 1440 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MUN2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {stack of two 8u pulls down like the NOR's 4u} 1440 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 800 0 0 {name=MUN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 770 0 0 {name=l89 lab=xu}
 C {lab_pin.sym} 1740 800 2 0 {name=l90 lab=enable}
 C {lab_pin.sym} 1780 830 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1780 800 0 0 {name=l92 lab=VSS}
 T {enable at the rail end of the stack} 1700 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MUDP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 800 0 0 {name=MUDP2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 830 0 0 {name=l93 lab=yud}
 C {lab_pin.sym} 2000 800 2 0 {name=l94 lab=enb}
 C {lab_pin.sym} 2040 770 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 2040 800 0 0 {name=l96 lab=VDD}
-T {NOR, stack of two 4u pulls up like the NAND's 2u} 1960 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MUDP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NOR, stack of two 16u pulls up like the NAND's 8u} 1960 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=MUDP1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1030 0 0 {name=l97 lab=gsud}
 C {lab_pin.sym} 180 1000 2 0 {name=l98 lab=upb}
 C {lab_pin.sym} 220 970 0 0 {name=l99 lab=yud}
 C {lab_pin.sym} 220 1000 0 0 {name=l100 lab=VDD}
 T {switching input next to the output} 140 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1000 0 0 {name=MUDN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1000 0 0 {name=MUDN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 970 0 0 {name=l101 lab=gsud}
 C {lab_pin.sym} 440 1000 2 0 {name=l102 lab=upb}
 C {lab_pin.sym} 480 1030 0 0 {name=l103 lab=VSS}
 C {lab_pin.sym} 480 1000 0 0 {name=l104 lab=VSS}
-T {8u, fast make edge, input load 12u against the NAND's 14u} 400 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MUDN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u pull-down like the NAND stacks} 400 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MUDN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 970 0 0 {name=l105 lab=gsud}
 C {lab_pin.sym} 700 1000 2 0 {name=l106 lab=enb}
 C {lab_pin.sym} 740 1030 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 740 1000 0 0 {name=l108 lab=VSS}
 T {holds MSUD on while disabled} 660 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1000 0 0 {name=MDP2 l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.76p ad=4.76p ps=28.68u pd=28.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1000 0 0 {name=MDP2 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1030 0 0 {name=l109 lab=yd}
 C {lab_pin.sym} 960 1000 2 0 {name=l110 lab=enb}
 C {lab_pin.sym} 1000 970 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 1000 1000 0 0 {name=l112 lab=VDD}
-T {NOR, stack of two 14u, fast make edge} 920 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MDP1 l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.76p ad=4.76p ps=28.68u pd=28.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NOR, same as the dummy up driver} 920 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MDP1 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=5.44p ps=32.68u pd=32.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1030 0 0 {name=l113 lab=gsd}
 C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=dnb}
 C {lab_pin.sym} 1260 970 0 0 {name=l115 lab=yd}
 C {lab_pin.sym} 1260 1000 0 0 {name=l116 lab=VDD}
 T {switching input next to the output} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MDN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MDN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=gsd}
 C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=dnb}
 C {lab_pin.sym} 1520 1030 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VSS}
-T {weak 1u pull-down: slow break edge} 1440 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MDN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u pull-down} 1440 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MDN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 970 0 0 {name=l121 lab=gsd}
 C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=enb}
 C {lab_pin.sym} 1780 1030 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VSS}
 T {holds MSD off while disabled} 1700 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MDDP1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MDDP1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1030 0 0 {name=l125 lab=gsdd}
 C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=dn}
 C {lab_pin.sym} 2040 970 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 2040 1000 0 0 {name=l128 lab=VDD}
-T {NAND, 12u, fast make edge, input load 14u} 1960 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MDDP2 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NAND, same as the up driver} 1960 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MDDP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1230 0 0 {name=l129 lab=gsdd}
 C {lab_pin.sym} 180 1200 2 0 {name=l130 lab=enable}
 C {lab_pin.sym} 220 1170 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 220 1200 0 0 {name=l132 lab=VDD}
 T {holds MSDD on while disabled} 140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MDDN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MDDN1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 1170 0 0 {name=l133 lab=gsdd}
 C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=dn}
 C {lab_pin.sym} 480 1230 0 0 {name=l135 lab=xdd}
 C {lab_pin.sym} 480 1200 0 0 {name=l136 lab=VSS}
-T {stack of two 2u pulls down like the NOR's 1u} 400 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MDDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {stack of two 8u} 400 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MDDN2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1170 0 0 {name=l137 lab=xdd}
 C {lab_pin.sym} 700 1200 2 0 {name=l138 lab=enable}
 C {lab_pin.sym} 740 1230 0 0 {name=l139 lab=VSS}
@@ -230,13 +230,13 @@ C {lab_pin.sym} 960 1200 2 0 {name=l142 lab=vbp}
 C {lab_pin.sym} 1000 1170 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 1000 1200 0 0 {name=l144 lab=VDD}
 T {one finger of MPS, 1/8} 920 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MSUR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MSUR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1230 0 0 {name=l145 lab=rep}
 C {lab_pin.sym} 1220 1200 2 0 {name=l146 lab=VSS}
 C {lab_pin.sym} 1260 1170 0 0 {name=l147 lab=psr}
 C {lab_pin.sym} 1260 1200 0 0 {name=l148 lab=VDD}
 T {switch replica, on, 1/8} 1180 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MSDR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MSDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 1170 0 0 {name=l149 lab=rep}
 C {lab_pin.sym} 1480 1200 2 0 {name=l150 lab=VDD}
 C {lab_pin.sym} 1520 1230 0 0 {name=l151 lab=nsr}
@@ -340,13 +340,13 @@ C {lab_pin.sym} 1740 1600 2 0 {name=l214 lab=pb}
 C {lab_pin.sym} 1780 1570 0 0 {name=l215 lab=VDD}
 C {lab_pin.sym} 1780 1600 0 0 {name=l216 lab=VDD}
 T {80 uA tail} 1700 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1600 0 0 {name=MBN1 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1600 0 0 {name=MBN1 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=5.44p ps=50.04u pd=33.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1570 0 0 {name=l217 lab=bx}
 C {lab_pin.sym} 2000 1600 2 0 {name=l218 lab=vctrl}
 C {lab_pin.sym} 2040 1630 0 0 {name=l219 lab=tn}
 C {lab_pin.sym} 2040 1600 0 0 {name=l220 lab=VSS}
-T {NMOS pair, 40 uA each} 1960 1645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MBN2 l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=5.44p ad=2.72p ps=33.36u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NMOS pair, 40 uA each, wide for a low Vgs at vctrl 0.8 V} 1960 1645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1800 0 0 {name=MBN2 l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=8.16p ad=5.44p ps=50.04u pd=33.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1770 0 0 {name=l221 lab=by}
 C {lab_pin.sym} 180 1800 2 0 {name=l222 lab=dummy}
 C {lab_pin.sym} 220 1830 0 0 {name=l223 lab=tn}
@@ -364,13 +364,13 @@ C {lab_pin.sym} 700 1800 2 0 {name=l230 lab=dummy}
 C {lab_pin.sym} 740 1770 0 0 {name=l231 lab=tp}
 C {lab_pin.sym} 740 1800 0 0 {name=l232 lab=tp}
 T {PMOS pair} 660 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1830 0 0 {name=l233 lab=bx}
 C {lab_pin.sym} 960 1800 2 0 {name=l234 lab=bx}
 C {lab_pin.sym} 1000 1770 0 0 {name=l235 lab=VDD}
 C {lab_pin.sym} 1000 1800 0 0 {name=l236 lab=VDD}
 T {load diode, unit of the output copies} 920 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1830 0 0 {name=l237 lab=by}
 C {lab_pin.sym} 1220 1800 2 0 {name=l238 lab=by}
 C {lab_pin.sym} 1260 1770 0 0 {name=l239 lab=VDD}
@@ -388,13 +388,13 @@ C {lab_pin.sym} 1740 1800 2 0 {name=l246 lab=byp}
 C {lab_pin.sym} 1780 1830 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1780 1800 0 0 {name=l248 lab=VSS}
 T {load diode} 1700 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1830 0 0 {name=l249 lab=dummy}
 C {lab_pin.sym} 2000 1800 2 0 {name=l250 lab=bx}
 C {lab_pin.sym} 2040 1770 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 2040 1800 0 0 {name=l252 lab=VDD}
 T {five times MLX into the dummy node} 1960 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2030 0 0 {name=l253 lab=fy}
 C {lab_pin.sym} 180 2000 2 0 {name=l254 lab=by}
 C {lab_pin.sym} 220 1970 0 0 {name=l255 lab=VDD}

@@ -24,18 +24,18 @@ C {lab_pin.sym} 440 400 2 0 {name=l6 lab=refi}
 C {lab_pin.sym} 480 370 0 0 {name=l7 lab=xu}
 C {lab_pin.sym} 480 400 0 0 {name=l8 lab=VDD}
 T {minimum, precharges n while the clock is low} 400 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MDu l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=MDu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 370 0 0 {name=l9 lab=nu}
 C {lab_pin.sym} 700 400 2 0 {name=l10 lab=rst}
 C {lab_pin.sym} 740 430 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 740 400 0 0 {name=l12 lab=VSS}
-T {2u, reset pulls n low unopposed and fast} 660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 400 0 0 {name=MQu l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u, reset pulls n low unopposed and fast} 660 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 400 0 0 {name=MQu l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 430 0 0 {name=l13 lab=qbu}
 C {lab_pin.sym} 960 400 2 0 {name=l14 lab=nu}
 C {lab_pin.sym} 1000 370 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1000 400 0 0 {name=l16 lab=VDD}
-T {4u, restores qb quickly, which sets the end of the reset pulse} 920 445 0 0 0.2 0.2 {}
+T {8u, restores qb quickly, which sets the end of the reset pulse} 920 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=MEu l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 370 0 0 {name=l17 lab=qbu}
 C {lab_pin.sym} 1220 400 2 0 {name=l18 lab=refi}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1780 370 0 0 {name=l25 lab=au}
 C {lab_pin.sym} 1740 400 2 0 {name=l26 lab=qbu}
 C {lab_pin.sym} 1780 430 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1780 400 0 0 {name=l28 lab=VSS}
-T {first inverting stage, also feeds the reset NAND} 1700 445 0 0 0.2 0.2 {}
+T {first inverting stage} 1700 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 400 0 0 {name=MP1u l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 430 0 0 {name=l29 lab=au}
 C {lab_pin.sym} 2000 400 2 0 {name=l30 lab=qbu}
@@ -108,18 +108,18 @@ C {lab_pin.sym} 2000 600 2 0 {name=l62 lab=fbi}
 C {lab_pin.sym} 2040 570 0 0 {name=l63 lab=xd}
 C {lab_pin.sym} 2040 600 0 0 {name=l64 lab=VDD}
 T {minimum, precharges n while the clock is low} 1960 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MDd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MDd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 770 0 0 {name=l65 lab=nd}
 C {lab_pin.sym} 180 800 2 0 {name=l66 lab=rst}
 C {lab_pin.sym} 220 830 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 220 800 0 0 {name=l68 lab=VSS}
-T {2u, reset pulls n low unopposed and fast} 140 845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 800 0 0 {name=MQd l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4u, reset pulls n low unopposed and fast} 140 845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 800 0 0 {name=MQd l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 830 0 0 {name=l69 lab=qbd}
 C {lab_pin.sym} 440 800 2 0 {name=l70 lab=nd}
 C {lab_pin.sym} 480 770 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 480 800 0 0 {name=l72 lab=VDD}
-T {4u, restores qb quickly, which sets the end of the reset pulse} 400 845 0 0 0.2 0.2 {}
+T {8u, restores qb quickly, which sets the end of the reset pulse} 400 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=MEd l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 770 0 0 {name=l73 lab=qbd}
 C {lab_pin.sym} 700 800 2 0 {name=l74 lab=fbi}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 1260 770 0 0 {name=l81 lab=ad}
 C {lab_pin.sym} 1220 800 2 0 {name=l82 lab=qbd}
 C {lab_pin.sym} 1260 830 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1260 800 0 0 {name=l84 lab=VSS}
-T {first inverting stage, also feeds the reset NAND} 1180 845 0 0 0.2 0.2 {}
+T {first inverting stage} 1180 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 800 0 0 {name=MP1d l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 830 0 0 {name=l85 lab=ad}
 C {lab_pin.sym} 1480 800 2 0 {name=l86 lab=qbd}
@@ -180,87 +180,75 @@ C {lab_pin.sym} 960 1000 2 0 {name=l110 lab=bd}
 C {lab_pin.sym} 1000 970 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 1000 1000 0 0 {name=l112 lab=VDD}
 T {pull-up of the same stage} 920 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1000 0 0 {name=MNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 970 0 0 {name=l113 lab=rn}
-C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=au}
-C {lab_pin.sym} 1260 1030 0 0 {name=l115 lab=z}
-C {lab_pin.sym} 1260 1000 0 0 {name=l116 lab=VSS}
-T {NAND of up and down, 2u stack} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=z}
-C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=ad}
-C {lab_pin.sym} 1520 1030 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VSS}
-T {NAND stack} 1440 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1000 0 0 {name=MPA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 1030 0 0 {name=l121 lab=rn}
-C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=au}
-C {lab_pin.sym} 1780 970 0 0 {name=l123 lab=VDD}
-C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VDD}
-T {NAND pull-up} 1700 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=MPB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 1030 0 0 {name=l125 lab=rn}
-C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=ad}
-C {lab_pin.sym} 2040 970 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 2040 1000 0 0 {name=l128 lab=VDD}
-T {NAND pull-up} 1960 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MNR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1170 0 0 {name=l129 lab=rst}
-C {lab_pin.sym} 180 1200 2 0 {name=l130 lab=rn}
-C {lab_pin.sym} 220 1230 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 220 1200 0 0 {name=l132 lab=VSS}
-T {2/4u, drives the four reset gates; the loop alone sets the overlap} 140 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1200 0 0 {name=MPR l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 1230 0 0 {name=l133 lab=rst}
-C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=rn}
-C {lab_pin.sym} 480 1170 0 0 {name=l135 lab=VDD}
-C {lab_pin.sym} 480 1200 0 0 {name=l136 lab=VDD}
-T {pull-up of the same stage} 400 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPref1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 1230 0 0 {name=l137 lab=refx}
-C {lab_pin.sym} 700 1200 2 0 {name=l138 lab=ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MPA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 1030 0 0 {name=l113 lab=rx}
+C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=qbu}
+C {lab_pin.sym} 1260 970 0 0 {name=l115 lab=VDD}
+C {lab_pin.sym} 1260 1000 0 0 {name=l116 lab=VDD}
+T {NOR of the two qb nodes gives the reset in one stage; the 6u stack sets the overlap} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 1030 0 0 {name=l117 lab=rst}
+C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=qbd}
+C {lab_pin.sym} 1520 970 0 0 {name=l119 lab=rx}
+C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VDD}
+T {NOR stack} 1440 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1000 0 0 {name=MNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 970 0 0 {name=l121 lab=rst}
+C {lab_pin.sym} 1740 1000 2 0 {name=l122 lab=qbu}
+C {lab_pin.sym} 1780 1030 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1780 1000 0 0 {name=l124 lab=VSS}
+T {NOR pull-down} 1700 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1000 0 0 {name=MNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 970 0 0 {name=l125 lab=rst}
+C {lab_pin.sym} 2000 1000 2 0 {name=l126 lab=qbd}
+C {lab_pin.sym} 2040 1030 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 2040 1000 0 0 {name=l128 lab=VSS}
+T {NOR pull-down} 1960 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MPref1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1230 0 0 {name=l129 lab=refx}
+C {lab_pin.sym} 180 1200 2 0 {name=l130 lab=ref}
+C {lab_pin.sym} 220 1170 0 0 {name=l131 lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l132 lab=VDD}
+T {2u, matched first stage on both inputs} 140 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1200 0 0 {name=MNref1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 1170 0 0 {name=l133 lab=refx}
+C {lab_pin.sym} 440 1200 2 0 {name=l134 lab=ref}
+C {lab_pin.sym} 480 1230 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 480 1200 0 0 {name=l136 lab=VSS}
+T {1u, light load on the input} 400 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1200 0 0 {name=MPref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1230 0 0 {name=l137 lab=refi}
+C {lab_pin.sym} 700 1200 2 0 {name=l138 lab=refx}
 C {lab_pin.sym} 740 1170 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 740 1200 0 0 {name=l140 lab=VDD}
-T {2u, matched first stage on both inputs} 660 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNref1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 1170 0 0 {name=l141 lab=refx}
-C {lab_pin.sym} 960 1200 2 0 {name=l142 lab=ref}
+T {4u, sharp edge into the core} 660 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 1170 0 0 {name=l141 lab=refi}
+C {lab_pin.sym} 960 1200 2 0 {name=l142 lab=refx}
 C {lab_pin.sym} 1000 1230 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1000 1200 0 0 {name=l144 lab=VSS}
-T {1u, light load on the input} 920 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPref2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 1230 0 0 {name=l145 lab=refi}
-C {lab_pin.sym} 1220 1200 2 0 {name=l146 lab=refx}
+T {2u, sharp edge into the core} 920 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPfb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 1230 0 0 {name=l145 lab=fbx}
+C {lab_pin.sym} 1220 1200 2 0 {name=l146 lab=fb}
 C {lab_pin.sym} 1260 1170 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 1260 1200 0 0 {name=l148 lab=VDD}
-T {4u, sharp edge into the core} 1180 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNref2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1520 1170 0 0 {name=l149 lab=refi}
-C {lab_pin.sym} 1480 1200 2 0 {name=l150 lab=refx}
+T {2u, matched first stage on both inputs} 1180 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MNfb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 1170 0 0 {name=l149 lab=fbx}
+C {lab_pin.sym} 1480 1200 2 0 {name=l150 lab=fb}
 C {lab_pin.sym} 1520 1230 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 1520 1200 0 0 {name=l152 lab=VSS}
-T {2u, sharp edge into the core} 1440 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1200 0 0 {name=MPfb1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 1230 0 0 {name=l153 lab=fbx}
-C {lab_pin.sym} 1740 1200 2 0 {name=l154 lab=fb}
+T {1u, light load on the input} 1440 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1200 0 0 {name=MPfb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 1230 0 0 {name=l153 lab=fbi}
+C {lab_pin.sym} 1740 1200 2 0 {name=l154 lab=fbx}
 C {lab_pin.sym} 1780 1170 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} 1780 1200 0 0 {name=l156 lab=VDD}
-T {2u, matched first stage on both inputs} 1700 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MNfb1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 1170 0 0 {name=l157 lab=fbx}
-C {lab_pin.sym} 2000 1200 2 0 {name=l158 lab=fb}
+T {4u, sharp edge into the core} 1700 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MNfb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 1170 0 0 {name=l157 lab=fbi}
+C {lab_pin.sym} 2000 1200 2 0 {name=l158 lab=fbx}
 C {lab_pin.sym} 2040 1230 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 2040 1200 0 0 {name=l160 lab=VSS}
-T {1u, light load on the input} 1960 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPfb2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 1430 0 0 {name=l161 lab=fbi}
-C {lab_pin.sym} 180 1400 2 0 {name=l162 lab=fbx}
-C {lab_pin.sym} 220 1370 0 0 {name=l163 lab=VDD}
-C {lab_pin.sym} 220 1400 0 0 {name=l164 lab=VDD}
-T {4u, sharp edge into the core} 140 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1400 0 0 {name=MNfb2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 480 1370 0 0 {name=l165 lab=fbi}
-C {lab_pin.sym} 440 1400 2 0 {name=l166 lab=fbx}
-C {lab_pin.sym} 480 1430 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 480 1400 0 0 {name=l168 lab=VSS}
-T {2u, sharp edge into the core} 400 1445 0 0 0.2 0.2 {}
+T {2u, sharp edge into the core} 1960 1245 0 0 0.2 0.2 {}
