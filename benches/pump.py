@@ -216,12 +216,15 @@ def edge_source(name, node, edges, ramp, level="{vdd}"):
 
 
 def schedule():
-    """Cycle plan: (phase error, enabled) for every reference edge, and the index of each part."""
+    """Phase error of every reference edge, and the edges of each part of the run.
+
+    The pump is disabled through the part "off" and enabled everywhere else.
+    """
     plan, parts = [], {}
 
-    def add(part, count, error, enabled=True):
+    def add(part, count, error):
         parts[part] = list(range(len(plan), len(plan) + count))
-        plan.extend([(error, enabled)] * count)
+        plan.extend([error] * count)
 
     add("settle", SETTLE_CYCLES, 0.0)
     for k, error in enumerate(SEARCH_ERRORS):
@@ -229,7 +232,7 @@ def schedule():
     add("late", DUMMY_CYCLES, DUMMY_ERROR)
     add("early", DUMMY_CYCLES, -DUMMY_ERROR)
     add("before", ENABLE_CYCLES, 0.0)
-    add("off", ENABLE_CYCLES, 0.0, False)
+    add("off", ENABLE_CYCLES, 0.0)
     add("on", ENABLE_CYCLES, 0.0)
     return plan, parts
 
@@ -239,12 +242,11 @@ def ref_time(k):
 
 
 def deck(vctrl):
-    plan, _ = schedule()
+    plan, parts = schedule()
     refs = [ref_time(k) for k in range(len(plan))]
-    fbs = [ref_time(k) + error for k, (error, _) in enumerate(plan)]
+    fbs = [ref_time(k) + error for k, error in enumerate(plan)]
 
-    # enable falls and rises a quarter period after the edge that opens each part
-    _, parts = schedule()
+    # enable falls and rises a quarter period after the edge before each part
     off_at = ref_time(parts["off"][0] - 1) + PERIOD / 4
     on_at = ref_time(parts["on"][0] - 1) + PERIOD / 4
     stop = ref_time(len(plan) - 1) + PERIOD / 2
@@ -265,16 +267,17 @@ def deck(vctrl):
         *edge_source("fb", "fb", fbs, FB_EDGE),
         f"Cfb_wire fb 0 {FB_WIRE:.3g}",
         "Xpfd ref fb up upb dn dnb VDD 0 pfd",
-        "Xcp up upb dn dnb vctrl code2 code1 code0 icp_ref enable VDD 0 charge_pump",
+        "Vicp icp_ref icp_in 0",
+        "Xcp up upb dn dnb vctrl code2 code1 code0 icp_in enable VDD 0 charge_pump",
         f"Vhold vctrl 0 {vctrl}",
         # the detector's flip-flops are dynamic and have no DC state, so it starts idle by .ic
         f".ic v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
         ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
-        ".save v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold)",
+        ".save v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold) i(Vicp)",
         ".control",
         "set num_threads=1",
         f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold)",
+        "wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold) i(Vicp)",
         "quit",
         ".endc",
         ".end",
@@ -334,13 +337,14 @@ def analyse(t, waves, vctrl, vdd):
     off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
     on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
     return dict(offset=offset, icp=slope, wide_icp=wide, overlap=overlap, dummy=dummy,
+                icp_ref=float(np.mean(waves["iref"])),
                 off_charge=off_charge, on_charge=on_charge, errors=errors, charge=charge)
 
 
 def run_point(vctrl, folder):
     name = f"pump_{int(round(vctrl * 1000))}mv"
     ngspice.run(deck(vctrl), name, folder)
-    columns = ["ref", "fb", "up", "dn", "dummy", "ipump"]
+    columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
     t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     vdd = ngspice.corner()["vdd"]
     check_start(waves, vctrl, vdd)
@@ -376,7 +380,10 @@ def main():
     import boomspine
     icp = boomspine.pump_current(ICP_CODE)
     r1, _, _ = boomspine.filter_values()
+    icp_ref = results[0.6]["icp_ref"]
     figure("icp_ua", icp * 1e6)
+    figure("icp_ref_ua", icp_ref * 1e6)
+    note(f"pump current over icp_ref: {icp / icp_ref:.3f} (code 3, vctrl 0.6 V)")
     figure("r1_kohm", r1 / 1e3)
     figure("icp_r1_v", icp * r1)
 

@@ -80,12 +80,12 @@ C {lab_pin.sym} 700 600 2 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 740 630 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 740 600 0 0 {name=l44 lab=VSS}
 T {sink diode} 660 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MPS l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=17p ad=13.6p ps=103.4u pd=82.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=MPS l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=30.6p ad=27.2p ps=186.1u pd=165.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 630 0 0 {name=l45 lab=ps}
 C {lab_pin.sym} 960 600 2 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 1000 570 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1000 600 0 0 {name=l48 lab=VDD}
-T {8 x 10u, 260 uA with 0.2 V across at vctrl 0.9 V} 920 645 0 0 0.2 0.2 {}
+T {16 x 10u, stays saturated with the ps kicks at vctrl 0.8 V and 1.14 V} 920 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MSU l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=1.36p ps=17.36u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 630 0 0 {name=l49 lab=vctrl}
 C {lab_pin.sym} 1220 600 2 0 {name=l50 lab=gsu}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 700 1200 2 0 {name=l138 lab=enable}
 C {lab_pin.sym} 740 1230 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 740 1200 0 0 {name=l140 lab=VSS}
 T {enable at the rail end of the stack} 660 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1200 0 0 {name=MPR l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1200 0 0 {name=MPR l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=6.8p ad=3.4p ps=41.36u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1230 0 0 {name=l141 lab=psr}
 C {lab_pin.sym} 960 1200 2 0 {name=l142 lab=vbp}
 C {lab_pin.sym} 1000 1170 0 0 {name=l143 lab=VDD}
 C {lab_pin.sym} 1000 1200 0 0 {name=l144 lab=VDD}
-T {one finger of MPS, 1/8} 920 1245 0 0 0.2 0.2 {}
+T {two fingers of MPS, 1/8} 920 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MSUR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1230 0 0 {name=l145 lab=rep}
 C {lab_pin.sym} 1220 1200 2 0 {name=l146 lab=VSS}
@@ -364,13 +364,13 @@ C {lab_pin.sym} 700 1800 2 0 {name=l230 lab=dummy}
 C {lab_pin.sym} 740 1770 0 0 {name=l231 lab=tp}
 C {lab_pin.sym} 740 1800 0 0 {name=l232 lab=tp}
 T {PMOS pair} 660 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1830 0 0 {name=l233 lab=bx}
 C {lab_pin.sym} 960 1800 2 0 {name=l234 lab=bx}
 C {lab_pin.sym} 1000 1770 0 0 {name=l235 lab=VDD}
 C {lab_pin.sym} 1000 1800 0 0 {name=l236 lab=VDD}
 T {load diode, unit of the output copies} 920 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1830 0 0 {name=l237 lab=by}
 C {lab_pin.sym} 1220 1800 2 0 {name=l238 lab=by}
 C {lab_pin.sym} 1260 1770 0 0 {name=l239 lab=VDD}
@@ -388,13 +388,13 @@ C {lab_pin.sym} 1740 1800 2 0 {name=l246 lab=byp}
 C {lab_pin.sym} 1780 1830 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1780 1800 0 0 {name=l248 lab=VSS}
 T {load diode} 1700 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=144.8u pd=124.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1830 0 0 {name=l249 lab=dummy}
 C {lab_pin.sym} 2000 1800 2 0 {name=l250 lab=bx}
 C {lab_pin.sym} 2040 1770 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 2040 1800 0 0 {name=l252 lab=VDD}
-T {five times MLX into the dummy node} 1960 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {five times MLX into the dummy node, wide for 0.3 V of headroom at vctrl 0.8 V} 1960 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2030 0 0 {name=l253 lab=fy}
 C {lab_pin.sym} 180 2000 2 0 {name=l254 lab=by}
 C {lab_pin.sym} 220 1970 0 0 {name=l255 lab=VDD}
@@ -424,18 +424,18 @@ C {lab_pin.sym} 1220 2000 2 0 {name=l270 lab=byp}
 C {lab_pin.sym} 1260 2030 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 1260 2000 0 0 {name=l272 lab=VSS}
 T {copy of MLYP, turned round by MFYP} 1180 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MFYP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MFYP l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 2030 0 0 {name=l273 lab=fyp}
 C {lab_pin.sym} 1480 2000 2 0 {name=l274 lab=fyp}
 C {lab_pin.sym} 1520 1970 0 0 {name=l275 lab=VDD}
 C {lab_pin.sym} 1520 2000 0 0 {name=l276 lab=VDD}
 T {turning diode} 1440 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MOFYP l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=10.2p ad=6.8p ps=62.04u pd=41.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MOFYP l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=144.8u pd=124.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 2030 0 0 {name=l277 lab=dummy}
 C {lab_pin.sym} 1740 2000 2 0 {name=l278 lab=fyp}
 C {lab_pin.sym} 1780 1970 0 0 {name=l279 lab=VDD}
 C {lab_pin.sym} 1780 2000 0 0 {name=l280 lab=VDD}
-T {five times MLYP into the dummy node} 1700 2045 0 0 0.2 0.2 {}
+T {five times MLYP into the dummy node, wide for headroom} 1700 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2000 0 0 {name=MVT l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1970 0 0 {name=l281 lab=vtn}
 C {lab_pin.sym} 2000 2000 2 0 {name=l282 lab=iref}
@@ -556,12 +556,12 @@ C {lab_pin.sym} 700 2600 2 0 {name=l358 lab=vfxp}
 C {lab_pin.sym} 740 2570 0 0 {name=l359 lab=VDD}
 C {lab_pin.sym} 740 2600 0 0 {name=l360 lab=VDD}
 T {sources the MVLXP copy} 660 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 2600 0 0 {name=MVO l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=8.5p ad=6.8p ps=53.4u pd=42.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 2600 0 0 {name=MVO l=1u w=70u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=14.28p ad=11.9p ps=88.08u pd=73.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 2630 0 0 {name=l361 lab=dummy}
 C {lab_pin.sym} 960 2600 2 0 {name=l362 lab=o1}
 C {lab_pin.sym} 1000 2570 0 0 {name=l363 lab=VDD}
 C {lab_pin.sym} 1000 2600 0 0 {name=l364 lab=VDD}
-T {servo output, up to about 250 uA against the fixed sink} 920 2645 0 0 0.2 0.2 {}
+T {servo output, up to about 250 uA against the fixed sink; its Vsg puts o1 near the first stage's balance point} 920 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2600 0 0 {name=MVS l=2u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 2570 0 0 {name=l365 lab=dummy}
 C {lab_pin.sym} 1220 2600 2 0 {name=l366 lab=iref}

@@ -143,6 +143,45 @@ are filtered by the window start.
 
 **Monitor drew 100 uA.** Its bias resistor was rppd instead of rhigh. Fix: rhigh, 39 uA in all.
 
+**Enabling the pump dumped 0.2 pC onto vctrl.** On the held detector-and-pump deck an enable step
+put 180 to 223 fC onto a held vctrl (pump bench, tt, first cut). Cause: enable low pulled the
+replica and sink gates to the rails and opened the coded current, so every enable restarted the
+replica loop. Fix: the coded current, the replica and the dummy buffer stay biased; enable only
+gates the four switch drivers (two NANDs and two NORs), which hold the main switches off and the
+dummy switches on. A step now puts less than 0.2 fC on vctrl.
+
+**The detector's outputs were not of equal depth.** With the new gated drivers the first-cut
+detector gave a -70 ps offset (pump bench, tt), because up was one inverter behind upb and dn was
+taken one stage later than up on purpose. Fix: both channels are identical. Each flip-flop node
+feeds an inverter pair for upb or dnb and a pass gate and inverter for up or dn, so every output is
+two stages deep and both outputs of a channel cross together.
+
+**The detector started half-way at the operating point.** Its dynamic qb nodes have no DC path
+with both clocks low, so the operating point put up and dn at 0.54 V and the first cycle dumped
+250 fC (pump bench, tt). Fix in the benches: qbu and qbd start at VDD by .ic, and the pump and spur
+benches fail a run whose detector outputs or dummy node do not start where they should.
+
+**A two-stage dummy buffer was too slow, a one-stage buffer too inaccurate.** A Miller two-stage
+buffer held the DC within 1 mV but needed about 30 ns to follow, and the dummy drifted from -3 to
++7 mV over 80 ps steps. A single fast stage (both input pairs folded into diodes and copied five
+times into the dummy node) followed within a cycle but sat 10 to 50 mV low, because the copies'
+drains sit at vctrl while the diodes sit at their own Vgs (pump bench and DC sweeps, tt). Fix: the
+fast stage and the slow two-stage amplifier in parallel on a 15 pF dummy node. The slow one takes up
+the fast one's offset current, and its DC offset is +0.5 to -1.7 mV over vctrl 0.4 to 0.8 V.
+
+**The static offset follows the reset overlap.** With symmetric drivers the offset moved by about
+-6 ps at vctrl 0.4 V and -3 ps at 0.8 V for every 100 ps of overlap, while the DC up and down
+currents agree within 0.3% (pump bench, tt). Cause: the ps and ns nodes are kicked at every switch
+edge and settle during the pulse. An overlap of 95 ps gave -0.7 to +1.4 ps but the switch nodes did
+not settle inside the pulse, so the charge per picosecond near lock rose to 1.7 times the DC current.
+Fix: the reset is a NOR of the two flip-flop nodes, one stage, sized for 113 ps at tt. This gives
+-2.2 to +0.8 ps over vctrl, with 1.4 times the DC current near lock (open, see below).
+
+**Make-before-break drivers made the offset worse.** Drivers that fall faster than they rise on the
+PMOS pair, and the other way on the NMOS pair, moved the transfer onto the slow break edge, whose
+threshold moves with vctrl: -52 ps at 0.4 V with 130 ps break edges, -6.4 to +3.3 ps with a 2.5 to 1
+ratio (pump bench, tt). Fix: all drivers have equal rise and fall.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
