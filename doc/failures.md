@@ -167,20 +167,41 @@ buffer held the DC within 1 mV but needed about 30 ns to follow, and the dummy d
 times into the dummy node) followed within a cycle but sat 10 to 50 mV low, because the copies'
 drains sit at vctrl while the diodes sit at their own Vgs (pump bench and DC sweeps, tt). Fix: the
 fast stage and the slow two-stage amplifier in parallel on a 15 pF dummy node. The slow one takes up
-the fast one's offset current, and its DC offset is +0.5 to -1.7 mV over vctrl 0.4 to 0.8 V.
+the fast one's offset current (open, see below).
 
 **The static offset follows the reset overlap.** With symmetric drivers the offset moved by about
 -6 ps at vctrl 0.4 V and -3 ps at 0.8 V for every 100 ps of overlap, while the DC up and down
 currents agree within 0.3% (pump bench, tt). Cause: the ps and ns nodes are kicked at every switch
 edge and settle during the pulse. An overlap of 95 ps gave -0.7 to +1.4 ps but the switch nodes did
 not settle inside the pulse, so the charge per picosecond near lock rose to 1.7 times the DC current.
-Fix: the reset is a NOR of the two flip-flop nodes, one stage, sized for 113 ps at tt. This gives
--2.2 to +0.8 ps over vctrl, with 1.4 times the DC current near lock (open, see below).
+Fix: the reset is a NOR of the two flip-flop nodes, one stage, sized for 113 ps at tt (156 ps at
+slow, 78 ps at fast). This gives -1.0 to +0.4 ps over vctrl at tt, with about 1.5 times the DC
+current near lock (open, see below).
 
 **Make-before-break drivers made the offset worse.** Drivers that fall faster than they rise on the
 PMOS pair, and the other way on the NMOS pair, moved the transfer onto the slow break edge, whose
 threshold moves with vctrl: -52 ps at 0.4 V with 130 ps break edges, -6.4 to +3.3 ps with a 2.5 to 1
 ratio (pump bench, tt). Fix: all drivers have equal rise and fall.
+
+**The dummy node still leaves vctrl by 3.4 to 5.1 mV (open).** On the held deck with 80 ps steps
+the dummy node reads 3.6 to 4.7 mV at tt, 3.4 to 4.6 mV at slow and 4.8 to 5.1 mV at fast (pump
+bench). Part of it is the servo's DC offset, -1.7 to +2.6 mV over vctrl 0.4 to 0.8 V and the
+corners (DC sweeps), because its first stage has too little gain for the range its output must
+cover. The rest is the fast stage, whose transconductance halves at either end of vctrl where one
+input pair is off. A cascoded servo input stage and a stronger fast stage are the next steps.
+
+**The offset drifts with vctrl at the slow corner (open).** The held deck gives +0.3, +2.7 and
++3.7 ps at vctrl 0.4, 0.6 and 0.8 V at slow, against -1.0 to +0.4 ps at tt and -0.4 to +0.2 ps at
+fast (pump bench). The overlap there is 156 ps, and the offset grows with the overlap (see above).
+
+**The charge per picosecond near lock is 1.3 to 1.6 times the DC pump current (open).** With the
+shorter overlap the switch nodes are still settling when the pulse ends, so near zero error the
+charge rises faster than Icp: 389 to 395 uA near zero against 263 uA DC at tt, 520 against 327 uA
+at fast (pump bench). The loop model takes the DC current, so its bandwidth reads low near lock.
+
+**The pump's mirror moves with the corner (open).** Icp over icp_ref is 10.05 at tt, 9.60 at slow
+and 10.67 at fast (pump bench), so Icp R1 moves by the mirror's -4.5% and +6% on top of whatever
+the reference does.
 
 ## References and detector
 
