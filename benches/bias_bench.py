@@ -57,7 +57,9 @@ def receivers():
     lines.append("Vd idiv rd 0")
     lines.append("XLd rd rd 0 0 sg13_lv_nmos w=10u l=0.13u ng=2")
     lines.append("Vc icp rc 0")
-    lines.append("XLc rc rc 0 0 sg13_lv_nmos w=2u l=0.5u ng=1")
+    lines.append("XLc rc rc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=10")
+    lines.append("Vtr itrack rtr 0")
+    lines.append("XLtr rtr rtr 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")
     return lines
 
 
@@ -65,7 +67,7 @@ def bias_instance(iref_node="iref"):
     tails = " ".join(f"t{b}" for b in reversed(range(5)))
     itails = " ".join(f"itail{k}" for k in reversed(range(8)))
     ibufs = " ".join(f"ibuf{k}" for k in reversed(range(4)))
-    return f"Xbias {iref_node} {tails} {itails} icp {ibufs} idiv vdd 0 bias"
+    return f"Xbias {iref_node} {tails} {itails} icp {ibufs} idiv itrack vdd 0 bias"
 
 
 def iref_mirror():

@@ -18,15 +18,15 @@ C {lab_pin.sym} 220 630 0 0 {name=l4 lab=VSS}
 C {lab_pin.sym} 180 600 0 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 220 570 0 0 {name=l6 lab=vq}
 T {8 units, 54 mV of dVbe at 27 C} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R1 w=1u l=51u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R1 w=1u l=54.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l7 lab=vb}
 C {lab_pin.sym} 400 630 0 0 {name=l8 lab=vq}
-T {dVbe/R1, 4.6 uA PTAT at 27 C} 420 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2A w=0.5u l=220u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {dVbe/R1, one unit of the loop filter's R1 (same rppd, 1 um wide, 54.6 um long)} 420 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R2A w=1u l=382.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 570 0 0 {name=l9 lab=va}
 C {lab_pin.sym} 600 630 0 0 {name=l10 lab=VSS}
-T {Vbe/R2, 6.7 uA CTAT, R2/R1 set for zero TC of the sum} 620 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R2B w=0.5u l=220u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Vbe/R2, seven units of R1 in length, so iref times any 1 um rppd is flat over temperature} 620 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R2B w=1u l=382.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l11 lab=vb}
 C {lab_pin.sym} 800 630 0 0 {name=l12 lab=VSS}
 T {matches R2A} 820 540 0 0 0.2 0.2 {}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 1220 630 0 0 {name=l18 lab=vb}
 C {lab_pin.sym} 1180 600 0 0 {name=l19 lab=vpg}
 C {lab_pin.sym} 1220 600 0 0 {name=l20 lab=VDD}
 T {matches MP1} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MP3 l=2u w=53.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=11.17p ad=10.16p ps=66.87u pd=59.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MP3 l=2u w=50.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X as=10.56p ad=9.614p ps=63.61u pd=56.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 570 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1420 630 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 1380 600 0 0 {name=l23 lab=vpg}
 C {lab_pin.sym} 1420 600 0 0 {name=l24 lab=VDD}
-T {20 uA to the bias cell, width set by simulation} 1440 540 0 0 0.2 0.2 {}
+T {20 uA to the bias cell, 1.58 branches wide} 1440 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1600 630 0 0 {name=l26 lab=vpg}
@@ -125,7 +125,7 @@ T {quarter of the amplifier bias, so ok trips near 60% of the core current} 40 9
 C {sg13g2_pr/cap_cmim.sym} 200 1000 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l73 lab=okd}
 C {lab_pin.sym} 200 1030 0 0 {name=l74 lab=VSS}
-T {600 fF, holds ok low until iref has settled} 220 940 0 0 0.2 0.2 {}
+T {600 fF, ok follows the core only once it holds 60% for a while} 220 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN7 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 970 0 0 {name=l75 lab=okb}
 C {lab_pin.sym} 420 1030 0 0 {name=l76 lab=VSS}
@@ -141,13 +141,13 @@ T {inverter} 640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 970 0 0 {name=l83 lab=ok}
 C {lab_pin.sym} 820 1030 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 780 1000 0 0 {name=l85 lab=okb}
+C {lab_pin.sym} 780 1000 0 0 {name=l85 lab=okr}
 C {lab_pin.sym} 820 1000 0 0 {name=l86 lab=VSS}
 T {output inverter} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 970 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 1020 1030 0 0 {name=l88 lab=ok}
-C {lab_pin.sym} 980 1000 0 0 {name=l89 lab=okb}
+C {lab_pin.sym} 980 1000 0 0 {name=l89 lab=okr}
 C {lab_pin.sym} 1020 1000 0 0 {name=l90 lab=VDD}
 T {output inverter} 1040 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 1000 0 0 {name=Cw1 m=1 value=15f}
@@ -158,3 +158,11 @@ C {devices/capa.sym} 1400 1000 0 0 {name=Cw2 m=1 value=30f}
 C {lab_pin.sym} 1400 970 0 0 {name=l93 lab=ok}
 C {lab_pin.sym} 1400 1030 0 0 {name=l94 lab=VSS}
 T {200 um to the controller, 0.15 fF/um} 1420 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1400 0 0 {name=R4 w=0.5u l=368u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l95 lab=okb}
+C {lab_pin.sym} 0 1430 0 0 {name=l96 lab=okr}
+T {1.1 Mohm rhigh and 600 fF: ok rises about 0.45 us after the core first reaches 60%, so the start-up overshoot and the bias outputs have settled; rhigh's sheet and TC offset each other at the corners} 20 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1370 0 0 {name=l97 lab=okr}
+C {lab_pin.sym} 200 1430 0 0 {name=l98 lab=VDD}
+T {600 fF to VDD, so okr rises with the supply and ok starts low} 220 1340 0 0 0.2 0.2 {}

@@ -6,35 +6,61 @@ S {}
 E {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=precharge}
-C {opin.sym} 0 40 0 0 {name=p3 lab=mid}
-C {opin.sym} 0 60 0 0 {name=p4 lab=low}
-C {opin.sym} 0 80 0 0 {name=p5 lab=high}
-C {iopin.sym} 0 100 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 0 120 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RL0 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 200 430 0 0 {name=l2 lab=t5}
-T {10 kohm, six in series take 20 uA} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=RL1 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 370 0 0 {name=l3 lab=t5}
-C {lab_pin.sym} 460 430 0 0 {name=l4 lab=t4}
+C {opin.sym} 0 40 0 0 {name=p3 lab=low}
+C {opin.sym} 0 60 0 0 {name=p4 lab=track_low}
+C {opin.sym} 0 80 0 0 {name=p5 lab=mid}
+C {opin.sym} 0 100 0 0 {name=p6 lab=track_high}
+C {opin.sym} 0 120 0 0 {name=p7 lab=high}
+C {iopin.sym} 0 140 0 0 {name=p8 lab=VDD}
+C {iopin.sym} 0 160 0 0 {name=p9 lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RL0 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 370 0 0 {name=r0a lab=VDD}
+C {lab_pin.sym} 200 430 0 0 {name=r0b lab=t11}
+T {5 kohm, twelve in series take 20 uA, so tap k sits at k VDD/12} 140 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=RL1 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 370 0 0 {name=r1a lab=t11}
+C {lab_pin.sym} 460 430 0 0 {name=r1b lab=t10}
 T {ladder segment} 400 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=RL2 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 370 0 0 {name=l5 lab=t4}
-C {lab_pin.sym} 720 430 0 0 {name=l6 lab=t3}
+C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=RL2 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 370 0 0 {name=r2a lab=t10}
+C {lab_pin.sym} 720 430 0 0 {name=r2b lab=t9}
 T {ladder segment} 660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=RL3 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 370 0 0 {name=l7 lab=t3}
-C {lab_pin.sym} 980 430 0 0 {name=l8 lab=t2}
+C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=RL3 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 370 0 0 {name=r3a lab=t9}
+C {lab_pin.sym} 980 430 0 0 {name=r3b lab=t8}
 T {ladder segment} 920 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RL4 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1240 370 0 0 {name=l9 lab=t2}
-C {lab_pin.sym} 1240 430 0 0 {name=l10 lab=t1}
+C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RL4 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 370 0 0 {name=r4a lab=t8}
+C {lab_pin.sym} 1240 430 0 0 {name=r4b lab=t7}
 T {ladder segment} 1180 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RL5 w=1u l=38u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 370 0 0 {name=l11 lab=t1}
-C {lab_pin.sym} 1500 430 0 0 {name=l12 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RL5 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 370 0 0 {name=r5a lab=t7}
+C {lab_pin.sym} 1500 430 0 0 {name=r5b lab=t6}
 T {ladder segment} 1440 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 4000 0 0 {name=RL6 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 3970 0 0 {name=r6a lab=t6}
+C {lab_pin.sym} 200 4030 0 0 {name=r6b lab=t5}
+T {ladder segment} 140 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 4000 0 0 {name=RL7 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 3970 0 0 {name=r7a lab=t5}
+C {lab_pin.sym} 460 4030 0 0 {name=r7b lab=t4}
+T {ladder segment} 400 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 4000 0 0 {name=RL8 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 3970 0 0 {name=r8a lab=t4}
+C {lab_pin.sym} 720 4030 0 0 {name=r8b lab=t3}
+T {ladder segment} 660 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 980 4000 0 0 {name=RL9 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 3970 0 0 {name=r9a lab=t3}
+C {lab_pin.sym} 980 4030 0 0 {name=r9b lab=t2}
+T {ladder segment} 920 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 4000 0 0 {name=RL10 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1240 3970 0 0 {name=r10a lab=t2}
+C {lab_pin.sym} 1240 4030 0 0 {name=r10b lab=t1}
+T {ladder segment} 1180 4045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 4000 0 0 {name=RL11 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 3970 0 0 {name=r11a lab=t1}
+C {lab_pin.sym} 1500 4030 0 0 {name=r11b lab=VSS}
+T {ladder segment} 1440 4045 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1760 400 0 0 {name=RBN w=0.5u l=76u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 370 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1760 430 0 0 {name=l14 lab=nb}
@@ -63,7 +89,7 @@ C {lab_pin.sym} 740 600 0 0 {name=l28 lab=VSS}
 T {input pair, offset below 10 mV} 660 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 600 0 0 {name=MM2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 570 0 0 {name=l29 lab=Mo}
-C {lab_pin.sym} 960 600 2 0 {name=l30 lab=t3}
+C {lab_pin.sym} 960 600 2 0 {name=l30 lab=t6}
 C {lab_pin.sym} 1000 630 0 0 {name=l31 lab=Mt}
 C {lab_pin.sym} 1000 600 0 0 {name=l32 lab=VSS}
 T {input pair} 920 645 0 0 0.2 0.2 {}
@@ -117,7 +143,7 @@ C {lab_pin.sym} 1000 800 0 0 {name=l64 lab=VSS}
 T {input pair, offset below 10 mV} 920 845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 800 0 0 {name=MH2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 770 0 0 {name=l65 lab=Ho}
-C {lab_pin.sym} 1220 800 2 0 {name=l66 lab=t4}
+C {lab_pin.sym} 1220 800 2 0 {name=l66 lab=t8}
 C {lab_pin.sym} 1260 830 0 0 {name=l67 lab=Ht}
 C {lab_pin.sym} 1260 800 0 0 {name=l68 lab=VSS}
 T {input pair} 1180 845 0 0 0.2 0.2 {}
@@ -165,7 +191,7 @@ C {lab_pin.sym} 1000 1000 0 0 {name=l96 lab=VDD}
 T {pull-up of the same stage} 920 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=ML1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1030 0 0 {name=l97 lab=La}
-C {lab_pin.sym} 1220 1000 2 0 {name=l98 lab=t2}
+C {lab_pin.sym} 1220 1000 2 0 {name=l98 lab=t4}
 C {lab_pin.sym} 1260 970 0 0 {name=l99 lab=Lt}
 C {lab_pin.sym} 1260 1000 0 0 {name=l100 lab=Lt}
 T {PMOS pair for the 0.4 V input level} 1180 1045 0 0 0.2 0.2 {}
@@ -206,13 +232,13 @@ C {lab_pin.sym} 740 1170 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 740 1200 0 0 {name=l124 lab=VDD}
 T {pull-up of the same stage} 660 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 1200 0 0 {name=MNL7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1000 1170 0 0 {name=l125 lab=low}
+C {lab_pin.sym} 1000 1170 0 0 {name=l125 lab=Lz}
 C {lab_pin.sym} 960 1200 2 0 {name=l126 lab=Lx}
 C {lab_pin.sym} 1000 1230 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1000 1200 0 0 {name=l128 lab=VSS}
-T {output to the controller} 920 1245 0 0 0.2 0.2 {}
+T {inverter} 920 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1200 0 0 {name=MPL7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1260 1230 0 0 {name=l129 lab=low}
+C {lab_pin.sym} 1260 1230 0 0 {name=l129 lab=Lz}
 C {lab_pin.sym} 1220 1200 2 0 {name=l130 lab=Lx}
 C {lab_pin.sym} 1260 1170 0 0 {name=l131 lab=VDD}
 C {lab_pin.sym} 1260 1200 0 0 {name=l132 lab=VDD}
@@ -232,12 +258,144 @@ T {pull-up of the same stage} 1700 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=MPN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1170 0 0 {name=l141 lab=vctrl}
 C {lab_pin.sym} 2000 1200 2 0 {name=l142 lab=precharge}
-C {lab_pin.sym} 2040 1230 0 0 {name=l143 lab=t3}
+C {lab_pin.sym} 2040 1230 0 0 {name=l143 lab=t6}
 C {lab_pin.sym} 2040 1200 0 0 {name=l144 lab=VSS}
-T {pass gate, 15 kohm tap dominates} 1960 1245 0 0 0.2 0.2 {}
+T {pass gate, the 15 kohm tap dominates} 1960 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MPP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 1430 0 0 {name=l145 lab=vctrl}
 C {lab_pin.sym} 180 1400 2 0 {name=l146 lab=prechargeb}
-C {lab_pin.sym} 220 1370 0 0 {name=l147 lab=t3}
+C {lab_pin.sym} 220 1370 0 0 {name=l147 lab=t6}
 C {lab_pin.sym} 220 1400 0 0 {name=l148 lab=VDD}
 T {pass gate} 140 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2600 0 0 {name=MK1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 2630 0 0 {name=k97 lab=Ka}
+C {lab_pin.sym} 1220 2600 2 0 {name=k98 lab=t5}
+C {lab_pin.sym} 1260 2570 0 0 {name=k99 lab=Kt}
+C {lab_pin.sym} 1260 2600 0 0 {name=k100 lab=Kt}
+T {PMOS pair for the 0.5 V input level} 1180 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2600 0 0 {name=MK2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 2630 0 0 {name=k101 lab=Ko}
+C {lab_pin.sym} 1480 2600 2 0 {name=k102 lab=vctrl}
+C {lab_pin.sym} 1520 2570 0 0 {name=k103 lab=Kt}
+C {lab_pin.sym} 1520 2600 0 0 {name=k104 lab=Kt}
+T {input pair, bulk on source} 1440 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2600 0 0 {name=MK3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 2570 0 0 {name=k105 lab=Ka}
+C {lab_pin.sym} 1740 2600 2 0 {name=k106 lab=Ka}
+C {lab_pin.sym} 1780 2630 0 0 {name=k107 lab=VSS}
+C {lab_pin.sym} 1780 2600 0 0 {name=k108 lab=VSS}
+T {mirror load} 1700 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2600 0 0 {name=MK4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 2570 0 0 {name=k109 lab=Ko}
+C {lab_pin.sym} 2000 2600 2 0 {name=k110 lab=Ka}
+C {lab_pin.sym} 2040 2630 0 0 {name=k111 lab=VSS}
+C {lab_pin.sym} 2040 2600 0 0 {name=k112 lab=VSS}
+T {mirror load} 1960 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2800 0 0 {name=MK5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2830 0 0 {name=k113 lab=Kt}
+C {lab_pin.sym} 180 2800 2 0 {name=k114 lab=pb}
+C {lab_pin.sym} 220 2770 0 0 {name=k115 lab=VDD}
+C {lab_pin.sym} 220 2800 0 0 {name=k116 lab=VDD}
+T {4 uA tail} 140 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2800 0 0 {name=MNK6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 2770 0 0 {name=k117 lab=Kx}
+C {lab_pin.sym} 440 2800 2 0 {name=k118 lab=Ko}
+C {lab_pin.sym} 480 2830 0 0 {name=k119 lab=VSS}
+C {lab_pin.sym} 480 2800 0 0 {name=k120 lab=VSS}
+T {trips near the balanced OTA output, long channel limits crowbar} 400 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2800 0 0 {name=MPK6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2830 0 0 {name=k121 lab=Kx}
+C {lab_pin.sym} 700 2800 2 0 {name=k122 lab=Ko}
+C {lab_pin.sym} 740 2770 0 0 {name=k123 lab=VDD}
+C {lab_pin.sym} 740 2800 0 0 {name=k124 lab=VDD}
+T {pull-up of the same stage} 660 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2800 0 0 {name=MNK7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 2770 0 0 {name=k125 lab=Kz}
+C {lab_pin.sym} 960 2800 2 0 {name=k126 lab=Kx}
+C {lab_pin.sym} 1000 2830 0 0 {name=k127 lab=VSS}
+C {lab_pin.sym} 1000 2800 0 0 {name=k128 lab=VSS}
+T {inverter} 920 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2800 0 0 {name=MPK7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 2830 0 0 {name=k129 lab=Kz}
+C {lab_pin.sym} 1220 2800 2 0 {name=k130 lab=Kx}
+C {lab_pin.sym} 1260 2770 0 0 {name=k131 lab=VDD}
+C {lab_pin.sym} 1260 2800 0 0 {name=k132 lab=VDD}
+T {pull-up of the same stage} 1180 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 3200 0 0 {name=MJ1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 3170 0 0 {name=j61 lab=Ja}
+C {lab_pin.sym} 960 3200 2 0 {name=j62 lab=vctrl}
+C {lab_pin.sym} 1000 3230 0 0 {name=j63 lab=Jt}
+C {lab_pin.sym} 1000 3200 0 0 {name=j64 lab=VSS}
+T {input pair, offset below 10 mV} 920 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 3200 0 0 {name=MJ2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 3170 0 0 {name=j65 lab=Jo}
+C {lab_pin.sym} 1220 3200 2 0 {name=j66 lab=t7}
+C {lab_pin.sym} 1260 3230 0 0 {name=j67 lab=Jt}
+C {lab_pin.sym} 1260 3200 0 0 {name=j68 lab=VSS}
+T {input pair} 1180 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3200 0 0 {name=MJ3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1520 3230 0 0 {name=j69 lab=Ja}
+C {lab_pin.sym} 1480 3200 2 0 {name=j70 lab=Ja}
+C {lab_pin.sym} 1520 3170 0 0 {name=j71 lab=VDD}
+C {lab_pin.sym} 1520 3200 0 0 {name=j72 lab=VDD}
+T {mirror load} 1440 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 3200 0 0 {name=MJ4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 3230 0 0 {name=j73 lab=Jo}
+C {lab_pin.sym} 1740 3200 2 0 {name=j74 lab=Ja}
+C {lab_pin.sym} 1780 3170 0 0 {name=j75 lab=VDD}
+C {lab_pin.sym} 1780 3200 0 0 {name=j76 lab=VDD}
+T {mirror load} 1700 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 3200 0 0 {name=MJ5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 3170 0 0 {name=j77 lab=Jt}
+C {lab_pin.sym} 2000 3200 2 0 {name=j78 lab=nb}
+C {lab_pin.sym} 2040 3230 0 0 {name=j79 lab=VSS}
+C {lab_pin.sym} 2040 3200 0 0 {name=j80 lab=VSS}
+T {4 uA tail} 1960 3245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 3400 0 0 {name=MNJ6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 3370 0 0 {name=j81 lab=Jx}
+C {lab_pin.sym} 180 3400 2 0 {name=j82 lab=Jo}
+C {lab_pin.sym} 220 3430 0 0 {name=j83 lab=VSS}
+C {lab_pin.sym} 220 3400 0 0 {name=j84 lab=VSS}
+T {trips near the balanced OTA output, long channel limits crowbar} 140 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 3400 0 0 {name=MPJ6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 3430 0 0 {name=j85 lab=Jx}
+C {lab_pin.sym} 440 3400 2 0 {name=j86 lab=Jo}
+C {lab_pin.sym} 480 3370 0 0 {name=j87 lab=VDD}
+C {lab_pin.sym} 480 3400 0 0 {name=j88 lab=VDD}
+T {pull-up of the same stage} 400 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3400 0 0 {name=MNJ7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 3370 0 0 {name=j89 lab=track_high}
+C {lab_pin.sym} 700 3400 2 0 {name=j90 lab=Jx}
+C {lab_pin.sym} 740 3430 0 0 {name=j91 lab=VSS}
+C {lab_pin.sym} 740 3400 0 0 {name=j92 lab=VSS}
+T {output to the controller} 660 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 3400 0 0 {name=MPJ7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 3430 0 0 {name=j93 lab=track_high}
+C {lab_pin.sym} 960 3400 2 0 {name=j94 lab=Jx}
+C {lab_pin.sym} 1000 3370 0 0 {name=j95 lab=VDD}
+C {lab_pin.sym} 1000 3400 0 0 {name=j96 lab=VDD}
+T {pull-up of the same stage} 920 3445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4400 0 0 {name=MNL8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 4370 0 0 {name=z01 lab=low}
+C {lab_pin.sym} 220 4430 0 0 {name=z02 lab=VSS}
+C {lab_pin.sym} 180 4400 2 0 {name=z03 lab=Lz}
+C {lab_pin.sym} 220 4400 0 0 {name=z04 lab=VSS}
+T {output to the controller, a third inversion so the output is high above the level} 240 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4400 0 0 {name=MPL8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 4370 0 0 {name=z05 lab=VDD}
+C {lab_pin.sym} 420 4430 0 0 {name=z06 lab=low}
+C {lab_pin.sym} 380 4400 2 0 {name=z07 lab=Lz}
+C {lab_pin.sym} 420 4400 0 0 {name=z08 lab=VDD}
+T {output to the controller} 440 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4400 0 0 {name=MNK8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 4370 0 0 {name=z11 lab=track_low}
+C {lab_pin.sym} 620 4430 0 0 {name=z12 lab=VSS}
+C {lab_pin.sym} 580 4400 2 0 {name=z13 lab=Kz}
+C {lab_pin.sym} 620 4400 0 0 {name=z14 lab=VSS}
+T {output to the controller, a third inversion so the output is high above the level} 640 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4400 0 0 {name=MPK8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 4370 0 0 {name=z15 lab=VDD}
+C {lab_pin.sym} 820 4430 0 0 {name=z16 lab=track_low}
+C {lab_pin.sym} 780 4400 2 0 {name=z17 lab=Kz}
+C {lab_pin.sym} 820 4400 0 0 {name=z18 lab=VDD}
+T {output to the controller} 840 4340 0 0 0.2 0.2 {}
