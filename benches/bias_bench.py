@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -308,6 +309,124 @@ def cold_start(steps=((1.0e-6, 16), (1.2e-6, 8), (1.4e-6, 31), (1.6e-6, 0)), sto
     return result, (time[high[0]] if len(high) else None)
 
 
+# Figures for the refs bench
+
+LINE_TC = 3.8e-3
+R1_DEVICE = "rppd w=1u l=54.6u m=1 b=0"
+TRACK_CODE = 16
+
+
+def line_resistance(temp):
+    """TopMetal2 line resistance relative to 27 C."""
+    return 1 + LINE_TC * (temp - 27)
+
+
+def tail_tc_ppm(temps, currents):
+    """Least-squares slope of CURRENTS over TEMPS, relative to the value at 27 C, in ppm/K."""
+    temps, currents = np.asarray(temps, float), np.asarray(currents, float)
+    if len(temps) < 2 or len(temps) != len(currents) or 27 not in temps:
+        raise ValueError("tail_tc_ppm: need two or more temperatures including 27 C")
+    slope = np.polyfit(temps, currents, 1)[0]
+    return slope / currents[list(temps).index(27)] * 1e6
+
+
+def line_ratio(temps, currents):
+    """Tail current's rise from the coldest to the hottest point over the line resistance's rise."""
+    temps, currents = np.asarray(temps, float), np.asarray(currents, float)
+    cold, hot = np.argmin(temps), np.argmax(temps)
+    if temps[cold] == temps[hot] or (currents <= 0).any():
+        raise ValueError("line_ratio: need two temperatures and positive currents")
+    return (currents[hot] / currents[cold]) / (line_resistance(temps[hot]) / line_resistance(temps[cold]))
+
+
+def settle_time(time, wave, start=0.0, tolerance=0.01):
+    """Time after START of the last sample outside TOLERANCE of the final value (0 if none)."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    part = time >= start
+    if part.sum() < 2:
+        raise ValueError("settle_time: no samples after the start")
+    current, final = wave[part], wave[part][-1]
+    outside = np.nonzero(np.abs(current - final) > tolerance * abs(final))[0]
+    return time[part][outside[-1]] - start if len(outside) else 0.0
+
+
+def references_dc(temps=(-40, 27, 125), folder=None):
+    """Bandgap and bias at tail code 16 at each of TEMPS, with the filter's R1 device under 1 V beside them."""
+    folder = folder or ngspice.workdir("references_dc")
+    vdd = ngspice.corner()["vdd"]
+    codes = [f"Vcode{b} t{b} 0 {vdd if TRACK_CODE >> b & 1 else 0}" for b in range(5)]
+    probes = ([f"i(Vt{k})" for k in range(8)] + ["i(Vc)"] + [f"i(Vb{k})" for k in range(4)] +
+              ["i(Vd)", "i(Vtr)", "i(Vr1)", "v(ok)"])
+    body = ["Vdd vdd 0 {vdd}", "Xbg iref ok vdd 0 bandgap", bias_instance(), *codes, *receivers(),
+            "Vr1 r1 0 1", f"XR1 r1 0 0 {R1_DEVICE}", ".control", "set num_threads=1"]
+    for temp in temps:
+        body += [f"set temp={temp}", "op", "print " + " ".join(probes)]
+    body.append(".endc")
+    log = ngspice.run(deck("bandgap and bias over temperature", ["bias", "bandgap"], "\n".join(body)),
+                      "references_dc", folder)
+    data = {name: np.array(printed(log, name.lower())) for name in probes}
+    for name, values in data.items():
+        if len(values) != len(temps):
+            raise ngspice.SimulationError(f"references_dc: {name} has {len(values)} points")
+    if (data["v(ok)"] < 0.9 * vdd).any():
+        raise ngspice.SimulationError("references_dc: bg_ok low at an operating point")
+    data["i(Vr1)"] = -data["i(Vr1)"]
+    return data
+
+
+def references_start(stop=1.5e-6, folder=None):
+    """Supply ramp in 10 ns at code 0: settling of itail[0], ibuf[0], icp_ref and itrack, and when bg_ok rises."""
+    folder = folder or ngspice.workdir("references_start")
+    vdd = ngspice.corner()["vdd"]
+    sensed = {"itail0": "Vt0 ", "ibuf0": "Vb0 ", "icp": "Vc ", "itrack": "Vtr "}
+    loads = [line for line in receivers() if not line.startswith(tuple(sensed.values()))]
+    ammeter = {"itail0": "rt0", "ibuf0": "rb0", "icp": "rc", "itrack": "rtr"}
+    sense = [f"Rs{name} {name} {ammeter[name]} 100" for name in sensed]
+    signals = " ".join(f"(v({name})-v({ammeter[name]}))/100" for name in sensed)
+    nodes = " ".join(f"v({name}) v({ammeter[name]})" for name in sensed)
+    body = [f"Vdd vdd 0 pwl(0 0 10n {vdd})", "Xbg iref ok vdd 0 bandgap", bias_instance(),
+            *[f"Vcode{b} t{b} 0 0" for b in range(5)], *loads, *sense,
+            f".tran 0.5n {stop}", ".control", "set num_threads=1", "run",
+            f"linearize {nodes} v(ok)", f"wrdata references_start.txt {signals} v(ok)", ".endc"]
+    ngspice.run(deck("bandgap and bias start", ["bandgap", "bias"], "\n".join(body)), "references_start", folder)
+    time, wave = ngspice.read_table(ngspice.rundir(folder, "references_start") / "references_start.txt",
+                                    [*sensed, "ok"])
+    if time[-1] < 0.99 * stop:
+        raise ngspice.SimulationError(f"references_start: stopped at {time[-1]*1e9:.0f} ns")
+    settle = {name: settle_time(time, wave[name]) for name in sensed}
+    high = np.nonzero(wave["ok"] > vdd / 2)[0]
+    low = np.nonzero(wave["ok"] <= vdd / 2)[0]
+    if not len(high) or (len(low) and low[-1] > high[-1]) or not len(low):
+        raise ngspice.SimulationError("references_start: bg_ok never rises and stays high")
+    return settle, time[low[-1] + 1]
+
+
+def reference_figures():
+    """Figures of the refs bench, printed as name = value."""
+    corner_temp = ngspice.corner()["temp"]
+    temps = (-40, 27, 125)
+    data = references_dc(temps)
+    at = temps.index(int(corner_temp))
+    tails = data["i(Vt0)"]
+    ibufs = np.array([data[f"i(Vb{k})"][at] for k in range(4)])
+    r1 = 1 / data["i(Vr1)"][at]
+    for k, temp in enumerate(temps):
+        print(f"{temp:4} C: itail0 code 16 {tails[k]*1e6:.2f} uA, icp_ref {data['i(Vc)'][k]*1e6:.2f} uA, "
+              f"ibuf0 {data['i(Vb0)'][k]*1e6:.2f} uA, idiv {data['i(Vd)'][k]*1e6:.2f} uA, "
+              f"itrack {data['i(Vtr)'][k]*1e6:.3f} uA, R1 {1/data['i(Vr1)'][k]/1e3:.3f} kohm")
+    settle, t_ok = references_start()
+    for name, value in settle.items():
+        print(f"{name} settled to 1% at {value*1e9:.0f} ns")
+    figures = dict(icp_ref_ua=data["i(Vc)"][at] * 1e6, r1_kohm=r1 / 1e3, icp_r1_v=data["i(Vc)"][at] * r1,
+                   ibuf_min_ua=ibufs.min() * 1e6, ibuf_max_ua=ibufs.max() * 1e6,
+                   idiv_ua=data["i(Vd)"][at] * 1e6, itrack_ua=data["i(Vtr)"][at] * 1e6,
+                   tail_tc_ppm=tail_tc_ppm(temps, tails), tail_line_ratio=line_ratio(temps, tails),
+                   bg_ok_ns=t_ok * 1e9, settle_ns=max(settle.values()) * 1e9,
+                   bg_ok_margin_ns=(t_ok - max(settle.values())) * 1e9)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def compliance(code=31, folder=None):
     """itail[0] and ibuf[0] against their output voltage, 0.3 to 0.9 V, at one code."""
     folder = folder or ngspice.workdir("compliance")
@@ -328,12 +447,18 @@ def compliance(code=31, folder=None):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["bias", "bandgap", "levels", "detector", "start", "compliance"])
+    parser.add_argument("what", choices=["bias", "bandgap", "levels", "detector", "start", "compliance", "figures"])
     parser.add_argument("--levels", type=float, nargs="+", default=[0.0, 0.3, 0.35, 0.4],
                         help="differential peak amplitudes for the levels run (V)")
     parser.add_argument("--temp", type=float, help="override the corner temperature (crossing runs)")
     parser.add_argument("--vdd", type=float, help="override the corner supply (crossing runs)")
     args = parser.parse_args()
+    if args.what == "figures":
+        try:
+            reference_figures()
+        except (ngspice.SimulationError, ValueError) as error:
+            print(f"refs: {error}")
+            sys.exit(1)
     if args.what == "bias":
         for source in ("mirror", "bandgap"):
             print(f"iref from the {source}")

@@ -41,52 +41,52 @@ C {lab_pin.sym} 820 630 0 0 {name=l16 lab=vpt}
 C {lab_pin.sym} 780 600 0 0 {name=l17 lab=vpt}
 C {lab_pin.sym} 820 600 0 0 {name=l18 lab=VDD}
 T {tail diode, 4 units of 3.9 uA} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MP2 l=2u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=MP2 l=1u w=4u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 570 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1020 630 0 0 {name=l20 lab=vpz}
 C {lab_pin.sym} 980 600 0 0 {name=l21 lab=vpz}
 C {lab_pin.sym} 1020 600 0 0 {name=l22 lab=VDD}
-T {fixed-current diode, 5 units of 4 uA, L = 2 um so the outputs hold within 2% as their drains move} 1040 540 0 0 0.2 0.2 {}
+T {fixed-current diode, 5 units of 4 uA; L = 2 um held the outputs closer but its 15 pF of mirror gates took 0.5 us to charge} 1040 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1200 630 0 0 {name=l24 lab=vpt}
 T {150 fF MIM, keeps coupled edges off the tail gate} 1220 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MP3 l=2u w=10.3u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X as=3.502p ad=3.502p ps=21.28u pd=21.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MP3 l=1u w=5.11u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X as=1.737p ad=1.737p ps=10.9u pd=10.9u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 570 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1420 630 0 0 {name=l26 lab=icp_ref}
 C {lab_pin.sym} 1380 600 0 0 {name=l27 lab=vpz}
 C {lab_pin.sym} 1420 600 0 0 {name=l28 lab=VDD}
-T {26 uA, 1.3 units less 1% for its lower drain voltage; iref is the bandgap voltage over rppd, so icp_ref times the filter's R1 holds} 1440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP4 l=2u w=7.92u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {26 uA, 1.3 units less 1.7% for its lower drain voltage; iref is the bandgap voltage over rppd, so icp_ref times the filter's R1 holds} 1440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP4 l=1u w=3.93u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 570 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1620 630 0 0 {name=l30 lab=ibuf[0]}
 C {lab_pin.sym} 1580 600 0 0 {name=l31 lab=vpz}
 C {lab_pin.sym} 1620 600 0 0 {name=l32 lab=VDD}
-T {100 uA, 1% narrow for the receivers' lower drain voltage} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MP5 l=2u w=7.92u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {100 uA, 1.7% narrow for the receivers' lower drain voltage} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MP5 l=1u w=3.93u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 570 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 1820 630 0 0 {name=l34 lab=ibuf[1]}
 C {lab_pin.sym} 1780 600 0 0 {name=l35 lab=vpz}
 C {lab_pin.sym} 1820 600 0 0 {name=l36 lab=VDD}
-T {100 uA, 1% narrow for the receivers' lower drain voltage} 1840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP6 l=2u w=7.92u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {100 uA, 1.7% narrow for the receivers' lower drain voltage} 1840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP6 l=1u w=3.93u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 770 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 830 0 0 {name=l38 lab=ibuf[2]}
 C {lab_pin.sym} -20 800 0 0 {name=l39 lab=vpz}
 C {lab_pin.sym} 20 800 0 0 {name=l40 lab=VDD}
-T {100 uA, 1% narrow for the receivers' lower drain voltage} 40 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MP7 l=2u w=7.92u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {100 uA, 1.7% narrow for the receivers' lower drain voltage} 40 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MP7 l=1u w=3.93u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 770 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 220 830 0 0 {name=l42 lab=ibuf[3]}
 C {lab_pin.sym} 180 800 0 0 {name=l43 lab=vpz}
 C {lab_pin.sym} 220 800 0 0 {name=l44 lab=VDD}
-T {100 uA, 1% narrow for the receivers' lower drain voltage} 240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP8 l=2u w=7.92u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {100 uA, 1.7% narrow for the receivers' lower drain voltage} 240 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=MP8 l=1u w=3.93u ng=1 m=25 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 770 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 420 830 0 0 {name=l46 lab=idiv}
 C {lab_pin.sym} 380 800 0 0 {name=l47 lab=vpz}
 C {lab_pin.sym} 420 800 0 0 {name=l48 lab=VDD}
-T {100 uA, 1% narrow for the receivers' lower drain voltage} 440 740 0 0 0.2 0.2 {}
+T {100 uA, 1.7% narrow for the receivers' lower drain voltage} 440 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MP9 l=0.5u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 770 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 620 830 0 0 {name=l50 lab=vnt}
@@ -587,7 +587,7 @@ C {lab_pin.sym} 620 2630 0 0 {name=lx4b lab=VSS}
 C {lab_pin.sym} 580 2600 0 0 {name=lx4c lab=vx}
 C {lab_pin.sym} 620 2600 0 0 {name=lx4d lab=VSS}
 T {M1 at a fifth of its current, so vcn is Vgs(M1) + Vgs(MC3)} 640 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MTR l=2u w=7.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.693p ad=2.693p ps=16.52u pd=16.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2600 0 0 {name=MTR l=1u w=3.93u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.336p ad=1.336p ps=8.54u pd=8.54u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 2570 0 0 {name=lx5a lab=VDD}
 C {lab_pin.sym} 820 2630 0 0 {name=lx5b lab=itrack}
 C {lab_pin.sym} 780 2600 0 0 {name=lx5c lab=vpz}
