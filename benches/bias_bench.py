@@ -326,6 +326,8 @@ def tail_tc_ppm(temps, currents):
     temps, currents = np.asarray(temps, float), np.asarray(currents, float)
     if len(temps) < 2 or len(temps) != len(currents) or 27 not in temps:
         raise ValueError("tail_tc_ppm: need two or more temperatures including 27 C")
+    if not np.isfinite(currents).all():
+        raise ValueError("tail_tc_ppm: a current is not a number")
     slope = np.polyfit(temps, currents, 1)[0]
     return slope / currents[list(temps).index(27)] * 1e6
 
@@ -333,6 +335,8 @@ def tail_tc_ppm(temps, currents):
 def line_ratio(temps, currents):
     """Tail current's rise from the coldest to the hottest point over the line resistance's rise."""
     temps, currents = np.asarray(temps, float), np.asarray(currents, float)
+    if len(temps) != len(currents) or not np.isfinite(currents).all():
+        raise ValueError("line_ratio: garbled currents")
     cold, hot = np.argmin(temps), np.argmax(temps)
     if temps[cold] == temps[hot] or (currents <= 0).any():
         raise ValueError("line_ratio: need two temperatures and positive currents")
@@ -342,6 +346,8 @@ def line_ratio(temps, currents):
 def settle_time(time, wave, start=0.0, tolerance=0.01):
     """Time after START of the last sample outside TOLERANCE of the final value (0 if none)."""
     time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if len(time) != len(wave) or not np.isfinite(wave).all():
+        raise ValueError("settle_time: garbled waveform")
     part = time >= start
     if part.sum() < 2:
         raise ValueError("settle_time: no samples after the start")

@@ -42,6 +42,8 @@ def crossing(x, y, level, rising):
     x, y = np.asarray(x, float), np.asarray(y, float)
     if len(x) < 2 or len(x) != len(y):
         raise ValueError("crossing: need two or more points of equal count")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise ValueError("crossing: a value is not a number")
     above = y > level
     for i in range(len(y) - 1):
         if (not above[i] and above[i + 1]) if rising else (above[i] and not above[i + 1]):
@@ -109,16 +111,28 @@ def tran_figures(folder):
 
 
 def value_at(time, wave, t):
+    if not time[0] <= t <= time[-1]:
+        raise ValueError(f"value_at: {t} s is outside the run")
     return float(np.interp(t, time, wave))
 
 
 def segment_figures(time, vtrack):
     """Preset value, hold drift over 10 us, up and down slew in V/us."""
+    time, vtrack = np.asarray(time, float), np.asarray(vtrack, float)
+    if len(time) != len(vtrack) or not np.isfinite(vtrack).all():
+        raise ValueError("segment_figures: garbled waveform")
     at = lambda t: value_at(time, vtrack, t)
     return dict(preset_v=at(3e-6),
                 hold_drift_mv=(at(13e-6) - at(3.2e-6)) * 1e3,
                 slew_up_v_per_us=(at(23e-6) - at(13.2e-6)) / 9.8,
                 slew_dn_v_per_us=(at(33e-6) - at(23.2e-6)) / 9.8)
+
+
+def worst_slew(up, down):
+    """The faster of the two slews in V/us; up must rise and down must fall."""
+    if up <= 0 or down >= 0:
+        raise ValueError("worst_slew: vtrack moved the wrong way under track_up or track_dn")
+    return max(up, -down)
 
 
 def main():
@@ -142,10 +156,8 @@ def main():
     time, wave = tran_figures(folder)
     figures.update(segment_figures(time, wave["vtrack"]))
     figures["monitor_precharge_v"] = value_at(time, wave["vctrl"], 3e-6)
-    figures["slew_v_per_us"] = max(abs(figures["slew_up_v_per_us"]), abs(figures["slew_dn_v_per_us"]))
+    figures["slew_v_per_us"] = worst_slew(figures["slew_up_v_per_us"], figures["slew_dn_v_per_us"])
     figures["slew_mv_per_us"] = figures["slew_v_per_us"] * 1e3
-    if figures["slew_up_v_per_us"] <= 0 or figures["slew_dn_v_per_us"] >= 0:
-        raise ngspice.SimulationError("tracking: vtrack moved the wrong way under track_up or track_dn")
     figures["hold_drift_mv"] = abs(figures["hold_drift_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

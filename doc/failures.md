@@ -95,6 +95,11 @@ Fix: results are computed before the AC run.
 
 **Bench mirror out of saturation at slow.** The 4/1 um PMOS mirror gave 80 uA. Fix: 20/1 um devices.
 
+**Bench fed an ideal 100 uA.** The buffer's bias current now comes from the bias cell's ibuf[0] with the
+bandgap in the deck, so it follows the rppd sheet and mismatch: 95.9 to 103.4 uA at tt, 84.4 to
+90.7 uA at slow and 111.3 to 119.4 uA at fast. The delay sigma is 0.218, 0.251 and 0.208 ps, and the
+duty cycle stays within 49.0 to 50.7% (30 samples at each corner).
+
 ## Divider chain
 
 **Tails starved.** A mirrored tail with the clock biased at 0.65 V left 86 mV on the tails, and the
@@ -163,6 +168,56 @@ at 370 to 400 mV at tt and above 407 mV at slow (open, see the README).
 
 **amp_ok glitched at the threshold at fast.** 16 GHz ripple on the hold node. Fix: 200 fF hold and 7%
 hysteresis.
+
+**Fixed currents followed the supply.** With an ideal 20 uA into the bias, ibuf read 96 uA at slow and
+106 uA at fast (bias bench, -40 to 125 C). Cause: the NMOS copy of iref had its drain at the PMOS diode,
+0.2 to 0.5 V above its reference's, and these devices gain about 20% a volt of drain. A copy 7% narrow
+only centred tt. Fix: an exact copy with an NMOS cascode biased from fifth-current replicas, so its drain
+sits at its reference's gate. The outputs now hold within -0.8% to +1.4% of the ideal ratio.
+
+**The cascode did not start at fast and cold.** Its bias was a PMOS copy of the diode that the cascode
+itself feeds, so nothing pulled the loop up but leakage, and the tail settled 732 ns after a 10 ns
+supply ramp (fast, -40 C, 1.14 V). Fix: the cascode bias is fed from the tail diode, which starts on
+its own (204 ns).
+
+**Fixed outputs slow after a longer mirror.** At L = 2 um the five 100 uA mirrors put 15 pF on the diode
+node, and ibuf, icp_ref and itrack settled in 500 ns (refs bench, tt). Fix: back to L = 1 um, widths 1.7%
+narrow for the outputs' lower drains (166 ns).
+
+**bg_ok rose before the references settled.** ok came at 93 ns at tt and 56 ns at -40 C and 1.14 V, while
+iref settled at 110 and 156 ns and itail at 127 and 173 ns. Cause: the start-up overshoot of the core
+current charged the 600 fF detector node early. A larger capacitor made ok move from 224 to 899 ns over
+the corners, and a detector current taken from the core overshoots with it. Fix: the level detector is
+kept and followed by 1.1 Mohm of rhigh into 600 fF to VDD, whose sheet and temperature spreads offset
+each other. ok now rises 390 to 500 ns after the last reference settles (refs bench).
+
+**Pump reference moved with the resistor sheet against R1.** icp_ref was a copy of a current whose
+resistors were 0.5 um rppd, not the filter's 1 um. Fix: the bandgap's R1 is one unit of the filter's R1
+(1 um by 54.6 um) and R2 seven units in length, with the emitter ratio kept at 8. icp_ref times R1 is
+0.361 to 0.376 V over the corners. The fixed outputs now move with the rppd sheet as R1 does (ibuf 88 uA
+at slow, 116 uA at fast), which keeps the swing of the rppd-loaded CML stages.
+
+**Longer bandgap mirrors settle late.** With MP1 to MP3 at L = 4 um, iref times R1 spread 3.3% instead of
+4.3%, but iref settled in 615 ns at fast, -40 C and 1.14 V, after bg_ok. Reverted to L = 2 um.
+
+**Monitor low output inverted.** The PMOS-pair comparator for 0.4 V had two inverters after it and was
+high below its level (tracking bench, DC sweep, tt). Fix: a third inversion on low and on the new
+track_low.
+
+**Track currents ran high and followed vtrack.** The first integrator gave 7.0 to 8.4 nA up and 6.8 to
+10.9 nA down for 4.5 nA, and its ladder 18% high (tracking bench, tt). Cause: an lv NMOS in weak
+inversion gains about 40% from 0.25 to 1 V of drain even at L = 4 um (a 1/10 um device still gains 28%,
+a PMOS loses 3%). Fix: every NMOS copy in the cell is cascoded from stacked diodes. The ladder still ran
+15% high because its copy used 4 um units against 1 um ones. Fix: units of the same width.
+
+**end_high tripped 40 mV early.** The inverter after the PMOS-load amplifier switched at 0.62 V while the
+balanced amplifier output sits at 0.78 V. Fix: the second stage is a PMOS twice the load device against a
+1 uA sink, so it switches where the pair balances.
+
+**Track varactor gate current on vtrack (open).** With 12 um2 of lv NMOS gate on vtrack as a stand-in for
+the track varactor, its gate current is 1.5 nA at 0.95 V at tt, 0.65 nA at slow and 3.6 nA at fast,
+against 4.5 nA of integrating current (tracking bench). The integrator's own leakage is under 0.13 nA.
+The track varactor must keep its thin-oxide gate area on vtrack small or use thick-oxide devices.
 
 ## Loop bench, open
 
