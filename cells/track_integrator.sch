@@ -155,15 +155,15 @@ C {lab_pin.sym} 620 830 0 0 {name=l92 lab=vhigh}
 C {lab_pin.sym} 580 800 2 0 {name=l93 lab=pl}
 C {lab_pin.sym} 620 800 0 0 {name=l94 lab=VDD}
 T {ladder source, wide so it stays saturated with 0.19 V across it at 1.14 V} 640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RL1 w=1u l=85.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RL1 w=1u l=85.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l95 lab=vhigh}
 C {lab_pin.sym} 800 830 0 0 {name=l96 lab=vmid}
-T {0.95 V tap to 0.6 V tap, 22.2 kohm} 840 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RL2 w=1u l=85.73u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.95 V tap to 0.6 V tap, 22.1 kohm, set so the slow and fast corners sit evenly about the levels} 840 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RL2 w=1u l=85.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l97 lab=vmid}
 C {lab_pin.sym} 1000 830 0 0 {name=l98 lab=vlow}
 T {0.6 V tap to 0.25 V tap, 22.2 kohm} 1040 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RL3 w=1u l=61.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RL3 w=1u l=60.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=vlow}
 C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=VSS}
 T {0.25 V tap, 15.9 kohm; the taps hold because the current is the bandgap voltage over 1 um rppd} 1240 740 0 0 0.2 0.2 {}
