@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import ngspice
-from bias_bench import bias_instance, deck, printed, receivers
+from bias_bench import bias_instance, deck, printed, receivers, settle_time
 
 HOLD_C = 10e-12
 TRACK_LEVELS = (0.25, 0.6, 0.95)
@@ -84,28 +84,32 @@ def dc_figures(folder):
     return current, load, sweep, monitor
 
 
+# Transient: vtrack pulled low by track_dn at the operating point, then each segment in turn
+PRESET_START, PRESET_END = 10e-9, 4e-6
+HOLD_END, UP_END, STOP = 14e-6, 24e-6, 34e-6
+
+
 def tran_figures(folder):
-    """Preset for 3 us, hold 10 us, up 10 us, down 10 us; vtrack on its own hold capacitor and the varactor."""
-    stop = 33e-6
+    """Preset from a low vtrack, hold 10 us, up 10 us, down 10 us; vtrack on its own hold capacitor and the varactor."""
     body = [*references(), *varactor_load(),
-            *logic("preset", [(0, 1), (3e-6, 0)]),
-            *logic("track_up", [(0, 0), (13e-6, 1), (23e-6, 0)]),
-            *logic("track_dn", [(0, 0), (23e-6, 1), (33e-6, 0)]),
+            *logic("preset", [(0, 0), (PRESET_START, 1), (PRESET_END, 0)]),
+            *logic("track_up", [(0, 0), (HOLD_END, 1), (UP_END, 0)]),
+            *logic("track_dn", [(0, 1), (PRESET_START, 0), (UP_END, 1), (STOP, 0)]),
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
-            *logic("precharge", [(0, 1), (3e-6, 0)]),
+            *logic("precharge", [(0, 1), (PRESET_END, 0)]),
             "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
             "Xfilter vctrl 0 loop_filter",
-            f".tran 2n {stop} 0 20n", ".control", "set num_threads=1", "run",
+            f".tran 2n {STOP} 0 20n", ".control", "set num_threads=1", "run",
             "let v0 = v(vtrack)[0]", "let ok0 = v(bg_ok)[0]", "print v0 ok0",
             "linearize v(vtrack) v(vctrl)", "wrdata tracking_tran.txt v(vtrack) v(vctrl)", ".endc"]
     log = ngspice.run(deck("track integrator preset, hold and slew", ["bandgap", "bias", "track_integrator",
                                                                       "vctrl_monitor", "loop_filter"], "\n".join(body)),
                       "tracking_tran", folder)
     start, ok = printed(log, "v0")[0], printed(log, "ok0")[0]
-    if abs(start - 0.6) > 0.05 or ok < 0.9 * ngspice.corner()["vdd"]:
+    if start > 0.3 or ok < 0.9 * ngspice.corner()["vdd"]:
         raise ngspice.SimulationError(f"tracking_tran: start state vtrack {start:.3f} V, bg_ok {ok:.2f} V")
     time, wave = ngspice.read_table(ngspice.rundir(folder, "tracking_tran") / "tracking_tran.txt", ["vtrack", "vctrl"])
-    if time[-1] < 0.99 * stop:
+    if time[-1] < 0.99 * STOP:
         raise ngspice.SimulationError(f"tracking_tran: stopped at {time[-1]*1e6:.2f} us")
     return time, wave
 
@@ -117,15 +121,18 @@ def value_at(time, wave, t):
 
 
 def segment_figures(time, vtrack):
-    """Preset value, hold drift over 10 us, up and down slew in V/us."""
+    """Preset value and its settling to 1%, drift over the 10 us hold from the release, up and down slew in V/us."""
     time, vtrack = np.asarray(time, float), np.asarray(vtrack, float)
     if len(time) != len(vtrack) or not np.isfinite(vtrack).all():
         raise ValueError("segment_figures: garbled waveform")
     at = lambda t: value_at(time, vtrack, t)
-    return dict(preset_v=at(3e-6),
-                hold_drift_mv=(at(13e-6) - at(3.2e-6)) * 1e3,
-                slew_up_v_per_us=(at(23e-6) - at(13.2e-6)) / 9.8,
-                slew_dn_v_per_us=(at(33e-6) - at(23.2e-6)) / 9.8)
+    preset = at(PRESET_END)
+    part = (time >= PRESET_START) & (time <= PRESET_END)
+    settle = settle_time(time[part], vtrack[part], PRESET_START)
+    return dict(preset_v=preset, preset_settle_us=settle * 1e6,
+                hold_drift_mv=(at(HOLD_END) - preset) * 1e3,
+                slew_up_v_per_us=(at(UP_END) - at(HOLD_END + 0.2e-6)) / 9.8,
+                slew_dn_v_per_us=(at(STOP) - at(UP_END + 0.2e-6)) / 9.8)
 
 
 def worst_slew(up, down):
@@ -155,7 +162,7 @@ def main():
         figures[f"monitor_{name}_v"] = crossing(monitor["vctrl"], monitor[name], vdd / 2, rising=True)
     time, wave = tran_figures(folder)
     figures.update(segment_figures(time, wave["vtrack"]))
-    figures["monitor_precharge_v"] = value_at(time, wave["vctrl"], 3e-6)
+    figures["monitor_precharge_v"] = value_at(time, wave["vctrl"], PRESET_END)
     figures["slew_v_per_us"] = worst_slew(figures["slew_up_v_per_us"], figures["slew_dn_v_per_us"])
     figures["slew_mv_per_us"] = figures["slew_v_per_us"] * 1e3
     figures["hold_drift_mv"] = abs(figures["hold_drift_mv"])

@@ -120,21 +120,26 @@ def test_crossing_rejects_a_garbled_sweep():
 
 # Integrator segments
 
-def integrator_run(preset=0.6, drift=0.2e-3, up=0.5e-3, down=-0.4e-3):
-    """vtrack in V: preset to 3 us, drift (V) over the hold, then UP and DOWN V/us for 10 us each."""
-    time = np.linspace(0, 33e-6, 33001)
-    hold_end = preset + drift
-    top = hold_end + up * 10
-    vtrack = np.interp(time, [0, 3e-6, 13e-6, 23e-6, 33e-6], [preset, preset, hold_end, top, top + down * 10])
-    return time, vtrack
+def integrator_run(preset=0.6, drift=0.2e-3, up=0.5e-3, down=-0.4e-3, tau=0.4e-6):
+    """vtrack in V: from 0.1 V toward PRESET with TAU until 4 us, DRIFT over the hold, then UP and DOWN V/us."""
+    time = np.linspace(0, 34e-6, 34001)
+    charge = preset - 0.5 * np.exp(-np.clip(time - 10e-9, 0, None) / tau)
+    held = charge[time <= 4e-6][-1]
+    later = np.interp(time, [4e-6, 14e-6, 24e-6, 34e-6],
+                      [held, held + drift, held + drift + up * 10, held + drift + (up + down) * 10])
+    return time, np.where(time <= 4e-6, charge, later)
 
 
 def test_segment_figures_known_answer():
     figures = segment_figures(*integrator_run())
-    assert figures["preset_v"] == pytest.approx(0.6, abs=1e-9)
-    assert figures["hold_drift_mv"] == pytest.approx(0.2 * 9.8 / 10, rel=1e-6)
+    assert figures["preset_v"] == pytest.approx(0.6 - 0.5 * np.exp(-(4e-6 - 10e-9) / 0.4e-6), abs=1e-6)
+    assert figures["preset_settle_us"] == pytest.approx(0.4 * np.log(0.5 / 0.006), abs=0.01)
+    assert figures["hold_drift_mv"] == pytest.approx(0.2, abs=0.01)
     assert figures["slew_up_v_per_us"] == pytest.approx(0.5e-3, rel=1e-6)
     assert figures["slew_dn_v_per_us"] == pytest.approx(-0.4e-3, rel=1e-6)
+    slower = segment_figures(*integrator_run(tau=0.2e-6, drift=-0.4e-3))
+    assert slower["preset_settle_us"] == pytest.approx(0.2 * np.log(0.5 / 0.006), abs=0.01)
+    assert slower["hold_drift_mv"] == pytest.approx(-0.4, abs=0.01)
 
 
 def test_worst_slew_in_both_orders():
@@ -149,7 +154,7 @@ def test_worst_slew_in_both_orders():
 def test_segment_figures_reject_a_short_or_garbled_run():
     time, vtrack = integrator_run()
     with pytest.raises(ValueError):
-        segment_figures(time[:20000], vtrack[:20000])
+        segment_figures(time[:30000], vtrack[:30000])
     vtrack[100] = np.nan
     with pytest.raises(ValueError):
         segment_figures(time, vtrack)
