@@ -25,10 +25,10 @@ C {lab_pin.sym} 220 630 0 0 {name=l6 lab=src}
 C {lab_pin.sym} 180 600 0 0 {name=l7 lab=iref}
 C {lab_pin.sym} 220 600 0 0 {name=l8 lab=VSS}
 T {8x M1 at 0.8x current, the Vgs difference sets the PTAT current} 240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=R1 w=1u l=6.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 600 0 0 {name=R1 w=1u l=6.12u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l9 lab=src}
 C {lab_pin.sym} 400 630 0 0 {name=l10 lab=VSS}
-T {rhigh: its -2300 ppm/K lifts the tail TC to that of the line R} 420 540 0 0 0.2 0.2 {}
+T {rhigh: its -2300 ppm/K lifts the tail TC toward that of the line R; cut for 3.9 uA a unit at 27 C with MPI's share taken off} 420 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=M3 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 570 0 0 {name=l11 lab=m3x}
 C {lab_pin.sym} 620 630 0 0 {name=l12 lab=VSS}
@@ -597,3 +597,9 @@ C {devices/capa.sym} 1000 2600 0 0 {name=Cwitrack m=1 value=15f}
 C {lab_pin.sym} 1000 2570 0 0 {name=lx6a lab=itrack}
 C {lab_pin.sym} 1000 2630 0 0 {name=lx6b lab=VSS}
 T {0.1 mm to the track integrator at node 8, 0.15 fF/um} 1020 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPI l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1220 2570 0 0 {name=lx7a lab=VDD}
+C {lab_pin.sym} 1220 2630 0 0 {name=lx7b lab=vpt}
+C {lab_pin.sym} 1180 2600 0 0 {name=lx7c lab=vpz}
+C {lab_pin.sym} 1220 2600 0 0 {name=lx7d lab=VDD}
+T {1 uA of the fixed current into vpt, so the tail is M2's PTAT current less a constant: from -40 to 125 C it then rises as the line resistance does (1.84 times) instead of 1.77 times} 1240 2540 0 0 0.2 0.2 {}

@@ -169,6 +169,13 @@ at 370 to 400 mV at tt and above 407 mV at slow (open, see the README).
 **amp_ok glitched at the threshold at fast.** 16 GHz ripple on the hold node. Fix: 200 fF hold and 7%
 hysteresis.
 
+**Tail fell behind the line when heated.** At code 16 the tail rose 1.77 times from -40 to 125 C at tt
+and 1.75 times at fast, against 1.84 for the line's resistance, so a tail trimmed cold lost 4 to 7% of
+its amplitude hot (refs bench). The PTAT current over rhigh is convex and cannot be steepened with the
+kit's resistors. Fix: 1 uA of the fixed current is taken off the PTAT diode, which makes the tail a PTAT
+current less a constant, and R1 is cut to keep 3.9 uA a unit at 27 C. The tail now follows the line
+within 0.96 to 1.03 over the corners.
+
 **Fixed currents followed the supply.** With an ideal 20 uA into the bias, ibuf read 96 uA at slow and
 106 uA at fast (bias bench, -40 to 125 C). Cause: the NMOS copy of iref had its drain at the PMOS diode,
 0.2 to 0.5 V above its reference's, and these devices gain about 20% a volt of drain. A copy 7% narrow
