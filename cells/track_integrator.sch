@@ -37,43 +37,43 @@ C {lab_pin.sym} 620 430 0 0 {name=l14 lab=c1}
 C {lab_pin.sym} 580 400 2 0 {name=l15 lab=itrack}
 C {lab_pin.sym} 620 400 0 0 {name=l16 lab=VSS}
 T {cascode, holds MN1's drain at MN0's} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1 l=4u w=1u ng=1 m=22 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1 l=4u w=1u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 370 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 780 400 2 0 {name=l19 lab=pg}
 C {lab_pin.sym} 820 400 0 0 {name=l20 lab=VDD}
-T {22 units, so one unit carries 4.5 nA} 840 340 0 0 0.2 0.2 {}
+T {24 units, so one unit carries 4.2 nA} 840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MPU l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 370 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1020 430 0 0 {name=l22 lab=yu}
 C {lab_pin.sym} 980 400 2 0 {name=l23 lab=pg}
 C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=VDD}
-T {up current, 4.5 nA: 0.45 mV/us on 10 pF, 0.62 mV/us at most with the fast corner's rppd and MIM} 1040 340 0 0 0.2 0.2 {}
+T {up current, 4.2 nA: 0.42 mV/us on 10 pF, and under 0.667 mV/us with the fast corner's rppd and MIM up to 125 C} 1040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 370 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l26 lab=nd}
 C {lab_pin.sym} 1180 400 2 0 {name=l27 lab=pg}
 C {lab_pin.sym} 1220 400 0 0 {name=l28 lab=VDD}
-T {4.5 nA for the down mirror} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNDC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {4.2 nA for the down mirror} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNDC l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 370 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 1420 430 0 0 {name=l30 lab=nds}
 C {lab_pin.sym} 1380 400 2 0 {name=l31 lab=nd}
 C {lab_pin.sym} 1420 400 0 0 {name=l32 lab=VSS}
 T {stacked diode for the cascode gate} 1440 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MND l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MND l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 370 0 0 {name=l33 lab=nds}
 C {lab_pin.sym} 1620 430 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1580 400 2 0 {name=l35 lab=nds}
 C {lab_pin.sym} 1620 400 0 0 {name=l36 lab=VSS}
-T {down mirror diode} 1640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNS l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {down mirror diode, 0.5/16 um: a 1/4 um device leaks 5 nA at Vgs = 0 at ff and 125 C, so it could not be biased at 4.2 nA} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNS l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 370 0 0 {name=l37 lab=xs}
 C {lab_pin.sym} 1820 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1780 400 2 0 {name=l39 lab=nds}
 C {lab_pin.sym} 1820 400 0 0 {name=l40 lab=VSS}
-T {down current, 4.5 nA} 1840 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNSC l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {down current, 4.2 nA} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNSC l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l41 lab=xd}
 C {lab_pin.sym} 20 630 0 0 {name=l42 lab=xs}
 C {lab_pin.sym} -20 600 2 0 {name=l43 lab=nd}

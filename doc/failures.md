@@ -217,14 +217,23 @@ inversion gains about 40% from 0.25 to 1 V of drain even at L = 4 um (a 1/10 um 
 a PMOS loses 3%). Fix: every NMOS copy in the cell is cascoded from stacked diodes. The ladder still ran
 15% high because its copy used 4 um units against 1 um ones. Fix: units of the same width.
 
+**Down current doubled at fast and 125 C.** At the fast process, 125 C and 1.14 V the down current read
+9.0 to 10.5 nA against 5.4 nA up (tracking bench at that crossing). Cause: a 1/4 um lv NMOS conducts
+about 5 nA at Vgs = 0 there, so the down mirror's diode sat at 19 mV, below the 3 kT/q a weak-inversion
+device needs to saturate, and the copy with 42 mV of drain ran 70% high. Fix: the down mirror and its
+cascode are 0.5/16 um, and the unit current is cut to 4.2 nA so the fast corner's rppd and MIM still give
+under 0.667 mV/us up to 125 C (5.3 to 6.0 nA there, 0.665 mV/us on 9 pF).
+
 **end_high tripped 40 mV early.** The inverter after the PMOS-load amplifier switched at 0.62 V while the
 balanced amplifier output sits at 0.78 V. Fix: the second stage is a PMOS twice the load device against a
 1 uA sink, so it switches where the pair balances.
 
 **Track varactor gate current on vtrack (open).** With 12 um2 of lv NMOS gate on vtrack as a stand-in for
-the track varactor, its gate current is 1.5 nA at 0.95 V at tt, 0.65 nA at slow and 3.6 nA at fast,
-against 4.5 nA of integrating current (tracking bench). The integrator's own leakage is under 0.13 nA.
-The track varactor must keep its thin-oxide gate area on vtrack small or use thick-oxide devices.
+the track varactor, its gate current is 1.5 nA at 0.95 V at tt, 0.65 nA at slow, 3.6 nA at fast and
+10.7 nA at the fast process, 125 C and 1.14 V, against 4.2 nA of integrating current (tracking bench).
+At that crossing it pushes the down slew to 0.75 mV/us, over the 0.667 of the track_rate row. The
+integrator's own leakage is under 0.22 nA everywhere. The track varactor must keep its thin-oxide gate
+area on vtrack small or use thick-oxide devices.
 
 ## Loop bench, open
 
