@@ -60,7 +60,8 @@ def receivers():
     lines.append("Vc icp rc 0")
     lines.append("XLc rc rc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=10")
     lines.append("Vtr itrack rtr 0")
-    lines.append("XLtr rtr rtr 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")
+    lines.append("XLtr rtr rtr ntr 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")
+    lines.append("XLtr2 ntr ntr 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")
     return lines
 
 
