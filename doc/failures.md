@@ -96,9 +96,11 @@ Fix: results are computed before the AC run.
 **Bench mirror out of saturation at slow.** The 4/1 um PMOS mirror gave 80 uA. Fix: 20/1 um devices.
 
 **Bench fed an ideal 100 uA.** The buffer's bias current now comes from the bias cell's ibuf[0] with the
-bandgap in the deck, so it follows the rppd sheet and mismatch: 95.9 to 103.4 uA at tt, 84.4 to
-90.7 uA at slow and 111.3 to 119.4 uA at fast. The delay sigma is 0.218, 0.251 and 0.208 ps, and the
-duty cycle stays within 49.0 to 50.7% (30 samples at each corner).
+bandgap in the deck, so it follows the rppd sheet and mismatch: 96.1 to 103.3 uA at tt, 84.4 to
+90.8 uA at slow and 111.3 to 119.4 uA at fast. The delay sigma is 0.316, 0.327 and 0.313 ps, and the
+duty cycle stays within 49.0 to 51.1% (30 samples at each corner). Note that the sigma read 0.218,
+0.251 and 0.208 ps with the same seeds before the bias cell gained one device: the draws that land on
+the input pair move with the netlist, so a 30-sample sigma is only good to about a quarter.
 
 ## Divider chain
 
