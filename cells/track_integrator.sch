@@ -162,7 +162,7 @@ T {0.95 V tap to 0.6 V tap, 22.1 kohm, set so the slow and fast corners sit even
 C {sg13g2_pr/rppd.sym} 1000 800 0 0 {name=RL2 w=1u l=85.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 770 0 0 {name=l97 lab=vmid}
 C {lab_pin.sym} 1000 830 0 0 {name=l98 lab=vlow}
-T {0.6 V tap to 0.25 V tap, 22.2 kohm} 1040 740 0 0 0.2 0.2 {}
+T {0.6 V tap to 0.25 V tap, 22.1 kohm} 1040 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 800 0 0 {name=RL3 w=1u l=60.84u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 770 0 0 {name=l99 lab=vlow}
 C {lab_pin.sym} 1200 830 0 0 {name=l100 lab=VSS}
