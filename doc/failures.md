@@ -204,7 +204,8 @@ each other. ok now rises 390 to 500 ns after the last reference settles (refs be
 resistors were 0.5 um rppd, not the filter's 1 um. Fix: the bandgap's R1 is one unit of the filter's R1
 (1 um by 54.6 um) and R2 seven units in length, with the emitter ratio kept at 8. icp_ref times R1 is
 0.361 to 0.376 V over the corners. The fixed outputs now move with the rppd sheet as R1 does (ibuf 88 uA
-at slow, 116 uA at fast), which keeps the swing of the rppd-loaded CML stages.
+at slow, 116 uA at fast, open): no resistor of the kit moves the other way at the corners, so a current
+that holds within a few percent there would need a trim.
 
 **Longer bandgap mirrors settle late.** With MP1 to MP3 at L = 4 um, iref times R1 spread 3.3% instead of
 4.3%, but iref settled in 615 ns at fast, -40 C and 1.14 V, after bg_ok. Reverted to L = 2 um.
