@@ -206,9 +206,10 @@ shorter overlap the switch nodes are still settling when the pulse ends, so near
 charge rises faster than Icp: 389 to 395 uA near zero against 263 uA DC at tt, 520 against 327 uA
 at fast (pump bench). The loop model takes the DC current, so its bandwidth reads low near lock.
 
-**The pump's mirror moves with the corner (open).** Icp over icp_ref is 10.05 at tt, 9.60 at slow
-and 10.67 at fast (pump bench), so Icp R1 moves by the mirror's -4.5% and +6% on top of whatever
-the reference does.
+**The pump's mirror moves with the corner (open).** Icp over icp_ref is 10.07 at tt, 9.61 at slow
+and 10.72 at fast (pump bench). With icp_ref now the bandgap voltage over an rppd unit, icp_ref R1
+holds within 1.2%, but Icp R1 reads 3.68, 3.47 and 4.03 V, so the mirror is what is left of the
+spread (-5.8% and +9.4%).
 
 ## References and detector
 
