@@ -33,3 +33,29 @@ clean:
 	rm -rf build
 
 .PHONY: all netlists loop blocks line test clean
+
+# behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
+MODEL_PARTS := build/model/oscillator.osdi $(if $(wildcard rtl/controller_cosim.sv),build/model/controller.vvp)
+
+all: model
+
+model: $(MODEL_PARTS)
+
+build/model/oscillator.osdi: model/oscillator.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/model/controller.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s controller_cosim -o $@ $^
+
+# wiring check only: the stand-in controller never gives a committed figure
+build/model/standin.vvp: model/controller_standin.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# each corner's fitted parameter set, for the logic testbench
+model-params: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --fit tests/cases/model_params_$(CORNER).json
+
+.PHONY: model model-params

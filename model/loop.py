@@ -78,3 +78,26 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+BANDWIDTH_RANGE_MHZ = (2.5, 4.0)
+
+
+def worst_end(kvco_by_end, icp, r1, c1, c2, n=N):
+    """Loop figures at each end of the in-lock vctrl range, and the worse end of each.
+
+    kvco_by_end maps a vctrl (V) to the local Kvco there (Hz/V). The bandwidth of the worse end is
+    the one with the least room inside the specification's range (negative when outside), and the
+    phase margin is the smaller.
+    """
+    if len(kvco_by_end) < 2:
+        raise ValueError("need Kvco at both ends of the in-lock range")
+    low, high = BANDWIDTH_RANGE_MHZ
+    ends = {}
+    for vctrl, kvco in kvco_by_end.items():
+        ends[vctrl] = figures(kvco, icp=icp, r1=r1, c1=c1, c2=c2, n=n)
+    room = {vctrl: min(value["bw_mhz"] - low, high - value["bw_mhz"]) for vctrl, value in ends.items()}
+    bandwidth_end = min(room, key=room.get)
+    margin_end = min(ends, key=lambda vctrl: ends[vctrl]["pm_deg"])
+    return dict(bw_mhz=ends[bandwidth_end]["bw_mhz"], bw_vctrl=bandwidth_end,
+                pm_deg=ends[margin_end]["pm_deg"], pm_vctrl=margin_end, ends=ends)

@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Figures of the behavioural loop: cold start to lock, loop bandwidth and margin, the phase-step
+comparison with the transistor settling run, and tracking of a line drift in lock."""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import behavioural  # noqa: E402
+import fit  # noqa: E402
+import loop as loop_model  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+PUMP_CODE = 3
+LOCK_WINDOW_V = (0.5, 0.7)
+STEP_DELAY = 1.5e-6
+STEP_RECORD = 1.2e-6
+STEP_SIZE = 60e-12
+COLD_START_STOP = 20e-6
+DRIFT = -0.002
+DRIFT_TIME = 100e-6
+DRIFT_DELAY = 1e-6
+TRACK_RECOVERY = 80e-6
+BASELINE = 1e-6
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# Linear loop at both ends of the in-lock range
+
+def loop_figures(kvco_by_vctrl, icp, r1, c1, c2):
+    """bw_mhz and pm_deg at the worse end of the in-lock vctrl range, printed."""
+    ends = {v: kvco_by_vctrl[v] for v in LOCK_WINDOW_V}
+    result = loop_model.worst_end(ends, icp=icp, r1=r1, c1=c1, c2=c2)
+    for vctrl, values in result["ends"].items():
+        note(f"loop at vctrl {vctrl:g} V, Kvco {ends[vctrl] / 1e6:.1f} MHz/V: bandwidth {values['bw_mhz']:.3f} MHz, "
+             f"margin {values['pm_deg']:.1f} deg")
+    figure("bw_mhz", result["bw_mhz"])
+    figure("pm_deg", result["pm_deg"])
+    return result
+
+
+# Model runs
+
+def cold_start(params, folder, scenario=None, stop=COLD_START_STOP, name="cold_start"):
+    """Cold start through the controller; returns the waveforms and the lock time in us."""
+    result = behavioural.run(params, scenario or {}, folder=folder, name=name, stop=stop)
+    note(f"{name}: {result['seconds']:.0f} s for {stop * 1e6:.1f} us")
+    return result, behavioural.lock_time(result) * 1e6
+
+
+def lock_us(params, folder):
+    """Cold start to lock (limit 15 us), printed with the codes the controller chose."""
+    result, time_us = cold_start(params, folder)
+    last = -1
+    note(f"cold start: lock at {time_us:.2f} us, tail {result['tail'][last]}, band {result['band'][last]}, "
+         f"pump code {result['icp'][last]}, vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
+    figure("lock_us", time_us)
+    return time_us
+
+
+def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
+    """Phase-error response of the model to a reference step after lock: (time from the step, error)."""
+    at = lock_time_us * 1e-6 + STEP_DELAY
+    scenario = dict(ref_step=dict(time=at, seconds=step_s))
+    result = behavioural.run(params, scenario, folder=folder, name="model_step", stop=at + STEP_RECORD)
+    note(f"model step: {result['seconds']:.0f} s")
+    step_time = (math.floor(at * params["fref_hz"]) + 0.5) / params["fref_hz"]
+    return response_by_cycle(result["t"], result["phase_error_s"], step_time, params["fref_hz"])
+
+
+def response_by_cycle(t, error, step_time, fref):
+    """Error at every reference edge from 20 cycles before the step, with time counted from the step."""
+    edges = np.arange(math.ceil((step_time - 20 / fref) * fref), math.floor(t[-1] * fref)) / fref
+    if edges.size < 40 or edges[0] < t[0]:
+        raise behavioural.ModelError("the run does not cover the step")
+    return edges - step_time, np.interp(edges, t, error)
+
+
+def step_error_pct(model, transistor, step_s):
+    """Largest difference of two phase-step responses, as a share of the step in percent.
+
+    Each response is (time from the step, fb minus reference error) in seconds, with samples before
+    the step. Its level before the step is taken off, so a static offset does not count.
+    """
+    step = float(step_s)
+    if not math.isfinite(step) or step == 0:
+        raise measure.MeasurementError("step: must be a finite, non-zero time")
+    curves = []
+    for name, wave in (("model", model), ("transistor", transistor)):
+        if wave is None or len(wave) != 2:
+            raise measure.MeasurementError(f"{name}: need (time, error)")
+        t, e = measure._waveforms(wave[0], error=wave[1])
+        before = (t < 0) & (t >= -20e-9)
+        if np.count_nonzero(before) < 2:
+            raise measure.MeasurementError(f"{name}: need samples in the 20 ns before the step")
+        curves.append((t, (e - e[before].mean()) / step))
+    begin = 0.0
+    end = min(curves[0][0][-1], curves[1][0][-1])
+    if end - begin < 0.5e-6:
+        raise measure.MeasurementError(f"the responses overlap for {end * 1e9:.0f} ns after the step, need 500")
+    grid = curves[1][0][(curves[1][0] > begin) & (curves[1][0] <= end)]
+    difference = np.interp(grid, *curves[0]) - np.interp(grid, *curves[1])
+    return float(100 * np.max(np.abs(difference)))
+
+
+def tracking(params, folder, lock_time_us):
+    """Line drift in lock: phase error, slips, lock held, and whether vctrl left the window and came back."""
+    start = lock_time_us * 1e-6 + DRIFT_DELAY
+    scenario = dict(drift=[(start, 0.0), (start + DRIFT_TIME, DRIFT)])
+    stop = start + DRIFT_TIME + TRACK_RECOVERY
+    result = behavioural.run(params, scenario, folder=folder, name="tracking", stop=stop, output_step=2e-9)
+    note(f"tracking: {result['seconds']:.0f} s for {stop * 1e6:.0f} us")
+    summary = track_summary(result["t"], result["cycles_behind"] / params["fref_hz"], result["vctrl"], result["lock"],
+                            result["track_up"], result["track_dn"], start, params["fref_hz"])
+    note("tracking: vctrl {low:.3f} to {high:.3f} V, left the window {left}, back at mid {back}, "
+         "track pulses up {up} down {down}".format(**summary))
+    figure("track_error_ps", summary["error_ps"])
+    figure("track_slips", summary["slips"])
+    figure("track_lock_held", int(summary["lock_held"]))
+    return summary
+
+
+def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
+    """Largest phase error change after START against its level over the microsecond before it."""
+    t, error, vctrl, lock, track_up, track_dn = measure._waveforms(
+        t, error=error, vctrl=vctrl, lock=lock, track_up=track_up, track_dn=track_dn)
+    before = (t >= start - BASELINE) & (t < start)
+    after = t >= start
+    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+        raise measure.MeasurementError("tracking: the run does not cover the drift and the time before it")
+    baseline = error[before].mean()
+    cycles = np.round((error[after] - baseline) * fref)
+    low, high = float(vctrl[after].min()), float(vctrl[after].max())
+    left = low < LOCK_WINDOW_V[0] or high > LOCK_WINDOW_V[1]
+    exits = np.flatnonzero((vctrl[after] < LOCK_WINDOW_V[0]) | (vctrl[after] > LOCK_WINDOW_V[1]))
+    back = bool(exits.size) and bool(np.any(np.abs(vctrl[after][exits[-1]:] - 0.6) < 0.01))
+    return dict(error_ps=float(np.max(np.abs(error[after] - baseline)) * 1e12),
+                slips=int(np.count_nonzero(np.diff(cycles))),
+                lock_held=bool(np.all(lock[after] > 0.5)),
+                low=low, high=high, left=left, back=back,
+                up=int(np.count_nonzero(np.diff((track_up[after] > 0.5).astype(int)) > 0)),
+                down=int(np.count_nonzero(np.diff((track_dn[after] > 0.5).astype(int)) > 0)))
+
+
+def model_figures(params, folder=None, transistor_step=None, step_s=STEP_SIZE):
+    """Every model figure from one parameter set: lock_us, tracking, and model_error_pct when the
+    transistor step response is given."""
+    folder = pathlib.Path(folder or ngspice.workdir("model"))
+    time_us = lock_us(params, folder)
+    if transistor_step is not None:
+        model = model_step(params, folder, time_us, step_s)
+        figure("model_error_pct", step_error_pct(model, transistor_step, step_s))
+    tracking(params, folder, time_us)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: model_figures.py PARAMS.json  (a parameter set written by make model-params)")
+    try:
+        params = json.loads(pathlib.Path(sys.argv[1]).read_text())
+        note(f"parameters from {params.get('source', 'an unnamed source')}")
+        model_figures(params)
+    except (OSError, ValueError, behavioural.ModelError, fit.FitError, ngspice.SimulationError) as exc:
+        raise SystemExit(f"model: {exc}")
+
+
+if __name__ == "__main__":
+    main()

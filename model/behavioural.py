@@ -1,0 +1,488 @@
+"""Behavioural loop deck: Verilog-A oscillator, analog detector and pump, controller through d_cosim.
+
+The oscillator holds the divided phase ahead of the reference (model/oscillator.va), so a run can
+step at tens of picoseconds. The detector, pump, filter, comparators and track integrator are
+behavioural sources at the levels and currents of their transistor cells, and the controller is the
+compiled RTL running in Icarus.
+
+Parameter set (a dict; `fit.py` builds it from transistor figures):
+
+| key | meaning |
+|---|---|
+| source | where the values came from (text) |
+| fref_hz, ndiv | reference frequency and divide ratio |
+| vdd | supply, V |
+| band_hz | 32 line frequencies, one a band code, where the tuning shape is zero |
+| span_hz | 32 band spans, line frequency from the first to the last shape knot |
+| shape | knots_v, values and slopes_per_v of the shared tuning shape (share of the span) |
+| track | knots_v and relative frequency shift at three vtrack points |
+| kvco_hz_per_v | local Kvco at band 16 by vctrl, {"0.5": ..., "0.6": ..., "0.7": ...} |
+| icp_a | pump current at code 3, mean of up and down |
+| offset_s | static offset of detector and pump, fb edge minus reference edge in lock |
+| filter | r1_ohm, c1_f, c2_f |
+| amplitude | tail_codes and centre_v (centre amplitude at band 16), band_slope (share a code) |
+| detector_threshold_v | amplitude detector threshold, differential peak |
+| monitor_v | low, track_low, mid, track_high, high comparator levels on vctrl |
+| track_ends_v | end_low and end_high levels on vtrack |
+| track_current_a, track_cap_f | track integrator current and hold capacitor |
+| precharge_v | precharge level of vctrl and vtrack |
+| bg_ok_s | time at which the references report settled |
+| fb_rise_s | 10 to 90% rise time of the divided clock |
+
+Scenario hooks (a dict, every key optional):
+
+| key | effect |
+|---|---|
+| target_hz | loop target (line frequency); the tuning table is scaled by 8 GHz over it |
+| shift | relative shift of the whole tuning table |
+| drift | list of (time, relative shift) points added to the table, a line drift ramp |
+| amp_low_from | amp_ok forced low from this time |
+| slip | dict(time, fb_phase, cycles): one divided cycle dropped (-1) or added (+1) at the first time after `time` where the divided clock is at `fb_phase` (0 to 1, 0 at its rising edge) |
+| vtrack_force | dict(time, level_v): vtrack pulled to a level from a time |
+| ref_step | dict(time, seconds): the reference moves later by `seconds` in the cycle after `time` |
+| start | dict of starting node values: vctrl, vtrack, phase (cycles) |
+"""
+
+import copy
+import math
+import os
+import pathlib
+import subprocess
+import time as clock
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "model"
+OSCILLATOR = BUILD / "oscillator.osdi"
+CONTROLLER = BUILD / "controller.vvp"
+
+BANDS = 32
+LOGIC_OUTPUTS = (["tail%d" % k for k in range(5)] + ["band%d" % k for k in range(5)]
+                 + ["icp%d" % k for k in range(3)]
+                 + ["precharge", "loop_enable", "track_up", "track_dn", "track_preset", "lock", "fault", "amp_low"]
+                 + ["rdata%d" % k for k in range(8)])
+LOGIC_INPUTS = ["ref", "clk", "rst_n", "fb", "low", "track_low", "mid", "track_high", "high",
+                "end_low", "end_high", "amp_ok", "bg_ok", "we"] + ["addr%d" % k for k in range(4)] \
+               + ["wdata%d" % k for k in range(8)]
+
+# Detector strobes: the leading half of a raised-cosine pulse about 150 ps wide, ending at each
+# rising edge. Both latches see the same smooth shape, so the pump charge follows the edge spacing
+# exactly and no sample instant of the simulator enters it. Cutting the trailing half keeps a
+# strobe from setting a latch again once the reset has cleared it.
+STROBE_POWER = 200
+STROBE_CUT = 20
+LATCH_RATE = 1e11
+RESET_WIDTH = 0.05
+
+# A keeper makes each latch bistable, so that the tail of a strobe cannot leave a partly set latch
+# and a steady pump current behind. The reset waits until both strobes are over, so both latches
+# are fully set before it clears them and the pump charge stays exactly proportional to the edge
+# spacing down to zero error.
+KEEPER = 0.1
+RESET_RATE = 0.25
+
+# Soft output range of the pump, and the precharge and preset switches
+PUMP_SWING = (0.15, 0.15)
+PRECHARGE_R = 1e3
+PRESET_R = 10e3
+FORCE_R = 1e3
+AMPLITUDE_LAG = 10e-9
+RESET_RELEASE = 20e-9
+
+# Logic bridges
+BRIDGE_DELAY = 20e-12
+COMPARATOR_DELAY = 1e-9
+COSIM_DELAY = 50e-12
+DAC_EDGE = 50e-12
+
+SIGNALS = ["vctrl", "vtrack", "phase", "refshift", "amp"] + [name for name in LOGIC_OUTPUTS
+                                                               if not name.startswith("rdata")]
+
+
+START_TOLERANCE = 0.05
+
+# With reltol 1e-3 the detector's mean current scatters by about 2 ps worth of charge near zero
+# error; 1e-4 brings it within about 0.5 ps.
+OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7"
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def _vector(values, name, length):
+    values = list(values)
+    if len(values) != length or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise ModelError(f"parameter {name}: need {length} finite numbers")
+    return [float(v) for v in values]
+
+
+def check(params):
+    """Raise ModelError when a key is missing or malformed."""
+    required = ["fref_hz", "ndiv", "vdd", "band_hz", "span_hz", "shape", "track", "icp_a", "offset_s",
+                "filter", "amplitude", "detector_threshold_v", "monitor_v", "track_ends_v",
+                "track_current_a", "track_cap_f", "precharge_v", "bg_ok_s", "fb_rise_s"]
+    missing = [key for key in required if key not in params]
+    if missing:
+        raise ModelError("parameter set lacks " + ", ".join(missing))
+    _vector(params["band_hz"], "band_hz", BANDS)
+    _vector(params["span_hz"], "span_hz", BANDS)
+    for key in ("knots_v", "values", "slopes_per_v"):
+        _vector(params["shape"][key], "shape." + key, 5)
+    for key in ("knots_v", "relative"):
+        _vector(params["track"][key], "track." + key, 3)
+    amplitude = params["amplitude"]
+    codes = _vector(amplitude["tail_codes"], "amplitude.tail_codes", len(amplitude["tail_codes"]))
+    _vector(amplitude["centre_v"], "amplitude.centre_v", len(codes))
+    if len(codes) < 2 or np.any(np.diff(codes) <= 0):
+        raise ModelError("amplitude.tail_codes: need at least two rising codes")
+    for key in ("r1_ohm", "c1_f", "c2_f"):
+        if not params["filter"].get(key, 0) > 0:
+            raise ModelError(f"filter.{key} must be positive")
+    for key in ("icp_a", "track_current_a", "track_cap_f", "fb_rise_s", "fref_hz", "ndiv", "vdd"):
+        if not params[key] > 0:
+            raise ModelError(f"{key} must be positive")
+    levels = [params["monitor_v"][k] for k in ("low", "track_low", "mid", "track_high", "high")]
+    if sorted(levels) != levels:
+        raise ModelError("monitor_v: levels must rise from low to high")
+
+
+def table_scale(params, scenario):
+    """Constant factor on the tuning table from the target and shift hooks."""
+    nominal = params["fref_hz"] * params["ndiv"]
+    target = scenario.get("target_hz", nominal)
+    if not target > 0:
+        raise ModelError("target_hz must be positive")
+    return (1 + scenario.get("shift", 0.0)) * nominal / target
+
+
+def _pwl(points, hold=None):
+    """ngspice pwl() text from (time, value) points, starting at time zero."""
+    points = sorted(points)
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    return "pwl(" + " ".join(f"{t:.9e} {v:.9g}" for t, v in points) + ")"
+
+
+def _slip_start(params, slip, offset_s):
+    """Time of the slip: the first instant after slip["time"] where fb sits at the asked phase.
+
+    In lock the divided clock is the reference shifted by the static offset, so its phase is known
+    from the time alone.
+    """
+    fref = params["fref_hz"]
+    fraction = float(slip.get("fb_phase", 0.0)) % 1.0
+    begin = float(slip["time"])
+    phase_now = (fref * (begin - offset_s)) % 1.0
+    return begin + ((fraction - phase_now) % 1.0) / fref
+
+
+def _oscillator_values(params, sharpness=20):
+    """Instance values of boomspine_oscillator from the parameter set."""
+    values = [f"f{b}={params['band_hz'][b]:.9e}" for b in range(BANDS)]
+    values += [f"span{b}={params['span_hz'][b]:.9e}" for b in range(BANDS)]
+    shape = params["shape"]
+    for k in range(5):
+        values += [f"knot{k}={shape['knots_v'][k]:.6g}", f"shape{k}={shape['values'][k]:.9g}",
+                   f"slope{k}={shape['slopes_per_v'][k]:.9g}"]
+    track = params["track"]
+    for k in range(3):
+        values += [f"track_knot{k}={track['knots_v'][k]:.6g}", f"track{k}={track['relative'][k]:.9g}"]
+    values += [f"ndiv={params['ndiv']:g}", f"fref={params['fref_hz']:.9e}", f"vdd={params['vdd']:g}",
+               f"sharpness={sharpness:.6g}"]
+    return values
+
+
+def detector_lines(params):
+    """Tri-state detector on the reference phase (refshift) and the divided phase (phase): edge
+    strobes set the up and down latches, and a reset latch clears both."""
+    fref = params["fref_hz"]
+    strobe = (f"pow(0.5 * (1 + cos(2 * pi * ({fref:.9e} * time + %s))), {STROBE_POWER})"
+              f" * 0.5 * (1 - tanh({STROBE_CUT:g} * sin(2 * pi * ({fref:.9e} * time + %s))))")
+    offset = params["offset_s"] * fref
+    return [
+        f"Bsref sref 0 V = {strobe % ('v(refshift)', 'v(refshift)')}",
+        f"Bsfb sfb 0 V = {strobe % ((f'v(phase) + {offset:.9g}',) * 2)}",
+        *[f"Bq{node} q{node} 0 V = 0.5 * (1 + tanh((v({node}) - 0.5) / {RESET_WIDTH:g}))" for node in ("up", "dn", "rst")],
+        "Bquiet quiet 0 V = pow((1 - v(sref)) * (1 - v(sfb)), 20)",
+        "Cup up 0 1p",
+        "Cdn dn 0 1p",
+        "Crst rst 0 1p",
+        *[f"B{latch} 0 {latch} I = {1e-12 * LATCH_RATE:.6g} * (v({strobe_node}) * (1 - v({latch})) * (1 - v(qrst))"
+          f" - 4 * v(qrst) * v({latch}) + {KEEPER:g} * (v(q{latch}) - v({latch})))"
+          for latch, strobe_node in (("up", "sref"), ("dn", "sfb"))],
+        f"Brst 0 rst I = {1e-12 * LATCH_RATE:.6g} * ({RESET_RATE:g} * v(qup) * v(qdn) * v(quiet) * (1 - v(rst))"
+        f" - v(quiet) * (1 - v(qup)) * (1 - v(qdn)) * v(rst)"
+        f" + {KEEPER:g} * (v(qrst) - v(rst)))",
+    ]
+
+
+def pump_lines(params):
+    """Pump from the current at node icp (in uA), soft at its output limits."""
+    vdd = params["vdd"]
+    return [
+        f"Bsource_room source_room 0 V = 0.5 * (1 + tanh(({vdd - PUMP_SWING[1]:g} - v(vctrl)) / 0.03))",
+        f"Bsink_room sink_room 0 V = 0.5 * (1 + tanh((v(vctrl) - {PUMP_SWING[0]:g}) / 0.03))",
+        "Bpump 0 vctrl I = 1e-6 * v(icp) * (v(up) * v(source_room) - v(dn) * v(sink_room))",
+    ]
+
+
+def detector_deck(params, error_s, cycles=40, vctrl=0.6):
+    """Detector and pump alone, fb late by error_s, into vctrl held by a source: mean pump current."""
+    fref = params["fref_hz"]
+    lines = ["* detector and pump with a fixed edge spacing",
+             "Vrefshift refshift 0 0",
+             f"Vphase phase 0 {-error_s * fref:.9g}",
+             f"Vicp icp 0 {params['icp_a'] * 1e6:.6g}",
+             f"Vvctrl vctrl 0 {vctrl:g}",
+             *detector_lines(params),
+             *pump_lines(params),
+             ".ic v(up)=0 v(dn)=0 v(rst)=0",
+             OPTIONS,
+             ".control",
+             "set num_threads=1",
+             f"tran 1p {cycles / fref:.6e} 0 100p uic",
+             f"meas tran pump avg i(Vvctrl) from={10.5 / fref:.6e} to={(cycles - 0.5) / fref:.6e}",
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def oscillator_deck(params, vctrl, band, vtrack=0.6, stop=200e-9, oscillator=None):
+    """The oscillator alone with held inputs: the divided clock's frequency from its rising edges."""
+    oscillator = pathlib.Path(oscillator or OSCILLATOR).resolve()
+    if not oscillator.exists():
+        raise ModelError(f"{oscillator} is missing: run make model")
+    fref, vdd = params["fref_hz"], params["vdd"]
+    lines = ["* oscillator with held inputs",
+             f"Vvctrl vctrl 0 {vctrl:g}",
+             f"Vvtrack vtrack 0 {vtrack:g}",
+             "Vdrift drift 0 0",
+             *[f"Vband{k} band{k} 0 {1 if band >> k & 1 else 0}" for k in range(5)],
+             "Nline vctrl vtrack band0 band1 band2 band3 band4 drift phase fb line",
+             ".model line boomspine_oscillator " + " ".join(_oscillator_values(params)),
+             "Rload fb 0 1meg",
+             ".ic v(phase)=0",
+             ".control",
+             f"pre_osdi {oscillator}",
+             "set num_threads=1",
+             f"tran 10p {stop:.6g} 0 20p uic",
+             f"meas tran first when v(fb)={vdd / 2:g} rise=2",
+             f"meas tran last when v(fb)={vdd / 2:g} rise={int(stop * fref * 0.9)}",
+             f"let divided = {int(stop * fref * 0.9) - 2} / (last - first)",
+             "print divided",
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, controller=None, oscillator=None):
+    """The model deck as text."""
+    check(params)
+    scenario = dict(scenario or {})
+    unknown = set(scenario) - {"target_hz", "shift", "drift", "amp_low_from", "slip", "vtrack_force",
+                               "ref_step", "start"}
+    if unknown:
+        raise ModelError("unknown scenario hooks: " + ", ".join(sorted(unknown)))
+    controller = pathlib.Path(controller or CONTROLLER).resolve()
+    oscillator = pathlib.Path(oscillator or OSCILLATOR).resolve()
+    for path in (controller, oscillator):
+        if not path.exists():
+            raise ModelError(f"{path} is missing: run make model")
+
+    vdd, fref, ndiv = params["vdd"], params["fref_hz"], params["ndiv"]
+    levels = params["monitor_v"]
+    flt = params["filter"]
+    start = dict(vctrl=0.0, vtrack=0.0, phase=0.37)
+    start.update(scenario.get("start", {}))
+
+    # Edge sharpness of the tanh clocks from the 10 to 90% rise time
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * fref * params["fb_rise_s"])
+
+    model = _oscillator_values(params, sharpness)
+
+    lines = [
+        "* Boomspine behavioural loop",
+        "",
+        "* reference phase in cycles beyond fref * time",
+    ]
+    step_hook = scenario.get("ref_step")
+    if step_hook:
+        # move the reference in the middle of a cycle, well away from its edges
+        at = (math.floor(float(step_hook["time"]) * fref) + 0.5) / fref
+        shift = -float(step_hook["seconds"]) * fref
+        lines.append(f"Vrefshift refshift 0 {_pwl([(0, 0), (at, 0), (at + 20e-12, shift)])}")
+    else:
+        lines.append("Vrefshift refshift 0 0")
+
+    drift = [(0.0, 0.0)] + [(float(t), float(v)) for t, v in scenario.get("drift", [])]
+    scale = table_scale(params, scenario)
+    lines += [
+        "",
+        "* oscillator: tuning table, track varactor and drift, divided by ndiv",
+        f"Vdrift drift 0 {_pwl([(t, scale * (1 + v) - 1) for t, v in drift])}",
+        "Nline vctrl vtrack band0 band1 band2 band3 band4 drift phase fb_src line",
+        ".model line boomspine_oscillator " + " ".join(model),
+        "Rfb fb_src fb 50",
+        "Cfb fb 0 3f",
+    ]
+    slip = scenario.get("slip")
+    if slip:
+        cycles = int(slip.get("cycles", -1))
+        if cycles not in (-1, 1):
+            raise ModelError("slip.cycles must be -1 or 1")
+        at = _slip_start(params, slip, params["offset_s"])
+        # one divided cycle at twice or at no speed, so fb gains or loses exactly one edge without a glitch
+        current = 1e-9 * fref * cycles
+        lines.append(f"Islip 0 phase pulse(0 {current:.6g} {at:.9e} 10p 10p {1 / fref - 10e-12:.6e} 1)")
+
+    lines += [
+        "",
+        "* clocks for the controller: reference, ref/4 and the divided clock",
+        f"Bref ref 0 V = {vdd / 2:g} * (1 + tanh({sharpness:.6g} * sin(2 * pi * ({fref:.9e} * time + v(refshift)))))",
+        f"Bclk clk 0 V = {vdd / 2:g} * (1 + tanh({sharpness:.6g} * sin(2 * pi * ({fref:.9e} * time + v(refshift)) / 4)))",
+        "",
+        *detector_lines(params),
+        "",
+        "* pump: code-3 current scaled 0.7 to 1.4 by the code, gated by enable",
+        f"Bicp icp 0 V = {params['icp_a'] * 1e6:.6g} * (0.7 + 0.1 * (v(icp0) + 2 * v(icp1) + 4 * v(icp2))) * v(loop_enable)",
+        *pump_lines(params),
+        "",
+        "* filter, with the measured values of the loop_filter cell",
+        f"R1 vctrl n1 {flt['r1_ohm']:.6g}",
+        f"C1 n1 0 {flt['c1_f']:.6g}",
+        f"C2 vctrl 0 {flt['c2_f']:.6g}",
+        f"Bprecharge 0 vctrl I = v(precharge) * ({params['precharge_v']:g} - v(vctrl)) / {PRECHARGE_R:g}",
+        "",
+        "* track integrator: current into the hold capacitor, preset, and the force hook",
+        f"Ctrack vtrack 0 {params['track_cap_f']:.6g}",
+        f"Btrack 0 vtrack I = {params['track_current_a']:.6e} * (v(track_up) - v(track_dn)) * (1 - v(track_preset))"
+        f" * 0.5 * (1 + tanh(({vdd - 0.1:g} - v(vtrack)) / 0.02)) * 0.5 * (1 + tanh((v(vtrack) - 0.1) / 0.02))"
+        f" + v(track_preset) * ({params['precharge_v']:g} - v(vtrack)) / {PRESET_R:g}",
+    ]
+    force = scenario.get("vtrack_force")
+    if force:
+        lines += [f"Vforce force 0 {_pwl([(0, 0), (float(force['time']), 0), (float(force['time']) + 1e-9, 1)])}",
+                  f"Bforce 0 vtrack I = v(force) * ({float(force['level_v']):g} - v(vtrack)) / {FORCE_R:g}"]
+
+    amplitude = params["amplitude"]
+    table = ", ".join(f"{c:g}, {a:.6g}" for c, a in zip(amplitude["tail_codes"], amplitude["centre_v"]))
+    amp_low = scenario.get("amp_low_from")
+    gate = f"(1 - v(amp_force))" if amp_low is not None else "1"
+    lines += [
+        "",
+        "* centre amplitude from the tail code and band, settled through the detector's lag",
+        f"Bamp_raw amp_raw 0 V = pwl(v(tail0) + 2 * v(tail1) + 4 * v(tail2) + 8 * v(tail3) + 16 * v(tail4), {table})"
+        f" * (1 + {amplitude['band_slope']:.6g} * (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4) - 16))"
+        f" * {gate}",
+        f"Ramp amp_raw amp 1k",
+        f"Camp amp 0 {AMPLITUDE_LAG / 1e3:.6g}",
+    ]
+    if amp_low is not None:
+        lines.append(f"Vamp_force amp_force 0 {_pwl([(0, 0), (float(amp_low), 0), (float(amp_low) + 1e-9, 1)])}")
+
+    # comparators as smooth levels, read by adc bridges at half scale
+    comparators = {
+        "low": f"(v(vctrl) - {levels['low']:g})", "track_low": f"(v(vctrl) - {levels['track_low']:g})",
+        "mid": f"(v(vctrl) - {levels['mid']:g})", "track_high": f"(v(vctrl) - {levels['track_high']:g})",
+        "high": f"(v(vctrl) - {levels['high']:g})",
+        "end_low": f"({params['track_ends_v'][0]:g} - v(vtrack))",
+        "end_high": f"(v(vtrack) - {params['track_ends_v'][1]:g})",
+        "amp_ok": f"(v(amp) - {params['detector_threshold_v']:g})",
+    }
+    lines += ["", "* comparators"]
+    lines += [f"Bcmp_{name} {name}_a 0 V = 0.5 * (1 + tanh({expression} / 1m))"
+              for name, expression in comparators.items()]
+    lines += [
+        f"Vrst rst_n_a 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} 1)",
+        f"Vbg bg_ok_a 0 pwl(0 0 {params['bg_ok_s']:.4e} 0 {params['bg_ok_s'] + 1e-9:.4e} 1)",
+        "",
+        "* controller through Icarus, with every bridge delay set",
+        "Aclocks [ref clk fb] [ref_d clk_d fb_d] clock_bridge",
+        f".model clock_bridge adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:.3g} "
+        f"fall_delay={BRIDGE_DELAY:.3g})",
+        "Alevels [rst_n_a low_a track_low_a mid_a track_high_a high_a end_low_a end_high_a amp_ok_a bg_ok_a]"
+        " [rst_n_d low_d track_low_d mid_d track_high_d high_d end_low_d end_high_d amp_ok_d bg_ok_d] level_bridge",
+        f".model level_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay={COMPARATOR_DELAY:.3g} "
+        f"fall_delay={COMPARATOR_DELAY:.3g})",
+        "Azero zero_d logic_zero",
+        ".model logic_zero d_pulldown",
+    ]
+    digital_in = {"ref": "ref_d", "clk": "clk_d", "fb": "fb_d"}
+    digital_in.update({name: f"{name}_d" for name in ("rst_n", "low", "track_low", "mid", "track_high", "high",
+                                                       "end_low", "end_high", "amp_ok", "bg_ok")})
+    inputs = [digital_in.get(name, "zero_d") for name in LOGIC_INPUTS]
+    outputs = [f"{name}_d" for name in LOGIC_OUTPUTS]
+    # d_cosim hands the first node of a port list to the vector's top bit, so both lists run from the top
+    lines += [
+        f"Acontroller [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] controller",
+        f'.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={COSIM_DELAY:.3g}',
+        f"Aoutputs [{' '.join(o for o in outputs if not o.startswith('rdata'))}] "
+        f"[{' '.join(o[:-2] for o in outputs if not o.startswith('rdata'))}] logic_dac",
+        f".model logic_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={DAC_EDGE:.3g} t_fall={DAC_EDGE:.3g})",
+    ]
+
+    saved = " ".join(f"v({name})" for name in SIGNALS)
+    lines += [
+        "",
+        f".ic v(vctrl)={start['vctrl']:g} v(n1)={start['vctrl']:g} v(vtrack)={start['vtrack']:g} "
+        f"v(phase)={start['phase']:g} v(up)=0 v(dn)=0 v(rst)=0 v(amp)=0",
+        OPTIONS + " interp",
+        f".save {saved}",
+        ".control",
+        f"pre_osdi {oscillator}",
+        "set num_threads=1",
+        f"tran {output_step:.4g} {stop:.6g} 0 {step:.4g} uic",
+        "rusage totiter traniter tranpoints trantime",
+        f"wrdata wave.dat {saved}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=100e-12, output_step=1e-9,
+        controller=None, oscillator=None, timeout=None):
+    """Run the model; return a dict of waveforms (t, vctrl, vtrack, codes, logic outputs, phase_error_s)."""
+    import ngspice
+
+    text = deck(params, scenario, stop=stop, step=step, output_step=output_step, controller=controller,
+                oscillator=oscillator)
+    folder = pathlib.Path(folder or ngspice.workdir("model"))
+    started = clock.time()
+    ngspice.run(text, name, folder, timeout=timeout)
+    elapsed = clock.time() - started
+    t, v = ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", SIGNALS)
+    result = dict(t=t, seconds=elapsed, **v)
+    for name_, width in (("tail", 5), ("band", 5), ("icp", 3)):
+        result[name_] = sum(np.round(v[f"{name_}{k}"]).astype(int) << k for k in range(width))
+    # fb minus reference: whole cycles kept for slip counts, and wrapped into one cycle
+    result["cycles_behind"] = v["refshift"] - v["phase"]
+    result["phase_error_s"] = (np.mod(result["cycles_behind"] + 0.5, 1.0) - 0.5) / params["fref_hz"]
+    check_start(result, scenario or {})
+    return result
+
+
+def check_start(result, scenario):
+    """The run must start from the asked state: ngspice drops .ic without a word when it cannot hold it.
+
+    The first stored row is one output step in, so only the slow nodes are checked, within what they
+    can move in that time. vctrl is precharged within that step.
+    """
+    start = dict(vtrack=0.0, phase=0.37)
+    start.update({key: value for key, value in scenario.get("start", {}).items() if key != "vctrl"})
+    for name, value in start.items():
+        if abs(result[name][0] - value) > START_TOLERANCE:
+            raise ModelError(f"run started with {name} = {result[name][0]:.4g}, asked {value:g}")
+
+
+def lock_time(result):
+    """Time at which lock is first asserted, in seconds; fails when it never is."""
+    high = np.flatnonzero(result["lock"] > 0.5)
+    if high.size == 0:
+        raise ModelError("lock never asserted")
+    return float(result["t"][high[0]])

@@ -1,0 +1,141 @@
+"""Model parameter set from the transistor figures of one run and corner."""
+
+import math
+
+import numpy as np
+
+BANDS = 32
+SHAPE_KNOTS = (0.3, 0.5, 0.6, 0.7, 0.9)
+TRACK_KNOTS = (0.2, 0.6, 1.0)
+
+# Values of cells that have no bench of their own yet: the levels and currents the cells are drawn
+# for. A fit that uses any of them lists it under "design_values".
+DESIGN = dict(
+    monitor_v=dict(low=0.4, track_low=0.5, mid=0.6, track_high=0.7, high=0.8),
+    track_ends_v=[0.25, 0.95],
+    track_current_a=6e-9,
+    track_cap_f=10e-12,
+    precharge_v=0.6,
+    bg_ok_s=1.0e-6,
+    fb_rise_s=46e-12,
+    detector_threshold_v=0.35,
+)
+
+
+class FitError(ValueError):
+    pass
+
+
+def _finite(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FitError(f"{name}: not a finite number ({value!r})")
+    if positive and value <= 0:
+        raise FitError(f"{name}: must be positive, got {value:g}")
+    return float(value)
+
+
+def _point(points, vctrl, name):
+    """Value at vctrl from a {vctrl: value} mapping whose keys may be numbers or text."""
+    for key, value in points.items():
+        if abs(float(key) - vctrl) < 1e-6:
+            return _finite(f"{name} at {vctrl:g} V", value, positive=True)
+    raise FitError(f"{name}: no point at {vctrl:g} V")
+
+
+def tuning_shape(table, curve_hz, kvco_hz_per_v, band=16):
+    """Band frequencies, spans and the shared shape from the tuning table and one band's curve.
+
+    table: 32 rows of (f at 0.3 V, f at 0.9 V) in Hz. curve_hz: {vctrl: f} at 0.5, 0.6 and 0.7 V
+    in BAND. kvco_hz_per_v: {vctrl: local Kvco} at the same points.
+    """
+    if len(table) != BANDS:
+        raise FitError(f"tuning table: {len(table)} rows, need {BANDS}")
+    low = np.array([_finite(f"band {b} low", row[0], True) for b, row in enumerate(table)])
+    high = np.array([_finite(f"band {b} high", row[1], True) for b, row in enumerate(table)])
+    span = high - low
+    if np.any(span <= 0):
+        raise FitError("tuning table: the frequency must rise with vctrl in every band")
+
+    curve = {0.3: low[band], 0.9: high[band]}
+    for vctrl in (0.5, 0.6, 0.7):
+        curve[vctrl] = _point(curve_hz, vctrl, "band curve")
+    frequencies = [curve[v] for v in SHAPE_KNOTS]
+    if np.any(np.diff(frequencies) <= 0):
+        raise FitError("band curve: the frequency must rise through 0.3, 0.5, 0.6, 0.7 and 0.9 V")
+    values = [(curve[v] - curve[0.6]) / span[band] for v in SHAPE_KNOTS]
+
+    inner = [_point(kvco_hz_per_v, v, "Kvco") / span[band] for v in (0.5, 0.6, 0.7)]
+
+    # Outer slopes from the end segments, so the curve leaves its end knots as the chord does
+    first = (values[1] - values[0]) / (SHAPE_KNOTS[1] - SHAPE_KNOTS[0])
+    last = (values[4] - values[3]) / (SHAPE_KNOTS[4] - SHAPE_KNOTS[3])
+    slopes = [max(2 * first - inner[0], 0.1 * first), *inner, max(2 * last - inner[2], 0.1 * last)]
+
+    centre = low - span * values[0]
+    return dict(band_hz=centre.tolist(), span_hz=span.tolist(),
+                shape=dict(knots_v=list(SHAPE_KNOTS), values=values, slopes_per_v=slopes))
+
+
+def track_shape(track_hz):
+    """Relative frequency shift at vtrack 0.2, 0.6 and 1.0 V from the line frequencies there."""
+    values = [_point(track_hz, v, "track varactor") for v in TRACK_KNOTS]
+    if not values[0] < values[1] < values[2]:
+        raise FitError("track varactor: the frequency must rise with vtrack")
+    return dict(knots_v=list(TRACK_KNOTS), relative=[f / values[1] - 1 for f in values])
+
+
+def amplitude_table(trials, band_amplitudes=None, band=16):
+    """Centre amplitude against tail code at the trim band, and its slope against band code.
+
+    trials: (tail code, centre amplitude in V) pairs. band_amplitudes: optional (band, amplitude)
+    pairs at the trimmed code, fitted to a straight line as a share per code.
+    """
+    pairs = sorted((int(code), _finite(f"trim code {code}", value, True)) for code, value in trials)
+    codes = [code for code, _ in pairs]
+    if len(pairs) < 2 or len(set(codes)) != len(codes):
+        raise FitError("trim: need at least two distinct tail codes")
+    slope = 0.0
+    if band_amplitudes:
+        x = np.array([float(b) for b, _ in band_amplitudes])
+        y = np.array([_finite(f"band {b} amplitude", a, True) for b, a in band_amplitudes])
+        if len(set(x)) < 2:
+            raise FitError("band amplitudes: need at least two bands")
+        gradient, intercept = np.polyfit(x, y, 1)
+        slope = float(gradient / (intercept + gradient * band))
+    return dict(tail_codes=codes, centre_v=[value for _, value in pairs], band_slope=slope)
+
+
+def fit(measured, corner="tt"):
+    """Parameter set for model/behavioural.py from one corner's transistor figures.
+
+    measured keys: tuning_table (32 rows of f at 0.3 and 0.9 V), curve_band, curve_hz and
+    kvco_hz_per_v ({vctrl: value} at 0.5, 0.6, 0.7 in band curve_band), track_hz ({vtrack: f} at
+    0.2, 0.6, 1.0), trim ((code, amplitude) pairs), band_amplitudes (optional), icp_a, offset_s,
+    filter (r1_ohm, c1_f, c2_f), vdd, and optionally any key of DESIGN.
+    """
+    required = ["tuning_table", "curve_band", "curve_hz", "kvco_hz_per_v", "track_hz", "trim", "icp_a",
+                "offset_s", "filter", "vdd"]
+    missing = [key for key in required if key not in measured]
+    if missing:
+        raise FitError("measured figures lack " + ", ".join(missing))
+
+    params = dict(fref_hz=250e6, ndiv=32, vdd=_finite("vdd", measured["vdd"], True), corner=corner)
+    params.update(tuning_shape(measured["tuning_table"], measured["curve_hz"], measured["kvco_hz_per_v"],
+                               band=int(measured["curve_band"])))
+    params["kvco_hz_per_v"] = {f"{v:.1f}": _point(measured["kvco_hz_per_v"], v, "Kvco") for v in (0.5, 0.6, 0.7)}
+    params["track"] = track_shape(measured["track_hz"])
+    params["amplitude"] = amplitude_table(measured["trim"], measured.get("band_amplitudes"))
+    params["icp_a"] = _finite("icp_a", measured["icp_a"], True)
+    params["offset_s"] = _finite("offset_s", measured["offset_s"])
+    params["filter"] = {key: _finite(f"filter {key}", measured["filter"][key], True)
+                        for key in ("r1_ohm", "c1_f", "c2_f")}
+
+    design = []
+    for key, value in DESIGN.items():
+        if key in measured:
+            params[key] = measured[key]
+        else:
+            params[key] = value
+            design.append(key)
+    params["design_values"] = design
+    return params
