@@ -29,7 +29,21 @@ test: netlists
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
+# controller: synthesis check and the logic bench
+RTL := $(wildcard rtl/*.sv)
+
+rtl: build/logic/synth.log
+
+build/logic/synth.log: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top controller; check -assert; stat"
+	@! grep -qiE '\$$_?dlatch' $@ || { echo "latch in the controller" >&2; rm -f $@; exit 1; }
+	@grep -A2 'cells$$' $@ | head -1
+
+logic: rtl
+	python3 benches/logic.py
+
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks line test clean
+.PHONY: all netlists loop blocks line test clean rtl logic

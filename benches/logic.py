@@ -1,0 +1,293 @@
+"""Logic bench: the controller's reset test, its plant testbench and its cases around the model."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+LOGIC = ROOT / "tests" / "logic"
+
+# Controller states, as numbered in rtl/controller.sv
+IDLE, WAIT_BIAS, TRIM_CLIMB, TRIM_BELOW, SEARCH, SEARCH_LAST, AMP_CHECK, LOCK_WAIT, LOCKED, FAULT = range(10)
+TRIM_STATES = (TRIM_CLIMB, TRIM_BELOW)
+SEARCH_STATES = (SEARCH, SEARCH_LAST)
+
+TRIM_TRIAL_US = 0.2
+BAND_TRIAL_US = 0.8
+LOCK_LIMIT_US = 15.0
+WINDOW_US = 256 / 250.0
+
+PLANT_CASES = [
+    "cold_start", "cold_start_even_trim", "cold_start_trim_zero", "between_codes",
+    "drift_down", "drift_up", "amp_low_in_lock",
+    *[f"slip_{'added' if n % 2 else 'dropped'}_phase_{n}" for n in range(8)],
+    "no_false_loss", "vtrack_low_end", "vtrack_high_end",
+    "unreachable_high", "unreachable_low", "no_amplitude", "register_overrides",
+]
+
+MODEL_CASES = [
+    "model_cold_start_tt", "model_cold_start_slow", "model_cold_start_fast",
+    "model_between_codes", "model_drift", "model_amp_low",
+    *[f"model_slip_phase_{n}" for n in range(4)],
+    "model_vtrack_low_end", "model_vtrack_high_end", "model_unreachable",
+]
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# Icarus runs
+
+def compile_image(top, sources, image):
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources)]
+    proc = subprocess.run(command, capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise LogicError(f"iverilog {top} failed: {proc.stderr.strip()[:500]}")
+    return image
+
+
+def simulate(image, timeout=600):
+    try:
+        proc = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise LogicError(f"{image.name}: vvp timed out") from exc
+    if proc.returncode != 0 or "$finish called" not in proc.stdout + proc.stderr:
+        raise LogicError(f"{image.name}: vvp did not finish ({proc.returncode})")
+    return proc.stdout
+
+
+def parse_reset(text):
+    """Unknown output bits from the reset test's log; a missing or empty test raises."""
+    unknowns = re.findall(r"^reset_unknowns = (\d+)\s*$", text, re.M)
+    checks = re.findall(r"^reset_checks = (\d+)\s*$", text, re.M)
+    if len(unknowns) != 1 or len(checks) != 1:
+        raise LogicError("reset test printed no single reset_unknowns and reset_checks")
+    if int(checks[0]) == 0:
+        raise LogicError("reset test made no checks")
+    return int(unknowns[0])
+
+
+def parse_cases(text, expected):
+    """Pass or fail of each expected case in a testbench log; a missing case counts as failed."""
+    results = {}
+    for line in text.splitlines():
+        if not line.startswith("case "):
+            continue
+        match = re.match(r"^case (\w+): (pass|FAIL \(\d+\))\s*$", line)
+        if not match:
+            raise LogicError(f"unreadable case line: {line!r}")
+        if match.group(1) in results:
+            raise LogicError(f"case {match.group(1)} reported twice")
+        results[match.group(1)] = match.group(2) == "pass"
+    totals = re.findall(r"^failures = (\d+)\s*$", text, re.M)
+    if len(totals) != 1:
+        raise LogicError("testbench printed no single failures line")
+    if int(totals[0]) != sum(not passed for passed in results.values()):
+        raise LogicError("testbench failures line disagrees with its cases")
+    unknown = set(results) - set(expected)
+    if unknown:
+        raise LogicError("cases not in the list: " + ", ".join(sorted(unknown)))
+    return {name: results.get(name, False) for name in expected}
+
+
+# Traces of the controller's outputs
+
+def runs(t, values):
+    """Runs of equal values: (value, start, end) with the end at the next change or the last time."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values)
+    if t.ndim != 1 or values.shape != t.shape or len(t) < 2:
+        raise LogicError("trace needs matching time and value arrays of two points or more")
+    if np.any(np.diff(t) <= 0):
+        raise LogicError("trace time is not increasing")
+    change = np.flatnonzero(np.diff(values) != 0) + 1
+    starts = np.concatenate([[0], change])
+    ends = np.concatenate([change, [len(t) - 1]])
+    return [(int(values[s]), float(t[s]), float(t[e])) for s, e in zip(starts, ends)]
+
+
+def digital(volts, vdd):
+    """Logic levels from bridge outputs that swing 0 to vdd; a level between the rails raises."""
+    volts = np.asarray(volts, dtype=float)
+    if not np.all(np.isfinite(volts)):
+        raise LogicError("non-numeric logic level")
+    middle = (volts > 0.2 * vdd) & (volts < 0.8 * vdd)
+    # An edge may leave one sample between the rails; more than that is a bad level
+    if np.count_nonzero(middle) > max(2, len(volts) // 100):
+        raise LogicError("logic levels between the rails")
+    return (volts > 0.5 * vdd).astype(int)
+
+
+def code(bits):
+    """Integer code from a list of bit arrays, bit 0 first."""
+    if not bits:
+        raise LogicError("no bits")
+    total = np.zeros_like(np.asarray(bits[0], dtype=int))
+    for index, bit in enumerate(bits):
+        total = total + (np.asarray(bit, dtype=int) << index)
+    return total
+
+
+def first_calibration(t, state):
+    """Time span of the first calibration: from leaving wait-for-bias to lock, fault or the end."""
+    start = end = None
+    for value, begin, finish in runs(t, state):
+        if start is None and value in TRIM_STATES + SEARCH_STATES:
+            start = begin
+        if start is not None and value in (LOCKED, FAULT, WAIT_BIAS, IDLE) and begin > start:
+            end = begin
+            break
+    if start is None:
+        raise LogicError("no calibration in the trace")
+    return start, end if end is not None else float(t[-1])
+
+
+def trials(t, state, value, states, span):
+    """Runs of a code while the state is one of STATES, within SPAN: (code, start, end)."""
+    t = np.asarray(t, dtype=float)
+    inside = np.isin(np.asarray(state), states) & (t >= span[0]) & (t <= span[1])
+    result = []
+    for index, (code_value, start, end) in enumerate(runs(t, np.where(inside, value, -1))):
+        if code_value >= 0:
+            result.append((code_value, start, end))
+    return result
+
+
+def check_trim(trim):
+    """The trim's order of codes and trial lengths. Returns failures."""
+    failures = []
+    if not trim:
+        return ["no trim trial"]
+    codes = [c for c, _, _ in trim]
+    climb = codes[:-1] if len(codes) > 1 and codes[-1] == codes[-2] - 1 else codes
+    if climb[0] != 0:
+        failures.append(f"trim starts at code {climb[0]}")
+    for before, after in zip(climb, climb[1:]):
+        if after != (31 if before == 30 else before + 2):
+            failures.append(f"trim steps from {before} to {after}")
+    if len(climb) < len(codes) and climb[-1] in (0, 31):
+        failures.append(f"trim tests the code below {climb[-1]}")
+    for code_value, start, end in trim:
+        if (end - start) * 1e6 < TRIM_TRIAL_US - 1e-6:
+            failures.append(f"trim trial at code {code_value} lasted {(end - start) * 1e6:.3f} us")
+    return failures
+
+
+def check_search(search):
+    failures = []
+    if not search:
+        return ["no band trial"]
+    if search[0][0] != 16:
+        failures.append(f"band search starts at {search[0][0]}")
+    if len(search) > 6:
+        failures.append(f"{len(search)} band trials")
+    for code_value, start, end in search:
+        if (end - start) * 1e6 < BAND_TRIAL_US - 1e-6:
+            failures.append(f"band trial at code {code_value} lasted {(end - start) * 1e6:.3f} us")
+    return failures
+
+
+def lock_time(t, lock, start=0.0):
+    """First rise of lock after START, in seconds from START; None when lock never rises."""
+    t = np.asarray(t, dtype=float)
+    lock = np.asarray(lock)
+    high = np.flatnonzero((lock > 0) & (t >= start))
+    return None if len(high) == 0 else float(t[high[0]] - start)
+
+
+def check_cold_start(trace, release=0.0):
+    """Order, trials, lock time and frozen codes of a cold start. Returns failures and lock time."""
+    t, state = trace["t"], trace["state"]
+    failures = []
+    span = first_calibration(t, state)
+    order = [value for value, start, end in runs(t, state) if span[0] <= start <= span[1]]
+    expected = [TRIM_CLIMB, TRIM_BELOW, SEARCH, SEARCH_LAST, AMP_CHECK, LOCK_WAIT, LOCKED]
+    positions = [expected.index(value) if value in expected else -1 for value in order]
+    if -1 in positions or positions != sorted(positions) or order[0] != TRIM_CLIMB:
+        failures.append(f"state order {order}")
+    if SEARCH not in order:
+        failures.append("no band search")
+    trim = trials(t, state, trace["tail"], TRIM_STATES, span)
+    search = trials(t, state, trace["band"], SEARCH_STATES, span)
+    failures += check_trim(trim)
+    failures += check_search(search)
+    in_trim = np.isin(state, TRIM_STATES)
+    if np.any(trace["band"][in_trim] != 16):
+        failures.append("band not 16 during the trim")
+    if np.any(trace["precharge"][in_trim] != 1) or np.any(trace["loop_enable"][in_trim] != 0):
+        failures.append("loop not open and precharged during the trim")
+    in_search = np.isin(state, SEARCH_STATES)
+    if np.any(trace["loop_enable"][in_search] != 1) or np.any(trace["precharge"][in_search] != 0):
+        failures.append("loop not closed during the band search")
+    seconds = lock_time(t, trace["lock"], release)
+    if seconds is None:
+        failures.append("no lock")
+    elif seconds * 1e6 > LOCK_LIMIT_US:
+        failures.append(f"lock after {seconds * 1e6:.2f} us")
+    if np.any(trace["fault"] != 0):
+        failures.append("fault raised")
+    failures += check_frozen(trace)
+    return failures, seconds
+
+
+def check_frozen(trace):
+    """Band and tail must not move while lock stays high."""
+    lock = np.asarray(trace["lock"]) > 0
+    steady = lock[1:] & lock[:-1]
+    moved = steady & ((np.diff(trace["band"]) != 0) | (np.diff(trace["tail"]) != 0))
+    return ["codes moved in lock"] if np.any(moved) else []
+
+
+# Cases around the behavioural model
+
+def model_cases(scratch):
+    """Results of the cases around the model: {name: (passed, note)}."""
+    try:
+        sys.path.insert(0, str(ROOT / "model"))
+        import behavioural  # noqa: F401
+    except ImportError as exc:
+        note = f"not run: the behavioural model's deck generator is missing ({exc})"
+        return {name: (False, note) for name in MODEL_CASES}
+    return {name: (False, "not run: no hook for this case in the model") for name in MODEL_CASES}
+
+
+def main():
+    scratch = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    scratch.mkdir(parents=True, exist_ok=True)
+    try:
+        reset_image = compile_image("reset_test", RTL + [LOGIC / "reset_test.sv"],
+                                    scratch / "reset_test.vvp")
+        plant_image = compile_image("plant_bench", RTL + [LOGIC / "plant_bench.sv"],
+                                    scratch / "plant_bench.vvp")
+        unknowns = parse_reset(simulate(reset_image))
+        plant_log = simulate(plant_image)
+        (scratch / "plant_bench.log").write_text(plant_log)
+        plant = parse_cases(plant_log, PLANT_CASES)
+    except LogicError as exc:
+        print(f"logic bench: {exc}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    for name, passed in plant.items():
+        print(f"case {name}: {'pass' if passed else 'FAIL'}")
+        failures += not passed
+    for name, (passed, note) in model_cases(scratch).items():
+        print(f"case {name}: {'pass' if passed else 'FAIL'}{'' if passed else ' (' + note + ')'}")
+        if not passed and note.startswith("not run"):
+            print(f"logic bench: {name} {note}", file=sys.stderr)
+        failures += not passed
+
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
