@@ -202,8 +202,21 @@ def lock_time(t, lock, start=0.0):
     return None if len(high) == 0 else float(t[high[0]] - start)
 
 
+TRACE_SIGNALS = ("t", "state", "tail", "band", "precharge", "loop_enable", "lock", "fault")
+
+
+def require(trace, names=TRACE_SIGNALS):
+    missing = [name for name in names if name not in trace]
+    if missing:
+        raise LogicError("trace lacks " + ", ".join(missing))
+    length = len(trace["t"])
+    if any(len(trace[name]) != length for name in names):
+        raise LogicError("trace signals differ in length")
+
+
 def check_cold_start(trace, release=0.0):
     """Order, trials, lock time and frozen codes of a cold start. Returns failures and lock time."""
+    require(trace)
     t, state = trace["t"], trace["state"]
     failures = []
     span = first_calibration(t, state)

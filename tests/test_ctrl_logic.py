@@ -1,0 +1,184 @@
+"""Checks of the logic bench's parsers and trace checks on inputs with known answers."""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+import waveforms  # noqa: F401  (puts benches/ on the path)
+import logic
+from logic import LogicError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def cold_start():
+    data = np.genfromtxt(CASES / "ctrl_cold_start_trace.csv", delimiter=",", names=True,
+                         skip_header=1)
+    trace = {name: data[name].astype(int) for name in data.dtype.names if name != "t_us"}
+    trace["t"] = data["t_us"] * 1e-6
+    return trace
+
+
+def shifted(trace, from_index, seconds):
+    changed = dict(trace)
+    changed["t"] = trace["t"].copy()
+    changed["t"][from_index:] += seconds
+    return changed
+
+
+# Icarus logs
+
+def test_reset_count_read():
+    assert logic.parse_reset("reset_checks = 216\nreset_unknowns = 3\n") == 3
+    assert logic.parse_reset("noise\nreset_checks = 5\nreset_unknowns = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "", "reset_unknowns = 0\n", "reset_checks = 0\nreset_unknowns = 0\n",
+    "reset_checks = 9\nreset_unknowns = x\n",
+    "reset_checks = 9\nreset_unknowns = 0\nreset_unknowns = 0\n",
+])
+def test_reset_log_missing_or_garbled_fails(text):
+    with pytest.raises(LogicError):
+        logic.parse_reset(text)
+
+
+def test_cases_read_with_a_missing_one_failed():
+    text = (CASES / "ctrl_plant_log.txt").read_text()
+    results = logic.parse_cases(text, ["cold_start", "between_codes", "drift_down", "drift_up"])
+    assert results == {"cold_start": True, "between_codes": False, "drift_down": True,
+                       "drift_up": False}
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("failures = 1", "failures = 0"),
+    lambda text: text.replace("failures = 1\n", ""),
+    lambda text: text.replace("case drift_down: pass", "case drift_down: maybe"),
+    lambda text: text + "case cold_start: pass\n",
+    lambda text: text.replace("case drift_down: pass", "case unlisted: pass"),
+])
+def test_cases_log_garbled_fails(edit):
+    text = edit((CASES / "ctrl_plant_log.txt").read_text())
+    with pytest.raises(LogicError):
+        logic.parse_cases(text, ["cold_start", "between_codes", "drift_down"])
+
+
+# Levels and codes
+
+def test_code_is_bit_zero_first():
+    assert logic.code([[0], [1], [1], [0], [1]]).tolist() == [22]
+    assert logic.code([[1], [0], [1], [1], [0]]).tolist() == [13]
+
+
+def test_digital_levels():
+    volts = np.array([0.0, 1.2, 1.19, 0.01, 0.0, 1.2] * 50)
+    assert logic.digital(volts, 1.2).tolist() == [0, 1, 1, 0, 0, 1] * 50
+    assert logic.digital(volts * 0.5, 0.6).tolist() == [0, 1, 1, 0, 0, 1] * 50
+
+
+@pytest.mark.parametrize("volts", [np.full(300, 0.6), np.array([0.0, np.nan, 1.2] * 10)])
+def test_digital_bad_levels_fail(volts):
+    with pytest.raises(LogicError):
+        logic.digital(volts, 1.2)
+
+
+def test_runs_known_answer():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert logic.runs(t, [5, 5, 7, 7, 2]) == [(5, 0.0, 2.0), (7, 2.0, 4.0), (2, 4.0, 4.0)]
+
+
+@pytest.mark.parametrize("t, values", [([0.0], [1]), ([0.0, 1.0], [1]), ([1.0, 0.0], [1, 1])])
+def test_runs_bad_trace_fails(t, values):
+    with pytest.raises(LogicError):
+        logic.runs(t, values)
+
+
+def test_lock_time_from_release():
+    t = np.array([0.0, 1e-6, 5e-6, 9e-6])
+    assert logic.lock_time(t, [0, 0, 1, 1]) == pytest.approx(5e-6)
+    assert logic.lock_time(t, [0, 0, 1, 1], start=1e-6) == pytest.approx(4e-6)
+    assert logic.lock_time(t, [0, 0, 0, 0]) is None
+
+
+# Cold start
+
+def test_cold_start_known_answer():
+    trace = cold_start()
+    failures, seconds = logic.check_cold_start(trace)
+    assert failures == []
+    assert seconds == pytest.approx(12.528e-6)
+    span = logic.first_calibration(trace["t"], trace["state"])
+    trim = logic.trials(trace["t"], trace["state"], trace["tail"], logic.TRIM_STATES, span)
+    assert [code for code, _, _ in trim] == [0, 2, 4, 6, 8, 10, 12, 11]
+    assert trim[0][2] - trim[0][1] == pytest.approx(0.24e-6)
+    search = logic.trials(trace["t"], trace["state"], trace["band"], logic.SEARCH_STATES, span)
+    assert [code for code, _, _ in search] == [16, 24, 20, 22, 21, 22]
+
+
+def test_trim_above_the_passing_code_fails():
+    trace = cold_start()
+    trace["tail"] = trace["tail"].copy()
+    trace["tail"][8] = 13
+    failures, _ = logic.check_cold_start(trace)
+    assert any("trim steps from 12 to 13" in failure for failure in failures)
+
+
+def test_trim_in_steps_of_one_fails():
+    assert logic.check_trim([(0, 0, 1), (1, 1, 2), (2, 2, 3)])
+    assert not logic.check_trim([(0, 0, 1), (2, 1, 2), (1, 2, 3)])
+    assert logic.check_trim([(2, 0, 1), (4, 1, 2)])
+
+
+def test_short_trials_fail():
+    trace = cold_start()
+    failures, _ = logic.check_cold_start(shifted(trace, 2, -0.05e-6))
+    assert any("trim trial at code 0 lasted 0.190 us" in failure for failure in failures)
+    failures, _ = logic.check_cold_start(shifted(trace, 11, -0.05e-6))
+    assert any("band trial at code 24 lasted" in failure for failure in failures)
+
+
+def test_search_before_trim_fails():
+    trace = cold_start()
+    trace["state"] = trace["state"].copy()
+    trace["state"][1:9] = logic.SEARCH
+    trace["state"][9:15] = logic.TRIM_CLIMB
+    failures, _ = logic.check_cold_start(trace)
+    assert any("state order" in failure for failure in failures)
+
+
+def test_late_lock_fails_and_early_passes():
+    trace = cold_start()
+    late = shifted(trace, 18, 2.7e-6)
+    failures, seconds = logic.check_cold_start(late)
+    assert seconds == pytest.approx(15.228e-6)
+    assert "lock after 15.23 us" in failures
+    early = shifted(trace, 18, -2.0e-6)
+    assert logic.check_cold_start(early)[0] == []
+
+
+def test_codes_moving_in_lock_fail():
+    trace = cold_start()
+    trace["band"] = trace["band"].copy()
+    trace["band"][19] = 22
+    failures, _ = logic.check_cold_start(trace)
+    assert "codes moved in lock" in failures
+
+
+def test_open_loop_in_search_fails():
+    trace = cold_start()
+    trace["loop_enable"] = trace["loop_enable"].copy()
+    trace["loop_enable"][10] = 0
+    failures, _ = logic.check_cold_start(trace)
+    assert "loop not closed during the band search" in failures
+
+
+def test_missing_signal_fails():
+    trace = cold_start()
+    del trace["precharge"]
+    with pytest.raises(LogicError):
+        logic.check_cold_start(trace)
+    trace = cold_start()
+    trace["lock"] = trace["lock"][:-1]
+    with pytest.raises(LogicError):
+        logic.check_cold_start(trace)
