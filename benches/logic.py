@@ -23,7 +23,8 @@ LOCK_LIMIT_US = 15.0
 WINDOW_US = 256 / 250.0
 
 PLANT_CASES = [
-    "cold_start", "cold_start_even_trim", "cold_start_trim_zero", "between_codes",
+    "cold_start", "cold_start_even_trim", "cold_start_trim_zero", "cold_start_top_trim",
+    "cold_start_trim_29", "between_codes",
     "drift_down", "drift_up", "amp_low_in_lock",
     *[f"slip_{'added' if n % 2 else 'dropped'}_phase_{n}" for n in range(8)],
     "no_false_loss", "vtrack_low_end", "vtrack_high_end",

@@ -61,9 +61,11 @@ module controller #(
     localparam int FaultTrackHigh = 3;
     localparam int FaultNoLock = 4;
 
-    // The comparators pass two synchroniser stages, so every trial runs two cycles longer and
-    // reads a comparator that was sampled TRIM_CYCLES or BAND_CYCLES after the code changed.
-    localparam int TrimEnd = TRIM_CYCLES + 1;
+    // The comparators reach us through two synchroniser stages. A trim trial holds its code for
+    // TRIM_CYCLES and reads amp_ok as it was two cycles earlier, still far past the detector's
+    // settling. A band trial runs two cycles past BAND_CYCLES, so vctrl is read after the full
+    // settling time.
+    localparam int TrimEnd = TRIM_CYCLES - 1;
     localparam int BandEnd = BAND_CYCLES + 1;
     localparam int TimerBits = $clog2(BandEnd + 1);
     localparam int WindowBits = $clog2(WINDOW_CYCLES);
@@ -200,7 +202,8 @@ module controller #(
                 if (trim_done) begin
                     timer_n = '0;
                     if (amp_ok_s) begin
-                        if (tail_code == 5'd0)
+                        // Code 31 follows a failed 30, so it has no code below left to test
+                        if (tail_code == 5'd0 || tail_code == 5'd31)
                             want_search = 1'b1;
                         else begin
                             tail_n = tail_code - 5'd1;

@@ -452,6 +452,21 @@ module plant_bench;
         check_cold_start(best_band(), 0);
         end_case();
 
+        // Slowest trim: every even code fails and the top code passes
+        begin_case("cold_start_top_trim");
+        tail_needed = 31;
+        f_band16 = Target - 2.3 * BandStep;
+        run_until_lock(20000.0);
+        check_cold_start(best_band(), 0);
+        end_case();
+
+        begin_case("cold_start_trim_29");
+        tail_needed = 29;
+        f_band16 = Target - 2.3 * BandStep;
+        run_until_lock(20000.0);
+        check_cold_start(best_band(), 0);
+        end_case();
+
         // Target between two codes, each 0.115 V from mid
         begin_case("between_codes");
         f_band16 = Target + 3.0 * BandStep + 0.115 * Kvco;
