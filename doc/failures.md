@@ -193,3 +193,17 @@ with a period of 100 to 160 ns around -17 ps, and the last ten cycles read 20.9 
 settles in about 50 ns, close to the loop's own time constant, and the static offset grows as Icp
 falls. Not fixed yet.
 
+
+## Controller
+
+**Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
+as a top, so with the d_cosim wrapper in rtl/ it kept only `controller_cosim` and `synth -top
+controller` stopped. Fix: the wrapper sits inside `ifndef SYNTHESIS`, which read_slang defines.
+
+**d_cosim saw the vectors reversed.** With the d_cosim port lists written bit 0 first, the controller
+read garbage and never left reset (cosim smoke deck, no corner). Cause: ivlng hands the first node of
+a list to the top bit of the vector. Fix: the deck lists both vectors from the top bit down.
+
+**The trim tested code 30 twice.** With amp_ok first high at code 31, the trim went on to test code
+30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
+case cold_start_top_trim). Fix: no code-below trial after code 31.
