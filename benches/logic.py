@@ -259,6 +259,96 @@ def check_frozen(trace):
     return ["codes moved in lock"] if np.any(moved) else []
 
 
+def value_at(trace, name, time):
+    """Value of a signal at TIME: the last sample at or before it."""
+    t = np.asarray(trace["t"], dtype=float)
+    if time < t[0] or time > t[-1]:
+        raise LogicError(f"{name}: {time * 1e6:.3f} us is outside the trace")
+    return int(np.asarray(trace[name])[np.searchsorted(t, time, side="right") - 1])
+
+
+def after(trace, name, start):
+    t = np.asarray(trace["t"], dtype=float)
+    return np.asarray(trace[name])[t >= start]
+
+
+def check_held(trace, start):
+    """Lock high and the state locked from START to the end of the trace."""
+    failures = []
+    if value_at(trace, "lock", start) != 1:
+        return [f"no lock at {start * 1e6:.2f} us"]
+    if np.any(after(trace, "lock", start) != 1) or np.any(after(trace, "state", start) != LOCKED):
+        failures.append("lock lost")
+    return failures + check_frozen(trace)
+
+
+def check_slip(trace, slip_time):
+    """A slip must drop lock within two windows and restart the calibration from the trim."""
+    require(trace)
+    t = np.asarray(trace["t"], dtype=float)
+    if value_at(trace, "lock", slip_time) != 1:
+        return [f"no lock at the slip ({slip_time * 1e6:.2f} us)"]
+    seconds = lock_time(t, 1 - np.asarray(trace["lock"]), slip_time)
+    if seconds is None:
+        return ["lock held through the slip"]
+    failures = []
+    if seconds > 2 * WINDOW_US * 1e-6 + 0.1e-6:
+        failures.append(f"loss of lock seen {seconds * 1e6:.2f} us after the slip")
+    restart = (np.asarray(trace["state"]) == TRIM_CLIMB) & (np.asarray(trace["tail"]) == 0) & \
+              (np.asarray(trace["precharge"]) == 1) & (t >= slip_time)
+    if not np.any(restart):
+        failures.append("calibration did not restart")
+    return failures
+
+
+def check_amp_low(trace, low_from):
+    """amp_ok low in lock sets amp_low and changes nothing else."""
+    require(trace, TRACE_SIGNALS + ("amp_low",))
+    failures = []
+    if value_at(trace, "amp_low", low_from) != 0:
+        failures.append("amp_low set before amp_ok fell")
+    settle = low_from + 0.2e-6
+    if value_at(trace, "amp_low", settle) != 1 or np.any(after(trace, "amp_low", settle) != 1):
+        failures.append("amp_low not set and held")
+    failures += check_held(trace, low_from)
+    return failures
+
+
+def check_drift(trace, start, direction):
+    """A drift in lock asserts the tracking output of its direction only, and lock holds."""
+    require(trace, TRACE_SIGNALS + ("track_up", "track_dn"))
+    wanted, other = ("track_up", "track_dn") if direction > 0 else ("track_dn", "track_up")
+    failures = []
+    if not np.any(after(trace, wanted, start) == 1):
+        failures.append(f"no {wanted} pulse")
+    if np.any(after(trace, other, start) == 1):
+        failures.append(f"{other} asserted")
+    return failures + check_held(trace, start)
+
+
+def check_fault_after(trace, start, limit=0.2e-6):
+    """fault rises within LIMIT of START and stays high."""
+    failures = []
+    if value_at(trace, "fault", start) != 0:
+        failures.append("fault before the cause")
+    if value_at(trace, "fault", start + limit) != 1 or np.any(after(trace, "fault", start + limit) != 1):
+        failures.append("fault not raised and held")
+    return failures
+
+
+def check_unreachable(trace):
+    """A target outside the bank: trim as usual, then a fault and no lock."""
+    require(trace)
+    failures = []
+    span = first_calibration(trace["t"], trace["state"])
+    failures += check_trim(trials(trace["t"], trace["state"], trace["tail"], TRIM_STATES, span))
+    if np.any(np.asarray(trace["lock"]) != 0):
+        failures.append("lock declared")
+    if trace["state"][-1] != FAULT or trace["fault"][-1] != 1:
+        failures.append("no fault at the end")
+    return failures
+
+
 # Cases around the behavioural model
 
 def model_cases(scratch):

@@ -182,3 +182,92 @@ def test_missing_signal_fails():
     trace["lock"] = trace["lock"][:-1]
     with pytest.raises(LogicError):
         logic.check_cold_start(trace)
+
+
+# In-lock cases: the cold start, then rows appended at later times
+
+def extended(rows, **extra):
+    """The cold start followed by ROWS of (t_us, {signal: value}); EXTRA gives new signals' start."""
+    trace = cold_start()
+    for name, value in extra.items():
+        trace[name] = np.full(len(trace["t"]), value)
+    names = [name for name in trace if name != "t"]
+    times, columns = list(trace["t"]), {name: list(trace[name]) for name in names}
+    for t_us, changes in rows:
+        times.append(t_us * 1e-6)
+        for name in names:
+            columns[name].append(changes.get(name, columns[name][-1]))
+    result = {name: np.array(values) for name, values in columns.items()}
+    result["t"] = np.array(times)
+    return result
+
+
+def restarted(loss_us):
+    return extended([(loss_us, dict(state=logic.WAIT_BIAS, lock=0, precharge=1, loop_enable=0,
+                                    tail=0, band=16)),
+                     (loss_us + 0.05, dict(state=logic.TRIM_CLIMB)),
+                     (19.0, {})])
+
+
+def test_slip_seen_and_restarted():
+    assert logic.check_slip(restarted(16.9), 16.1e-6) == []
+
+
+def test_slip_seen_late_or_not_restarted_fails():
+    assert any("2.20 us after" in failure for failure in logic.check_slip(restarted(18.3), 16.1e-6))
+    no_restart = extended([(16.9, dict(state=logic.LOCK_WAIT, lock=0)), (19.0, {})])
+    assert logic.check_slip(no_restart, 16.1e-6) == ["calibration did not restart"]
+    held = extended([(19.0, {})])
+    assert logic.check_slip(held, 16.1e-6) == ["lock held through the slip"]
+    assert logic.check_slip(restarted(16.9), 12.0e-6) == ["no lock at the slip (12.00 us)"]
+
+
+def test_amp_low_sets_status_only():
+    trace = extended([(17.05, dict(amp_low=1)), (19.0, {})], amp_low=0)
+    assert logic.check_amp_low(trace, 17.0e-6) == []
+
+
+def test_amp_low_late_early_or_with_code_change_fails():
+    late = extended([(17.3, dict(amp_low=1)), (19.0, {})], amp_low=0)
+    assert logic.check_amp_low(late, 17.0e-6) == ["amp_low not set and held"]
+    early = extended([(16.5, dict(amp_low=1)), (19.0, {})], amp_low=0)
+    assert "amp_low set before amp_ok fell" in logic.check_amp_low(early, 17.0e-6)
+    stepped = extended([(17.05, dict(amp_low=1)), (17.5, dict(tail=13)), (19.0, {})], amp_low=0)
+    assert logic.check_amp_low(stepped, 17.0e-6) == ["codes moved in lock"]
+    dropped = extended([(17.05, dict(amp_low=1)), (17.5, dict(lock=0, state=logic.WAIT_BIAS)),
+                        (19.0, {})], amp_low=0)
+    assert "lock lost" in logic.check_amp_low(dropped, 17.0e-6)
+
+
+def test_drift_tracks_in_its_own_direction():
+    trace = extended([(17.2, dict(track_up=1)), (17.6, dict(track_up=0)), (19.0, {})],
+                     track_up=0, track_dn=0)
+    assert logic.check_drift(trace, 17.0e-6, +1) == []
+    assert logic.check_drift(trace, 17.0e-6, -1) == ["no track_dn pulse", "track_up asserted"]
+
+
+def test_fault_after_cause():
+    trace = extended([(17.1, dict(fault=1)), (19.0, {})])
+    assert logic.check_fault_after(trace, 17.0e-6) == []
+    late = extended([(17.3, dict(fault=1)), (19.0, {})])
+    assert logic.check_fault_after(late, 17.0e-6) == ["fault not raised and held"]
+    assert logic.check_fault_after(trace, 16.0e-6, limit=2.0e-6) == []
+    assert "fault before the cause" in logic.check_fault_after(trace, 17.2e-6)
+
+
+def test_unreachable_target():
+    trace = cold_start()
+    for name in ("state", "lock", "fault"):
+        trace[name] = trace[name].copy()
+    trace["state"][15:] = logic.FAULT
+    trace["lock"][:] = 0
+    trace["fault"][15:] = 1
+    assert logic.check_unreachable(trace) == []
+    locked = cold_start()
+    assert "lock declared" in logic.check_unreachable(locked)
+    assert "no fault at the end" in logic.check_unreachable(locked)
+
+
+def test_value_outside_trace_fails():
+    with pytest.raises(LogicError):
+        logic.value_at(cold_start(), "lock", 30e-6)
