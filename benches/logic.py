@@ -351,15 +351,160 @@ def check_unreachable(trace):
 
 # Cases around the behavioural model
 
+HOOK = 16e-6          # in-lock events come after the specification's lock time
+PARAMS = ROOT / "tests" / "cases" / "model_params_{corner}.json"
+
+
+def hermite(x, x0, x1, y0, y1, d0, d1):
+    h = x1 - x0
+    u = (x - x0) / h
+    return ((2 * u ** 3 - 3 * u ** 2 + 1) * y0 + (u ** 3 - 2 * u ** 2 + u) * h * d0
+            + (-2 * u ** 3 + 3 * u ** 2) * y1 + (u ** 3 - u ** 2) * h * d1)
+
+
+def line_frequency(params, band, vctrl):
+    """Line frequency of the model's tuning table at a band code and vctrl, vtrack at its preset."""
+    shape = params["shape"]
+    knots, values, slopes = shape["knots_v"], shape["values"], shape["slopes_per_v"]
+    if not knots[0] <= vctrl <= knots[-1]:
+        raise LogicError(f"vctrl {vctrl:g} V outside the tuning shape")
+    index = min(int(np.searchsorted(knots, vctrl, side="right")) - 1, len(knots) - 2)
+    share = hermite(vctrl, knots[index], knots[index + 1], values[index], values[index + 1],
+                    slopes[index], slopes[index + 1])
+    return params["band_hz"][band] + params["span_hz"][band] * share
+
+
+def between_codes(params, low_band=8, high_band=23):
+    """Target and band pair whose locked vctrl values sit equally far either side of mid, the
+    distance nearest 0.115 V: (target_hz, band, distance_v)."""
+    best = None
+    for band in range(low_band, high_band):
+        gap = lambda d: line_frequency(params, band, 0.6 - d) - line_frequency(params, band + 1, 0.6 + d)
+        if gap(0.0) <= 0 or gap(0.3) >= 0:
+            continue
+        low, high = 0.0, 0.3
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if gap(middle) > 0 else (low, middle)
+        distance = 0.5 * (low + high)
+        if best is None or abs(distance - 0.115) < abs(best[2] - 0.115):
+            best = (line_frequency(params, band, 0.6 - distance), band, distance)
+    if best is None:
+        raise LogicError("no pair of bands straddles mid")
+    return best
+
+
+def unreachable_target(params):
+    """A target 2% above the top of the bank (band 0 at the top of the tuning shape)."""
+    return 1.02 * line_frequency(params, 0, params["shape"]["knots_v"][-1])
+
+
+def model_runs(params):
+    """Model runs, each with its scenario, stop time and the checks on its trace."""
+    between = between_codes(params["tt"])
+    return [
+        dict(name="tt_amp_drift", corner="tt", stop=21e-6,
+             scenario=dict(amp_low_from=HOOK, drift=[(HOOK + 1e-6, 0.0), (HOOK + 3e-6, -0.003)]),
+             checks=[("model_cold_start_tt", lambda w: check_cold_start(w)[0]),
+                     ("model_amp_low", lambda w: check_amp_low(w, HOOK)),
+                     ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1))]),
+        dict(name="slow_slip", corner="slow", stop=HOOK + 3e-6,
+             scenario=dict(slip=dict(time=HOOK, fb_phase=0.0, cycles=-1)),
+             checks=[("model_cold_start_slow", lambda w: check_cold_start(w)[0]),
+                     ("model_slip_phase_0", lambda w: check_slip(w, HOOK))]),
+        dict(name="fast_slip", corner="fast", stop=HOOK + 3e-6,
+             scenario=dict(slip=dict(time=HOOK, fb_phase=0.25, cycles=1)),
+             checks=[("model_cold_start_fast", lambda w: check_cold_start(w)[0]),
+                     ("model_slip_phase_1", lambda w: check_slip(w, HOOK))]),
+        dict(name="tt_between_low_end", corner="tt", stop=HOOK + 1e-6,
+             scenario=dict(target_hz=between[0], vtrack_force=dict(time=HOOK, level_v=0.2)),
+             checks=[("model_between_codes", lambda w: check_between(w, between[1])),
+                     ("model_vtrack_low_end", lambda w: check_fault_after(w, HOOK))]),
+        dict(name="tt_slip_half", corner="tt", stop=HOOK + 3e-6,
+             scenario=dict(slip=dict(time=HOOK, fb_phase=0.5, cycles=-1)),
+             checks=[("model_slip_phase_2", lambda w: check_slip(w, HOOK))]),
+        dict(name="tt_slip_three_quarters", corner="tt", stop=HOOK + 3e-6,
+             scenario=dict(slip=dict(time=HOOK, fb_phase=0.75, cycles=1)),
+             checks=[("model_slip_phase_3", lambda w: check_slip(w, HOOK))]),
+        dict(name="tt_high_end", corner="tt", stop=HOOK + 1e-6,
+             scenario=dict(vtrack_force=dict(time=HOOK, level_v=1.0)),
+             checks=[("model_vtrack_high_end", lambda w: check_fault_after(w, HOOK))]),
+        dict(name="tt_unreachable", corner="tt", stop=13e-6,
+             scenario=dict(target_hz=unreachable_target(params["tt"])),
+             checks=[("model_unreachable", check_unreachable)]),
+    ]
+
+
+def check_between(trace, band):
+    """Cold start at a target between two codes: lock at one of them, vctrl inside the window."""
+    failures, seconds = check_cold_start(trace)
+    if seconds is None:
+        return failures
+    locked = value_at(trace, "band", seconds + 0.1e-6)
+    if locked not in (band, band + 1):
+        failures.append(f"locked at band {locked}, expected {band} or {band + 1}")
+    vctrl = np.asarray(trace["vctrl"])[np.asarray(trace["t"]) >= seconds]
+    if np.any(vctrl < 0.4) or np.any(vctrl > 0.8):
+        failures.append("vctrl left 0.4 to 0.8 V in lock")
+    return failures
+
+
+def trace_from(result):
+    """Controller trace from the model's waveforms; the state comes from the status register."""
+    if not all(f"rdata{k}" in result for k in range(4)):
+        raise LogicError("the model saves no status register (rdata), so the state is unknown")
+    trace = dict(t=np.asarray(result["t"], dtype=float))
+    trace["state"] = code([digital(result[f"rdata{k}"], 1.0) for k in range(4)])
+    for name in ("tail", "band"):
+        trace[name] = np.asarray(result[name], dtype=int)
+    for name in ("precharge", "loop_enable", "lock", "fault", "amp_low", "track_up", "track_dn"):
+        trace[name] = digital(result[name], 1.0)
+    trace["vctrl"] = np.asarray(result["vctrl"], dtype=float)
+    return trace
+
+
 def model_cases(scratch):
     """Results of the cases around the model: {name: (passed, note)}."""
+    names = list(MODEL_CASES)
     try:
         sys.path.insert(0, str(ROOT / "model"))
-        import behavioural  # noqa: F401
+        sys.path.insert(0, str(ROOT / "benches"))
+        import behavioural
     except ImportError as exc:
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
-        return {name: (False, note) for name in MODEL_CASES}
-    return {name: (False, "not run: no hook for this case in the model") for name in MODEL_CASES}
+        return {name: (False, note) for name in names}
+
+    import json
+
+    params = {}
+    for corner in ("tt", "slow", "fast"):
+        path = pathlib.Path(str(PARAMS).format(corner=corner))
+        if not path.exists():
+            note = f"not run: {path.relative_to(ROOT)} is missing"
+            return {name: (False, note) for name in names}
+        params[corner] = json.loads(path.read_text())
+
+    controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
+    results = {}
+    for run in model_runs(params):
+        try:
+            result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
+                                     name=run["name"], stop=run["stop"], controller=controller)
+            trace = trace_from(result)
+        except (LogicError, RuntimeError) as exc:
+            for name, _ in run["checks"]:
+                results[name] = (False, f"{run['name']} failed: {exc}")
+            continue
+        for name, check in run["checks"]:
+            try:
+                failures = check(trace)
+            except LogicError as exc:
+                failures = [str(exc)]
+            results[name] = (not failures, "; ".join(failures))
+    missing = [name for name in names if name not in results]
+    for name in missing:
+        results[name] = (False, "not run: no model run holds this case")
+    return {name: results[name] for name in names}
 
 
 def main():

@@ -271,3 +271,44 @@ def test_unreachable_target():
 def test_value_outside_trace_fails():
     with pytest.raises(LogicError):
         logic.value_at(cold_start(), "lock", 30e-6)
+
+
+# Targets for the model cases
+
+def linear_params(step_hz=28e6):
+    knots = [0.3, 0.5, 0.6, 0.7, 0.9]
+    return dict(band_hz=[8e9 - step_hz * (band - 16) for band in range(32)], span_hz=[60e6] * 32,
+                shape=dict(knots_v=knots, values=[2.0 * (v - 0.6) for v in knots],
+                           slopes_per_v=[2.0] * 5))
+
+
+def test_line_frequency_linear_shape():
+    params = linear_params()
+    assert logic.line_frequency(params, 16, 0.6) == pytest.approx(8e9)
+    assert logic.line_frequency(params, 16, 0.65) == pytest.approx(8e9 + 6e6)
+    assert logic.line_frequency(params, 17, 0.55) == pytest.approx(8e9 - 28e6 - 6e6)
+
+
+def test_line_frequency_passes_through_knots():
+    params = linear_params()
+    params["shape"]["values"] = [-0.5, -0.17, 0.0, 0.17, 0.5]
+    params["shape"]["slopes_per_v"] = [0.5, 2.0, 2.0, 2.0, 0.5]
+    assert logic.line_frequency(params, 16, 0.5) == pytest.approx(8e9 - 0.17 * 60e6)
+    assert logic.line_frequency(params, 16, 0.9) == pytest.approx(8e9 + 0.5 * 60e6)
+    with pytest.raises(LogicError):
+        logic.line_frequency(params, 16, 0.95)
+
+
+def test_between_codes_picks_the_pair_nearest_0115():
+    params = linear_params()
+    target, band, distance = logic.between_codes(params)
+    assert distance == pytest.approx(28 / 120 / 2, abs=1e-6)
+    params["band_hz"][13] = params["band_hz"][12] - 27.6e6
+    target, band, distance = logic.between_codes(params)
+    assert band == 12
+    assert distance == pytest.approx(0.115, abs=1e-6)
+    assert target == pytest.approx(params["band_hz"][12] - 0.115 * 120e6)
+
+
+def test_unreachable_target_above_the_bank():
+    assert logic.unreachable_target(linear_params()) == pytest.approx(1.02 * (8e9 + 16 * 28e6 + 36e6))
