@@ -77,16 +77,34 @@ def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
     scenario = dict(ref_step=dict(time=at, seconds=step_s))
     result = behavioural.run(params, scenario, folder=folder, name="model_step", stop=at + STEP_RECORD)
     note(f"model step: {result['seconds']:.0f} s")
-    step_time = (math.floor(at * params["fref_hz"]) + 0.5) / params["fref_hz"]
-    return response_by_cycle(result["t"], result["phase_error_s"], step_time, params["fref_hz"])
+    first_moved = (math.floor(at * params["fref_hz"]) + 1) / params["fref_hz"]
+    return response_by_cycle(result["t"], result["phase_error_s"], first_moved, params["fref_hz"])
 
 
-def response_by_cycle(t, error, step_time, fref):
-    """Error at every reference edge from 20 cycles before the step, with time counted from the step."""
-    edges = np.arange(math.ceil((step_time - 20 / fref) * fref), math.floor(t[-1] * fref)) / fref
+def held_step(params, codes, start_error_s, step_time, step_s, stop, cycles=None, folder=None):
+    """The model's response to a reference edge move with codes held, started like the transistor
+    settling run (vctrl at its preset, fb minus reference at start_error_s): (time from the move, error).
+
+    params: fit.local() of the same bench's operating point. With cycles set, only that many reference
+    edges move, as in a phase impulse.
+    """
+    folder = pathlib.Path(folder or ngspice.workdir("model"))
+    fref = params["fref_hz"]
+    scenario = dict(codes=codes, start=dict(phase=-start_error_s * fref),
+                    ref_step=dict(time=step_time, seconds=step_s, cycles=cycles))
+    result = behavioural.run(params, scenario, folder=folder, name="held_step", stop=stop, output_step=0.5e-9)
+    note(f"model step with held codes: {result['seconds']:.0f} s")
+    first_moved = (math.floor(step_time * fref) + 1) / fref
+    return response_by_cycle(result["t"], result["phase_error_s"], first_moved, fref)
+
+
+def response_by_cycle(t, error, first_moved, fref):
+    """Error at every reference edge from 20 cycles before the first moved edge, with time counted
+    from that edge."""
+    edges = (np.arange(-20, math.floor((t[-1] - first_moved) * fref) + 1)) / fref + first_moved
     if edges.size < 40 or edges[0] < t[0]:
         raise behavioural.ModelError("the run does not cover the step")
-    return edges - step_time, np.interp(edges, t, error)
+    return edges - first_moved, np.interp(edges, t, error)
 
 
 def step_error_pct(model, transistor, step_s):
@@ -155,6 +173,71 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
                 down=int(np.count_nonzero(np.diff((track_dn[after] > 0.5).astype(int)) > 0)))
 
 
+# Transistor figures for the fit
+
+CURVE_POINTS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75)
+
+
+def detector_threshold(trial_amplitudes_v, tail_code):
+    """Amplitude at which the transistor trim's detector changed its answer: half-way between the
+    trimmed code and the code below it, or the trimmed code's own amplitude when that was not tried."""
+    if tail_code is None or tail_code not in trial_amplitudes_v:
+        raise fit.FitError("the trim found no tail code")
+    if tail_code - 1 in trial_amplitudes_v:
+        return 0.5 * (trial_amplitudes_v[tail_code] + trial_amplitudes_v[tail_code - 1])
+    return trial_amplitudes_v[tail_code]
+
+
+def local_kvco(curve):
+    """Kvco at 0.5, 0.6 and 0.7 V from centred differences of (vctrl, f) points 50 mV apart."""
+    points = dict(curve)
+    result = {}
+    for vctrl in (0.5, 0.6, 0.7):
+        below, above = round(vctrl - 0.05, 3), round(vctrl + 0.05, 3)
+        if below not in points or above not in points:
+            raise fit.FitError(f"no curve points either side of {vctrl} V")
+        result[vctrl] = (points[above] - points[below]) / 0.1
+    return result
+
+
+def measure_blocks(band=16):
+    """Transistor figures at the run's corner: trim, tuning table, one band's curve, pump and filter.
+
+    The track varactor, monitor, track integrator, bandgap and divider figures come from their own
+    benches when those exist; until then fit() takes their design values and lists them.
+    """
+    import boomspine
+    import osc
+    import spur
+
+    vdd = ngspice.corner()["vdd"]
+    trimmed = osc.trim()
+    amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
+    note(f"trim: code {trimmed['tail_code']}, trials {amplitudes}")
+    code = trimmed["tail_code"]
+    threshold = detector_threshold(amplitudes, code)
+
+    tuning = osc.tuning(tail_code=code, workers=1)
+    table = [(row["f_low_ghz"] * 1e9, row["f_high_ghz"] * 1e9) for row in tuning["table"]]
+    band_amplitudes = [(row["band"], 0.5 * (row["amplitude_low_v"] + row["amplitude_high_v"]))
+                       for row in tuning["table"]]
+
+    cases = [(vctrl, band) for vctrl in CURVE_POINTS]
+    rows, _ = osc._sequence(ngspice.workdir("model_curve"), "curve", cases, vdd, code, dwell=2 * osc.DWELL)
+    curve = {round(row["vctrl"], 3): row["f_ghz"] * 1e9 for row in rows}
+    note("band %d curve: " % band + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
+    kvco = local_kvco(curve)
+
+    icp = boomspine.pump_current(PUMP_CODE)
+    r1, c1, c2 = boomspine.filter_values()
+    offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12
+    note(f"pump {icp * 1e6:.1f} uA, offset {offset * 1e12:.2f} ps, filter {r1:.4g} ohm {c1:.4g} F {c2:.4g} F")
+    return dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in (0.5, 0.6, 0.7)},
+                kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
+                icp_a=icp, offset_s=offset, filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
+                detector_threshold_v=threshold)
+
+
 def model_figures(params, folder=None, transistor_step=None, step_s=STEP_SIZE):
     """Every model figure from one parameter set: lock_us, tracking, and model_error_pct when the
     transistor step response is given."""
@@ -166,11 +249,35 @@ def model_figures(params, folder=None, transistor_step=None, step_s=STEP_SIZE):
     tracking(params, folder, time_us)
 
 
+def write_params(path):
+    """Fit the run's corner from its transistor benches and write the set with a header."""
+    corner = ngspice.corner()["name"]
+    measured = measure_blocks()
+    params = fit.fit(measured, corner=corner)
+    params["generated"] = (f"generated by make model-params (benches/model_figures.py --fit) from the transistor "
+                           f"benches at corner {corner}; design values for: {', '.join(params['design_values'])}")
+    params["source"] = f"transistor benches at {corner}"
+    params["measured"] = measured
+    pathlib.Path(path).write_text(json.dumps(params, indent=1, default=float) + "\n")
+    note(f"wrote {path}")
+    return params
+
+
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: model_figures.py PARAMS.json  (a parameter set written by make model-params)")
+    usage = ("usage: model_figures.py --fit OUT.json | model_figures.py PARAMS.json | model_figures.py --corner\n"
+             "  --fit writes the corner's fitted parameter set; PARAMS.json runs the model figures on a set;\n"
+             "  --corner fits the corner from its transistor benches and runs the model figures")
     try:
-        params = json.loads(pathlib.Path(sys.argv[1]).read_text())
+        if len(sys.argv) == 3 and sys.argv[1] == "--fit":
+            write_params(sys.argv[2])
+            return
+        if len(sys.argv) == 2 and sys.argv[1] == "--corner":
+            params = fit.fit(measure_blocks(), corner=ngspice.corner()["name"])
+            note(f"design values for: {', '.join(params['design_values'])}")
+        elif len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
+            params = json.loads(pathlib.Path(sys.argv[1]).read_text())
+        else:
+            raise SystemExit(usage)
         note(f"parameters from {params.get('source', 'an unnamed source')}")
         model_figures(params)
     except (OSError, ValueError, behavioural.ModelError, fit.FitError, ngspice.SimulationError) as exc:

@@ -39,8 +39,10 @@ Scenario hooks (a dict, every key optional):
 | amp_low_from | amp_ok forced low from this time |
 | slip | dict(time, fb_phase, cycles): one divided cycle dropped (-1) or added (+1) at the first time after `time` where the divided clock is at `fb_phase` (0 to 1, 0 at its rising edge) |
 | vtrack_force | dict(time, level_v): vtrack pulled to a level from a time |
-| ref_step | dict(time, seconds): the reference moves later by `seconds` in the cycle after `time` |
+| ref_step | dict(time, seconds, cycles): the reference moves later by `seconds` in the cycle after `time`, for good or for `cycles` edges |
 | start | dict of starting node values: vctrl, vtrack, phase (cycles) |
+| codes | dict(band, tail, icp): no controller, these codes held with the loop closed (for a run that
+starts in lock, as the transistor settling run does) |
 """
 
 import copy
@@ -279,25 +281,43 @@ def oscillator_deck(params, vctrl, band, vtrack=0.6, stop=200e-9, oscillator=Non
     return "\n".join(lines) + "\n"
 
 
+def start_values(params, scenario):
+    """Node values at time zero: a cold start from zero, or the preset levels when codes are held."""
+    start = dict(vctrl=0.0, vtrack=0.0, phase=0.37)
+    if scenario.get("codes"):
+        start.update(vctrl=params["precharge_v"], vtrack=params["precharge_v"])
+    start.update(scenario.get("start", {}))
+    return start
+
+
+def held_codes(codes):
+    """Logic outputs held at fixed levels in place of the controller: the given band, tail and pump
+    codes, loop enabled, precharge off, vtrack preset, lock and the status bits low."""
+    levels = {f"{name}{k}": codes[name] >> k & 1 for name, width in (("tail", 5), ("band", 5), ("icp", 3))
+              for k in range(width)}
+    levels.update(precharge=0, loop_enable=1, track_up=0, track_dn=0, track_preset=1, lock=0, fault=0, amp_low=0)
+    return [f"V{name} {name} 0 {level}" for name, level in levels.items()]
+
+
 def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, controller=None, oscillator=None):
     """The model deck as text."""
     check(params)
     scenario = dict(scenario or {})
     unknown = set(scenario) - {"target_hz", "shift", "drift", "amp_low_from", "slip", "vtrack_force",
-                               "ref_step", "start"}
+                               "ref_step", "start", "codes"}
     if unknown:
         raise ModelError("unknown scenario hooks: " + ", ".join(sorted(unknown)))
     controller = pathlib.Path(controller or CONTROLLER).resolve()
     oscillator = pathlib.Path(oscillator or OSCILLATOR).resolve()
-    for path in (controller, oscillator):
+    codes = scenario.get("codes")
+    for path in (oscillator,) if codes else (controller, oscillator):
         if not path.exists():
             raise ModelError(f"{path} is missing: run make model")
 
     vdd, fref, ndiv = params["vdd"], params["fref_hz"], params["ndiv"]
     levels = params["monitor_v"]
     flt = params["filter"]
-    start = dict(vctrl=0.0, vtrack=0.0, phase=0.37)
-    start.update(scenario.get("start", {}))
+    start = start_values(params, scenario)
 
     # Edge sharpness of the tanh clocks from the 10 to 90% rise time
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * fref * params["fb_rise_s"])
@@ -314,7 +334,11 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
         # move the reference in the middle of a cycle, well away from its edges
         at = (math.floor(float(step_hook["time"]) * fref) + 0.5) / fref
         shift = -float(step_hook["seconds"]) * fref
-        lines.append(f"Vrefshift refshift 0 {_pwl([(0, 0), (at, 0), (at + 20e-12, shift)])}")
+        points = [(0, 0), (at, 0), (at + 20e-12, shift)]
+        if step_hook.get("cycles"):
+            back = at + int(step_hook["cycles"]) / fref
+            points += [(back, shift), (back + 20e-12, 0)]
+        lines.append(f"Vrefshift refshift 0 {_pwl(points)}")
     else:
         lines.append("Vrefshift refshift 0 0")
 
@@ -416,14 +440,17 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
                                                        "end_low", "end_high", "amp_ok", "bg_ok")})
     inputs = [digital_in.get(name, "zero_d") for name in LOGIC_INPUTS]
     outputs = [f"{name}_d" for name in LOGIC_OUTPUTS]
-    # d_cosim hands the first node of a port list to the vector's top bit, so both lists run from the top
-    lines += [
-        f"Acontroller [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] controller",
-        f'.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={COSIM_DELAY:.3g}',
-        f"Aoutputs [{' '.join(o for o in outputs if not o.startswith('rdata'))}] "
-        f"[{' '.join(o[:-2] for o in outputs if not o.startswith('rdata'))}] logic_dac",
-        f".model logic_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={DAC_EDGE:.3g} t_fall={DAC_EDGE:.3g})",
-    ]
+    if codes:
+        lines += ["", "* codes held as the controller leaves them in lock, with the loop closed"] + held_codes(codes)
+    else:
+        # d_cosim hands the first node of a port list to the vector's top bit, so both lists run from the top
+        lines += [
+            f"Acontroller [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] controller",
+            f'.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={COSIM_DELAY:.3g}',
+            f"Aoutputs [{' '.join(o for o in outputs if not o.startswith('rdata'))}] "
+            f"[{' '.join(o[:-2] for o in outputs if not o.startswith('rdata'))}] logic_dac",
+            f".model logic_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={DAC_EDGE:.3g} t_fall={DAC_EDGE:.3g})",
+        ]
 
     saved = " ".join(f"v({name})" for name in SIGNALS)
     lines += [
@@ -463,19 +490,19 @@ def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=100e-
     # fb minus reference: whole cycles kept for slip counts, and wrapped into one cycle
     result["cycles_behind"] = v["refshift"] - v["phase"]
     result["phase_error_s"] = (np.mod(result["cycles_behind"] + 0.5, 1.0) - 0.5) / params["fref_hz"]
-    check_start(result, scenario or {})
+    check_start(result, params, scenario or {})
     return result
 
 
-def check_start(result, scenario):
+def check_start(result, params, scenario):
     """The run must start from the asked state: ngspice drops .ic without a word when it cannot hold it.
 
     The first stored row is one output step in, so only the slow nodes are checked, within what they
-    can move in that time. vctrl is precharged within that step.
+    can move in that time. In a cold start vctrl is precharged within that step, so it is left out.
     """
-    start = dict(vtrack=0.0, phase=0.37)
-    start.update({key: value for key, value in scenario.get("start", {}).items() if key != "vctrl"})
-    for name, value in start.items():
+    start = start_values(params, scenario)
+    for name in ("vctrl", "vtrack", "phase") if scenario.get("codes") else ("vtrack", "phase"):
+        value = start[name]
         if abs(result[name][0] - value) > START_TOLERANCE:
             raise ModelError(f"run started with {name} = {result[name][0]:.4g}, asked {value:g}")
 

@@ -139,3 +139,30 @@ def fit(measured, corner="tt"):
             design.append(key)
     params["design_values"] = design
     return params
+
+
+def local(freq_hz, vctrl, kvco_hz_per_v, icp_a, offset_s, filter_values, vdd, fb_rise_s):
+    """Parameter set for a run with held codes, from one band's operating point and local gain.
+
+    Every band gets the same straight tuning line through (vctrl, freq_hz), since a run with held
+    codes uses one band only. Nothing reads amp_ok without the controller, so the amplitude table is
+    a flat placeholder at the threshold.
+    """
+    kvco = _finite("kvco_hz_per_v", kvco_hz_per_v, True)
+    centre = _finite("freq_hz", freq_hz, True) - kvco * (_finite("vctrl", vctrl) - 0.6)
+    span = kvco * (SHAPE_KNOTS[-1] - SHAPE_KNOTS[0])
+    params = dict(fref_hz=250e6, ndiv=32, vdd=_finite("vdd", vdd, True), corner="held codes",
+                  band_hz=[centre] * BANDS, span_hz=[span] * BANDS,
+                  shape=dict(knots_v=list(SHAPE_KNOTS),
+                             values=[(knot - 0.6) * kvco / span for knot in SHAPE_KNOTS],
+                             slopes_per_v=[kvco / span] * len(SHAPE_KNOTS)),
+                  kvco_hz_per_v={f"{vctrl:.3f}": kvco},
+                  track=dict(knots_v=list(TRACK_KNOTS), relative=[-0.015, 0.0, 0.015]),
+                  icp_a=_finite("icp_a", icp_a, True), offset_s=_finite("offset_s", offset_s),
+                  filter={key: _finite(f"filter {key}", filter_values[key], True)
+                          for key in ("r1_ohm", "c1_f", "c2_f")})
+    params.update({key: value for key, value in DESIGN.items()})
+    params["fb_rise_s"] = _finite("fb_rise_s", fb_rise_s, True)
+    params["amplitude"] = dict(tail_codes=[0, 31], centre_v=[DESIGN["detector_threshold_v"]] * 2, band_slope=0.0)
+    params["design_values"] = ["track", "amplitude"] + [key for key in DESIGN if key != "fb_rise_s"]
+    return params

@@ -196,11 +196,14 @@ def test_response_by_cycle_samples_reference_edges():
     fref = 250e6
     t = np.arange(0, 2001) * 1e-9
     error = 1e-12 * t / 1e-6
-    times, values = model_figures.response_by_cycle(t, error, 1.0e-6 + 2e-9, fref)
-    # 20 cycles before a step half-way through a cycle, the first edge is 78 ns ahead of it
-    assert times[0] == pytest.approx(-78e-9, abs=1e-15)
+    times, values = model_figures.response_by_cycle(t, error, 1.004e-6, fref)
+    assert times[0] == pytest.approx(-80e-9, abs=1e-15)
+    assert times[20] == pytest.approx(0, abs=1e-15)
     assert np.allclose(np.diff(times), 4e-9)
-    assert values == pytest.approx(1e-12 * (times + 1.002e-6) / 1e-6, rel=1e-9)
+    assert times[-1] == pytest.approx(0.996e-6, abs=1e-15)
+    assert values == pytest.approx(1e-12 * (times + 1.004e-6) / 1e-6, rel=1e-9)
+    with pytest.raises(Exception):
+        model_figures.response_by_cycle(t, error, 0.05e-6, fref)
 
 
 # Tracking summary
@@ -243,3 +246,38 @@ def test_tracking_without_a_baseline_fails():
         model_figures.track_summary(t, error, vctrl, lock, up, down, 0.0, 250e6)
     with pytest.raises(measure.MeasurementError):
         model_figures.track_summary(t, error[:-1], vctrl, lock, up, down, start, 250e6)
+
+
+# Transistor figures for the fit
+
+def test_detector_threshold_between_codes():
+    amplitudes = {0: 0.10, 2: 0.20, 4: 0.36, 3: 0.30}
+    assert model_figures.detector_threshold(amplitudes, 4) == pytest.approx(0.33)
+    assert model_figures.detector_threshold({0: 0.1, 2: 0.4}, 2) == pytest.approx(0.4)
+    with pytest.raises(fit.FitError):
+        model_figures.detector_threshold(amplitudes, None)
+    with pytest.raises(fit.FitError):
+        model_figures.detector_threshold(amplitudes, 6)
+
+
+def test_local_kvco_from_centred_differences():
+    # 80 MHz/V below 0.6 V, 160 MHz/V above it
+    points = {v: 8e9 + (80e6 * (v - 0.6) if v <= 0.6 else 160e6 * (v - 0.6))
+              for v in (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75)}
+    kvco = model_figures.local_kvco(points)
+    assert kvco[0.5] == pytest.approx(80e6, rel=1e-9)
+    assert kvco[0.6] == pytest.approx(120e6, rel=1e-9)
+    assert kvco[0.7] == pytest.approx(160e6, rel=1e-9)
+    del points[0.75]
+    with pytest.raises(fit.FitError):
+        model_figures.local_kvco(points)
+
+
+def test_local_fit_is_one_straight_line():
+    params = fit.local(8.0e9, 0.65, 150e6, 250e-6, -2e-12, dict(r1_ohm=14e3, c1_f=20e-12, c2_f=1.6e-12),
+                       1.2, 46e-12)
+    # f(0.65 V) = 8 GHz, so f(0.6 V) = 8 GHz - 7.5 MHz in every band
+    assert params["band_hz"] == pytest.approx([8.0e9 - 7.5e6] * 32, rel=1e-12)
+    assert params["span_hz"][0] * params["shape"]["slopes_per_v"][2] == pytest.approx(150e6, rel=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.local(8.0e9, 0.65, -150e6, 250e-6, 0, dict(r1_ohm=1, c1_f=1, c2_f=1), 1.2, 46e-12)
