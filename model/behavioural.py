@@ -68,21 +68,11 @@ LOGIC_INPUTS = ["ref", "clk", "rst_n", "fb", "low", "track_low", "mid", "track_h
                 "end_low", "end_high", "amp_ok", "bg_ok", "we"] + ["addr%d" % k for k in range(4)] \
                + ["wdata%d" % k for k in range(8)]
 
-# Detector strobes: the leading half of a raised-cosine pulse about 150 ps wide, ending at each
-# rising edge. Both latches see the same smooth shape, so the pump charge follows the edge spacing
-# exactly and no sample instant of the simulator enters it. Cutting the trailing half keeps a
-# strobe from setting a latch again once the reset has cleared it.
-STROBE_POWER = 200
-STROBE_CUT = 20
-LATCH_RATE = 1e11
-RESET_WIDTH = 0.05
-
-# A keeper makes each latch bistable, so that the tail of a strobe cannot leave a partly set latch
-# and a steady pump current behind. The reset waits until both strobes are over, so both latches
-# are fully set before it clears them and the pump charge stays exactly proportional to the edge
-# spacing down to zero error.
-KEEPER = 0.1
-RESET_RATE = 0.25
+# Detector edges: the Poisson kernel with this radius is about 100 ps wide at half height, and a
+# count beyond one is forgotten within about 50 ps.
+EDGE_R = 0.92
+FORGET_RATE = 2e10
+SETTLE_RATE = 1e8
 
 # Soft output range of the pump, and the precharge and preset switches
 PUMP_SWING = (0.15, 0.15)
@@ -197,26 +187,28 @@ def _oscillator_values(params, sharpness=20):
 
 
 def detector_lines(params):
-    """Tri-state detector on the reference phase (refshift) and the divided phase (phase): edge
-    strobes set the up and down latches, and a reset latch clears both."""
+    """Tri-state detector on the reference phase (refshift) and the divided phase (phase).
+
+    The detector state is the count of reference edges less feedback edges, each edge a smooth
+    step of the phase (the integral of a Poisson-kernel pulse), so it follows the edge spacing
+    exactly and no sample instant of the simulator enters it. Node `count` forgets every count
+    beyond one either way, as the detector's flip-flops do. An edge that arrives while the state
+    is past one leaves a fraction behind in it, so the count also settles to the nearest whole
+    number, which a static phase error would otherwise have to balance.
+    """
     fref = params["fref_hz"]
-    strobe = (f"pow(0.5 * (1 + cos(2 * pi * ({fref:.9e} * time + %s))), {STROBE_POWER})"
-              f" * 0.5 * (1 - tanh({STROBE_CUT:g} * sin(2 * pi * ({fref:.9e} * time + %s))))")
     offset = params["offset_s"] * fref
+    ripple = f"atan({EDGE_R:g} * sin(2 * pi * %s) / (1 - {EDGE_R:g} * cos(2 * pi * %s))) / pi"
+    reference = f"({fref:.9e} * time + v(refshift))"
+    feedback = f"({fref:.9e} * time + v(phase) + {offset:.9g})"
     return [
-        f"Bsref sref 0 V = {strobe % ('v(refshift)', 'v(refshift)')}",
-        f"Bsfb sfb 0 V = {strobe % ((f'v(phase) + {offset:.9g}',) * 2)}",
-        *[f"Bq{node} q{node} 0 V = 0.5 * (1 + tanh((v({node}) - 0.5) / {RESET_WIDTH:g}))" for node in ("up", "dn", "rst")],
-        "Bquiet quiet 0 V = pow((1 - v(sref)) * (1 - v(sfb)), 20)",
-        "Cup up 0 1p",
-        "Cdn dn 0 1p",
-        "Crst rst 0 1p",
-        *[f"B{latch} 0 {latch} I = {1e-12 * LATCH_RATE:.6g} * (v({strobe_node}) * (1 - v({latch})) * (1 - v(qrst))"
-          f" - 4 * v(qrst) * v({latch}) + {KEEPER:g} * (v(q{latch}) - v({latch})))"
-          for latch, strobe_node in (("up", "sref"), ("dn", "sfb"))],
-        f"Brst 0 rst I = {1e-12 * LATCH_RATE:.6g} * ({RESET_RATE:g} * v(qup) * v(qdn) * v(quiet) * (1 - v(rst))"
-        f" - v(quiet) * (1 - v(qup)) * (1 - v(qdn)) * v(rst)"
-        f" + {KEEPER:g} * (v(qrst) - v(rst)))",
+        f"Bstate state 0 V = v(refshift) - v(phase) - {offset:.9g} + {ripple % (reference, reference)}"
+        f" - {ripple % (feedback, feedback)} - v(count)",
+        "Ccount count 0 1p",
+        f"Bcount 0 count I = {1e-12 * FORGET_RATE:.6g} * (max(v(state) - 1, 0) - max(-v(state) - 1, 0))"
+        f" - {1e-12 * SETTLE_RATE / (2 * math.pi):.6g} * sin(2 * pi * v(count))",
+        "Bup up 0 V = min(max(v(state), 0), 1)",
+        "Bdn dn 0 V = min(max(-v(state), 0), 1)",
     ]
 
 
@@ -240,11 +232,11 @@ def detector_deck(params, error_s, cycles=40, vctrl=0.6):
              f"Vvctrl vctrl 0 {vctrl:g}",
              *detector_lines(params),
              *pump_lines(params),
-             ".ic v(up)=0 v(dn)=0 v(rst)=0",
+             ".ic v(count)=0",
              OPTIONS,
              ".control",
              "set num_threads=1",
-             f"tran 1p {cycles / fref:.6e} 0 100p uic",
+             f"tran 1p {cycles / fref:.6e} 0 10p uic",
              f"meas tran pump avg i(Vvctrl) from={10.5 / fref:.6e} to={(cycles - 0.5) / fref:.6e}",
              "quit",
              ".endc",
@@ -456,7 +448,7 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
     lines += [
         "",
         f".ic v(vctrl)={start['vctrl']:g} v(n1)={start['vctrl']:g} v(vtrack)={start['vtrack']:g} "
-        f"v(phase)={start['phase']:g} v(up)=0 v(dn)=0 v(rst)=0 v(amp)=0",
+        f"v(phase)={start['phase']:g} v(count)={start.get('count', 0):g} v(amp)=0",
         OPTIONS + " interp",
         f".save {saved}",
         ".control",
