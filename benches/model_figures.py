@@ -23,7 +23,7 @@ STEP_DELAY = 1.5e-6
 STEP_RECORD = 1.2e-6
 STEP_SIZE = 60e-12
 COLD_START_STOP = 20e-6
-DRIFT = -0.002
+DRIFT = 0.002
 DRIFT_TIME = 100e-6
 DRIFT_DELAY = 1e-6
 TRACK_RECOVERY = 80e-6
@@ -68,7 +68,7 @@ def lock_us(params, folder):
     note(f"cold start: lock at {time_us:.2f} us, tail {result['tail'][last]}, band {result['band'][last]}, "
          f"pump code {result['icp'][last]}, vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
     figure("lock_us", time_us)
-    return time_us
+    return time_us, float(result["vctrl"][-1])
 
 
 def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
@@ -134,10 +134,15 @@ def step_error_pct(model, transistor, step_s):
     return float(100 * np.max(np.abs(difference)))
 
 
-def tracking(params, folder, lock_time_us):
-    """Line drift in lock: phase error, slips, lock held, and whether vctrl left the window and came back."""
+def tracking(params, folder, lock_time_us, lock_vctrl):
+    """Line drift in lock: phase error, slips, lock held, and whether vctrl left the window and came back.
+
+    The drift runs toward the window edge nearer the locked vctrl: a line that slows pushes vctrl up.
+    """
     start = lock_time_us * 1e-6 + DRIFT_DELAY
-    scenario = dict(drift=[(start, 0.0), (start + DRIFT_TIME, DRIFT)])
+    drift = -DRIFT if lock_vctrl >= 0.6 else DRIFT
+    note(f"tracking: line drift {drift * 100:+.2f}% over {DRIFT_TIME * 1e6:.0f} us from vctrl {lock_vctrl:.3f} V")
+    scenario = dict(drift=[(start, 0.0), (start + DRIFT_TIME, drift)])
     stop = start + DRIFT_TIME + TRACK_RECOVERY
     result = behavioural.run(params, scenario, folder=folder, name="tracking", stop=stop, output_step=2e-9)
     note(f"tracking: {result['seconds']:.0f} s for {stop * 1e6:.0f} us")
@@ -148,6 +153,7 @@ def tracking(params, folder, lock_time_us):
     figure("track_error_ps", summary["error_ps"])
     figure("track_slips", summary["slips"])
     figure("track_lock_held", int(summary["lock_held"]))
+    figure("track_left_window", int(summary["left"]))
     return summary
 
 
@@ -238,15 +244,25 @@ def measure_blocks(band=16):
                 detector_threshold_v=threshold)
 
 
-def model_figures(params, folder=None, transistor_step=None, step_s=STEP_SIZE):
-    """Every model figure from one parameter set: lock_us, tracking, and model_error_pct when the
-    transistor step response is given."""
+def blocks_rows(measured):
+    """The blocks bench's model rows from its own transistor figures (see fit.fit for the keys):
+    bw_mhz and pm_deg at the worse end of 0.5 to 0.7 V with the pump at code 3, lock_us, and the
+    tracking figures."""
+    params = fit.fit(measured, corner=ngspice.corner()["name"])
+    params["source"] = f"transistor benches of this run at {params['corner']}"
+    note(f"model parameters from the transistor benches; design values for: {', '.join(params['design_values'])}")
+    kvco = {v: params["kvco_hz_per_v"][f"{v:.1f}"] for v in LOCK_WINDOW_V}
+    loop_figures(kvco, params["icp_a"], **{key: params["filter"][name]
+                                           for key, name in (("r1", "r1_ohm"), ("c1", "c1_f"), ("c2", "c2_f"))})
+    model_figures(params)
+    return params
+
+
+def model_figures(params, folder=None):
+    """lock_us and the tracking figures from one parameter set."""
     folder = pathlib.Path(folder or ngspice.workdir("model"))
-    time_us = lock_us(params, folder)
-    if transistor_step is not None:
-        model = model_step(params, folder, time_us, step_s)
-        figure("model_error_pct", step_error_pct(model, transistor_step, step_s))
-    tracking(params, folder, time_us)
+    time_us, vctrl = lock_us(params, folder)
+    tracking(params, folder, time_us, vctrl)
 
 
 def write_params(path):

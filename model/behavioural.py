@@ -412,21 +412,6 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
     lines += ["", "* comparators"]
     lines += [f"Bcmp_{name} {name}_a 0 V = 0.5 * (1 + tanh({expression} / 1m))"
               for name, expression in comparators.items()]
-    lines += [
-        f"Vrst rst_n_a 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} 1)",
-        f"Vbg bg_ok_a 0 pwl(0 0 {params['bg_ok_s']:.4e} 0 {params['bg_ok_s'] + 1e-9:.4e} 1)",
-        "",
-        "* controller through Icarus, with every bridge delay set",
-        "Aclocks [ref clk fb] [ref_d clk_d fb_d] clock_bridge",
-        f".model clock_bridge adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:.3g} "
-        f"fall_delay={BRIDGE_DELAY:.3g})",
-        "Alevels [rst_n_a low_a track_low_a mid_a track_high_a high_a end_low_a end_high_a amp_ok_a bg_ok_a]"
-        " [rst_n_d low_d track_low_d mid_d track_high_d high_d end_low_d end_high_d amp_ok_d bg_ok_d] level_bridge",
-        f".model level_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay={COMPARATOR_DELAY:.3g} "
-        f"fall_delay={COMPARATOR_DELAY:.3g})",
-        "Azero zero_d logic_zero",
-        ".model logic_zero d_pulldown",
-    ]
     digital_in = {"ref": "ref_d", "clk": "clk_d", "fb": "fb_d"}
     digital_in.update({name: f"{name}_d" for name in ("rst_n", "low", "track_low", "mid", "track_high", "high",
                                                        "end_low", "end_high", "amp_ok", "bg_ok")})
@@ -435,6 +420,20 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
     if codes:
         lines += ["", "* codes held as the controller leaves them in lock, with the loop closed"] + held_codes(codes)
     else:
+        lines += [
+            f"Vrst rst_n_a 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} 1)",
+            f"Vbg bg_ok_a 0 pwl(0 0 {params['bg_ok_s']:.4e} 0 {params['bg_ok_s'] + 1e-9:.4e} 1)",
+            "* controller through Icarus, with every bridge delay set",
+            "Aclocks [ref clk fb] [ref_d clk_d fb_d] clock_bridge",
+            f".model clock_bridge adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay={BRIDGE_DELAY:.3g} "
+            f"fall_delay={BRIDGE_DELAY:.3g})",
+            "Alevels [rst_n_a low_a track_low_a mid_a track_high_a high_a end_low_a end_high_a amp_ok_a bg_ok_a]"
+            " [rst_n_d low_d track_low_d mid_d track_high_d high_d end_low_d end_high_d amp_ok_d bg_ok_d] level_bridge",
+            f".model level_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay={COMPARATOR_DELAY:.3g} "
+            f"fall_delay={COMPARATOR_DELAY:.3g})",
+            "Azero zero_d logic_zero",
+            ".model logic_zero d_pulldown",
+        ]
         # d_cosim hands the first node of a port list to the vector's top bit, so both lists run from the top
         lines += [
             f"Acontroller [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] controller",
