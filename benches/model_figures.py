@@ -81,21 +81,41 @@ def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
     return response_by_cycle(result["t"], result["phase_error_s"], first_moved, params["fref_hz"])
 
 
-def held_step(params, codes, start_error_s, step_time, step_s, stop, cycles=None, folder=None):
+def held_step(params, codes, start_error_s, moved_edge_s, step_s, stop, cycles=None, folder=None):
     """The model's response to a reference edge move with codes held, started like the transistor
-    settling run (vctrl at its preset, fb minus reference at start_error_s): (time from the move, error).
+    settling run (vctrl at its preset, fb minus reference at start_error_s): (time from the first
+    moved edge, fb minus reference at every reference edge).
 
-    params: fit.local() of the same bench's operating point. With cycles set, only that many reference
-    edges move, as in a phase impulse.
+    params: fit.local() of the same bench's operating point. The model's reference rises at whole
+    multiples of 4 ns, so moved_edge_s is counted from the transistor run's first reference edge.
+    With cycles set, only that many reference edges move, as in a phase impulse.
     """
     folder = pathlib.Path(folder or ngspice.workdir("model"))
     fref = params["fref_hz"]
+    first_moved = round(moved_edge_s * fref) / fref
     scenario = dict(codes=codes, start=dict(phase=-start_error_s * fref),
-                    ref_step=dict(time=step_time, seconds=step_s, cycles=cycles))
+                    ref_step=dict(time=first_moved - 0.5 / fref, seconds=step_s, cycles=cycles))
     result = behavioural.run(params, scenario, folder=folder, name="held_step", stop=stop, output_step=0.5e-9)
     note(f"model step with held codes: {result['seconds']:.0f} s")
-    first_moved = (math.floor(step_time * fref) + 1) / fref
     return response_by_cycle(result["t"], result["phase_error_s"], first_moved, fref)
+
+
+def transistor_response(t, ref, fb, level, moved_edge_s):
+    """The transistor run's (time from the moved reference edge, nearest fb edge minus reference) at
+    every reference edge with a feedback edge on both sides."""
+    reference = measure.crossings(t, ref, level, "rise")
+    feedback = measure.crossings(t, fb, level, "rise")
+    index = np.searchsorted(feedback, reference)
+    inside = (index > 0) & (index < feedback.size)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("fb: too few edges around the reference edges")
+    reference, index = reference[inside], index[inside]
+    before, after = feedback[index - 1], feedback[index]
+    nearest = np.where(after - reference < reference - before, after, before)
+    moved = reference[np.argmin(np.abs(reference - moved_edge_s))]
+    if abs(moved - moved_edge_s) > 1e-9:
+        raise measure.MeasurementError(f"ref: no edge within 1 ns of {moved_edge_s * 1e9:.3f} ns")
+    return reference - moved, nearest - reference
 
 
 def response_by_cycle(t, error, first_moved, fref):

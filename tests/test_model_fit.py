@@ -281,3 +281,26 @@ def test_local_fit_is_one_straight_line():
     assert params["span_hz"][0] * params["shape"]["slopes_per_v"][2] == pytest.approx(150e6, rel=1e-12)
     with pytest.raises(fit.FitError):
         fit.local(8.0e9, 0.65, -150e6, 250e-6, 0, dict(r1_ohm=1, c1_f=1, c2_f=1), 1.2, 46e-12)
+
+
+def clock(t, edges, width=2e-9, ramp=30e-12):
+    """Rail-to-rail clock rising at the given edges, with straight ramps."""
+    v = np.zeros_like(t)
+    for edge in edges:
+        v += np.clip((t - edge) / ramp + 0.5, 0, 1) - np.clip((t - edge - width) / ramp + 0.5, 0, 1)
+    return 1.2 * v
+
+
+def test_transistor_response_reads_each_edge():
+    t = np.arange(0, 200e-9, 1e-12)
+    reference = 1.94e-9 + 4e-9 * np.arange(48)
+    lag = np.where(np.arange(48) < 20, 5e-12, 5e-12 - 60e-12 * np.exp(-(np.arange(48) - 20) / 10))
+    times, errors = model_figures.transistor_response(t, clock(t, reference), clock(t, reference + lag), 0.6,
+                                                      reference[20] + 0.3e-9)
+    # the first reference edge has no fb edge before it, so the moved edge is the 20th kept
+    assert times[19] == pytest.approx(0, abs=1e-15)
+    assert errors[:19] == pytest.approx([5e-12] * 19, abs=1e-14)
+    assert errors[19] == pytest.approx(-55e-12, abs=1e-14)
+    assert errors[29] == pytest.approx(5e-12 - 60e-12 / math.e, abs=1e-14)
+    with pytest.raises(measure.MeasurementError):
+        model_figures.transistor_response(t, clock(t, reference), clock(t, reference + lag), 0.6, 300e-9)

@@ -207,3 +207,29 @@ a list to the top bit of the vector. Fix: the deck lists both vectors from the t
 **The trim tested code 30 twice.** With amp_ok first high at code 31, the trim went on to test code
 30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
 case cold_start_top_trim). Fix: no code-below trial after code 31.
+
+## Model
+
+**The latch detector had a dead zone near zero error.** The first behavioural detector set its up and
+down latches from edge strobes and cleared both with a reset latch. The reset fired while the later
+strobe was still on, so the later latch was cut short and then partly set again. Held at a fixed
+edge spacing, the mean pump current read 0.6 of Icp times the error near zero and about 20 ps short
+beyond the strobe width (detector deck, vctrl held, design values). Fix: the reset waited for both
+strobes to end, and the latches were made bistable.
+
+**The latch detector was too slow for the long runs.** Its stiff latches cost 270 to 300 time points
+a reference cycle, and a 16 us cold start took 359 s of wall time on a loaded machine, so the
+tracking run would have taken about an hour a corner. Fix: the detector state is now the difference
+of two smooth edge counts, one a function of each phase, less a count node that forgets counts beyond
+one. Its mean pump current follows the edge spacing within 0.02 ps from -200 to +20 ps, and the same
+cold start takes 94 s.
+
+**The count node kept a fraction after a slip.** An edge that arrived while the detector state was
+already past one left its fraction in the count node, so the loop locked 26.4 ps early against the
+3.9 ps offset it was given (cold start with the controller, design values). Fix: the count also
+settles to the nearest whole number, and the lock offset reads 3.9 ps.
+
+**The start check could not read time zero.** The model writes its waveforms on a fixed output step,
+so the first stored row is one step in, by which time the precharge has moved vctrl by 0.26 V. The
+check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
+are held) against the requested values.
