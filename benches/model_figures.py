@@ -201,7 +201,7 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 
 # Transistor figures for the fit
 
-CURVE_POINTS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75)
+CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
 
 
 def detector_threshold(trial_amplitudes_v, tail_code):
@@ -258,7 +258,7 @@ def measure_blocks(band=16):
     r1, c1, c2 = boomspine.filter_values()
     offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12
     note(f"pump {icp * 1e6:.1f} uA, offset {offset * 1e12:.2f} ps, filter {r1:.4g} ohm {c1:.4g} F {c2:.4g} F")
-    return dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in (0.5, 0.6, 0.7)},
+    return dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in fit.SHAPE_KNOTS},
                 kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
                 icp_a=icp, offset_s=offset, filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
                 detector_threshold_v=threshold)

@@ -20,6 +20,7 @@ DESIGN = dict(
     fb_rise_s=46e-12,
     detector_threshold_v=0.35,
 )
+DESIGN_TRACK = (-0.015, 0.0, 0.015)
 
 
 class FitError(ValueError):
@@ -45,8 +46,12 @@ def _point(points, vctrl, name):
 def tuning_shape(table, curve_hz, kvco_hz_per_v, band=16):
     """Band frequencies, spans and the shared shape from the tuning table and one band's curve.
 
-    table: 32 rows of (f at 0.3 V, f at 0.9 V) in Hz. curve_hz: {vctrl: f} at 0.5, 0.6 and 0.7 V
-    in BAND. kvco_hz_per_v: {vctrl: local Kvco} at the same points.
+    table: 32 rows of (f at 0.3 V, f at 0.9 V) in Hz. curve_hz: {vctrl: f} at 0.3, 0.5, 0.6, 0.7
+    and 0.9 V in BAND, from one run. kvco_hz_per_v: {vctrl: local Kvco} at 0.5, 0.6 and 0.7 V.
+
+    The curve sets the shape on its own span, and the table sets each band's centre and span. The two
+    come from separate runs, whose frequencies can differ by the settling of the line after a band
+    change, so neither is mixed into the other.
     """
     if len(table) != BANDS:
         raise FitError(f"tuning table: {len(table)} rows, need {BANDS}")
@@ -56,15 +61,16 @@ def tuning_shape(table, curve_hz, kvco_hz_per_v, band=16):
     if np.any(span <= 0):
         raise FitError("tuning table: the frequency must rise with vctrl in every band")
 
-    curve = {0.3: low[band], 0.9: high[band]}
-    for vctrl in (0.5, 0.6, 0.7):
-        curve[vctrl] = _point(curve_hz, vctrl, "band curve")
+    if not 0 <= band < BANDS:
+        raise FitError(f"band curve: band {band} is not a band code")
+    curve = {vctrl: _point(curve_hz, vctrl, "band curve") for vctrl in SHAPE_KNOTS}
     frequencies = [curve[v] for v in SHAPE_KNOTS]
     if np.any(np.diff(frequencies) <= 0):
         raise FitError("band curve: the frequency must rise through 0.3, 0.5, 0.6, 0.7 and 0.9 V")
-    values = [(curve[v] - curve[0.6]) / span[band] for v in SHAPE_KNOTS]
+    curve_span = curve[0.9] - curve[0.3]
+    values = [(curve[v] - curve[0.6]) / curve_span for v in SHAPE_KNOTS]
 
-    inner = [_point(kvco_hz_per_v, v, "Kvco") / span[band] for v in (0.5, 0.6, 0.7)]
+    inner = [_point(kvco_hz_per_v, v, "Kvco") / curve_span for v in (0.5, 0.6, 0.7)]
 
     # Outer slopes from the end segments, so the curve leaves its end knots as the chord does
     first = (values[1] - values[0]) / (SHAPE_KNOTS[1] - SHAPE_KNOTS[0])
@@ -109,12 +115,12 @@ def fit(measured, corner="tt"):
     """Parameter set for model/behavioural.py from one corner's transistor figures.
 
     measured keys: tuning_table (32 rows of f at 0.3 and 0.9 V), curve_band, curve_hz and
-    kvco_hz_per_v ({vctrl: value} at 0.5, 0.6, 0.7 in band curve_band), track_hz ({vtrack: f} at
-    0.2, 0.6, 1.0), trim ((code, amplitude) pairs), band_amplitudes (optional), icp_a, offset_s,
-    filter (r1_ohm, c1_f, c2_f), vdd, and optionally any key of DESIGN.
+    kvco_hz_per_v ({vctrl: value} at 0.5, 0.6, 0.7 in band curve_band), trim ((code, amplitude)
+    pairs), icp_a, offset_s, filter (r1_ohm, c1_f, c2_f), vdd; optionally band_amplitudes, track_hz
+    ({vtrack: f} at 0.2, 0.6, 1.0) and any key of DESIGN, whose design values stand in otherwise.
     """
-    required = ["tuning_table", "curve_band", "curve_hz", "kvco_hz_per_v", "track_hz", "trim", "icp_a",
-                "offset_s", "filter", "vdd"]
+    required = ["tuning_table", "curve_band", "curve_hz", "kvco_hz_per_v", "trim", "icp_a", "offset_s",
+                "filter", "vdd"]
     missing = [key for key in required if key not in measured]
     if missing:
         raise FitError("measured figures lack " + ", ".join(missing))
@@ -123,14 +129,18 @@ def fit(measured, corner="tt"):
     params.update(tuning_shape(measured["tuning_table"], measured["curve_hz"], measured["kvco_hz_per_v"],
                                band=int(measured["curve_band"])))
     params["kvco_hz_per_v"] = {f"{v:.1f}": _point(measured["kvco_hz_per_v"], v, "Kvco") for v in (0.5, 0.6, 0.7)}
-    params["track"] = track_shape(measured["track_hz"])
+    design = []
+    if "track_hz" in measured:
+        params["track"] = track_shape(measured["track_hz"])
+    else:
+        params["track"] = dict(knots_v=list(TRACK_KNOTS), relative=list(DESIGN_TRACK))
+        design.append("track")
     params["amplitude"] = amplitude_table(measured["trim"], measured.get("band_amplitudes"))
     params["icp_a"] = _finite("icp_a", measured["icp_a"], True)
     params["offset_s"] = _finite("offset_s", measured["offset_s"])
     params["filter"] = {key: _finite(f"filter {key}", measured["filter"][key], True)
                         for key in ("r1_ohm", "c1_f", "c2_f")}
 
-    design = []
     for key, value in DESIGN.items():
         if key in measured:
             params[key] = measured[key]

@@ -25,6 +25,16 @@ def measured_case():
 
 # Fitter
 
+def test_curve_span_sets_the_shape():
+    # a curve run 10% wider than the table's band: the shape keeps its own share of its span
+    case = measured_case()
+    case["curve_hz"] = {"0.3": 7.967e9, "0.5": 7.988e9, "0.6": 8.0e9, "0.7": 8.012e9, "0.9": 8.033e9}
+    params = fit.fit(case)
+    assert params["shape"]["values"][1] == pytest.approx(-12e6 / 66e6, rel=1e-9)
+    assert params["shape"]["slopes_per_v"][2] == pytest.approx(120e6 / 66e6, rel=1e-9)
+    assert params["span_hz"][16] == pytest.approx(60e6, rel=1e-9)
+
+
 def test_band_table_and_shape():
     params = fit.fit(measured_case())
     # band 16 runs 7.97 to 8.03 GHz with 8.0 GHz at 0.6 V, so its shape is -0.5 and 0.5 at the ends
@@ -46,7 +56,7 @@ def test_outer_slopes_follow_the_end_segments():
 
 def test_unequal_band_curve():
     case = measured_case()
-    case["curve_hz"] = {"0.5": 7.99e9, "0.6": 8.0e9, "0.7": 8.015e9}
+    case["curve_hz"] = {"0.3": 7.97e9, "0.5": 7.99e9, "0.6": 8.0e9, "0.7": 8.015e9, "0.9": 8.03e9}
     case["kvco_hz_per_v"] = {"0.5": 80e6, "0.6": 120e6, "0.7": 160e6}
     params = fit.fit(case)
     assert params["shape"]["values"][1] == pytest.approx(-10e6 / 60e6, rel=1e-9)
@@ -79,7 +89,16 @@ def test_design_values_are_listed():
     assert "bg_ok_s" in params["design_values"]
 
 
-@pytest.mark.parametrize("key", ["tuning_table", "curve_hz", "track_hz", "icp_a", "filter"])
+def test_design_track_when_the_varactor_is_not_measured():
+    case = measured_case()
+    del case["track_hz"]
+    params = fit.fit(case)
+    assert params["track"]["relative"] == [-0.015, 0.0, 0.015]
+    assert "track" in params["design_values"]
+    assert "track" not in fit.fit(measured_case())["design_values"]
+
+
+@pytest.mark.parametrize("key", ["tuning_table", "curve_hz", "kvco_hz_per_v", "trim", "icp_a", "offset_s", "filter"])
 def test_missing_figure_fails(key):
     case = measured_case()
     del case[key]
@@ -93,6 +112,8 @@ def test_missing_figure_fails(key):
     lambda case: case["tuning_table"][3].reverse(),
     lambda case: case["curve_hz"].__setitem__("0.7", 7.9e9),
     lambda case: case["curve_hz"].pop("0.6"),
+    lambda case: case["curve_hz"].pop("0.9"),
+    lambda case: case.__setitem__("curve_band", 32),
     lambda case: case["track_hz"].__setitem__("1.0", 7.0e9),
     lambda case: case.__setitem__("icp_a", "260u"),
     lambda case: case.__setitem__("trim", [[3, 0.2]]),
