@@ -4,52 +4,11 @@ The oscillator holds the divided phase ahead of the reference (model/oscillator.
 step at tens of picoseconds. The detector, pump, filter, comparators and track integrator are
 behavioural sources at the levels and currents of their transistor cells, and the controller is the
 compiled RTL running in Icarus.
-
-Parameter set (a dict; `fit.py` builds it from transistor figures):
-
-| key | meaning |
-|---|---|
-| source | where the values came from (text) |
-| fref_hz, ndiv | reference frequency and divide ratio |
-| vdd | supply, V |
-| band_hz | 32 line frequencies, one a band code, where the tuning shape is zero |
-| span_hz | 32 band spans, line frequency from the first to the last shape knot |
-| shape | knots_v, values and slopes_per_v of the shared tuning shape (share of the span) |
-| track | knots_v and relative frequency shift at three vtrack points |
-| kvco_hz_per_v | local Kvco at band 16 by vctrl, {"0.5": ..., "0.6": ..., "0.7": ...} |
-| icp_a | pump current at code 3, mean of up and down |
-| offset_s | static offset of detector and pump, fb edge minus reference edge in lock |
-| filter | r1_ohm, c1_f, c2_f |
-| amplitude | tail_codes and centre_v (centre amplitude at band 16), band_slope (share a code) |
-| detector_threshold_v | amplitude detector threshold, differential peak |
-| monitor_v | low, track_low, mid, track_high, high comparator levels on vctrl |
-| track_ends_v | end_low and end_high levels on vtrack |
-| track_current_a, track_cap_f | track integrator current and hold capacitor |
-| precharge_v | precharge level of vctrl and vtrack |
-| bg_ok_s | time at which the references report settled |
-| fb_rise_s | 10 to 90% rise time of the divided clock |
-
-Scenario hooks (a dict, every key optional):
-
-| key | effect |
-|---|---|
-| target_hz | loop target (line frequency); the tuning table is scaled by 8 GHz over it |
-| shift | relative shift of the whole tuning table |
-| drift | list of (time, relative shift) points added to the table, a line drift ramp |
-| amp_low_from | amp_ok forced low from this time |
-| slip | dict(time, fb_phase, cycles): one divided cycle dropped (-1) or added (+1) at the first time after `time` where the divided clock is at `fb_phase` (0 to 1, 0 at its rising edge) |
-| vtrack_force | dict(time, level_v): vtrack pulled to a level from a time |
-| ref_step | dict(time, seconds, cycles): the reference moves later by `seconds` in the cycle after `time`, for good or for `cycles` edges |
-| start | dict of starting node values: vctrl, vtrack, phase (cycles) |
-| codes | dict(band, tail, icp): no controller, these codes held with the loop closed (for a run that
-starts in lock, as the transistor settling run does) |
+The parameter set and the scenario hooks are described in model/README.md.
 """
 
-import copy
 import math
-import os
 import pathlib
-import subprocess
 import time as clock
 
 import numpy as np
