@@ -101,3 +101,17 @@ def worst_end(kvco_by_end, icp, r1, c1, c2, n=N):
     margin_end = min(ends, key=lambda vctrl: ends[vctrl]["pm_deg"])
     return dict(bw_mhz=ends[bandwidth_end]["bw_mhz"], bw_vctrl=bandwidth_end,
                 pm_deg=ends[margin_end]["pm_deg"], pm_vctrl=margin_end, ends=ends)
+
+
+def step_response(times, step, kvco_hz_per_v=KVCO, icp=ICP, r1=R1, c1=C1, c2=C2, n=N):
+    """fb minus reference (s) after the reference moves later by step (s) at time zero, from the
+    continuous loop: E(s) = -step s (1 + s tp) / (s^2 (1 + s tp) + K (1 + s tz))."""
+    total = c1 + c2
+    zero, pole = r1 * c1, r1 * c1 * c2 / total
+    gain = icp * kvco_hz_per_v / (n * total)
+    denominator = np.array([pole, 1.0, gain * zero, gain])
+    numerator = -np.array([pole, 1.0, 0.0])
+    poles = np.roots(denominator)
+    residues = [np.polyval(numerator, p) / np.polyval(np.polyder(denominator), p) for p in poles]
+    times = np.asarray(times, dtype=float)
+    return step * np.real(sum(r * np.exp(p * times) for r, p in zip(residues, poles)))

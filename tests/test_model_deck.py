@@ -6,6 +6,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -100,3 +101,23 @@ def test_deck_hooks(params, oscillator, tmp_path):
     assert "6.000200000e-05" in step and "-0.015" in step
     with pytest.raises(behavioural.ModelError):
         behavioural.deck(params, dict(slip=dict(time=1e-6, cycles=2)), controller=controller, oscillator=oscillator)
+
+
+def test_closed_loop_step_matches_the_linear_loop(oscillator, tmp_path):
+    import loop
+    import model_figures
+
+    values = dict(r1_ohm=14.1e3, c1_f=20.6e-12, c2_f=1.6e-12)
+    params = fit.local(8.0e9, 0.6, 120e6, 260e-6, 0.0, values, 1.2, 46e-12)
+    first_moved = 0.4e-6
+    scenario = dict(codes=dict(band=16, tail=14, icp=3), start=dict(phase=0.0),
+                    ref_step=dict(time=first_moved - 2e-9, seconds=60e-12))
+    result = behavioural.run(params, scenario, folder=tmp_path, name="step", stop=1.6e-6, output_step=0.5e-9,
+                             oscillator=oscillator)
+    times, error = model_figures.response_by_cycle(result["t"], result["phase_error_s"], first_moved, 250e6)
+    after = times >= 0
+    linear = loop.step_response(times[after], 60e-12, kvco_hz_per_v=120e6, icp=260e-6, r1=14.1e3, c1=20.6e-12,
+                                c2=1.6e-12)
+    # the sampled loop trails the continuous one by a few percent of the step
+    assert np.max(np.abs(error[after] - error[times < 0].mean() - linear)) < 0.08 * 60e-12
+    assert error[after][0] == pytest.approx(-60e-12, abs=3e-12)

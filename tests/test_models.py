@@ -127,3 +127,39 @@ def test_bad_values_are_rejected(name, value):
     values[name] = value
     with pytest.raises(ValueError):
         loop.figures(**values)
+
+
+# Phase-step response of the continuous loop
+
+def test_step_response_starts_at_the_step_and_settles():
+    result = loop.step_response([0.0, 20e-6], 60e-12)
+    assert result[0] == pytest.approx(-60e-12, rel=1e-6)
+    assert abs(result[1]) < 1e-15
+
+
+def test_step_response_area_is_zero():
+    # a type-2 loop leaves no phase error and pays back the step's integral: the area of E is the
+    # final value of E(s)/s = -step (1 + s tp) / (s^2 (1 + s tp) + K (1 + s tz)) at s = 0, times zero
+    times = np.linspace(0, 20e-6, 200001)
+    error = loop.step_response(times, 60e-12)
+    assert np.trapezoid(error, times) == pytest.approx(0, abs=1e-19)
+
+
+def test_step_response_is_second_order_without_c2():
+    # with C2 gone: wn^2 = K = Icp Kvco / (N C1), 2 zeta wn = K R1 C1, and
+    # E(t) = -step exp(-zeta wn t) (cos wd t - zeta / sqrt(1 - zeta^2) sin wd t)
+    icp, r1, c1, kvco = 100e-6, 10e3, 20e-12, 100e6
+    wn = math.sqrt(icp * kvco / (32 * c1))
+    zeta = icp * kvco / (32 * c1) * r1 * c1 / (2 * wn)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    for t in (50e-9, 200e-9, 600e-9):
+        expected = -60e-12 * math.exp(-zeta * wn * t) * (math.cos(wd * t) - zeta / math.sqrt(1 - zeta ** 2)
+                                                         * math.sin(wd * t))
+        got = loop.step_response(t, 60e-12, kvco_hz_per_v=kvco, icp=icp, r1=r1, c1=c1, c2=1e-20)
+        assert got == pytest.approx(expected, rel=1e-3, abs=1e-16)
+
+
+def test_step_response_follows_the_step_sign():
+    times = np.array([10e-9, 100e-9, 300e-9])
+    assert loop.step_response(times, -60e-12) == pytest.approx(-loop.step_response(times, 60e-12))
+    assert loop.step_response(times, 30e-12) == pytest.approx(0.5 * loop.step_response(times, 60e-12))
