@@ -47,15 +47,17 @@ COMPARATOR_DELAY = 1e-9
 COSIM_DELAY = 50e-12
 DAC_EDGE = 50e-12
 
-SIGNALS = ["vctrl", "vtrack", "phase", "refshift", "amp"] + [name for name in LOGIC_OUTPUTS
-                                                               if not name.startswith("rdata")]
+SIGNALS = ["vctrl", "vtrack", "phase", "refshift", "amp"] + LOGIC_OUTPUTS
+
+# Register address read back by default: the controller's status register
+READ_ADDRESS = 7
 
 
 START_TOLERANCE = 0.05
 
-# With reltol 1e-3 the detector's mean current scatters by about 2 ps worth of charge near zero
-# error; 1e-4 brings it within about 0.5 ps.
-OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7"
+# reltol 1e-3 with a 200 ps step holds the locked phase error within 0.05 ps of a run at 1e-4 and
+# 100 ps (cold start at tt), at a fifth of the time points.
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 
 class ModelError(RuntimeError):
@@ -247,15 +249,16 @@ def held_codes(codes):
     levels = {f"{name}{k}": codes[name] >> k & 1 for name, width in (("tail", 5), ("band", 5), ("icp", 3))
               for k in range(width)}
     levels.update(precharge=0, loop_enable=1, track_up=0, track_dn=0, track_preset=1, lock=0, fault=0, amp_low=0)
+    levels.update({f"rdata{k}": 0 for k in range(8)})
     return [f"V{name} {name} 0 {level}" for name, level in levels.items()]
 
 
-def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, controller=None, oscillator=None):
+def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, controller=None, oscillator=None):
     """The model deck as text."""
     check(params)
     scenario = dict(scenario or {})
     unknown = set(scenario) - {"target_hz", "shift", "drift", "amp_low_from", "slip", "vtrack_force",
-                               "ref_step", "start", "codes"}
+                               "ref_step", "start", "codes", "addr"}
     if unknown:
         raise ModelError("unknown scenario hooks: " + ", ".join(sorted(unknown)))
     controller = pathlib.Path(controller or CONTROLLER).resolve()
@@ -374,6 +377,10 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
     digital_in = {"ref": "ref_d", "clk": "clk_d", "fb": "fb_d"}
     digital_in.update({name: f"{name}_d" for name in ("rst_n", "low", "track_low", "mid", "track_high", "high",
                                                        "end_low", "end_high", "amp_ok", "bg_ok")})
+    address = int(scenario.get("addr", READ_ADDRESS))
+    if not 0 <= address < 16:
+        raise ModelError("addr must be a 4-bit register address")
+    digital_in.update({f"addr{k}": "one_d" for k in range(4) if address >> k & 1})
     inputs = [digital_in.get(name, "zero_d") for name in LOGIC_INPUTS]
     outputs = [f"{name}_d" for name in LOGIC_OUTPUTS]
     if codes:
@@ -392,13 +399,14 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
             f"fall_delay={COMPARATOR_DELAY:.3g})",
             "Azero zero_d logic_zero",
             ".model logic_zero d_pulldown",
+            "Aone one_d logic_one",
+            ".model logic_one d_pullup",
         ]
         # d_cosim hands the first node of a port list to the vector's top bit, so both lists run from the top
         lines += [
             f"Acontroller [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] controller",
             f'.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay={COSIM_DELAY:.3g}',
-            f"Aoutputs [{' '.join(o for o in outputs if not o.startswith('rdata'))}] "
-            f"[{' '.join(o[:-2] for o in outputs if not o.startswith('rdata'))}] logic_dac",
+            f"Aoutputs [{' '.join(outputs)}] [{' '.join(o[:-2] for o in outputs)}] logic_dac",
             f".model logic_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={DAC_EDGE:.3g} t_fall={DAC_EDGE:.3g})",
         ]
 
@@ -422,7 +430,7 @@ def deck(params, scenario=None, stop=20e-6, step=100e-12, output_step=1e-9, cont
     return "\n".join(lines) + "\n"
 
 
-def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=100e-12, output_step=1e-9,
+def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=200e-12, output_step=1e-9,
         controller=None, oscillator=None, timeout=None):
     """Run the model; return a dict of waveforms (t, vctrl, vtrack, codes, logic outputs, phase_error_s)."""
     import ngspice
@@ -435,7 +443,7 @@ def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=100e-
     elapsed = clock.time() - started
     t, v = ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", SIGNALS)
     result = dict(t=t, seconds=elapsed, **v)
-    for name_, width in (("tail", 5), ("band", 5), ("icp", 3)):
+    for name_, width in (("tail", 5), ("band", 5), ("icp", 3), ("rdata", 8)):
         result[name_] = sum(np.round(v[f"{name_}{k}"]).astype(int) << k for k in range(width))
     # fb minus reference: whole cycles kept for slip counts, and wrapped into one cycle
     result["cycles_behind"] = v["refshift"] - v["phase"]
