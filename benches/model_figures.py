@@ -23,9 +23,8 @@ STEP_DELAY = 1.5e-6
 STEP_RECORD = 1.2e-6
 STEP_SIZE = 60e-12
 COLD_START_STOP = 20e-6
-DRIFT = 0.002
-DRIFT_TIME = 100e-6
-DRIFT_DELAY = 1e-6
+DRIFT = 0.003
+DRIFT_TIME = 150e-6
 TRACK_RECOVERY = 80e-6
 BASELINE = 1e-6
 
@@ -62,13 +61,13 @@ def cold_start(params, folder, scenario=None, stop=COLD_START_STOP, name="cold_s
 
 
 def lock_us(params, folder):
-    """Cold start to lock (limit 15 us), printed with the codes the controller chose."""
+    """Cold start to lock (limit 15 us), printed with the codes the controller chose; returns the run."""
     result, time_us = cold_start(params, folder)
     last = -1
     note(f"cold start: lock at {time_us:.2f} us, tail {result['tail'][last]}, band {result['band'][last]}, "
          f"pump code {result['icp'][last]}, vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
     figure("lock_us", time_us)
-    return time_us, float(result["vctrl"][-1])
+    return result, time_us
 
 
 def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
@@ -154,15 +153,22 @@ def step_error_pct(model, transistor, step_s):
     return float(100 * np.max(np.abs(difference)))
 
 
-def tracking(params, folder, lock_time_us, lock_vctrl):
+def tracking(params, folder, cold):
     """Line drift in lock: phase error, slips, lock held, and whether vctrl left the window and came back.
 
-    The drift runs toward the window edge nearer the locked vctrl: a line that slows pushes vctrl up.
+    The drift and the way back take about 230 us, so the run starts locked instead of from a cold
+    start: the codes the controller chose in the cold start are held, vctrl sits at mid with vtrack
+    where the fitted tuning puts the line on target, and the controller's in-lock track rule drives
+    the track integrator. The drift runs at 0.2% in 100 us for 150 us, so that vctrl leaves the
+    window even where Kvco is high, and the line slows, which pushes vctrl up.
     """
-    start = lock_time_us * 1e-6 + DRIFT_DELAY
-    drift = -DRIFT if lock_vctrl >= 0.6 else DRIFT
-    note(f"tracking: line drift {drift * 100:+.2f}% over {DRIFT_TIME * 1e6:.0f} us from vctrl {lock_vctrl:.3f} V")
-    scenario = dict(drift=[(start, 0.0), (start + DRIFT_TIME, drift)])
+    state = locked_state(params, cold)
+    drift = -DRIFT
+    note(f"tracking: band {state['codes']['band']}, tail {state['codes']['tail']}, pump code {state['codes']['icp']}, "
+         f"vtrack {state['vtrack']:.3f} V, line drift {drift * 100:+.2f}% over {DRIFT_TIME * 1e6:.0f} us")
+    start = BASELINE
+    scenario = dict(codes=state["codes"], track_rule=True, drift=[(start, 0.0), (start + DRIFT_TIME, drift)],
+                    start=dict(vctrl=state["vctrl"], n1=state["n1"], vtrack=state["vtrack"], phase=state["phase"]))
     stop = start + DRIFT_TIME + TRACK_RECOVERY
     result = behavioural.run(params, scenario, folder=folder, name="tracking", stop=stop, output_step=2e-9)
     note(f"tracking: {result['seconds']:.0f} s for {stop * 1e6:.0f} us")
@@ -175,6 +181,42 @@ def tracking(params, folder, lock_time_us, lock_vctrl):
     figure("track_lock_held", int(summary["lock_held"]))
     figure("track_left_window", int(summary["left"]))
     return summary
+
+
+def locked_state(params, cold):
+    """A locked start for a long run: the codes the cold start's controller chose, vctrl at mid, and
+    the vtrack that puts the line on target there by the fitted tuning."""
+    if cold["lock"][-1] < 0.5:
+        raise behavioural.ModelError("the cold start was not locked at its end")
+    codes = dict(tail=int(cold["tail"][-1]), band=int(cold["band"][-1]), icp=int(cold["icp"][-1]))
+    mid = params["monitor_v"]["mid"]
+    needed = params["fref_hz"] * params["ndiv"] / line_frequency(params, codes["band"], mid) - 1
+    knots, shift = params["track"]["knots_v"], params["track"]["relative"]
+    low, high = knots[0], knots[-1]
+    if not min(shift) <= needed <= max(shift):
+        raise behavioural.ModelError(f"no vtrack puts band {codes['band']} on target at {mid} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if np.polyval(np.polyfit(knots, shift, 2), middle) < needed:
+            low = middle
+        else:
+            high = middle
+    return dict(codes=codes, vctrl=mid, n1=mid, vtrack=0.5 * (low + high),
+                phase=-params["offset_s"] * params["fref_hz"])
+
+
+def line_frequency(params, band, vctrl):
+    """Line frequency of a band at vctrl by the fitted tuning, track varactor at its middle point."""
+    shape = params["shape"]
+    knots, values, slopes = shape["knots_v"], shape["values"], shape["slopes_per_v"]
+    if not knots[0] <= vctrl <= knots[-1]:
+        raise behavioural.ModelError(f"vctrl {vctrl} V is outside the tuning knots")
+    k = min(int(np.searchsorted(knots, vctrl, side="right")) - 1, len(knots) - 2)
+    h = knots[k + 1] - knots[k]
+    x = (vctrl - knots[k]) / h
+    value = ((2 * x ** 3 - 3 * x ** 2 + 1) * values[k] + (x ** 3 - 2 * x ** 2 + x) * h * slopes[k]
+             + (-2 * x ** 3 + 3 * x ** 2) * values[k + 1] + (x ** 3 - x ** 2) * h * slopes[k + 1])
+    return params["band_hz"][band] + params["span_hz"][band] * value
 
 
 def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
@@ -281,15 +323,20 @@ def blocks_rows(measured):
 def model_figures(params, folder=None):
     """lock_us and the tracking figures from one parameter set."""
     folder = pathlib.Path(folder or ngspice.workdir("model"))
-    time_us, vctrl = lock_us(params, folder)
-    tracking(params, folder, time_us, vctrl)
+    cold, _ = lock_us(params, folder)
+    tracking(params, folder, cold)
 
 
 def write_params(path):
     """Fit the run's corner from its transistor benches and write the set with a header."""
     corner = ngspice.corner()["name"]
     measured = measure_blocks()
-    params = fit.fit(measured, corner=corner)
+    try:
+        params = fit.fit(measured, corner=corner)
+    except fit.FitError:
+        # keep what the benches measured, so the failed fit can be read
+        pathlib.Path(path).write_text(json.dumps(dict(fit_failed=True, measured=measured), indent=1, default=float))
+        raise
     params["generated"] = (f"generated by make model-params (benches/model_figures.py --fit) from the transistor "
                            f"benches at corner {corner}; design values for: {', '.join(params['design_values'])}")
     params["source"] = f"transistor benches at {corner}"

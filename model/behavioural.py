@@ -41,13 +41,18 @@ FORCE_R = 1e3
 AMPLITUDE_LAG = 10e-9
 RESET_RELEASE = 20e-9
 
+# The held track rule's state settles in about 10 ns, far inside the controller's 16 ns clock
+TRACK_RULE_RATE = 1e8
+
 # Logic bridges
 BRIDGE_DELAY = 20e-12
 COMPARATOR_DELAY = 1e-9
-COSIM_DELAY = 50e-12
+# Icarus cannot run backwards: an output event inside a time step that ngspice then cuts back made
+# it report a time reversal, so the controller's outputs are delayed beyond the longest step.
+COSIM_DELAY = 500e-12
 DAC_EDGE = 50e-12
 
-SIGNALS = ["vctrl", "vtrack", "phase", "refshift", "amp"] + LOGIC_OUTPUTS
+SIGNALS = ["vctrl", "n1", "vtrack", "phase", "count", "refshift", "amp"] + LOGIC_OUTPUTS
 
 # Register address read back by default: the controller's status register
 READ_ADDRESS = 7
@@ -243,14 +248,31 @@ def start_values(params, scenario):
     return start
 
 
-def held_codes(codes):
-    """Logic outputs held at fixed levels in place of the controller: the given band, tail and pump
-    codes, loop enabled, precharge off, vtrack preset, lock and the status bits low."""
+def held_codes(codes, params, track_rule=False):
+    """The controller's outputs in lock, held in its place: the given band, tail and pump codes, loop
+    enabled, precharge off, lock high. Without the track rule vtrack is held at its preset; with it,
+    track_up and track_dn follow the controller's rule in lock (set when vctrl leaves 0.5 to 0.7 V,
+    cleared when it crosses mid, never past an end of vtrack)."""
     levels = {f"{name}{k}": codes[name] >> k & 1 for name, width in (("tail", 5), ("band", 5), ("icp", 3))
               for k in range(width)}
-    levels.update(precharge=0, loop_enable=1, track_up=0, track_dn=0, track_preset=1, lock=0, fault=0, amp_low=0)
+    levels.update(precharge=0, loop_enable=1, lock=1, fault=0, amp_low=0, track_preset=0 if track_rule else 1)
     levels.update({f"rdata{k}": 0 for k in range(8)})
-    return [f"V{name} {name} 0 {level}" for name, level in levels.items()]
+    if not track_rule:
+        levels.update(track_up=0, track_dn=0)
+    lines = [f"V{name} {name} 0 {level}" for name, level in levels.items()]
+    if track_rule:
+        rate = 1e-12 * TRACK_RULE_RATE
+        lines += [
+            "Ctrack_up_state track_up_state 0 1p",
+            "Ctrack_dn_state track_dn_state 0 1p",
+            f"Btrack_up_state 0 track_up_state I = {rate:.6g} * (u(v(track_high_a) - 0.5) * (1 - v(track_up_state))"
+            f" - u(0.5 - v(mid_a)) * v(track_up_state))",
+            f"Btrack_dn_state 0 track_dn_state I = {rate:.6g} * (u(0.5 - v(track_low_a)) * (1 - v(track_dn_state))"
+            f" - u(v(mid_a) - 0.5) * v(track_dn_state))",
+            "Btrack_up track_up 0 V = v(track_up_state) * (1 - v(end_high_a))",
+            "Btrack_dn track_dn 0 V = v(track_dn_state) * (1 - v(end_low_a))",
+        ]
+    return lines
 
 
 def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, controller=None, oscillator=None):
@@ -258,7 +280,7 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
     check(params)
     scenario = dict(scenario or {})
     unknown = set(scenario) - {"target_hz", "shift", "drift", "amp_low_from", "slip", "vtrack_force",
-                               "ref_step", "start", "codes", "addr"}
+                               "ref_step", "start", "codes", "track_rule", "addr"}
     if unknown:
         raise ModelError("unknown scenario hooks: " + ", ".join(sorted(unknown)))
     controller = pathlib.Path(controller or CONTROLLER).resolve()
@@ -384,7 +406,8 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
     inputs = [digital_in.get(name, "zero_d") for name in LOGIC_INPUTS]
     outputs = [f"{name}_d" for name in LOGIC_OUTPUTS]
     if codes:
-        lines += ["", "* codes held as the controller leaves them in lock, with the loop closed"] + held_codes(codes)
+        lines += ["", "* codes held as the controller leaves them in lock, with the loop closed"]
+        lines += held_codes(codes, params, scenario.get("track_rule", False))
     else:
         lines += [
             f"Vrst rst_n_a 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-9:.3e} 1)",
@@ -413,7 +436,7 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
     saved = " ".join(f"v({name})" for name in SIGNALS)
     lines += [
         "",
-        f".ic v(vctrl)={start['vctrl']:g} v(n1)={start['vctrl']:g} v(vtrack)={start['vtrack']:g} "
+        f".ic v(vctrl)={start['vctrl']:g} v(n1)={start.get('n1', start['vctrl']):g} v(vtrack)={start['vtrack']:g} "
         f"v(phase)={start['phase']:g} v(count)={start.get('count', 0):g} v(amp)=0",
         OPTIONS + " interp",
         f".save {saved}",

@@ -325,3 +325,24 @@ def test_transistor_response_reads_each_edge():
     assert errors[29] == pytest.approx(5e-12 - 60e-12 / math.e, abs=1e-14)
     with pytest.raises(measure.MeasurementError):
         model_figures.transistor_response(t, clock(t, reference), clock(t, reference + lag), 0.6, 300e-9)
+
+
+def test_line_frequency_and_locked_start():
+    params = fit.fit(measured_case())
+    assert model_figures.line_frequency(params, 16, 0.6) == pytest.approx(8.0e9, rel=1e-12)
+    assert model_figures.line_frequency(params, 16, 0.7) == pytest.approx(8.012e9, rel=1e-12)
+    assert model_figures.line_frequency(params, 20, 0.6) == pytest.approx(8.0e9 * 0.986, rel=1e-12)
+    cold = dict(lock=np.ones(3), tail=np.full(3, 13), band=np.full(3, 17), icp=np.full(3, 3))
+    # band 17 sits 0.35% low at mid vctrl, so vtrack must add 0.35%: on the parabola through
+    # -1.5%, 0 and +1.6% at 0.2, 0.6 and 1.0 V that is about 0.6 + 0.4 * 0.35 / 1.55 V
+    state = model_figures.locked_state(params, cold)
+    assert state["codes"] == dict(tail=13, band=17, icp=3)
+    assert state["vctrl"] == 0.6
+    target = 8e9 / (8e9 * (1 - 0.0035)) - 1
+    shift = np.polyval(np.polyfit([0.2, 0.6, 1.0], [-0.015, 0.0, 0.016], 2), state["vtrack"])
+    assert shift == pytest.approx(target, rel=1e-9)
+    assert 0.68 < state["vtrack"] < 0.7
+    with pytest.raises(Exception):
+        model_figures.locked_state(params, dict(cold, band=np.full(3, 31)))
+    with pytest.raises(Exception):
+        model_figures.locked_state(params, dict(cold, lock=np.zeros(3)))
