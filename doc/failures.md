@@ -233,3 +233,14 @@ settles to the nearest whole number, and the lock offset reads 3.9 ps.
 so the first stored row is one step in, by which time the precharge has moved vctrl by 0.26 V. The
 check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
 are held) against the requested values.
+
+**Icarus reported a time reversal.** With a 200 ps step, ngspice cut back a few time steps that held
+an output event of the controller, and Icarus, which cannot run backwards, reported a time reversal
+four to six times a cold start (tt, fitted values). Fix: the controller's outputs are delayed by
+500 ps, beyond the longest step.
+
+**The tracking run never left the window.** Started where the cold start ended, vctrl sat at 0.701 V
+with track_up already set, so the tracking ran from the first nanosecond and the drift never pushed
+vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vctrl by only 0.09 V,
+because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
+vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).

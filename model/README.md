@@ -77,7 +77,13 @@ result = behavioural.run(params, dict(drift=[(14e-6, 0.0), (114e-6, -0.002)]),
 ## Figures
 
 `benches/model_figures.py` prints the model's rows: `bw_mhz` and `pm_deg` from `loop.py` at the worse
-end of 0.5 to 0.7 V, `lock_us` from a cold start, and `track_error_ps`, `track_slips`,
-`track_lock_held` and `track_left_window` from a drift of 0.2% in 100 us after lock, run toward the
-window edge nearer the locked vctrl. `model_error_pct` compares the model's response to a moved
-reference edge, with the codes of the transistor settling run held, against that run.
+end of 0.5 to 0.7 V, `lock_us` from a cold start through the controller, and `track_error_ps`,
+`track_slips`, `track_lock_held` and `track_left_window` from a line drift at 0.2% in 100 us for
+150 us. The drift and the way back take about 230 us, so the tracking run starts locked: the codes
+the controller chose in the cold start are held, vctrl sits at mid with vtrack where the fitted
+tuning puts the line on target, and a copy of the controller's in-lock track rule (set when vctrl
+leaves 0.5 to 0.7 V, cleared when it crosses mid) drives the track integrator. `model_error_pct`
+compares the model's response to a moved reference edge, with the codes of the transistor settling
+run held, against that run.
+
+A 20 us cold start takes about 40 s of one core, and the tracking run about 2 minutes.
