@@ -174,12 +174,13 @@ def tracking(params, folder, cold):
     note(f"tracking: {result['seconds']:.0f} s for {stop * 1e6:.0f} us")
     summary = track_summary(result["t"], result["cycles_behind"] / params["fref_hz"], result["vctrl"], result["lock"],
                             result["track_up"], result["track_dn"], start, params["fref_hz"])
-    note("tracking: vctrl {low:.3f} to {high:.3f} V, left the window {left}, back at mid {back}, "
+    note("tracking: vctrl {low:.3f} to {high:.3f} V, left the window {left}, back inside it at the end {back}, "
          "track pulses up {up} down {down}".format(**summary))
     figure("track_error_ps", summary["error_ps"])
     figure("track_slips", summary["slips"])
     figure("track_lock_held", int(summary["lock_held"]))
     figure("track_left_window", int(summary["left"]))
+    figure("track_back", int(summary["back"]))
     return summary
 
 
@@ -231,8 +232,7 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
     cycles = np.round((error[after] - baseline) * fref)
     low, high = float(vctrl[after].min()), float(vctrl[after].max())
     left = low < LOCK_WINDOW_V[0] or high > LOCK_WINDOW_V[1]
-    exits = np.flatnonzero((vctrl[after] < LOCK_WINDOW_V[0]) | (vctrl[after] > LOCK_WINDOW_V[1]))
-    back = bool(exits.size) and bool(np.any(np.abs(vctrl[after][exits[-1]:] - 0.6) < 0.01))
+    back = left and LOCK_WINDOW_V[0] <= vctrl[-1] <= LOCK_WINDOW_V[1]
     return dict(error_ps=float(np.max(np.abs(error[after] - baseline)) * 1e12),
                 slips=int(np.count_nonzero(np.diff(cycles))),
                 lock_held=bool(np.all(lock[after] > 0.5)),

@@ -13,7 +13,7 @@ TRACK_KNOTS = (0.2, 0.6, 1.0)
 DESIGN = dict(
     monitor_v=dict(low=0.4, track_low=0.5, mid=0.6, track_high=0.7, high=0.8),
     track_ends_v=[0.25, 0.95],
-    track_current_a=6e-9,
+    track_current_a=4.2e-9,
     track_cap_f=10e-12,
     precharge_v=0.6,
     bg_ok_s=1.0e-6,

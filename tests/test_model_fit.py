@@ -258,6 +258,9 @@ def test_tracking_counts_a_slip_and_a_lost_lock():
     summary = model_figures.track_summary(t, error, vctrl, lock, up, down, start, 250e6)
     assert summary["slips"] == 1
     assert not summary["lock_held"]
+    assert summary["back"]
+    vctrl[-1] = 0.71
+    assert not model_figures.track_summary(t, error, vctrl, lock, up, down, start, 250e6)["back"]
     assert summary["error_ps"] > 3000
 
 

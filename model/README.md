@@ -42,7 +42,7 @@ adc_bridge adds up to a time step of jitter.
 | amplitude | tail_codes and centre_v of the trim trials at band 16, and band_slope (share a band code) |
 | detector_threshold_v | centre amplitude at which amp_ok rises |
 | monitor_v, track_ends_v | comparator levels on vctrl (low, track_low, mid, track_high, high) and on vtrack |
-| track_current_a, track_cap_f | track integrator current and hold capacitor |
+| track_current_a, track_cap_f | track integrator current and hold capacitor (4.2 nA and 10 pF in the track_integrator cell) |
 | precharge_v, bg_ok_s, fb_rise_s | precharge level, time at which the references report settled, fb rise time |
 
 `make model-params CORNER=tt` writes the set of one corner to `tests/cases/model_params_tt.json`,
