@@ -268,24 +268,27 @@ def local_kvco(curve):
     return result
 
 
-def measure_blocks(band=16):
+def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=None):
     """Transistor figures at the run's corner: trim, tuning table, one band's curve, pump and filter.
 
-    The track varactor, monitor, track integrator, bandgap and divider figures come from their own
-    benches when those exist; until then fit() takes their design values and lists them.
+    A bench that has already run the trim (osc.trim), the tuning (osc.tuning) or the spur deck passes
+    their results, and only the rest runs here. The track varactor's frequencies at vtrack 0.2, 0.6
+    and 1.0 V come in as track_hz where a bench measures them. The monitor, track integrator,
+    bandgap and divider figures come from their own benches when those exist; until then fit() takes
+    their design values and lists them.
     """
     import boomspine
     import osc
     import spur
 
     vdd = ngspice.corner()["vdd"]
-    trimmed = osc.trim()
+    trimmed = trimmed or osc.trim()
     amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
     note(f"trim: code {trimmed['tail_code']}, trials {amplitudes}")
     code = trimmed["tail_code"]
     threshold = detector_threshold(amplitudes, code)
 
-    tuning = osc.tuning(tail_code=code, workers=1)
+    tuning = tuning or osc.tuning(tail_code=code, workers=1)
     table = [(row["f_low_ghz"] * 1e9, row["f_high_ghz"] * 1e9) for row in tuning["table"]]
     band_amplitudes = [(row["band"], 0.5 * (row["amplitude_low_v"] + row["amplitude_high_v"]))
                        for row in tuning["table"]]
@@ -298,12 +301,15 @@ def measure_blocks(band=16):
 
     icp = boomspine.pump_current(PUMP_CODE)
     r1, c1, c2 = boomspine.filter_values()
-    offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12
+    offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12 if offset_s is None else offset_s
     note(f"pump {icp * 1e6:.1f} uA, offset {offset * 1e12:.2f} ps, filter {r1:.4g} ohm {c1:.4g} F {c2:.4g} F")
-    return dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in fit.SHAPE_KNOTS},
+    measured = dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in fit.SHAPE_KNOTS},
                 kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
                 icp_a=icp, offset_s=offset, filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
                 detector_threshold_v=threshold)
+    if track_hz:
+        measured["track_hz"] = track_hz
+    return measured
 
 
 def blocks_rows(measured):
