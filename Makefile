@@ -72,4 +72,8 @@ build/model/standin.vvp: model/controller_standin.sv
 model-params: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --fit tests/cases/model_params_$(CORNER).json
 
-.PHONY: model model-params
+# the model's rows at one corner, fitted to that corner's transistor benches
+model-figures: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --corner
+
+.PHONY: model model-params model-figures
