@@ -361,9 +361,9 @@ def main():
             write_params(sys.argv[2])
             return
         if len(sys.argv) == 2 and sys.argv[1] == "--corner":
-            params = fit.fit(measure_blocks(), corner=ngspice.corner()["name"])
-            note(f"design values for: {', '.join(params['design_values'])}")
-        elif len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
+            blocks_rows(measure_blocks())
+            return
+        if len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
             params = json.loads(pathlib.Path(sys.argv[1]).read_text())
         else:
             raise SystemExit(usage)

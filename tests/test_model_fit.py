@@ -349,3 +349,15 @@ def test_line_frequency_and_locked_start():
         model_figures.locked_state(params, dict(cold, band=np.full(3, 31)))
     with pytest.raises(Exception):
         model_figures.locked_state(params, dict(cold, lock=np.zeros(3)))
+
+
+@pytest.mark.parametrize("content", [None, "{not json", json.dumps({"fref_hz": 250e6})])
+def test_entry_point_fails_on_a_bad_parameter_file(tmp_path, content):
+    import subprocess
+    path = tmp_path / "params.json"
+    if content is not None:
+        path.write_text(content)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), str(path)],
+                          capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert "lock_us" not in done.stdout
