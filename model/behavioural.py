@@ -4,6 +4,7 @@ The oscillator holds the divided phase ahead of the reference (model/oscillator.
 step at tens of picoseconds. The detector, pump, filter, comparators and track integrator are
 behavioural sources at the levels and currents of their transistor cells, and the controller is the
 compiled RTL running in Icarus.
+
 The parameter set and the scenario hooks are described in model/README.md.
 """
 
@@ -56,7 +57,6 @@ SIGNALS = ["vctrl", "n1", "vtrack", "phase", "count", "refshift", "amp"] + LOGIC
 
 # Register address read back by default: the controller's status register
 READ_ADDRESS = 7
-
 
 START_TOLERANCE = 0.05
 
