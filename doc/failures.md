@@ -244,3 +244,11 @@ with track_up already set, so the tracking ran from the first nanosecond and the
 vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vctrl by only 0.09 V,
 because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
 vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).
+
+**The band search faults at the fast corner (open).** With the fast corner's fitted values the search
+ran 16, 24, 20, 18, 19 and then kept 20, but vctrl was still climbing from the low rail at the end of
+the 0.8 us trial, so the controller classed both last codes outside the lock window, set the band
+fault and never locked (model cold start, fast). vctrl later settled at 0.742 V in band 20 with the
+loop locked. The single-device varactor gives 25 MHz/V at 0.5 V at fast, so the loop acquires slowly
+from the rail, and neighbouring bands do not reach mid. The split varactor's flat Kvco is the planned
+fix. Not fixed yet.
