@@ -470,9 +470,14 @@ def run(params, scenario=None, folder=None, name="model", stop=20e-6, step=200e-
         result[name_] = sum(np.round(v[f"{name_}{k}"]).astype(int) << k for k in range(width))
     # fb minus reference: whole cycles kept for slip counts, and wrapped into one cycle
     result["cycles_behind"] = v["refshift"] - v["phase"]
-    result["phase_error_s"] = (np.mod(result["cycles_behind"] + 0.5, 1.0) - 0.5) / params["fref_hz"]
+    result["phase_error_s"] = wrapped_error(result["cycles_behind"], params["fref_hz"])
     check_start(result, params, scenario or {})
     return result
+
+
+def wrapped_error(cycles_behind, fref):
+    """fb minus reference in seconds, from the cycles fb lags, wrapped into half a cycle either way."""
+    return (np.mod(np.asarray(cycles_behind, dtype=float) + 0.5, 1.0) - 0.5) / fref
 
 
 def check_start(result, params, scenario):

@@ -121,3 +121,10 @@ def test_closed_loop_step_matches_the_linear_loop(oscillator, tmp_path):
     # the sampled loop trails the continuous one by a few percent of the step
     assert np.max(np.abs(error[after] - error[times < 0].mean() - linear)) < 0.08 * 60e-12
     assert error[after][0] == pytest.approx(-60e-12, abs=3e-12)
+
+
+def test_wrapped_error():
+    # fb 0.01 cycle late is +40 ps at 250 MHz; whole slips drop out; 0.6 cycle late reads 0.4 early
+    cycles = np.array([0.01, -0.01, 3.01, -2.99, 0.6, -0.6])
+    expected = np.array([40e-12, -40e-12, 40e-12, 40e-12, -1.6e-9, 1.6e-9])
+    assert behavioural.wrapped_error(cycles, 250e6) == pytest.approx(expected, abs=1e-18)
