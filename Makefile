@@ -63,11 +63,6 @@ build/model/controller.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s controller_cosim -o $@ $^
 
-# wiring check only: the stand-in controller never gives a committed figure
-build/model/standin.vvp: model/controller_standin.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
-
 # each corner's fitted parameter set, for the logic testbench
 model-params: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --fit tests/cases/model_params_$(CORNER).json
