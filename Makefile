@@ -49,7 +49,7 @@ clean:
 .PHONY: all netlists loop blocks line test clean rtl logic
 
 # behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
-MODEL_PARTS := build/model/oscillator.osdi $(if $(wildcard rtl/controller_cosim.sv),build/model/controller.vvp)
+MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp
 
 all: model
 
