@@ -328,3 +328,62 @@ with a period of 100 to 160 ns around -17 ps, and the last ten cycles read 20.9 
 settles in about 50 ns, close to the loop's own time constant, and the static offset grows as Icp
 falls. Not fixed yet.
 
+
+## Controller
+
+**Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
+as a top, so with the d_cosim wrapper in rtl/ it kept only `controller_cosim` and `synth -top
+controller` stopped. Fix: the wrapper sits inside `ifndef SYNTHESIS`, which read_slang defines.
+
+**d_cosim saw the vectors reversed.** With the d_cosim port lists written bit 0 first, the controller
+read garbage and never left reset (cosim smoke deck, no corner). Cause: ivlng hands the first node of
+a list to the top bit of the vector. Fix: the deck lists both vectors from the top bit down.
+
+**The trim tested code 30 twice.** With amp_ok first high at code 31, the trim went on to test code
+30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
+case cold_start_top_trim). Fix: no code-below trial after code 31.
+
+## Model
+
+**The latch detector had a dead zone near zero error.** The first behavioural detector set its up and
+down latches from edge strobes and cleared both with a reset latch. The reset fired while the later
+strobe was still on, so the later latch was cut short and then partly set again. Held at a fixed
+edge spacing, the mean pump current read 0.6 of Icp times the error near zero and about 20 ps short
+beyond the strobe width (detector deck, vctrl held, design values). Fix: the reset waited for both
+strobes to end, and the latches were made bistable.
+
+**The latch detector was too slow for the long runs.** Its stiff latches cost 270 to 300 time points
+a reference cycle, and a 16 us cold start took 359 s of wall time on a loaded machine, so the
+tracking run would have taken about an hour a corner. Fix: the detector state is now the difference
+of two smooth edge counts, one a function of each phase, less a count node that forgets counts beyond
+one. Its mean pump current follows the edge spacing within 0.02 ps from -200 to +20 ps, and the same
+cold start takes 94 s.
+
+**The count node kept a fraction after a slip.** An edge that arrived while the detector state was
+already past one left its fraction in the count node, so the loop locked 26.4 ps early against the
+3.9 ps offset it was given (cold start with the controller, design values). Fix: the count also
+settles to the nearest whole number, and the lock offset reads 3.9 ps.
+
+**The start check could not read time zero.** The model writes its waveforms on a fixed output step,
+so the first stored row is one step in, by which time the precharge has moved vctrl by 0.26 V. The
+check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
+are held) against the requested values.
+
+**Icarus reported a time reversal.** With a 200 ps step, ngspice cut back a few time steps that held
+an output event of the controller, and Icarus, which cannot run backwards, reported a time reversal
+four to six times a cold start (tt, fitted values). Fix: the controller's outputs are delayed by
+500 ps, beyond the longest step.
+
+**The tracking run never left the window.** Started where the cold start ended, vctrl sat at 0.701 V
+with track_up already set, so the tracking ran from the first nanosecond and the drift never pushed
+vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vctrl by only 0.09 V,
+because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
+vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).
+
+**The band search faults at the fast corner (open).** With the fast corner's fitted values the search
+ran 16, 24, 20, 18, 19 and then kept 20, but vctrl was still climbing from the low rail at the end of
+the 0.8 us trial, so the controller classed both last codes outside the lock window, set the band
+fault and never locked (model cold start, fast). vctrl later settled at 0.742 V in band 20 with the
+loop locked. The single-device varactor gives 25 MHz/V at 0.5 V at fast, so the loop acquires slowly
+from the rail, and neighbouring bands do not reach mid. The split varactor's flat Kvco is the planned
+fix. Not fixed yet.
