@@ -364,9 +364,10 @@ def pump_current(code):
 # Blocks bench
 
 def blocks():
+    import model_figures
     import spur
-    sys.path.insert(0, str(ngspice.ROOT / "model"))
-    import loop as loop_model
+
+    started = time.time()
 
     # trim at band 16 on the amplitude detector, upward from code 0
     first = osc.first_trial_peak()
@@ -382,6 +383,7 @@ def blocks():
     figure("tail_code", code)
     figure("amp_mid_mv", trimmed["amp_mid_mv"])
     figure("tap_ratio", trimmed["tap_ratio"])
+    note(f"trim: {time.time() - started:.0f} s")
 
     # tuning, start margin and the second mode
     tuning = osc.tuning(tail_code=code)
@@ -392,19 +394,21 @@ def blocks():
     figure("kvco_mhz_per_v", kvco / 1e6)
     for row in tuning["table"]:
         note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
-    figure("start_gain", osc.start_margin(tail_code=code)["start_gain"])
+    margin = osc.start_margin(tail_code=code)
+    figure("start_gain", margin["start_gain"])
+    figure("start_fraction", margin["start_fraction"])
+    note(f"start margin at tail code {margin['margin_code']}, {margin['tail_ma']:.3f} mA")
     modes = osc.mode2_start()
     figure("mode2_wins", modes["mode2_wins"])
     figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
+    note(f"tuning, margin and modes: {time.time() - started:.0f} s")
 
-    # detector, pump and filter with the measured gain, and the loop at that operating point
-    icp = icp_code(kvco)
-    figure("icp_code", icp)
-    figure("spur_dbc", spur.spur(kvco, code=icp)["spur_dbc"])
-    r1, c1, c2 = filter_values()
-    loop_figures = loop_model.figures(kvco, icp=pump_current(icp), r1=r1, c1=c1, c2=c2)
-    figure("bw_mhz", loop_figures["bw_mhz"])
-    figure("pm_deg", loop_figures["pm_deg"])
+    # detector, pump and filter at the controller's pump code, then the model's rows from this run's figures
+    spur_run = spur.spur(kvco, code=PUMP_CODE)
+    figure("spur_dbc", spur_run["spur_dbc"])
+    model_figures.blocks_rows(model_figures.measure_blocks(
+        trimmed=trimmed, tuning=tuning, offset_s=spur_run["offset_ps"] * 1e-12))
+    note(f"blocks: {time.time() - started:.0f} s")
 
 
 def main():

@@ -23,10 +23,6 @@ TRIM_CODE_FIRST = 16
 AMPLITUDE_TARGET = 0.35
 OXIDE_LIMIT = 1.5
 
-# Stand-ins for the tap buffer, divider and detector inputs, differential, where those cells are missing
-TAP_CIN = 21.6e-15
-CENTRE_CIN = 20e-15
-
 # Loads behind the real cells: a lane (10 ohm and 10 fF of wire, 30 fF of input) and the divider's next stage
 LANE_WIRE = 10e-15
 LANE_LOAD = 30e-15
@@ -74,38 +70,35 @@ def _levels(value, bits, prefix, vdd):
 def _tail_lines(code, vdd, scale=None):
     """Bandgap and bias cells with the tail code, feeding the segments unless SCALE sets their currents.
 
-    Where the cells are missing, or SCALE is given (0.8 of a code is not a code), each segment gets
-    its current from a source, and the bias outputs end in diodes like their receivers.
+    With SCALE the bias outputs end in diodes like their receivers and each segment gets SCALE of
+    the code's nominal current from a source; the start margin uses it only to turn the tails off.
     """
-    lines, source = [], "ideal"
-    if _has_cell("bias") and _has_cell("bandgap"):
-        tails = " ".join(f"tail{b}" for b in reversed(range(5)))
-        itails = " ".join(f"bias_out{k}" for k in reversed(range(CELLS)))
-        lines += ["Xbandgap iref bandgap_ok vdd 0 bandgap",
-                  f"Xbias iref {tails} {itails} icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv vdd 0 bias",
-                  "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"]
-        lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
-        if scale is None:
-            lines += [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
-            return lines, "bias"
-        lines += [f"Xbias_out{k}_load bias_out{k} bias_out{k} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
-                  for k in range(CELLS)]
-    weights = scale or [1.0] * CELLS
+    missing = [cell for cell in ("bias", "bandgap") if not _has_cell(cell)]
+    if missing:
+        raise ngspice.SimulationError("missing cell netlist: " + ", ".join(missing))
+    tails = " ".join(f"tail{b}" for b in reversed(range(5)))
+    itails = " ".join(f"bias_out{k}" for k in reversed(range(CELLS)))
+    lines = ["Xbandgap iref bandgap_ok vdd 0 bandgap",
+             f"Xbias iref {tails} {itails} icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv itrack vdd 0 bias",
+             "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2",
+             # itrack into the track integrator's input, two stacked diodes
+             "Xitrack_load itrack itrack itrack_mid 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
+             "Xitrack_load2 itrack_mid itrack_mid 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40"]
+    lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
+    if scale is None:
+        lines += [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
+        return lines, "bias"
+    lines += [f"Xbias_out{k}_load bias_out{k} bias_out{k} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
+              for k in range(CELLS)]
     current = tail_total(code) / CELLS / 4
-    return lines + [f"Itail{k} vdd itail{k} {current * weights[k]:.6g}" for k in range(CELLS)], source
+    return lines + [f"Itail{k} vdd itail{k} {current * scale[k]:.6g}" for k in range(CELLS)], "scaled"
 
 
 def _load_lines(bias_present):
-    """Tap buffers at 5, 7, 9 and 11, divider and detector at 8, or their input capacitance as stand-ins."""
-    cells = bias_present and all(_has_cell(c) for c in ("tap_buffer", "cml_divider", "amplitude_detector"))
-    if not cells:
-        lines = []
-        for node in TAP_NODES:
-            lines += [f"Xtap{node}p p{node} 0 cparasitic c={2 * TAP_CIN:.4g}",
-                      f"Xtap{node}n n{node} 0 cparasitic c={2 * TAP_CIN:.4g}"]
-        lines += [f"Xcentre_p p{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}",
-                  f"Xcentre_n n{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}"]
-        return lines, False
+    """Tap buffers at 5, 7, 9 and 11, divider and detector at 8."""
+    missing = [cell for cell in ("tap_buffer", "cml_divider", "amplitude_detector") if not _has_cell(cell)]
+    if missing or not bias_present:
+        raise ngspice.SimulationError("missing cell netlist: " + ", ".join(missing or ["bias"]))
     lines = []
     for lane, node in enumerate(TAP_NODES):
         lines.append(f"Xtap{node} p{node} n{node} lane{lane}_p lane{lane}_n ibuf{lane} vdd 0 tap_buffer")
@@ -142,11 +135,7 @@ def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_sc
     ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl " + " ".join(f"itail{k}" for k in range(CELLS))
              + " band0 band1 band2 band3 band4 vdd 0")
     tail, source = _tail_lines(tail_code, vdd, tail_scale)
-    bias_present = any(line.startswith("Xbias ") for line in tail)
-    loads, real_loads = _load_lines(bias_present)
-    if bias_present and not real_loads:
-        loads += [f"X{name}_load {name} {name} 0 0 sg13_lv_nmos w=10u l=0.13u ng=2"
-                  for name in ("ibuf3", "ibuf2", "ibuf1", "ibuf0", "idiv")]
+    loads, _ = _load_lines(True)
     lines = [ngspice.include("spice/swo.spice"),
              "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {SUPPLY_R}",
              f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
@@ -340,11 +329,6 @@ PEAK_PROBES = {
 }
 
 
-def threshold_detector(result):
-    """amp_ok from the simulated centre amplitude against the detector's threshold."""
-    return result["amplitude_v"] >= AMPLITUDE_TARGET
-
-
 def cell_detector(result):
     """amp_ok from the amplitude_detector cell's comparator inputs (peak detector above its replica).
 
@@ -437,11 +421,10 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
 def trim(detector=None, band=16):
     """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
 
-    The default is the amplitude_detector cell where it is present, else the simulated centre
-    amplitude against 350 mV.
+    The default is the amplitude_detector cell.
     """
     if detector is None:
-        detector = cell_detector if _has_cell("amplitude_detector") and _has_cell("bias") else threshold_detector
+        detector = cell_detector
     trials = {}
 
     def decide_at(code):
@@ -499,27 +482,33 @@ def _growth_rate(t, v, start, stop):
     return float(slope)
 
 
-def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
-    """Cell gain over total loss at FRACTION of the trimmed tail current, from two tiny-kick envelopes.
+def margin_code(code, fraction=0.8):
+    """Highest tail code whose nominal current is at most FRACTION of CODE's."""
+    if not 0 <= code < TAIL_CODES:
+        raise ValueError(f"tail code {code} out of range")
+    below = [c for c in range(TAIL_CODES) if tail_total(c) <= fraction * tail_total(code) + 1e-12]
+    if not below:
+        raise ValueError(f"no tail code at {fraction} of code {code}")
+    return max(below)
 
-    One run has the tails at FRACTION of the bias's current at TAIL_CODE and grows at rate
-    (gain - loss); the other has the tails off and decays at the loss rate alone. The gain over
-    the loss is then 1 + growth / decay. Both runs use per-segment currents set directly, since
-    0.8 of a code is not a code of the tail DAC.
+
+def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
+    """Cell gain over total loss at the tail code just below FRACTION of the trimmed current.
+
+    One run has the bias at that code and grows at rate (gain - loss); the other has the tails off
+    and decays at the loss rate alone. The gain over the loss is then 1 + growth / decay.
     """
     vdd = ngspice.corner()["vdd"]
     folder = ngspice.workdir("osc_margin")
     tail_code = trim()["tail_code"] if tail_code is None else tail_code
+    code = margin_code(tail_code, fraction)
     trimmed = trial(tail_code, band=band, vctrl=vctrl, name=f"margin_trim_t{tail_code:02d}")
-    per_segment = trimmed["tail_ma"] * 1e-3 / CELLS / 4
+    reduced = trial(code, band=band, vctrl=vctrl, name=f"margin_below_t{code:02d}")
     rates = {}
     # The passive line starts ten times higher, so the divider's own free-running pull stays small beside it.
-    for label, scale, charge, window in (("on", fraction, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME)),
-                                         ("off", 0.0, 10 * MARGIN_CHARGE, (0.3e-9, 1.4e-9))):
-        current = per_segment * scale
-        circuit, _ = _circuit(vctrl, band, tail_code, vdd, charge=charge, tail_scale=[1.0] * CELLS)
-        circuit = [line for line in circuit if not line.startswith("Itail")]
-        circuit += [f"Itail{k} vdd itail{k} {current:.6g}" for k in range(CELLS)]
+    for label, scale, charge, window in (("on", None, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME)),
+                                         ("off", [0.0] * CELLS, 10 * MARGIN_CHARGE, (0.3e-9, 1.4e-9))):
+        circuit, _ = _circuit(vctrl, band, code, vdd, charge=charge, tail_scale=scale)
         name = f"margin_{label}"
         control = [_tran(window[1]), f"wrdata {name}.txt v(p8,n8)"]
         ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
@@ -528,8 +517,10 @@ def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
     if rates["off"] >= 0:
         raise measure.MeasurementError("the line without gain does not decay")
     return dict(start_gain=1 + rates["on"] / -rates["off"], growth_per_ns=rates["on"] * 1e-9,
-                decay_per_ns=-rates["off"] * 1e-9, tail_ma=trimmed["tail_ma"] * fraction,
-                method="envelope growth of a tiny kick against the decay with the tails off")
+                decay_per_ns=-rates["off"] * 1e-9, margin_code=code, tail_ma=reduced["tail_ma"],
+                start_fraction=reduced["tail_ma"] / trimmed["tail_ma"],
+                method="envelope growth of a tiny kick through the bias at the margin code, "
+                       "against the decay with the tails off")
 
 
 MIXED_KICK = {5: 0.37, 7: -0.81, 9: 0.55, 11: 0.12}

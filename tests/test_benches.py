@@ -221,12 +221,34 @@ def test_trim_order_empty_range():
 
 # Detectors
 
-def test_threshold_detector():
-    assert osc.threshold_detector({"amplitude_v": 0.35})
-    assert osc.threshold_detector({"amplitude_v": 0.5})
-    assert not osc.threshold_detector({"amplitude_v": 0.349})
-    with pytest.raises(KeyError):
-        osc.threshold_detector({})
+@pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector"])
+def test_oscillator_deck_fails_without_a_cell(tmp_path, monkeypatch, missing):
+    cells = tmp_path / "build" / "cells"
+    cells.mkdir(parents=True)
+    for path in (ngspice.ROOT / "build" / "cells").glob("*.spice"):
+        if path.stem != missing:
+            (cells / path.name).write_text(path.read_text())
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    with pytest.raises(ngspice.SimulationError, match=missing):
+        osc._circuit(0.6, 16, 14, 1.2)
+
+
+@pytest.mark.parametrize("code, expected", [(14, 10), (31, 23), (16, 11), (0, None)])
+def test_margin_code_is_just_below_the_fraction(code, expected):
+    if expected is None:
+        with pytest.raises(ValueError):
+            osc.margin_code(code)
+        return
+    assert osc.margin_code(code) == expected
+    assert osc.tail_total(expected) <= 0.8 * osc.tail_total(code) < osc.tail_total(expected + 1)
+
+
+def test_margin_code_out_of_range():
+    with pytest.raises(ValueError):
+        osc.margin_code(32)
+    with pytest.raises(ValueError):
+        osc.margin_code(-1)
 
 
 def test_cell_detector():
