@@ -368,12 +368,16 @@ def blocks():
     import loop as loop_model
 
     # trim at band 16 on the amplitude detector, upward from code 0
-    first = osc.first_trial_peak()
-    figure("peak_code16_v", first["peak_device_v"])
-    trimmed = osc.trim()
-    note(f"trim: codes {trimmed['codes_tried']}, detector {trimmed['detector']}, "
-         f"centre {trimmed['amp_centre_mv']:.0f} mV, search peak {trimmed['peak_device_v_search']:.3f} V")
+    started = time.time()
+    trials = {}
+    trimmed = osc.trim(trials=trials)
+    note(f"trim: codes {trimmed['codes_tried']} (run {trimmed['codes_run']}), centre {trimmed['amp_centre_mv']:.0f} mV "
+         f"({'above' if trimmed['above_target'] else 'below'} the 350 mV target), "
+         f"search peak {trimmed['peak_device_v_search']:.3f} V, {time.time() - started:.0f} s")
     figure("peak_trim_v", trimmed["peak_device_v_search"])
+    started = time.time()
+    figure("peak_code16_v", osc.first_trial_peak(trials=trials)["peak_device_v"])
+    note(f"first trial of a successive approximation (code 16): {time.time() - started:.0f} s")
     if trimmed["tail_code"] is None:
         figure("amp_mid_mv", trimmed["amp_mid_mv"])
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
@@ -382,19 +386,42 @@ def blocks():
     figure("amp_mid_mv", trimmed["amp_mid_mv"])
     figure("tap_ratio", trimmed["tap_ratio"])
 
-    # tuning, start margin and the second mode
+    # tuning over the bank, Kvco and the track varactor
+    started = time.time()
     tuning = osc.tuning(tail_code=code)
     figure("fmin_ghz", tuning["fmin_ghz"])
     figure("fmax_ghz", tuning["fmax_ghz"])
     figure("overlap_pct", tuning["overlap_pct"])
-    kvco = tuning["kvco_mhz_per_v"] * 1e6
+    figure("step_ratio", tuning["step_ratio"])
+    kvco_table = tuning["kvco_hz_per_v"]
+    kvco = kvco_table[VCTRL_MID]
     figure("kvco_mhz_per_v", kvco / 1e6)
+    figure("kvco_low_mhz_per_v", kvco_table[0.5] / 1e6)
+    figure("kvco_high_mhz_per_v", kvco_table[0.7] / 1e6)
+    note(f"Kvco at band {tuning['kvco_band']}: " + ", ".join(f"{value / 1e6:.1f} MHz/V at {at} V"
+                                                            for at, value in kvco_table.items()))
+    track = tuning["f_track_ghz"]
+    figure("f_track_low_ghz", track[0.2])
+    figure("f_track_mid_ghz", track[0.6])
+    figure("f_track_high_ghz", track[1.0])
+    figure("track_span_pct", tuning["track_span_pct"])
+    note(f"track varactor: largest current out of the vtrack source {tuning['track_leakage_a'] * 1e9:.3g} nA")
     for row in tuning["table"]:
         note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
-    figure("start_gain", osc.start_margin(tail_code=code)["start_gain"])
+    note(f"tuning: {time.time() - started:.0f} s")
+
+    # start margin through the bias, and the second mode
+    started = time.time()
+    margin = osc.start_margin(code, trimmed["tail_ma"])
+    figure("start_gain", margin["start_gain"])
+    figure("start_fraction", margin["start_fraction"])
+    figure("gm_id", margin["gm_id"])
+    note(f"start margin at code {margin['start_code']}: {time.time() - started:.0f} s")
+    started = time.time()
     modes = osc.mode2_start()
     figure("mode2_wins", modes["mode2_wins"])
     figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
+    note(f"mode 2: {time.time() - started:.0f} s")
 
     # detector, pump and filter with the measured gain, and the loop at that operating point
     icp = icp_code(kvco)

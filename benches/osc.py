@@ -23,10 +23,6 @@ TRIM_CODE_FIRST = 16
 AMPLITUDE_TARGET = 0.35
 OXIDE_LIMIT = 1.5
 
-# Stand-ins for the tap buffer, divider and detector inputs, differential, where those cells are missing
-TAP_CIN = 21.6e-15
-CENTRE_CIN = 20e-15
-
 # Loads behind the real cells: a lane (10 ohm and 10 fF of wire, 30 fF of input) and the divider's next stage
 LANE_WIRE = 10e-15
 LANE_LOAD = 30e-15
@@ -35,77 +31,106 @@ DIVIDER_LOAD = 10e-15
 SUPPLY_R = 0.05
 VCTRL_R = 1e3
 VCTRL_MID = 0.6
+VTRACK_R = 10e3
+VTRACK_PRESET = 0.6
 
 # Time step: at least 50 a cycle up to 8.5 GHz, and 50 a cycle of mode 2 in its own runs
 STEP = 2.0e-12
+STEP_TRIAL = 2.4e-12
 STEP_MODE2 = 1.2e-12
 KICK_WIDTH = 5e-12
 KICK_CHARGE = 25e-15
 
-CELL_NETLISTS = ("swo_segment", "bias", "bandgap", "amplitude_detector", "tap_buffer", "cml_divider")
+CELL_NETLISTS = ("swo_segment", "swo_slice", "track_varactor", "bias", "bandgap", "amplitude_detector",
+                 "tap_buffer", "cml_divider")
+CELLS_DIR = ngspice.ROOT / "build" / "cells"
 
 
 # Deck pieces
 
-def _header():
-    """Corner models and only the cells these benches use, so a broken netlist elsewhere cannot stop them."""
-    lines = ngspice.header_lines()
-    if "SIGNOFF_HEADER" in os.environ:
-        return lines
-    return [line for line in lines
-            if not line.startswith(".include") or any(line.endswith(f"/{cell}.spice") for cell in CELL_NETLISTS)]
-
-
-def _has_cell(name):
+def _netlist_text(cell):
     if "SIGNOFF_NETLIST" in os.environ:
-        text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        return f".subckt {name} " in text.lower()
-    return (ngspice.ROOT / "build" / "cells" / f"{name}.spice").exists()
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    path = pathlib.Path(CELLS_DIR) / f"{cell}.spice"
+    if not path.exists():
+        raise ngspice.SimulationError(f"cell {cell} has no netlist ({path})")
+    return path.read_text()
+
+
+def subckt_ports(cell):
+    """Port names of CELL's .subckt line; a missing cell raises."""
+    text = _netlist_text(cell)
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise ngspice.SimulationError(f"cell {cell} is not in the netlist")
+
+
+def _header():
+    """Corner models and the cells these benches use; every one of them must be there."""
+    for cell in CELL_NETLISTS:
+        subckt_ports(cell)
+    models = [line for line in ngspice.header_lines() if not line.startswith(".include")]
+    if "SIGNOFF_NETLIST" in os.environ:
+        return models + [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return models + [f".include {pathlib.Path(CELLS_DIR) / f'{cell}.spice'}" for cell in CELL_NETLISTS]
 
 
 def tail_total(code):
     return TAIL_BASE + TAIL_STEP * code
 
 
+def start_code(trim_code, fraction=0.8):
+    """Highest tail code whose nominal current is at most FRACTION of the trimmed code's."""
+    if not 0 <= trim_code < TAIL_CODES:
+        raise ValueError(f"tail code {trim_code} out of range")
+    codes = [code for code in range(TAIL_CODES) if tail_total(code) <= fraction * tail_total(trim_code) + 1e-12]
+    if not codes:
+        raise ValueError(f"no tail code lies below {fraction} of code {trim_code}")
+    return codes[-1]
+
+
 def _levels(value, bits, prefix, vdd):
     return {f"{prefix}{b}": (vdd if value >> b & 1 else 0.0) for b in range(bits)}
 
 
-def _tail_lines(code, vdd, scale=None):
-    """Bandgap and bias cells with the tail code, feeding the segments unless SCALE sets their currents.
+def _bias_node(port):
+    """Deck node for a port of the bias cell, by its name."""
+    name = port.lower()
+    for bus, node in (("itail", "bias_out"), ("tail", "tail"), ("ibuf", "ibuf")):
+        if name.startswith(bus + "["):
+            return f"{node}{int(name[len(bus) + 1:-1])}"
+    return {"vdd": "vdd", "vss": "0"}.get(name, name)
 
-    Where the cells are missing, or SCALE is given (0.8 of a code is not a code), each segment gets
-    its current from a source, and the bias outputs end in diodes like their receivers.
+
+def _tail_lines(code, vdd, tails_on=True):
+    """Bandgap and bias cells at the tail code, feeding the segments, or with their tails off.
+
+    Outputs that go to other blocks end in diodes like their receivers; with TAILS_ON false the
+    itail outputs do too and the segments' tail inputs are grounded.
     """
-    lines, source = [], "ideal"
-    if _has_cell("bias") and _has_cell("bandgap"):
-        tails = " ".join(f"tail{b}" for b in reversed(range(5)))
-        itails = " ".join(f"bias_out{k}" for k in reversed(range(CELLS)))
-        lines += ["Xbandgap iref bandgap_ok vdd 0 bandgap",
-                  f"Xbias iref {tails} {itails} icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv vdd 0 bias",
-                  "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"]
-        lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
-        if scale is None:
-            lines += [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
-            return lines, "bias"
-        lines += [f"Xbias_out{k}_load bias_out{k} bias_out{k} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2"
-                  for k in range(CELLS)]
-    weights = scale or [1.0] * CELLS
-    current = tail_total(code) / CELLS / 4
-    return lines + [f"Itail{k} vdd itail{k} {current * weights[k]:.6g}" for k in range(CELLS)], source
+    ports = subckt_ports("bias")
+    lines = ["Xbandgap iref bandgap_ok vdd 0 bandgap",
+             "Xbias " + " ".join(_bias_node(port) for port in ports) + " bias",
+             "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"]
+    if any(port.lower() == "itrack" for port in ports):
+        lines.append("Xitrack_load itrack itrack 0 0 sg13_lv_nmos w=2u l=1u ng=1")
+    lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
+    if tails_on:
+        return lines + [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
+    lines += [f"Xbias_out{k}_load bias_out{k} bias_out{k} 0 0 sg13_lv_nmos w=10u l=0.5u ng=2" for k in range(CELLS)]
+    return lines + [f"Vitail{k} itail{k} 0 0" for k in range(CELLS)]
 
 
-def _load_lines(bias_present):
-    """Tap buffers at 5, 7, 9 and 11, divider and detector at 8, or their input capacitance as stand-ins."""
-    cells = bias_present and all(_has_cell(c) for c in ("tap_buffer", "cml_divider", "amplitude_detector"))
-    if not cells:
-        lines = []
-        for node in TAP_NODES:
-            lines += [f"Xtap{node}p p{node} 0 cparasitic c={2 * TAP_CIN:.4g}",
-                      f"Xtap{node}n n{node} 0 cparasitic c={2 * TAP_CIN:.4g}"]
-        lines += [f"Xcentre_p p{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}",
-                  f"Xcentre_n n{CENTRE} 0 cparasitic c={2 * CENTRE_CIN:.4g}"]
-        return lines, False
+def _load_lines():
+    """Tap buffers at 5, 7, 9 and 11 into lane loads, divider and detector at 8."""
     lines = []
     for lane, node in enumerate(TAP_NODES):
         lines.append(f"Xtap{node} p{node} n{node} lane{lane}_p lane{lane}_n ibuf{lane} vdd 0 tap_buffer")
@@ -117,7 +142,7 @@ def _load_lines(bias_present):
               f"Xdivided_p divided_p 0 cparasitic c={DIVIDER_LOAD:.3g}",
               f"Xdivided_n divided_n 0 cparasitic c={DIVIDER_LOAD:.3g}"]
     lines.append("Xdetector p8 n8 amp_ok vdd 0 amplitude_detector")
-    return lines, True
+    return lines
 
 
 def kick_weights(mode):
@@ -138,22 +163,17 @@ def _kick_lines(weights, charge, start=10e-12):
     return lines
 
 
-def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_scale=None):
-    ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl " + " ".join(f"itail{k}" for k in range(CELLS))
+def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tails_on=True, vtrack=VTRACK_PRESET):
+    ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl vtrack " + " ".join(f"itail{k}" for k in range(CELLS))
              + " band0 band1 band2 band3 band4 vdd 0")
-    tail, source = _tail_lines(tail_code, vdd, tail_scale)
-    bias_present = any(line.startswith("Xbias ") for line in tail)
-    loads, real_loads = _load_lines(bias_present)
-    if bias_present and not real_loads:
-        loads += [f"X{name}_load {name} {name} 0 0 sg13_lv_nmos w=10u l=0.13u ng=2"
-                  for name in ("ibuf3", "ibuf2", "ibuf1", "ibuf0", "idiv")]
-    lines = [ngspice.include("spice/swo.spice"),
-             "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {SUPPLY_R}",
-             f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
-             *[f"V{name} {name} 0 {level}" for name, level in _levels(band, 5, "band", vdd).items()],
-             *tail, *loads, *_kick_lines(kick_weights(1) if kick is None else kick, charge),
-             f"Xswo {ports} swo"]
-    return lines, source
+    return [ngspice.include("spice/swo.spice"),
+            "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {SUPPLY_R}",
+            f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
+            f"Vtrack_preset track_preset 0 {vtrack}", f"Rtrack track_preset vtrack {VTRACK_R:g}",
+            *[f"V{name} {name} 0 {level}" for name, level in _levels(band, 5, "band", vdd).items()],
+            *_tail_lines(tail_code, vdd, tails_on), *_load_lines(),
+            *_kick_lines(kick_weights(1) if kick is None else kick, charge),
+            f"Xswo {ports} swo"]
 
 
 def _deck(title, circuit, control):
@@ -184,9 +204,19 @@ def envelope(t, v, start, stop=None):
 # Tuning
 
 EDGE = 20e-12
-START_TIME = 2.5e-9
-DWELL = 1.0e-9
-MEASURE = 0.45e-9
+START_TIME = 3.0e-9
+DWELL_SMALL = 1.5e-9
+DWELL_LARGE = 3.0e-9
+MEASURE = 0.5e-9
+SETTLED_MHZ = 1.5
+SETTLED_SHARE = 0.015
+KVCO_POINTS = (0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85)
+KVCO_AT = (0.4, 0.5, 0.6, 0.7, 0.8)
+KVCO_DWELL = 2.5e-9
+KVCO_MEASURE = 1.0e-9
+KVCO_SETTLED_MHZ = 0.3
+TRACK_POINTS = (0.2, 1.0)
+TRACK_TIME = 7e-9
 
 
 def _pwl(name, node, values, times):
@@ -203,34 +233,62 @@ def gray_order(codes):
     return [code ^ (code >> 1) for code in range(codes)]
 
 
-def _sequence(folder, name, cases, vdd, tail_code, dwell=DWELL):
-    """One transient through (vctrl, band) cases: a start, then a dwell on each, measured at its end.
+def settled_point(t, v, end, window, tolerance_mhz, share=SETTLED_SHARE):
+    """Frequency and amplitude in the last WINDOW before END, checked against the window before it.
 
-    Switching one of the larger bank bits moves its switch nodes between VDD and ground through
-    their capacitors, which kicks the line and dips the amplitude, and the frequency follows the
-    amplitude for a nanosecond or two. Steps that switch bit 2 or above get twice the dwell.
+    A point whose frequency moved by more than TOLERANCE_MHZ or whose amplitude moved by more
+    than SHARE between the two windows has not settled, and raises.
     """
-    ends, end = [], START_TIME
-    for index, (vctrl, band) in enumerate(cases):
-        if index:
-            changed = cases[index - 1][1] ^ band
-            end += dwell * (2 if changed >> 2 else 1)
-        ends.append(end)
-    switches = ends[:-1]
-    circuit, source = _circuit(cases[0][0], cases[0][1], tail_code, vdd)
-    circuit = [line for line in circuit if not line.startswith(("Vband", "Vtune"))]
-    circuit.append(_pwl("tune", "tune", [case[0] for case in cases], switches))
+    figures = []
+    for stop in (end - window, end):
+        w = _window(t, stop - window, stop)
+        figures.append((measure.frequency(t[w], v[w], 0.0), measure.amplitude(t[w], v[w])))
+    (f_before, a_before), (f_after, a_after) = figures
+    if abs(f_after - f_before) > tolerance_mhz * 1e6 or abs(a_after - a_before) > share * a_after:
+        raise measure.MeasurementError(
+            f"not settled at {end * 1e9:.2f} ns: {f_before / 1e9:.5f} then {f_after / 1e9:.5f} GHz, "
+            f"{a_before * 1e3:.1f} then {a_after * 1e3:.1f} mV")
+    return f_after, a_after
+
+
+def _dwell(previous, case):
+    """Switching bit 2 or above, or vctrl, kicks the line, so those steps get longer."""
+    return DWELL_LARGE if (previous[1] ^ case[1]) >> 2 or previous[0] != case[0] else DWELL_SMALL
+
+
+def _sequence(folder, name, cases, vdd, tail_code, dwells=None, window=MEASURE, tolerance_mhz=SETTLED_MHZ):
+    """One transient through (vctrl, band) cases: a start, then each case held until settled.
+
+    DWELLS gives each case's hold after the first; every case is checked for settling.
+    """
+    dwells = dwells or [_dwell(a, b) for a, b in zip(cases, cases[1:])]
+    ends = [START_TIME + (2 * window)]
+    for dwell in dwells:
+        ends.append(ends[-1] + dwell)
+    circuit = [line for line in _circuit(cases[0][0], cases[0][1], tail_code, vdd)
+               if not line.startswith(("Vband", "Vtune"))]
+    circuit.append(_pwl("tune", "tune", [case[0] for case in cases], ends[:-1]))
     for bit in range(5):
-        circuit.append(_pwl(f"band{bit}", f"band{bit}", [vdd * (case[1] >> bit & 1) for case in cases], switches))
+        circuit.append(_pwl(f"band{bit}", f"band{bit}", [vdd * (case[1] >> bit & 1) for case in cases], ends[:-1]))
     control = [_tran(ends[-1]), f"wrdata {name}.txt v(p8,n8)"]
     ngspice.run(_deck(f"swo tuning {name}", circuit, control), name, folder, timeout=3600)
     t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
     results = []
     for (vctrl, band), end in zip(cases, ends):
-        w = _window(t, end - MEASURE, end)
-        results.append(dict(vctrl=vctrl, band=band, f_ghz=frequency_of(t[w], s["centre"][w], t[w][0]) / 1e9,
-                            amplitude_v=measure.amplitude(t[w], s["centre"][w])))
-    return results, source
+        f, a = settled_point(t, s["centre"], end, window, tolerance_mhz)
+        results.append(dict(vctrl=vctrl, band=band, f_ghz=f / 1e9, amplitude_v=a))
+    return results
+
+
+def _track_run(folder, vtrack, band, vdd, tail_code):
+    """Line frequency from a start at VTRACK, band and vctrl held."""
+    name = f"track_{int(round(vtrack * 100)):03d}"
+    circuit = _circuit(VCTRL_MID, band, tail_code, vdd, vtrack=vtrack)
+    control = [_tran(TRACK_TIME), f"wrdata {name}.txt v(p8,n8)", "op", "print i(Vtrack_preset)"]
+    log = ngspice.run(_deck(f"swo track varactor {name}", circuit, control), name, folder, timeout=3600)
+    t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
+    f, a = settled_point(t, s["centre"], TRACK_TIME, KVCO_MEASURE, KVCO_SETTLED_MHZ)
+    return dict(vtrack=vtrack, f_ghz=f / 1e9, amplitude_v=a, leakage_a=-_printed(log, ["i(vtrack_preset)"])[0])
 
 
 def overlap(table_low, table_high):
@@ -249,24 +307,56 @@ def overlap(table_low, table_high):
     return worst, where
 
 
+def step_ratio(table):
+    """Least adjacent-code step over the mean step, for frequencies falling with the code.
+
+    A step that goes the wrong way counts as negative, so a non-monotonic bank reads below zero.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.size < 3 or not np.all(np.isfinite(table)):
+        raise ValueError("step ratio needs at least three finite frequencies")
+    steps = table[:-1] - table[1:]
+    mean = steps.mean()
+    if not mean > 0:
+        raise ValueError("step ratio: the frequency does not fall with the code")
+    return float(steps.min() / mean), int(np.argmin(steps))
+
+
+def kvco_table(points):
+    """Kvco in Hz/V at each of KVCO_AT from the frequencies at the vctrl values around it."""
+    found = {round(v, 3): f for v, f in points}
+    table = {}
+    for at in KVCO_AT:
+        low, high = round(at - 0.05, 3), round(at + 0.05, 3)
+        if low not in found or high not in found:
+            raise ValueError(f"Kvco at {at} V needs frequencies at {low} and {high} V")
+        table[at] = (found[high] - found[low]) / (high - low)
+    return table
+
+
+def mid_band(low, high, target=8.0):
+    """Band whose midpoint between its low and high vctrl frequencies lies nearest TARGET (GHz)."""
+    if len(low) != len(high) or not low:
+        raise ValueError("mid band needs two equal tables")
+    return min(range(len(low)), key=lambda band: abs((low[band] + high[band]) / 2 - target))
+
+
 def tuning(tail_code=None, workers=3):
-    """Frequency at every band code at vctrl 0.3 and 0.9 V, and Kvco at mid vctrl in band 16.
+    """Settled frequency at every band code at vctrl 0.3 and 0.9 V, Kvco at the band that holds 8 GHz
+    nearest mid vctrl, and the track varactor's reach at that band.
 
     TAIL_CODE is the trimmed code; without it the trim runs first.
     """
     vdd = ngspice.corner()["vdd"]
     tail_code = trim()["tail_code"] if tail_code is None else tail_code
     folder = ngspice.workdir("osc_tuning")
-    groups = {f"v{int(vctrl * 10)}": [(vctrl, band) for band in gray_order(BAND_CODES)] for vctrl in (0.3, 0.9)}
-
-    # Kvco on its own, because the frequency follows the amplitude, which settles slowly after a band change
-    groups["kvco"] = [(0.5, 16), (0.7, 16)]
-    dwell = {"kvco": 2 * DWELL}
+    # one walk over the bank in Gray order at 0.3 V and back at 0.9 V, cut into one start for each worker
+    walk = [(0.3, band) for band in gray_order(BAND_CODES)] + [(0.9, band) for band in gray_order(BAND_CODES)[::-1]]
+    size = math.ceil(len(walk) / workers)
+    groups = {f"walk{k}": walk[k * size:(k + 1) * size] for k in range(workers)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {name: pool.submit(_sequence, folder, name, cases, vdd, tail_code, dwell.get(name, DWELL))
-                for name, cases in groups.items()}
-        runs = {name: job.result() for name, job in jobs.items()}
-    rows = [row for name in groups for row in runs[name][0]]
+        jobs = {name: pool.submit(_sequence, folder, name, cases, vdd, tail_code) for name, cases in groups.items()}
+        rows = [row for job in jobs.values() for row in job.result()]
 
     def pick(vctrl, band):
         return next(r for r in rows if r["vctrl"] == vctrl and r["band"] == band)
@@ -274,9 +364,28 @@ def tuning(tail_code=None, workers=3):
     low = [pick(0.3, b)["f_ghz"] for b in range(BAND_CODES)]
     high = [pick(0.9, b)["f_ghz"] for b in range(BAND_CODES)]
     share, where = overlap(low, high)
-    return dict(fmin_ghz=min(low + high), fmax_ghz=max(low + high), overlap_pct=100 * share,
-                overlap_code=where, kvco_mhz_per_v=(pick(0.7, 16)["f_ghz"] - pick(0.5, 16)["f_ghz"]) * 1e3 / 0.2,
-                tail_code=tail_code, tail_source=runs["v3"][1],
+    ratio_low, step_low = step_ratio(low)
+    ratio_high, step_high = step_ratio(high)
+    band = mid_band(low, high)
+
+    # Kvco and the track varactor at the band that holds 8 GHz nearest mid vctrl
+    cases = [(vctrl, band) for vctrl in KVCO_POINTS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        kvco_job = pool.submit(_sequence, folder, "kvco", cases, vdd, tail_code, [KVCO_DWELL] * (len(cases) - 1),
+                               KVCO_MEASURE, KVCO_SETTLED_MHZ)
+        track_jobs = [pool.submit(_track_run, folder, vtrack, band, vdd, tail_code) for vtrack in TRACK_POINTS]
+        kvco_rows = kvco_job.result()
+        track_rows = [job.result() for job in track_jobs]
+    kvco = kvco_table([(r["vctrl"], r["f_ghz"] * 1e9) for r in kvco_rows])
+    f_mid = next(r["f_ghz"] for r in kvco_rows if r["vctrl"] == VCTRL_MID)
+    f_track = {r["vtrack"]: r["f_ghz"] for r in track_rows}
+    f_track[VTRACK_PRESET] = f_mid
+    spans = [abs(f_track[v] - f_mid) / f_mid * 100 for v in TRACK_POINTS]
+    return dict(fmin_ghz=min(low + high), fmax_ghz=max(low + high), overlap_pct=100 * share, overlap_code=where,
+                step_ratio=min(ratio_low, ratio_high), step_code=step_low if ratio_low <= ratio_high else step_high,
+                kvco_band=band, kvco_hz_per_v=kvco, kvco_points=[(r["vctrl"], r["f_ghz"]) for r in kvco_rows],
+                f_track_ghz=f_track, track_span_pct=min(spans), track_leakage_a=max(r["leakage_a"] for r in track_rows),
+                tail_code=tail_code,
                 table=[dict(band=b, f_low_ghz=low[b], f_high_ghz=high[b],
                             amplitude_low_v=pick(0.3, b)["amplitude_v"], amplitude_high_v=pick(0.9, b)["amplitude_v"])
                        for b in range(BAND_CODES)])
@@ -308,18 +417,18 @@ def mode_amplitudes(t, v, start):
 
 
 def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge=KICK_CHARGE, stop=8e-9,
-               name=None, tail_scale=None):
+               name=None):
     """Start the line from a kick shaped like MODE and report each mode's amplitude at node 5 and 8."""
     vdd = ngspice.corner()["vdd"]
     name = name or f"mode{mode}_t{tail_code}"
     folder = ngspice.workdir("osc_mode")
     weights = kick_weights(mode) if isinstance(mode, int) else mode
-    circuit, source = _circuit(vctrl, band, tail_code, vdd, kick=weights, charge=charge, tail_scale=tail_scale)
+    circuit = _circuit(vctrl, band, tail_code, vdd, kick=weights, charge=charge)
     control = [_tran(stop, STEP_MODE2), f"wrdata {name}.txt v(p5,n5) v(p8,n8) v(p11,n11)"]
     ngspice.run(_deck(f"swo mode start {name}", circuit, control), name, folder, timeout=3600)
     t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["tap5", "centre", "tap11"])
     start = stop - 2e-9
-    result = dict(tail_code=tail_code, tail_source=source)
+    result = dict(tail_code=tail_code)
     for node in ("tap5", "centre"):
         for m, (f, a) in mode_amplitudes(t, s[node], start).items():
             result[f"{node}_mode{m}_ghz"] = f / 1e9
@@ -329,9 +438,12 @@ def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge
 
 # Tail trim
 
-TRIAL_TIME = 3.0e-9
+TRIAL_TIME = 15e-9
 TRIAL_WINDOW = 0.6e-9
 TRIAL_CHARGE = 25e-15
+DETECTOR_SETTLE = 4e-9
+DETECTOR_DRIFT = 2e-3
+DETECTOR_MARGIN = 3.0
 PEAK_PROBES = {
     "line_p8": "v(p8)", "line_n8": "v(n8)", "line_p7": "v(p7)", "line_n7": "v(n7)",
     "line_p9": "v(p9)", "line_n9": "v(n9)",
@@ -341,19 +453,35 @@ PEAK_PROBES = {
 
 
 def threshold_detector(result):
-    """amp_ok from the simulated centre amplitude against the detector's threshold."""
+    """Whether the simulated centre amplitude reaches the detector's 350 mV target."""
     return result["amplitude_v"] >= AMPLITUDE_TARGET
 
 
 def cell_detector(result):
-    """amp_ok from the amplitude_detector cell's comparator inputs (peak detector above its replica).
-
-    The cell's own output needs about 10 ns to slew after its inputs settle, far longer than a
-    trial here, so the trial reads the sign its comparator will resolve.
-    """
+    """amp_ok from the amplitude_detector cell's comparator inputs (peak detector above its replica)."""
     if "detector_mv" not in result:
         raise ngspice.SimulationError("trial ran without the amplitude_detector cell")
     return result["detector_mv"] > 0
+
+
+def detector_settled(t, difference, amp_ok, vdd, stop, settle=DETECTOR_SETTLE, drift=DETECTOR_DRIFT):
+    """Check that the detector has stopped moving over the last SETTLE before STOP.
+
+    amp_ok must stay on one side of VDD/2, and the comparator's input difference must move by less
+    than DRIFT between the first and the last nanosecond of that span. Returns amp_ok as a bool.
+    """
+    span = _window(t, stop - settle, stop)
+    if np.count_nonzero(span) < 10:
+        raise measure.MeasurementError("detector check: too few samples")
+    high = amp_ok[span] > vdd / 2
+    if high.any() and not high.all():
+        raise measure.MeasurementError(f"amp_ok still switching in the last {settle * 1e9:.0f} ns")
+    first = np.mean(difference[_window(t, stop - settle, stop - settle + 1e-9)])
+    last = np.mean(difference[_window(t, stop - 1e-9, stop)])
+    if abs(last - first) > drift:
+        raise measure.MeasurementError(f"detector output still moving: {1e3 * (last - first):+.1f} mV "
+                                       f"over the last {settle * 1e9:.0f} ns")
+    return bool(high.all())
 
 
 def peak_voltage(v):
@@ -369,32 +497,31 @@ def peak_voltage(v):
 
 
 def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None, stop=TRIAL_TIME):
-    """One trim trial: start the line from a kick near the target amplitude at TAIL_CODE and settle."""
+    """One trim trial: start the line from a kick at TAIL_CODE and hold until the detector settles."""
     vdd = ngspice.corner()["vdd"]
     name = name or f"trial_t{tail_code:02d}_b{band:02d}"
     folder = ngspice.workdir("osc_trim")
-    circuit, source = _circuit(vctrl, band, tail_code, vdd, charge=TRIAL_CHARGE)
-    detector = any(line.startswith("Xdetector ") for line in circuit)
-    probes = ["v(p5,n5)", "v(p7,n7)", "v(p8,n8)", "v(p9,n9)", "v(p11,n11)", *PEAK_PROBES.values()]
-    if detector:
-        probes.append("v(xdetector.det,xdetector.rep)")
-    control = [_tran(stop), f"wrdata {name}.txt {' '.join(probes)}"]
-    if source == "bias":
-        control += ["op", *[f"print i(Vitail{k})" for k in range(CELLS)]]
-    log = ngspice.run(_deck(f"swo trim trial {name}", circuit, control), name, folder, timeout=1800)
-    columns = ["tap5", "tap7", "centre", "tap9", "tap11", *PEAK_PROBES] + (["detector"] if detector else [])
+    circuit = _circuit(vctrl, band, tail_code, vdd, charge=TRIAL_CHARGE)
+    probes = ["v(p5,n5)", "v(p7,n7)", "v(p8,n8)", "v(p9,n9)", "v(p11,n11)", *PEAK_PROBES.values(),
+              "v(xdetector.det,xdetector.rep)", "v(amp_ok)"]
+    control = [_tran(stop, STEP_TRIAL), f"wrdata {name}.txt {' '.join(probes)}", "op",
+               *[f"print i(Vitail{k})" for k in range(CELLS)]]
+    log = ngspice.run(_deck(f"swo trim trial {name}", circuit, control), name, folder, timeout=3600)
+    columns = ["tap5", "tap7", "centre", "tap9", "tap11", *PEAK_PROBES, "detector", "amp_ok"]
     t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", columns)
     start = stop - TRIAL_WINDOW
     amplitudes = {node: envelope(t, s[node], start) for node in ("tap5", "tap7", "centre", "tap9", "tap11")}
-    result = dict(tail_code=tail_code, band=band, tail_source=source,
-                  amplitude_v=amplitudes["centre"], amplitudes=amplitudes, **peak_voltage(s))
-    if source == "bias":
-        currents = [abs(v) for v in _printed(log, [f"i(vitail{k})" for k in range(CELLS)])]
-        result["tail_ma"] = 4e3 * sum(currents)
-    else:
-        result["tail_ma"] = 1e3 * tail_total(tail_code)
-    if detector:
-        result["detector_mv"] = 1e3 * float(np.mean(s["detector"][t >= start]))
+    amp_ok = detector_settled(t, s["detector"], s["amp_ok"], vdd, stop)
+    result = dict(tail_code=tail_code, band=band, amplitude_v=amplitudes["centre"], amplitudes=amplitudes,
+                  detector_mv=1e3 * float(np.mean(s["detector"][t >= stop - 1e-9])), amp_ok=amp_ok,
+                  **peak_voltage(s))
+    # Within a few millivolts of its threshold the comparator's own offset decides, so only a clear
+    # difference must agree with amp_ok.
+    if abs(result["detector_mv"]) > DETECTOR_MARGIN and cell_detector(result) != amp_ok:
+        raise measure.MeasurementError(f"{name}: amp_ok is {int(amp_ok)} but the comparator inputs differ by "
+                                       f"{result['detector_mv']:+.1f} mV")
+    currents = [abs(v) for v in _printed(log, [f"i(vitail{k})" for k in range(CELLS)])]
+    result["tail_ma"] = 4e3 * sum(currents)
     return result
 
 
@@ -434,44 +561,42 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     return None, tried
 
 
-def trim(detector=None, band=16):
-    """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
+def trim(band=16, workers=3, trials=None):
+    """Tail trim at band 16 on the amplitude_detector cell, in the controller's order of codes.
 
-    The default is the amplitude_detector cell where it is present, else the simulated centre
-    amplitude against 350 mV.
+    Trials are independent starts, so the next WORKERS codes of the climb run side by side and
+    the decisions are then taken one by one in the controller's order.
     """
-    if detector is None:
-        detector = cell_detector if _has_cell("amplitude_detector") and _has_cell("bias") else threshold_detector
-    trials = {}
+    trials = {} if trials is None else trials
+    ladder = list(range(0, TAIL_CODES, 2))
+    if ladder[-1] != TAIL_CODES - 1:
+        ladder.append(TAIL_CODES - 1)
 
     def decide_at(code):
-        trials[code] = trial(code, band=band)
-        return detector(trials[code])
+        if code not in trials:
+            batch = [c for c in ladder if c >= code][:workers] if code in ladder else [code]
+            with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+                jobs = {c: pool.submit(trial, c, band=band) for c in batch if c not in trials}
+                trials.update({c: job.result() for c, job in jobs.items()})
+        return trials[code]["amp_ok"]
 
     code, tried = trim_order(decide_at)
-    if code is None:
-        top = trials[tried[-1]]
-        return dict(tail_code=None, detector=detector.__name__, codes_tried=tried,
-                    trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
-                    amp_centre_mv=1e3 * top["amplitude_v"],
-                    amp_mid_mv=1e3 * min(top["amplitudes"]["tap7"], top["amplitudes"]["tap9"]),
-                    peak_line_v_search=max(trials[c]["peak_line_v"] for c in tried),
-                    peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
-    final = trials[code]
-    return dict(tail_code=code, tail_ma=final["tail_ma"], tail_source=final["tail_source"],
-                detector=detector.__name__, codes_tried=tried,
-                trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
-                amp_centre_mv=1e3 * final["amplitude_v"],
-                amp_mid_mv=1e3 * min(final["amplitudes"]["tap7"], final["amplitudes"]["tap9"]),
-                tap_ratio=min(final["amplitudes"][k] for k in ("tap5", "tap7", "tap9", "tap11"))
-                / final["amplitudes"]["centre"],
-                peak_line_v_search=max(trials[c]["peak_line_v"] for c in tried),
-                peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
+    summary = dict(codes_tried=tried, codes_run=sorted(trials),
+                   trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
+                   peak_line_v_search=max(trials[c]["peak_line_v"] for c in tried),
+                   peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
+    final = trials[code if code is not None else tried[-1]]
+    summary.update(tail_code=code, tail_ma=final["tail_ma"], amp_centre_mv=1e3 * final["amplitude_v"],
+                   amp_mid_mv=1e3 * min(final["amplitudes"]["tap7"], final["amplitudes"]["tap9"]),
+                   tap_ratio=min(final["amplitudes"][k] for k in ("tap5", "tap7", "tap9", "tap11"))
+                   / final["amplitudes"]["centre"], above_target=threshold_detector(final))
+    return summary
 
 
-def first_trial_peak(tail_code=TRIM_CODE_FIRST):
-    """Peak voltages of a successive-approximation trim's first trial (code 16, band 16)."""
-    result = trial(tail_code, name=f"first_trial_t{tail_code:02d}")
+def first_trial_peak(tail_code=TRIM_CODE_FIRST, trials=None):
+    """Peak voltages of a successive-approximation trim's first trial (code 16, band 16), reusing the
+    upward trim's trial at that code when it ran one."""
+    result = (trials or {}).get(tail_code) or trial(tail_code, name=f"first_trial_t{tail_code:02d}")
     return dict(tail_code=tail_code, tail_ma=result["tail_ma"], amplitude_mv=1e3 * result["amplitude_v"],
                 peak_line_v=result["peak_line_v"], peak_device_v=result["peak_device_v"],
                 within_oxide_limit=result["peak_device_v"] <= OXIDE_LIMIT)
@@ -481,6 +606,7 @@ def first_trial_peak(tail_code=TRIM_CODE_FIRST):
 
 MARGIN_CHARGE = 1.5e-15
 MARGIN_TIME = 2.2e-9
+PAIR = "n.xswo.xsegment7.xm1.nsg13_lv_nmos"
 
 
 def _growth_rate(t, v, start, stop):
@@ -499,36 +625,38 @@ def _growth_rate(t, v, start, stop):
     return float(slope)
 
 
-def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
-    """Cell gain over total loss at FRACTION of the trimmed tail current, from two tiny-kick envelopes.
+def start_margin(tail_code, trimmed_ma, band=16, vctrl=VCTRL_MID, workers=2):
+    """Cell gain over total loss at the tail code just below 0.8 of the trimmed current.
 
-    One run has the tails at FRACTION of the bias's current at TAIL_CODE and grows at rate
-    (gain - loss); the other has the tails off and decays at the loss rate alone. The gain over
-    the loss is then 1 + growth / decay. Both runs use per-segment currents set directly, since
-    0.8 of a code is not a code of the tail DAC.
+    One run has the bias at that code and grows at rate (gain - loss); the other has the segments'
+    tail inputs grounded and decays at the loss rate alone. The gain over the loss is then
+    1 + growth / decay. TRIMMED_MA is the bias's measured current at the trimmed code.
     """
     vdd = ngspice.corner()["vdd"]
     folder = ngspice.workdir("osc_margin")
-    tail_code = trim()["tail_code"] if tail_code is None else tail_code
-    trimmed = trial(tail_code, band=band, vctrl=vctrl, name=f"margin_trim_t{tail_code:02d}")
-    per_segment = trimmed["tail_ma"] * 1e-3 / CELLS / 4
-    rates = {}
+    code = start_code(tail_code)
+
     # The passive line starts ten times higher, so the divider's own free-running pull stays small beside it.
-    for label, scale, charge, window in (("on", fraction, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME)),
-                                         ("off", 0.0, 10 * MARGIN_CHARGE, (0.3e-9, 1.4e-9))):
-        current = per_segment * scale
-        circuit, _ = _circuit(vctrl, band, tail_code, vdd, charge=charge, tail_scale=[1.0] * CELLS)
-        circuit = [line for line in circuit if not line.startswith("Itail")]
-        circuit += [f"Itail{k} vdd itail{k} {current:.6g}" for k in range(CELLS)]
+    def run(label, tails_on, charge, window):
+        circuit = _circuit(vctrl, band, code, vdd, charge=charge, tails_on=tails_on)
         name = f"margin_{label}"
-        control = [_tran(window[1]), f"wrdata {name}.txt v(p8,n8)"]
-        ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
+        control = [_tran(window[1]), f"wrdata {name}.txt v(p8,n8)", "op",
+                   *[f"print i(Vitail{k})" for k in range(CELLS)],
+                   f"print @{PAIR}[gm]", f"print @{PAIR}[ids]"]
+        log = ngspice.run(_deck(f"swo start margin {label}", circuit, control), name, folder, timeout=1800)
         t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
-        rates[label] = _growth_rate(t, s["centre"], *window)
-    if rates["off"] >= 0:
+        return _growth_rate(t, s["centre"], *window), log
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        on = pool.submit(run, "on", True, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME))
+        off = pool.submit(run, "off", False, 10 * MARGIN_CHARGE, (0.3e-9, 1.4e-9))
+        (growth, log), (decay, _) = on.result(), off.result()
+    if decay >= 0:
         raise measure.MeasurementError("the line without gain does not decay")
-    return dict(start_gain=1 + rates["on"] / -rates["off"], growth_per_ns=rates["on"] * 1e-9,
-                decay_per_ns=-rates["off"] * 1e-9, tail_ma=trimmed["tail_ma"] * fraction,
+    tail_ma = 4e3 * sum(abs(v) for v in _printed(log, [f"i(vitail{k})" for k in range(CELLS)]))
+    gm, ids = _printed(log, [f"@{PAIR}[gm]".lower(), f"@{PAIR}[ids]".lower()])
+    return dict(start_gain=1 + growth / -decay, growth_per_ns=growth * 1e-9, decay_per_ns=-decay * 1e-9,
+                start_code=code, tail_ma=tail_ma, start_fraction=tail_ma / trimmed_ma, gm_id=gm / abs(ids),
                 method="envelope growth of a tiny kick against the decay with the tails off")
 
 

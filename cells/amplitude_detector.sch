@@ -25,18 +25,22 @@ C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=R2 w=0.5u l=40u model=rhigh body=VSS s
 C {lab_pin.sym} 600 570 0 0 {name=l7 lab=vlo}
 C {lab_pin.sym} 600 630 0 0 {name=l8 lab=gn}
 T {matches R1} 620 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 600 0 0 {name=R3 w=1u l=3.9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R3 w=0.5u l=10.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 800 630 0 0 {name=l10 lab=vmid}
-T {rhigh share of the top leg, its -2300 ppm/K offsets the rectifier's gain at cold} 820 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R6 w=0.5u l=12.1u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {top leg all rppd, so VDD-vlo follows the bottom leg's rhigh share} 820 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R6 w=0.5u l=12.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 570 0 0 {name=l11 lab=vmid}
 C {lab_pin.sym} 1000 630 0 0 {name=l12 lab=vlo}
 T {rppd share of the top leg, VDD-vlo sets the threshold} 1020 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R4 w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R4 w=0.5u l=210u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 570 0 0 {name=l13 lab=vlo}
-C {lab_pin.sym} 1200 630 0 0 {name=l14 lab=VSS}
-T {bottom of the divider, 160 kohm} 1220 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 630 0 0 {name=l14 lab=vbot}
+T {rppd part of the bottom leg, 110 kohm} 1220 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3000 600 0 0 {name=R7 w=0.5u l=17.2u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 570 0 0 {name=l91 lab=vbot}
+C {lab_pin.sym} 3000 630 0 0 {name=l92 lab=VSS}
+T {47 kohm rhigh in the bottom leg: it shrinks when hot, raising the threshold at the slow corner, where the low supply lowers it} 3020 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 570 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1420 630 0 0 {name=l16 lab=det}
