@@ -121,7 +121,8 @@ def _tail_lines(code, vdd, tails_on=True):
              "Xbias " + " ".join(_bias_node(port) for port in ports) + " bias",
              "Xicp_ref_load icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"]
     if any(port.lower() == "itrack" for port in ports):
-        lines.append("Xitrack_load itrack itrack 0 0 sg13_lv_nmos w=2u l=1u ng=1")
+        lines += ["Xitrack_load itrack itrack itrack_stack 0 sg13_lv_nmos w=1u l=2u m=40",
+                  "Xitrack_stack itrack_stack itrack_stack 0 0 sg13_lv_nmos w=1u l=2u m=40"]
     lines += [f"V{name} {name} 0 {level}" for name, level in _levels(code, 5, "tail", vdd).items()]
     if tails_on:
         return lines + [f"Vitail{k} bias_out{k} itail{k} 0" for k in range(CELLS)]
