@@ -220,3 +220,42 @@ def test_bench_fails_without_a_cell(tmp_path, monkeypatch, missing):
     with pytest.raises(ngspice.SimulationError, match=missing):
         osc.trial(12)
     assert not ran
+
+
+# Trim order with trials side by side
+
+def fake_trials(monkeypatch, passing_from):
+    ran = []
+
+    def trial(code, band=16):
+        ran.append(code)
+        amplitude = 0.2 + 0.01 * code
+        return dict(amp_ok=code >= passing_from, amplitude_v=amplitude, tail_ma=1.0 + code,
+                    amplitudes=dict(tap5=0.8 * amplitude, tap7=0.95 * amplitude, centre=amplitude,
+                                    tap9=0.95 * amplitude, tap11=0.8 * amplitude),
+                    peak_line_v=1.2 + 0.01 * code, peak_device_v=1.25 + 0.01 * code)
+
+    monkeypatch.setattr(osc, "trial", trial)
+    return ran
+
+
+@pytest.mark.parametrize("passing_from, chosen, tried", [
+    (13, 13, [0, 2, 4, 6, 8, 10, 12, 14, 13]),
+    (14, 14, [0, 2, 4, 6, 8, 10, 12, 14, 13]),
+    (0, 0, [0]),
+    (31, 31, list(range(0, 32, 2)) + [31]),
+])
+def test_trim_keeps_the_controllers_order(monkeypatch, passing_from, chosen, tried):
+    ran = fake_trials(monkeypatch, passing_from)
+    result = osc.trim(workers=3)
+    assert result["tail_code"] == chosen
+    assert result["codes_tried"] == tried
+    assert set(tried) <= set(ran) and len(ran) == len(set(ran))
+    assert result["peak_device_v_search"] == pytest.approx(1.25 + 0.01 * max(tried))
+
+
+def test_trim_with_no_passing_code(monkeypatch):
+    fake_trials(monkeypatch, 99)
+    result = osc.trim(workers=3)
+    assert result["tail_code"] is None
+    assert result["codes_tried"][-1] == 31

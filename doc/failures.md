@@ -50,9 +50,11 @@ two MIMs, one on each line conductor, for a Q of 16 to 22.
 **Bank frequency depended on switching history.** The off switches' nodes floated. Fix: weak PMOS
 pull-ups and one pull-down per bit.
 
-**Bank not monotonic at two carries (open).** Codes 7 to 8 and 15 to 16 step by 2 and 18 MHz at tt,
-against about 30 MHz elsewhere. Larger bits 3 and 4 fixed it but dropped the overlap to 6% at slow, so
-they were reverted. The overlap row still passes.
+**Bank not monotonic at two carries.** Codes 7 to 8 and 15 to 16 stepped by 2 and 18 MHz at tt,
+against about 30 MHz elsewhere, and larger bits 3 and 4 dropped the overlap to 6% at slow. Part of it
+was the tuning bench reading each code 1 to 2 ns after the switch. Fix: one unit cell (MIM pair,
+switch, pull-down and pull-ups) repeated 2^k times for bit k, with bits 0 and 1 in groups of four
+positions whose weights sum to exactly one unit a position, and settled tuning runs.
 
 **Kvco too high.** 225 MHz/V with 1 um varactors. Fix: 0.33 um varactors, giving 162 MHz/V at tt.
 The spread over corners (83 to 177 MHz/V) remains, and the pump code is chosen from the measured Kvco.
@@ -74,6 +76,39 @@ from code 0 in steps of two and then tests the code below; its worst trial is 1.
 
 **Start-margin run polluted by the divider.** The CML divider free-runs into node 8. Fix: the passive
 run uses a ten times larger kick and a tone fit.
+
+**Trim decided on an unsettled detector.** The trim read the detector 3 ns into each trial, while the
+detector needs about 10 ns, so the chosen codes were too high and every trim-based figure was taken at
+the wrong current. Fix: trials of 15 ns in the controller's order of codes, several run side by side,
+and a check that amp_ok has not switched and the comparator inputs moved by less than 2 mV over the
+last 4 ns. A trial that fails the check stops the bench.
+
+**Comparator offset against the settled check.** At code 13, tt, the comparator inputs differed by
++0.5 mV while amp_ok stayed low, and the first version of the check stopped the bench there. Within
+a few millivolts the comparator's own offset decides, so only a difference above 3 mV must agree
+with amp_ok.
+
+**The detector's trip followed the supply.** Replaying the line's own centre waveform from a tt trial
+into the detector alone gave trips of 331, 350 and 368 mV at slow, tt and fast, in step with VDD
+(1.14, 1.2, 1.26 V), because VDD - vlo is a fixed share of VDD. The earlier 370 to 400 mV on the line
+came from the unsettled 3 ns trials. Fix: the top leg is all rppd and 47 kohm of rhigh sits in the
+bottom leg, whose fall with temperature offsets the low supply at slow; the same replay now gives
+341, 338 and 358 mV.
+
+**Slow start margin at 0.8 of the trimmed current.** gm/Id was 9.1 at slow with 24 um pairs carrying
+all the current. Fix: 56/0.13 um pairs in the four gain segments only; the outer four positions
+became tuning slices with no pair, and the line was solved again from the measured cells (5.66 mm).
+
+**Kvco followed one varactor's C-V step.** A single inversion-mode device per segment gave 25 to
+200 MHz/V over the lock window. Gate-biased pieces staggered below the line alone could not hold
+the slow corner above 0.6 V, because the highest step sits at VDD - Vth (near 0.70 V there in large
+signal). Fix: four pieces in each segment, three with gates biased 0.2, 0.35 and 0.5 V below the line
+and one whose source and drain sit on a weak-inversion follower of vctrl, so its step lies near
+0.9 V, plus one piece on the line in each slice. Their sizes were fitted to the large-signal C-V of
+each piece at the three corners.
+
+**Track varactor loss.** The first track pieces (2/0.6 um) added 250 to 400 uS across node 8 from
+their channel resistance. Fix: 4/0.3 um pieces of the same area, about half the loss.
 
 ## Tap buffer
 
