@@ -206,18 +206,18 @@ def envelope(t, v, start, stop=None):
 
 EDGE = 20e-12
 START_TIME = 3.0e-9
-DWELL_SMALL = 1.5e-9
-DWELL_LARGE = 3.0e-9
+DWELL_SMALL = 3.0e-9
+DWELL_LARGE = 5.0e-9
 MEASURE = 0.5e-9
 SETTLED_MHZ = 1.5
 SETTLED_SHARE = 0.015
 KVCO_POINTS = (0.35, 0.45, 0.55, 0.6, 0.65, 0.75, 0.85)
 KVCO_AT = (0.4, 0.5, 0.6, 0.7, 0.8)
-KVCO_DWELL = 2.5e-9
+KVCO_DWELL = 4.0e-9
 KVCO_MEASURE = 1.0e-9
 KVCO_SETTLED_MHZ = 0.3
 TRACK_POINTS = (0.2, 1.0)
-TRACK_TIME = 7e-9
+TRACK_TIME = 9e-9
 
 
 def _pwl(name, node, values, times):
