@@ -440,6 +440,7 @@ def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge
 # Tail trim
 
 TRIAL_TIME = 15e-9
+TRIAL_LONG = 30e-9
 TRIAL_WINDOW = 0.6e-9
 TRIAL_CHARGE = 25e-15
 DETECTOR_SETTLE = 4e-9
@@ -465,6 +466,10 @@ def cell_detector(result):
     return result["detector_mv"] > 0
 
 
+class DetectorUnsettled(measure.MeasurementError):
+    pass
+
+
 def detector_settled(t, difference, amp_ok, vdd, stop, settle=DETECTOR_SETTLE, drift=DETECTOR_DRIFT):
     """Check that the detector has stopped moving over the last SETTLE before STOP.
 
@@ -476,11 +481,11 @@ def detector_settled(t, difference, amp_ok, vdd, stop, settle=DETECTOR_SETTLE, d
         raise measure.MeasurementError("detector check: too few samples")
     high = amp_ok[span] > vdd / 2
     if high.any() and not high.all():
-        raise measure.MeasurementError(f"amp_ok still switching in the last {settle * 1e9:.0f} ns")
+        raise DetectorUnsettled(f"amp_ok still switching in the last {settle * 1e9:.0f} ns")
     first = np.mean(difference[_window(t, stop - settle, stop - settle + 1e-9)])
     last = np.mean(difference[_window(t, stop - 1e-9, stop)])
     if abs(last - first) > drift:
-        raise measure.MeasurementError(f"detector output still moving: {1e3 * (last - first):+.1f} mV "
+        raise DetectorUnsettled(f"detector output still moving: {1e3 * (last - first):+.1f} mV "
                                        f"over the last {settle * 1e9:.0f} ns")
     return bool(high.all())
 
@@ -498,7 +503,20 @@ def peak_voltage(v):
 
 
 def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None, stop=TRIAL_TIME):
-    """One trim trial: start the line from a kick at TAIL_CODE and hold until the detector settles."""
+    """One trim trial: start the line from a kick at TAIL_CODE and hold until the detector settles.
+
+    A few millivolts above its threshold the detector's comparator slews slowly (over 10 ns at the
+    slow corner), so a trial that has not settled in TRIAL_TIME runs once more for TRIAL_LONG.
+    """
+    try:
+        return _trial(tail_code, band, vctrl, name, stop)
+    except DetectorUnsettled:
+        if stop >= TRIAL_LONG:
+            raise
+        return _trial(tail_code, band, vctrl, name, TRIAL_LONG)
+
+
+def _trial(tail_code, band, vctrl, name, stop):
     vdd = ngspice.corner()["vdd"]
     name = name or f"trial_t{tail_code:02d}_b{band:02d}"
     folder = ngspice.workdir("osc_trim")

@@ -259,3 +259,48 @@ def test_trim_with_no_passing_code(monkeypatch):
     result = osc.trim(workers=3)
     assert result["tail_code"] is None
     assert result["codes_tried"][-1] == 31
+
+
+def test_detector_unsettled_is_a_measurement_error():
+    with pytest.raises(osc.DetectorUnsettled):
+        osc.detector_settled(*detector_waves(20, 1 * NS, ok_switch=13 * NS), 1.2, 15 * NS)
+
+
+def test_unsettled_trial_runs_once_more_for_longer(monkeypatch):
+    stops = []
+
+    def fake(code, band, vctrl, name, stop):
+        stops.append(stop)
+        if stop < osc.TRIAL_LONG:
+            raise osc.DetectorUnsettled("still moving")
+        return dict(amp_ok=True, tail_code=code)
+
+    monkeypatch.setattr(osc, "_trial", fake)
+    assert osc.trial(30)["amp_ok"] is True
+    assert stops == [osc.TRIAL_TIME, osc.TRIAL_LONG]
+
+
+def test_trial_unsettled_at_the_longer_run_fails(monkeypatch):
+    stops = []
+
+    def fake(code, band, vctrl, name, stop):
+        stops.append(stop)
+        raise osc.DetectorUnsettled("still moving")
+
+    monkeypatch.setattr(osc, "_trial", fake)
+    with pytest.raises(osc.DetectorUnsettled):
+        osc.trial(30)
+    assert stops == [osc.TRIAL_TIME, osc.TRIAL_LONG]
+
+
+def test_other_trial_failures_are_not_retried(monkeypatch):
+    stops = []
+
+    def fake(code, band, vctrl, name, stop):
+        stops.append(stop)
+        raise measure.MeasurementError("no tone")
+
+    monkeypatch.setattr(osc, "_trial", fake)
+    with pytest.raises(measure.MeasurementError):
+        osc.trial(30)
+    assert stops == [osc.TRIAL_TIME]

@@ -95,6 +95,15 @@ came from the unsettled 3 ns trials. Fix: the top leg is all rppd and 47 kohm of
 bottom leg, whose fall with temperature offsets the low supply at slow; the same replay now gives
 341, 338 and 358 mV.
 
+**Detector too slow for a 15 ns trial at slow (open).** In the slow blocks run the trials at codes 0
+to 28 settled (code 28: centre 337 mV, comparator inputs -2.2 mV, amp_ok low), but at code 30 (367 mV,
++9.4 mV) amp_ok was still rising through VDD/2 13 ns into the trial and at code 31 it settled only
+after 12 ns, so the settled check stopped the bench. Cause: the comparator's 5 uA tail slews its
+output slowly for a few millivolts of overdrive at 125 C. A tail four times larger gave amp_ok within
+3 to 4 ns on the replayed line waveform but moved the trip to 332 mV at slow and 344 mV at fast, so it
+was not taken. Not fixed yet: the comparator needs more tail current with its trip re-centred, or the
+trials must run longer near the threshold.
+
 **Slow start margin at 0.8 of the trimmed current.** gm/Id was 9.1 at slow with 24 um pairs carrying
 all the current. Fix: 56/0.13 um pairs in the four gain segments only; the outer four positions
 became tuning slices with no pair, and the line was solved again from the measured cells (5.66 mm).
