@@ -205,7 +205,7 @@ def envelope(t, v, start, stop=None):
 # Tuning
 
 EDGE = 20e-12
-START_TIME = 3.0e-9
+START_TIME = 8.0e-9
 DWELL_SMALL = 3.0e-9
 DWELL_LARGE = 5.0e-9
 MEASURE = 0.5e-9

@@ -209,11 +209,11 @@ C {sg13g2_pr/cap_cpara.sym} 480 600 0 0 {name=WT3 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 480 570 0 0 {name=l109 lab=tap3}
 C {lab_pin.sym} 480 630 0 0 {name=l110 lab=VSS}
 T {tap wire, est.} 430 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 600 0 0 {name=C4p model=cap_cmim w=1.7u l=1.7u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 600 0 0 {name=C4p model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
 C {lab_pin.sym} 640 570 0 0 {name=l111 lab=line_p}
 C {lab_pin.sym} 640 630 0 0 {name=l112 lab=bank4_p}
-T {8 bank units, 1.7u MIM each: bit 4} 590 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C4n model=cap_cmim w=1.7u l=1.7u m=8 spiceprefix=X}
+T {8 bank units, 2u MIM each: bit 4} 590 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C4n model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l113 lab=line_n}
 C {lab_pin.sym} 800 630 0 0 {name=l114 lab=bank4_n}
 T {matches C4p} 750 650 0 0 0.15 0.15 {}
@@ -253,11 +253,11 @@ C {sg13g2_pr/cap_cpara.sym} 1760 600 0 0 {name=W4n model=cparasitic C=0.4f spice
 C {lab_pin.sym} 1760 570 0 0 {name=l133 lab=bank4_n}
 C {lab_pin.sym} 1760 630 0 0 {name=l134 lab=VSS}
 T {bank wire, est.} 1710 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3p model=cap_cmim w=1.7u l=1.7u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C3p model=cap_cmim w=2u l=2u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l135 lab=line_p}
 C {lab_pin.sym} 0 830 0 0 {name=l136 lab=bank3_p}
 T {4 units: bit 3} -50 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 160 800 0 0 {name=C3n model=cap_cmim w=1.7u l=1.7u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 800 0 0 {name=C3n model=cap_cmim w=2u l=2u m=4 spiceprefix=X}
 C {lab_pin.sym} 160 770 0 0 {name=l137 lab=line_n}
 C {lab_pin.sym} 160 830 0 0 {name=l138 lab=bank3_n}
 T {matches C3p} 110 850 0 0 0.15 0.15 {}
@@ -297,11 +297,11 @@ C {sg13g2_pr/cap_cpara.sym} 1120 800 0 0 {name=W3n model=cparasitic C=0.2f spice
 C {lab_pin.sym} 1120 770 0 0 {name=l157 lab=bank3_n}
 C {lab_pin.sym} 1120 830 0 0 {name=l158 lab=VSS}
 T {bank wire, est.} 1070 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=C2p model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 800 0 0 {name=C2p model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 1280 770 0 0 {name=l159 lab=line_p}
 C {lab_pin.sym} 1280 830 0 0 {name=l160 lab=bank2_p}
 T {2 units: bit 2} 1230 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 800 0 0 {name=C2n model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 800 0 0 {name=C2n model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 1440 770 0 0 {name=l161 lab=line_n}
 C {lab_pin.sym} 1440 830 0 0 {name=l162 lab=bank2_n}
 T {matches C2p} 1390 850 0 0 0.15 0.15 {}
@@ -341,11 +341,11 @@ C {sg13g2_pr/cap_cpara.sym} 480 1000 0 0 {name=W2n model=cparasitic C=0.1f spice
 C {lab_pin.sym} 480 970 0 0 {name=l181 lab=bank2_n}
 C {lab_pin.sym} 480 1030 0 0 {name=l182 lab=VSS}
 T {bank wire, est.} 430 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1000 0 0 {name=C1p model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1000 0 0 {name=C1p model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 640 970 0 0 {name=l183 lab=line_p}
 C {lab_pin.sym} 640 1030 0 0 {name=l184 lab=bank1_p}
 T {2 units: bit 1} 590 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C1n model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=C1n model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l185 lab=line_n}
 C {lab_pin.sym} 800 1030 0 0 {name=l186 lab=bank1_n}
 T {matches C1p} 750 1050 0 0 0.15 0.15 {}
@@ -385,11 +385,11 @@ C {sg13g2_pr/cap_cpara.sym} 1760 1000 0 0 {name=W1n model=cparasitic C=0.1f spic
 C {lab_pin.sym} 1760 970 0 0 {name=l205 lab=bank1_n}
 C {lab_pin.sym} 1760 1030 0 0 {name=l206 lab=VSS}
 T {bank wire, est.} 1710 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C0p model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C0p model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l207 lab=line_p}
 C {lab_pin.sym} 0 1230 0 0 {name=l208 lab=bank0_p}
 T {1 units: bit 0} -50 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1200 0 0 {name=C0n model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 1200 0 0 {name=C0n model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1170 0 0 {name=l209 lab=line_n}
 C {lab_pin.sym} 160 1230 0 0 {name=l210 lab=bank0_n}
 T {matches C0p} 110 1250 0 0 0.15 0.15 {}

@@ -18,11 +18,11 @@ C {lab_pin.sym} 180 30 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} 140 0 0 0 {name=l7 lab=line_n}
 C {lab_pin.sym} 180 0 0 0 {name=l8 lab=VSS}
 T {matches MV0p} 110 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C4p model=cap_cmim w=1.7u l=1.7u m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C4p model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=line_p}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=bank4_p}
-T {8 bank units, 1.7u MIM each: bit 4} 270 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C4n model=cap_cmim w=1.7u l=1.7u m=8 spiceprefix=X}
+T {8 bank units, 2u MIM each: bit 4} 270 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C4n model=cap_cmim w=2u l=2u m=8 spiceprefix=X}
 C {lab_pin.sym} 480 -30 0 0 {name=l11 lab=line_n}
 C {lab_pin.sym} 480 30 0 0 {name=l12 lab=bank4_n}
 T {matches C4p} 430 50 0 0 0.15 0.15 {}
@@ -62,11 +62,11 @@ C {sg13g2_pr/cap_cpara.sym} 1440 0 0 0 {name=W4n model=cparasitic C=0.4f spicepr
 C {lab_pin.sym} 1440 -30 0 0 {name=l31 lab=bank4_n}
 C {lab_pin.sym} 1440 30 0 0 {name=l32 lab=VSS}
 T {bank wire, est.} 1390 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C3p model=cap_cmim w=1.7u l=1.7u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C3p model=cap_cmim w=2u l=2u m=4 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l33 lab=line_p}
 C {lab_pin.sym} 1600 30 0 0 {name=l34 lab=bank3_p}
 T {4 units: bit 3} 1550 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=C3n model=cap_cmim w=1.7u l=1.7u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 0 0 0 {name=C3n model=cap_cmim w=2u l=2u m=4 spiceprefix=X}
 C {lab_pin.sym} 1760 -30 0 0 {name=l35 lab=line_n}
 C {lab_pin.sym} 1760 30 0 0 {name=l36 lab=bank3_n}
 T {matches C3p} 1710 50 0 0 0.15 0.15 {}
@@ -106,11 +106,11 @@ C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=W3n model=cparasitic C=0.2f spicep
 C {lab_pin.sym} 800 170 0 0 {name=l55 lab=bank3_n}
 C {lab_pin.sym} 800 230 0 0 {name=l56 lab=VSS}
 T {bank wire, est.} 750 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=C2p model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 200 0 0 {name=C2p model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 960 170 0 0 {name=l57 lab=line_p}
 C {lab_pin.sym} 960 230 0 0 {name=l58 lab=bank2_p}
 T {2 units: bit 2} 910 250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=C2n model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 200 0 0 {name=C2n model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l59 lab=line_n}
 C {lab_pin.sym} 1120 230 0 0 {name=l60 lab=bank2_n}
 T {matches C2p} 1070 250 0 0 0.15 0.15 {}
@@ -150,11 +150,11 @@ C {sg13g2_pr/cap_cpara.sym} 160 400 0 0 {name=W2n model=cparasitic C=0.1f spicep
 C {lab_pin.sym} 160 370 0 0 {name=l79 lab=bank2_n}
 C {lab_pin.sym} 160 430 0 0 {name=l80 lab=VSS}
 T {bank wire, est.} 110 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=C1p model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 400 0 0 {name=C1p model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l81 lab=line_p}
 C {lab_pin.sym} 320 430 0 0 {name=l82 lab=bank1_p}
 T {2 units: bit 1} 270 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=C1n model=cap_cmim w=1.7u l=1.7u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 400 0 0 {name=C1n model=cap_cmim w=2u l=2u m=2 spiceprefix=X}
 C {lab_pin.sym} 480 370 0 0 {name=l83 lab=line_n}
 C {lab_pin.sym} 480 430 0 0 {name=l84 lab=bank1_n}
 T {matches C1p} 430 450 0 0 0.15 0.15 {}
@@ -194,11 +194,11 @@ C {sg13g2_pr/cap_cpara.sym} 1440 400 0 0 {name=W1n model=cparasitic C=0.1f spice
 C {lab_pin.sym} 1440 370 0 0 {name=l103 lab=bank1_n}
 C {lab_pin.sym} 1440 430 0 0 {name=l104 lab=VSS}
 T {bank wire, est.} 1390 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=C0p model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=C0p model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 0 {name=l105 lab=line_p}
 C {lab_pin.sym} 1600 430 0 0 {name=l106 lab=bank0_p}
 T {1 units: bit 0} 1550 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1760 400 0 0 {name=C0n model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 400 0 0 {name=C0n model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1760 370 0 0 {name=l107 lab=line_n}
 C {lab_pin.sym} 1760 430 0 0 {name=l108 lab=bank0_n}
 T {matches C0p} 1710 450 0 0 0.15 0.15 {}
