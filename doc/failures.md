@@ -104,6 +104,15 @@ output slowly for a few millivolts of overdrive at 125 C. A tail four times larg
 was not taken. Not fixed yet: the comparator needs more tail current with its trip re-centred, or the
 trials must run longer near the threshold.
 
+**Slow corner short of 8.15 GHz after the redesign.** With a 1.7 um bank unit the slow corner reached
+8.113 GHz at band 0 and 0.9 V (code 30, single start), because the wider pairs, the varactor pieces and
+the track varactor diluted the bank's share of the line's capacitance. Fix: a 2.0 um unit and the line
+solved again (5.44 mm); the same start then gave 8.241 GHz, and 7.692 GHz at band 31 and 0.3 V at fast.
+
+**Track varactor short of its range (open).** At slow, band 12, code 30 the line moved +1.01% and
+-1.02% from vtrack 0.6 V to 0.2 and 1.0 V, against 1.5% each way. The pieces need about half again
+their area, which adds fixed capacitance at the centre and must be re-balanced against the bank.
+
 **Slow start margin at 0.8 of the trimmed current.** gm/Id was 9.1 at slow with 24 um pairs carrying
 all the current. Fix: 56/0.13 um pairs in the four gain segments only; the outer four positions
 became tuning slices with no pair, and the line was solved again from the measured cells (5.66 mm).
