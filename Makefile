@@ -20,6 +20,9 @@ loop: netlists
 blocks: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py blocks
 
+pump: netlists
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/pump.py
+
 line: netlists
 	python3 model/line.py
 
@@ -29,7 +32,46 @@ test: netlists
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 
+# controller: synthesis check and the logic bench
+RTL := $(wildcard rtl/*.sv)
+
+rtl: build/logic/synth.log
+
+build/logic/synth.log: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $@ -p "read_slang $(RTL); synth -top controller; check -assert; stat"
+	@! grep -qiE '\$$_?dlatch' $@ || { echo "latch in the controller" >&2; rm -f $@; exit 1; }
+	@grep -A2 'cells$$' $@ | head -1
+
+logic: rtl
+	python3 benches/logic.py
+
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks line test clean
+.PHONY: all netlists loop blocks pump line test clean rtl logic
+
+# behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
+MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp
+
+all: model
+
+model: $(MODEL_PARTS)
+
+build/model/oscillator.osdi: model/oscillator.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/model/controller.vvp: $(wildcard rtl/*.sv)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s controller_cosim -o $@ $^
+
+# each corner's fitted parameter set, for the logic testbench
+model-params: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --fit tests/cases/model_params_$(CORNER).json
+
+# the model's rows at one corner, fitted to that corner's transistor benches
+model-figures: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --corner
+
+.PHONY: model model-params model-figures

@@ -203,6 +203,67 @@ are filtered by the window start.
 
 **Monitor drew 100 uA.** Its bias resistor was rppd instead of rhigh. Fix: rhigh, 39 uA in all.
 
+**Enabling the pump dumped 0.2 pC onto vctrl.** On the held detector-and-pump deck an enable step
+put 180 to 223 fC onto a held vctrl (pump bench, tt, first cut). Cause: enable low pulled the
+replica and sink gates to the rails and opened the coded current, so every enable restarted the
+replica loop. Fix: the coded current, the replica and the dummy buffer stay biased; enable only
+gates the four switch drivers (two NANDs and two NORs), which hold the main switches off and the
+dummy switches on. A step now puts less than 0.2 fC on vctrl.
+
+**The detector's outputs were not of equal depth.** With the new gated drivers the first-cut
+detector gave a -70 ps offset (pump bench, tt), because up was one inverter behind upb and dn was
+taken one stage later than up on purpose. Fix: both channels are identical. Each flip-flop node
+feeds an inverter pair for upb or dnb and a pass gate and inverter for up or dn, so every output is
+two stages deep and both outputs of a channel cross together.
+
+**The detector started half-way at the operating point.** Its dynamic qb nodes have no DC path
+with both clocks low, so the operating point put up and dn at 0.54 V and the first cycle dumped
+250 fC (pump bench, tt). Fix in the benches: qbu and qbd start at VDD by .ic, and the pump and spur
+benches fail a run whose detector outputs or dummy node do not start where they should.
+
+**A two-stage dummy buffer was too slow, a one-stage buffer too inaccurate.** A Miller two-stage
+buffer held the DC within 1 mV but needed about 30 ns to follow, and the dummy drifted from -3 to
++7 mV over 80 ps steps. A single fast stage (both input pairs folded into diodes and copied five
+times into the dummy node) followed within a cycle but sat 10 to 50 mV low, because the copies'
+drains sit at vctrl while the diodes sit at their own Vgs (pump bench and DC sweeps, tt). Fix: the
+fast stage and the slow two-stage amplifier in parallel on a 15 pF dummy node. The slow one takes up
+the fast one's offset current (open, see below).
+
+**The static offset follows the reset overlap.** With symmetric drivers the offset moved by about
+-6 ps at vctrl 0.4 V and -3 ps at 0.8 V for every 100 ps of overlap, while the DC up and down
+currents agree within 0.3% (pump bench, tt). Cause: the ps and ns nodes are kicked at every switch
+edge and settle during the pulse. An overlap of 95 ps gave -0.7 to +1.4 ps but the switch nodes did
+not settle inside the pulse, so the charge per picosecond near lock rose to 1.7 times the DC current.
+Fix: the reset is a NOR of the two flip-flop nodes, one stage, sized for 113 ps at tt (156 ps at
+slow, 78 ps at fast). This gives -1.0 to +0.4 ps over vctrl at tt, with about 1.5 times the DC
+current near lock (open, see below).
+
+**Make-before-break drivers made the offset worse.** Drivers that fall faster than they rise on the
+PMOS pair, and the other way on the NMOS pair, moved the transfer onto the slow break edge, whose
+threshold moves with vctrl: -52 ps at 0.4 V with 130 ps break edges, -6.4 to +3.3 ps with a 2.5 to 1
+ratio (pump bench, tt). Fix: all drivers have equal rise and fall.
+
+**The dummy node still leaves vctrl by 3.4 to 5.1 mV (open).** On the held deck with 80 ps steps
+the dummy node reads 3.6 to 4.7 mV at tt, 3.4 to 4.6 mV at slow and 4.8 to 5.1 mV at fast (pump
+bench). Part of it is the servo's DC offset, -1.7 to +2.6 mV over vctrl 0.4 to 0.8 V and the
+corners (DC sweeps), because its first stage has too little gain for the range its output must
+cover. The rest is the fast stage, whose transconductance halves at either end of vctrl where one
+input pair is off. A cascoded servo input stage and a stronger fast stage are the next steps.
+
+**The offset drifts with vctrl at the slow corner (open).** The held deck gives +0.3, +2.7 and
++3.7 ps at vctrl 0.4, 0.6 and 0.8 V at slow, against -1.0 to +0.4 ps at tt and -0.4 to +0.2 ps at
+fast (pump bench). The overlap there is 156 ps, and the offset grows with the overlap (see above).
+
+**The charge per picosecond near lock is 1.3 to 1.6 times the DC pump current (open).** With the
+shorter overlap the switch nodes are still settling when the pulse ends, so near zero error the
+charge rises faster than Icp: 389 to 395 uA near zero against 263 uA DC at tt, 520 against 327 uA
+at fast (pump bench). The loop model takes the DC current, so its bandwidth reads low near lock.
+
+**The pump's mirror moves with the corner (open).** Icp over icp_ref is 10.07 at tt, 9.61 at slow
+and 10.72 at fast (pump bench). With icp_ref now the bandgap voltage over an rppd unit, icp_ref R1
+holds within 1.2%, but Icp R1 reads 3.68, 3.47 and 4.03 V, so the mirror is what is left of the
+spread (-5.8% and +9.4%).
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
@@ -320,3 +381,62 @@ with a period of 100 to 160 ns around -17 ps, and the last ten cycles read 20.9 
 settles in about 50 ns, close to the loop's own time constant, and the static offset grows as Icp
 falls. Not fixed yet.
 
+
+## Controller
+
+**Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
+as a top, so with the d_cosim wrapper in rtl/ it kept only `controller_cosim` and `synth -top
+controller` stopped. Fix: the wrapper sits inside `ifndef SYNTHESIS`, which read_slang defines.
+
+**d_cosim saw the vectors reversed.** With the d_cosim port lists written bit 0 first, the controller
+read garbage and never left reset (cosim smoke deck, no corner). Cause: ivlng hands the first node of
+a list to the top bit of the vector. Fix: the deck lists both vectors from the top bit down.
+
+**The trim tested code 30 twice.** With amp_ok first high at code 31, the trim went on to test code
+30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
+case cold_start_top_trim). Fix: no code-below trial after code 31.
+
+## Model
+
+**The latch detector had a dead zone near zero error.** The first behavioural detector set its up and
+down latches from edge strobes and cleared both with a reset latch. The reset fired while the later
+strobe was still on, so the later latch was cut short and then partly set again. Held at a fixed
+edge spacing, the mean pump current read 0.6 of Icp times the error near zero and about 20 ps short
+beyond the strobe width (detector deck, vctrl held, design values). Fix: the reset waited for both
+strobes to end, and the latches were made bistable.
+
+**The latch detector was too slow for the long runs.** Its stiff latches cost 270 to 300 time points
+a reference cycle, and a 16 us cold start took 359 s of wall time on a loaded machine, so the
+tracking run would have taken about an hour a corner. Fix: the detector state is now the difference
+of two smooth edge counts, one a function of each phase, less a count node that forgets counts beyond
+one. Its mean pump current follows the edge spacing within 0.02 ps from -200 to +20 ps, and the same
+cold start takes 94 s.
+
+**The count node kept a fraction after a slip.** An edge that arrived while the detector state was
+already past one left its fraction in the count node, so the loop locked 26.4 ps early against the
+3.9 ps offset it was given (cold start with the controller, design values). Fix: the count also
+settles to the nearest whole number, and the lock offset reads 3.9 ps.
+
+**The start check could not read time zero.** The model writes its waveforms on a fixed output step,
+so the first stored row is one step in, by which time the precharge has moved vctrl by 0.26 V. The
+check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
+are held) against the requested values.
+
+**Icarus reported a time reversal.** With a 200 ps step, ngspice cut back a few time steps that held
+an output event of the controller, and Icarus, which cannot run backwards, reported a time reversal
+four to six times a cold start (tt, fitted values). Fix: the controller's outputs are delayed by
+500 ps, beyond the longest step.
+
+**The tracking run never left the window.** Started where the cold start ended, vctrl sat at 0.701 V
+with track_up already set, so the tracking ran from the first nanosecond and the drift never pushed
+vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vctrl by only 0.09 V,
+because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
+vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).
+
+**The band search faults at the fast corner (open).** With the fast corner's fitted values the search
+ran 16, 24, 20, 18, 19 and then kept 20, but vctrl was still climbing from the low rail at the end of
+the 0.8 us trial, so the controller classed both last codes outside the lock window, set the band
+fault and never locked (model cold start, fast). vctrl later settled at 0.742 V in band 20 with the
+loop locked. The single-device varactor gives 25 MHz/V at 0.5 V at fast, so the loop acquires slowly
+from the rail, and neighbouring bands do not reach mid. The split varactor's flat Kvco is the planned
+fix. Not fixed yet.
