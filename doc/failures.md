@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while building the first loop, with its cause and the fix. Figures name
-the run that showed them.
+Each entry is a failure met while building the loop, with its cause and the fix. Figures name the
+run that showed them.
 
 ## Loop
 
@@ -74,6 +74,71 @@ from code 0 in steps of two and then tests the code below; its worst trial is 1.
 
 **Start-margin run polluted by the divider.** The CML divider free-runs into node 8. Fix: the passive
 run uses a ten times larger kick and a tone fit.
+
+## Resonator rework, not yet in the loop
+
+We rebuilt the resonator for the first loop's review: 56/0.13 um pairs in the four gain segments,
+tuning slices with no pair at the outer positions, a split main varactor, a track varactor at the
+centre, a unit-element bank, 15 ns trim trials checked for a settled detector and settled tuning
+walks, with the line solved again at 5.44 mm. The notes below come from short runs of that design.
+Its blocks bench took about an hour a corner on this machine and stopped at slow on an unsettled
+detector, so no corner finished, and the loop and the benches still run the first-cut line above.
+
+**Bank not monotonic at two carries (rework).** Part of the step error at codes 7 to 8 and 15 to
+16 was the tuning bench reading each code 1 to 2 ns after the switch. The rework uses one unit cell
+(MIM pair, switch, pull-down and pull-ups) repeated 2^k times for bit k, with bits 0 and 1 in groups
+of four positions whose weights sum to exactly one unit a position, and settled tuning runs.
+
+**Trim decided on an unsettled detector.** The trim read the detector 3 ns into each trial, while the
+detector needs about 10 ns, so the chosen codes were too high and every trim-based figure was taken at
+the wrong current. Fix: trials of 15 ns in the controller's order of codes, several run side by side,
+and a check that amp_ok has not switched and the comparator inputs moved by less than 2 mV over the
+last 4 ns. A trial that fails the check stops the bench.
+
+**Comparator offset against the settled check.** At code 13, tt, the comparator inputs differed by
++0.5 mV while amp_ok stayed low, and the first version of the check stopped the bench there. Within
+a few millivolts the comparator's own offset decides, so only a difference above 3 mV must agree
+with amp_ok.
+
+**The detector's trip followed the supply.** Replaying the line's own centre waveform from a tt trial
+into the detector alone gave trips of 331, 350 and 368 mV at slow, tt and fast, in step with VDD
+(1.14, 1.2, 1.26 V), because VDD - vlo is a fixed share of VDD. The earlier 370 to 400 mV on the line
+came from the unsettled 3 ns trials. Fix: the top leg is all rppd and 47 kohm of rhigh sits in the
+bottom leg, whose fall with temperature offsets the low supply at slow; the same replay now gives
+341, 338 and 358 mV.
+
+**Detector too slow for a 15 ns trial at slow (open).** In the slow blocks run the trials at codes 0
+to 28 settled (code 28: centre 337 mV, comparator inputs -2.2 mV, amp_ok low), but at code 30 (367 mV,
++9.4 mV) amp_ok was still rising through VDD/2 13 ns into the trial and at code 31 it settled only
+after 12 ns, so the settled check stopped the bench. Cause: the comparator's 5 uA tail slews its
+output slowly for a few millivolts of overdrive at 125 C. A tail four times larger gave amp_ok within
+3 to 4 ns on the replayed line waveform but moved the trip to 332 mV at slow and 344 mV at fast, so it
+was not taken. Not fixed yet: the comparator needs more tail current with its trip re-centred, or the
+trials must run longer near the threshold.
+
+**Slow corner short of 8.15 GHz after the redesign.** With a 1.7 um bank unit the slow corner reached
+8.113 GHz at band 0 and 0.9 V (code 30, single start), because the wider pairs, the varactor pieces and
+the track varactor diluted the bank's share of the line's capacitance. Fix: a 2.0 um unit and the line
+solved again (5.44 mm); the same start then gave 8.241 GHz, and 7.692 GHz at band 31 and 0.3 V at fast.
+
+**Track varactor short of its range (open).** At slow, band 12, code 30 the line moved +1.01% and
+-1.02% from vtrack 0.6 V to 0.2 and 1.0 V, against 1.5% each way. The pieces need about half again
+their area, which adds fixed capacitance at the centre and must be re-balanced against the bank.
+
+**Slow start margin at 0.8 of the trimmed current.** gm/Id was 9.1 at slow with 24 um pairs carrying
+all the current. Fix: 56/0.13 um pairs in the four gain segments only; the outer four positions
+became tuning slices with no pair, and the line was solved again from the measured cells (5.66 mm).
+
+**Kvco followed one varactor's C-V step.** A single inversion-mode device per segment gave 25 to
+200 MHz/V over the lock window. Gate-biased pieces staggered below the line alone could not hold
+the slow corner above 0.6 V, because the highest step sits at VDD - Vth (near 0.70 V there in large
+signal). Fix: four pieces in each segment, three with gates biased 0.2, 0.35 and 0.5 V below the line
+and one whose source and drain sit on a weak-inversion follower of vctrl, so its step lies near
+0.9 V, plus one piece on the line in each slice. Their sizes were fitted to the large-signal C-V of
+each piece at the three corners.
+
+**Track varactor loss.** The first track pieces (2/0.6 um) added 250 to 400 uS across node 8 from
+their channel resistance. Fix: 4/0.3 um pieces of the same area, about half the loss.
 
 ## Tap buffer
 
