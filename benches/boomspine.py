@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Boomspine benches on transistors: `blocks` and `loop` at the run's corner."""
 
+import concurrent.futures
 import math
+import re
 import sys
+import threading
 import time
 
 import numpy as np
@@ -16,17 +19,33 @@ NDIV = 32
 TARGET = FREF * NDIV
 TAIL_CODE = 16
 KVCO_NOMINAL = 120e6
-PRESET_ERROR = 60e-12
-STEP = 2.5e-12
-SHORT_RUN = 5e-9
-PRESET_RUN = 16e-9
-ANCHOR = 12e-9
-OPEN_LOOP_LIMIT = 600
-SECANT_STEPS = 5
-SETTLE_TIME = 600e-9
 VCTRL_MID = 0.6
 LANE_LOAD = 30e-15
 LANE_WIRE = 20e-15
+
+# loop bench
+PUMP_CODE = 3
+STEP = 2.5e-12
+SEARCH_RUN = 8e-9
+SEARCH_WINDOW = 3e-9
+PRESET_RUN = 18e-9
+PRESET_WINDOW = 6e-9
+PRESET_SPREAD = 0.04
+PRESET_STEPS = 4
+VCTRL_RANGE = (0.3, 0.9)
+FREQUENCY_TOLERANCE = 0.5e6
+SETTLED = 11e-9
+FB_PERIOD_SPREAD = 0.01
+LOCK_CYCLES = 3
+CORRECTION_CYCLES = 10
+PRESET_ERROR = 60e-12
+START_TOLERANCE = 1e-3
+HOLD_OHMS = 1
+START_ERROR = 5e-12
+DRIFT_LIMIT = 1e-12
+SETTLE_TIME = 1.2e-6
+PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1"}
+HELD_NODES = {"xtop.xfilter.n1"}
 
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
 
@@ -73,43 +92,53 @@ def reference_source(edges):
     return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
 
 
-def top_deck(title, band, vctrl, tstop, tail, icp=3, ref_edges=(), pump_on=False, save=()):
-    """The whole IP on transistors with preset codes, vctrl and line amplitude."""
-    vdd = ngspice.corner()["vdd"]
+def hold_source(vctrl, release=None):
+    """Bench source that holds vctrl through 1 ohm until RELEASE (never when None), then lets go.
+
+    The bench conductance ramps to zero over 10 ps half a reference cycle away from any pump
+    pulse. An ngspice sw switch here stops the operating point from converging at every corner.
+    """
+    control = "dc 1" if release is None else f"pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)"
+    return [
+        f"Vhold hold 0 {vctrl:.5f}",
+        f"Bhold hold vctrl I = v(release) * (v(hold) - v(vctrl)) / {HOLD_OHMS:g}",
+        f"Vrelease release 0 {control}",
+    ]
+
+
+def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(), nodeset=None):
+    """The whole IP on transistors at the controller's codes, vctrl held by the bench until RELEASE."""
     lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
+    if nodeset:
+        lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
     lines += [
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
         *code_sources("tail", 5, tail),
         *code_sources("band", 5, band),
-        *code_sources("icp", 3, icp),
+        *code_sources("icp", 3, PUMP_CODE),
         "Vprecharge precharge 0 0",
+        "Venable loop_enable 0 {vdd}",
+        *hold_source(vctrl, release),
+        *reference_source(ref_edges),
+        "Xtop ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0 icp2 icp1 icp0"
+        " precharge loop_enable lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
+        " vctrl mid low high amp_ok bg_ok VDD VSS boomspine",
     ]
-    # the pump is enabled at the operating point in every run, so that the divider chain starts in the
-    # same state, and open-loop runs turn it off 20 ps later
-    if pump_on:
-        lines.append("Venable loop_enable 0 {vdd}")
-    else:
-        lines.append("Venable loop_enable 0 pwl(0 {vdd} 20p {vdd} 70p 0)")
-    lines += reference_source(ref_edges)
-    lines.append("Xtop ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0 icp2 icp1 icp0"
-                 " precharge loop_enable lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
-                 " vctrl mid low high amp_ok bg_ok VDD VSS boomspine")
 
     # lane loads, 30 fF input and 100 um of wire a side
     for lane in range(4):
         for side in "pn":
             lines.append(f"Clane{lane}{side} lane{lane}_{side} 0 {LANE_LOAD + LANE_WIRE:.3e}")
 
-    # preset vctrl on both filter nodes, and a kick shaped like the fundamental into the lane taps.
-    # Holding the line nodes by .ic instead drives large DC currents through the line inductors.
-    lines.append(f".ic v(vctrl)={vctrl:.4f} v(xtop.xfilter.n1)={vctrl:.4f}")
+    # Start the line with a kick shaped like the fundamental into the lane taps. Holding the line
+    # nodes by .ic instead drives large DC currents through the line inductors.
     current = osc.TRIAL_CHARGE / osc.KICK_WIDTH
     for node, weight in osc.kick_weights(1).items():
         lines.append(f"Ikick{node} xtop.n{node} xtop.p{node} pulse(0 {current * weight:.6g} 10p 1p 1p "
                      f"{osc.KICK_WIDTH - 1e-12:.3g} 1)")
 
-    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", "vctrl", "xtop.xfilter.n1", "xtop.up", "xtop.dn", *save]
+    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", *PRESET_NODES.values(), "xtop.up", "xtop.dn", *save]
     lines += [
         ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5",
         ".save " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
@@ -117,6 +146,7 @@ def top_deck(title, band, vctrl, tstop, tail, icp=3, ref_edges=(), pump_on=False
         "set num_threads=1",
         f"tran {STEP:.3e} {tstop:.4e} 0 {STEP:.3e}",
         "wrdata wave.dat " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
+        "rusage time",
         "quit",
         ".endc",
         ".end",
@@ -124,29 +154,87 @@ def top_deck(title, band, vctrl, tstop, tail, icp=3, ref_edges=(), pump_on=False
     return "\n".join(lines) + "\n", [f"v({s})" for s in signals] + ["i(Vdd)"]
 
 
-def run_top(name, timeout=None, **kwargs):
-    deck, signals = top_deck(name, **kwargs)
+def run_checked(deck, name, signals, preset):
+    """Run a deck, print its CPU time and starting values, and fail on a transient operating point or
+    a start away from the preset."""
     folder = ngspice.workdir(name)
     started = time.time()
-    ngspice.run(deck, name, folder, timeout=timeout)
-    note(f"{name}: {time.time() - started:.0f} s")
-    return ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", signals)
+    log = ngspice.run(deck, name, folder)
+    analysis = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    note(f"{name}: CPU {float(analysis.group(1)) if analysis else math.nan:.0f} s, "
+         f"wall {time.time() - started:.0f} s")
+    if "Transient op started" in log:
+        raise ngspice.SimulationError(f"{name}: the operating point failed and ngspice fell back to a "
+                                      "transient one, which drops the preset")
+    t, v = ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", signals)
+    check_start(name, {node: v[f"v({node})"][0] for node in preset}, preset)
+    return t, v
 
 
-def open_loop(band, vctrl, tstop, tail, icp=3):
-    """Line frequency and feedback edges with the pump off and vctrl held by its preset charge."""
-    # A failed operating point falls back to a transient one that runs for tens of minutes (fast
-    # corner), so an open-loop run is stopped after ten minutes, several times its usual length
-    t, v = run_top(f"open_b{band}_{vctrl * 1000:.0f}mv", timeout=OPEN_LOOP_LIMIT, band=band, vctrl=vctrl,
-                   tstop=tstop, tail=tail, icp=icp)
+def check_start(name, values, preset, tolerance=START_TOLERANCE):
+    """Print the starting value of every preset node and fail when one is off its preset."""
+    note(f"{name} starts at " + ", ".join(f"{node} {values[node]:.4f} V" for node in preset))
+    wrong = [node for node in preset if not abs(values[node] - preset[node]) <= tolerance]
+    if wrong:
+        raise ngspice.SimulationError(f"{name}: " + ", ".join(
+            f"{node} starts at {values[node]:.4f} V, not {preset[node]:.4f} V" for node in wrong))
+
+
+def run_top(name, band, vctrl, tstop, tail, **kwargs):
+    deck, signals = top_deck(name, band, vctrl, tstop, tail, nodeset=operating_point(tail), **kwargs)
+    preset = {node: vctrl for node in PRESET_NODES.values()}
+    return run_checked(deck, name, signals, preset)
+
+
+_operating_points = {}
+_operating_point_lock = threading.Lock()
+
+
+def operating_point(tail):
+    """Node voltages of the whole IP at band 16 and vctrl 0.6 V, used as .nodeset in every top-level run.
+
+    Without them the operating point of some presets (band 15, 0.71 V at tt) fails every stepping
+    method in the bandgap's start-up and ngspice falls back to a transient one.
+    """
+    with _operating_point_lock:
+        if tail not in _operating_points:
+            _operating_points[tail] = _operating_point(tail)
+        return _operating_points[tail]
+
+
+def _operating_point(tail):
+    name = f"op_t{tail}"
+    deck, _ = top_deck(name, 16, VCTRL_MID, STEP, tail)
+    deck = re.sub(r"^\.save .*\n", "", deck[:deck.index(".control")], flags=re.M) + "\n".join(
+        [".control", "set num_threads=1", "op", "print all", "rusage time", "quit", ".endc", ".end"]) + "\n"
+    log = ngspice.run(deck, name, ngspice.workdir(name))
+    if "Transient op" in log:
+        raise ngspice.SimulationError(f"{name}: no operating point at vctrl {VCTRL_MID} V")
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match.group(1) and match.group(1).startswith("xtop.") \
+                and match.group(1) not in HELD_NODES:
+            values[match.group(1)] = float(match.group(2))
+    if len(values) < 100:
+        raise ngspice.SimulationError(f"{name}: {len(values)} node voltages printed")
+    note(f"{name}: {len(values)} node voltages for .nodeset")
+    return values
+
+
+# Open-loop runs, band search and preset
+
+def open_loop(band, vctrl, tstop, tail):
+    """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time."""
+    t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}", band, vctrl, tstop, tail)
     line = v["v(xtop.p8)"] - v["v(xtop.n8)"]
-    freq = measure.frequency(t, line, 0.0, start=tstop - 3e-9)
-    if tstop < PRESET_RUN:
-        return freq, None, None, None
-    vdd = ngspice.corner()["vdd"]
-    fb = measure.crossings(t, v["v(fb)"], vdd / 2, "rise")
-    start = {name: v[f"v(xtop.{name})"][0] > vdd / 2 for name in ("up", "dn")}
-    return freq, fb, fb_rise_time(t, v["v(fb)"], vdd), start
+    window = SEARCH_WINDOW if tstop <= SEARCH_RUN else PRESET_WINDOW
+    result = dict(band=band, vctrl=vctrl, freq=measure.frequency(t, line, 0.0, start=tstop - window))
+    if tstop > SEARCH_RUN:
+        vdd = ngspice.corner()["vdd"]
+        fb = measure.crossings(t, v["v(fb)"], vdd / 2, "rise")
+        result.update(fb=fb, rise=fb_rise_time(t, v["v(fb)"], vdd))
+    return result
 
 
 def fb_rise_time(t, fb, vdd):
@@ -156,43 +244,79 @@ def fb_rise_time(t, fb, vdd):
     return high - low[low < high][-1]
 
 
+def band_search(frequency_at):
+    """The controller's band search on FREQUENCY_AT(band), the line frequency at vctrl 0.6 V.
+
+    Five successive-approximation trials from band 16 keep a bit when the line at mid vctrl is at
+    or above 8 GHz, where the settled loop would sit at or below mid. A sixth trial keeps the nearer
+    of the two codes either side of 8 GHz. Returns the band and every trial's frequency.
+    """
+    trials, band = {}, 0
+
+    def trial(code):
+        trials[code] = frequency_at(code)
+        if not (isinstance(trials[code], float) and math.isfinite(trials[code]) and trials[code] > 0):
+            raise measure.MeasurementError(f"band {code}: no line frequency ({trials[code]!r})")
+
+    for bit in reversed(range(5)):
+        code = band | 1 << bit
+        trial(code)
+        if trials[code] >= TARGET:
+            band = code
+    pair = [code for code in (band, band + 1) if code < 32]
+    for code in pair:
+        if code not in trials:
+            trial(code)
+    return min(pair, key=lambda code: abs(trials[code] - TARGET)), trials
+
+
 def choose_band(tail):
-    """Band whose tuning range holds 8 GHz near mid vctrl, from short open-loop runs at 0.6 V."""
-    middle = open_loop(16, VCTRL_MID, SHORT_RUN, tail)[0]
-    top = open_loop(0, VCTRL_MID, SHORT_RUN, tail)[0]
-    step = (top - middle) / 16
-    band = int(np.clip(round(16 - (TARGET - middle) / step), 0, 31))
-    freq = middle if band == 16 else open_loop(band, VCTRL_MID, SHORT_RUN, tail)[0]
-    note(f"band choice: {middle / 1e9:.4f} GHz at band 16, {top / 1e9:.4f} GHz at band 0, "
-         f"band {band} gives {freq / 1e9:.4f} GHz at {VCTRL_MID} V")
-    return band, freq
+    trials = {}
+
+    def frequency_at(band):
+        trials[band] = open_loop(band, VCTRL_MID, SEARCH_RUN, tail)["freq"]
+        note(f"band trial {band}: {trials[band] / 1e9:.4f} GHz at vctrl {VCTRL_MID} V")
+        return trials[band]
+
+    band, _ = band_search(frequency_at)
+    note(f"band {band} from {len(trials)} trials")
+    return band, trials[band]
 
 
-def preset(band, freq_mid, tail):
-    """vctrl for 8 GHz at this band by secant steps on open-loop runs, the pump code for the Kvco found,
-    and the feedback edges at that vctrl from a run with that code, so that its start matches the loop's."""
-    other = 0.7 if freq_mid < TARGET else 0.5
-    points = [(VCTRL_MID, freq_mid), (other, open_loop(band, other, SHORT_RUN, tail)[0])]
-    icp = icp_code(abs(points[1][1] - points[0][1]) / abs(points[1][0] - points[0][0]))
-    for _ in range(SECANT_STEPS):
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        slope = (f1 - f0) / (v1 - v0)
-        vctrl = v1 + (TARGET - f1) / slope
-        if not 0.3 <= vctrl <= 0.9:
+def preset(band, freq_mid, tail, run=None):
+    """vctrl for 8 GHz at BAND by secant steps on preset runs, two at a time for the first pair.
+
+    The first pair brackets the estimate from the search trial and the design Kvco. Returns the
+    last preset run and the local slope of the tuning line there.
+    """
+    run = run or (lambda vctrl: open_loop(band, vctrl, PRESET_RUN, tail))
+    guess = float(np.clip(VCTRL_MID + (TARGET - freq_mid) / KVCO_NOMINAL, *VCTRL_RANGE))
+    pair = [guess - PRESET_SPREAD / 2, guess + PRESET_SPREAD / 2]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(run, pair))
+    for result in runs:
+        note(f"band {band}: {result['freq'] / 1e9:.5f} GHz at vctrl {result['vctrl']:.4f} V")
+    for _ in range(PRESET_STEPS):
+        nearest = sorted(runs, key=lambda result: abs(result["freq"] - TARGET))
+        slope = tuning_slope(nearest[0], nearest[1])
+        if abs(nearest[0]["freq"] - TARGET) < FREQUENCY_TOLERANCE:
+            return nearest[0], slope
+        vctrl = nearest[0]["vctrl"] + (TARGET - nearest[0]["freq"]) / slope
+        if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
             raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
-        freq, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, tail, icp)
-        points.append((vctrl, freq))
-        note(f"band {band}: {freq / 1e9:.5f} GHz at vctrl {vctrl:.4f} V, fb rise {rise * 1e12:.0f} ps")
-        if abs(vctrl - v1) >= 0.01:
-            slope = (freq - f1) / (vctrl - v1)
-        if abs(freq - TARGET) < 0.5e6:
-            # the pump code follows the local Kvco; the run whose start the loop copies must use it too
-            if icp_code(slope) != icp:
-                icp = icp_code(slope)
-                _, fb, rise, start = open_loop(band, vctrl, PRESET_RUN, tail, icp)
-            return vctrl, freq, slope, icp, fb, rise, start
-    raise ngspice.SimulationError(f"band {band}: no vctrl within 0.5 MHz of {TARGET / 1e9:g} GHz "
-                                  f"after {SECANT_STEPS} steps")
+        runs.append(run(vctrl))
+        note(f"band {band}: {runs[-1]['freq'] / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
+    raise ngspice.SimulationError(f"band {band}: no vctrl within {FREQUENCY_TOLERANCE / 1e6:g} MHz of "
+                                  f"{TARGET / 1e9:g} GHz after {PRESET_STEPS} steps")
+
+
+def tuning_slope(first, second):
+    if abs(first["vctrl"] - second["vctrl"]) < 1e-4:
+        raise ngspice.SimulationError("two preset runs at the same vctrl")
+    slope = (first["freq"] - second["freq"]) / (first["vctrl"] - second["vctrl"])
+    if not slope > 0:
+        raise ngspice.SimulationError(f"tuning line does not rise with vctrl ({slope / 1e6:.1f} MHz/V)")
+    return slope
 
 
 # Loop bench, two runs: the settling run and ten reference cycles on transistors
@@ -201,25 +325,32 @@ def loop():
     tail = osc.trim()["tail_code"]
     if tail is None:
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
-    note(f"tail code {tail} from the trim at band 16")
+    note(f"tail code {tail} from the trim at band 16, pump code {PUMP_CODE}")
     band, freq_mid = choose_band(tail)
-    vctrl, freq, kvco, icp, fb, rise, start = preset(band, freq_mid, tail)
-    note(f"preset: band {band}, vctrl {vctrl:.4f} V, {freq / 1e9:.5f} GHz, Kvco {kvco / 1e6:.1f} MHz/V, pump code {icp}")
-    settling(vctrl, freq, kvco, icp, rise, tail)
-    transistor_cycles(band, vctrl, fb, icp, start, tail)
+    run, kvco = preset(band, freq_mid, tail)
+    note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
+         f"local Kvco {kvco / 1e6:.1f} MHz/V, fb rise {run['rise'] * 1e12:.0f} ps")
+    steady_feedback(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settled = pool.submit(settling, run["vctrl"], run["freq"], kvco, run["rise"], tail)
+        cycles = pool.submit(transistor_cycles, band, run, tail)
+        error = settled.result()
+        figures = cycles.result()
+    figure("phase_error_ps", error * 1e12)
+    for name, value in figures.items():
+        figure(name, value)
 
 
-def settling(vctrl, freq, kvco, icp, rise, tail):
-    """Settling run: pump, detector, filter and references on transistors, oscillator and divider fitted
-    to the open-loop runs (frequency, gain and the feedback edge's rise time)."""
-    vdd = ngspice.corner()["vdd"]
-    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * freq / NDIV * rise)
+def settling_deck(vctrl, freq, kvco, rise, tail):
+    """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
+    integrator on the fitted tuning line and the divider as a clock of the fitted rise time."""
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
-    phase0 = NDIV * 0.25 - freq * first_fb
+    phase0 = NDIV * 0.25 - TARGET * first_fb
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
         *code_sources("tail", 5, tail),
-        *code_sources("icp", 3, icp),
+        *code_sources("icp", 3, PUMP_CODE),
         "Venable loop_enable 0 {vdd}",
         "Vprecharge precharge 0 0",
         f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p {0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})",
@@ -230,82 +361,141 @@ def settling(vctrl, freq, kvco, icp, rise, tail):
         "Xfilter vctrl 0 loop_filter",
         "Xmonitor vctrl precharge mid low high VDD 0 vctrl_monitor",
 
-        # line phase in cycles from the fitted tuning line, divided by 32 with a real edge
-        f"Bline 0 phase I = {freq:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f})",
+        # line phase beyond 8 GHz x time, in cycles, so the integrator holds a small number
+        f"Bline 0 phase I = {freq - TARGET:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f})",
         "Cphase phase 0 1",
-        f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh({sharpness:.4f} * sin(2 * pi * (v(phase) / {NDIV} - 0.25))))",
+        f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh({sharpness:.4f} * "
+        f"sin(2 * pi * (({TARGET:.6e} * time + v(phase)) / {NDIV} - 0.25))))",
         "Rdivider fb_src fb 50",
         "Cwire fb 0 3f",
         "Cwref ref_in 0 15f",
 
-        f".ic v(phase)={phase0:.6f} v(vctrl)={vctrl:.4f} v(xfilter.n1)={vctrl:.4f}",
+        f".ic v(phase)={phase0:.6f} v(vctrl)={vctrl:.5f} v(xfilter.n1)={vctrl:.5f}",
         ".options method=trap reltol=1e-3",
-        ".save v(ref_in) v(fb) v(vctrl)",
+        ".save v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         ".control",
         "set num_threads=1",
         f"tran 5p {SETTLE_TIME:.4e} 0 10p",
-        "wrdata wave.dat v(ref_in) v(fb) v(vctrl)",
+        "wrdata wave.dat v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
+        "rusage time",
         "quit",
         ".endc",
         ".end",
     ]
-    folder = ngspice.workdir("settling")
-    started = time.time()
-    ngspice.run("\n".join(lines) + "\n", "settling", folder)
-    note(f"settling: {time.time() - started:.0f} s")
-    t, v = ngspice.read_table(ngspice.rundir(folder, "settling") / "wave.dat", ["ref_in", "fb", "vctrl"])
-    errors = measure.phase_error(t, v["ref_in"], v["fb"], vdd / 2)
+    preset = {"vctrl": vctrl, "xfilter.n1": vctrl, "phase": phase0}
+    return "\n".join(lines) + "\n", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.n1)", "v(phase)"], preset
+
+
+def settling(vctrl, freq, kvco, rise, tail):
+    """Worst phase error of the settling run's last ten reference cycles, in seconds."""
+    vdd = ngspice.corner()["vdd"]
+    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail)
+    t, v = run_checked(deck, "settling", signals, preset)
+    errors = measure.phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    figure("phase_error_ps", measure.worst_phase_error(t, v["ref_in"], v["fb"], vdd / 2, last=10) * 1e12)
+    return measure.worst_phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2, last=10)
 
 
-def transistor_cycles(band, vctrl, fb, icp, start, tail):
+def reference_plan(fb, settled=SETTLED, period=1 / FREF, early=PRESET_ERROR):
+    """Reference edges for the ten-cycle run from the preset run's feedback edges.
+
+    The reference follows the preset feedback edges up to the first one after SETTLED (the anchor),
+    then runs on a 250 MHz grid. The bench releases vctrl half a cycle after the anchor, the loop
+    runs LOCK_CYCLES in lock, the next edge comes EARLY, and ELEVEN more follow so that the last ten
+    reference cycles leave the early edge out.
+    """
+    fb = np.asarray(fb, dtype=float)
+    after = fb[fb >= settled]
+    if after.size == 0:
+        raise ngspice.SimulationError(f"no feedback edge after {settled * 1e9:g} ns in the preset run")
+    anchor = after[0]
+    edges = list(fb[fb <= anchor]) + [anchor + k * period for k in range(1, LOCK_CYCLES + CORRECTION_CYCLES + 3)]
+    kick = len(edges) - CORRECTION_CYCLES - 2
+    edges[kick] -= early
+    return dict(edges=edges, anchor=anchor, kick=kick, release=anchor + period / 2,
+                stop=edges[-1] + period / 4)
+
+
+def drift(errors):
+    """Mean change of the phase error a cycle, in seconds."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise measure.MeasurementError("drift: need at least two cycles")
+    return float((errors[-1] - errors[0]) / (errors.size - 1))
+
+
+def steady_feedback(preset_run):
+    """The preset run's feedback edges, when those from a cycle before SETTLED on keep the line's period."""
+    fb = np.asarray(preset_run["fb"], dtype=float)
+    settled = fb[fb >= SETTLED - 1 / FREF]
+    periods = np.diff(settled)
+    if settled.size < 3 or np.max(np.abs(periods * preset_run["freq"] - NDIV)) > FB_PERIOD_SPREAD:
+        raise ngspice.SimulationError("feedback edges not steady in the preset run: periods "
+                                      + " ".join(f"{p * 1e9:.4f}" for p in periods) + " ns")
+    return fb
+
+
+def transistor_cycles(band, preset_run, tail):
     """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
-
-    # reference on the preset feedback edges through start-up, then on a 250 MHz grid with one edge
-    # early by the preset error; the pump runs from the start, as it does in lock
-    anchor = fb[fb > ANCHOR][0]
-    edges = [edge for edge in fb if edge <= anchor] + [anchor + k * period for k in range(1, 13)]
-    kick = len(edges) - 12
-    edges[kick] -= PRESET_ERROR
-
-    # The detector's state at the operating point is that of the preset runs. A down pulse held from
-    # there is cleared by one early reference edge; an up pulse held from there cannot be cleared.
-    if start["up"]:
-        raise ngspice.SimulationError("the detector starts with up asserted at the operating point")
-    if start["dn"]:
-        edges.insert(0, 20e-12)
-    tstop = edges[kick + 10] + 0.5e-9
+    plan = reference_plan(steady_feedback(preset_run))
 
     save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]
-    t, v = run_top("cycles", band=band, vctrl=vctrl, tstop=tstop, tail=tail, icp=icp, ref_edges=edges,
-                   pump_on=True, save=save)
+    t, v = run_top("cycles", band, preset_run["vctrl"], plan["stop"], tail, ref_edges=plan["edges"],
+                   release=plan["release"], save=save)
     ref, fbv = v["v(ref_in)"], v["v(fb)"]
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     errors = measure.phase_error(t, ref, fbv, vdd / 2)
+    if ref_rises.size != errors.size or ref_rises.size != len(plan["edges"]):
+        raise ngspice.SimulationError(f"cycles: {ref_rises.size} reference edges and {errors.size} "
+                                      f"phase errors, expected {len(plan['edges'])}")
     note("transistor run, feedback minus reference by cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
-    kicked = int(np.argmin(abs(ref_rises - edges[kick])))
-    preset_error = errors[kicked]
-    window = (ref_rises[kicked] - 0.2e-9, ref_rises[kicked + 10] - 0.2e-9)
-    figure("correction_ratio", correction(t, v, preset_error, window, icp))
-    figure("cycles_per_ref", measure.cycles_per_ref(t, v["v(xtop.p8)"] - v["v(xtop.n8)"], ref, 0.0, vdd / 2, last=10))
+    # in lock from the release to the early edge
+    kick = plan["kick"]
+    locked = errors[kick - LOCK_CYCLES - 1:kick]
+    per_cycle = drift(locked)
+    note(f"before the early edge: errors {' '.join(f'{e * 1e12:.2f}' for e in locked)} ps, "
+         f"drift {per_cycle * 1e12:.3f} ps a cycle")
+    release_index = int(np.searchsorted(t, plan["release"]))
+    note(f"vctrl at release {v['v(vctrl)'][release_index]:.4f} V, preset {preset_run['vctrl']:.4f} V")
+    if np.max(np.abs(locked)) > START_ERROR or abs(per_cycle) > DRIFT_LIMIT:
+        raise ngspice.SimulationError(
+            f"cycles: not in lock before the early edge (largest error {np.max(np.abs(locked)) * 1e12:.1f} ps, "
+            f"drift {per_cycle * 1e12:.2f} ps a cycle)")
 
-    start = ref_rises[-11]
+    # correction of the early edge, from the filter's charge
+    t0 = errors[kick]
+    note(f"early edge: error t0 = {t0 * 1e12:.1f} ps")
+    begin = ref_rises[kick] - period / 4
+    window = (begin, begin + CORRECTION_CYCLES * period)
+    r1, c1, c2 = filter_values()
+    ratio = correction(t, v["v(xtop.xfilter.n1)"], v["v(vctrl)"], c1, c2, pump_current(PUMP_CODE), t0, window)
+
+    ring = v["v(xtop.p8)"] - v["v(xtop.n8)"]
+    last = ref_rises[-CORRECTION_CYCLES - 1]
     lanes = {f"lane{k}": v[f"v(lane{k}_p)"] - v[f"v(lane{k}_n)"] for k in range(4)}
-    figure("skew_ps", measure.skew(t, lanes, 0.0, start=start)[0] * 1e12)
-    late = t >= start
-    figure("power_mw", -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - start) * vdd * 1e3)
+    late = t >= last
+    return {
+        "correction_ratio": ratio,
+        "cycles_per_ref": measure.cycles_per_ref(t, ring, ref, 0.0, vdd / 2, last=CORRECTION_CYCLES),
+        "skew_ps": measure.skew(t, lanes, 0.0, start=last)[0] * 1e12,
+        "power_mw": -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - last) * vdd * 1e3,
+    }
 
 
-def correction(t, v, preset_error, window, icp_code):
-    """Pump charge over the window from the filter's state, over Icp times the preset error."""
-    _, c1, c2 = filter_values()
-    charge = c1 * v["v(xtop.xfilter.n1)"] + c2 * v["v(vctrl)"]
-    return measure.correction_ratio(t, np.gradient(charge, t), pump_current(icp_code), preset_error, window)
+def correction(t, n1, vctrl, c1, c2, icp, t0, window):
+    """Charge that the pump put on the filter over WINDOW, from its state, over ICP x T0."""
+    t = np.asarray(t, dtype=float)
+    begin, end = window
+    if not t[0] <= begin < end <= t[-1]:
+        raise measure.MeasurementError(f"window ({begin:g}, {end:g}) s is not inside the trace")
+    if not (icp > 0 and t0 != 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasurementError("need positive Icp, C1 and C2 and a non-zero error")
+    charge = c1 * np.interp(window, t, n1) + c2 * np.interp(window, t, vctrl)
+    return float((charge[1] - charge[0]) / (icp * t0))
 
 
 def filter_values():

@@ -12,6 +12,7 @@ RATIO = 32
 
 # chain nodes inside feedback_divider, in signal order
 STAGES = ["xfbdiv.d2", "xfbdiv.c4g", "xfbdiv.c2g", "xfbdiv.c1g", "xfbdiv.c500m", "fb"]
+STAGE_SHARES = {"d2": 2, "xfbdiv.c4g": 2, "xfbdiv.c2g": 4, "xfbdiv.c1g": 8, "xfbdiv.c500m": 16, "fb": RATIO}
 
 
 def deck(amplitude, frequency, stop, step=2e-12):
@@ -80,12 +81,11 @@ def latest_before(times, limit):
 
 def divides(time, wave, vdd, frequency, start, stages=("d2",)):
     """True when every listed stage toggles at exactly its share of the input after START."""
-    shares = {"d2": 2, "xfbdiv.c4g": 2, "xfbdiv.c2g": 4, "xfbdiv.c1g": 8, "xfbdiv.c500m": 16, "fb": RATIO}
     for stage in stages:
         level = 0.0 if stage == "d2" else vdd / 2
         edges = crossings(time, wave[stage], level)
         edges = edges[edges > start]
-        expected = shares[stage] / frequency
+        expected = STAGE_SHARES[stage] / frequency
         if len(edges) < 3 or time[-1] - edges[-1] > 1.5 * expected:
             return False
         # a locked stage keeps the exact mean period, a free-running one drifts
@@ -152,11 +152,11 @@ def characterise(amplitude=NOMINAL_AMPLITUDE, frequency=LINE_FREQUENCY, stop=32e
 
 
 def minimum_amplitude(frequency=LINE_FREQUENCY, low=0.02, high=NOMINAL_AMPLITUDE, steps=5,
-                      stop=5e-9, settle=2e-9):
-    """Lowest differential peak (V) at which the CML stage still divides, by bisection."""
+                      stop=16e-9, settle=4e-9):
+    """Lowest differential peak (V) at which the whole chain still divides by 32, by bisection."""
     def trial(amplitude, name):
         time, wave, corner = simulate(amplitude, frequency, stop, name)
-        return divides(time, wave, corner["vdd"], frequency, settle)
+        return divides(time, wave, corner["vdd"], frequency, settle, stages=tuple(STAGE_SHARES))
 
     if not trial(high, "divider_amp_high"):
         raise ngspice.SimulationError(f"divider: no division at {high * 1e3:.0f} mV")
@@ -265,3 +265,21 @@ def figures():
     result["supply_ma"] = result["chain_ma"] + result["idiv_ma"]
     result["input_ff"] = input_capacitance() * 1e15
     return result
+
+
+def main():
+    try:
+        result = figures()
+        fastest = dict(frequency_range())
+        first_stage = tspc_divides(5e9)
+    except ngspice.SimulationError as exc:
+        raise SystemExit(f"divider: {exc}")
+    for name in ("ratio", "delay_ps", "clock_duty", "min_amplitude_mv", "power_mw", "input_ff"):
+        print(f"{name} = {float(result[name]):.6g}")
+    for frequency, works in fastest.items():
+        print(f"divides_{frequency / 1e6:.0f}mhz = {int(works)}")
+    print(f"tspc_5ghz = {int(first_stage)}")
+
+
+if __name__ == "__main__":
+    main()

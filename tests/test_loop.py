@@ -1,0 +1,293 @@
+"""Known-answer checks of the loop bench's helpers, without ngspice."""
+
+import math
+
+import numpy as np
+import pytest
+
+from waveforms import NS, PS
+
+import boomspine
+import measure
+import ngspice
+
+TARGET = boomspine.TARGET
+PERIOD = 1 / boomspine.FREF
+
+
+# Band search
+
+def falling_line(top, step):
+    """Line frequency at vctrl 0.6 V that falls by STEP a band code from TOP at code 0."""
+    calls = []
+
+    def frequency_at(band):
+        calls.append(band)
+        return float(top - step * band)
+    return frequency_at, calls
+
+
+@pytest.mark.parametrize("top, expected", [
+    (TARGET + 10.4 * 30e6, 10),     # 8 GHz 0.4 step below code 10: code 10 is nearer
+    (TARGET + 10.6 * 30e6, 11),     # 0.4 step above code 11: code 11 is nearer
+    (TARGET + 23.2 * 30e6, 23),
+    (TARGET + 23.8 * 30e6, 24),
+])
+def test_band_search_keeps_the_nearer_code(top, expected):
+    frequency_at, calls = falling_line(top, 30e6)
+    band, trials = boomspine.band_search(frequency_at)
+    assert band == expected
+    assert calls[0] == 16
+    assert len(calls) <= 6
+    assert len(set(calls)) == len(calls)
+    assert set(trials) == set(calls)
+
+
+def test_band_search_order_from_band_16():
+    frequency_at, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
+    boomspine.band_search(frequency_at)
+    # 16 low, 8 high, 12 low, 10 high, 11 low, then the sixth trial finds 10 already measured
+    assert calls == [16, 8, 12, 10, 11]
+
+
+def test_band_search_at_the_ends():
+    frequency_at, _ = falling_line(TARGET + 40 * 30e6, 30e6)
+    assert boomspine.band_search(frequency_at)[0] == 31
+    frequency_at, calls = falling_line(TARGET - 1e6, 30e6)
+    assert boomspine.band_search(frequency_at)[0] == 0
+    assert calls == [16, 8, 4, 2, 1, 0]
+
+
+@pytest.mark.parametrize("bad", [math.nan, None, "8e9", -1.0])
+def test_band_search_rejects_a_missing_frequency(bad):
+    with pytest.raises(measure.MeasurementError):
+        boomspine.band_search(lambda band: bad)
+
+
+# Preset
+
+def linear_run(slope, zero, calls):
+    """Preset run on a straight tuning line crossing 8 GHz at vctrl ZERO."""
+    def run(vctrl):
+        calls.append(vctrl)
+        return dict(vctrl=vctrl, freq=TARGET + slope * (vctrl - zero), fb=None, rise=45 * PS)
+    return run
+
+
+def test_preset_converges_on_the_tuning_line():
+    calls = []
+    result, slope = boomspine.preset(12, TARGET - 8e6, 14, run=linear_run(150e6, 0.71, calls))
+    assert abs(result["freq"] - TARGET) < boomspine.FREQUENCY_TOLERANCE
+    assert result["vctrl"] == pytest.approx(0.71, abs=1e-3)
+    assert slope == pytest.approx(150e6, rel=1e-6)
+    # first pair around 0.6 V + 8 MHz / 120 MHz/V
+    guess = 0.6 + 8e6 / 120e6
+    assert sorted(calls[:2]) == pytest.approx([guess - 0.02, guess + 0.02])
+    assert len(calls) == 3
+
+
+def test_preset_on_a_curved_line_uses_the_local_slope():
+    calls = []
+
+    def run(vctrl):
+        calls.append(vctrl)
+        return dict(vctrl=vctrl, freq=TARGET + 60e6 * (vctrl - 0.5) + 300e6 * (vctrl - 0.5) ** 2, fb=None, rise=0)
+    result, slope = boomspine.preset(12, TARGET - 1e6, 14, run=run)
+    assert abs(result["freq"] - TARGET) < boomspine.FREQUENCY_TOLERANCE
+    assert result["vctrl"] == pytest.approx(0.5, abs=0.5e6 / 60e6)
+    assert slope == pytest.approx(60e6, rel=0.2)
+
+
+def test_preset_gives_up_outside_the_control_range():
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.preset(12, TARGET - 60e6, 14, run=linear_run(20e6, 1.6, []))
+
+
+def test_preset_rejects_a_falling_line():
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.preset(12, TARGET, 14, run=linear_run(-120e6, 0.6, []))
+
+
+# Reference plan for the ten-cycle run
+
+def test_reference_plan():
+    fb = np.array([3.1, 7.1, 11.1, 15.1, 19.1]) * NS + 0.37 * PS
+    plan = boomspine.reference_plan(fb, settled=11 * NS, period=4 * NS, early=60 * PS)
+    edges = np.array(plan["edges"])
+    assert plan["anchor"] == fb[2]
+    np.testing.assert_allclose(edges[:3], fb[:3], rtol=0, atol=1e-18)
+    assert plan["release"] == pytest.approx(fb[2] + 2 * NS, abs=1e-15)
+    kick = plan["kick"]
+    assert kick == 3 + boomspine.LOCK_CYCLES
+    assert edges[kick] == pytest.approx(fb[2] + (boomspine.LOCK_CYCLES + 1) * 4 * NS - 60 * PS, abs=1e-15)
+    # every other edge after the anchor sits on the 4 ns grid
+    grid = (np.delete(edges, kick)[2:] - fb[2]) / (4 * NS)
+    np.testing.assert_allclose(grid, np.round(grid), rtol=0, atol=1e-6)
+    # the last ten reference cycles leave the early edge out
+    assert len(edges) - kick - 1 == boomspine.CORRECTION_CYCLES + 1
+    assert plan["stop"] == pytest.approx(edges[-1] + 1 * NS, abs=1e-15)
+
+
+def test_reference_plan_without_a_settled_edge():
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.reference_plan(np.array([3.1, 7.1]) * NS, settled=11 * NS)
+
+
+# Drift before the early edge
+
+def test_drift():
+    assert boomspine.drift([0.0, 0.3 * PS, 0.55 * PS, 0.9 * PS]) == pytest.approx(0.3 * PS)
+    assert boomspine.drift([0.0, -2 * PS, -4 * PS]) == pytest.approx(-2 * PS)
+    with pytest.raises(measure.MeasurementError):
+        boomspine.drift([1 * PS])
+
+
+# Correction ratio from the filter's state
+
+def filter_trace(charge_at, c1=20.6e-12, c2=1.6e-12, r1=14.1e3):
+    """n1 and vctrl after a pump charge of CHARGE_AT(t), shared between C2 and C1 through R1."""
+    t = np.linspace(0, 60 * NS, 60001)
+    n1, vctrl = np.zeros_like(t), np.zeros_like(t)
+    charge = charge_at(t)
+    for k in range(1, t.size):
+        dt = t[k] - t[k - 1]
+        into = charge[k] - charge[k - 1]
+        flow = (vctrl[k - 1] - n1[k - 1]) / r1 * dt
+        vctrl[k] = vctrl[k - 1] + (into - flow) / c2
+        n1[k] = n1[k - 1] + flow / c1
+    return t, n1 + 0.6, vctrl + 0.6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_of_one_pulse(sign):
+    icp, t0 = 260e-6, sign * 60 * PS
+    start = 10 * NS
+    t, n1, vctrl = filter_trace(lambda t: icp * np.clip(t - start, 0, abs(t0)) * sign)
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
+    assert ratio == pytest.approx(1.0, rel=1e-3)
+
+
+def test_correction_of_half_the_charge_and_the_wrong_sign():
+    icp, t0 = 260e-6, 60 * PS
+    start = 10 * NS
+    t, n1, vctrl = filter_trace(lambda t: icp * np.clip(t - start, 0, t0 / 2))
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
+    assert ratio == pytest.approx(0.5, rel=1e-3)
+    t, n1, vctrl = filter_trace(lambda t: -icp * np.clip(t - start, 0, t0))
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
+    assert ratio == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_correction_counts_only_the_window():
+    icp, t0 = 260e-6, 60 * PS
+    t, n1, vctrl = filter_trace(lambda t: icp * (np.clip(t - 5 * NS, 0, t0) + np.clip(t - 30 * NS, 0, t0 / 4)))
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (4 * NS, 20 * NS))
+    assert ratio == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("window, t0, icp", [((50 * NS, 70 * NS), 60 * PS, 260e-6),
+                                              ((20 * NS, 10 * NS), 60 * PS, 260e-6),
+                                              ((10 * NS, 20 * NS), 0.0, 260e-6),
+                                              ((10 * NS, 20 * NS), 60 * PS, 0.0)])
+def test_correction_rejects_bad_input(window, t0, icp):
+    t, n1, vctrl = filter_trace(lambda t: 0 * t)
+    with pytest.raises(measure.MeasurementError):
+        boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, window)
+
+
+# Starting state
+
+def test_check_start_passes_and_prints(capsys):
+    boomspine.check_start("run", {"vctrl": 0.6004, "xtop.xfilter.n1": 0.5997}, {"vctrl": 0.6, "xtop.xfilter.n1": 0.6})
+    assert "vctrl 0.6004 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values", [{"vctrl": 0.6, "filter": 0.0}, {"vctrl": 0.55, "filter": 0.6},
+                                    {"vctrl": math.nan, "filter": 0.6}])
+def test_check_start_fails_off_the_preset(values):
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.check_start("run", values, {"vctrl": 0.6, "filter": 0.6})
+
+
+def test_check_start_fails_on_a_missing_node():
+    with pytest.raises(KeyError):
+        boomspine.check_start("run", {"vctrl": 0.6}, {"vctrl": 0.6, "filter": 0.6})
+
+
+def test_transient_operating_point_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ngspice, "run", lambda deck, name, folder: "Warning: Transient op started\n")
+    with pytest.raises(ngspice.SimulationError, match="transient"):
+        boomspine.run_checked("* deck\n", "open", ["v(vctrl)"], {"vctrl": 0.6})
+
+
+# Decks
+
+def test_top_deck_holds_vctrl_with_the_pump_on():
+    deck, signals = boomspine.top_deck("open", 12, 0.6543, 10 * NS, 14)
+    lines = deck.splitlines()
+    assert "Venable loop_enable 0 {vdd}" in lines
+    assert "Vhold hold 0 0.65430" in lines
+    assert "Vrelease release 0 dc 1" in lines
+    assert not any(line.startswith(".ic") for line in lines)
+    # the controller's reset pump code, 3
+    assert {"Vicp0 icp0 0 {vdd}", "Vicp1 icp1 0 {vdd}", "Vicp2 icp2 0 {0}"} <= set(lines)
+    assert {"v(vctrl)", "v(xtop.xfilter.n1)"} <= set(signals)
+
+
+def test_hold_source_release():
+    lines = boomspine.hold_source(0.6, release=14 * NS)
+    assert lines[2] == "Vrelease release 0 pwl(0 1 1.400000e-08 1 1.401000e-08 0)"
+
+
+def test_settling_deck_first_feedback_edge():
+    deck, _, preset = boomspine.settling_deck(0.6, TARGET + 1e6, 120e6, 45 * PS, 14)
+    assert f"v(phase)={preset['phase']:.6f}" in deck
+    assert "Vicp0 icp0 0 {vdd}" in deck
+    # the divider's sine rises through zero at 2 ns from the preset phase
+    phase = lambda t: (TARGET * t + preset["phase"]) / boomspine.NDIV - 0.25
+    assert math.sin(2 * math.pi * phase(2 * NS - 1 * PS)) < 0 < math.sin(2 * math.pi * phase(2 * NS + 1 * PS))
+    assert "Bline 0 phase I = 1.000000e+06 + 1.200000e+08 * (v(vctrl) - 0.60000)" in deck
+
+
+# Operating point for .nodeset
+
+def fake_op_log(count, extra=""):
+    lines = ["vctrl = 5.997389e-01", "xtop.xfilter.n1 = 5.997389e-01", "vdd#branch = -1.75425e-02",
+             "xtop.xbandgap.xq1#collector = 1.0e-01", "fb = 1.200000e+00"]
+    lines += [f"xtop.node{k} = {0.001 * k:.6e}" for k in range(count)]
+    return "\n".join(lines) + "\nNote: Starting dynamic gmin stepping\n" + extra
+
+
+def test_operating_point_keeps_inner_nodes_only(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(boomspine, "_operating_points", {})
+    monkeypatch.setattr(ngspice, "run", lambda deck, name, folder: fake_op_log(150, "Note: Dynamic gmin stepping completed\n"))
+    values = boomspine.operating_point(14)
+    assert len(values) == 150
+    assert values["xtop.node120"] == pytest.approx(0.12)
+    assert not {"vctrl", "fb", "xtop.xfilter.n1", "vdd#branch", "xtop.xbandgap.xq1#collector"} & set(values)
+    deck, _ = boomspine.top_deck("open", 12, 0.65, 10 * NS, 14, nodeset=values)
+    assert ".nodeset v(xtop.node120)=0.12" in deck.splitlines()
+
+
+@pytest.mark.parametrize("log", [fake_op_log(20), fake_op_log(150, "Warning: Dynamic gmin stepping failed\n"
+                                                                    "Warning: source stepping failed\n"
+                                                                    "Note: Transient op started\n")])
+def test_operating_point_fails_without_a_true_one(monkeypatch, tmp_path, log):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(boomspine, "_operating_points", {})
+    monkeypatch.setattr(ngspice, "run", lambda deck, name, folder: log)
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.operating_point(14)
+
+
+def test_steady_feedback():
+    run = dict(freq=8e9 + 0.2e6, fb=np.array([3.707, 7.7106, 11.7106, 15.7106]) * NS)
+    np.testing.assert_allclose(boomspine.steady_feedback(run), run["fb"])
+    run["fb"] = np.array([3.707, 7.7106, 11.7106, 15.7126]) * NS
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.steady_feedback(run)
+    run["fb"] = np.array([3.707, 7.7106, 11.7106]) * NS
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.steady_feedback(run)
