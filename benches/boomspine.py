@@ -326,6 +326,7 @@ def loop():
     if tail is None:
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
     note(f"tail code {tail} from the trim at band 16, pump code {PUMP_CODE}")
+    operating_point(tail)
     band, freq_mid = choose_band(tail)
     run, kvco = preset(band, freq_mid, tail)
     note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
@@ -341,9 +342,12 @@ def loop():
         figure(name, value)
 
 
-def settling_deck(vctrl, freq, kvco, rise, tail):
+def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
-    integrator on the fitted tuning line and the divider as a clock of the fitted rise time."""
+    integrator on the fitted tuning line and the divider as a clock of the fitted rise time.
+
+    NODESET, from the whole IP's operating point, is given to the same cells under their names here.
+    """
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
     phase0 = NDIV * 0.25 - TARGET * first_fb
@@ -360,17 +364,21 @@ def settling_deck(vctrl, freq, kvco, rise, tail):
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
         "Xmonitor vctrl precharge mid low high VDD 0 vctrl_monitor",
+        *hold_source(vctrl, first_fb + 0.5 / FREF),
 
-        # line phase beyond 8 GHz x time, in cycles, so the integrator holds a small number
-        f"Bline 0 phase I = {freq - TARGET:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f})",
+        # Line phase beyond 8 GHz x time, in cycles, so the integrator holds a small number. It
+        # integrates from the first time point, so the operating point sees no current into it.
+        "Vrun run 0 pwl(0 0 1p 1)",
+        f"Bline 0 phase I = v(run) * ({freq - TARGET:.6e} + {kvco:.6e} * (v(vctrl) - {vctrl:.5f}))",
         "Cphase phase 0 1",
+        "Rphase phase 0 1e12",
         f"Bdivider fb_src 0 V = {{vdd}} / 2 * (1 + tanh({sharpness:.4f} * "
-        f"sin(2 * pi * (({TARGET:.6e} * time + v(phase)) / {NDIV} - 0.25))))",
+        f"sin(2 * pi * (({TARGET:.6e} * time + v(phase) + {phase0:.6f}) / {NDIV} - 0.25))))",
         "Rdivider fb_src fb 50",
         "Cwire fb 0 3f",
         "Cwref ref_in 0 15f",
+        *[f".nodeset v({node})={value:.6g}" for node, value in sorted(settling_nodes(nodeset or {}).items())],
 
-        f".ic v(phase)={phase0:.6f} v(vctrl)={vctrl:.5f} v(xfilter.n1)={vctrl:.5f}",
         ".options method=trap reltol=1e-3",
         ".save v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         ".control",
@@ -382,14 +390,26 @@ def settling_deck(vctrl, freq, kvco, rise, tail):
         ".endc",
         ".end",
     ]
-    preset = {"vctrl": vctrl, "xfilter.n1": vctrl, "phase": phase0}
+    preset = {"vctrl": vctrl, "xfilter.n1": vctrl, "phase": 0.0}
     return "\n".join(lines) + "\n", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.n1)", "v(phase)"], preset
+
+
+def settling_nodes(nodeset):
+    """The whole IP's node voltages that belong to the settling deck's cells, under the deck's names."""
+    cells = ("xbandgap.", "xbias.", "xpfd.", "xpump.", "xmonitor.")
+    nets = {"iref", "icp_ref", "up", "upb", "dn", "dnb", "mid", "low", "high"}
+    found = {}
+    for node, value in nodeset.items():
+        name = node[len("xtop."):] if node.startswith("xtop.") else None
+        if name and (name.startswith(cells) or name in nets):
+            found[name] = value
+    return found
 
 
 def settling(vctrl, freq, kvco, rise, tail):
     """Worst phase error of the settling run's last ten reference cycles, in seconds."""
     vdd = ngspice.corner()["vdd"]
-    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail)
+    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=operating_point(tail))
     t, v = run_checked(deck, "settling", signals, preset)
     errors = measure.phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
@@ -413,8 +433,9 @@ def reference_plan(fb, settled=SETTLED, period=1 / FREF, early=PRESET_ERROR):
     edges = list(fb[fb <= anchor]) + [anchor + k * period for k in range(1, LOCK_CYCLES + CORRECTION_CYCLES + 3)]
     kick = len(edges) - CORRECTION_CYCLES - 2
     edges[kick] -= early
+    # the trace runs past the last edge by more than half a cycle, or the phase error drops that edge
     return dict(edges=edges, anchor=anchor, kick=kick, release=anchor + period / 2,
-                stop=edges[-1] + period / 4)
+                stop=edges[-1] + 0.6 * period)
 
 
 def drift(errors):

@@ -1,6 +1,7 @@
 """Known-answer checks of the loop bench's helpers, without ngspice."""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -125,7 +126,7 @@ def test_reference_plan():
     np.testing.assert_allclose(grid, np.round(grid), rtol=0, atol=1e-6)
     # the last ten reference cycles leave the early edge out
     assert len(edges) - kick - 1 == boomspine.CORRECTION_CYCLES + 1
-    assert plan["stop"] == pytest.approx(edges[-1] + 1 * NS, abs=1e-15)
+    assert plan["stop"] == pytest.approx(edges[-1] + 2.4 * NS, abs=1e-15)
 
 
 def test_reference_plan_without_a_settled_edge():
@@ -242,12 +243,15 @@ def test_hold_source_release():
 
 def test_settling_deck_first_feedback_edge():
     deck, _, preset = boomspine.settling_deck(0.6, TARGET + 1e6, 120e6, 45 * PS, 14)
-    assert f"v(phase)={preset['phase']:.6f}" in deck
+    assert preset == {"vctrl": 0.6, "xfilter.n1": 0.6, "phase": 0.0}
+    assert not any(line.startswith(".ic") for line in deck.splitlines())
     assert "Vicp0 icp0 0 {vdd}" in deck
-    # the divider's sine rises through zero at 2 ns from the preset phase
-    phase = lambda t: (TARGET * t + preset["phase"]) / boomspine.NDIV - 0.25
+    # the divider's sine rises through zero at 2 ns, and the bench lets go of vctrl 2 ns later
+    offset = float(re.search(r"v\(phase\) \+ (-?[0-9.]+)\)", deck).group(1))
+    phase = lambda t: (TARGET * t + offset) / boomspine.NDIV - 0.25
     assert math.sin(2 * math.pi * phase(2 * NS - 1 * PS)) < 0 < math.sin(2 * math.pi * phase(2 * NS + 1 * PS))
-    assert "Bline 0 phase I = 1.000000e+06 + 1.200000e+08 * (v(vctrl) - 0.60000)" in deck
+    assert "Vrelease release 0 pwl(0 1 4.000000e-09 1 4.010000e-09 0)" in deck
+    assert "Bline 0 phase I = v(run) * (1.000000e+06 + 1.200000e+08 * (v(vctrl) - 0.60000))" in deck
 
 
 # Operating point for .nodeset
@@ -291,3 +295,11 @@ def test_steady_feedback():
     run["fb"] = np.array([3.707, 7.7106, 11.7106]) * NS
     with pytest.raises(ngspice.SimulationError):
         boomspine.steady_feedback(run)
+
+
+def test_settling_nodes():
+    nodes = boomspine.settling_nodes({"xtop.xbandgap.va": 0.76, "xtop.iref": 0.36, "xtop.xswo.p1": 1.2,
+                                      "xtop.dn": 1.2, "xtop.xfbdiv.c4g": 0.0, "fb": 1.2})
+    assert nodes == {"xbandgap.va": 0.76, "iref": 0.36, "dn": 1.2}
+    deck, _, _ = boomspine.settling_deck(0.6, TARGET, 120e6, 45 * PS, 14, nodeset={"xtop.xbandgap.va": 0.76})
+    assert ".nodeset v(xbandgap.va)=0.76" in deck.splitlines()

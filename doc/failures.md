@@ -117,6 +117,17 @@ output inverter.
 **Operating point failed at fast and slow.** The held TSPC node floats, and with a mid-rail clock a
 TSPC stage is a ring. Fix: a weak outb keeper and a 50 kohm pull-up that puts the DC clock at a rail.
 
+**No feedback edge at slow in the whole IP.** At slow (band 9, tail code 31, vctrl held at 0.6 V) the
+line held 454 mV differential peak at node 8 from 2 ns on, yet fb fell once near 5 ns and then stayed
+low (loop bench, 18 ns preset run). On the divider's own deck at that amplitude each of the
+converter's three inverters had a gain of about 1.3 at 4 GHz, the first TSPC clock reached only 0.78 V
+with 44% duty, and the first TSPC stage stopped. The divider bench had hidden this, because it drove
+700 mV and checked only the CML stage for its sensitivity. A faster AC-coupling bias (60 fF, half the
+feedback resistor) made it worse (0.75 V, 30% duty). Fix: the first inverter is 3/6 um and the second
+inverter and the driver 4/8 um, with a 16 fF dummy on in_n to match. The first TSPC clock now swings
+rail to rail with 50% duty at slow on 454 mV, and the divider bench requires every stage down to fb
+to divide exactly at its lowest amplitude.
+
 ## Detector, pump and filter
 
 **Pump up current reached 1 mA.** One amplifier drove the source gate with the dummy node as its
