@@ -20,6 +20,7 @@ TARGET = FREF * NDIV
 TAIL_CODE = 16
 KVCO_NOMINAL = 120e6
 VCTRL_MID = 0.6
+VTRACK_PRESET = 0.6
 LANE_LOAD = 30e-15
 LANE_WIRE = 20e-15
 
@@ -40,11 +41,12 @@ LOCK_CYCLES = 3
 CORRECTION_CYCLES = 10
 PRESET_ERROR = 60e-12
 START_TOLERANCE = 1e-3
+VTRACK_TOLERANCE = 10e-3
 HOLD_OHMS = 1
 START_ERROR = 5e-12
 DRIFT_LIMIT = 1e-12
 SETTLE_TIME = 1.2e-6
-PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1"}
+PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
 HELD_NODES = {"xtop.xfilter.n1"}
 
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
@@ -61,8 +63,10 @@ def note(text):
 # Bandgap and bias with the outputs that go elsewhere loaded like the receiving cells' diodes
 REFERENCES = [
     "Xbandgap iref bg_ok VDD 0 bandgap",
-    "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv VDD 0 bias",
+    "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv itrack VDD 0 bias",
     *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
+    "Xtrack_load1 itrack itrack track_load 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
+    "Xtrack_load2 track_load track_load 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
 ]
 
 def icp_code(kvco):
@@ -121,9 +125,15 @@ def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(
         "Venable loop_enable 0 {vdd}",
         *hold_source(vctrl, release),
         *reference_source(ref_edges),
+
+        # tracking idle, and the integrator's preset held as the controller holds it until lock
+        "Vtrack_up track_up 0 0",
+        "Vtrack_dn track_dn 0 0",
+        "Vtrack_preset track_preset 0 {vdd}",
         "Xtop ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0 icp2 icp1 icp0"
-        " precharge loop_enable lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
-        " vctrl mid low high amp_ok bg_ok VDD VSS boomspine",
+        " precharge loop_enable track_up track_dn track_preset"
+        " lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
+        " vctrl vtrack low track_low mid track_high high end_low end_high amp_ok bg_ok VDD VSS boomspine",
     ]
 
     # lane loads, 30 fF input and 100 um of wire a side
@@ -172,9 +182,13 @@ def run_checked(deck, name, signals, preset):
 
 
 def check_start(name, values, preset, tolerance=START_TOLERANCE):
-    """Print the starting value of every preset node and fail when one is off its preset."""
+    """Print the starting value of every preset node and fail when one is off its preset.
+
+    vtrack is preset by the integrator's own switch, not by the bench, so it gets VTRACK_TOLERANCE.
+    """
     note(f"{name} starts at " + ", ".join(f"{node} {values[node]:.4f} V" for node in preset))
-    wrong = [node for node in preset if not abs(values[node] - preset[node]) <= tolerance]
+    allowed = {node: VTRACK_TOLERANCE if node == "vtrack" else tolerance for node in preset}
+    wrong = [node for node in preset if not abs(values[node] - preset[node]) <= allowed[node]]
     if wrong:
         raise ngspice.SimulationError(f"{name}: " + ", ".join(
             f"{node} starts at {values[node]:.4f} V, not {preset[node]:.4f} V" for node in wrong))
@@ -183,6 +197,7 @@ def check_start(name, values, preset, tolerance=START_TOLERANCE):
 def run_top(name, band, vctrl, tstop, tail, **kwargs):
     deck, signals = top_deck(name, band, vctrl, tstop, tail, nodeset=operating_point(tail), **kwargs)
     preset = {node: vctrl for node in PRESET_NODES.values()}
+    preset["vtrack"] = VTRACK_PRESET
     return run_checked(deck, name, signals, preset)
 
 
@@ -363,7 +378,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
         "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
-        "Xmonitor vctrl precharge mid low high VDD 0 vctrl_monitor",
+        "Xmonitor vctrl precharge low track_low mid track_high high VDD 0 vctrl_monitor",
         *hold_source(vctrl, first_fb + 0.5 / FREF),
 
         # Line phase beyond 8 GHz x time, in cycles, so the integrator holds a small number. It
@@ -397,7 +412,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
 def settling_nodes(nodeset):
     """The whole IP's node voltages that belong to the settling deck's cells, under the deck's names."""
     cells = ("xbandgap.", "xbias.", "xpfd.", "xpump.", "xmonitor.")
-    nets = {"iref", "icp_ref", "up", "upb", "dn", "dnb", "mid", "low", "high"}
+    nets = {"iref", "icp_ref", "itrack", "up", "upb", "dn", "dnb", "low", "track_low", "mid", "track_high", "high"}
     found = {}
     for node, value in nodeset.items():
         name = node[len("xtop."):] if node.startswith("xtop.") else None

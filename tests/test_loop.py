@@ -210,6 +210,15 @@ def test_check_start_fails_off_the_preset(values):
         boomspine.check_start("run", values, {"vctrl": 0.6, "filter": 0.6})
 
 
+def test_check_start_gives_vtrack_the_integrator_preset_tolerance():
+    preset = {"vctrl": 0.6, "vtrack": 0.6}
+    boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.5959}, preset)
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.585}, preset)
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.check_start("run", {"vctrl": 0.5959, "vtrack": 0.6}, preset)
+
+
 def test_check_start_fails_on_a_missing_node():
     with pytest.raises(KeyError):
         boomspine.check_start("run", {"vctrl": 0.6}, {"vctrl": 0.6, "filter": 0.6})
@@ -233,7 +242,9 @@ def test_top_deck_holds_vctrl_with_the_pump_on():
     assert not any(line.startswith(".ic") for line in lines)
     # the controller's reset pump code, 3
     assert {"Vicp0 icp0 0 {vdd}", "Vicp1 icp1 0 {vdd}", "Vicp2 icp2 0 {0}"} <= set(lines)
-    assert {"v(vctrl)", "v(xtop.xfilter.n1)"} <= set(signals)
+    assert {"v(vctrl)", "v(xtop.xfilter.n1)", "v(vtrack)"} <= set(signals)
+    # tracking idle with the integrator held at its preset, as the controller holds it until lock
+    assert {"Vtrack_preset track_preset 0 {vdd}", "Vtrack_up track_up 0 0", "Vtrack_dn track_dn 0 0"} <= set(lines)
 
 
 def test_hold_source_release():
