@@ -48,6 +48,7 @@ DRIFT_LIMIT = 1e-12
 SETTLE_TIME = 1.2e-6
 PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
 HELD_NODES = {"xtop.xfilter.n1"}
+SETTLING_HELD = {"vctrl", "xfilter.n1", "phase"}
 
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
 
@@ -113,8 +114,10 @@ def hold_source(vctrl, release=None):
 def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(), nodeset=None):
     """The whole IP on transistors at the controller's codes, vctrl held by the bench until RELEASE."""
     lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
-    if nodeset:
-        lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
+    # Without a full nodeset, start the converter's output low and its input high, as its pull-up parks
+    # them. From mid-rail Newton meets the first TSPC stage as a ring and fails at fast.
+    nodeset = nodeset or {"xtop.xfbdiv.c4g": 0.0, "xtop.xfbdiv.xconv.cn": ngspice.corner()["vdd"]}
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
     lines += [
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
@@ -220,20 +223,28 @@ def operating_point(tail):
 def _operating_point(tail):
     name = f"op_t{tail}"
     deck, _ = top_deck(name, 16, VCTRL_MID, STEP, tail)
-    deck = re.sub(r"^\.save .*\n", "", deck[:deck.index(".control")], flags=re.M) + "\n".join(
-        [".control", "set num_threads=1", "op", "print all", "rusage time", "quit", ".endc", ".end"]) + "\n"
-    log = ngspice.run(deck, name, ngspice.workdir(name))
-    if "Transient op" in log:
+    values = node_voltages(deck, name)
+    if values is None:
         raise ngspice.SimulationError(f"{name}: no operating point at vctrl {VCTRL_MID} V")
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", line.strip())
-        if match and "#" not in match.group(1) and match.group(1).startswith("xtop.") \
-                and match.group(1) not in HELD_NODES:
-            values[match.group(1)] = float(match.group(2))
+    values = {node: value for node, value in values.items() if node.startswith("xtop.") and node not in HELD_NODES}
     if len(values) < 100:
         raise ngspice.SimulationError(f"{name}: {len(values)} node voltages printed")
     note(f"{name}: {len(values)} node voltages for .nodeset")
+    return values
+
+
+def node_voltages(deck, name):
+    """Node voltages from an operating point of DECK, or None when ngspice needed a transient one."""
+    deck = re.sub(r"^\.save .*\n", "", deck[:deck.index(".control")], flags=re.M) + "\n".join(
+        [".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end"]) + "\n"
+    log = ngspice.run(deck, name, ngspice.workdir(name))
+    if "Transient op" in log:
+        return None
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match.group(1):
+            values[match.group(1)] = float(match.group(2))
     return values
 
 
@@ -361,7 +372,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
     integrator on the fitted tuning line and the divider as a clock of the fitted rise time.
 
-    NODESET, from the whole IP's operating point, is given to the same cells under their names here.
+    NODESET holds node voltages under this deck's names.
     """
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
@@ -392,7 +403,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
         "Rdivider fb_src fb 50",
         "Cwire fb 0 3f",
         "Cwref ref_in 0 15f",
-        *[f".nodeset v({node})={value:.6g}" for node, value in sorted(settling_nodes(nodeset or {}).items())],
+        *[f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())],
 
         ".options method=trap reltol=1e-3",
         ".save v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
@@ -421,10 +432,23 @@ def settling_nodes(nodeset):
     return found
 
 
+def settling_operating_point(vctrl, freq, kvco, rise, tail):
+    """The settling deck's node voltages from an operating point of its own, tried plain and then from the
+    whole IP's, for .nodeset in the run. Either start is fragile at some corner (plain needs source
+    stepping at tt, the whole IP's fails at slow), and the run must never begin from a transient one."""
+    for guess in ({}, settling_nodes(operating_point(tail))):
+        deck, _, _ = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=guess)
+        values = node_voltages(deck, "settling_op")
+        if values is not None:
+            return {node: value for node, value in values.items() if node not in SETTLING_HELD}
+    raise ngspice.SimulationError("settling: no operating point, plain or from the whole IP's")
+
+
 def settling(vctrl, freq, kvco, rise, tail):
     """Worst phase error of the settling run's last ten reference cycles, in seconds."""
     vdd = ngspice.corner()["vdd"]
-    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=operating_point(tail))
+    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail,
+                                          nodeset=settling_operating_point(vctrl, freq, kvco, rise, tail))
     t, v = run_checked(deck, "settling", signals, preset)
     errors = measure.phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "

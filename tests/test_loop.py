@@ -312,5 +312,27 @@ def test_settling_nodes():
     nodes = boomspine.settling_nodes({"xtop.xbandgap.va": 0.76, "xtop.iref": 0.36, "xtop.xswo.p1": 1.2,
                                       "xtop.dn": 1.2, "xtop.xfbdiv.c4g": 0.0, "fb": 1.2})
     assert nodes == {"xbandgap.va": 0.76, "iref": 0.36, "dn": 1.2}
-    deck, _, _ = boomspine.settling_deck(0.6, TARGET, 120e6, 45 * PS, 14, nodeset={"xtop.xbandgap.va": 0.76})
+    deck, _, _ = boomspine.settling_deck(0.6, TARGET, 120e6, 45 * PS, 14, nodeset={"xbandgap.va": 0.76})
     assert ".nodeset v(xbandgap.va)=0.76" in deck.splitlines()
+
+
+def test_settling_operating_point_tries_plain_then_the_whole_ip(monkeypatch):
+    tried = []
+
+    def node_voltages(deck, name):
+        tried.append(".nodeset" in deck)
+        if len(tried) == 1:
+            return None
+        return {"vctrl": 0.6, "xfilter.n1": 0.6, "phase": 0.0, "xbandgap.va": 0.76, "up": 0.0}
+    monkeypatch.setattr(boomspine, "node_voltages", node_voltages)
+    monkeypatch.setattr(boomspine, "operating_point", lambda tail: {"xtop.xbandgap.va": 0.75})
+    values = boomspine.settling_operating_point(0.6, TARGET, 120e6, 45 * PS, 14)
+    assert tried == [False, True]
+    assert values == {"xbandgap.va": 0.76, "up": 0.0}
+
+
+def test_settling_operating_point_fails_without_one(monkeypatch):
+    monkeypatch.setattr(boomspine, "node_voltages", lambda deck, name: None)
+    monkeypatch.setattr(boomspine, "operating_point", lambda tail: {"xtop.xbandgap.va": 0.75})
+    with pytest.raises(ngspice.SimulationError):
+        boomspine.settling_operating_point(0.6, TARGET, 120e6, 45 * PS, 14)
