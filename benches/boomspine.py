@@ -358,14 +358,19 @@ def loop():
     note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
          f"local Kvco {kvco / 1e6:.1f} MHz/V, fb rise {run['rise'] * 1e12:.0f} ps")
     steady_feedback(run)
+    # the two runs are independent, so one's figures are printed even when the other fails
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settled = pool.submit(settling, run["vctrl"], run["freq"], kvco, run["rise"], tail)
         cycles = pool.submit(transistor_cycles, band, run, tail)
-        error = settled.result()
-        figures = cycles.result()
-    figure("phase_error_ps", error * 1e12)
-    for name, value in figures.items():
-        figure(name, value)
+        failures = []
+        for job, show in ((settled, lambda error: figure("phase_error_ps", error * 1e12)),
+                          (cycles, lambda figures: [figure(name, value) for name, value in figures.items()])):
+            try:
+                show(job.result())
+            except (ngspice.SimulationError, measure.MeasurementError) as exc:
+                failures.append(exc)
+    if failures:
+        raise failures[0]
 
 
 def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):

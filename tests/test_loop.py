@@ -336,3 +336,22 @@ def test_settling_operating_point_fails_without_one(monkeypatch):
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {"xtop.xbandgap.va": 0.75})
     with pytest.raises(ngspice.SimulationError):
         boomspine.settling_operating_point(0.6, TARGET, 120e6, 45 * PS, 14)
+
+
+def test_loop_prints_one_run_when_the_other_fails(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(boomspine.osc, "trim", lambda: {"tail_code": 14})
+    monkeypatch.setattr(boomspine, "operating_point", lambda tail: {})
+    monkeypatch.setattr(boomspine, "choose_band", lambda tail: (15, TARGET - 10e6))
+    monkeypatch.setattr(boomspine, "preset", lambda band, freq, tail: (
+        dict(vctrl=0.68, freq=TARGET, rise=46 * PS, fb=np.array([3.7, 7.7, 11.7, 15.7, 19.7]) * NS), 165e6))
+
+    def settling(*args):
+        calls.append("settling")
+        raise ngspice.SimulationError("settling: no operating point")
+    monkeypatch.setattr(boomspine, "settling", settling)
+    monkeypatch.setattr(boomspine, "transistor_cycles", lambda band, run, tail: {"skew_ps": 0.01})
+    with pytest.raises(ngspice.SimulationError, match="settling"):
+        boomspine.loop()
+    assert "skew_ps = 0.01" in capsys.readouterr().out
+    assert calls == ["settling"]

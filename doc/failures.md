@@ -251,30 +251,55 @@ area on vtrack small or use thick-oxide devices.
 
 ## Loop bench, open
 
-**The ten-cycle transistor run does not start in lock (open).** In that run the line runs 13 to
-20 MHz above the frequency that the open-loop preset runs measured at the same vctrl, so fb drifts
-about 8 ps a cycle and the correction ratio and cycle count are meaningless (loop bench, tt).
-Cause: the open-loop runs disable the pump 20 ps after the operating point, and the disable dumps
-about 0.2 pC onto vctrl, which falls from 0.76 to 0.62 V within 1 ns and then creeps back, so the
-preset frequency belongs to a vctrl 100 to 140 mV below the preset. Fix, not yet made: keep the pump
-enabled in every run and hold vctrl from the bench through a switch that the ten-cycle run opens at
-20 ps, so that all runs still share one operating point; and find the pump's disable charge.
+**The ten-cycle transistor run did not start in lock.** The line ran 13 to 20 MHz above the frequency
+that the open-loop preset runs had measured at the same vctrl, so fb drifted about 8 ps a cycle (loop
+bench, tt). Cause: the open-loop runs disabled the pump 20 ps after the operating point, and the
+disable dumped about 0.2 pC onto vctrl, so the preset frequency belonged to a vctrl 100 to 140 mV low.
+Fix: the pump stays enabled in every run, and vctrl is held through 1 ohm by a bench source that the
+ten-cycle run lets go half a reference cycle after its anchor edge. At tt the errors before the early
+edge now read -0.97 to -1.20 ps (drift about -0.05 ps a cycle), and at slow -1.03 to -1.77 ps (-0.25 ps
+a cycle). The run fails when the drift passes 1 ps a cycle or an error passes 5 ps.
 
-**The whole-IP deck has no operating point at the fast corner (open).** Dynamic gmin, true gmin and
-source stepping all fail, and ngspice falls back to a transient operating point that runs for tens
-of minutes; the blocks' own decks converge there. The open-loop runs are stopped after ten minutes,
-so the loop bench fails at fast. The cause is not found yet.
+**An ngspice switch stopped every operating point.** With vctrl held through an sw switch, gmin and
+source stepping failed at tt, slow and fast, and ngspice fell back to a transient operating point.
+Fix: the hold is a conductance that ramps to zero over 10 ps, which converges by dynamic gmin at all
+three corners.
 
-**No feedback edge at slow within the preset run (open).** At slow, band 9, the divider chain gave
-no fb rising edge within the 16 ns open-loop run (loop bench, slow). The divider's own bench showed
-its AC-coupled converter settling for about 16 ns at slow, so the preset run needs to be longer there
-or the converter's bias faster.
+**The whole-IP operating point failed at some presets and at fast.** At tt, band 15 and vctrl 0.71 V
+failed every stepping method and then the transient operating point, in the bandgap's start-up. Fix:
+each corner first solves the whole IP at band 16 and vctrl 0.6 V, and every top-level run gets those
+node voltages as a nodeset, so band 15 at 0.71 V converges directly. At fast the first-loop deck
+(vctrl and the filter node set by .ic) ran over ten minutes on its operating point without finishing.
+With the bench hold in place of .ic it converged by dynamic gmin in 13 s, until the wider converter
+(see "Divider chain") let the first TSPC stage see a mid-rail clock. A two-node nodeset that starts the
+converter's output low brings it back (source stepping, 32 s). Every run now prints the starting
+vctrl, filter node and vtrack, fails when they are off the preset, and fails on any transient
+operating point.
 
-**The loop does not settle at the design gain (open).** With the pump code that matches the local
-Kvco at the locked vctrl (code 0 for 175 MHz/V at tt), the settling run swings between -34 and -4 ps
-with a period of 100 to 160 ns around -17 ps, and the last ten cycles read 20.9 ps against the
-10 ps row (loop bench, settling run, tt). With code 7, twice the design loop gain, it settled to
-5.6 to 6.1 ps, but that code breaks the bandwidth row. Suspected cause: the pump's replica loop
-settles in about 50 ns, close to the loop's own time constant, and the static offset grows as Icp
-falls. Not fixed yet.
+**The settling run started from a transient operating point.** The first 1.2 us run at tt dropped its
+.ic, and vctrl started at 0.6 uV (caught by the start check, after 953 s of CPU). Cause: the phase
+integrator had no DC path, and the deck solved only by source stepping. Fix: vctrl is held by the same
+bench source until 4 ns, the integrator's current is gated off at the operating point and has a
+1e12 ohm leak, and the deck gets a nodeset from an operating point of its own. That operating point is
+tried plain and then from the whole IP's, because at slow the whole IP's guess failed and the plain
+one converged, while at tt it was the other way round.
 
+**The loop did not settle at the design gain.** With the pump code picked from the local Kvco (code 0
+for 175 MHz/V at tt) the settling run swung between -34 and -4 ps with a period of 100 to 160 ns, and
+its last ten cycles read 20.9 ps after 600 ns. The bench now runs the controller's reset code 3 and
+settles for 1.2 us, and its line integrator holds only the excess phase over 8 GHz, so that the
+integrator's node stays small against ngspice's relative tolerance. At tt (band 15, vctrl 0.6785 V,
+165.5 MHz/V) the error every tenth cycle fell from 59.5 ps to -2.1 ps, and the last ten cycles read
+2.15 ps (settling run, first-cut pump).
+
+**The correction ratio reads low (open).** The ratio over the early edge and the nine cycles after it
+read 0.41 at tt and 0.00 at slow (schematic, first-cut pump at code 3). Part of this is the loop
+itself: fb moves earlier during the window, so later cycles pump back. A linear loop with the filter's
+values gives 0.63 at 120 MHz/V and 0.54 at 165 MHz/V. The rest is the pump: at slow the early edge
+put 10.7 fC on the filter (Icp t0 is 12.6 fC), and then each down pulse took 1.1 to 2.6 fC for errors
+of 1.3 to 4.2 ps beyond the lock offset, about twice the linear charge, so the window summed to zero.
+This waits for the repaired pump.
+
+**The whole-IP loop does not run at fast yet (open).** The bench's first full run at fast stopped
+on the converter's operating point (above). The fixed bench had not finished its run at fast when
+these notes were written.
