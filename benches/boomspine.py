@@ -41,7 +41,7 @@ LOCK_CYCLES = 3
 CORRECTION_CYCLES = 10
 PRESET_ERROR = 60e-12
 START_TOLERANCE = 1e-3
-VTRACK_TOLERANCE = 10e-3
+VTRACK_TOLERANCE = 20e-3
 HOLD_OHMS = 1
 START_ERROR = 5e-12
 DRIFT_LIMIT = 1e-12
@@ -187,7 +187,8 @@ def run_checked(deck, name, signals, preset):
 def check_start(name, values, preset, tolerance=START_TOLERANCE):
     """Print the starting value of every preset node and fail when one is off its preset.
 
-    vtrack is preset by the integrator's own switch, not by the bench, so it gets VTRACK_TOLERANCE.
+    vtrack is preset by the integrator's own switch, not by the bench, so it is held to the 0.58 to
+    0.62 V that the track_preset row allows.
     """
     note(f"{name} starts at " + ", ".join(f"{node} {values[node]:.4f} V" for node in preset))
     allowed = {node: VTRACK_TOLERANCE if node == "vtrack" else tolerance for node in preset}

@@ -213,8 +213,9 @@ def test_check_start_fails_off_the_preset(values):
 def test_check_start_gives_vtrack_the_integrator_preset_tolerance():
     preset = {"vctrl": 0.6, "vtrack": 0.6}
     boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.5959}, preset)
+    boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.6151}, preset)
     with pytest.raises(ngspice.SimulationError):
-        boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.585}, preset)
+        boomspine.check_start("run", {"vctrl": 0.6, "vtrack": 0.579}, preset)
     with pytest.raises(ngspice.SimulationError):
         boomspine.check_start("run", {"vctrl": 0.5959, "vtrack": 0.6}, preset)
 

@@ -300,6 +300,13 @@ put 10.7 fC on the filter (Icp t0 is 12.6 fC), and then each down pulse took 1.1
 of 1.3 to 4.2 ps beyond the lock offset, about twice the linear charge, so the window summed to zero.
 This waits for the repaired pump.
 
-**The whole-IP loop does not run at fast yet (open).** The bench's first full run at fast stopped
-on the converter's operating point (above). The fixed bench had not finished its run at fast when
-these notes were written.
+**The loop does not settle at slow (open).** After the merge of the new bandgap and bias, the
+settling run at slow (band 9, vctrl 0.6408 V, 156.5 MHz/V, rise 62 ps, pump code 3) swings with a
+growing amplitude, from 59 ps through -26, -54 and -75 ps to -96 ps at 1.2 us, and reads 99 ps over
+its last ten cycles. The cause is not found yet. The ten-cycle run at slow, made before that merge,
+held lock (see above).
+
+**The whole-IP loop has not run to the end at fast (open).** The bench's first full run at fast
+stopped on the converter's operating point (above). The second, from the band search on, stopped
+because the track integrator presets vtrack to 0.6151 V there, outside the 1 mV first allowed. vtrack
+is now held to the 0.58 to 0.62 V of the track_preset row, and the fast corner has not been run again.
