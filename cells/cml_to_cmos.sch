@@ -40,10 +40,10 @@ C {lab_pin.sym} 1660 370 0 0 {name=l20 lab=cn}
 C {lab_pin.sym} 1620 340 0 0 {name=l21 lab=bp}
 C {lab_pin.sym} 1660 340 0 0 {name=l22 lab=VDD}
 T {second inverter} 1680 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2360 340 0 0 {name=R2 w=0.5u l=9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2360 340 0 0 {name=R2 w=0.5u l=18u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2360 310 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 2360 370 0 0 {name=l24 lab=cn}
-T {25 kohm pull-up parks the DC clock at a rail, which keeps the TSPC loops out of their ring-oscillator state in the operating point; 50 kohm lost to the wider second inverter at fast} 2380 300 0 0 0.2 0.2 {}
+T {50 kohm pull-up parks the DC clock at a rail, which keeps the TSPC loops out of their ring-oscillator state in the operating point; against the wider second inverter it needs a nodeset at fast, and 25 kohm cost 100 mV of sensitivity at slow} 2380 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 580 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 550 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 220 610 0 0 {name=l26 lab=VSS}

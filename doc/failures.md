@@ -135,6 +135,14 @@ inverter and the driver 4/8 um, with a 16 fF dummy on in_n to match. The first T
 rail to rail with 50% duty at slow on 454 mV, and the divider bench requires every stage down to fb
 to divide exactly at its lowest amplitude.
 
+**The wider converter has no operating point of its own at fast (open).** Against the 4/8 um second
+inverter the 50 kohm pull-up no longer parks the DC clock at a rail, and the divider deck at fast did
+not converge (its first run passed ten minutes). A 25 kohm pull-up converged in 1 s, but at slow it
+raised the whole chain's lowest dividing amplitude to 561 mV, above the line's 454 mV, and cut the
+clock's duty to 45%, so it was taken back out. In the whole IP a nodeset that starts the converter's
+output low converges at fast (dynamic gmin, 17 s). The divider bench itself has no such start yet, so
+it is not in the sign-off configuration.
+
 ## Detector, pump and filter
 
 **Pump up current reached 1 mA.** One amplifier drove the source gate with the dummy node as its
@@ -272,7 +280,7 @@ node voltages as a nodeset, so band 15 at 0.71 V converges directly. At fast the
 (vctrl and the filter node set by .ic) ran over ten minutes on its operating point without finishing.
 With the bench hold in place of .ic it converged by dynamic gmin in 13 s, until the wider converter
 (see "Divider chain") let the first TSPC stage see a mid-rail clock. A two-node nodeset that starts the
-converter's output low brings it back (source stepping, 32 s). Every run now prints the starting
+converter's output low brings it back (dynamic gmin, 17 s). Every run now prints the starting
 vctrl, filter node and vtrack, fails when they are off the preset, and fails on any transient
 operating point.
 
