@@ -141,7 +141,9 @@ not converge (its first run passed ten minutes). A 25 kohm pull-up converged in 
 raised the whole chain's lowest dividing amplitude to 561 mV, above the line's 454 mV, and cut the
 clock's duty to 45%, so it was taken back out. In the whole IP a nodeset that starts the converter's
 output low converges at fast (dynamic gmin, 17 s). The divider bench itself has no such start yet, so
-it is not in the sign-off configuration.
+it is not in the sign-off configuration. With the 50 kohm pull-up the whole chain's lowest dividing
+amplitude is 20 mV at tt, 54 mV at fast and 402 mV at slow (divider bench), so at slow the chain keeps
+only 13% of margin below the line's 454 mV. This stays open.
 
 ## Detector, pump and filter
 
