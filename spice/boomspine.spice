@@ -1,14 +1,14 @@
 * boomspine: 8 GHz standing-wave transmit clock, top level
 
 .subckt boomspine ref_in fb tail4 tail3 tail2 tail1 tail0 band4 band3 band2 band1 band0
-+ icp2 icp1 icp0 precharge loop_enable
++ icp2 icp1 icp0 precharge loop_enable track_up track_dn track_preset
 + lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n
-+ vctrl mid low high amp_ok bg_ok VDD VSS
++ vctrl vtrack low track_low mid track_high high end_low end_high amp_ok bg_ok VDD VSS
 
 * references
 Xbandgap iref bg_ok VDD VSS bandgap
 Xbias iref tail4 tail3 tail2 tail1 tail0 itail7 itail6 itail5 itail4 itail3 itail2 itail1 itail0
-+ icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv VDD VSS bias
++ icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv itrack VDD VSS bias
 
 * resonator and lane taps at nodes 5, 7, 9, 11
 Xswo p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl itail0 itail1 itail2 itail3 itail4 itail5 itail6 itail7
@@ -27,6 +27,10 @@ Cwref ref_in VSS 15f
 Xpfd ref_in fb up upb dn dnb VDD VSS pfd
 Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
 Xfilter vctrl VSS loop_filter
-Xmonitor vctrl precharge mid low high VDD VSS vctrl_monitor
+Xmonitor vctrl precharge low track_low mid track_high high VDD VSS vctrl_monitor
+
+* drift tracking, with 200 um of vtrack wire to node 8
+Xtrack track_up track_dn track_preset vtrack itrack end_low end_high VDD VSS track_integrator
+Cwvtrack vtrack VSS 20f
 
 .ends boomspine
