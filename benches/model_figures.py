@@ -53,19 +53,24 @@ def loop_figures(kvco_by_vctrl, icp, r1, c1, c2):
 
 # Model runs
 
-def cold_start(params, folder, scenario=None, stop=COLD_START_STOP, name="cold_start"):
-    """Cold start through the controller; returns the waveforms and the lock time in us."""
-    result = behavioural.run(params, scenario or {}, folder=folder, name=name, stop=stop)
-    note(f"{name}: {result['seconds']:.0f} s for {stop * 1e6:.1f} us")
-    return result, behavioural.lock_time(result) * 1e6
-
-
 def lock_us(params, folder):
-    """Cold start to lock (limit 15 us), printed with the codes the controller chose; returns the run."""
-    result, time_us = cold_start(params, folder)
+    """Cold start to lock (limit 15 us), printed with the codes the controller chose; returns the run.
+
+    A cold start that never locks prints the run's length, which the lock time exceeds, and
+    returns None, so the transistor figures of the same bench still stand.
+    """
+    result = behavioural.run(params, {}, folder=folder, name="cold_start", stop=COLD_START_STOP)
+    note(f"cold_start: {result['seconds']:.0f} s for {COLD_START_STOP * 1e6:.1f} us")
     last = -1
-    note(f"cold start: lock at {time_us:.2f} us, tail {result['tail'][last]}, band {result['band'][last]}, "
-         f"pump code {result['icp'][last]}, vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
+    codes = (f"tail {result['tail'][last]}, band {result['band'][last]}, pump code {result['icp'][last]}, "
+             f"vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
+    try:
+        time_us = behavioural.lock_time(result) * 1e6
+    except behavioural.ModelError:
+        note(f"cold start: no lock within {COLD_START_STOP * 1e6:.0f} us, {codes}")
+        figure("lock_us", COLD_START_STOP * 1e6)
+        return None, None
+    note(f"cold start: lock at {time_us:.2f} us, {codes}")
     figure("lock_us", time_us)
     return result, time_us
 
@@ -330,6 +335,9 @@ def model_figures(params, folder=None):
     """lock_us and the tracking figures from one parameter set."""
     folder = pathlib.Path(folder or ngspice.workdir("model"))
     cold, _ = lock_us(params, folder)
+    if cold is None:
+        note("tracking: not run, because the cold start did not lock")
+        return
     tracking(params, folder, cold)
 
 
