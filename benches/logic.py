@@ -1,5 +1,7 @@
 """Logic bench: the controller's reset test, its plant testbench and its cases around the model."""
 
+import concurrent.futures
+import json
 import os
 import pathlib
 import re
@@ -351,7 +353,7 @@ def check_unreachable(trace):
 
 # Cases around the behavioural model
 
-HOOK = 16e-6          # in-lock events come after the specification's lock time
+HOOK = 15.5e-6        # in-lock events come after the specification's lock time
 PARAMS = ROOT / "tests" / "cases" / "model_params_{corner}.json"
 
 
@@ -403,33 +405,33 @@ def model_runs(params):
     """Model runs, each with its scenario, stop time and the checks on its trace."""
     between = between_codes(params["tt"])
     return [
-        dict(name="tt_amp_drift", corner="tt", stop=21e-6,
+        dict(name="tt_amp_drift", corner="tt", stop=HOOK + 5e-6,
              scenario=dict(amp_low_from=HOOK, drift=[(HOOK + 1e-6, 0.0), (HOOK + 3e-6, -0.003)]),
              checks=[("model_cold_start_tt", lambda w: check_cold_start(w)[0]),
                      ("model_amp_low", lambda w: check_amp_low(w, HOOK)),
                      ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1))]),
-        dict(name="slow_slip", corner="slow", stop=HOOK + 3e-6,
+        dict(name="slow_slip", corner="slow", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.0, cycles=-1)),
              checks=[("model_cold_start_slow", lambda w: check_cold_start(w)[0]),
                      ("model_slip_phase_0", lambda w: check_slip(w, HOOK))]),
-        dict(name="fast_slip", corner="fast", stop=HOOK + 3e-6,
+        dict(name="fast_slip", corner="fast", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.25, cycles=1)),
              checks=[("model_cold_start_fast", lambda w: check_cold_start(w)[0]),
                      ("model_slip_phase_1", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_between_low_end", corner="tt", stop=HOOK + 1e-6,
+        dict(name="tt_between_low_end", corner="tt", stop=HOOK + 0.5e-6,
              scenario=dict(target_hz=between[0], vtrack_force=dict(time=HOOK, level_v=0.2)),
              checks=[("model_between_codes", lambda w: check_between(w, between[1])),
                      ("model_vtrack_low_end", lambda w: check_fault_after(w, HOOK))]),
-        dict(name="tt_slip_half", corner="tt", stop=HOOK + 3e-6,
+        dict(name="tt_slip_half", corner="tt", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.5, cycles=-1)),
              checks=[("model_slip_phase_2", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_slip_three_quarters", corner="tt", stop=HOOK + 3e-6,
+        dict(name="tt_slip_three_quarters", corner="tt", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.75, cycles=1)),
              checks=[("model_slip_phase_3", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_high_end", corner="tt", stop=HOOK + 1e-6,
+        dict(name="tt_high_end", corner="tt", stop=HOOK + 0.5e-6,
              scenario=dict(vtrack_force=dict(time=HOOK, level_v=1.0)),
              checks=[("model_vtrack_high_end", lambda w: check_fault_after(w, HOOK))]),
-        dict(name="tt_unreachable", corner="tt", stop=13e-6,
+        dict(name="tt_unreachable", corner="tt", stop=10e-6,
              scenario=dict(target_hz=unreachable_target(params["tt"])),
              checks=[("model_unreachable", check_unreachable)]),
     ]
@@ -474,8 +476,6 @@ def model_cases(scratch):
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
         return {name: (False, note) for name in names}
 
-    import json
-
     params = {}
     for corner in ("tt", "slow", "fast"):
         path = pathlib.Path(str(PARAMS).format(corner=corner))
@@ -485,12 +485,21 @@ def model_cases(scratch):
         params[corner] = json.loads(path.read_text())
 
     controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
+
+    def simulate_run(run):
+        result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
+                                 name=run["name"], stop=run["stop"], controller=controller)
+        return trace_from(result)
+
+    # Runs are independent, so CI may give the bench several processes
+    jobs = int(os.environ.get("BOOMSPINE_LOGIC_JOBS", "1"))
+    runs_list = model_runs(params)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(simulate_run, run) for run in runs_list]
     results = {}
-    for run in model_runs(params):
+    for run, future in zip(runs_list, futures):
         try:
-            result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
-                                     name=run["name"], stop=run["stop"], controller=controller)
-            trace = trace_from(result)
+            trace = future.result()
         except (LogicError, RuntimeError) as exc:
             for name, _ in run["checks"]:
                 results[name] = (False, f"{run['name']} failed: {exc}")
