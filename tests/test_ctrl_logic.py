@@ -312,3 +312,16 @@ def test_between_codes_picks_the_pair_nearest_0115():
 
 def test_unreachable_target_above_the_bank():
     assert logic.unreachable_target(linear_params()) == pytest.approx(1.02 * (8e9 + 16 * 28e6 + 36e6))
+
+
+# Icarus runs that cannot give a result
+
+def test_compile_failure_fails(tmp_path):
+    with pytest.raises(LogicError):
+        logic.compile_image("reset_test", [tmp_path / "missing.sv"], tmp_path / "missing.vvp")
+
+
+def test_run_without_finish_fails(tmp_path):
+    image = logic.compile_image("ctrl_no_finish", [CASES / "ctrl_no_finish.sv"], tmp_path / "x.vvp")
+    with pytest.raises(LogicError):
+        logic.simulate(image)
