@@ -465,8 +465,17 @@ def trace_from(result):
     return trace
 
 
+def summary(trace):
+    """First lock of a trace, with its codes, as a line of text."""
+    seconds = lock_time(trace["t"], trace["lock"])
+    if seconds is None:
+        return "no lock"
+    return (f"lock at {seconds * 1e6:.2f} us, band {value_at(trace, 'band', seconds)}, "
+            f"tail {value_at(trace, 'tail', seconds)}")
+
+
 def model_cases(scratch):
-    """Results of the cases around the model: {name: (passed, note)}."""
+    """Results of the cases around the model: {name: (passed, note)}, and whether a run failed."""
     names = list(MODEL_CASES)
     try:
         sys.path.insert(0, str(ROOT / "model"))
@@ -474,14 +483,14 @@ def model_cases(scratch):
         import behavioural
     except ImportError as exc:
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
-        return {name: (False, note) for name in names}
+        return {name: (False, note) for name in names}, False
 
     params = {}
     for corner in ("tt", "slow", "fast"):
         path = pathlib.Path(str(PARAMS).format(corner=corner))
         if not path.exists():
             note = f"not run: {path.relative_to(ROOT)} is missing"
-            return {name: (False, note) for name in names}
+            return {name: (False, note) for name in names}, False
         params[corner] = json.loads(path.read_text())
 
     controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
@@ -497,13 +506,17 @@ def model_cases(scratch):
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(simulate_run, run) for run in runs_list]
     results = {}
+    crashed = False
     for run, future in zip(runs_list, futures):
         try:
             trace = future.result()
-        except (LogicError, RuntimeError) as exc:
+        except (LogicError, RuntimeError, ValueError, OSError) as exc:
+            crashed = True
+            print(f"logic bench: run {run['name']} failed: {exc}", file=sys.stderr)
             for name, _ in run["checks"]:
-                results[name] = (False, f"{run['name']} failed: {exc}")
+                results[name] = (False, f"run {run['name']} failed")
             continue
+        print(f"run {run['name']}: {summary(trace)}")
         for name, check in run["checks"]:
             try:
                 failures = check(trace)
@@ -513,7 +526,7 @@ def model_cases(scratch):
     missing = [name for name in names if name not in results]
     for name in missing:
         results[name] = (False, "not run: no model run holds this case")
-    return {name: results[name] for name in names}
+    return {name: results[name] for name in names}, crashed
 
 
 def main():
@@ -536,7 +549,8 @@ def main():
     for name, passed in plant.items():
         print(f"case {name}: {'pass' if passed else 'FAIL'}")
         failures += not passed
-    for name, (passed, note) in model_cases(scratch).items():
+    model, crashed = model_cases(scratch)
+    for name, (passed, note) in model.items():
         print(f"case {name}: {'pass' if passed else 'FAIL'}{'' if passed else ' (' + note + ')'}")
         if not passed and note.startswith("not run"):
             print(f"logic bench: {name} {note}", file=sys.stderr)
@@ -544,7 +558,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    return 0
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":

@@ -325,3 +325,10 @@ def test_run_without_finish_fails(tmp_path):
     image = logic.compile_image("ctrl_no_finish", [CASES / "ctrl_no_finish.sv"], tmp_path / "x.vvp")
     with pytest.raises(LogicError):
         logic.simulate(image)
+
+
+def test_summary_of_a_cold_start():
+    assert logic.summary(cold_start()) == "lock at 12.53 us, band 21, tail 12"
+    unlocked = cold_start()
+    unlocked["lock"] = np.zeros_like(unlocked["lock"])
+    assert logic.summary(unlocked) == "no lock"
