@@ -401,26 +401,34 @@ def unreachable_target(params):
     return 1.02 * line_frequency(params, 0, params["shape"]["knots_v"][-1])
 
 
+def until(trace, end):
+    """The part of a trace up to END, for the checks of the cold start before an in-lock event."""
+    keep = np.asarray(trace["t"]) <= end
+    if np.count_nonzero(keep) < 2:
+        raise LogicError(f"trace ends before {end * 1e6:.2f} us")
+    return {name: np.asarray(values)[keep] for name, values in trace.items()}
+
+
 def model_runs(params):
     """Model runs, each with its scenario, stop time and the checks on its trace."""
     between = between_codes(params["tt"])
     return [
         dict(name="tt_amp_drift", corner="tt", stop=HOOK + 5e-6,
              scenario=dict(amp_low_from=HOOK, drift=[(HOOK + 1e-6, 0.0), (HOOK + 3e-6, -0.003)]),
-             checks=[("model_cold_start_tt", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_tt", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_amp_low", lambda w: check_amp_low(w, HOOK)),
                      ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1))]),
         dict(name="slow_slip", corner="slow", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.0, cycles=-1)),
-             checks=[("model_cold_start_slow", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_slow", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_slip_phase_0", lambda w: check_slip(w, HOOK))]),
         dict(name="fast_slip", corner="fast", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.25, cycles=1)),
-             checks=[("model_cold_start_fast", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_fast", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_slip_phase_1", lambda w: check_slip(w, HOOK))]),
         dict(name="tt_between_low_end", corner="tt", stop=HOOK + 0.5e-6,
              scenario=dict(target_hz=between[0], vtrack_force=dict(time=HOOK, level_v=0.2)),
-             checks=[("model_between_codes", lambda w: check_between(w, between[1])),
+             checks=[("model_between_codes", lambda w: check_between(until(w, HOOK), between[1])),
                      ("model_vtrack_low_end", lambda w: check_fault_after(w, HOOK))]),
         dict(name="tt_slip_half", corner="tt", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.5, cycles=-1)),

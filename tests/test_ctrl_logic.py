@@ -332,3 +332,11 @@ def test_summary_of_a_cold_start():
     unlocked = cold_start()
     unlocked["lock"] = np.zeros_like(unlocked["lock"])
     assert logic.summary(unlocked) == "no lock"
+
+
+def test_until_cuts_the_trace():
+    trace = logic.until(extended([(17.0, dict(fault=1)), (19.0, {})]), 16.5e-6)
+    assert trace["t"][-1] == pytest.approx(16.0e-6)
+    assert logic.check_cold_start(trace)[0] == []
+    with pytest.raises(LogicError):
+        logic.until(cold_start(), -1.0)
