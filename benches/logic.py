@@ -493,13 +493,16 @@ def model_cases(scratch):
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
         return {name: (False, note) for name in names}, False
 
-    params = {}
+    params, absent = {}, {}
     for corner in ("tt", "slow", "fast"):
         path = pathlib.Path(str(PARAMS).format(corner=corner))
-        if not path.exists():
-            note = f"not run: {path.relative_to(ROOT)} is missing"
-            return {name: (False, note) for name in names}, False
-        params[corner] = json.loads(path.read_text())
+        if path.exists():
+            params[corner] = json.loads(path.read_text())
+        else:
+            absent[corner] = f"not run: {path.relative_to(ROOT)} is missing"
+            params[corner] = None
+    if "tt" in absent:
+        return {name: (False, absent["tt"]) for name in names}, False
 
     controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
 
@@ -510,10 +513,16 @@ def model_cases(scratch):
 
     # Runs are independent, so CI may give the bench several processes
     jobs = int(os.environ.get("BOOMSPINE_LOGIC_JOBS", "1"))
-    runs_list = model_runs(params)
+    results = {}
+    runs_list = []
+    for run in model_runs(params):
+        if run["corner"] in absent:
+            for name, _ in run["checks"]:
+                results[name] = (False, absent[run["corner"]])
+        else:
+            runs_list.append(run)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(simulate_run, run) for run in runs_list]
-    results = {}
     crashed = False
     for run, future in zip(runs_list, futures):
         try:
