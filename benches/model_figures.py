@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""Figures of the behavioural loop: cold start to lock, loop bandwidth and margin, the phase-step
+comparison with the transistor settling run, and tracking of a line drift in lock."""
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+
+import behavioural  # noqa: E402
+import fit  # noqa: E402
+import loop as loop_model  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+
+PUMP_CODE = 3
+LOCK_WINDOW_V = (0.5, 0.7)
+STEP_DELAY = 1.5e-6
+STEP_RECORD = 1.2e-6
+STEP_SIZE = 60e-12
+COLD_START_STOP = 20e-6
+DRIFT = 0.002
+DRIFT_TIME = 100e-6
+DRIFT_DELAY = 1e-6
+TRACK_RECOVERY = 80e-6
+BASELINE = 1e-6
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", file=sys.stderr, flush=True)
+
+
+# Linear loop at both ends of the in-lock range
+
+def loop_figures(kvco_by_vctrl, icp, r1, c1, c2):
+    """bw_mhz and pm_deg at the worse end of the in-lock vctrl range, printed."""
+    ends = {v: kvco_by_vctrl[v] for v in LOCK_WINDOW_V}
+    result = loop_model.worst_end(ends, icp=icp, r1=r1, c1=c1, c2=c2)
+    for vctrl, values in result["ends"].items():
+        note(f"loop at vctrl {vctrl:g} V, Kvco {ends[vctrl] / 1e6:.1f} MHz/V: bandwidth {values['bw_mhz']:.3f} MHz, "
+             f"margin {values['pm_deg']:.1f} deg")
+    figure("bw_mhz", result["bw_mhz"])
+    figure("pm_deg", result["pm_deg"])
+    return result
+
+
+# Model runs
+
+def cold_start(params, folder, scenario=None, stop=COLD_START_STOP, name="cold_start"):
+    """Cold start through the controller; returns the waveforms and the lock time in us."""
+    result = behavioural.run(params, scenario or {}, folder=folder, name=name, stop=stop)
+    note(f"{name}: {result['seconds']:.0f} s for {stop * 1e6:.1f} us")
+    return result, behavioural.lock_time(result) * 1e6
+
+
+def lock_us(params, folder):
+    """Cold start to lock (limit 15 us), printed with the codes the controller chose."""
+    result, time_us = cold_start(params, folder)
+    last = -1
+    note(f"cold start: lock at {time_us:.2f} us, tail {result['tail'][last]}, band {result['band'][last]}, "
+         f"pump code {result['icp'][last]}, vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
+    figure("lock_us", time_us)
+    return time_us, float(result["vctrl"][-1])
+
+
+def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
+    """Phase-error response of the model to a reference step after lock: (time from the step, error)."""
+    at = lock_time_us * 1e-6 + STEP_DELAY
+    scenario = dict(ref_step=dict(time=at, seconds=step_s))
+    result = behavioural.run(params, scenario, folder=folder, name="model_step", stop=at + STEP_RECORD)
+    note(f"model step: {result['seconds']:.0f} s")
+    first_moved = (math.floor(at * params["fref_hz"]) + 1) / params["fref_hz"]
+    return response_by_cycle(result["t"], result["phase_error_s"], first_moved, params["fref_hz"])
+
+
+def held_step(params, codes, start_error_s, moved_edge_s, step_s, stop, cycles=None, folder=None):
+    """The model's response to a reference edge move with codes held, started like the transistor
+    settling run (vctrl at its preset, fb minus reference at start_error_s): (time from the first
+    moved edge, fb minus reference at every reference edge).
+
+    params: fit.local() of the same bench's operating point. The model's reference rises at whole
+    multiples of 4 ns, so moved_edge_s is counted from the transistor run's first reference edge.
+    With cycles set, only that many reference edges move, as in a phase impulse.
+    """
+    folder = pathlib.Path(folder or ngspice.workdir("model"))
+    fref = params["fref_hz"]
+    first_moved = round(moved_edge_s * fref) / fref
+    scenario = dict(codes=codes, start=dict(phase=-start_error_s * fref),
+                    ref_step=dict(time=first_moved - 0.5 / fref, seconds=step_s, cycles=cycles))
+    result = behavioural.run(params, scenario, folder=folder, name="held_step", stop=stop, output_step=0.5e-9)
+    note(f"model step with held codes: {result['seconds']:.0f} s")
+    return response_by_cycle(result["t"], result["phase_error_s"], first_moved, fref)
+
+
+def transistor_response(t, ref, fb, level, moved_edge_s):
+    """The transistor run's (time from the moved reference edge, nearest fb edge minus reference) at
+    every reference edge with a feedback edge on both sides."""
+    reference = measure.crossings(t, ref, level, "rise")
+    feedback = measure.crossings(t, fb, level, "rise")
+    index = np.searchsorted(feedback, reference)
+    inside = (index > 0) & (index < feedback.size)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError("fb: too few edges around the reference edges")
+    reference, index = reference[inside], index[inside]
+    before, after = feedback[index - 1], feedback[index]
+    nearest = np.where(after - reference < reference - before, after, before)
+    moved = reference[np.argmin(np.abs(reference - moved_edge_s))]
+    if abs(moved - moved_edge_s) > 1e-9:
+        raise measure.MeasurementError(f"ref: no edge within 1 ns of {moved_edge_s * 1e9:.3f} ns")
+    return reference - moved, nearest - reference
+
+
+def response_by_cycle(t, error, first_moved, fref):
+    """Error at every reference edge from 20 cycles before the first moved edge, with time counted
+    from that edge."""
+    edges = (np.arange(-20, math.floor((t[-1] - first_moved) * fref) + 1)) / fref + first_moved
+    if edges.size < 40 or edges[0] < t[0]:
+        raise behavioural.ModelError("the run does not cover the step")
+    return edges - first_moved, np.interp(edges, t, error)
+
+
+def step_error_pct(model, transistor, step_s):
+    """Largest difference of two phase-step responses, as a share of the step in percent.
+
+    Each response is (time from the step, fb minus reference error) in seconds, with samples before
+    the step. Its level before the step is taken off, so a static offset does not count.
+    """
+    step = float(step_s)
+    if not math.isfinite(step) or step == 0:
+        raise measure.MeasurementError("step: must be a finite, non-zero time")
+    curves = []
+    for name, wave in (("model", model), ("transistor", transistor)):
+        if wave is None or len(wave) != 2:
+            raise measure.MeasurementError(f"{name}: need (time, error)")
+        t, e = measure._waveforms(wave[0], error=wave[1])
+        before = (t < 0) & (t >= -20e-9)
+        if np.count_nonzero(before) < 2:
+            raise measure.MeasurementError(f"{name}: need samples in the 20 ns before the step")
+        curves.append((t, (e - e[before].mean()) / step))
+    begin = 0.0
+    end = min(curves[0][0][-1], curves[1][0][-1])
+    if end - begin < 0.5e-6:
+        raise measure.MeasurementError(f"the responses overlap for {end * 1e9:.0f} ns after the step, need 500")
+    grid = curves[1][0][(curves[1][0] > begin) & (curves[1][0] <= end)]
+    difference = np.interp(grid, *curves[0]) - np.interp(grid, *curves[1])
+    return float(100 * np.max(np.abs(difference)))
+
+
+def tracking(params, folder, lock_time_us, lock_vctrl):
+    """Line drift in lock: phase error, slips, lock held, and whether vctrl left the window and came back.
+
+    The drift runs toward the window edge nearer the locked vctrl: a line that slows pushes vctrl up.
+    """
+    start = lock_time_us * 1e-6 + DRIFT_DELAY
+    drift = -DRIFT if lock_vctrl >= 0.6 else DRIFT
+    note(f"tracking: line drift {drift * 100:+.2f}% over {DRIFT_TIME * 1e6:.0f} us from vctrl {lock_vctrl:.3f} V")
+    scenario = dict(drift=[(start, 0.0), (start + DRIFT_TIME, drift)])
+    stop = start + DRIFT_TIME + TRACK_RECOVERY
+    result = behavioural.run(params, scenario, folder=folder, name="tracking", stop=stop, output_step=2e-9)
+    note(f"tracking: {result['seconds']:.0f} s for {stop * 1e6:.0f} us")
+    summary = track_summary(result["t"], result["cycles_behind"] / params["fref_hz"], result["vctrl"], result["lock"],
+                            result["track_up"], result["track_dn"], start, params["fref_hz"])
+    note("tracking: vctrl {low:.3f} to {high:.3f} V, left the window {left}, back at mid {back}, "
+         "track pulses up {up} down {down}".format(**summary))
+    figure("track_error_ps", summary["error_ps"])
+    figure("track_slips", summary["slips"])
+    figure("track_lock_held", int(summary["lock_held"]))
+    figure("track_left_window", int(summary["left"]))
+    return summary
+
+
+def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
+    """Largest phase error change after START against its level over the microsecond before it."""
+    t, error, vctrl, lock, track_up, track_dn = measure._waveforms(
+        t, error=error, vctrl=vctrl, lock=lock, track_up=track_up, track_dn=track_dn)
+    before = (t >= start - BASELINE) & (t < start)
+    after = t >= start
+    if np.count_nonzero(before) < 10 or np.count_nonzero(after) < 10:
+        raise measure.MeasurementError("tracking: the run does not cover the drift and the time before it")
+    baseline = error[before].mean()
+    cycles = np.round((error[after] - baseline) * fref)
+    low, high = float(vctrl[after].min()), float(vctrl[after].max())
+    left = low < LOCK_WINDOW_V[0] or high > LOCK_WINDOW_V[1]
+    exits = np.flatnonzero((vctrl[after] < LOCK_WINDOW_V[0]) | (vctrl[after] > LOCK_WINDOW_V[1]))
+    back = bool(exits.size) and bool(np.any(np.abs(vctrl[after][exits[-1]:] - 0.6) < 0.01))
+    return dict(error_ps=float(np.max(np.abs(error[after] - baseline)) * 1e12),
+                slips=int(np.count_nonzero(np.diff(cycles))),
+                lock_held=bool(np.all(lock[after] > 0.5)),
+                low=low, high=high, left=left, back=back,
+                up=int(np.count_nonzero(np.diff((track_up[after] > 0.5).astype(int)) > 0)),
+                down=int(np.count_nonzero(np.diff((track_dn[after] > 0.5).astype(int)) > 0)))
+
+
+# Transistor figures for the fit
+
+CURVE_POINTS = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75)
+
+
+def detector_threshold(trial_amplitudes_v, tail_code):
+    """Amplitude at which the transistor trim's detector changed its answer: half-way between the
+    trimmed code and the code below it, or the trimmed code's own amplitude when that was not tried."""
+    if tail_code is None or tail_code not in trial_amplitudes_v:
+        raise fit.FitError("the trim found no tail code")
+    if tail_code - 1 in trial_amplitudes_v:
+        return 0.5 * (trial_amplitudes_v[tail_code] + trial_amplitudes_v[tail_code - 1])
+    return trial_amplitudes_v[tail_code]
+
+
+def local_kvco(curve):
+    """Kvco at 0.5, 0.6 and 0.7 V from centred differences of (vctrl, f) points 50 mV apart."""
+    points = dict(curve)
+    result = {}
+    for vctrl in (0.5, 0.6, 0.7):
+        below, above = round(vctrl - 0.05, 3), round(vctrl + 0.05, 3)
+        if below not in points or above not in points:
+            raise fit.FitError(f"no curve points either side of {vctrl} V")
+        result[vctrl] = (points[above] - points[below]) / 0.1
+    return result
+
+
+def measure_blocks(band=16):
+    """Transistor figures at the run's corner: trim, tuning table, one band's curve, pump and filter.
+
+    The track varactor, monitor, track integrator, bandgap and divider figures come from their own
+    benches when those exist; until then fit() takes their design values and lists them.
+    """
+    import boomspine
+    import osc
+    import spur
+
+    vdd = ngspice.corner()["vdd"]
+    trimmed = osc.trim()
+    amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
+    note(f"trim: code {trimmed['tail_code']}, trials {amplitudes}")
+    code = trimmed["tail_code"]
+    threshold = detector_threshold(amplitudes, code)
+
+    tuning = osc.tuning(tail_code=code, workers=1)
+    table = [(row["f_low_ghz"] * 1e9, row["f_high_ghz"] * 1e9) for row in tuning["table"]]
+    band_amplitudes = [(row["band"], 0.5 * (row["amplitude_low_v"] + row["amplitude_high_v"]))
+                       for row in tuning["table"]]
+
+    cases = [(vctrl, band) for vctrl in CURVE_POINTS]
+    rows, _ = osc._sequence(ngspice.workdir("model_curve"), "curve", cases, vdd, code, dwell=2 * osc.DWELL)
+    curve = {round(row["vctrl"], 3): row["f_ghz"] * 1e9 for row in rows}
+    note("band %d curve: " % band + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
+    kvco = local_kvco(curve)
+
+    icp = boomspine.pump_current(PUMP_CODE)
+    r1, c1, c2 = boomspine.filter_values()
+    offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12
+    note(f"pump {icp * 1e6:.1f} uA, offset {offset * 1e12:.2f} ps, filter {r1:.4g} ohm {c1:.4g} F {c2:.4g} F")
+    return dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in (0.5, 0.6, 0.7)},
+                kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
+                icp_a=icp, offset_s=offset, filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
+                detector_threshold_v=threshold)
+
+
+def blocks_rows(measured):
+    """The blocks bench's model rows from its own transistor figures (see fit.fit for the keys):
+    bw_mhz and pm_deg at the worse end of 0.5 to 0.7 V with the pump at code 3, lock_us, and the
+    tracking figures."""
+    params = fit.fit(measured, corner=ngspice.corner()["name"])
+    params["source"] = f"transistor benches of this run at {params['corner']}"
+    note(f"model parameters from the transistor benches; design values for: {', '.join(params['design_values'])}")
+    kvco = {v: params["kvco_hz_per_v"][f"{v:.1f}"] for v in LOCK_WINDOW_V}
+    loop_figures(kvco, params["icp_a"], **{key: params["filter"][name]
+                                           for key, name in (("r1", "r1_ohm"), ("c1", "c1_f"), ("c2", "c2_f"))})
+    model_figures(params)
+    return params
+
+
+def model_figures(params, folder=None):
+    """lock_us and the tracking figures from one parameter set."""
+    folder = pathlib.Path(folder or ngspice.workdir("model"))
+    time_us, vctrl = lock_us(params, folder)
+    tracking(params, folder, time_us, vctrl)
+
+
+def write_params(path):
+    """Fit the run's corner from its transistor benches and write the set with a header."""
+    corner = ngspice.corner()["name"]
+    measured = measure_blocks()
+    params = fit.fit(measured, corner=corner)
+    params["generated"] = (f"generated by make model-params (benches/model_figures.py --fit) from the transistor "
+                           f"benches at corner {corner}; design values for: {', '.join(params['design_values'])}")
+    params["source"] = f"transistor benches at {corner}"
+    params["measured"] = measured
+    pathlib.Path(path).write_text(json.dumps(params, indent=1, default=float) + "\n")
+    note(f"wrote {path}")
+    return params
+
+
+def main():
+    usage = ("usage: model_figures.py --fit OUT.json | model_figures.py PARAMS.json | model_figures.py --corner\n"
+             "  --fit writes the corner's fitted parameter set; PARAMS.json runs the model figures on a set;\n"
+             "  --corner fits the corner from its transistor benches and runs the model figures")
+    try:
+        if len(sys.argv) == 3 and sys.argv[1] == "--fit":
+            write_params(sys.argv[2])
+            return
+        if len(sys.argv) == 2 and sys.argv[1] == "--corner":
+            params = fit.fit(measure_blocks(), corner=ngspice.corner()["name"])
+            note(f"design values for: {', '.join(params['design_values'])}")
+        elif len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
+            params = json.loads(pathlib.Path(sys.argv[1]).read_text())
+        else:
+            raise SystemExit(usage)
+        note(f"parameters from {params.get('source', 'an unnamed source')}")
+        model_figures(params)
+    except (OSError, ValueError, behavioural.ModelError, fit.FitError, ngspice.SimulationError) as exc:
+        raise SystemExit(f"model: {exc}")
+
+
+if __name__ == "__main__":
+    main()
