@@ -459,6 +459,64 @@ def check_between(trace, band):
     return failures
 
 
+STATUS_BITS = 4
+
+
+def with_status(text, inputs):
+    """The model deck with the register bus reading the status register (address 7) and the
+    state bits saved. Raises when the deck does not have the form this relies on."""
+    lines = text.splitlines()
+    found = [i for i, line in enumerate(lines) if line.startswith("Acontroller [")]
+    if len(found) != 1:
+        raise LogicError("model deck has no single Acontroller line")
+    index = found[0]
+    match = re.match(r"^Acontroller \[([^\]]*)\] \[([^\]]*)\] (\S+)$", lines[index])
+    if not match:
+        raise LogicError("unreadable Acontroller line")
+    nodes, outputs = match.group(1).split(), match.group(2).split()
+    if len(nodes) != len(inputs):
+        raise LogicError(f"Acontroller has {len(nodes)} inputs, the interface {len(inputs)}")
+
+    # The deck lists the input vector from its top bit
+    order = list(reversed(inputs))
+    for bit in range(3):
+        position = order.index(f"addr{bit}")
+        if nodes[position] != "zero_d":
+            raise LogicError(f"addr{bit} is driven by {nodes[position]}, not tied low")
+        nodes[position] = "status_address"
+    state = [f"rdata{bit}_d" for bit in range(STATUS_BITS)]
+    if any(node not in outputs for node in state):
+        raise LogicError("Acontroller lacks the rdata outputs")
+    lines[index] = f"Acontroller [{' '.join(nodes)}] [{match.group(2)}] {match.group(3)}"
+
+    saved = " ".join(f"v(rdata{bit})" for bit in range(STATUS_BITS))
+    probe = ["Astatus_address status_address status_high",
+             ".model status_high d_pullup",
+             f"Astatus [{' '.join(state)}] [{' '.join(f'rdata{bit}' for bit in range(STATUS_BITS))}] status_dac",
+             ".model status_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p)"]
+    lines[index + 1:index + 1] = probe
+    for prefix in (".save ", "wrdata wave.dat "):
+        hits = [i for i, line in enumerate(lines) if line.startswith(prefix)]
+        if len(hits) != 1:
+            raise LogicError(f"model deck has no single '{prefix.strip()}' line")
+        lines[hits[0]] += " " + saved
+    return "\n".join(lines) + "\n"
+
+
+def run_model(behavioural, ngspice, params, scenario, folder, name, stop, controller):
+    """One model run with the status register saved: the model's waveforms plus rdata0 to rdata3."""
+    text = behavioural.deck(params, scenario, stop=stop, controller=controller)
+    text = with_status(text, behavioural.LOGIC_INPUTS)
+    ngspice.run(text, name, folder)
+    columns = list(behavioural.SIGNALS) + [f"rdata{bit}" for bit in range(STATUS_BITS)]
+    t, values = ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", columns)
+    result = dict(t=t, **values)
+    for bus in ("tail", "band"):
+        result[bus] = code([np.round(values[f"{bus}{bit}"]).astype(int) for bit in range(5)])
+    behavioural.check_start(result, params, scenario)
+    return result
+
+
 def trace_from(result):
     """Controller trace from the model's waveforms; the state comes from the status register."""
     if not all(f"rdata{k}" in result for k in range(4)):
@@ -489,6 +547,7 @@ def model_cases(scratch):
         sys.path.insert(0, str(ROOT / "model"))
         sys.path.insert(0, str(ROOT / "benches"))
         import behavioural
+        import ngspice
     except ImportError as exc:
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
         return {name: (False, note) for name in names}, False
@@ -507,8 +566,8 @@ def model_cases(scratch):
     controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
 
     def simulate_run(run):
-        result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
-                                 name=run["name"], stop=run["stop"], controller=controller)
+        result = run_model(behavioural, ngspice, params[run["corner"]], run["scenario"], scratch,
+                           run["name"], run["stop"], controller)
         return trace_from(result)
 
     # Runs are independent, so CI may give the bench several processes

@@ -340,3 +340,43 @@ def test_until_cuts_the_trace():
     assert logic.check_cold_start(trace)[0] == []
     with pytest.raises(LogicError):
         logic.until(cold_start(), -1.0)
+
+
+# Status probe on the model deck
+
+INPUTS = (["ref", "clk", "rst_n", "fb", "low", "track_low", "mid", "track_high", "high", "end_low",
+           "end_high", "amp_ok", "bg_ok", "we"] + [f"addr{bit}" for bit in range(4)]
+          + [f"wdata{bit}" for bit in range(8)])
+
+
+def small_deck():
+    inputs = ["zero_d"] * 13 + ["bg_ok_d", "amp_ok_d", "eh", "el", "h", "th", "m", "tl", "l", "fb_d",
+                                 "rst_n_d", "clk_d", "ref_d"]
+    outputs = [f"rdata{bit}_d" for bit in reversed(range(8))] + ["lock_d"]
+    return "\n".join(["* deck", f"Acontroller [{' '.join(inputs)}] [{' '.join(outputs)}] controller",
+                      ".model controller d_cosim", ".save v(vctrl) v(lock)", ".control",
+                      "wrdata wave.dat v(vctrl) v(lock)", ".endc", ".end"]) + "\n"
+
+
+def test_status_probe_reads_address_seven():
+    lines = logic.with_status(small_deck(), INPUTS).splitlines()
+    nodes = lines[1].split("]")[0].split("[")[1].split()
+    assert nodes[8:13] == ["zero_d", "status_address", "status_address", "status_address", "zero_d"]
+    assert nodes[13] == "bg_ok_d" and nodes[-1] == "ref_d"
+    assert lines[2] == "Astatus_address status_address status_high"
+    assert "[rdata0_d rdata1_d rdata2_d rdata3_d] [rdata0 rdata1 rdata2 rdata3]" in lines[4]
+    assert lines[7].endswith("v(lock) v(rdata0) v(rdata1) v(rdata2) v(rdata3)")
+    assert lines[9].endswith("v(lock) v(rdata0) v(rdata1) v(rdata2) v(rdata3)")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("Acontroller", "Xcontroller"),
+    lambda text: text.replace("[" + "zero_d " * 10, "[" + "zero_d " * 9 + "one_d ", 1),
+    lambda text: text.replace("rdata2_d", "other_d"),
+    lambda text: text.replace(".save v(vctrl) v(lock)\n", ""),
+    lambda text: text + ".save v(fault)\n",
+    lambda text: text.replace("[zero_d ", "["),
+])
+def test_status_probe_on_another_deck_fails(edit):
+    with pytest.raises(LogicError):
+        logic.with_status(edit(small_deck()), INPUTS)
