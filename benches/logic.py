@@ -570,8 +570,8 @@ def model_cases(scratch):
                            run["name"], run["stop"], controller)
         return trace_from(result)
 
-    # Runs are independent, so CI may give the bench several processes
-    jobs = int(os.environ.get("BOOMSPINE_LOGIC_JOBS", "1"))
+    # Runs are independent: four at a time keep the bench to a few minutes in CI
+    jobs = int(os.environ.get("BOOMSPINE_LOGIC_JOBS", "4"))
     results = {}
     runs_list = []
     for run in model_runs(params):
