@@ -29,7 +29,7 @@ PLANT_CASES = [
     "cold_start_trim_29", "between_codes",
     "drift_down", "drift_up", "amp_low_in_lock",
     *[f"slip_{'added' if n % 2 else 'dropped'}_phase_{n}" for n in range(8)],
-    "no_false_loss", "vtrack_low_end", "vtrack_high_end",
+    "slip_pulled_back_0", "slip_pulled_back_1", "no_false_loss", "vtrack_low_end", "vtrack_high_end",
     "unreachable_high", "unreachable_low", "no_amplitude", "register_overrides",
 ]
 

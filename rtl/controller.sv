@@ -125,6 +125,8 @@ module controller #(
     logic [4:0] last_code, last_code_n;
     logic [1:0] last_class, last_class_n;
     logic [8:0] count_start, count_start_n;
+    logic [8:0] count_last;
+    logic       window_clean, window_clean_n;
     logic       window_inside, window_inside_n;
     logic [2:0] windows_good, windows_good_n;
     logic [4:0] windows_waited, windows_waited_n;
@@ -138,7 +140,7 @@ module controller #(
     logic [1:0] here;
     logic [4:0] kept;
     logic       trim_done, band_done;
-    logic       window_end, count_ok, window_good;
+    logic       window_end, count_ok, count_step_ok, window_good;
     logic       want_search, want_amp, want_lock_wait;
 
     assign here = distance(mid_s, low_s, track_low_s, track_high_s, high_s);
@@ -147,7 +149,12 @@ module controller #(
     assign band_done = timer == TimerBits'(BandEnd);
     assign window_end = window_timer == WindowBits'(WINDOW_CYCLES - 1);
     assign count_ok = fb_count - count_start == WindowCount;
-    assign window_good = count_ok && window_inside && low_s && !high_s;
+
+    // A slip that the loop pulls back within one window leaves the window's count right, so we
+    // also require exactly four fb edges in every clk cycle.
+    assign count_step_ok = fb_count - count_last == 9'd4;
+    assign window_good = count_ok && window_clean && count_step_ok && window_inside && low_s &&
+                         !high_s;
 
     always_comb begin
         state_n = state;
@@ -160,6 +167,7 @@ module controller #(
         last_class_n = last_class;
         count_start_n = count_start;
         window_inside_n = window_inside && low_s && !high_s;
+        window_clean_n = window_clean && count_step_ok;
         windows_good_n = windows_good;
         windows_waited_n = windows_waited;
         tracking_up_n = 1'b0;
@@ -174,6 +182,7 @@ module controller #(
         if (window_end) begin
             count_start_n = fb_count;
             window_inside_n = 1'b1;
+            window_clean_n = 1'b1;
         end
 
         case (state)
@@ -295,7 +304,7 @@ module controller #(
                     faults_n[FaultTrackHigh] = 1'b1;
                 if (!amp_ok_s)
                     amp_low_n = 1'b1;
-                if (window_end && !count_ok) begin
+                if (!count_step_ok || (window_end && !count_ok)) begin
                     state_n = WaitBias;
                     tracking_up_n = 1'b0;
                     tracking_dn_n = 1'b0;
@@ -334,6 +343,7 @@ module controller #(
             window_timer_n = '0;
             count_start_n = fb_count;
             window_inside_n = 1'b1;
+            window_clean_n = 1'b1;
             windows_good_n = '0;
             windows_waited_n = '0;
         end
@@ -358,7 +368,9 @@ module controller #(
             last_code <= 5'd16;
             last_class <= 2'd0;
             count_start <= '0;
+            count_last <= '0;
             window_inside <= 1'b0;
+            window_clean <= 1'b0;
             windows_good <= '0;
             windows_waited <= '0;
             tracking_up <= 1'b0;
@@ -382,7 +394,9 @@ module controller #(
             last_code <= last_code_n;
             last_class <= last_class_n;
             count_start <= count_start_n;
+            count_last <= fb_count;
             window_inside <= window_inside_n;
+            window_clean <= window_clean_n;
             windows_good <= windows_good_n;
             windows_waited <= windows_waited_n;
             tracking_up <= tracking_up_n;

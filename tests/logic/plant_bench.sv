@@ -551,6 +551,22 @@ module plant_bench;
             end_case();
         end
 
+        // A slip that the loop pulls back within one window keeps the window's count right
+        for (int n = 0; n < 2; n++) begin
+            begin_case($sformatf("slip_pulled_back_%0d", n));
+            f_band16 = Target + 1.4 * BandStep;
+            run_until_lock(20000.0);
+            check_cold_start(best_band(), 0);
+            #(200.0 + 400.0 * n);
+            slip(0);
+            #300;
+            slip(1);
+            #900;
+            if (calibrations != 2 || dut.losses != 1)
+                fail("pulled-back slip did not restart the calibration");
+            end_case();
+        end
+
         // Long clean lock: no false count error at any fb phase
         begin_case("no_false_loss");
         fb_phase = 1.95;

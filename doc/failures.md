@@ -233,3 +233,10 @@ settles to the nearest whole number, and the lock offset reads 3.9 ps.
 so the first stored row is one step in, by which time the precharge has moved vctrl by 0.26 V. The
 check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
 are held) against the requested values.
+
+**A slip that the loop pulls back went unseen.** In the behavioural model a dropped fb cycle was
+pulled back by the loop within about 1 us, so the 256-cycle window around it still counted 256 and
+lock stayed high (model, tt, fitted parameters, slip at half a cycle). Fix: every clk cycle must also
+see exactly four fb edges, and a cycle that does not is a count error. The plant testbench keeps a
+case with one edge dropped and one added 0.3 us later (slip_pulled_back), which the window count
+alone misses.

@@ -30,7 +30,9 @@ tie keeps the code in place). For example, a target that puts vctrl at 0.485 V o
 
 The amplitude is checked once more at the chosen band, and the tail steps up one code at a time
 while amp_ok stays low. Lock is declared after four windows of 256 reference cycles, each with a
-count of exactly 256 fb edges and vctrl inside 0.4 to 0.8 V throughout.
+count of exactly 256 fb edges and vctrl inside 0.4 to 0.8 V throughout. We also require exactly four
+fb edges in every clk cycle, because a slip that the loop pulls back within one window would leave
+the window's count right.
 
 | State | Code | Leaves when | precharge, loop_enable, track_preset, lock |
 |---|---|---|---|
@@ -42,7 +44,7 @@ count of exactly 256 fb edges and vctrl inside 0.4 to 0.8 V throughout.
 | sixth trial | 5 | one trial; fault when neither code is inside 0.4 to 0.8 V | 0, 1, 1, 0 |
 | amplitude check | 6 | amp_ok, or no amp_ok at 31 (fault) | 0, 1, 1, 0 |
 | lock wait | 7 | four good windows in a row, or 16 windows without lock (fault) | 0, 1, 1, 0 |
-| locked | 8 | a window whose count is not 256 (back to state 1) | 0, 1, 0, 1 |
+| locked | 8 | a count error (back to state 1) | 0, 1, 0, 1 |
 | fault | 9 | start cleared | 0, 1, 1, 0 |
 
 Clearing start returns the sequencer to idle from any state, and setting it again starts a new
@@ -55,8 +57,8 @@ hundreds of picoseconds. Drift goes to the track varactor instead. When vctrl ri
 assert track_up until it falls below mid, and when it falls below 0.5 V we assert track_dn until it
 rises above mid. The track output toward an end that vtrack has reached is held low, and reaching
 either end sets its fault bit without dropping lock. A low amp_ok sets amp_low and changes nothing
-else. Only a count error is loss of lock: it increments the loss counter and restarts the
-calibration from the trim.
+else. Only a count error is loss of lock, either a clk cycle without exactly four fb edges or a
+window without 256: it increments the loss counter and restarts the calibration from the trim.
 
 ## Timing
 
