@@ -208,6 +208,13 @@ a list to the top bit of the vector. Fix: the deck lists both vectors from the t
 30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
 case cold_start_top_trim). Fix: no code-below trial after code 31.
 
+**A slip that the loop pulls back went unseen.** In the behavioural model a dropped fb cycle was
+pulled back by the loop within about 1 us, so the 256-cycle window around it still counted 256 and
+lock stayed high (model, tt, fitted parameters, slip at half a cycle). Fix: every clk cycle must also
+see exactly four fb edges, and a cycle that does not is a count error. The plant testbench keeps a
+case with one edge dropped and one added 0.3 us later (slip_pulled_back), which the window count
+alone misses.
+
 ## Model
 
 **The latch detector had a dead zone near zero error.** The first behavioural detector set its up and
@@ -234,9 +241,13 @@ so the first stored row is one step in, by which time the precharge has moved vc
 check of the starting state reads only the slow nodes (phase and vtrack, and vctrl when the codes
 are held) against the requested values.
 
-**A slip that the loop pulls back went unseen.** In the behavioural model a dropped fb cycle was
-pulled back by the loop within about 1 us, so the 256-cycle window around it still counted 256 and
-lock stayed high (model, tt, fitted parameters, slip at half a cycle). Fix: every clk cycle must also
-see exactly four fb edges, and a cycle that does not is a count error. The plant testbench keeps a
-case with one edge dropped and one added 0.3 us later (slip_pulled_back), which the window count
-alone misses.
+**Icarus reported a time reversal.** With a 200 ps step, ngspice cut back a few time steps that held
+an output event of the controller, and Icarus, which cannot run backwards, reported a time reversal
+four to six times a cold start (tt, fitted values). Fix: the controller's outputs are delayed by
+500 ps, beyond the longest step.
+
+**The tracking run never left the window.** Started where the cold start ended, vctrl sat at 0.701 V
+with track_up already set, so the tracking ran from the first nanosecond and the drift never pushed
+vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vctrl by only 0.09 V,
+because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
+vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).
