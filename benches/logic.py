@@ -318,9 +318,12 @@ def check_amp_low(trace, low_from):
 
 def check_drift(trace, start, direction):
     """A drift in lock asserts the tracking output of its direction only, and lock holds."""
-    require(trace, TRACE_SIGNALS + ("track_up", "track_dn"))
+    require(trace, TRACE_SIGNALS + ("track_up", "track_dn", "vctrl"))
     wanted, other = ("track_up", "track_dn") if direction > 0 else ("track_dn", "track_up")
     failures = []
+    vctrl = after(trace, "vctrl", start)
+    if not np.any(vctrl > 0.7 if direction > 0 else vctrl < 0.5):
+        failures.append("vctrl did not leave 0.5 to 0.7 V")
     if not np.any(after(trace, wanted, start) == 1):
         failures.append(f"no {wanted} pulse")
     if np.any(after(trace, other, start) == 1):

@@ -240,10 +240,19 @@ def test_amp_low_late_early_or_with_code_change_fails():
 
 
 def test_drift_tracks_in_its_own_direction():
-    trace = extended([(17.2, dict(track_up=1)), (17.6, dict(track_up=0)), (19.0, {})],
-                     track_up=0, track_dn=0)
+    trace = extended([(17.1, dict(vctrl=0.72)), (17.2, dict(track_up=1)),
+                      (17.6, dict(track_up=0, vctrl=0.6)), (19.0, {})],
+                     track_up=0, track_dn=0, vctrl=0.62)
     assert logic.check_drift(trace, 17.0e-6, +1) == []
-    assert logic.check_drift(trace, 17.0e-6, -1) == ["no track_dn pulse", "track_up asserted"]
+    assert logic.check_drift(trace, 17.0e-6, -1) == ["vctrl did not leave 0.5 to 0.7 V",
+                                                      "no track_dn pulse", "track_up asserted"]
+
+
+def test_drift_inside_the_window_fails():
+    trace = extended([(17.1, dict(vctrl=0.69)), (17.2, dict(track_up=1)),
+                      (17.6, dict(track_up=0, vctrl=0.6)), (19.0, {})],
+                     track_up=0, track_dn=0, vctrl=0.62)
+    assert logic.check_drift(trace, 17.0e-6, +1) == ["vctrl did not leave 0.5 to 0.7 V"]
 
 
 def test_fault_after_cause():
