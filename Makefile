@@ -49,7 +49,7 @@ clean:
 .PHONY: all netlists loop blocks line test clean rtl logic
 
 # behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
-MODEL_PARTS := build/model/oscillator.osdi $(if $(wildcard rtl/controller_cosim.sv),build/model/controller.vvp)
+MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp
 
 all: model
 
@@ -62,11 +62,6 @@ build/model/oscillator.osdi: model/oscillator.va
 build/model/controller.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s controller_cosim -o $@ $^
-
-# wiring check only: the stand-in controller never gives a committed figure
-build/model/standin.vvp: model/controller_standin.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
 
 # each corner's fitted parameter set, for the logic testbench
 model-params: netlists model
