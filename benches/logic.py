@@ -1,5 +1,7 @@
 """Logic bench: the controller's reset test, its plant testbench and its cases around the model."""
 
+import concurrent.futures
+import json
 import os
 import pathlib
 import re
@@ -27,7 +29,7 @@ PLANT_CASES = [
     "cold_start_trim_29", "between_codes",
     "drift_down", "drift_up", "amp_low_in_lock",
     *[f"slip_{'added' if n % 2 else 'dropped'}_phase_{n}" for n in range(8)],
-    "no_false_loss", "vtrack_low_end", "vtrack_high_end",
+    "slip_pulled_back_0", "slip_pulled_back_1", "no_false_loss", "vtrack_low_end", "vtrack_high_end",
     "unreachable_high", "unreachable_low", "no_amplitude", "register_overrides",
 ]
 
@@ -316,9 +318,12 @@ def check_amp_low(trace, low_from):
 
 def check_drift(trace, start, direction):
     """A drift in lock asserts the tracking output of its direction only, and lock holds."""
-    require(trace, TRACE_SIGNALS + ("track_up", "track_dn"))
+    require(trace, TRACE_SIGNALS + ("track_up", "track_dn", "vctrl"))
     wanted, other = ("track_up", "track_dn") if direction > 0 else ("track_dn", "track_up")
     failures = []
+    vctrl = after(trace, "vctrl", start)
+    if not np.any(vctrl > 0.7 if direction > 0 else vctrl < 0.5):
+        failures.append("vctrl did not leave 0.5 to 0.7 V")
     if not np.any(after(trace, wanted, start) == 1):
         failures.append(f"no {wanted} pulse")
     if np.any(after(trace, other, start) == 1):
@@ -351,7 +356,7 @@ def check_unreachable(trace):
 
 # Cases around the behavioural model
 
-HOOK = 16e-6          # in-lock events come after the specification's lock time
+HOOK = 15.5e-6        # in-lock events come after the specification's lock time
 PARAMS = ROOT / "tests" / "cases" / "model_params_{corner}.json"
 
 
@@ -399,37 +404,45 @@ def unreachable_target(params):
     return 1.02 * line_frequency(params, 0, params["shape"]["knots_v"][-1])
 
 
+def until(trace, end):
+    """The part of a trace up to END, for the checks of the cold start before an in-lock event."""
+    keep = np.asarray(trace["t"]) <= end
+    if np.count_nonzero(keep) < 2:
+        raise LogicError(f"trace ends before {end * 1e6:.2f} us")
+    return {name: np.asarray(values)[keep] for name, values in trace.items()}
+
+
 def model_runs(params):
     """Model runs, each with its scenario, stop time and the checks on its trace."""
     between = between_codes(params["tt"])
     return [
-        dict(name="tt_amp_drift", corner="tt", stop=21e-6,
+        dict(name="tt_amp_drift", corner="tt", stop=HOOK + 5e-6,
              scenario=dict(amp_low_from=HOOK, drift=[(HOOK + 1e-6, 0.0), (HOOK + 3e-6, -0.003)]),
-             checks=[("model_cold_start_tt", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_tt", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_amp_low", lambda w: check_amp_low(w, HOOK)),
                      ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1))]),
-        dict(name="slow_slip", corner="slow", stop=HOOK + 3e-6,
+        dict(name="slow_slip", corner="slow", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.0, cycles=-1)),
-             checks=[("model_cold_start_slow", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_slow", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_slip_phase_0", lambda w: check_slip(w, HOOK))]),
-        dict(name="fast_slip", corner="fast", stop=HOOK + 3e-6,
+        dict(name="fast_slip", corner="fast", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.25, cycles=1)),
-             checks=[("model_cold_start_fast", lambda w: check_cold_start(w)[0]),
+             checks=[("model_cold_start_fast", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_slip_phase_1", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_between_low_end", corner="tt", stop=HOOK + 1e-6,
+        dict(name="tt_between_low_end", corner="tt", stop=HOOK + 0.5e-6,
              scenario=dict(target_hz=between[0], vtrack_force=dict(time=HOOK, level_v=0.2)),
-             checks=[("model_between_codes", lambda w: check_between(w, between[1])),
+             checks=[("model_between_codes", lambda w: check_between(until(w, HOOK), between[1])),
                      ("model_vtrack_low_end", lambda w: check_fault_after(w, HOOK))]),
-        dict(name="tt_slip_half", corner="tt", stop=HOOK + 3e-6,
+        dict(name="tt_slip_half", corner="tt", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.5, cycles=-1)),
              checks=[("model_slip_phase_2", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_slip_three_quarters", corner="tt", stop=HOOK + 3e-6,
+        dict(name="tt_slip_three_quarters", corner="tt", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.75, cycles=1)),
              checks=[("model_slip_phase_3", lambda w: check_slip(w, HOOK))]),
-        dict(name="tt_high_end", corner="tt", stop=HOOK + 1e-6,
+        dict(name="tt_high_end", corner="tt", stop=HOOK + 0.5e-6,
              scenario=dict(vtrack_force=dict(time=HOOK, level_v=1.0)),
              checks=[("model_vtrack_high_end", lambda w: check_fault_after(w, HOOK))]),
-        dict(name="tt_unreachable", corner="tt", stop=13e-6,
+        dict(name="tt_unreachable", corner="tt", stop=10e-6,
              scenario=dict(target_hz=unreachable_target(params["tt"])),
              checks=[("model_unreachable", check_unreachable)]),
     ]
@@ -463,8 +476,17 @@ def trace_from(result):
     return trace
 
 
+def summary(trace):
+    """First lock of a trace, with its codes, as a line of text."""
+    seconds = lock_time(trace["t"], trace["lock"])
+    if seconds is None:
+        return "no lock"
+    return (f"lock at {seconds * 1e6:.2f} us, band {value_at(trace, 'band', seconds)}, "
+            f"tail {value_at(trace, 'tail', seconds)}")
+
+
 def model_cases(scratch):
-    """Results of the cases around the model: {name: (passed, note)}."""
+    """Results of the cases around the model: {name: (passed, note)}, and whether a run failed."""
     names = list(MODEL_CASES)
     try:
         sys.path.insert(0, str(ROOT / "model"))
@@ -472,29 +494,49 @@ def model_cases(scratch):
         import behavioural
     except ImportError as exc:
         note = f"not run: the behavioural model's deck generator is missing ({exc})"
-        return {name: (False, note) for name in names}
+        return {name: (False, note) for name in names}, False
 
-    import json
-
-    params = {}
+    params, absent = {}, {}
     for corner in ("tt", "slow", "fast"):
         path = pathlib.Path(str(PARAMS).format(corner=corner))
-        if not path.exists():
-            note = f"not run: {path.relative_to(ROOT)} is missing"
-            return {name: (False, note) for name in names}
-        params[corner] = json.loads(path.read_text())
+        if path.exists():
+            params[corner] = json.loads(path.read_text())
+        else:
+            absent[corner] = f"not run: {path.relative_to(ROOT)} is missing"
+            params[corner] = None
+    if "tt" in absent:
+        return {name: (False, absent["tt"]) for name in names}, False
 
     controller = compile_image("controller_cosim", RTL, scratch / "controller.vvp")
+
+    def simulate_run(run):
+        result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
+                                 name=run["name"], stop=run["stop"], controller=controller)
+        return trace_from(result)
+
+    # Runs are independent: four at a time keep the bench to a few minutes in CI
+    jobs = int(os.environ.get("BOOMSPINE_LOGIC_JOBS", "4"))
     results = {}
+    runs_list = []
     for run in model_runs(params):
-        try:
-            result = behavioural.run(params[run["corner"]], run["scenario"], folder=scratch,
-                                     name=run["name"], stop=run["stop"], controller=controller)
-            trace = trace_from(result)
-        except (LogicError, RuntimeError) as exc:
+        if run["corner"] in absent:
             for name, _ in run["checks"]:
-                results[name] = (False, f"{run['name']} failed: {exc}")
+                results[name] = (False, absent[run["corner"]])
+        else:
+            runs_list.append(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(simulate_run, run) for run in runs_list]
+    crashed = False
+    for run, future in zip(runs_list, futures):
+        try:
+            trace = future.result()
+        except (LogicError, RuntimeError, ValueError, OSError) as exc:
+            crashed = True
+            print(f"logic bench: run {run['name']} failed: {exc}", file=sys.stderr)
+            for name, _ in run["checks"]:
+                results[name] = (False, f"run {run['name']} failed")
             continue
+        print(f"run {run['name']}: {summary(trace)}")
         for name, check in run["checks"]:
             try:
                 failures = check(trace)
@@ -504,7 +546,7 @@ def model_cases(scratch):
     missing = [name for name in names if name not in results]
     for name in missing:
         results[name] = (False, "not run: no model run holds this case")
-    return {name: results[name] for name in names}
+    return {name: results[name] for name in names}, crashed
 
 
 def main():
@@ -527,7 +569,8 @@ def main():
     for name, passed in plant.items():
         print(f"case {name}: {'pass' if passed else 'FAIL'}")
         failures += not passed
-    for name, (passed, note) in model_cases(scratch).items():
+    model, crashed = model_cases(scratch)
+    for name, (passed, note) in model.items():
         print(f"case {name}: {'pass' if passed else 'FAIL'}{'' if passed else ' (' + note + ')'}")
         if not passed and note.startswith("not run"):
             print(f"logic bench: {name} {note}", file=sys.stderr)
@@ -535,7 +578,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
-    return 0
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":

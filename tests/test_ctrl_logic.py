@@ -240,10 +240,19 @@ def test_amp_low_late_early_or_with_code_change_fails():
 
 
 def test_drift_tracks_in_its_own_direction():
-    trace = extended([(17.2, dict(track_up=1)), (17.6, dict(track_up=0)), (19.0, {})],
-                     track_up=0, track_dn=0)
+    trace = extended([(17.1, dict(vctrl=0.72)), (17.2, dict(track_up=1)),
+                      (17.6, dict(track_up=0, vctrl=0.6)), (19.0, {})],
+                     track_up=0, track_dn=0, vctrl=0.62)
     assert logic.check_drift(trace, 17.0e-6, +1) == []
-    assert logic.check_drift(trace, 17.0e-6, -1) == ["no track_dn pulse", "track_up asserted"]
+    assert logic.check_drift(trace, 17.0e-6, -1) == ["vctrl did not leave 0.5 to 0.7 V",
+                                                      "no track_dn pulse", "track_up asserted"]
+
+
+def test_drift_inside_the_window_fails():
+    trace = extended([(17.1, dict(vctrl=0.69)), (17.2, dict(track_up=1)),
+                      (17.6, dict(track_up=0, vctrl=0.6)), (19.0, {})],
+                     track_up=0, track_dn=0, vctrl=0.62)
+    assert logic.check_drift(trace, 17.0e-6, +1) == ["vctrl did not leave 0.5 to 0.7 V"]
 
 
 def test_fault_after_cause():
@@ -312,3 +321,31 @@ def test_between_codes_picks_the_pair_nearest_0115():
 
 def test_unreachable_target_above_the_bank():
     assert logic.unreachable_target(linear_params()) == pytest.approx(1.02 * (8e9 + 16 * 28e6 + 36e6))
+
+
+# Icarus runs that cannot give a result
+
+def test_compile_failure_fails(tmp_path):
+    with pytest.raises(LogicError):
+        logic.compile_image("reset_test", [tmp_path / "missing.sv"], tmp_path / "missing.vvp")
+
+
+def test_run_without_finish_fails(tmp_path):
+    image = logic.compile_image("ctrl_no_finish", [CASES / "ctrl_no_finish.sv"], tmp_path / "x.vvp")
+    with pytest.raises(LogicError):
+        logic.simulate(image)
+
+
+def test_summary_of_a_cold_start():
+    assert logic.summary(cold_start()) == "lock at 12.53 us, band 21, tail 12"
+    unlocked = cold_start()
+    unlocked["lock"] = np.zeros_like(unlocked["lock"])
+    assert logic.summary(unlocked) == "no lock"
+
+
+def test_until_cuts_the_trace():
+    trace = logic.until(extended([(17.0, dict(fault=1)), (19.0, {})]), 16.5e-6)
+    assert trace["t"][-1] == pytest.approx(16.0e-6)
+    assert logic.check_cold_start(trace)[0] == []
+    with pytest.raises(LogicError):
+        logic.until(cold_start(), -1.0)

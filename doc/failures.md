@@ -461,6 +461,13 @@ a list to the top bit of the vector. Fix: the deck lists both vectors from the t
 30, which had already failed, so the slowest trim took 18 trials instead of 17 (plant testbench,
 case cold_start_top_trim). Fix: no code-below trial after code 31.
 
+**A slip that the loop pulls back went unseen.** In the behavioural model a dropped fb cycle was
+pulled back by the loop within about 1 us, so the 256-cycle window around it still counted 256 and
+lock stayed high (model, tt, fitted parameters, slip at half a cycle). Fix: every clk cycle must also
+see exactly four fb edges, and a cycle that does not is a count error. The plant testbench keeps a
+case with one edge dropped and one added 0.3 us later (slip_pulled_back), which the window count
+alone misses.
+
 ## Model
 
 **The latch detector had a dead zone near zero error.** The first behavioural detector set its up and
