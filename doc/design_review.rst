@@ -7,8 +7,8 @@ test or run that covers it. Findings 1 to 10 come from the first review. The cas
 from a second review of the architecture, also worked by hand. Each R2 case was then checked with the
 shortest simulation that would show it, and the result is given in its row.
 
-A covering test "exists" only when it runs in CI today. "Not yet" means the part that it needs
-(controller, behavioural model, corner runs) is not built, and the item stands in ``signoff/pending``.
+A covering test "exists" only when it runs in CI today. "Not yet" means the part that it needs is not
+built or not in the loop yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - serious
      - Successive-approximation trim, four windows, 11.1 us in the budget.
      - ``lock_time`` through the controller in the model
-     - not yet
+     - yes (``lock_time`` from the controller's cold start in the model, every corner)
    * - 3
      - The lock window (mid +-0.1 V) was narrower than a band step, so for 14 to 33% of targets no
        code could lock.
@@ -43,7 +43,7 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - Mid comparator for the search, a sixth trial that keeps the nearer code, lock window 0.4 to
        0.8 V.
      - Logic testbench case with the target between two codes; model cold start at such a target
-     - not yet
+     - yes (logic bench case ``model_between_codes``)
    * - 4
      - Drift after calibration (line TC, supply) moved vctrl out of the window, and every exit
        restarted calibration.
@@ -51,14 +51,14 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - A window exit in lock steps the band by one code with the loop closed. R2 case 2 shows that
        this step still moves the lane clock, so the step itself must become a slow ramp.
      - Logic testbench case with vctrl leaving the window; model ramp run (make target)
-     - not yet
+     - partly (logic bench case ``model_drift`` and the model's ``tracking`` rows; the track varactor is not in the line yet)
    * - 5
      - With a flat tail reference the centre amplitude falls from 350 mV at 27 C to 255 mV at
        125 C.
      - serious
      - Tail reference weighted toward PTAT in ``bias``; amp_ok is watched in lock.
      - Crossing run trimmed cold then heated; logic testbench case with amp_ok falling
-     - not yet
+     - partly (logic bench case ``model_amp_low`` and the ``tail_follows_line`` row; the crossing run is not built)
    * - 6
      - A 55 fF pair budget cannot give the gm needed at the slow corner (line Q 5.5).
      - serious
@@ -74,7 +74,7 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
        amplitude check.
      - Blocks bench prints the peak line voltage of the first trim trial; logic testbench checks the
        order
-     - partly (bench figure yes, logic not yet)
+     - yes (bench figure, and the plant cases of the logic bench check the order)
    * - 8
      - Unweighted fixed loads and a small tap input pair left the slow corner short of 8.15 GHz.
      - serious
@@ -93,7 +93,7 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - minor
      - 9-bit Gray counter on fb, sampled half a reference cycle from the fb edges.
      - Logic testbench case with one slip at each fb phase
-     - not yet
+     - yes (logic bench cases ``model_slip_phase_0`` to ``model_slip_phase_3``)
    * - R2-1
      - Equal pairs at the odd nodes give modes 1 to 7 equal gain, so the line can start in its
        second mode near 16 GHz and stay there.
@@ -108,10 +108,10 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
      - A band step in lock moves the lane clock by about 230 ps (1.8 periods) for some hundreds of
        nanoseconds, while lock stays high.
      - serious
-     - In lock, band and tail corrections become slow analog ramps (an auxiliary varactor, at least
-       100 us a band step). A row will bound the output phase excursion during a correction.
-     - Model run of a band correction in lock, with a phase-excursion row
-     - not yet
+     - Band and tail codes freeze in lock. Drift goes to a track varactor at the centre, moved by a
+       slow integrator of about 4 nA into 10 pF while vctrl is outside 0.5 to 0.7 V.
+     - ``tracking`` rows of the project's configuration (model, blocks bench, every corner)
+     - partly (band and tail freeze in lock and the model's ``tracking`` rows bound the excursion at 1 ps; the track varactor is not in the line yet)
    * - R2-3
      - The first tail trial at the fast corner may put more than 1.5 V across thin-oxide devices.
      - serious
@@ -120,4 +120,136 @@ A covering test "exists" only when it runs in CI today. "Not yet" means the part
        1.48 V at fast. The controller must use the same order.
      - ``trim_peak_voltage`` row of the project's configuration (blocks bench, every corner); the
        controller's order in the logic testbench
-     - partly (bench row yes, controller not yet)
+     - yes (bench row, and the plant cases of the logic bench check the controller's order)
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The pump's dummy buffer had about 6 kohm of output resistance at code 0, so the dummy node
+       swung -89 to +43 mV about vctrl and the loop swung by 30 ps (lock_tt read 20.9 ps).
+     - serious
+     - The dummy buffer is a fast stage copied five times with a slow two-stage DC servo in parallel, and 15 pF on the dummy node. The held bench reads 4.65, 4.45 and 5.13 mV at tt, slow and fast, so the 3 mV target is not met yet.
+     - ``pump_dummy`` row of the project's configuration (held detector-and-pump bench ``pump``,
+       every corner); ``lock_tt``
+     - yes (row unmet, listed in ``signoff/pending``)
+   * - L2
+     - Up and down paths of unequal depth left a static offset of 12 to 17 ps that moved with
+       vctrl, against 10 ps for the whole lock row.
+     - serious
+     - Both detector channels are identical and every output is two stages deep, and the reset is one NOR of the two flip-flop nodes. The held bench reads 0.93, 3.63 and 0.37 ps at tt, slow and fast; the slow corner's 156 ps reset overlap is the remaining cause.
+     - ``pump_offset`` row (bench ``pump``, offsets at vctrl 0.4, 0.6 and 0.8 V, every corner)
+     - yes (row unmet, listed in ``signoff/pending``)
+   * - L3
+     - The settling run stopped at 600 ns against R1 C1 of 290 ns, so it could not show a settled
+       loop.
+     - serious
+     - Settling run of 1.2 us.
+     - ``lock`` and ``lock_tt`` (loop bench, settling run)
+     - yes
+   * - L4
+     - The trim read the detector 3 ns into each trial where the detector needs about 10 ns, so
+       every trim-based row was taken at the wrong tail current.
+     - serious
+     - Trials of 15 ns with a check that the detector has settled, in the controller's order, built in the resonator rework. That rework is not in the loop yet, so the benches still use 3 ns trials.
+     - ``amplitude``, ``start_margin``, ``trim_peak_voltage`` (blocks bench)
+     - not yet (resonator rework not in the loop)
+   * - L5
+     - With the tail current in four segments the pairs ran at gm/Id of 9.1 at 0.8 of the trimmed
+       current at slow, against 11.7.
+     - serious
+     - 56/0.13 um pairs in the four gain segments and tuning slices with no pair at the outer positions, with the line solved again, built in the resonator rework (gm/Id 11.75 at slow in a short run). Not in the loop yet.
+     - ``start_margin`` at slow; ``gm_id`` printed by the blocks bench
+     - not yet (resonator rework not in the loop)
+   * - L6
+     - The oscillator benches fell back to ideal tail sources, capacitor loads and an ideal detector
+       when a cell netlist was missing.
+     - serious
+     - Fallbacks removed, so a missing cell fails the bench. The start margin comes through the bias
+       at the code just below 0.8 of the trimmed current, and the bench prints that ratio.
+     - pytest case that removes a netlist from a copy and expects the bench to fail;
+       ``start_fraction`` printed by the blocks bench
+     - not yet (resonator rework not in the loop)
+   * - L7
+     - Kvco changed about eight times between 0.45 and 0.75 V of vctrl, and the bench picked the
+       pump code from a Kvco the chip cannot measure.
+     - serious
+     - A main varactor split into five staggered pieces, built in the resonator rework (Kvco 108 to 124 MHz/V over 0.5 to 0.7 V at tt and slow in short runs). Not in the loop yet, so the loop rows still see the single-device varactor. The pump code is the controller's reset code 3 in every bench.
+     - ``loop_bandwidth`` and ``phase_margin`` as the worse of vctrl 0.5 and 0.7 V with code 3, every
+       corner; Kvco at 0.4 to 0.8 V printed by the blocks bench
+     - yes (rows unmet with the single-device varactor, listed in ``signoff/pending``)
+   * - L8
+     - Parallel runs shared one folder, so one run read another's half-written ``.spiceinit`` and
+       lost the resistor model.
+     - serious
+     - Every ngspice run gets a folder of its own (``benches/ngspice.py``).
+     - Two clean-clone runs of ``.ci/run``
+     - one clean-clone run so far
+   * - L9
+     - Enabling or disabling the pump dumped about 0.2 pC onto vctrl, so the ten-cycle transistor
+       run never started in lock.
+     - serious
+     - The pump's replica and dummy amplifiers stay biased and enable gates only the switch drivers (under 0.25 fC a step). The preset runs force vctrl through a bench source with the pump enabled.
+     - ``lock_frequency`` and ``lock_correction``; ``enable_fc`` printed by the bench ``pump``
+     - yes
+   * - L10
+     - The loop bench could not run at slow (no fb edge within 16 ns) or at fast (no operating
+       point), and a fallback dropped ``.ic`` without a word.
+     - serious
+     - Wider converter inverters for the slow corner, a nodeset from one whole-IP operating point a corner, a bench hold source in place of .ic, and a check of every run's starting vctrl, filter node and vtrack; a transient operating point fails the run.
+     - ``lock`` at slow and fast; every run checks its starting values
+     - yes
+   * - L11
+     - The tuning bench read each code 1 to 2 ns after a switch, before the amplitude settled.
+     - moderate
+     - Settled tuning runs, a unit-element bank.
+     - ``freq_low``, ``freq_high``, ``band_overlap``; ``step_ratio`` printed at every corner
+     - not yet (resonator rework not in the loop)
+   * - L12
+     - The bias's fixed outputs fell 12% at slow while the buffer bench used an ideal 100 uA, and
+       the detector's reset pulses lasted 350 ps at slow.
+     - moderate
+     - The buffer bench takes its current from the bias's own ibuf output. The fixed outputs now
+       follow the rppd sheet (88 uA at slow, 116 uA at fast), which keeps Icp R1 but not the raw
+       currents. The detector's reset overlap is 113 ps at tt, 156 ps at slow and 78 ps at fast.
+     - ``tap_delay_mismatch`` and ``tap_duty`` (tapbuf, bias in the deck); ``ref_spur``
+     - yes
+   * - P1
+     - With one pump code and Kvco within +-25%, the bandwidth left 2.5 to 4 MHz at slow and fast.
+     - serious
+     - icp_ref is the bandgap voltage over one unit of the filter's R1 (1 x 54.6 um rppd), so
+       Icp R1 holds within 0.361 to 0.376 V over the corners; Kvco flattened by the split varactor.
+     - ``icp_r1`` row (bench ``refs``); ``loop_bandwidth`` and ``phase_margin`` at both ends
+     - yes
+   * - P2
+     - A single-device track varactor preset at 0.6 V pulled f down by 0.6% at most, and no port
+       sensed vtrack at its ends.
+     - serious
+     - A staggered track varactor, built in the resonator rework (1.0% each way at slow in a short run, short of 1.5%), not in the line yet. End comparators at 0.25 and 0.95 V in ``track_integrator``.
+     - ``track_end_low``, ``track_end_high`` (bench ``tracking``); f at vtrack 0.2, 0.6 and 1.0 V
+       printed by the blocks bench; logic bench case with vtrack at each end
+     - partly (end comparators and the logic case yes, track varactor not yet)
+   * - P3
+     - A PTAT tail trimmed at -40 C and heated to 125 C with frozen codes left 318 mV at the middle
+       taps, because the line resistance rises faster.
+     - serious
+     - The tail reference follows the line's resistance (3906 ppm/K at tt against the line's 3800).
+     - ``tail_follows_line`` row (bench ``refs``); the crossing run (trim cold, heat with frozen
+       codes) is not built
+     - partly (row yes, crossing run not yet)
+   * - P4
+     - Read as a phase step, the correction figure summed nine cycles of error and read 8.6 to 9.4.
+     - serious
+     - One reference edge moves (a phase impulse), t0 is measured in the run, and the ideal ratio is
+       one.
+     - ``lock_correction`` at every corner; known-answer test of the ratio
+     - yes
+   * - P5
+     - A trim copied at the product's 0.2 us a trial costs about an hour of transistor simulation a
+       corner.
+     - serious
+     - The bench keeps the product's order of codes with short settled trials side by side.
+     - CPU of each bench printed in the README
+     - not yet (resonator rework not in the loop)

@@ -124,6 +124,7 @@ module controller #(
     logic [2:0] bit_index, bit_n;
     logic [4:0] last_code, last_code_n;
     logic [1:0] last_class, last_class_n;
+    logic       retried, retried_n;
     logic [8:0] count_start, count_start_n;
     logic [8:0] count_last;
     logic       window_clean, window_clean_n;
@@ -165,6 +166,7 @@ module controller #(
         bit_n = bit_index;
         last_code_n = last_code;
         last_class_n = last_class;
+        retried_n = retried;
         count_start_n = count_start;
         window_inside_n = window_inside && low_s && !high_s;
         window_clean_n = window_clean && count_step_ok;
@@ -255,16 +257,23 @@ module controller #(
                     end
                 end
 
-            // The last two codes straddle mid, and we keep the one that left vctrl nearer to it
+            // The last two codes straddle mid, and we keep the one that left vctrl nearer to it.
+            // A trial that follows one on a rail can start with vctrl still on that rail where Kvco
+            // is low (fast corner), so when both read beyond 0.2 V the last code gets one more trial.
             SearchLast:
                 if (band_done) begin
-                    if (last_class < here)
-                        band_n = last_code;
+                    timer_n = '0;
                     if ((last_class < here ? last_class : here) == 2'd2) begin
-                        faults_n[FaultBand] = 1'b1;
-                        state_n = Fault;
-                    end else
+                        if (retried) begin
+                            faults_n[FaultBand] = 1'b1;
+                            state_n = Fault;
+                        end else
+                            retried_n = 1'b1;
+                    end else begin
+                        if (last_class < here)
+                            band_n = last_code;
                         want_amp = 1'b1;
+                    end
                 end
 
             AmpCheck:
@@ -327,6 +336,7 @@ module controller #(
                 state_n = Search;
                 band_n = 5'd16;
                 bit_n = 3'd4;
+                retried_n = 1'b0;
                 timer_n = '0;
             end
         end
@@ -367,6 +377,7 @@ module controller #(
             bit_index <= 3'd4;
             last_code <= 5'd16;
             last_class <= 2'd0;
+            retried <= 1'b0;
             count_start <= '0;
             count_last <= '0;
             window_inside <= 1'b0;
@@ -393,6 +404,7 @@ module controller #(
             bit_index <= bit_n;
             last_code <= last_code_n;
             last_class <= last_class_n;
+            retried <= retried_n;
             count_start <= count_start_n;
             count_last <= fb_count;
             window_inside <= window_inside_n;

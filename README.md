@@ -75,51 +75,68 @@ built, are listed in `signoff/pending`, which CI prints.
 | cml_divider | xschem leaf cell: CML divide-by-2, AC-coupled input | `cells/cml_divider.sch` |
 | cml_to_cmos | xschem leaf cell | `cells/cml_to_cmos.sch` |
 | tspc_divider | xschem leaf cell: TSPC divide-by-2 | `cells/tspc_divider.sch` |
-| pfd | xschem leaf cell: tri-state detector with reset delay | `cells/pfd.sch` |
-| charge_pump | xschem leaf cell: current steering with replica amplifier | `cells/charge_pump.sch` |
+| pfd | xschem leaf cell: tri-state detector, outputs two stages deep on both channels, NOR reset | `cells/pfd.sch` |
+| charge_pump | xschem leaf cell: current steering, replica amplifier, dummy buffer with a DC servo, enable on the switch drivers only | `cells/charge_pump.sch` |
 | loop_filter | xschem leaf cell: rppd and MIM, vctrl wire counted in C2 | `cells/loop_filter.sch` |
-| vctrl_monitor | xschem leaf cell: 0.4, 0.6, 0.8 V comparators and precharge | `cells/vctrl_monitor.sch` |
+| vctrl_monitor | xschem leaf cell: 0.4, 0.5, 0.6, 0.7 and 0.8 V comparators and precharge | `cells/vctrl_monitor.sch` |
+| track_integrator | xschem leaf cell: 10 pF hold capacitor, 4.2 nA each way, 0.6 V preset, 0.25 and 0.95 V end comparators | `cells/track_integrator.sch` |
 | amplitude_detector | xschem leaf cell: 350 mV threshold | `cells/amplitude_detector.sch` |
-| bandgap | xschem leaf cell: current-mode reference, 20 uA | `cells/bandgap.sch` |
-| bias | xschem leaf cell: tail DAC and references as currents | `cells/bias.sch` |
+| bandgap | xschem leaf cell: current-mode reference whose resistor is one unit of the filter's R1 | `cells/bandgap.sch` |
+| bias | xschem leaf cell: tail DAC following the line's resistance, pump, buffer, divider and track currents | `cells/bias.sch` |
 | swo | hand-written SPICE: 16-section ladder of the line, eight segments | `spice/swo.spice` |
 | feedback_divider | hand-written SPICE: cml /2, cml_to_cmos, four tspc /2 | `spice/feedback_divider.spice` |
 | boomspine | hand-written SPICE: the top level | `spice/boomspine.spice` |
+| controller | SystemVerilog: start-up, trim, band search, lock detection, tracking, registers (see `rtl/README.md`) | `rtl/` |
 
 The line's length, cell count and gain per cell are solved from the line's propagation equation with
 the measured cell capacitance by `model/line.py` (`make line` prints the length). The linear loop
-model is `model/loop.py`. `model/first_loop.sp` is the first behavioural loop that the transistor
-blocks replaced one at a time.
+model is `model/loop.py`, and the behavioural loop (a Verilog-A oscillator compiled by OpenVAF, an
+analog phase path and the controller's RTL in Icarus through d_cosim) is described in
+`model/README.md`.
+
+The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
+main varactor, the track varactor, a unit-element bank and settled trim and tuning benches) was built
+and tried in short runs, but its blocks bench took about an hour a corner and no corner finished, so
+it is not in the loop yet. Its notes are in `doc/failures.md`. Until it lands, vtrack runs to the top
+level but drives no varactor, and the model's track gain is a design value.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin, tail trim on the amplitude detector at band 16, detector-pump-filter spur deck, linear loop model | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, spur_dbc, bw_mhz, pm_deg |
-| loop | band choice and vctrl preset from open-loop runs of the whole IP, the settling run, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw |
-| tapbuf | one tap buffer from a 50 ohm a side source into a lane load, 30 mismatch samples | delay_ps, duty_pct |
+| blocks | tail trim on the amplitude detector at band 16, tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3, then the model fitted to those figures: loop bandwidth and margin at vctrl 0.5 and 0.7 V, cold start through the controller, drift in lock | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, spur_dbc, bw_mhz, pm_deg, lock_us, track_error_ps |
+| loop | band search as the controller runs it, vctrl preset from open-loop runs of the whole IP, the settling run, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw |
+| pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V with errors up to 80 ps, and an enable step | offset_ps, dummy_mv, enable_fc |
+| refs | bandgap and bias over temperature, start-up | icp_r1_v, tail_line_ratio, bg_ok_margin_ns |
+| tracking | track integrator and vctrl monitor | preset_v, end_low_v, end_high_v, slew_mv_per_us, hold_drift_mv, leak_na |
+| tapbuf | one tap buffer from a 50 ohm a side source into a lane load, fed by the bias's own ibuf, 30 mismatch samples | delay_ps, duty_pct |
+| logic | reset test in Icarus, a plant testbench of 26 cases, and 13 cases of the controller closed around the model through d_cosim | failures, reset_unknowns |
+
+Every bench uses the controller's codes: pump code 3 (its reset value), the tail code from the trim
+in the controller's order and the band from its search.
 
 ### The loop bench
 
-A settling run of the whole IP on transistors projects to over an hour a corner (about 10 s of CPU
-per simulated nanosecond against some 400 ns of settling), so the loop bench uses the two-run form:
+A settling run of the whole IP on transistors projects to over an hour a corner, so the loop bench
+uses the two-run form:
 
-1. Band choice and preset. Short open-loop runs of the whole IP on transistors (pump off, vctrl held
-   by the filter) find the band that holds 8 GHz near mid vctrl, then secant steps on vctrl find
-   8 GHz within 0.5 MHz. The same runs give Kvco, the pump code (the one whose nominal current brings
-   Icp x Kvco nearest 260 uA x 120 MHz/V) and the feedback edges and rise time.
+1. Band search and preset. Short open-loop runs of the whole IP on transistors run the controller's
+   five successive-approximation trials from band 16 and its sixth trial. Secant steps on vctrl then
+   find 8 GHz within 0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the
+   pump enabled, so the ten-cycle run starts from the same state. Each corner first solves the whole
+   IP at band 16 and vctrl 0.6 V, and every run gets those node voltages as a nodeset.
 2. Settling run. Bandgap, bias, detector, pump, filter and monitor on transistors, with the
    oscillator as a phase integrator on the fitted tuning line and the divider as a clock of the fitted
-   rise time. It starts 60 ps out of phase and runs 600 ns. It gives `phase_error_ps` (the worst of
+   rise time. It starts 60 ps out of phase and runs 1.2 us. It gives `phase_error_ps` (the worst of
    the last 10 reference cycles).
-3. Ten reference cycles of the whole IP on transistors, started in lock: the reference follows the
-   feedback edges of the preset run, then one reference edge comes 60 ps early. These give
-   `correction_ratio` (the pump charge over the ten cycles after that edge, from the filter's state,
-   over the measured Icp times the measured error at that edge), `cycles_per_ref`, `skew_ps` and
-   `power_mw` (the last ten cycles).
+3. Ten reference cycles of the whole IP on transistors. The bench lets go of vctrl half a cycle after
+   its anchor edge and checks three cycles in lock (the run fails on a drift over 1 ps a cycle), then
+   one reference edge comes 60 ps early. These give `correction_ratio` (the pump charge over that
+   edge and the nine cycles after it, from the filter's state, over the measured Icp times the error
+   t0 measured at that edge), `cycles_per_ref`, `skew_ps` and `power_mw`.
 
-Every run starts from the same operating point with the pump enabled, so the divider chain and the
-detector start in the same state in all of them.
+Every run prints its starting vctrl, filter node and vtrack and fails when they are off the preset,
+and a transient operating point fails the run.
 
 ## Use
 

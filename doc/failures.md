@@ -468,13 +468,14 @@ see exactly four fb edges, and a cycle that does not is a count error. The plant
 case with one edge dropped and one added 0.3 us later (slip_pulled_back), which the window count
 alone misses.
 
-**The sixth band trial read a rail at the fast corner (open).** With the fast parameter set the
-trial at band 19 left vctrl at the bottom rail, because 8 GHz lies below that band's range. At band
-20, the right code, vctrl stayed near 0.05 V for about 0.8 us before the loop moved it, so the sixth
-trial read both codes more than 0.2 V from mid and the controller set the band fault (model, fast,
-case model_cold_start_fast). In the fault state the loop then settled at 0.74 V on band 20. Fix, not
-yet made: precharge vctrl to mid for a few cycles at the start of every band trial, so that no trial
-starts from a rail.
+**The sixth band trial read a rail at the fast corner.** With the fast parameter set the trial at
+band 19 left vctrl at the bottom rail, because 8 GHz lies below that band's range. At band 20, the
+right code, vctrl stayed near 0.05 V for about 0.8 us before the loop moved it, so the sixth trial
+read both codes more than 0.2 V from mid and the controller set the band fault (model, fast, case
+model_cold_start_fast). In the fault state the loop then settled at 0.74 V on band 20. Precharging
+vctrl at each trial would not help much, because the filter's C1 node follows only through R1
+(290 ns). Fix: when both of the last two codes read beyond 0.2 V, the last code gets one more
+0.8 us trial before the band fault is set.
 
 ## Model
 

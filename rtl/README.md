@@ -25,7 +25,9 @@ The band search then closes the loop. Five successive-approximation trials read 
 after 0.8 us each and clear the trial bit when vctrl sits above mid, because a higher band code adds
 bank capacitance and lowers the line frequency. The last two codes straddle mid, so a sixth trial
 tests the one not yet seen and we keep the code that left vctrl fewer comparator steps from mid (a
-tie keeps the code in place). For example, a target that puts vctrl at 0.485 V on band 19 and
+tie keeps the code in place). When both codes read beyond 0.2 V, the code in place gets one more
+trial first, because a trial that follows one on a rail can begin with vctrl still on that rail
+where the varactor's gain is low. For example, a target that puts vctrl at 0.485 V on band 19 and
 0.718 V on band 20 gives one step for each, and either code locks inside the 0.4 to 0.8 V window.
 
 The amplitude is checked once more at the chosen band, and the tail steps up one code at a time
@@ -41,7 +43,7 @@ the window's count right.
 | trim climb | 2 | amp_ok (to trim below, or search at code 0 or 31), or no amp_ok at 31 (fault) | 1, 0, 1, 0 |
 | trim below | 3 | one trial | 1, 0, 1, 0 |
 | band search | 4 | five trials; fault when the search ends at 31 with vctrl outside 0.4 to 0.8 V | 0, 1, 1, 0 |
-| sixth trial | 5 | one trial; fault when neither code is inside 0.4 to 0.8 V | 0, 1, 1, 0 |
+| sixth trial | 5 | one trial, or two when neither code is inside 0.4 to 0.8 V; fault when neither is after the second | 0, 1, 1, 0 |
 | amplitude check | 6 | amp_ok, or no amp_ok at 31 (fault) | 0, 1, 1, 0 |
 | lock wait | 7 | four good windows in a row, or 16 windows without lock (fault) | 0, 1, 1, 0 |
 | locked | 8 | a count error (back to state 1) | 0, 1, 0, 1 |
