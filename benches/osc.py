@@ -94,11 +94,11 @@ def _tail_lines(code, vdd, scale=None):
     return lines + [f"Itail{k} vdd itail{k} {current * scale[k]:.6g}" for k in range(CELLS)], "scaled"
 
 
-def _load_lines(bias_present):
+def _load_lines():
     """Tap buffers at 5, 7, 9 and 11, divider and detector at 8."""
     missing = [cell for cell in ("tap_buffer", "cml_divider", "amplitude_detector") if not _has_cell(cell)]
-    if missing or not bias_present:
-        raise ngspice.SimulationError("missing cell netlist: " + ", ".join(missing or ["bias"]))
+    if missing:
+        raise ngspice.SimulationError("missing cell netlist: " + ", ".join(missing))
     lines = []
     for lane, node in enumerate(TAP_NODES):
         lines.append(f"Xtap{node} p{node} n{node} lane{lane}_p lane{lane}_n ibuf{lane} vdd 0 tap_buffer")
@@ -110,7 +110,7 @@ def _load_lines(bias_present):
               f"Xdivided_p divided_p 0 cparasitic c={DIVIDER_LOAD:.3g}",
               f"Xdivided_n divided_n 0 cparasitic c={DIVIDER_LOAD:.3g}"]
     lines.append("Xdetector p8 n8 amp_ok vdd 0 amplitude_detector")
-    return lines, True
+    return lines
 
 
 def kick_weights(mode):
@@ -135,7 +135,7 @@ def _circuit(vctrl, band, tail_code, vdd, kick=None, charge=KICK_CHARGE, tail_sc
     ports = ("p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl " + " ".join(f"itail{k}" for k in range(CELLS))
              + " band0 band1 band2 band3 band4 vdd 0")
     tail, source = _tail_lines(tail_code, vdd, tail_scale)
-    loads, _ = _load_lines(True)
+    loads = _load_lines()
     lines = [ngspice.include("spice/swo.spice"),
              "Vsupply supply 0 {vdd}", f"Rsupply supply vdd {SUPPLY_R}",
              f"Vtune tune 0 {vctrl}", f"Rtune tune vctrl {VCTRL_R:g}",
