@@ -4,67 +4,82 @@ Boomspine is an 8.0 GHz transmit clock for a four-lane serialiser on IHP SG13G2 
 oscillator is a standing-wave line on TopMetal2, shorted at both ends and run past the four lanes,
 and the line is also the clock distribution: each lane's CML tap buffer takes the clock straight off
 the resonator, so every lane sees the same phase without a buffered tree. A charge-pump PLL locks the
-line to a 250 MHz reference through a divide-by-32 chain.
+line to a 250 MHz reference through a divide-by-32 chain, and a SystemVerilog controller trims the
+tail current, searches the band and keeps the loop locked.
 
 ```
  ref_in 250 MHz --> PFD --> charge pump --> loop filter --vctrl--+ (runs along the line)
-                     ^                                           v
+                     ^                          vctrl monitor    v
                      |                         +------------------------- swo ----+
                      |                         | VDD =+= TM2 line, 16 sections =+= VDD |
   fb 250 MHz <-- tspc /2 x4 <-- cml_to_cmos <-- cml /2 <-- node 8   8 gain segments  |
-                                 amplitude detector <-- node 8                      |
-                                               +---+-------+-------+-------+--------+
-                                                 node 5  node 7  node 9  node 11
+                     |           amplitude detector <-- node 8                      |
+                     |                         +---+-------+-------+-------+--------+
+  clk = ref/4 --> controller --> tail, band, icp   node 5  node 7  node 9  node 11
+                     +--> track_up/dn --> track integrator --> vtrack
                                                  tap0    tap1    tap2    tap3 --> lanes
-  bandgap --> bias: tail DAC (8 currents, PTAT-weighted), pump, buffer and divider references
+  bandgap --> bias: tail DAC following the line's resistance, pump, buffer, divider and track currents
 ```
 
-This is the first loop. Every analog block is a first-cut transistor schematic, and the loop is run
-with preset band, tail and pump codes. It does not yet hold lock to the 10 ps of the specification at
-the typical corner: with the design loop gain the phase error keeps swinging by about 30 ps (see
-`doc/failures.md`). The controller, the behavioural model, the corner runs and the layout are not
-built yet (see `signoff/pending`).
+The loop holds lock on transistors at all three corners. The detector and pump were
+rebuilt so that enabling the pump dumps no charge and both paths have the same depth, the references
+now give a pump current that holds Icp R1 over corners and a tail current that follows the line's
+resistance, and the controller and the behavioural loop model are built. The line itself is still
+the first cut: the rework that flattens Kvco and adds the track varactor is not in the loop yet (see
+"Blocks"), so the loop bandwidth misses its range at the low end of the lock window. What is not met
+or not built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from `signoff run signoff/boomspine.toml` (the CI job), all on transistor schematics with
-no layout extracted, except the loop bandwidth and phase margin, which come from the linear loop
-model fed with the measured Kvco, pump current and filter values of the same corner. Corners are
-tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The loop figures come from
-the typical corner only, from the runs named in the last column (see "The loop bench" below).
+Figures from `signoff run signoff/boomspine.toml`, on transistor schematics with no layout extracted
+(the source column says where a figure comes from the model instead). Corners are tt (1.2 V, 27 C),
+slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The figures were
+read from a clean-clone run of `.ci/run` on the commit before the last controller change, except
+lock_time, the tracking rows at fast and the logic bench, which come from runs of the blocks bench at
+fast (`signoff sim ... blocks --corner fast`) and of the logic bench on the final controller.
 
-| Figure | Limit | tt | slow | fast | Run |
+| Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | at most 7.85 | 7.593 | 7.359 | 7.726 | blocks, tuning |
-| highest frequency, GHz | at least 8.15 | 8.496 | 8.353 | 8.515 | blocks, tuning |
-| least band overlap, % | at least 20 | 37.7 | 29.3 | 36.9 | blocks, tuning |
-| middle-tap amplitude after trim, mV | at least 300 | 424 | 410 | 432 | blocks, trim |
-| trimmed tail code | | 14 | 31 | 4 | blocks, trim |
-| tap ratio | at least 0.7 | 0.848 | 0.851 | 0.832 | blocks, trim |
-| start gain at 0.8 of the trimmed tail | at least 1 | 1.31 | 1.12 | 1.49 | blocks, start margin |
-| Kvco at band 16, 0.5 to 0.7 V, MHz/V | | 162 | 163 | 83 | blocks, tuning |
-| reference spur, dBc | at most -42 | -85.4 | -90.0 | -99.9 | blocks, spur deck |
-| closed-loop bandwidth, MHz | 2.5 to 4 | 2.97 | 2.79 | 3.43 | blocks, loop model |
-| phase margin, deg | at least 55 | 59.8 | 60.7 | 58.7 | blocks, loop model |
-| peak device voltage over the trim, V | at most 1.5 | 1.41 | 1.34 | 1.47 | blocks, trim |
-| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 360 | 831 | blocks, mode start |
-| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.273 | 0.297 | 0.272 | tapbuf |
-| tap-buffer duty, % (30 samples) | 47 to 53 | 49.2 to 51.1 | 49.1 to 51.3 | 49.2 to 51.1 | tapbuf |
-| lock phase error, last 10 cycles, ps | at most 10 | 20.9 (not met) | no run | no run | loop, settling run |
-| cycles per reference cycle | 31.99 to 32.01 | 32.087 (not met) | no run | no run | loop, ten-cycle transistor run |
-| correction ratio | 0.5 to 1.5 | -17.8 (not met) | no run | no run | loop, ten-cycle transistor run |
-| tap skew, ps | at most 2 | 0.003 | no run | no run | loop, ten-cycle transistor run |
-| IP power, mW | at most 35 (stretch 25) | 22.1 | | | loop, ten-cycle transistor run |
+| lowest frequency, GHz | at most 7.85 | 7.593 | 7.360 | 7.727 | schematic, blocks |
+| highest frequency, GHz | at least 8.15 | 8.498 | 8.354 | 8.519 | schematic, blocks |
+| least band overlap, % | at least 20 | 37.9 | 29.3 | 36.7 | schematic, blocks |
+| middle-tap amplitude after trim, mV | at least 300 | 424 | 412 | 430 | schematic, blocks |
+| trimmed tail code | | 14 | 31 | 4 | schematic, blocks |
+| tap ratio | at least 0.7 | 0.847 | 0.852 | 0.833 | schematic, blocks |
+| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks |
+| that code's current over the trimmed current | | 0.791 | 0.784 | 0.775 | schematic, blocks |
+| peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks |
+| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks |
+| reference spur at pump code 3, dBc | at most -42 | -105.3 | -105.5 | -101.3 | schematic, blocks (spur deck) |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks |
+| cold start to lock, us | at most 15 | 12.21 | 13.87 | 12.00 | model, blocks |
+| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.362 | 0.374 | 0.587 | model, blocks |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.86 | 6.56 | 0.89 | schematic, loop (settling run) |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0046 | 32.0064 | 32.0021 | schematic, loop (ten-cycle run) |
+| correction ratio | 0.5 to 1.5 | 1.46 | 2.48 (not met) | 0.54 | schematic, loop (ten-cycle run) |
+| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.172 | schematic, loop (ten-cycle run) |
+| IP power, mW | at most 35 (stretch 25) | 23.4 | | | schematic, loop (ten-cycle run) |
+| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf |
+| tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf |
+| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.93 | 3.63 (not met) | 0.37 | schematic, pump |
+| dummy node against vctrl, mV | at most 3 (own row) | 4.65 (not met) | 4.45 (not met) | 5.13 (not met) | schematic, pump |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.10 | 0.06 | 0.04 | schematic, pump |
+| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs |
+| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs |
+| track integrator slew, mV/us | at most 0.667 (own row) | 0.430 | 0.346 | 0.576 | schematic, tracking |
+| logic bench failures | 0 | 0 | | | model and RTL, logic |
+| outputs unknown after reset | 0 | 0 | | | RTL, logic |
 
-"No run" means the loop bench stops before its figures: at slow the divider gives no feedback edge
-within the 16 ns preset run, and at fast the whole-IP deck has no operating point. The ten-cycle
-run does not yet start in lock, so its cycle count and correction ratio are not meaningful (see
-`doc/failures.md`). The last clean-clone run of `.ci/run` took 33 minutes on 8 cores.
-
-Jitter, cold-start time and the model's agreement are not measured yet, because the behavioural
-model, the noise budget and the controller are not built. Random jitter and phase noise will be
-estimates when they are. The figures the specification asks for that are not met, and the parts not
-built, are listed in `signoff/pending`, which CI prints.
+The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
+code, where the first loop took them at one point with a pump code picked from Kvco (2.97 MHz and
+59.8 deg at tt then). With the first-cut varactor Kvco is 56 MHz/V at 0.5 V and 179 MHz/V at 0.7 V at
+tt, so the low end misses. The model's fit takes the transistor benches of the same run for the
+tuning, Kvco, pump and filter, and design values for the track varactor (not in the line yet), the
+monitor levels and the track integrator. The jitter estimate and the model's agreement with the
+transistor loop are not built yet, and the logic flow is not run. The whole `.ci/run` took 47
+minutes on 8 cores; the blocks bench took 24 to 28 minutes of wall time a corner and the loop bench about 45
+(its ten-cycle and settling runs about 13 and 14 minutes of one core each at tt). The rows not met and the parts not built are listed in `signoff/pending`.
 
 ## Blocks
 
@@ -140,8 +155,9 @@ and a transient operating point fails the run.
 
 ## Use
 
-The project needs the sign-off command `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice and
-xschem, all on the machine image, and Python 3 with the packages in `requirements.txt`. Only a run
+The project needs the sign-off command `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice,
+xschem, OpenVAF, Icarus Verilog and Yosys, all on the machine image, and Python 3 with the packages in
+`requirements.txt`. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the
 pending list, which CI prints.
 
@@ -152,6 +168,8 @@ python3 -m pip install -r requirements.txt && make loop    # main job: the typic
 bash .ci/run                                               # tests: pytest, signoff run, pending list
 ```
 
-`make loop CORNER=slow` runs another corner, `make blocks` the block bench and `make line` the line
-sizing. Design failures and their fixes are kept in `doc/failures.md`, and the review of the architecture in
+`make loop CORNER=slow` runs another corner, `make blocks` the block bench, `make pump` the held
+detector-and-pump bench, `make logic` the controller's synthesis check and logic bench, and `make line`
+the line sizing. `make model-params CORNER=tt` writes the fitted parameter set that the logic bench
+reads from `tests/cases/`. Design failures and their fixes are kept in `doc/failures.md`, and the review of the architecture in
 `doc/design_review.rst`.
