@@ -385,7 +385,7 @@ At that crossing it pushes the down slew to 0.75 mV/us, over the 0.667 of the tr
 integrator's own leakage is under 0.22 nA everywhere. The track varactor must keep its thin-oxide gate
 area on vtrack small or use thick-oxide devices.
 
-## Loop bench, open
+## Loop bench
 
 **The ten-cycle transistor run did not start in lock.** The line ran 13 to 20 MHz above the frequency
 that the open-loop preset runs had measured at the same vctrl, so fb drifted about 8 ps a cycle (loop
@@ -428,24 +428,26 @@ integrator's node stays small against ngspice's relative tolerance. At tt (band 
 165.5 MHz/V) the error every tenth cycle fell from 59.5 ps to -2.1 ps, and the last ten cycles read
 2.15 ps (settling run, first-cut pump).
 
-**The correction ratio reads low (open).** The ratio over the early edge and the nine cycles after it
-read 0.41 at tt and 0.00 at slow (schematic, first-cut pump at code 3). Part of this is the loop
-itself: fb moves earlier during the window, so later cycles pump back. A linear loop with the filter's
-values gives 0.63 at 120 MHz/V and 0.54 at 165 MHz/V. The rest is the pump: at slow the early edge
-put 10.7 fC on the filter (Icp t0 is 12.6 fC), and then each down pulse took 1.1 to 2.6 fC for errors
-of 1.3 to 4.2 ps beyond the lock offset, about twice the linear charge, so the window summed to zero.
-This waits for the repaired pump.
+**The correction ratio read low with the first-cut pump.** The ratio over the early edge and the nine
+cycles after it read 0.41 at tt and 0.00 at slow (schematic, first-cut pump at code 3). Part of this
+is the loop itself: fb moves earlier during the window, so later cycles pump back, and a linear loop
+with the filter's values gives 0.63 at 120 MHz/V and 0.54 at 165 MHz/V. The rest was the pump: at
+slow each down pulse after the early edge took about twice the linear charge, so the window summed to
+zero. With the repaired pump the ratio reads 1.46 at tt and 0.54 at fast (clean-clone CI run).
 
-**The loop does not settle at slow (open).** After the merge of the new bandgap and bias, the
-settling run at slow (band 9, vctrl 0.6408 V, 156.5 MHz/V, rise 62 ps, pump code 3) swings with a
-growing amplitude, from 59 ps through -26, -54 and -75 ps to -96 ps at 1.2 us, and reads 99 ps over
-its last ten cycles. The cause is not found yet. The ten-cycle run at slow, made before that merge,
-held lock (see above).
+**The correction ratio reads high at slow (open).** With the repaired pump the same run reads 2.48 at
+slow (clean-clone CI run, band 9, vctrl 0.634 V). The cause is not found yet.
 
-**The whole-IP loop has not run to the end at fast (open).** The bench's first full run at fast
-stopped on the converter's operating point (above). The second, from the band search on, stopped
-because the track integrator presets vtrack to 0.6151 V there, outside the 1 mV first allowed. vtrack
-is now held to the 0.58 to 0.62 V of the track_preset row, and the fast corner has not been run again.
+**The loop swung at slow with the first-cut pump.** After the new bandgap and bias were merged, and
+before the repaired pump, the settling run at slow (band 9, vctrl 0.6408 V, 156.5 MHz/V, rise 62 ps,
+pump code 3) swung with a growing amplitude, from 59 ps to -96 ps at 1.2 us. With the repaired pump
+it settles, and its last ten cycles read 6.56 ps (clean-clone CI run). At tt they read 2.86 ps and at
+fast 0.89 ps in the same run, so the loop rows hold at all three corners.
+
+**The whole-IP loop did not run to the end at fast.** The bench's first full run at fast stopped on
+the converter's operating point (above), and the second on the vtrack start check, because the track
+integrator presets vtrack to 0.6151 V there, outside the 1 mV first allowed. vtrack is now held to the
+0.58 to 0.62 V of the track_preset row, and the fast corner runs to the end.
 
 ## Controller
 
@@ -514,10 +516,9 @@ vctrl out (tt, fitted values). Started at mid instead, a drift of 0.2% moved vct
 because Kvco near 0.7 V is 178 MHz/V on the single-device varactor. Fix: the run starts at mid with
 vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us (0.3%).
 
-**The band search faults at the fast corner (open).** With the fast corner's fitted values the search
-ran 16, 24, 20, 18, 19 and then kept 20, but vctrl was still climbing from the low rail at the end of
-the 0.8 us trial, so the controller classed both last codes outside the lock window, set the band
-fault and never locked (model cold start, fast). vctrl later settled at 0.742 V in band 20 with the
-loop locked. The single-device varactor gives 25 MHz/V at 0.5 V at fast, so the loop acquires slowly
-from the rail, and neighbouring bands do not reach mid. The split varactor's flat Kvco is the planned
-fix. Not fixed yet.
+**The band search faulted at the fast corner.** With the fast corner's fitted values the search ran
+16, 24, 20, 18, 19 and then kept 20, but vctrl was still climbing from the low rail at the end of the
+0.8 us trial, so the controller classed both last codes outside the lock window, set the band fault
+and never locked (model cold start, fast). The single-device varactor gives 25 MHz/V at 0.5 V at fast,
+so the loop acquires slowly from the rail. Fix in the controller (see "Controller"): the last code
+gets one more trial when both read beyond 0.2 V; the fast cold start now locks at 12.00 us.
