@@ -228,8 +228,9 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
        sensed vtrack at its ends.
      - serious
      - A staggered track varactor, built in the resonator rework (1.0% each way at slow in a short run, short of 1.5%), not in the line yet. End comparators at 0.25 and 0.95 V in ``track_integrator``.
-     - ``track_end_low``, ``track_end_high`` (bench ``tracking``); f at vtrack 0.2, 0.6 and 1.0 V
-       printed by the blocks bench; logic bench case with vtrack at each end
+     - ``track_end_low``, ``track_end_high`` (bench ``tracking``); logic bench cases
+       ``model_vtrack_low_end`` and ``model_vtrack_high_end``; f at vtrack 0.2, 0.6 and 1.0 V printed
+       by the rework's blocks bench
      - partly (end comparators and the logic case yes, track varactor not yet)
    * - P3
      - A PTAT tail trimmed at -40 C and heated to 125 C with frozen codes left 318 mV at the middle
