@@ -186,7 +186,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - serious
      - Every ngspice run gets a folder of its own (``benches/ngspice.py``).
      - Two clean-clone runs of ``.ci/run``
-     - one clean-clone run so far
+     - partly (one green clean-clone run of 38 minutes; an earlier one, before the last controller change, ended in SIGNOFF FAIL on stale pending rows only)
    * - L9
      - Enabling or disabling the pump dumped about 0.2 pC onto vctrl, so the ten-cycle transistor
        run never started in lock.

@@ -31,12 +31,10 @@ or not built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from `signoff run signoff/boomspine.toml`, on transistor schematics with no layout extracted
-(the source column says where a figure comes from the model instead). Corners are tt (1.2 V, 27 C),
-slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs passives). The figures were
-read from a clean-clone run of `.ci/run` on the commit before the last controller change, except
-lock_time, the tracking rows at fast and the logic bench, which come from runs of the blocks bench at
-fast (`signoff sim ... blocks --corner fast`) and of the logic bench on the final controller.
+Figures from `signoff run signoff/boomspine.toml` in a clean-clone run of `.ci/run` (SIGNOFF OPEN),
+on transistor schematics with no layout extracted; the source column says where a figure comes from
+the model instead. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff,
+1.26 V, -40 C, bcs passives).
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -77,7 +75,7 @@ code, where the first loop took them at one point with a pump code picked from K
 tt, so the low end misses. The model's fit takes the transistor benches of the same run for the
 tuning, Kvco, pump and filter, and design values for the track varactor (not in the line yet), the
 monitor levels and the track integrator. The jitter estimate and the model's agreement with the
-transistor loop are not built yet, and the logic flow is not run. The whole `.ci/run` took 47
+transistor loop are not built yet, and the logic flow is not run. The whole `.ci/run` took 38
 minutes on 8 cores; the blocks bench took 24 to 28 minutes of wall time a corner and the loop bench about 45
 (its ten-cycle and settling runs about 13 and 14 minutes of one core each at tt). The rows not met and the parts not built are listed in `signoff/pending`.
 
