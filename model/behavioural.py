@@ -290,7 +290,7 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
         if not path.exists():
             raise ModelError(f"{path} is missing: run make model")
 
-    vdd, fref, ndiv = params["vdd"], params["fref_hz"], params["ndiv"]
+    vdd, fref = params["vdd"], params["fref_hz"]
     levels = params["monitor_v"]
     flt = params["filter"]
     start = start_values(params, scenario)
@@ -371,14 +371,14 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
     amplitude = params["amplitude"]
     table = ", ".join(f"{c:g}, {a:.6g}" for c, a in zip(amplitude["tail_codes"], amplitude["centre_v"]))
     amp_low = scenario.get("amp_low_from")
-    gate = f"(1 - v(amp_force))" if amp_low is not None else "1"
+    gate = "(1 - v(amp_force))" if amp_low is not None else "1"
     lines += [
         "",
         "* centre amplitude from the tail code and band, settled through the detector's lag",
         f"Bamp_raw amp_raw 0 V = pwl(v(tail0) + 2 * v(tail1) + 4 * v(tail2) + 8 * v(tail3) + 16 * v(tail4), {table})"
         f" * (1 + {amplitude['band_slope']:.6g} * (v(band0) + 2 * v(band1) + 4 * v(band2) + 8 * v(band3) + 16 * v(band4) - 16))"
         f" * {gate}",
-        f"Ramp amp_raw amp 1k",
+        "Ramp amp_raw amp 1k",
         f"Camp amp 0 {AMPLITUDE_LAG / 1e3:.6g}",
     ]
     if amp_low is not None:
