@@ -4,6 +4,7 @@
 import concurrent.futures
 import math
 import re
+import resource
 import sys
 import threading
 import time
@@ -27,9 +28,11 @@ LANE_WIRE = 20e-15
 # loop bench
 PUMP_CODE = 3
 STEP = 2.5e-12
-SEARCH_RUN = 8e-9
-SEARCH_WINDOW = 3e-9
-PRESET_RUN = 22e-9
+SEARCH_RUN = 6e-9
+SEARCH_WINDOW = 2e-9
+PAIR_RUN = 8e-9
+PAIR_WINDOW = 4e-9
+PRESET_RUN = 19e-9
 PRESET_WINDOW = 6e-9
 PRESET_SPREAD = 0.04
 PRESET_STEPS = 4
@@ -46,9 +49,15 @@ HOLD_OHMS = 1
 START_ERROR = 5e-12
 DRIFT_LIMIT = 1e-12
 SETTLE_TIME = 1.2e-6
+SETTLE_STEP = 10e-12
+STEP_SIZE = 60e-12
+STEP_RECORD = 0.6e-6
 PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
 HELD_NODES = {"xtop.xfilter.n1"}
 SETTLING_HELD = {"vctrl", "xfilter.n1", "phase"}
+
+# analysis time of every transient run, in the order they finish
+RUN_CPU = []
 
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
 
@@ -89,6 +98,20 @@ def reference_source(edges):
         points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
                    f"{fall - ramp / 2:.6e} {{vdd}}", f"{fall + ramp / 2:.6e} 0"]
     return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
+
+
+def continued(lines, width=100):
+    """Source lines with a long value list broken onto continuation lines."""
+    result = []
+    for line in lines:
+        words, current = line.split(" "), ""
+        for word in words:
+            if current and len(current) + len(word) >= width:
+                result.append(current)
+                current = "+"
+            current = f"{current} {word}" if current else word
+        result.append(current)
+    return result
 
 
 def hold_source(vctrl, release=None):
@@ -168,8 +191,9 @@ def run_checked(deck, name, signals, preset):
     started = time.time()
     log = ngspice.run(deck, name, folder)
     analysis = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    note(f"{name}: CPU {float(analysis.group(1)) if analysis else math.nan:.0f} s, "
-         f"wall {time.time() - started:.0f} s")
+    seconds = float(analysis.group(1)) if analysis else math.nan
+    RUN_CPU.append((name, seconds))
+    note(f"{name}: CPU {seconds:.0f} s, wall {time.time() - started:.0f} s")
     if "Transient op started" in log:
         raise ngspice.SimulationError(f"{name}: the operating point failed and ngspice fell back to a "
                                       "transient one, which drops the preset")
@@ -246,12 +270,17 @@ def node_voltages(deck, name):
 # Open-loop runs, band search and preset
 
 def open_loop(band, vctrl, tstop, tail):
-    """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time."""
-    t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}", band, vctrl, tstop, tail)
+    """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
+
+    The line's amplitude, and with it the frequency, settles in about 4 ns, so the search trials and
+    the first preset pair read the frequency after that and end early. Only the last preset run must
+    reach the settled feedback edges that the ten-cycle run starts from.
+    """
+    t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
     line = v["v(xtop.p8)"] - v["v(xtop.n8)"]
-    window = SEARCH_WINDOW if tstop <= SEARCH_RUN else PRESET_WINDOW
+    window = {SEARCH_RUN: SEARCH_WINDOW, PAIR_RUN: PAIR_WINDOW}.get(tstop, PRESET_WINDOW)
     result = dict(band=band, vctrl=vctrl, freq=measure.frequency(t, line, 0.0, start=tstop - window))
-    if tstop > SEARCH_RUN:
+    if tstop >= PRESET_RUN:
         vdd = ngspice.corner()["vdd"]
         fb = measure.crossings(t, v["v(fb)"], vdd / 2, "rise")
         result.update(fb=fb, rise=fb_rise_time(t, v["v(fb)"], vdd))
@@ -304,24 +333,35 @@ def choose_band(tail):
     return band, trials[band]
 
 
-def preset(band, freq_mid, tail, run=None):
+def preset(band, freq_mid, tail, run=None, pair_run=None):
     """vctrl for 8 GHz at BAND by secant steps on preset runs, two at a time for the first pair.
 
-    The first pair brackets the estimate from the search trial and the design Kvco. Returns the
-    last preset run and the local slope of the tuning line there.
+    The first pair brackets the estimate from the search trial and the design Kvco, in short runs
+    (PAIR_RUN) that give the frequency only. The secant steps are whole preset runs, and the last
+    one must itself fall within FREQUENCY_TOLERANCE. Returns that run and the local slope of the
+    tuning line there.
     """
-    run = run or (lambda vctrl: open_loop(band, vctrl, PRESET_RUN, tail))
+    if run is None:
+        run = lambda vctrl: open_loop(band, vctrl, PRESET_RUN, tail)  # noqa: E731
+        pair_run = pair_run or (lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
+    pair_run = pair_run or run
     guess = float(np.clip(VCTRL_MID + (TARGET - freq_mid) / KVCO_NOMINAL, *VCTRL_RANGE))
     pair = [guess - PRESET_SPREAD / 2, guess + PRESET_SPREAD / 2]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(run, pair))
+        runs = list(pool.map(pair_run, pair))
     for result in runs:
         note(f"band {band}: {result['freq'] / 1e9:.5f} GHz at vctrl {result['vctrl']:.4f} V")
     for _ in range(PRESET_STEPS):
-        nearest = sorted(runs, key=lambda result: abs(result["freq"] - TARGET))
-        slope = tuning_slope(nearest[0], nearest[1])
-        if abs(nearest[0]["freq"] - TARGET) < FREQUENCY_TOLERANCE:
-            return nearest[0], slope
+        # whole runs first among equals, since only they can be returned
+        nearest = sorted(runs, key=lambda result: (abs(result["freq"] - TARGET), "fb" not in result))
+        # a whole run can repeat a short run's vctrl, which gives no slope
+        other = [result for result in nearest[1:] if abs(result["vctrl"] - nearest[0]["vctrl"]) >= 1e-4]
+        slope = tuning_slope(nearest[0], other[0] if other else nearest[1])
+        whole = [result for result in nearest if "fb" in result]
+        if whole and abs(whole[0]["freq"] - TARGET) < FREQUENCY_TOLERANCE:
+            other = [result for result in runs if abs(result["vctrl"] - whole[0]["vctrl"]) >= 1e-4]
+            other.sort(key=lambda result: abs(result["freq"] - TARGET))
+            return whole[0], tuning_slope(whole[0], other[0] if other else nearest[1])
         vctrl = nearest[0]["vctrl"] + (TARGET - nearest[0]["freq"]) / slope
         if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
             raise ngspice.SimulationError(f"band {band} needs vctrl = {vctrl:.3f} V for {TARGET / 1e9:g} GHz")
@@ -343,6 +383,7 @@ def tuning_slope(first, second):
 # Loop bench, two runs: the settling run and ten reference cycles on transistors
 
 def loop():
+    started = time.time()
     tail = osc.trim()["tail_code"]
     if tail is None:
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
@@ -353,38 +394,59 @@ def loop():
     note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
          f"local Kvco {kvco / 1e6:.1f} MHz/V, fb rise {run['rise'] * 1e12:.0f} ps")
     steady_feedback(run)
+
     # the two runs are independent, so one's figures are printed even when the other fails
+    failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(settling, run["vctrl"], run["freq"], kvco, run["rise"], tail)
         cycles = pool.submit(transistor_cycles, band, run, tail)
-        failures = []
-        for job, show in ((settled, lambda error: figure("phase_error_ps", error * 1e12)),
-                          (cycles, lambda figures: [figure(name, value) for name, value in figures.items()])):
-            try:
-                show(job.result())
-            except (ngspice.SimulationError, measure.MeasurementError) as exc:
-                failures.append(exc)
+        settled = pool.submit(settling, run["vctrl"], run["freq"], kvco, run["rise"], tail)
+        try:
+            result = settled.result()
+            figure("phase_error_ps", result["worst"] * 1e12)
+            figure("model_error_pct", model_agreement(run, kvco, pump_current(PUMP_CODE), filter_values(), result,
+                                                      band, tail))
+        except (ngspice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as exc:
+            failures.append(exc)
+        try:
+            for name, value in cycles.result().items():
+                figure(name, value)
+        except (ngspice.SimulationError, measure.MeasurementError) as exc:
+            failures.append(exc)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    note(f"loop bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s; transient runs: "
+         + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
     if failures:
         raise failures[0]
 
 
-def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
+def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=SETTLE_TIME):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
     integrator on the fitted tuning line and the divider as a clock of the fitted rise time.
 
-    NODESET holds node voltages under this deck's names.
+    NODESET holds node voltages under this deck's names. With MOVED set, the reference edges from
+    that one on come STEP_SIZE early, a phase step for the model comparison.
     """
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
     phase0 = NDIV * 0.25 - TARGET * first_fb
+    if moved is None:
+        reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p "
+                     f"{0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})", "Rref ref_src ref_in 50"]
+    else:
+        edges = [first_fb - PRESET_ERROR + k / FREF for k in range(int(stop * FREF) + 1)]
+        edges = [edge for edge in edges if edge < stop]
+        edges = [edge - STEP_SIZE if k >= moved else edge for k, edge in enumerate(edges)]
+        reference = continued(reference_source(edges))
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
         *code_sources("tail", 5, tail),
         *code_sources("icp", 3, PUMP_CODE),
         "Venable loop_enable 0 {vdd}",
         "Vprecharge precharge 0 0",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p {0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})",
-        "Rref ref_src ref_in 50",
+        *reference,
         *REFERENCES,
         "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
@@ -409,7 +471,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
         ".save v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         ".control",
         "set num_threads=1",
-        f"tran 5p {SETTLE_TIME:.4e} 0 10p",
+        f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.3g}",
         "wrdata wave.dat v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         "rusage time",
         "quit",
@@ -445,15 +507,62 @@ def settling_operating_point(vctrl, freq, kvco, rise, tail):
 
 
 def settling(vctrl, freq, kvco, rise, tail):
-    """Worst phase error of the settling run's last ten reference cycles, in seconds."""
+    """The settling run with the phase step after it.
+
+    Returns the worst phase error of the last ten reference cycles before the moved edge (seconds),
+    their mean, and the run's waveforms with the moved edge's time and the first reference edge's.
+    """
     vdd = ngspice.corner()["vdd"]
-    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail,
+    first = 2e-9 - PRESET_ERROR
+    moved = math.ceil((SETTLE_TIME - first) * FREF)
+    stop = first + moved / FREF + STEP_RECORD
+    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail, moved=moved, stop=stop,
                                           nodeset=settling_operating_point(vctrl, freq, kvco, rise, tail))
     t, v = run_checked(deck, "settling", signals, preset)
-    errors = measure.phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2)
+    moved_edge = first + moved / FREF - STEP_SIZE
+    before = t < moved_edge - 0.5 / FREF
+    errors = measure.phase_error(t[before], v["v(ref_in)"][before], v["v(fb)"][before], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    return measure.worst_phase_error(t, v["v(ref_in)"], v["v(fb)"], vdd / 2, last=10)
+    worst = measure.worst_phase_error(t[before], v["v(ref_in)"][before], v["v(fb)"][before], vdd / 2, last=10)
+    return dict(worst=worst, mean=float(np.mean(errors[-10:])), t=t, ref=v["v(ref_in)"], fb=v["v(fb)"],
+                first=first, moved=moved_edge, stop=stop)
+
+
+def model_agreement(run, kvco, icp, filter_values, settled, band, tail):
+    """The model's response to the settling run's phase step, from this bench's own figures, against
+    the settling run's: model_error_pct and both responses."""
+    import model_figures
+    import fit
+
+    vdd = ngspice.corner()["vdd"]
+    r1, c1, c2 = filter_values
+    params = fit.local(freq_hz=run["freq"], vctrl=run["vctrl"], kvco_hz_per_v=kvco, icp_a=icp,
+                       offset_s=settled["mean"], filter_values=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
+                       fb_rise_s=run["rise"])
+    note(f"model from this bench: {run['freq'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V, {kvco / 1e6:.1f} MHz/V, "
+         f"Icp {icp * 1e6:.1f} uA, R1 {r1:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F, offset "
+         f"{settled['mean'] * 1e12:.2f} ps, fb rise {run['rise'] * 1e12:.0f} ps")
+    codes = dict(tail=tail, band=band, icp=PUMP_CODE)
+
+    # the model's reference rises at whole cycles from zero, the run's from its first edge
+    model = model_figures.held_step(params, codes, PRESET_ERROR, settled["moved"] - settled["first"], -STEP_SIZE,
+                                    settled["stop"] - settled["first"], start_vctrl=run["vctrl"],
+                                    folder=ngspice.workdir("model"))
+    transistor = model_figures.transistor_response(settled["t"], settled["ref"], settled["fb"], vdd / 2,
+                                                   settled["moved"])
+    error = model_figures.step_error_pct(model, transistor, STEP_SIZE)
+    shown = (-1, 0, 1, 2, 5, 10, 20, 40, 80, 120)
+    note("phase step response, fb minus reference in ps, model / transistors, at cycles "
+         + ", ".join(f"{k}: {value_at(model, k):.1f} / {value_at(transistor, k):.1f}" for k in shown))
+    return error
+
+
+def value_at(response, cycle):
+    """A response's error at reference cycle CYCLE from the step, in ps."""
+    times, errors = response
+    index = int(np.argmin(np.abs(np.asarray(times) - cycle / FREF)))
+    return float(errors[index]) * 1e12
 
 
 def reference_plan(fb, settled=SETTLED, period=1 / FREF, early=PRESET_ERROR):
@@ -531,8 +640,19 @@ def transistor_cycles(band, preset_run, tail):
     note(f"early edge: error t0 = {t0 * 1e12:.1f} ps")
     begin = ref_rises[kick] - period / 4
     window = (begin, begin + CORRECTION_CYCLES * period)
-    r1, c1, c2 = filter_values()
-    ratio = correction(t, v["v(xtop.xfilter.n1)"], v["v(vctrl)"], c1, c2, pump_current(PUMP_CODE), t0, window)
+    baseline = (ref_rises[kick - LOCK_CYCLES] - period / 4, begin)
+    _, c1, c2 = filter_values()
+    icp = pump_current(PUMP_CODE)
+    n1 = v["v(xtop.xfilter.n1)"]
+    for name, span in (("before the early edge", baseline), ("over the window", window)):
+        charge = c1 * np.interp(span, t, n1) + c2 * np.interp(span, t, v["v(vctrl)"])
+        note(f"filter charge {name}: {(charge[1] - charge[0]) * 1e15:.2f} fC in "
+             f"{(span[1] - span[0]) * 1e9:.1f} ns, Icp t0 {icp * t0 * 1e15:.2f} fC")
+    ratio = correction(t, n1, v["v(vctrl)"], c1, c2, icp, t0, window)
+    # Once the bench lets go of vctrl, the loop drifts toward its own static error and takes charge
+    # every cycle, early edge or not. The ratio less that rate is printed to tell the two apart.
+    note(f"correction ratio less the charge rate before the early edge: "
+         f"{correction(t, n1, v['v(vctrl)'], c1, c2, icp, t0, window, baseline=baseline):.3f}")
 
     ring = v["v(xtop.p8)"] - v["v(xtop.n8)"]
     last = ref_rises[-CORRECTION_CYCLES - 1]
@@ -546,18 +666,51 @@ def transistor_cycles(band, preset_run, tail):
     }
 
 
-def correction(t, n1, vctrl, c1, c2, icp, t0, window):
-    """Charge that the pump put on the filter over WINDOW, from its state, over ICP x T0."""
+def correction(t, n1, vctrl, c1, c2, icp, t0, window, baseline=None):
+    """Charge that the pump put on the filter over WINDOW, from its state, over ICP x T0.
+
+    With BASELINE, a span before the early edge, the filter's charge rate over that span is taken
+    off the window's charge, which leaves out the loop's own drift (leakage and the pulses of its
+    static error) for a diagnosis.
+    """
     t = np.asarray(t, dtype=float)
-    begin, end = window
-    if not t[0] <= begin < end <= t[-1]:
-        raise measure.MeasurementError(f"window ({begin:g}, {end:g}) s is not inside the trace")
+    spans = [window] + ([baseline] if baseline is not None else [])
+    for begin, end in spans:
+        if not t[0] <= begin < end <= t[-1]:
+            raise measure.MeasurementError(f"span ({begin:g}, {end:g}) s is not inside the trace")
+    if baseline is not None and baseline[1] > window[0]:
+        raise measure.MeasurementError("the baseline must end before the window")
     if not (icp > 0 and t0 != 0 and c1 > 0 and c2 > 0):
         raise measure.MeasurementError("need positive Icp, C1 and C2 and a non-zero error")
-    charge = c1 * np.interp(window, t, n1) + c2 * np.interp(window, t, vctrl)
-    return float((charge[1] - charge[0]) / (icp * t0))
+
+    def charge(span):
+        return float(np.diff(c1 * np.interp(span, t, n1) + c2 * np.interp(span, t, vctrl))[0])
+
+    moved = charge(window)
+    if baseline is not None:
+        moved -= charge(baseline) * (window[1] - window[0]) / (baseline[1] - baseline[0])
+    return moved / (icp * t0)
 
 
+_block_figures = {}
+_block_figures_lock = threading.Lock()
+
+
+def once(function):
+    """Run FUNCTION once a process for each argument list. Both of the loop bench's runs need the pump
+    current and the filter values, and two runs of one deck at once would share a folder."""
+    def wrapper(*args):
+        with _block_figures_lock:
+            key = (function.__name__, args)
+            if key not in _block_figures:
+                _block_figures[key] = function(*args)
+            return _block_figures[key]
+    wrapper.__name__ = function.__name__
+    wrapper.__doc__ = function.__doc__
+    return wrapper
+
+
+@once
 def filter_values():
     """R1, C1 and C2 of the loop filter at the corner, from its admittance at 10 kHz, 100 MHz and 2 GHz."""
     control = []
@@ -580,6 +733,7 @@ def filter_values():
     return 1 / values["ymid_re"], values["ylow_im"] - c2, c2
 
 
+@once
 def pump_current(code):
     """Mean of the pump's up and down currents into vctrl held at 0.6 V."""
     import pump

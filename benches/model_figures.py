@@ -85,19 +85,25 @@ def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
     return response_by_cycle(result["t"], result["phase_error_s"], first_moved, params["fref_hz"])
 
 
-def held_step(params, codes, start_error_s, moved_edge_s, step_s, stop, cycles=None, folder=None):
+def held_step(params, codes, start_error_s, moved_edge_s, step_s, stop, cycles=None, folder=None,
+              start_vctrl=None):
     """The model's response to a reference edge move with codes held, started like the transistor
-    settling run (vctrl at its preset, fb minus reference at start_error_s): (time from the first
-    moved edge, fb minus reference at every reference edge).
+    settling run (vctrl and the filter at start_vctrl, else at the precharge level, and fb minus
+    reference at start_error_s): (time from the first moved edge, fb minus reference at every
+    reference edge).
 
     params: fit.local() of the same bench's operating point. The model's reference rises at whole
     multiples of 4 ns, so moved_edge_s is counted from the transistor run's first reference edge.
-    With cycles set, only that many reference edges move, as in a phase impulse.
+    A positive step_s moves the reference late. With cycles set, only that many reference edges
+    move, as in a phase impulse.
     """
     folder = pathlib.Path(folder or ngspice.workdir("model"))
     fref = params["fref_hz"]
     first_moved = round(moved_edge_s * fref) / fref
-    scenario = dict(codes=codes, start=dict(phase=-start_error_s * fref),
+    start = dict(phase=-start_error_s * fref)
+    if start_vctrl is not None:
+        start.update(vctrl=start_vctrl, n1=start_vctrl)
+    scenario = dict(codes=codes, start=start,
                     ref_step=dict(time=first_moved - 0.5 / fref, seconds=step_s, cycles=cycles))
     result = behavioural.run(params, scenario, folder=folder, name="held_step", stop=stop, output_step=0.5e-9)
     note(f"model step with held codes: {result['seconds']:.0f} s")
