@@ -449,6 +449,25 @@ the converter's operating point (above), and the second on the vtrack start chec
 integrator presets vtrack to 0.6151 V there, outside the 1 mV first allowed. vtrack is now held to the
 0.58 to 0.62 V of the track_preset row, and the fast corner runs to the end.
 
+**The correction ratio reads high at slow because the loop is not at rest when the edge moves.**
+The ten-cycle run at slow (band 9, vctrl 0.634 V, schematic) read 2.52, the same as in CI. The early
+edge itself is linear: it put 12.97 fC on the filter against Icp t0 = 12.8 fC. The rest of the window
+comes from two effects that are there with or without the early edge. First, the loop's own static
+error at slow is about -10 ps (the up pulse is 25 ps wider than the down pulse at -1 ps, and the net
+pulse charge crosses zero near -9.7 ps), while the run starts at the -1 ps of the preset edges. Once
+the bench lets go of vctrl the loop walks toward -10 ps and takes about +2 fC every cycle (+1.98,
++2.09 and +2.24 fC in the three cycles before the early edge). Second, after the early edge moves
+vctrl by 7.9 mV, 0.17 to 0.29 uA flows into vctrl between pulses and decays with vctrl - n1, which
+adds about 6.5 fC over the window. Before the edge the same current is 0.02 to 0.08 uA, so leakage
+at 125 C is not the cause. It looks like the pump's dummy servo following vctrl. The figure stays
+the raw charge over the window, as the row defines it, and the bench prints the ratio less the
+charge rate of the three cycles before the edge as a diagnosis (0.87 at slow from the same run).
+The fix belongs to the pump (its dummy servo and the static error at slow).
+
+**KLU could not run the whole IP.** ngspice here solves with Sparse 1.3 unless told otherwise. With
+`.options klu` the whole-IP deck stops on its nodeset ("KLU mode cannot create a new element"), and
+without the nodeset its operating point fails in the bandgap. The loop bench keeps the default solver.
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
