@@ -70,8 +70,12 @@ build/model/controller.vvp: $(wildcard rtl/*.sv)
 model-params: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --fit tests/cases/model_params_$(CORNER).json
 
+# the written parameter set fitted again with fresh reference runs, block figures kept
+model-refit: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --refit tests/cases/model_params_$(CORNER).json
+
 # the model's rows at one corner, fitted to that corner's transistor benches
 model-figures: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/model_figures.py --corner
 
-.PHONY: model model-params model-figures
+.PHONY: model model-params model-refit model-figures

@@ -316,10 +316,14 @@ def check_amp_low(trace, low_from):
     return failures
 
 
-def check_drift(trace, start, direction):
-    """A drift in lock asserts the tracking output of its direction only, and lock holds."""
+def check_drift(trace, start, direction, track_sign=1):
+    """A drift in lock asserts the tracking output that brings vctrl back, and only that one, and lock
+    holds. DIRECTION is the way vctrl leaves the window (+1 above 0.7 V), and TRACK_SIGN the sign of
+    the line frequency's change with vtrack."""
     require(trace, TRACE_SIGNALS + ("track_up", "track_dn", "vctrl"))
-    wanted, other = ("track_up", "track_dn") if direction > 0 else ("track_dn", "track_up")
+    if direction not in (-1, 1) or track_sign not in (-1, 1):
+        raise LogicError("check_drift: direction and track_sign must be +1 or -1")
+    wanted, other = ("track_up", "track_dn") if direction * track_sign > 0 else ("track_dn", "track_up")
     failures = []
     vctrl = after(trace, "vctrl", start)
     if not np.any(vctrl > 0.7 if direction > 0 else vctrl < 0.5):
@@ -329,6 +333,17 @@ def check_drift(trace, start, direction):
     if np.any(after(trace, other, start) == 1):
         failures.append(f"{other} asserted")
     return failures + check_held(trace, start)
+
+
+def track_sign(params):
+    """+1 when the model's line frequency rises with vtrack, -1 when it falls."""
+    try:
+        low, high = params["track"]["relative"][0], params["track"]["relative"][-1]
+    except (KeyError, IndexError, TypeError) as exc:
+        raise LogicError("parameter set has no track varactor shift") from exc
+    if not high != low:
+        raise LogicError("track varactor shift is flat")
+    return 1 if high > low else -1
 
 
 def check_fault_after(trace, start, limit=0.2e-6):
@@ -420,7 +435,7 @@ def model_runs(params):
              scenario=dict(amp_low_from=HOOK, drift=[(HOOK + 1e-6, 0.0), (HOOK + 3e-6, -0.003)]),
              checks=[("model_cold_start_tt", lambda w: check_cold_start(until(w, HOOK))[0]),
                      ("model_amp_low", lambda w: check_amp_low(w, HOOK)),
-                     ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1))]),
+                     ("model_drift", lambda w: check_drift(w, HOOK + 1e-6, +1, track_sign(params["tt"])))]),
         dict(name="slow_slip", corner="slow", stop=HOOK + 2e-6,
              scenario=dict(slip=dict(time=HOOK, fb_phase=0.0, cycles=-1)),
              checks=[("model_cold_start_slow", lambda w: check_cold_start(until(w, HOOK))[0]),

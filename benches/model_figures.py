@@ -201,9 +201,13 @@ def locked_state(params, cold):
     low, high = knots[0], knots[-1]
     if not min(shift) <= needed <= max(shift):
         raise behavioural.ModelError(f"no vtrack puts band {codes['band']} on target at {mid} V")
+
+    # bisection on the oscillator's parabola, whichever way the varactor moves the line
+    parabola = np.polyfit(knots, shift, 2)
+    rising = shift[-1] > shift[0]
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if np.polyval(np.polyfit(knots, shift, 2), middle) < needed:
+        if (np.polyval(parabola, middle) < needed) == rising:
             low = middle
         else:
             high = middle
@@ -317,6 +321,112 @@ def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=N
     return measured
 
 
+# Reference, monitor, integrator and divider figures for the fit
+
+REFERENCE_STOP = 1.2e-6
+FB_CLOCK_HZ = 1e9
+FB_STOP = 16e-9
+TRACK_AC_HZ = 1e6
+
+
+def rise_time(t, v, vdd):
+    """10 to 90% time of the last whole rising edge of V, which must swing rail to rail."""
+    t, v = measure._waveforms(t, v=v)
+    high = measure.crossings(t, v, 0.9 * vdd, "rise")
+    low = measure.crossings(t, v, 0.1 * vdd, "rise")
+    if high.size == 0 or low.size == 0 or not np.any(low < high[-1]):
+        raise measure.MeasurementError("no whole rising edge from 10 to 90% of the supply")
+    return float(high[-1] - low[low < high[-1]][-1])
+
+
+def fb_rise(folder):
+    """Rise time of fb: the last two TSPC stages from a 1 GHz clock with the converter's edges, fb
+    loaded by its 3 fF of wire and the detector's input."""
+    import bias_bench
+
+    lines = ["* last two divider stages into the detector's fb input", *bias_bench.header(["tspc_divider", "pfd"]),
+             "Vdd VDD 0 {vdd}",
+             f"Vclk ideal 0 pulse(0 {{vdd}} 0 25p 25p {0.5 / FB_CLOCK_HZ - 25e-12:.4g} {1 / FB_CLOCK_HZ:.4g})",
+             "Xn1 clkb ideal 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1",
+             "Xp1 clkb ideal VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1",
+             "Xn2 c1g clkb 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1",
+             "Xp2 c1g clkb VDD VDD sg13_lv_pmos w=5u l=0.13u ng=1",
+             "Cwc1g c1g 0 2f",
+             "Xtspc3 c1g c500m c500mb VDD 0 tspc_divider",
+             "Cwc500m c500m 0 2f",
+             "Xtspc4 c500m fb fbb VDD 0 tspc_divider",
+             "Cwfb fb 0 3f",
+             "Xpfd 0 fb up upb dn dnb VDD 0 pfd",
+             ".options method=trap",
+             ".control", "set num_threads=1", f"tran 1p {FB_STOP:.4g} 0 1p",
+             "wrdata fb_rise.txt v(fb)", ".endc", ".end", ""]
+    ngspice.run("\n".join(lines), "fb_rise", folder)
+    t, wave = ngspice.read_table(ngspice.rundir(folder, "fb_rise") / "fb_rise.txt", ["fb"])
+    return rise_time(t, wave["fb"], ngspice.corner()["vdd"])
+
+
+def preset_levels(folder):
+    """Operating point with precharge and preset on: vctrl on the loop filter and vtrack, and the
+    capacitance on vtrack at 1 MHz with the integrator idle."""
+    import bias_bench
+    import tracking
+
+    vdd = ngspice.corner()["vdd"]
+    body = [*tracking.references(), *tracking.varactor_load(),
+            "Vup track_up 0 0", "Vdn track_dn 0 0", "Vpre preset 0 {vdd}", "Vpc precharge 0 {vdd}",
+            "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
+            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xfilter vctrl 0 loop_filter",
+            # the AC source reaches vtrack only after the operating point of the presets
+            "Vac vtrack_ac 0 dc 0.6 ac 1", "Rac vtrack_ac vtrack 1e15",
+            ".control", "set num_threads=1", "op",
+            "let precharge_level = v(vctrl)", "let preset_level = v(vtrack)", "let ok_level = v(bg_ok)",
+            "print precharge_level preset_level ok_level",
+            "alter Vpre dc = 0", "alter Vpc dc = 0", "alter Rac = 1",
+            f"ac lin 1 {TRACK_AC_HZ:g} {TRACK_AC_HZ:g}",
+            f"let ctrack = imag(-i(Vac)) / (2 * pi * {TRACK_AC_HZ:g})", "print ctrack", ".endc"]
+    cells = ["bandgap", "bias", "track_integrator", "vctrl_monitor", "loop_filter"]
+    log = ngspice.run(bias_bench.deck("presets and the hold capacitance", cells, "\n".join(body)), "presets", folder)
+    values = ngspice.measures(log, ["precharge_level", "preset_level", "ok_level", "ctrack"])
+    if values["ok_level"] < 0.9 * vdd:
+        raise ngspice.SimulationError("presets: bg_ok low at the operating point")
+    if not values["ctrack"] > 0:
+        raise ngspice.SimulationError(f"presets: hold capacitance {values['ctrack']:.3g} F")
+    return dict(precharge_v=values["precharge_level"], track_preset_v=values["preset_level"],
+                track_cap_f=values["ctrack"])
+
+
+def measure_references(folder=None):
+    """The monitor's and the track integrator's levels, the track current, the hold capacitance, the
+    precharge and preset levels, bg_ok's delay after a supply ramp and fb's rise time, each from a
+    short transistor run at the run's corner, as keys of fit.fit."""
+    import bias_bench
+    import tracking
+
+    folder = pathlib.Path(folder or ngspice.workdir("model_references"))
+    vdd = ngspice.corner()["vdd"]
+    current, _, sweep, monitor = tracking.dc_figures(folder)
+    levels = {name: tracking.crossing(monitor["vctrl"], monitor[name], vdd / 2, rising=True)
+              for name in tracking.MONITOR_OUTPUTS}
+    ends = [tracking.crossing(sweep["vtrack"], sweep["end_low"], vdd / 2, rising=False),
+            tracking.crossing(sweep["vtrack"], sweep["end_high"], vdd / 2, rising=True)]
+
+    # one current both ways in the model: the mean of up and down at the preset
+    up, down = current[1], -current[4]
+    if not up > 0 or not down > 0:
+        raise ngspice.SimulationError(f"track integrator: up {up:.3g} A, down {down:.3g} A at 0.6 V")
+    result = dict(monitor_v=levels, track_ends_v=ends, track_current_a=0.5 * (up + down))
+    result.update(preset_levels(folder))
+    _, bg_ok = bias_bench.references_start(stop=REFERENCE_STOP, folder=folder)
+    result["bg_ok_s"] = bg_ok
+    result["fb_rise_s"] = fb_rise(folder)
+    note("references: monitor " + ", ".join(f"{name} {value:.4f} V" for name, value in levels.items())
+         + f"; track ends {ends[0]:.4f} and {ends[1]:.4f} V, up {up * 1e9:.2f} nA, down {down * 1e9:.2f} nA, "
+         f"hold {result['track_cap_f'] * 1e12:.2f} pF, preset {result['track_preset_v']:.4f} V; precharge "
+         f"{result['precharge_v']:.4f} V; bg_ok at {bg_ok * 1e9:.0f} ns; fb rise {result['fb_rise_s'] * 1e12:.1f} ps")
+    return result
+
+
 def blocks_rows(measured):
     """The blocks bench's model rows from its own transistor figures (see fit.fit for the keys):
     bw_mhz and pm_deg at the worse end of 0.5 to 0.7 V with the pump at code 3, lock_us, and the
@@ -341,18 +451,20 @@ def model_figures(params, folder=None):
     tracking(params, folder, cold)
 
 
-def write_params(path):
+def write_params(path, measured=None, how="make model-params (benches/model_figures.py --fit)"):
     """Fit the run's corner from its transistor benches and write the set with a header."""
     corner = ngspice.corner()["name"]
-    measured = measure_blocks()
+    measured = measured or measure_blocks()
+    if "monitor_v" not in measured:
+        measured.update(measure_references())
     try:
         params = fit.fit(measured, corner=corner)
     except fit.FitError:
         # keep what the benches measured, so the failed fit can be read
         pathlib.Path(path).write_text(json.dumps(dict(fit_failed=True, measured=measured), indent=1, default=float))
         raise
-    params["generated"] = (f"generated by make model-params (benches/model_figures.py --fit) from the transistor "
-                           f"benches at corner {corner}; design values for: {', '.join(params['design_values'])}")
+    params["generated"] = (f"generated by {how} from the transistor benches at corner {corner}; "
+                           f"design values for: {', '.join(params['design_values'])}")
     params["source"] = f"transistor benches at {corner}"
     params["measured"] = measured
     pathlib.Path(path).write_text(json.dumps(params, indent=1, default=float) + "\n")
@@ -360,13 +472,30 @@ def write_params(path):
     return params
 
 
+def refit_params(path):
+    """Fit a written set again from the block figures stored in it and fresh reference runs, for a
+    change of the fit or of the reference cells that leaves the oscillator, pump and filter as they
+    were."""
+    stored = json.loads(pathlib.Path(path).read_text())
+    corner = ngspice.corner()["name"]
+    if stored.get("corner") != corner or "measured" not in stored:
+        raise fit.FitError(f"{path}: no stored figures of corner {corner}")
+    measured = {key: value for key, value in stored["measured"].items() if key not in fit.DESIGN
+                or key == "detector_threshold_v"}
+    return write_params(path, measured, how="make model-refit (benches/model_figures.py --refit)")
+
+
 def main():
-    usage = ("usage: model_figures.py --fit OUT.json | model_figures.py PARAMS.json | model_figures.py --corner\n"
-             "  --fit writes the corner's fitted parameter set; PARAMS.json runs the model figures on a set;\n"
+    usage = ("usage: model_figures.py --fit OUT.json | --refit SET.json | PARAMS.json | --corner\n"
+             "  --fit writes the corner's fitted parameter set; --refit fits a written set again with fresh\n"
+             "  reference runs; PARAMS.json runs the model figures on a set;\n"
              "  --corner fits the corner from its transistor benches and runs the model figures")
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "--fit":
             write_params(sys.argv[2])
+            return
+        if len(sys.argv) == 3 and sys.argv[1] == "--refit":
+            refit_params(sys.argv[2])
             return
         if len(sys.argv) == 2 and sys.argv[1] == "--corner":
             blocks_rows(measure_blocks())

@@ -80,7 +80,7 @@ def check(params):
     """Raise ModelError when a key is missing or malformed."""
     required = ["fref_hz", "ndiv", "vdd", "band_hz", "span_hz", "shape", "track", "icp_a", "offset_s",
                 "filter", "amplitude", "detector_threshold_v", "monitor_v", "track_ends_v",
-                "track_current_a", "track_cap_f", "precharge_v", "bg_ok_s", "fb_rise_s"]
+                "track_current_a", "track_cap_f", "precharge_v", "track_preset_v", "bg_ok_s", "fb_rise_s"]
     missing = [key for key in required if key not in params]
     if missing:
         raise ModelError("parameter set lacks " + ", ".join(missing))
@@ -243,7 +243,7 @@ def start_values(params, scenario):
     """Node values at time zero: a cold start from zero, or the preset levels when codes are held."""
     start = dict(vctrl=0.0, vtrack=0.0, phase=0.37)
     if scenario.get("codes"):
-        start.update(vctrl=params["precharge_v"], vtrack=params["precharge_v"])
+        start.update(vctrl=params["precharge_v"], vtrack=params["track_preset_v"])
     start.update(scenario.get("start", {}))
     return start
 
@@ -251,8 +251,9 @@ def start_values(params, scenario):
 def held_codes(codes, params, track_rule=False):
     """The controller's outputs in lock, held in its place: the given band, tail and pump codes, loop
     enabled, precharge off, lock high. Without the track rule vtrack is held at its preset; with it,
-    track_up and track_dn follow the controller's rule in lock (set when vctrl leaves 0.5 to 0.7 V,
-    cleared when it crosses mid, never past an end of vtrack)."""
+    track_up and track_dn follow the controller's rule in lock (track_dn set when vctrl rises past
+    0.7 V and track_up when it falls below 0.5 V, each cleared when vctrl crosses mid, never past an
+    end of vtrack)."""
     levels = {f"{name}{k}": codes[name] >> k & 1 for name, width in (("tail", 5), ("band", 5), ("icp", 3))
               for k in range(width)}
     levels.update(precharge=0, loop_enable=1, lock=1, fault=0, amp_low=0, track_preset=0 if track_rule else 1)
@@ -265,10 +266,10 @@ def held_codes(codes, params, track_rule=False):
         lines += [
             "Ctrack_up_state track_up_state 0 1p",
             "Ctrack_dn_state track_dn_state 0 1p",
-            f"Btrack_up_state 0 track_up_state I = {rate:.6g} * (u(v(track_high_a) - 0.5) * (1 - v(track_up_state))"
-            f" - u(0.5 - v(mid_a)) * v(track_up_state))",
-            f"Btrack_dn_state 0 track_dn_state I = {rate:.6g} * (u(0.5 - v(track_low_a)) * (1 - v(track_dn_state))"
-            f" - u(v(mid_a) - 0.5) * v(track_dn_state))",
+            f"Btrack_dn_state 0 track_dn_state I = {rate:.6g} * (u(v(track_high_a) - 0.5) * (1 - v(track_dn_state))"
+            f" - u(0.5 - v(mid_a)) * v(track_dn_state))",
+            f"Btrack_up_state 0 track_up_state I = {rate:.6g} * (u(0.5 - v(track_low_a)) * (1 - v(track_up_state))"
+            f" - u(v(mid_a) - 0.5) * v(track_up_state))",
             "Btrack_up track_up 0 V = v(track_up_state) * (1 - v(end_high_a))",
             "Btrack_dn track_dn 0 V = v(track_dn_state) * (1 - v(end_low_a))",
         ]
@@ -361,7 +362,7 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
         f"Ctrack vtrack 0 {params['track_cap_f']:.6g}",
         f"Btrack 0 vtrack I = {params['track_current_a']:.6e} * (v(track_up) - v(track_dn)) * (1 - v(track_preset))"
         f" * 0.5 * (1 + tanh(({vdd - 0.1:g} - v(vtrack)) / 0.02)) * 0.5 * (1 + tanh((v(vtrack) - 0.1) / 0.02))"
-        f" + v(track_preset) * ({params['precharge_v']:g} - v(vtrack)) / {PRESET_R:g}",
+        f" + v(track_preset) * ({params['track_preset_v']:g} - v(vtrack)) / {PRESET_R:g}",
     ]
     force = scenario.get("vtrack_force")
     if force:

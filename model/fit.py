@@ -16,11 +16,15 @@ DESIGN = dict(
     track_current_a=4.2e-9,
     track_cap_f=10e-12,
     precharge_v=0.6,
+    track_preset_v=0.6,
     bg_ok_s=1.0e-6,
     fb_rise_s=46e-12,
     detector_threshold_v=0.35,
 )
-DESIGN_TRACK = (-0.015, 0.0, 0.015)
+# The track varactor lowers the line frequency as vtrack rises. Until the blocks bench passes its
+# frequencies, the stand-in is the resonator rework's short run at slow, band 12 (7.9438, 7.8646 and
+# 7.7847 GHz at vtrack 0.2, 0.6 and 1.0 V).
+DESIGN_TRACK = (0.01007, 0.0, -0.01016)
 
 
 class FitError(ValueError):
@@ -85,8 +89,8 @@ def tuning_shape(table, curve_hz, kvco_hz_per_v, band=16):
 def track_shape(track_hz):
     """Relative frequency shift at vtrack 0.2, 0.6 and 1.0 V from the line frequencies there."""
     values = [_point(track_hz, v, "track varactor") for v in TRACK_KNOTS]
-    if not values[0] < values[1] < values[2]:
-        raise FitError("track varactor: the frequency must rise with vtrack")
+    if not (values[0] < values[1] < values[2] or values[0] > values[1] > values[2]):
+        raise FitError("track varactor: the frequency must move one way through 0.2, 0.6 and 1.0 V")
     return dict(knots_v=list(TRACK_KNOTS), relative=[f / values[1] - 1 for f in values])
 
 
@@ -143,12 +147,31 @@ def fit(measured, corner="tt"):
 
     for key, value in DESIGN.items():
         if key in measured:
-            params[key] = measured[key]
+            params[key] = reference(key, measured[key])
         else:
             params[key] = value
             design.append(key)
     params["design_values"] = design
     return params
+
+
+def reference(key, value):
+    """A measured reference, monitor or integrator figure, checked for its kind and order."""
+    if key == "monitor_v":
+        if not isinstance(value, dict):
+            raise FitError("monitor_v: need the five comparator levels by name")
+        levels = {name: _finite(f"monitor_v {name}", value.get(name), True) for name in DESIGN["monitor_v"]}
+        if list(levels.values()) != sorted(levels.values()) or len(set(levels.values())) != len(levels):
+            raise FitError("monitor_v: the levels must rise from low to high")
+        return levels
+    if key == "track_ends_v":
+        if not isinstance(value, (list, tuple)) or len(value) != 2:
+            raise FitError("track_ends_v: need the low and the high end")
+        ends = [_finite("track_ends_v", end, True) for end in value]
+        if not ends[0] < ends[1]:
+            raise FitError("track_ends_v: the low end must lie below the high end")
+        return ends
+    return _finite(key, value, positive=True)
 
 
 def local(freq_hz, vctrl, kvco_hz_per_v, icp_a, offset_s, filter_values, vdd, fb_rise_s):
@@ -167,7 +190,7 @@ def local(freq_hz, vctrl, kvco_hz_per_v, icp_a, offset_s, filter_values, vdd, fb
                              values=[(knot - 0.6) * kvco / span for knot in SHAPE_KNOTS],
                              slopes_per_v=[kvco / span] * len(SHAPE_KNOTS)),
                   kvco_hz_per_v={f"{vctrl:.3f}": kvco},
-                  track=dict(knots_v=list(TRACK_KNOTS), relative=[-0.015, 0.0, 0.015]),
+                  track=dict(knots_v=list(TRACK_KNOTS), relative=list(DESIGN_TRACK)),
                   icp_a=_finite("icp_a", icp_a, True), offset_s=_finite("offset_s", offset_s),
                   filter={key: _finite(f"filter {key}", filter_values[key], True)
                           for key in ("r1_ohm", "c1_f", "c2_f")})

@@ -105,9 +105,9 @@ parameter real slope4 = 0.5;
 parameter real track_knot0 = 0.2;
 parameter real track_knot1 = 0.6;
 parameter real track_knot2 = 1.0;
-parameter real track0 = -0.015;
+parameter real track0 = 0.01007;
 parameter real track1 = 0.0;
-parameter real track2 = 0.015;
+parameter real track2 = -0.01016;
 
 real code, fmid, span, v, t, h, s, vt, track, f;
 

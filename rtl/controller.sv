@@ -303,10 +303,12 @@ module controller #(
                     end
                 end
 
-            // Codes stay frozen in lock, because a step moves the lane clocks
+            // Codes stay frozen in lock, because a step moves the lane clocks. The track varactor
+            // lowers the line frequency as vtrack rises, so a high vctrl (line slow) drives
+            // vtrack down and a low vctrl drives it up.
             Locked: begin
-                tracking_up_n = tracking_up ? mid_s : track_high_s;
-                tracking_dn_n = tracking_dn ? !mid_s : !track_low_s;
+                tracking_dn_n = tracking_dn ? mid_s : track_high_s;
+                tracking_up_n = tracking_up ? !mid_s : !track_low_s;
                 if (end_low_s)
                     faults_n[FaultTrackLow] = 1'b1;
                 if (end_high_s)

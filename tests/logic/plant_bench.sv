@@ -4,7 +4,8 @@ module plant_bench;
     localparam real Target = 8.0e9;
     localparam real BandStep = 28.0e6;
     localparam real Kvco = 120.0e6;
-    localparam real Ktrack = 300.0e6;
+    // The track varactor lowers the line frequency as vtrack rises
+    localparam real Ktrack = -200.0e6;
 
     // States as the controller numbers them
     localparam int Idle = 0, WaitBias = 1, TrimClimb = 2, TrimBelow = 3, Search = 4,
@@ -474,7 +475,7 @@ module plant_bench;
         check_cold_start(19, 1);
         end_case();
 
-        // Line drifting down in lock: vctrl rises past 0.7 V and track_up brings it back
+        // Line drifting down in lock: vctrl rises past 0.7 V and track_dn brings it back
         for (int sign = 0; sign < 2; sign++) begin
             int asserted;
             real worst;
@@ -490,8 +491,8 @@ module plant_bench;
             worst = 0.0;
             repeat (4000) begin
                 #2;
-                if (sign == 0 ? track_up : track_dn) asserted = 1;
-                if (sign == 0 ? track_dn : track_up) fail("tracking in the wrong direction");
+                if (sign == 0 ? track_dn : track_up) asserted = 1;
+                if (sign == 0 ? track_up : track_dn) fail("tracking in the wrong direction");
                 if ((sign == 0 ? vctrl - 0.6 : 0.6 - vctrl) > worst)
                     worst = sign == 0 ? vctrl - 0.6 : 0.6 - vctrl;
             end
@@ -582,8 +583,9 @@ module plant_bench;
             run_until_lock(20000.0);
             check_cold_start(best_band(), 0);
             drift_start = $realtime;
-            drift_rate = (sign == 0 ? 1.0 : -1.0) * 30.0e12;
-            drift_limit = 130.0e6;
+            drift_rate = (sign == 0 ? -1.0 : 1.0) * 30.0e12;
+            // past the 70 MHz the varactor covers from 0.6 V to an end, short of the tuning range
+            drift_limit = 90.0e6;
             #8000;
             if (!fault) fail("no fault");
             if (sign == 0 && dut.faults != 5'b00100) fail($sformatf("fault bits %b", dut.faults));

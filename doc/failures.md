@@ -522,3 +522,28 @@ vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us 
 and never locked (model cold start, fast). The single-device varactor gives 25 MHz/V at 0.5 V at fast,
 so the loop acquires slowly from the rail. Fix in the controller (see "Controller"): the last code
 gets one more trial when both read beyond 0.2 V; the fast cold start now locks at 12.00 us.
+## Tracking and references
+
+**The track varactor moves the line the other way.** The controller and the model were built for a
+varactor that raises the line frequency with vtrack, so a high vctrl asserted track_up. The
+resonator rework's track varactor lowers it instead: at slow, band 12, the line reads 7.9438, 7.8646
+and 7.7847 GHz at vtrack 0.2, 0.6 and 1.0 V. With the old rule every track pulse would push vctrl
+further out. Fix: a vctrl above 0.7 V now asserts track_dn and a vctrl below 0.5 V track_up, each
+until vctrl crosses mid. The model's held track rule copies the controller, the fit accepts a
+varactor of either sign from the measured frequencies, and until the blocks bench passes those
+frequencies the fit's stand-in is the rework's run above (+1.007% and -1.016%), listed as a design
+value. The logic bench's drift case now expects the output that the parameter set's sign calls for.
+
+**The vtrack end cases lost lock with the smaller track gain.** With the plant's track gain cut from
++300 to -200 MHz/V (the rework's figure), the 130 MHz drift of the plant testbench's end cases left
+60 MHz for vctrl after vtrack reached its end, beyond the plant's tuning range, so the plant lost
+lock instead of showing the end fault. Fix: those cases drift 90 MHz, which still drives vtrack past
+its end (0.242 and 0.958 V).
+
+**The model's references were design values.** The fit took the monitor levels, the track ends, the
+track current and hold capacitor, the precharge level, bg_ok's delay and fb's rise time from the
+design. They now come from short transistor runs at the bench's corner (`measure_references` in
+`benches/model_figures.py`, about 40 s of one core at tt). The runs show the monitor levels following
+the supply, for example mid at 0.5655 V at slow and 0.6235 V at fast, while the track ends, which
+come from the bandgap through itrack, stay within 0.2455 to 0.2565 V and 0.928 to 0.974 V. The track
+preset (0.586 to 0.615 V) now has its own key in the model, apart from the precharge level.

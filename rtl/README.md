@@ -55,9 +55,11 @@ calibration with the fault bits and amp_low cleared.
 ## In lock
 
 Band and tail codes stay frozen in lock, because a step of either moves the lane clocks by tens to
-hundreds of picoseconds. Drift goes to the track varactor instead. When vctrl rises above 0.7 V we
-assert track_up until it falls below mid, and when it falls below 0.5 V we assert track_dn until it
-rises above mid. The track output toward an end that vtrack has reached is held low, and reaching
+hundreds of picoseconds. Drift goes to the track varactor instead. That varactor lowers the line
+frequency as vtrack rises (at slow, band 12, the line reads 7.944, 7.865 and 7.785 GHz at vtrack 0.2,
+0.6 and 1.0 V). So when vctrl rises above 0.7 V, which means the line has slowed, we assert track_dn
+until vctrl falls below mid, and when it falls below 0.5 V we assert track_up until it rises above
+mid. The track output toward an end that vtrack has reached is held low, and reaching
 either end sets its fault bit without dropping lock. A low amp_ok sets amp_low and changes nothing
 else. Only a count error is loss of lock, either a clk cycle without exactly four fb edges or a
 window without 256: it increments the loss counter and restarts the calibration from the trim.
