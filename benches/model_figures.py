@@ -325,7 +325,7 @@ def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=N
 
 REFERENCE_STOP = 1.2e-6
 FB_CLOCK_HZ = 1e9
-FB_STOP = 16e-9
+FB_STOP = 10e-9
 TRACK_AC_HZ = 1e6
 
 
@@ -358,7 +358,7 @@ def fb_rise(folder):
              "Cwfb fb 0 3f",
              "Xpfd 0 fb up upb dn dnb VDD 0 pfd",
              ".options method=trap",
-             ".control", "set num_threads=1", f"tran 1p {FB_STOP:.4g} 0 1p",
+             ".control", "set num_threads=1", f"tran 1p {FB_STOP:.4g} 0 2p",
              "wrdata fb_rise.txt v(fb)", ".endc", ".end", ""]
     ngspice.run("\n".join(lines), "fb_rise", folder)
     t, wave = ngspice.read_table(ngspice.rundir(folder, "fb_rise") / "fb_rise.txt", ["fb"])
@@ -405,7 +405,9 @@ def measure_references(folder=None):
 
     folder = pathlib.Path(folder or ngspice.workdir("model_references"))
     vdd = ngspice.corner()["vdd"]
-    current, _, sweep, monitor = tracking.dc_figures(folder)
+    # the end comparators only near their levels, to keep the runs short
+    current, _, sweep, monitor = tracking.dc_figures(folder, track_sweeps=((0.15, 0.35), (0.85, 1.05)),
+                                                     monitor_sweep=(0.33, 0.87))
     levels = {name: tracking.crossing(monitor["vctrl"], monitor[name], vdd / 2, rising=True)
               for name in tracking.MONITOR_OUTPUTS}
     ends = [tracking.crossing(sweep["vtrack"], sweep["end_low"], vdd / 2, rising=False),

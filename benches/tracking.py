@@ -51,8 +51,11 @@ def crossing(x, y, level, rising):
     raise ValueError(f"crossing: no {'rising' if rising else 'falling'} crossing of {level}")
 
 
-def dc_figures(folder):
-    """vtrack and vctrl forced: currents into vtrack, end comparator and monitor trip points."""
+def dc_figures(folder, track_sweeps=((0.15, 1.05),), monitor_sweep=(0.3, 0.9)):
+    """vtrack and vctrl forced: currents into vtrack, end comparator and monitor trip points.
+
+    The end comparators are swept over each range of TRACK_SWEEPS and the monitor over MONITOR_SWEEP,
+    in 1 mV steps."""
     vdd = ngspice.corner()["vdd"]
     body = [*references(), *varactor_load(),
             "Vup track_up 0 0", "Vdn track_dn 0 0", "Vpre preset 0 0", "Vtr vtrack 0 0.6",
@@ -64,10 +67,11 @@ def dc_figures(folder):
         body += [f"alter Vup dc = {up * vdd}", f"alter Vdn dc = {dn * vdd}"]
         for level in TRACK_LEVELS:
             body += [f"alter Vtr dc = {level}", "op", "print i(Vtr) i(Vvar) v(bg_ok)"]
-    body += ["alter Vup dc = 0", "alter Vdn dc = 0",
-             "dc Vtr 0.15 1.05 0.001", "wrdata track_sweep.txt v(end_low) v(end_high)",
-             "dc Vct 0.3 0.9 0.001", "wrdata monitor_sweep.txt " + " ".join(f"v({name})" for name in MONITOR_OUTPUTS),
-             ".endc"]
+    body += ["alter Vup dc = 0", "alter Vdn dc = 0"]
+    for index, (low, high) in enumerate(track_sweeps):
+        body += [f"dc Vtr {low} {high} 0.001", f"wrdata track_sweep_{index}.txt v(end_low) v(end_high)"]
+    body += [f"dc Vct {monitor_sweep[0]} {monitor_sweep[1]} 0.001",
+             "wrdata monitor_sweep.txt " + " ".join(f"v({name})" for name in MONITOR_OUTPUTS), ".endc"]
     log = ngspice.run(deck("track integrator and monitor, forced", ["bandgap", "bias", "track_integrator", "vctrl_monitor"],
                            "\n".join(body)), "tracking_dc", folder)
     load = np.array(printed(log, "i(vvar)"))
@@ -78,9 +82,12 @@ def dc_figures(folder):
     if (ok < 0.9 * vdd).any():
         raise ngspice.SimulationError("tracking_dc: bg_ok low at an operating point")
     run = ngspice.rundir(folder, "tracking_dc")
-    vtrack, sweep = ngspice.read_table(run / "track_sweep.txt", ["end_low", "end_high"])
+    parts = [ngspice.read_table(run / f"track_sweep_{index}.txt", ["end_low", "end_high"])
+             for index in range(len(track_sweeps))]
+    sweep = {name: np.concatenate([part[1][name] for part in parts]) for name in ("end_low", "end_high")}
+    sweep["vtrack"] = np.concatenate([part[0] for part in parts])
     vctrl, monitor = ngspice.read_table(run / "monitor_sweep.txt", list(MONITOR_OUTPUTS))
-    sweep["vtrack"], monitor["vctrl"] = vtrack, vctrl
+    monitor["vctrl"] = vctrl
     return current, load, sweep, monitor
 
 
