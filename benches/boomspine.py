@@ -389,7 +389,7 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None):
         "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
-        "Xmonitor vctrl precharge low track_low mid track_high high VDD 0 vctrl_monitor",
+        "Xmonitor vctrl precharge iref low track_low mid track_high high VDD 0 vctrl_monitor",
         *hold_source(vctrl, first_fb + 0.5 / FREF),
 
         # Line phase beyond 8 GHz x time, in cycles, so the integrator holds a small number. It

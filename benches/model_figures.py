@@ -375,7 +375,7 @@ def preset_levels(folder):
     body = [*tracking.references(), *tracking.varactor_load(),
             "Vup track_up 0 0", "Vdn track_dn 0 0", "Vpre preset 0 {vdd}", "Vpc precharge 0 {vdd}",
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
-            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xmon vctrl precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
             "Xfilter vctrl 0 loop_filter",
             # the AC source reaches vtrack only after the operating point of the presets
             "Vac vtrack_ac 0 dc 0.6 ac 1", "Rac vtrack_ac vtrack 1e15",

@@ -61,7 +61,7 @@ def dc_figures(folder, track_sweeps=((0.15, 1.05),), monitor_sweep=(0.3, 0.9)):
             "Vup track_up 0 0", "Vdn track_dn 0 0", "Vpre preset 0 0", "Vtr vtrack 0 0.6",
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
             "Vct vctrl 0 0.6", "Vpc precharge 0 0",
-            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xmon vctrl precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
             ".control", "set num_threads=1"]
     for up, dn in ((1, 0), (0, 1), (0, 0)):
         body += [f"alter Vup dc = {up * vdd}", f"alter Vdn dc = {dn * vdd}"]
@@ -104,7 +104,7 @@ def tran_figures(folder):
             *logic("track_dn", [(0, 1), (PRESET_START, 0), (UP_END, 1), (STOP, 0)]),
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
             *logic("precharge", [(0, 1), (PRESET_END, 0)]),
-            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xmon vctrl precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
             "Xfilter vctrl 0 loop_filter",
             f".tran 2n {STOP} 0 20n", ".control", "set num_threads=1", "run",
             "let v0 = v(vtrack)[0]", "let ok0 = v(bg_ok)[0]", "print v0 ok0",

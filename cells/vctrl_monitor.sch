@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 0 20 0 0 {name=p2 lab=precharge}
+C {ipin.sym} 0 180 0 0 {name=p10 lab=iref}
 C {opin.sym} 0 40 0 0 {name=p3 lab=low}
 C {opin.sym} 0 60 0 0 {name=p4 lab=track_low}
 C {opin.sym} 0 80 0 0 {name=p5 lab=mid}
@@ -13,51 +14,79 @@ C {opin.sym} 0 100 0 0 {name=p6 lab=track_high}
 C {opin.sym} 0 120 0 0 {name=p7 lab=high}
 C {iopin.sym} 0 140 0 0 {name=p8 lab=VDD}
 C {iopin.sym} 0 160 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RL0 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 370 0 0 {name=r0a lab=VDD}
-C {lab_pin.sym} 200 430 0 0 {name=r0b lab=t11}
-T {5 kohm, twelve in series take 20 uA, so tap k sits at k VDD/12} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 400 0 0 {name=RL1 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 370 0 0 {name=r1a lab=t11}
-C {lab_pin.sym} 460 430 0 0 {name=r1b lab=t10}
-T {ladder segment} 400 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 400 0 0 {name=RL2 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 720 370 0 0 {name=r2a lab=t10}
-C {lab_pin.sym} 720 430 0 0 {name=r2b lab=t9}
-T {ladder segment} 660 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 400 0 0 {name=RL3 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 980 370 0 0 {name=r3a lab=t9}
-C {lab_pin.sym} 980 430 0 0 {name=r3b lab=t8}
-T {ladder segment} 920 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RL4 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MR1 l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 370 0 0 {name=m1d lab=x}
+C {lab_pin.sym} 180 400 2 0 {name=m1g lab=iref}
+C {lab_pin.sym} 220 430 0 0 {name=m1s lab=VSS}
+C {lab_pin.sym} 220 400 0 0 {name=m1b lab=VSS}
+T {copy of the bias cell's iref diode, so the ladder current is the bandgap's} 140 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MR1C l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 170 0 0 {name=m1cd lab=pm}
+C {lab_pin.sym} 180 200 2 0 {name=m1cg lab=vcas}
+C {lab_pin.sym} 220 230 0 0 {name=m1cs lab=x}
+C {lab_pin.sym} 220 200 0 0 {name=m1cb lab=VSS}
+T {cascode holds the copy's drain near the iref diode's 0.37 V, which keeps the copy within 0.5% over the corners} 140 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 460 200 0 0 {name=RC w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 170 0 0 {name=rca lab=VDD}
+C {lab_pin.sym} 460 230 0 0 {name=rcb lab=vcas}
+T {rhigh 100 kohm, about 5 uA into the cascode bias} 400 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MR5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 170 0 0 {name=m5d lab=vcas}
+C {lab_pin.sym} 700 200 2 0 {name=m5g lab=vcas}
+C {lab_pin.sym} 740 230 0 0 {name=m5s lab=y}
+C {lab_pin.sym} 740 200 0 0 {name=m5b lab=VSS}
+T {quarter of the cascode} 660 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=MR6 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 170 0 0 {name=m6d lab=y}
+C {lab_pin.sym} 960 200 2 0 {name=m6g lab=y}
+C {lab_pin.sym} 1000 230 0 0 {name=m6s lab=VSS}
+C {lab_pin.sym} 1000 200 0 0 {name=m6b lab=VSS}
+T {quarter of the copy} 920 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 400 0 0 {name=MR2 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 430 0 0 {name=m2d lab=pm}
+C {lab_pin.sym} 440 400 2 0 {name=m2g lab=pm}
+C {lab_pin.sym} 480 370 0 0 {name=m2s lab=VDD}
+C {lab_pin.sym} 480 400 0 0 {name=m2b lab=VDD}
+T {PMOS diode, 0.1 V of overdrive leaves headroom above the 0.8 V tap at 1.14 V} 400 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MR3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 430 0 0 {name=m3d lab=t8}
+C {lab_pin.sym} 700 400 2 0 {name=m3g lab=pm}
+C {lab_pin.sym} 740 370 0 0 {name=m3s lab=VDD}
+C {lab_pin.sym} 740 400 0 0 {name=m3b lab=VDD}
+T {ladder current into the top tap} 660 445 0 0 0.2 0.2 {}
+C {devices/capa.sym} 980 400 0 0 {name=Cw1 m=1 value=15f}
+C {lab_pin.sym} 980 370 0 0 {name=cw1a lab=iref}
+C {lab_pin.sym} 980 430 0 0 {name=cw1b lab=VSS}
+T {100 um of iref wire from the bias} 920 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1240 400 0 0 {name=RL4 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 370 0 0 {name=r4a lab=t8}
 C {lab_pin.sym} 1240 430 0 0 {name=r4b lab=t7}
-T {ladder segment} 1180 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RL5 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {5.1 kohm, 20 uA of bandgap current gives 0.1 V a segment} 1180 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=RL5 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 370 0 0 {name=r5a lab=t7}
 C {lab_pin.sym} 1500 430 0 0 {name=r5b lab=t6}
 T {ladder segment} 1440 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 4000 0 0 {name=RL6 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 4000 0 0 {name=RL6 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 3970 0 0 {name=r6a lab=t6}
 C {lab_pin.sym} 200 4030 0 0 {name=r6b lab=t5}
 T {ladder segment} 140 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 4000 0 0 {name=RL7 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 4000 0 0 {name=RL7 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 3970 0 0 {name=r7a lab=t5}
 C {lab_pin.sym} 460 4030 0 0 {name=r7b lab=t4}
 T {ladder segment} 400 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 4000 0 0 {name=RL8 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 4000 0 0 {name=RL8 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 3970 0 0 {name=r8a lab=t4}
 C {lab_pin.sym} 720 4030 0 0 {name=r8b lab=t3}
 T {ladder segment} 660 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 980 4000 0 0 {name=RL9 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 4000 0 0 {name=RL9 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 980 3970 0 0 {name=r9a lab=t3}
 C {lab_pin.sym} 980 4030 0 0 {name=r9b lab=t2}
 T {ladder segment} 920 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 4000 0 0 {name=RL10 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 4000 0 0 {name=RL10 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 3970 0 0 {name=r10a lab=t2}
 C {lab_pin.sym} 1240 4030 0 0 {name=r10b lab=t1}
 T {ladder segment} 1180 4045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 4000 0 0 {name=RL11 w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 4000 0 0 {name=RL11 w=1u l=19.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 3970 0 0 {name=r11a lab=t1}
 C {lab_pin.sym} 1500 4030 0 0 {name=r11b lab=VSS}
 T {ladder segment} 1440 4045 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ Cwref ref_in VSS 15f
 Xpfd ref_in fb up upb dn dnb VDD VSS pfd
 Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
 Xfilter vctrl VSS loop_filter
-Xmonitor vctrl precharge low track_low mid track_high high VDD VSS vctrl_monitor
+Xmonitor vctrl precharge iref low track_low mid track_high high VDD VSS vctrl_monitor
 
 * drift tracking, with 200 um of vtrack wire to node 8
 Xtrack track_up track_dn track_preset vtrack itrack end_low end_high VDD VSS track_integrator

@@ -203,3 +203,20 @@ def test_rise_time_fails_without_a_whole_edge():
         model_figures.rise_time(t, bad, 1.2)
     with pytest.raises(Exception):
         model_figures.rise_time(t[:-1], v, 1.2)
+
+
+# Refit of a written set
+
+def test_refit_refuses_a_set_of_another_corner(tmp_path, monkeypatch):
+    monkeypatch.setenv("BOOMSPINE_CORNER", "slow")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    path = tmp_path / "set.json"
+    path.write_text((CASES / "model_params_tt.json").read_text())
+    with pytest.raises(fit.FitError):
+        model_figures.refit_params(path)
+    path.write_text(json.dumps(dict(corner="slow")))
+    with pytest.raises(fit.FitError):
+        model_figures.refit_params(path)
+    path.write_text("{not json")
+    with pytest.raises(ValueError):
+        model_figures.refit_params(path)

@@ -547,3 +547,14 @@ design. They now come from short transistor runs at the bench's corner (`measure
 the supply, for example mid at 0.5655 V at slow and 0.6235 V at fast, while the track ends, which
 come from the bandgap through itrack, stay within 0.2455 to 0.2565 V and 0.928 to 0.974 V. The track
 preset (0.586 to 0.615 V) now has its own key in the model, apart from the precharge level.
+
+**The monitor levels followed the supply.** Its ladder of twelve rppd units ran from VDD, so every
+level was a fixed share of VDD: mid read 0.5655 V at slow and 0.6235 V at fast (reference runs of
+the blocks bench's fit). Fix: the monitor takes the bandgap's current from the iref net, copies the
+bias cell's iref diode through a cascode that holds the copy's drain near the diode's 0.37 V, and
+mirrors it into an eight-unit rppd ladder to VSS, so each 0.1 V step is a bandgap current times an
+rppd unit. A first copy without the cascode ran 2 to 7% high over the corners, because its drain sat
+0.2 to 0.3 V above the diode's. The levels now read within 2 mV of 0.4 to 0.8 V at tt, 9 to 19 mV low
+at slow and 15 to 26 mV high at fast (tracking bench's sweep). The rest is the bandgap's own process
+spread: iref times one R1 unit reads 0.2829 V at tt, 0.2774 V at slow and 0.2897 V at fast, and moves
+only about 0.5% over temperature at one process, so a few millivolts would need a trim.
