@@ -59,6 +59,9 @@ def receivers():
     lines.append("XLd rd rd 0 0 sg13_lv_nmos w=10u l=0.13u ng=2")
     lines.append("Vc icp rc 0")
     lines.append("XLc rc rc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=10")
+    # the vctrl monitor's copy of the iref diode and its wire, on the bandgap's output
+    lines.append("XLmon vdd iref 0 0 sg13_lv_nmos w=16u l=4u ng=4")
+    lines.append("Cwmon iref 0 15f")
     lines.append("Vtr itrack rtr 0")
     lines.append("XLtr rtr rtr ntr 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")
     lines.append("XLtr2 ntr ntr 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40")

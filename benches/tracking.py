@@ -17,7 +17,7 @@ def references():
     """Bandgap and bias at the controller's reset tail code (0), every output but itrack loaded like its receiver."""
     return ["Vdd vdd 0 {vdd}", "Xbg iref bg_ok vdd 0 bandgap", bias_instance(),
             *[f"Vcode{b} t{b} 0 0" for b in range(5)],
-            *[line for line in receivers() if not line.startswith(("Vtr ", "XLtr"))]]
+            *[line for line in receivers() if not line.startswith(("Vtr ", "XLtr", "XLmon", "Cwmon"))]]
 
 
 def varactor_load():
