@@ -93,7 +93,7 @@ def test_design_track_when_the_varactor_is_not_measured():
     case = measured_case()
     del case["track_hz"]
     params = fit.fit(case)
-    assert params["track"]["relative"] == [-0.015, 0.0, 0.015]
+    assert params["track"]["relative"] == list(fit.DESIGN_TRACK)
     assert "track" in params["design_values"]
     assert "track" not in fit.fit(measured_case())["design_values"]
 
