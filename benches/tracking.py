@@ -17,7 +17,7 @@ def references():
     """Bandgap and bias at the controller's reset tail code (0), every output but itrack loaded like its receiver."""
     return ["Vdd vdd 0 {vdd}", "Xbg iref bg_ok vdd 0 bandgap", bias_instance(),
             *[f"Vcode{b} t{b} 0 0" for b in range(5)],
-            *[line for line in receivers() if not line.startswith(("Vtr ", "XLtr"))]]
+            *[line for line in receivers() if not line.startswith(("Vtr ", "XLtr", "XLmon", "Cwmon"))]]
 
 
 def varactor_load():
@@ -51,23 +51,27 @@ def crossing(x, y, level, rising):
     raise ValueError(f"crossing: no {'rising' if rising else 'falling'} crossing of {level}")
 
 
-def dc_figures(folder):
-    """vtrack and vctrl forced: currents into vtrack, end comparator and monitor trip points."""
+def dc_figures(folder, track_sweeps=((0.15, 1.05),), monitor_sweep=(0.3, 0.9)):
+    """vtrack and vctrl forced: currents into vtrack, end comparator and monitor trip points.
+
+    The end comparators are swept over each range of TRACK_SWEEPS and the monitor over MONITOR_SWEEP,
+    in 1 mV steps."""
     vdd = ngspice.corner()["vdd"]
     body = [*references(), *varactor_load(),
             "Vup track_up 0 0", "Vdn track_dn 0 0", "Vpre preset 0 0", "Vtr vtrack 0 0.6",
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
             "Vct vctrl 0 0.6", "Vpc precharge 0 0",
-            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xmon vctrl precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
             ".control", "set num_threads=1"]
     for up, dn in ((1, 0), (0, 1), (0, 0)):
         body += [f"alter Vup dc = {up * vdd}", f"alter Vdn dc = {dn * vdd}"]
         for level in TRACK_LEVELS:
             body += [f"alter Vtr dc = {level}", "op", "print i(Vtr) i(Vvar) v(bg_ok)"]
-    body += ["alter Vup dc = 0", "alter Vdn dc = 0",
-             "dc Vtr 0.15 1.05 0.001", "wrdata track_sweep.txt v(end_low) v(end_high)",
-             "dc Vct 0.3 0.9 0.001", "wrdata monitor_sweep.txt " + " ".join(f"v({name})" for name in MONITOR_OUTPUTS),
-             ".endc"]
+    body += ["alter Vup dc = 0", "alter Vdn dc = 0"]
+    for index, (low, high) in enumerate(track_sweeps):
+        body += [f"dc Vtr {low} {high} 0.001", f"wrdata track_sweep_{index}.txt v(end_low) v(end_high)"]
+    body += [f"dc Vct {monitor_sweep[0]} {monitor_sweep[1]} 0.001",
+             "wrdata monitor_sweep.txt " + " ".join(f"v({name})" for name in MONITOR_OUTPUTS), ".endc"]
     log = ngspice.run(deck("track integrator and monitor, forced", ["bandgap", "bias", "track_integrator", "vctrl_monitor"],
                            "\n".join(body)), "tracking_dc", folder)
     load = np.array(printed(log, "i(vvar)"))
@@ -78,9 +82,12 @@ def dc_figures(folder):
     if (ok < 0.9 * vdd).any():
         raise ngspice.SimulationError("tracking_dc: bg_ok low at an operating point")
     run = ngspice.rundir(folder, "tracking_dc")
-    vtrack, sweep = ngspice.read_table(run / "track_sweep.txt", ["end_low", "end_high"])
+    parts = [ngspice.read_table(run / f"track_sweep_{index}.txt", ["end_low", "end_high"])
+             for index in range(len(track_sweeps))]
+    sweep = {name: np.concatenate([part[1][name] for part in parts]) for name in ("end_low", "end_high")}
+    sweep["vtrack"] = np.concatenate([part[0] for part in parts])
     vctrl, monitor = ngspice.read_table(run / "monitor_sweep.txt", list(MONITOR_OUTPUTS))
-    sweep["vtrack"], monitor["vctrl"] = vtrack, vctrl
+    monitor["vctrl"] = vctrl
     return current, load, sweep, monitor
 
 
@@ -97,7 +104,7 @@ def tran_figures(folder):
             *logic("track_dn", [(0, 1), (PRESET_START, 0), (UP_END, 1), (STOP, 0)]),
             "Xtrack track_up track_dn preset vtrack itrack end_low end_high vdd 0 track_integrator",
             *logic("precharge", [(0, 1), (PRESET_END, 0)]),
-            "Xmon vctrl precharge low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Xmon vctrl precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
             "Xfilter vctrl 0 loop_filter",
             f".tran 2n {STOP} 0 20n", ".control", "set num_threads=1", "run",
             "let v0 = v(vtrack)[0]", "let ok0 = v(bg_ok)[0]", "print v0 ok0",

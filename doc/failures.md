@@ -541,3 +541,39 @@ vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us 
 and never locked (model cold start, fast). The single-device varactor gives 25 MHz/V at 0.5 V at fast,
 so the loop acquires slowly from the rail. Fix in the controller (see "Controller"): the last code
 gets one more trial when both read beyond 0.2 V; the fast cold start now locks at 12.00 us.
+## Tracking and references
+
+**The track varactor moves the line the other way.** The controller and the model were built for a
+varactor that raises the line frequency with vtrack, so a high vctrl asserted track_up. The
+resonator rework's track varactor lowers it instead: at slow, band 12, the line reads 7.9438, 7.8646
+and 7.7847 GHz at vtrack 0.2, 0.6 and 1.0 V. With the old rule every track pulse would push vctrl
+further out. Fix: a vctrl above 0.7 V now asserts track_dn and a vctrl below 0.5 V track_up, each
+until vctrl crosses mid. The model's held track rule copies the controller, the fit accepts a
+varactor of either sign from the measured frequencies, and until the blocks bench passes those
+frequencies the fit's stand-in is the rework's run above (+1.007% and -1.016%), listed as a design
+value. The logic bench's drift case now expects the output that the parameter set's sign calls for.
+
+**The vtrack end cases lost lock with the smaller track gain.** With the plant's track gain cut from
++300 to -200 MHz/V (the rework's figure), the 130 MHz drift of the plant testbench's end cases left
+60 MHz for vctrl after vtrack reached its end, beyond the plant's tuning range, so the plant lost
+lock instead of showing the end fault. Fix: those cases drift 90 MHz, which still drives vtrack past
+its end (0.242 and 0.958 V).
+
+**The model's references were design values.** The fit took the monitor levels, the track ends, the
+track current and hold capacitor, the precharge level, bg_ok's delay and fb's rise time from the
+design. They now come from short transistor runs at the bench's corner (`measure_references` in
+`benches/model_figures.py`, about 40 s of one core at tt). The runs show the monitor levels following
+the supply, for example mid at 0.5655 V at slow and 0.6235 V at fast, while the track ends, which
+come from the bandgap through itrack, stay within 0.2455 to 0.2565 V and 0.928 to 0.974 V. The track
+preset (0.586 to 0.615 V) now has its own key in the model, apart from the precharge level.
+
+**The monitor levels followed the supply.** Its ladder of twelve rppd units ran from VDD, so every
+level was a fixed share of VDD: mid read 0.5655 V at slow and 0.6235 V at fast (reference runs of
+the blocks bench's fit). Fix: the monitor takes the bandgap's current from the iref net, copies the
+bias cell's iref diode through a cascode that holds the copy's drain near the diode's 0.37 V, and
+mirrors it into an eight-unit rppd ladder to VSS, so each 0.1 V step is a bandgap current times an
+rppd unit. A first copy without the cascode ran 2 to 7% high over the corners, because its drain sat
+0.2 to 0.3 V above the diode's. The levels now read within 2 mV of 0.4 to 0.8 V at tt, 9 to 19 mV low
+at slow and 15 to 26 mV high at fast (tracking bench's sweep). The rest is the bandgap's own process
+spread: iref times one R1 unit reads 0.2829 V at tt, 0.2774 V at slow and 0.2897 V at fast, and moves
+only about 0.5% over temperature at one process, so a few millivolts would need a trim.
