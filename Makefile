@@ -23,6 +23,10 @@ blocks: netlists
 pump: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/pump.py
 
+# charge per cycle from -80 to +80 ps against the static currents, and leakage into vctrl
+pump-linearity: netlists
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/pump.py linearity $(VCTRL)
+
 line: netlists
 	python3 model/line.py
 
@@ -49,7 +53,7 @@ logic: rtl
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks pump line test clean rtl logic
+.PHONY: all netlists loop blocks pump pump-linearity line test clean rtl logic
 
 # behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
 MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp

@@ -33,6 +33,9 @@ DUMMY_CYCLES = 8
 ENABLE_CYCLES = 5
 PULSE_TAIL = 60e-12
 WORKERS = 2
+SWEEP_ERRORS = tuple(step * 20e-12 for step in range(-4, 5))
+SWEEP_CYCLES = 4
+STATIC_POINTS = (0.4, 0.6, 0.8)
 
 
 class MeasurementError(ValueError):
@@ -93,6 +96,30 @@ def zero_charge_error(errors, charges):
         raise MeasurementError(f"zero-charge error {zero * 1e12:.2f} ps is more than one span outside the "
                                f"searched {errors.min() * 1e12:.1f} to {errors.max() * 1e12:.1f} ps")
     return float(zero), float(slope)
+
+
+def linearity(errors, charges, up_current, down_current):
+    """Charge per cycle over the static current times the error, for every step but the one at zero.
+
+    Both are taken from the step nearest zero error, which must lie within 5 ps of it. A later fb
+    (positive error) is set against the up current and an earlier one against the down current,
+    both given as positive magnitudes.
+    """
+    errors = _series("errors", errors)
+    charges = _series("charges", charges, errors.size)
+    if not (up_current > 0 and down_current > 0):
+        raise MeasurementError(f"static currents must be positive (up {up_current:.3g} A, down {down_current:.3g} A)")
+    base = int(np.argmin(np.abs(errors)))
+    if abs(errors[base]) > 5e-12:
+        raise MeasurementError(f"no step within 5 ps of zero error (nearest {errors[base] * 1e12:.2f} ps)")
+    shift = np.delete(errors - errors[base], base)
+    if np.any(np.abs(shift) < 1e-12):
+        raise MeasurementError("errors: two steps at the same error")
+    if not (np.any(shift > 0) and np.any(shift < 0)):
+        raise MeasurementError("errors: the sweep needs steps of both signs")
+    net = np.delete(charges - charges[base], base)
+    current = np.where(shift > 0, up_current, down_current)
+    return np.delete(errors, base), net / (current * shift)
 
 
 def pulse_windows(t, up, dn, level, tail=PULSE_TAIL):
@@ -241,15 +268,30 @@ def ref_time(k):
     return (k + 1.5) * PERIOD
 
 
-def deck(vctrl):
-    plan, parts = schedule()
+def sweep_schedule():
+    """Settling cycles, then every error of the sweep held for SWEEP_CYCLES, pump enabled throughout."""
+    plan, parts = [0.0] * SETTLE_CYCLES, {}
+    for k, error in enumerate(SWEEP_ERRORS):
+        parts[f"step{k}"] = list(range(len(plan), len(plan) + SWEEP_CYCLES))
+        plan.extend([error] * SWEEP_CYCLES)
+    return plan, parts
+
+
+def deck(vctrl, plan=None, parts=None):
+    if plan is None:
+        plan, parts = schedule()
     refs = [ref_time(k) for k in range(len(plan))]
     fbs = [ref_time(k) + error for k, error in enumerate(plan)]
+    stop = ref_time(len(plan) - 1) + PERIOD / 2
 
     # enable falls and rises a quarter period after the edge before each part
-    off_at = ref_time(parts["off"][0] - 1) + PERIOD / 4
-    on_at = ref_time(parts["on"][0] - 1) + PERIOD / 4
-    stop = ref_time(len(plan) - 1) + PERIOD / 2
+    if "off" in parts:
+        off_at = ref_time(parts["off"][0] - 1) + PERIOD / 4
+        on_at = ref_time(parts["on"][0] - 1) + PERIOD / 4
+        enable = (f"Venable enable 0 pwl(0 {{vdd}} {off_at - 10e-12:.6e} {{vdd}} {off_at + 10e-12:.6e} 0 "
+                  f"{on_at - 10e-12:.6e} 0 {on_at + 10e-12:.6e} {{vdd}})")
+    else:
+        enable = "Venable enable 0 {vdd}"
     level = ["{vdd}" if ICP_CODE >> bit & 1 else "0" for bit in range(3)]
     vdd = ngspice.corner()["vdd"]
     return "\n".join([
@@ -260,8 +302,7 @@ def deck(vctrl):
         f"Vcode2 code2 0 {level[2]}",
         f"Vcode1 code1 0 {level[1]}",
         f"Vcode0 code0 0 {level[0]}",
-        f"Venable enable 0 pwl(0 {{vdd}} {off_at - 10e-12:.6e} {{vdd}} {off_at + 10e-12:.6e} 0 "
-        f"{on_at - 10e-12:.6e} 0 {on_at + 10e-12:.6e} {{vdd}})",
+        enable,
         *edge_source("ref", "ref", refs, REF_EDGE),
         f"Cref_wire ref 0 {REF_WIRE:.3g}",
         *edge_source("fb", "fb", fbs, FB_EDGE),
@@ -359,6 +400,92 @@ def check_start(waves, vctrl, vdd):
         raise ngspice.SimulationError(f"dummy starts at {waves['dummy'][0]:.4f} V against vctrl {vctrl} V")
 
 
+def static_currents(folder):
+    """DC currents into vctrl held at STATIC_POINTS: up alone, down alone, idle enabled, idle disabled."""
+    states = {"up": (1, 0, 1), "down": (0, 1, 1), "idle": (0, 0, 1), "disabled": (0, 0, 0)}
+    level = ["{vdd}" if ICP_CODE >> bit & 1 else "0" for bit in range(3)]
+    low, high = min(STATIC_POINTS), max(STATIC_POINTS)
+    step = (high - low) / (len(STATIC_POINTS) - 1)
+    currents = {}
+    for name, (up, down, enable) in states.items():
+        text = "\n".join([
+            "* pump static currents",
+            *ngspice.header_lines(),
+            "Vdd VDD 0 {vdd}",
+            *references(),
+            f"Vcode2 code2 0 {level[2]}",
+            f"Vcode1 code1 0 {level[1]}",
+            f"Vcode0 code0 0 {level[0]}",
+            f"Venable enable 0 {'{vdd}' if enable else 0}",
+            f"Vup up 0 {'{vdd}' if up else 0}",
+            f"Vupb upb 0 {0 if up else '{vdd}'}",
+            f"Vdn dn 0 {'{vdd}' if down else 0}",
+            f"Vdnb dnb 0 {0 if down else '{vdd}'}",
+            "Xcp up upb dn dnb vctrl code2 code1 code0 icp_ref enable VDD 0 charge_pump",
+            f"Vhold vctrl 0 {low}",
+            ".control",
+            "set num_threads=1",
+            f"dc Vhold {low} {high + step / 2:.4f} {step:.4f}",
+            "wrdata static.txt -i(Vhold)",
+            "quit",
+            ".endc",
+            ".end",
+            "",
+        ])
+        ngspice.run(text, f"static_{name}", folder)
+        vctrl, values = ngspice.read_table(ngspice.rundir(folder, f"static_{name}") / "static.txt", ["i"])
+        if not np.allclose(vctrl, STATIC_POINTS, atol=1e-6):
+            raise ngspice.SimulationError(f"static_{name}: swept {vctrl} V, expected {STATIC_POINTS}")
+        # current into the held vctrl, positive when the pump raises it
+        currents[name] = -values["i"]
+    return currents
+
+
+def sweep(vctrl, folder):
+    """Charge per cycle at every error of the sweep, from the last two cycles of each step."""
+    plan, parts = sweep_schedule()
+    name = f"sweep_{int(round(vctrl * 1000))}mv"
+    ngspice.run(deck(vctrl, plan, parts), name, folder)
+    columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
+    t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
+    vdd = ngspice.corner()["vdd"]
+    check_start(waves, vctrl, vdd)
+    nominal = [ref_time(k) for k in range(len(plan))]
+    errors = paired_errors(rising_crossings(t, waves["ref"], vdd / 2), rising_crossings(t, waves["fb"], vdd / 2), nominal)
+    charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2) for when in nominal])
+    steps = [parts[f"step{k}"][-2:] for k in range(len(SWEEP_ERRORS))]
+    return np.array([np.mean(errors[s]) for s in steps]), np.array([np.mean(charge[s]) for s in steps])
+
+
+def linearity_main(vctrl):
+    """Charge per cycle against the static current times the error, and the pump's leakage into vctrl."""
+    folder = ngspice.workdir("pump_linearity")
+    try:
+        currents = static_currents(folder)
+        up = float(np.interp(vctrl, STATIC_POINTS, currents["up"]))
+        down = -float(np.interp(vctrl, STATIC_POINTS, currents["down"]))
+        errors, charges = sweep(vctrl, folder)
+        swept, ratios = linearity(errors, charges, up, down)
+    except (ngspice.SimulationError, MeasurementError) as exc:
+        raise SystemExit(f"pump linearity: {exc}")
+
+    base = int(np.argmin(np.abs(errors)))
+    note(f"vctrl {vctrl:.3f} V, static up {up * 1e6:.1f} uA, down {down * 1e6:.1f} uA")
+    note("error ps, charge less the zero step fC, static current times the error fC, ratio")
+    for error, ratio in zip(swept, ratios):
+        shift = error - errors[base]
+        charge = charges[np.argmin(np.abs(errors - error))] - charges[base]
+        note(f"{error * 1e12:+7.2f}  {charge * 1e15:+8.2f}  {(up if shift > 0 else down) * shift * 1e15:+8.2f}  {ratio:.3f}")
+    figure("ratio_late_min", min(ratios[swept > 0]))
+    figure("ratio_late_max", max(ratios[swept > 0]))
+    figure("ratio_early_min", min(ratios[swept < 0]))
+    figure("ratio_early_max", max(ratios[swept < 0]))
+    for name in ("idle", "disabled"):
+        for point, value in zip(STATIC_POINTS, currents[name]):
+            note(f"{name} at vctrl {point:.1f} V: {value * 1e9:+.2f} nA into vctrl")
+        figure(f"leak_{name}_na", max(abs(currents[name])) * 1e9)
+
+
 def main():
     folder = ngspice.workdir("pump")
     try:
@@ -389,4 +516,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["linearity"]:
+        linearity_main(float(sys.argv[2]) if len(sys.argv) > 2 else 0.6)
+    else:
+        main()

@@ -364,78 +364,78 @@ C {lab_pin.sym} 700 1800 2 0 {name=l230 lab=dummy}
 C {lab_pin.sym} 740 1770 0 0 {name=l231 lab=tp}
 C {lab_pin.sym} 740 1800 0 0 {name=l232 lab=tp}
 T {PMOS pair} 660 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1800 0 0 {name=MLX l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1830 0 0 {name=l233 lab=bx}
 C {lab_pin.sym} 960 1800 2 0 {name=l234 lab=bx}
 C {lab_pin.sym} 1000 1770 0 0 {name=l235 lab=VDD}
 C {lab_pin.sym} 1000 1800 0 0 {name=l236 lab=VDD}
 T {load diode, unit of the output copies} 920 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1800 0 0 {name=MLY l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1830 0 0 {name=l237 lab=by}
 C {lab_pin.sym} 1220 1800 2 0 {name=l238 lab=by}
 C {lab_pin.sym} 1260 1770 0 0 {name=l239 lab=VDD}
 C {lab_pin.sym} 1260 1800 0 0 {name=l240 lab=VDD}
 T {load diode} 1180 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MLXP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=MLXP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 1770 0 0 {name=l241 lab=bxp}
 C {lab_pin.sym} 1480 1800 2 0 {name=l242 lab=bxp}
 C {lab_pin.sym} 1520 1830 0 0 {name=l243 lab=VSS}
 C {lab_pin.sym} 1520 1800 0 0 {name=l244 lab=VSS}
 T {load diode, unit of the output copies} 1440 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1800 0 0 {name=MLYP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1800 0 0 {name=MLYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 1770 0 0 {name=l245 lab=byp}
 C {lab_pin.sym} 1740 1800 2 0 {name=l246 lab=byp}
 C {lab_pin.sym} 1780 1830 0 0 {name=l247 lab=VSS}
 C {lab_pin.sym} 1780 1800 0 0 {name=l248 lab=VSS}
 T {load diode} 1700 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=144.8u pd=124.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1800 0 0 {name=MOX l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=144.8u pd=124.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1830 0 0 {name=l249 lab=dummy}
 C {lab_pin.sym} 2000 1800 2 0 {name=l250 lab=bx}
 C {lab_pin.sym} 2040 1770 0 0 {name=l251 lab=VDD}
 C {lab_pin.sym} 2040 1800 0 0 {name=l252 lab=VDD}
-T {five times MLX into the dummy node, wide for 0.3 V of headroom at vctrl 0.8 V} 1960 1845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=1u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {ten times MLX into the dummy node, wide for 0.3 V of headroom at vctrl 0.8 V} 1960 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2000 0 0 {name=MOY l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2030 0 0 {name=l253 lab=fy}
 C {lab_pin.sym} 180 2000 2 0 {name=l254 lab=by}
 C {lab_pin.sym} 220 1970 0 0 {name=l255 lab=VDD}
 C {lab_pin.sym} 220 2000 0 0 {name=l256 lab=VDD}
 T {copy of MLY, turned round by MFY} 140 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 2000 0 0 {name=MFY l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2000 0 0 {name=MFY l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 1970 0 0 {name=l257 lab=fy}
 C {lab_pin.sym} 440 2000 2 0 {name=l258 lab=fy}
 C {lab_pin.sym} 480 2030 0 0 {name=l259 lab=VSS}
 C {lab_pin.sym} 480 2000 0 0 {name=l260 lab=VSS}
-T {turning diode} 400 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MOFY l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.4p ps=41.36u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {turning diode; the fast stage is at 0.5u so these nodes settle in well under a nanosecond} 400 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MOFY l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.7p ps=21.36u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1970 0 0 {name=l261 lab=dummy}
 C {lab_pin.sym} 700 2000 2 0 {name=l262 lab=fy}
 C {lab_pin.sym} 740 2030 0 0 {name=l263 lab=VSS}
 C {lab_pin.sym} 740 2000 0 0 {name=l264 lab=VSS}
-T {five times MLY out of the dummy node} 660 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 2000 0 0 {name=MOXP l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=6.8p ad=3.4p ps=41.36u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {ten times MLY out of the dummy node} 660 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2000 0 0 {name=MOXP l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=3.4p ad=1.7p ps=21.36u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 1970 0 0 {name=l265 lab=dummy}
 C {lab_pin.sym} 960 2000 2 0 {name=l266 lab=bxp}
 C {lab_pin.sym} 1000 2030 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 1000 2000 0 0 {name=l268 lab=VSS}
-T {five times MLXP out of the dummy node} 920 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MOYP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {ten times MLXP out of the dummy node} 920 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2000 0 0 {name=MOYP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1970 0 0 {name=l269 lab=fyp}
 C {lab_pin.sym} 1220 2000 2 0 {name=l270 lab=byp}
 C {lab_pin.sym} 1260 2030 0 0 {name=l271 lab=VSS}
 C {lab_pin.sym} 1260 2000 0 0 {name=l272 lab=VSS}
 T {copy of MLYP, turned round by MFYP} 1180 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MFYP l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=8.16p ad=4.08p ps=49.36u pd=24.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2000 0 0 {name=MFYP l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 2030 0 0 {name=l273 lab=fyp}
 C {lab_pin.sym} 1480 2000 2 0 {name=l274 lab=fyp}
 C {lab_pin.sym} 1520 1970 0 0 {name=l275 lab=VDD}
 C {lab_pin.sym} 1520 2000 0 0 {name=l276 lab=VDD}
-T {turning diode} 1440 2045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MOFYP l=2u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=23.8p ad=20.4p ps=144.8u pd=124.1u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {turning diode, 0.5u like every fast-stage mirror} 1440 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 2000 0 0 {name=MOFYP l=0.5u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X as=13.6p ad=10.2p ps=82.72u pd=62.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1780 2030 0 0 {name=l277 lab=dummy}
 C {lab_pin.sym} 1740 2000 2 0 {name=l278 lab=fyp}
 C {lab_pin.sym} 1780 1970 0 0 {name=l279 lab=VDD}
 C {lab_pin.sym} 1780 2000 0 0 {name=l280 lab=VDD}
-T {five times MLYP into the dummy node, wide for headroom} 1700 2045 0 0 0.2 0.2 {}
+T {ten times MLYP into the dummy node, wide for headroom} 1700 2045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2000 0 0 {name=MVT l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 1970 0 0 {name=l281 lab=vtn}
 C {lab_pin.sym} 2000 2000 2 0 {name=l282 lab=iref}
@@ -484,84 +484,84 @@ C {lab_pin.sym} 1740 2200 2 0 {name=l310 lab=dummy}
 C {lab_pin.sym} 1780 2170 0 0 {name=l311 lab=vtp}
 C {lab_pin.sym} 1780 2200 0 0 {name=l312 lab=vtp}
 T {PMOS pair} 1700 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2200 0 0 {name=MVLX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 2200 0 0 {name=MVLX l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2040 2230 0 0 {name=l313 lab=vx}
 C {lab_pin.sym} 2000 2200 2 0 {name=l314 lab=vx}
 C {lab_pin.sym} 2040 2170 0 0 {name=l315 lab=VDD}
 C {lab_pin.sym} 2040 2200 0 0 {name=l316 lab=VDD}
-T {load diode} 1960 2245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2400 0 0 {name=MVLY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {load diode, 8u so the NMOS pair keeps its Vds at vctrl 0.8 V, slow} 1960 2245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2400 0 0 {name=MVLY l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2430 0 0 {name=l317 lab=vy}
 C {lab_pin.sym} 180 2400 2 0 {name=l318 lab=vy}
 C {lab_pin.sym} 220 2370 0 0 {name=l319 lab=VDD}
 C {lab_pin.sym} 220 2400 0 0 {name=l320 lab=VDD}
 T {load diode} 140 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 2400 0 0 {name=MVLXP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2400 0 0 {name=MVLXP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 2370 0 0 {name=l321 lab=vxp}
 C {lab_pin.sym} 440 2400 2 0 {name=l322 lab=vxp}
 C {lab_pin.sym} 480 2430 0 0 {name=l323 lab=VSS}
 C {lab_pin.sym} 480 2400 0 0 {name=l324 lab=VSS}
 T {load diode} 400 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MVLYP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2400 0 0 {name=MVLYP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 2370 0 0 {name=l325 lab=vyp}
 C {lab_pin.sym} 700 2400 2 0 {name=l326 lab=vyp}
 C {lab_pin.sym} 740 2430 0 0 {name=l327 lab=VSS}
 C {lab_pin.sym} 740 2400 0 0 {name=l328 lab=VSS}
 T {load diode} 660 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 2400 0 0 {name=MVOY l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 2400 0 0 {name=MVOY l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 2430 0 0 {name=l329 lab=o1}
 C {lab_pin.sym} 960 2400 2 0 {name=l330 lab=vy}
 C {lab_pin.sym} 1000 2370 0 0 {name=l331 lab=VDD}
 C {lab_pin.sym} 1000 2400 0 0 {name=l332 lab=VDD}
 T {copy of MVLY into the integrator node} 920 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2400 0 0 {name=MVOX l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 2400 0 0 {name=MVOX l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 2430 0 0 {name=l333 lab=vfx}
 C {lab_pin.sym} 1220 2400 2 0 {name=l334 lab=vx}
 C {lab_pin.sym} 1260 2370 0 0 {name=l335 lab=VDD}
 C {lab_pin.sym} 1260 2400 0 0 {name=l336 lab=VDD}
 T {copy of MVLX, turned round by MVFX} 1180 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MVFX l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 2400 0 0 {name=MVFX l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 2370 0 0 {name=l337 lab=vfx}
 C {lab_pin.sym} 1480 2400 2 0 {name=l338 lab=vfx}
 C {lab_pin.sym} 1520 2430 0 0 {name=l339 lab=VSS}
 C {lab_pin.sym} 1520 2400 0 0 {name=l340 lab=VSS}
-T {turning diode} 1440 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2400 0 0 {name=MVOFX l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1780 2370 0 0 {name=l341 lab=o1}
+T {turning diode, 4u for a low Vgs under the cascode} 1440 2445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 2400 0 0 {name=MVOFX l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1780 2370 0 0 {name=l341 lab=o1n}
 C {lab_pin.sym} 1740 2400 2 0 {name=l342 lab=vfx}
 C {lab_pin.sym} 1780 2430 0 0 {name=l343 lab=VSS}
 C {lab_pin.sym} 1780 2400 0 0 {name=l344 lab=VSS}
 T {sinks the MVLX copy} 1700 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2400 0 0 {name=MVOYP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2040 2370 0 0 {name=l345 lab=o1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 2400 0 0 {name=MVOYP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2040 2370 0 0 {name=l345 lab=o1n}
 C {lab_pin.sym} 2000 2400 2 0 {name=l346 lab=vyp}
 C {lab_pin.sym} 2040 2430 0 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 2040 2400 0 0 {name=l348 lab=VSS}
 T {sinks the MVLYP copy} 1960 2445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MVOXP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 220 2570 0 0 {name=l349 lab=vfxp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MVOXP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2570 0 0 {name=l349 lab=xpn}
 C {lab_pin.sym} 180 2600 2 0 {name=l350 lab=vxp}
 C {lab_pin.sym} 220 2630 0 0 {name=l351 lab=VSS}
 C {lab_pin.sym} 220 2600 0 0 {name=l352 lab=VSS}
 T {copy of MVLXP, turned round by MVFXP} 140 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 2600 0 0 {name=MVFXP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 2600 0 0 {name=MVFXP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 480 2630 0 0 {name=l353 lab=vfxp}
 C {lab_pin.sym} 440 2600 2 0 {name=l354 lab=vfxp}
 C {lab_pin.sym} 480 2570 0 0 {name=l355 lab=VDD}
 C {lab_pin.sym} 480 2600 0 0 {name=l356 lab=VDD}
 T {turning diode} 400 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 2600 0 0 {name=MVOFXP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2600 0 0 {name=MVOFXP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 2630 0 0 {name=l357 lab=o1}
 C {lab_pin.sym} 700 2600 2 0 {name=l358 lab=vfxp}
 C {lab_pin.sym} 740 2570 0 0 {name=l359 lab=VDD}
 C {lab_pin.sym} 740 2600 0 0 {name=l360 lab=VDD}
 T {sources the MVLXP copy} 660 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 2600 0 0 {name=MVO l=1u w=70u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=14.28p ad=11.9p ps=88.08u pd=73.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 2600 0 0 {name=MVO l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X as=10.2p ad=8.5p ps=64.08u pd=53.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1000 2630 0 0 {name=l361 lab=dummy}
 C {lab_pin.sym} 960 2600 2 0 {name=l362 lab=o1}
 C {lab_pin.sym} 1000 2570 0 0 {name=l363 lab=VDD}
 C {lab_pin.sym} 1000 2600 0 0 {name=l364 lab=VDD}
-T {servo output, up to about 250 uA against the fixed sink; its Vsg puts o1 near the first stage's balance point} 920 2645 0 0 0.2 0.2 {}
+T {servo output against the fixed sink, 50u so that o1 sits at 0.43 to 0.66 V, inside the cascode's range} 920 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2600 0 0 {name=MVS l=2u w=8u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 2570 0 0 {name=l365 lab=dummy}
 C {lab_pin.sym} 1220 2600 2 0 {name=l366 lab=iref}
@@ -576,7 +576,37 @@ C {sg13g2_pr/rppd.sym} 1760 2600 0 0 {name=RV w=1u l=3.9u model=rppd body=VSS sp
 C {lab_pin.sym} 1760 2570 0 0 {name=l371 lab=cv}
 C {lab_pin.sym} 1760 2630 0 0 {name=l372 lab=dummy}
 T {1 kohm Miller zero} 1700 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 2600 0 0 {name=CD model=cap_cmim w=58.5u l=58.5u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 2600 0 0 {name=CD model=cap_cmim w=58.5u l=58.5u m=6 spiceprefix=X}
 C {lab_pin.sym} 2020 2570 0 0 {name=l373 lab=dummy}
 C {lab_pin.sym} 2020 2630 0 0 {name=l374 lab=VSS}
-T {15 pF, a 21 fC pulse (80 ps at 260 uA) steps the node 1.4 mV} 1960 2645 0 0 0.2 0.2 {}
+T {31 pF, a 21 fC pulse (80 ps at 260 uA) steps the node 0.7 mV} 1960 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2800 0 0 {name=MVCO l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 2770 0 0 {name=l9002 lab=o1}
+C {lab_pin.sym} 180 2800 2 0 {name=l9003 lab=vcn}
+C {lab_pin.sym} 220 2830 0 0 {name=l9004 lab=o1n}
+C {lab_pin.sym} 220 2800 0 0 {name=l9005 lab=VSS}
+T {cascode over both o1 sinks, 10 uA} 140 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 2800 0 0 {name=MVCX l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 2770 0 0 {name=l9006 lab=vfxp}
+C {lab_pin.sym} 440 2800 2 0 {name=l9007 lab=vcn}
+C {lab_pin.sym} 480 2830 0 0 {name=l9008 lab=xpn}
+C {lab_pin.sym} 480 2800 0 0 {name=l9009 lab=VSS}
+T {cascode over the MVLXP copy, 5 uA} 400 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2800 0 0 {name=MVCB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2770 0 0 {name=l9010 lab=VDD}
+C {lab_pin.sym} 700 2800 2 0 {name=l9011 lab=vpb}
+C {lab_pin.sym} 740 2830 0 0 {name=l9012 lab=vcn}
+C {lab_pin.sym} 740 2800 0 0 {name=l9013 lab=VDD}
+T {5 uA into the cascode bias} 660 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2800 0 0 {name=MVCT l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1000 2770 0 0 {name=l9014 lab=vcn}
+C {lab_pin.sym} 960 2800 2 0 {name=l9015 lab=vcn}
+C {lab_pin.sym} 1000 2830 0 0 {name=l9016 lab=vcs}
+C {lab_pin.sym} 1000 2800 0 0 {name=l9017 lab=VSS}
+T {cascode replica at the cascodes' current density} 920 2845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 2800 0 0 {name=MVCD l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1260 2770 0 0 {name=l9018 lab=vcs}
+C {lab_pin.sym} 1220 2800 2 0 {name=l9019 lab=vcs}
+C {lab_pin.sym} 1260 2830 0 0 {name=l9020 lab=VSS}
+C {lab_pin.sym} 1260 2800 0 0 {name=l9021 lab=VSS}
+T {sink replica, so the cascodes hold every sink at its diode's Vds} 1180 2845 0 0 0.2 0.2 {}

@@ -297,6 +297,25 @@ and 10.72 at fast (pump bench). With icp_ref now the bandgap voltage over an rpp
 holds within 1.2%, but Icp R1 reads 3.68, 3.47 and 4.03 V, so the mirror is what is left of the
 spread (-5.8% and +9.4%).
 
+## Detector and pump
+
+**The dummy node left vctrl by 4.5 to 5.1 mV.** On the held bench with 80 ps steps the dummy node read
+4.65, 4.45 and 5.13 mV from vctrl at tt, slow and fast (pump bench). About half of it was DC. With the
+pump idle the dummy sat +0.75 to +2.6 mV above vctrl over 0.4 to 0.8 V (DC sweeps), because the
+servo's first stage had a gain of only 37 to 56 while o1 had to sit 35 to 115 mV away from the
+stage's own balance point to set MVO's current. Its 1u/2u NMOS mirrors have a gds/Id near 0.2/V, and
+tripling every mirror's length raised the gain by only 1.4 times. At slow and vctrl 0.8 V the servo's
+NMOS pair also ran at 45 mV of Vds, because its 2u/2u PMOS load diodes need 0.72 V there. The other
+half was the pulse itself. An 80 ps step moves 15 pF by 1.4 mV, and the fast stage recovered with a
+time constant of about 3.5 ns, so the steps piled up over consecutive cycles and the servo shifted the
+idle level by their mean. Its turned-round mirrors at L = 2 um put up to 3.4 pF on a diode node and
+were slower still. Fix: a cascode over the servo's NMOS sinks, biased from a replica stack so that
+every sink sees its own diode's Vds, 8u/2u PMOS loads, and MVO cut to 50u so that o1 stays inside the
+cascode's range. The fast stage copies ten times instead of five with every mirror at L = 0.5 um, and
+the dummy capacitor is 31 pF. The idle offset is now -0.3 to +0.7 mV over vctrl 0.4 to 0.8 V at the
+three corners (DC sweeps) and the held bench reads 1.58, 1.61 and 1.73 mV at tt, slow and fast. The
+pump draws 1.63 mA instead of 1.25 mA at tt.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
