@@ -180,13 +180,13 @@ C {lab_pin.sym} 960 1000 2 0 {name=l110 lab=bd}
 C {lab_pin.sym} 1000 970 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 1000 1000 0 0 {name=l112 lab=VDD}
 T {pull-up of the same stage} 920 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MPA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1000 0 0 {name=MPA l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1260 1030 0 0 {name=l113 lab=rx}
 C {lab_pin.sym} 1220 1000 2 0 {name=l114 lab=qbu}
 C {lab_pin.sym} 1260 970 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 1260 1000 0 0 {name=l116 lab=VDD}
-T {NOR of the two qb nodes gives the reset in one stage; the 6u stack sets the overlap} 1180 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {NOR of the two qb nodes gives the reset in one stage; the 5u stack sets the overlap, long enough for the pump's switch nodes to settle inside the pulse} 1180 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MPB l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.7p ad=1.7p ps=10.68u pd=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1520 1030 0 0 {name=l117 lab=rst}
 C {lab_pin.sym} 1480 1000 2 0 {name=l118 lab=qbd}
 C {lab_pin.sym} 1520 970 0 0 {name=l119 lab=rx}

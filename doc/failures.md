@@ -316,6 +316,18 @@ the dummy capacitor is 31 pF. The idle offset is now -0.3 to +0.7 mV over vctrl 
 three corners (DC sweeps) and the held bench reads 1.58, 1.61 and 1.73 mV at tt, slow and fast. The
 pump draws 1.63 mA instead of 1.25 mA at tt.
 
+**The slow corner needed a longer reset overlap, not a shorter one.** With the 6u reset stack the held
+bench read +0.48, +2.77 and +3.36 ps at vctrl 0.4, 0.6 and 0.8 V at slow (156 ps of overlap), against
+-0.73 to +0.50 ps at tt. A 10u stack cut the slow overlap to 107 ps and raised the offset at 0.8 V to
+4.8 ps, and the charge per picosecond near zero error to 2.6 times the DC current. Cause: the pump
+delivers 345 to 350 uA for most of a pulse against 220 uA DC at slow, because its switch nodes are
+still settling when the pulse ends, so a shorter pulse leaves more of the settling charge behind. A
+longer overlap moves every offset negative by about 0.07 to 0.1 ps per picosecond at tt, slow and
+fast alike, and the slow corner starts 2.5 ps above tt. A 4u stack (141 ps at tt, 195 ps at slow)
+overshot to -3.6 ps at vctrl 0.4 V at both corners. Fix: a 5u stack, which gives 125, 172 and 87 ps
+of overlap at tt, slow and fast. The held bench reads -1.99 to -0.47 ps at tt, -1.43 to +2.17 ps at
+slow and -1.13 to -0.34 ps at fast. A wider source device (240u) changed nothing at slow.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
