@@ -328,6 +328,24 @@ overshot to -3.6 ps at vctrl 0.4 V at both corners. Fix: a 5u stack, which gives
 of overlap at tt, slow and fast. The held bench reads -1.99 to -0.47 ps at tt, -1.43 to +2.17 ps at
 slow and -1.13 to -0.34 ps at fast. A wider source device (240u) changed nothing at slow.
 
+**The pump gives 1.2 to 1.5 times its DC current per picosecond of error (open).** On the held
+bench at slow and vctrl 0.634 V (the loop's slow lock point), the charge per cycle for errors of 20 to
+80 ps of either sign was 1.30 to 1.50 times the DC current times the error with the 6u reset stack,
+and is 1.21 to 1.34 times with the 5u stack (`make pump-linearity CORNER=slow VCTRL=0.634`). Both signs
+agree within 0.04, so the down pulses do not carry more than the up pulses. The excess is the
+switch-node charge of the previous note, and it is the same at tt (1.49 near zero with the 6u stack,
+against 1.51 at slow). It therefore does not explain the loop bench's correction ratio of 2.48 at slow
+against 1.46 at tt, but the model and the correction ratio both take the DC current and so read a pump
+gain about a quarter low. The pump's leakage into vctrl at 125 C is 0.27 to 0.59 nA over vctrl 0.4 to
+0.8 V, enabled or not.
+
+**The detector's offset follows the fb edge (open).** The held bench drives fb with a 46 ps edge, the
+divider's edge at tt. At slow and vctrl 0.634 V the offset reads +1.5, -4.8 and -10.0 ps with fb edges
+of 46, 70 and 90 ps, about -0.26 ps for every picosecond of edge, because the detector's input
+inverters switch later on a slower edge while the reference keeps its 30 ps edge. A -10 ps static
+error seen at slow in the loop fits an fb edge near 90 ps there. The divider's edge at slow has to be
+measured, and either the bench takes it or the input stage is made insensitive to it.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
