@@ -297,6 +297,55 @@ and 10.72 at fast (pump bench). With icp_ref now the bandgap voltage over an rpp
 holds within 1.2%, but Icp R1 reads 3.68, 3.47 and 4.03 V, so the mirror is what is left of the
 spread (-5.8% and +9.4%).
 
+## Detector and pump
+
+**The dummy node left vctrl by 4.5 to 5.1 mV.** On the held bench with 80 ps steps the dummy node read
+4.65, 4.45 and 5.13 mV from vctrl at tt, slow and fast (pump bench). About half of it was DC. With the
+pump idle the dummy sat +0.75 to +2.6 mV above vctrl over 0.4 to 0.8 V (DC sweeps), because the
+servo's first stage had a gain of only 37 to 56 while o1 had to sit 35 to 115 mV away from the
+stage's own balance point to set MVO's current. Its 1u/2u NMOS mirrors have a gds/Id near 0.2/V, and
+tripling every mirror's length raised the gain by only 1.4 times. At slow and vctrl 0.8 V the servo's
+NMOS pair also ran at 45 mV of Vds, because its 2u/2u PMOS load diodes need 0.72 V there. The other
+half was the pulse itself. An 80 ps step moves 15 pF by 1.4 mV, and the fast stage recovered with a
+time constant of about 3.5 ns, so the steps piled up over consecutive cycles and the servo shifted the
+idle level by their mean. Its turned-round mirrors at L = 2 um put up to 3.4 pF on a diode node and
+were slower still. Fix: a cascode over the servo's NMOS sinks, biased from a replica stack so that
+every sink sees its own diode's Vds, 8u/2u PMOS loads, and MVO cut to 50u so that o1 stays inside the
+cascode's range. The fast stage copies ten times instead of five with every mirror at L = 0.5 um, and
+the dummy capacitor is 31 pF. The idle offset is now -0.3 to +0.7 mV over vctrl 0.4 to 0.8 V at the
+three corners (DC sweeps) and the held bench reads 1.58, 1.61 and 1.73 mV at tt, slow and fast. The
+pump draws 1.63 mA instead of 1.25 mA at tt.
+
+**The slow corner needed a longer reset overlap, not a shorter one.** With the 6u reset stack the held
+bench read +0.48, +2.77 and +3.36 ps at vctrl 0.4, 0.6 and 0.8 V at slow (156 ps of overlap), against
+-0.73 to +0.50 ps at tt. A 10u stack cut the slow overlap to 107 ps and raised the offset at 0.8 V to
+4.8 ps, and the charge per picosecond near zero error to 2.6 times the DC current. Cause: the pump
+delivers 345 to 350 uA for most of a pulse against 220 uA DC at slow, because its switch nodes are
+still settling when the pulse ends, so a shorter pulse leaves more of the settling charge behind. A
+longer overlap moves every offset negative by about 0.07 to 0.1 ps per picosecond at tt, slow and
+fast alike, and the slow corner starts 2.5 ps above tt. A 4u stack (141 ps at tt, 195 ps at slow)
+overshot to -3.6 ps at vctrl 0.4 V at both corners. Fix: a 5u stack, which gives 125, 172 and 87 ps
+of overlap at tt, slow and fast. The held bench reads -1.99 to -0.47 ps at tt, -1.43 to +2.17 ps at
+slow and -1.13 to -0.34 ps at fast. A wider source device (240u) changed nothing at slow.
+
+**The pump gives 1.2 to 1.5 times its DC current per picosecond of error (open).** On the held
+bench at slow and vctrl 0.634 V (the loop's slow lock point), the charge per cycle for errors of 20 to
+80 ps of either sign was 1.30 to 1.50 times the DC current times the error with the 6u reset stack,
+and is 1.21 to 1.34 times with the 5u stack (`make pump-linearity CORNER=slow VCTRL=0.634`). Both signs
+agree within 0.04, so the down pulses do not carry more than the up pulses. The excess is the
+switch-node charge of the previous note, and it is the same at tt (1.49 near zero with the 6u stack,
+against 1.51 at slow). It therefore does not explain the loop bench's correction ratio of 2.48 at slow
+against 1.46 at tt, but the model and the correction ratio both take the DC current and so read a pump
+gain about a quarter low. The pump's leakage into vctrl at 125 C is 0.27 to 0.59 nA over vctrl 0.4 to
+0.8 V, enabled or not.
+
+**The detector's offset follows the fb edge (open).** The held bench drives fb with a 46 ps edge, the
+divider's edge at tt. At slow and vctrl 0.634 V the offset reads +1.5, -4.8 and -10.0 ps with fb edges
+of 46, 70 and 90 ps, about -0.26 ps for every picosecond of edge, because the detector's input
+inverters switch later on a slower edge while the reference keeps its 30 ps edge. A -10 ps static
+error seen at slow in the loop fits an fb edge near 90 ps there. The divider's edge at slow has to be
+measured, and either the bench takes it or the input stage is made insensitive to it.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
