@@ -392,7 +392,7 @@ def loop():
     band, freq_mid = choose_band(tail)
     run, kvco = preset(band, freq_mid, tail)
     note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
-         f"local Kvco {kvco / 1e6:.1f} MHz/V, fb rise {run['rise'] * 1e12:.0f} ps")
+         f"local Kvco {kvco / 1e6:.1f} MHz/V, fb 10-90% rise at the detector input {run['rise'] * 1e12:.1f} ps")
     steady_feedback(run)
 
     # the two runs are independent, so one's figures are printed even when the other fails
