@@ -513,6 +513,18 @@ the raw charge over the window, as the row defines it, and the bench prints the 
 charge rate of the three cycles before the edge as a diagnosis (0.87 at slow from the same run).
 The fix belongs to the pump (its dummy servo and the static error at slow).
 
+**The loop bench costs about twice its CPU budget (open).** At tt the whole bench took 3077 s of
+CPU and 2205 s of wall time, and at slow 2738 s and 2003 s, against 20 minutes of one core and 15
+minutes of wall time. The settling run, now 1.8 us long so that the model comparison can follow the
+lock figure, took 1280 s at tt and 1112 s at slow, and the ten-cycle run 779 s and 655 s. Each of the
+two alone is most of the budget. The band trials now run 6 ns and read the line over the last 2 ns
+(within 0.03 MHz of an 8 ns run at tt), and the preset pair runs 8 ns and gives the frequency only,
+so only the last preset run is a whole 19 ns run. At tt the five trials took 311 s and the preset
+402 s. In the settling run, 94% of the 186k time points sit on the 10 ps largest step.
+A 40 ps step cut the run to 435 s at tt but moved the lock figure from 2.86 to 1.00 ps and the step
+response by 6.3% of the step, so the step stays at 10 ps. Because the figure moves with the step,
+the 10 ps run still needs a check against a 5 ps run.
+
 **KLU could not run the whole IP.** ngspice here solves with Sparse 1.3 unless told otherwise. With
 `.options klu` the whole-IP deck stops on its nodeset ("KLU mode cannot create a new element"), and
 without the nodeset its operating point fails in the bandgap. The loop bench keeps the default solver.
