@@ -511,7 +511,10 @@ adds about 6.5 fC over the window. Before the edge the same current is 0.02 to 0
 at 125 C is not the cause. It looks like the pump's dummy servo following vctrl. The figure stays
 the raw charge over the window, as the row defines it, and the bench prints the ratio less the
 charge rate of the three cycles before the edge as a diagnosis (0.87 at slow from the same run).
-The fix belongs to the pump (its dummy servo and the static error at slow).
+The fix belongs to the pump (its dummy servo and the static error at slow). With the reworked pump
+(dummy servo and reset stack) the slow run reads 2.57 raw and 0.82 less the pre-edge rate, and the
+errors after the early edge still run to -11.3 ps, so the loop's static error at slow with the
+divider's own 62 ps feedback edge is still near -10 ps.
 
 **The loop bench costs about twice its CPU budget (open).** At tt the whole bench took 3077 s of
 CPU and 2205 s of wall time, and at slow 2738 s and 2003 s, against 20 minutes of one core and 15
