@@ -19,7 +19,7 @@ ICP_CODE = 3
 TAIL_CODE = 16
 VCTRL_POINTS = (0.4, 0.6, 0.8)
 REF_EDGE = 30e-12
-FB_EDGE = 46e-12
+CLOCK_EDGE = 46e-12
 SOURCE_OHMS = 50
 REF_WIRE = 10e-15
 FB_WIRE = 3e-15
@@ -33,6 +33,7 @@ DUMMY_CYCLES = 8
 ENABLE_CYCLES = 5
 PULSE_TAIL = 60e-12
 WORKERS = 2
+PLACEMENT_TOLERANCE = 3e-12
 SWEEP_ERRORS = tuple(step * 20e-12 for step in range(-4, 5))
 SWEEP_CYCLES = 4
 STATIC_POINTS = (0.4, 0.6, 0.8)
@@ -176,6 +177,27 @@ def rising_crossings(t, v, level):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def rise_times(t, v, low, high, after=None):
+    """LOW to HIGH time of every rising edge of V that reaches HIGH after the time AFTER."""
+    t = _series("t", t)
+    v = _series("v", v, t.size)
+    if not low < high:
+        raise MeasurementError(f"levels {low:.3g} and {high:.3g} V are in the wrong order")
+    tops = rising_crossings(t, v, high)
+    bottoms = rising_crossings(t, v, low)
+    if after is not None:
+        tops = tops[tops > after]
+    if tops.size == 0:
+        raise MeasurementError(f"no rising edge through {high:.3g} V")
+    times = []
+    for top in tops:
+        before = bottoms[bottoms < top]
+        if before.size == 0:
+            raise MeasurementError(f"edge at {top:.4g} s has no start through {low:.3g} V")
+        times.append(top - before[-1])
+    return np.array(times)
+
+
 def paired_errors(ref_edges, fb_edges, nominal):
     """fb minus ref time for every nominal ref edge, each edge found within a quarter period."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -242,6 +264,34 @@ def edge_source(name, node, edges, ramp, level="{vdd}"):
             f"R{name} {name}_src {node} {SOURCE_OHMS}"]
 
 
+def divider_lines(fbs, delay):
+    """The divider's last two stages, clocked at 1 GHz so that fb rises DELAY after each group of four
+    clock edges, which is placed at the fb time asked for."""
+    clock = []
+    for when in fbs:
+        clock += [when - delay + j * PERIOD / 4 for j in range(4)]
+    points = ["0 0"]
+    for edge in clock:
+        fall = edge + PERIOD / 8
+        points += [f"{edge - CLOCK_EDGE / 2:.6e} 0", f"{edge + CLOCK_EDGE / 2:.6e} {{vdd}}",
+                   f"{fall - CLOCK_EDGE / 2:.6e} {{vdd}}", f"{fall + CLOCK_EDGE / 2:.6e} 0"]
+    return ["Vclock clock_src 0 pwl(" + " ".join(points) + ")",
+            f"Rclock clock_src c1g {SOURCE_OHMS}",
+            # wire loads as in the feedback divider
+            "Cwc1g c1g 0 2f",
+            "Xtspc3 c1g c500m c500mb VDD 0 tspc_divider",
+            "Cwc500m c500m 0 2f",
+            "Xtspc4 c500m fb fbb VDD 0 tspc_divider",
+            f"Cfb_wire fb 0 {FB_WIRE:.3g}"]
+
+
+def divider_start(vdd):
+    # Both stages hold their state on a dynamic node while the clock is low, so the operating point
+    # alone leaves the divider's phase to chance. Starting both outputs low makes the first clock
+    # edge of every group the one that raises fb.
+    return f".ic v(c500mb)={vdd:.4g} v(fbb)={vdd:.4g}"
+
+
 def schedule():
     """Phase error of every reference edge, and the edges of each part of the run.
 
@@ -277,7 +327,67 @@ def sweep_schedule():
     return plan, parts
 
 
-def deck(vctrl, plan=None, parts=None):
+def checked_run(text, name, folder):
+    """ngspice.run, failing also when ngspice ignored part of the start state."""
+    log = ngspice.run(text, name, folder)
+    ignored = [line for line in log.splitlines() if "non-existent node" in line]
+    if ignored:
+        raise ngspice.SimulationError(f"{name}: {ignored[0].strip()}")
+    return log
+
+
+def divider_delay(folder):
+    """Time from the first of four clock edges to fb's rise, from a short run of the detector's
+    inputs alone with every error zero."""
+    plan = [0.0] * SETTLE_CYCLES
+    refs = [ref_time(k) for k in range(len(plan))]
+    vdd = ngspice.corner()["vdd"]
+    text = "\n".join([
+        "* divider delay into the detector",
+        *ngspice.header_lines(),
+        "Vdd VDD 0 {vdd}",
+        *edge_source("ref", "ref", refs, REF_EDGE),
+        f"Cref_wire ref 0 {REF_WIRE:.3g}",
+        *divider_lines(refs, 0.0),
+        "Xpfd ref fb up upb dn dnb VDD 0 pfd",
+        f".ic v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
+        divider_start(vdd),
+        ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
+        ".save v(fb)",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.3e} {ref_time(len(plan) - 1) + PERIOD:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata delay.txt v(fb)",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    checked_run(text, "divider_delay", folder)
+    t, waves = ngspice.read_table(ngspice.rundir(folder, "divider_delay") / "delay.txt", ["fb"])
+    if waves["fb"][0] > 0.1 * vdd:
+        raise ngspice.SimulationError(f"divider_delay: fb starts at {waves['fb'][0]:.3f} V")
+    delay = group_delay(rising_crossings(t, waves["fb"], vdd / 2), refs[2:])
+    if not delay < PERIOD / 4:
+        raise MeasurementError(f"fb rises {delay * 1e12:.0f} ps into its clock group, not on the first edge")
+    return delay
+
+
+def group_delay(fb_edges, groups):
+    """fb's delay after the start of each clock group, the same for the last groups within 1 ps."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    delays = []
+    for start in groups:
+        after = fb_edges[(fb_edges >= start) & (fb_edges < start + PERIOD)]
+        if after.size != 1:
+            raise MeasurementError(f"{after.size} fb rises in the group at {start:.4g} s")
+        delays.append(after[0] - start)
+    if np.ptp(delays) > 1e-12:
+        raise MeasurementError(f"fb delay moves from {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps")
+    return float(np.mean(delays))
+
+
+def deck(vctrl, delay, plan=None, parts=None):
     if plan is None:
         plan, parts = schedule()
     refs = [ref_time(k) for k in range(len(plan))]
@@ -305,14 +415,14 @@ def deck(vctrl, plan=None, parts=None):
         enable,
         *edge_source("ref", "ref", refs, REF_EDGE),
         f"Cref_wire ref 0 {REF_WIRE:.3g}",
-        *edge_source("fb", "fb", fbs, FB_EDGE),
-        f"Cfb_wire fb 0 {FB_WIRE:.3g}",
+        *divider_lines(fbs, delay),
         "Xpfd ref fb up upb dn dnb VDD 0 pfd",
         "Vicp icp_ref icp_in 0",
         "Xcp up upb dn dnb vctrl code2 code1 code0 icp_in enable VDD 0 charge_pump",
         f"Vhold vctrl 0 {vctrl}",
         # the detector's flip-flops are dynamic and have no DC state, so it starts idle by .ic
         f".ic v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
+        divider_start(vdd),
         ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
         ".save v(ref) v(fb) v(up) v(dn) v(xcp.dummy) i(Vhold) i(Vicp)",
         ".control",
@@ -334,6 +444,8 @@ def analyse(t, waves, vctrl, vdd):
     nominal = [ref_time(k) for k in range(len(plan))]
     errors = paired_errors(rising_crossings(t, waves["ref"], level),
                            rising_crossings(t, waves["fb"], level), nominal)
+    check_placement(errors, plan)
+    fb_edge = float(np.mean(rise_times(t, waves["fb"], 0.1 * vdd, 0.9 * vdd, after=nominal[SETTLE_CYCLES] - PERIOD / 2)))
 
     # charge into the held vctrl per cycle, window centred on the reference edge
     charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2)
@@ -377,14 +489,27 @@ def analyse(t, waves, vctrl, vdd):
     first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
     off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
     on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
-    return dict(offset=offset, icp=slope, wide_icp=wide, overlap=overlap, dummy=dummy,
+    return dict(offset=offset, icp=slope, fb_edge=fb_edge, wide_icp=wide, overlap=overlap, dummy=dummy,
                 icp_ref=float(np.mean(waves["iref"])),
                 off_charge=off_charge, on_charge=on_charge, errors=errors, charge=charge)
 
 
-def run_point(vctrl, folder):
+def check_placement(errors, plan):
+    """Every settled cycle's measured error must be the one asked for, or the divider has slipped."""
+    errors = np.asarray(errors, dtype=float)
+    plan = np.asarray(plan, dtype=float)
+    if errors.size != plan.size:
+        raise MeasurementError(f"{errors.size} measured errors against {plan.size} cycles")
+    miss = np.abs(errors - plan)[2:]
+    if np.any(miss > PLACEMENT_TOLERANCE):
+        worst = 2 + int(np.argmax(miss))
+        raise MeasurementError(f"cycle {worst}: fb at {errors[worst] * 1e12:+.2f} ps, asked "
+                               f"{plan[worst] * 1e12:+.2f} ps")
+
+
+def run_point(vctrl, delay, folder):
     name = f"pump_{int(round(vctrl * 1000))}mv"
-    ngspice.run(deck(vctrl), name, folder)
+    checked_run(deck(vctrl, delay), name, folder)
     columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
     t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     vdd = ngspice.corner()["vdd"]
@@ -396,6 +521,8 @@ def check_start(waves, vctrl, vdd):
     """The run must start idle: detector outputs low and the dummy at vctrl."""
     if waves["up"][0] > 0.1 * vdd or waves["dn"][0] > 0.1 * vdd:
         raise ngspice.SimulationError(f"detector starts with up {waves['up'][0]:.3f} V, dn {waves['dn'][0]:.3f} V")
+    if waves["fb"][0] > 0.1 * vdd:
+        raise ngspice.SimulationError(f"divider starts with fb at {waves['fb'][0]:.3f} V")
     if abs(waves["dummy"][0] - vctrl) > 0.02:
         raise ngspice.SimulationError(f"dummy starts at {waves['dummy'][0]:.4f} V against vctrl {vctrl} V")
 
@@ -441,17 +568,18 @@ def static_currents(folder):
     return currents
 
 
-def sweep(vctrl, folder):
+def sweep(vctrl, delay, folder):
     """Charge per cycle at every error of the sweep, from the last two cycles of each step."""
     plan, parts = sweep_schedule()
     name = f"sweep_{int(round(vctrl * 1000))}mv"
-    ngspice.run(deck(vctrl, plan, parts), name, folder)
+    checked_run(deck(vctrl, delay, plan, parts), name, folder)
     columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
     t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     vdd = ngspice.corner()["vdd"]
     check_start(waves, vctrl, vdd)
     nominal = [ref_time(k) for k in range(len(plan))]
     errors = paired_errors(rising_crossings(t, waves["ref"], vdd / 2), rising_crossings(t, waves["fb"], vdd / 2), nominal)
+    check_placement(errors, plan)
     charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2) for when in nominal])
     steps = [parts[f"step{k}"][-2:] for k in range(len(SWEEP_ERRORS))]
     return np.array([np.mean(errors[s]) for s in steps]), np.array([np.mean(charge[s]) for s in steps])
@@ -464,7 +592,7 @@ def linearity_main(vctrl):
         currents = static_currents(folder)
         up = float(np.interp(vctrl, STATIC_POINTS, currents["up"]))
         down = -float(np.interp(vctrl, STATIC_POINTS, currents["down"]))
-        errors, charges = sweep(vctrl, folder)
+        errors, charges = sweep(vctrl, divider_delay(folder), folder)
         swept, ratios = linearity(errors, charges, up, down)
     except (ngspice.SimulationError, MeasurementError) as exc:
         raise SystemExit(f"pump linearity: {exc}")
@@ -489,18 +617,20 @@ def linearity_main(vctrl):
 def main():
     folder = ngspice.workdir("pump")
     try:
+        delay = divider_delay(folder)
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, folder), VCTRL_POINTS)))
+            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, delay, folder), VCTRL_POINTS)))
     except (ngspice.SimulationError, MeasurementError) as exc:
         raise SystemExit(f"pump: {exc}")
 
     for vctrl, result in results.items():
-        note(f"vctrl {vctrl:.1f} V: offset {result['offset'] * 1e12:+.2f} ps, "
+        note(f"vctrl {vctrl:.1f} V: fb edge {result['fb_edge'] * 1e12:.1f} ps, offset {result['offset'] * 1e12:+.2f} ps, "
              f"dummy {result['dummy'] * 1e3:.2f} mV, charge slope {result['icp'] * 1e6:.1f} uA near zero "
              f"and {result['wide_icp'] * 1e6:.1f} uA over +-80 ps, overlap {result['overlap'] * 1e12:.0f} ps, "
              f"enable off {result['off_charge'] * 1e15:+.2f} fC, on {result['on_charge'] * 1e15:+.2f} fC")
     figure("offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
     figure("dummy_mv", max(r["dummy"] for r in results.values()) * 1e3)
+    figure("fb_edge_ps", max(r["fb_edge"] for r in results.values()) * 1e12)
     figure("overlap_ps", max(r["overlap"] for r in results.values()) * 1e12)
     figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
 
