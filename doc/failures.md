@@ -346,6 +346,22 @@ inverters switch later on a slower edge while the reference keeps its 30 ps edge
 error seen at slow in the loop fits an fb edge near 90 ps there. The divider's edge at slow has to be
 measured, and either the bench takes it or the input stage is made insensitive to it.
 
+**With the divider's own fb edge the offset fails at tt and slow (open).** The held bench now drives
+fb from the divider's last two TSPC stages, clocked at 1 GHz through 50 ohm and loaded as in the
+feedback divider, so fb reaches the detector with its own corner's edge: 47.9, 65.5 and 35.7 ps
+(10 to 90 %) at tt, slow and fast. The offset reads -7.78 to -5.99 ps at tt, -14.26 to -10.33 ps at
+slow and -2.09 to -1.39 ps at fast over vctrl 0.4 to 0.8 V (pump bench). The PWL fb of the old bench
+rose in 37 ps (10 to 90 %), and the detector had been balanced on it. Cause: the first inverter of each
+input takes 40 ps at slow with a 30 ps input and 55 ps with a 90 ps input, because at 1.14 V its NMOS
+carries little current until the input is well past half the supply, while the reference keeps its
+30 ps off-chip edge. Resizing did not help. An 8u first NMOS cuts the slope per picosecond of edge by
+a third, but its gate slows the TSPC output by more, and the fb-minus-ref delay of the input stages
+grows from +15.6 to +17.9 ps at slow. A PMOS-heavy second stage gave no useful cancellation. Even a
+two-inverter buffer after the last TSPC stage leaves a 49 ps fb edge and +10.5 ps at slow, against
+the +3.6 ps that the detector was balanced for. A fix needs both inputs to arrive with on-chip edges
+of the same corner (a reference receiver built like the divider's output) and the detector rebalanced
+for equal edges, or an input stage whose decision does not depend on the slope.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
