@@ -289,8 +289,7 @@ def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=N
     A bench that has already run the trim (osc.trim), the tuning (osc.tuning) or the spur deck passes
     their results, and only the rest runs here. The track varactor's frequencies at vtrack 0.2, 0.6
     and 1.0 V come in as track_hz where a bench measures them. The monitor, track integrator,
-    bandgap and divider figures come from their own benches when those exist; until then fit() takes
-    their design values and lists them.
+    reference and divider figures come from short runs of their own (measure_references).
     """
     import boomspine
     import osc
@@ -324,6 +323,7 @@ def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=N
                 detector_threshold_v=threshold)
     if track_hz:
         measured["track_hz"] = track_hz
+    measured.update(measure_references())
     return measured
 
 
