@@ -131,17 +131,18 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - The pump's dummy buffer had about 6 kohm of output resistance at code 0, so the dummy node
        swung -89 to +43 mV about vctrl and the loop swung by 30 ps (lock_tt read 20.9 ps).
      - serious
-     - The dummy buffer is a fast stage copied five times with a slow two-stage DC servo in parallel, and 15 pF on the dummy node. The held bench reads 4.65, 4.45 and 5.13 mV at tt, slow and fast, so the 3 mV target is not met yet.
+     - The dummy buffer is a fast stage copied five times with a slow two-stage DC servo in parallel, and 31 pF on the dummy node. The servo's sinks sit under a cascode at their diodes' drain voltage and the fast stage copies ten times. The held bench reads 1.47, 1.48 and 1.66 mV at tt, slow and fast.
      - ``pump_dummy`` row of the project's configuration (held detector-and-pump bench ``pump``,
        every corner); ``lock_tt``
-     - yes (row unmet, listed in ``signoff/pending``)
+     - yes
    * - L2
      - Up and down paths of unequal depth left a static offset of 12 to 17 ps that moved with
        vctrl, against 10 ps for the whole lock row.
      - serious
-     - Both detector channels are identical and every output is two stages deep, and the reset is one NOR of the two flip-flop nodes. The held bench reads 0.93, 3.63 and 0.37 ps at tt, slow and fast; the slow corner's 156 ps reset overlap is the remaining cause.
-     - ``pump_offset`` row (bench ``pump``, offsets at vctrl 0.4, 0.6 and 0.8 V, every corner)
-     - yes (row unmet, listed in ``signoff/pending``)
+     - Both detector channels are identical and every output is two stages deep, and the reset is one NOR of the two flip-flop nodes (overlap 125, 173 and 87 ps at tt, slow and fast). With fb from the divider's own last two stages the held bench reads 7.78, 14.26 and 2.09 ps, because the detector's first input inverter is slower on the on-chip fb edge (48, 66 and 36 ps) than on ref's 30 ps; not fixed yet.
+     - ``pump_offset`` row (bench ``pump``, offsets at vctrl 0.4, 0.6 and 0.8 V, fb from the divider's
+       last two stages, every corner)
+     - yes (row unmet at tt and slow, listed in ``signoff/pending``)
    * - L3
      - The settling run stopped at 600 ns against R1 C1 of 290 ns, so it could not show a settled
        loop.
@@ -153,14 +154,14 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - The trim read the detector 3 ns into each trial where the detector needs about 10 ns, so
        every trim-based row was taken at the wrong tail current.
      - serious
-     - Trials of 15 ns with a check that the detector has settled, in the controller's order, built in the resonator rework. That rework is not in the loop yet, so the benches still use 3 ns trials.
+     - Trials in the controller's order that run the line until its envelope settles, with each decision taken from a replay of the trial's own waveform into the detector alone until amp_ok settles, built in the resonator rework on branch ``integ``. That rework is not in the loop yet, so main's benches still use 3 ns trials.
      - ``amplitude``, ``start_margin``, ``trim_peak_voltage`` (blocks bench)
      - not yet (resonator rework not in the loop)
    * - L5
      - With the tail current in four segments the pairs ran at gm/Id of 9.1 at 0.8 of the trimmed
        current at slow, against 11.7.
      - serious
-     - 56/0.13 um pairs in the four gain segments and tuning slices with no pair at the outer positions, with the line solved again, built in the resonator rework (gm/Id 11.75 at slow in a short run). Not in the loop yet.
+     - 56/0.13 um pairs in the four gain segments, tuning slices with no pair at the outer positions and a 1:4.5 tail mirror, with the line solved again, built in the resonator rework on branch ``integ`` (gm/Id 11.25 at slow, short of 11.7, because the track varactor's loss takes the mirror's headroom). Not in the loop yet.
      - ``start_margin`` at slow; ``gm_id`` printed by the blocks bench
      - not yet (resonator rework not in the loop)
    * - L6
@@ -171,12 +172,12 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
        at the code just below 0.8 of the trimmed current, and the bench prints that ratio.
      - pytest case that removes a netlist from a copy and expects the bench to fail;
        ``start_fraction`` printed by the blocks bench
-     - not yet (resonator rework not in the loop)
+     - yes
    * - L7
      - Kvco changed about eight times between 0.45 and 0.75 V of vctrl, and the bench picked the
        pump code from a Kvco the chip cannot measure.
      - serious
-     - A main varactor split into five staggered pieces, built in the resonator rework (Kvco 108 to 124 MHz/V over 0.5 to 0.7 V at tt and slow in short runs). Not in the loop yet, so the loop rows still see the single-device varactor. The pump code is the controller's reset code 3 in every bench.
+     - A main varactor split into five staggered pieces, built in the resonator rework on branch ``integ`` (Kvco 111 to 128 MHz/V over 0.5 to 0.7 V at tt before the last track varactor change, 94 to 116 MHz/V at fast; bandwidth 2.81 MHz and margin 57.8 deg at fast). Not in the loop yet, so the loop rows still see the single-device varactor. The pump code is the controller's reset code 3 in every bench.
      - ``loop_bandwidth`` and ``phase_margin`` as the worse of vctrl 0.5 and 0.7 V with code 3, every
        corner; Kvco at 0.4 to 0.8 V printed by the blocks bench
      - yes (rows unmet with the single-device varactor, listed in ``signoff/pending``)
@@ -204,7 +205,9 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
    * - L11
      - The tuning bench read each code 1 to 2 ns after a switch, before the amplitude settled.
      - moderate
-     - Settled tuning runs, a unit-element bank.
+     - Settled tuning runs in chains that only switch bits on (a bit switched off leaves the bank's
+       nodes recovering for 15 to 20 ns), a unit-element bank; built in the resonator rework on branch
+       ``integ`` (step ratio 0.845 at tt and 0.826 at fast).
      - ``freq_low``, ``freq_high``, ``band_overlap``; ``step_ratio`` printed at every corner
      - not yet (resonator rework not in the loop)
    * - L12
@@ -213,7 +216,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - moderate
      - The buffer bench takes its current from the bias's own ibuf output. The fixed outputs now
        follow the rppd sheet (88 uA at slow, 116 uA at fast), which keeps Icp R1 but not the raw
-       currents. The detector's reset overlap is 113 ps at tt, 156 ps at slow and 78 ps at fast.
+       currents. The detector's reset overlap is 125 ps at tt, 173 ps at slow and 87 ps at fast: a shorter overlap raised the slow corner's offset, because the pump's switch nodes then settle after the pulse ends.
      - ``tap_delay_mismatch`` and ``tap_duty`` (tapbuf, bias in the deck); ``ref_spur``
      - yes
    * - P1
@@ -227,7 +230,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - A single-device track varactor preset at 0.6 V pulled f down by 0.6% at most, and no port
        sensed vtrack at its ends.
      - serious
-     - A staggered track varactor, built in the resonator rework (1.0% each way at slow in a short run, short of 1.5%), not in the line yet. End comparators at 0.25 and 0.95 V in ``track_integrator``.
+     - A staggered track varactor whose pieces sit on followers, so that its gate current stays near 1.4 nA at fast process and 125 C, built in the resonator rework on branch ``integ`` (1.29% at fast and 0.98% at tt, short of 1.5%), not in the line yet. End comparators at 0.25 and 0.95 V in ``track_integrator``; the controller raises vtrack when vctrl falls below 0.5 V, because the varactor lowers f as vtrack rises.
      - ``track_end_low``, ``track_end_high`` (bench ``tracking``); logic bench cases
        ``model_vtrack_low_end`` and ``model_vtrack_high_end``; f at vtrack 0.2, 0.6 and 1.0 V printed
        by the rework's blocks bench
@@ -251,6 +254,8 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - A trim copied at the product's 0.2 us a trial costs about an hour of transistor simulation a
        corner.
      - serious
-     - The bench keeps the product's order of codes with short settled trials side by side.
+     - The bench keeps the product's order of codes with short settled trials side by side, and takes
+       each decision from a replay into the detector alone; built in the resonator rework on branch
+       ``integ`` (trim 206 to 467 s of one core a corner; the whole oscillator part 34 to 36 minutes).
      - CPU of each bench printed in the README
-     - not yet (resonator rework not in the loop)
+     - not yet (resonator rework not in the loop; oscillator CPU over its budget)

@@ -22,12 +22,14 @@ tail current, searches the band and keeps the loop locked.
 ```
 
 The loop holds lock on transistors at all three corners. The detector and pump were
-rebuilt so that enabling the pump dumps no charge and both paths have the same depth, the references
-now give a pump current that holds Icp R1 over corners and a tail current that follows the line's
-resistance, and the controller and the behavioural loop model are built. The line itself is still
-the first cut: the rework that flattens Kvco and adds the track varactor is not in the loop yet (see
-"Blocks"), so the loop bandwidth misses its range at the low end of the lock window. What is not met
-or not built stands in `signoff/pending`, which CI prints.
+rebuilt so that enabling the pump dumps no charge, both paths have the same depth and the dummy node
+stays within 2 mV of vctrl, the references give a pump current that holds Icp R1 over corners and a
+tail current that follows the line's resistance, the monitor's levels come from the bandgap, and the
+controller and the behavioural loop model are built. The loop bench compares the model's phase-step
+response with the transistor loop's. The line itself is still the first cut: the rework that
+flattens Kvco and adds the track varactor runs on the integration branch but is not in the loop yet
+(see "Blocks"), so the loop bandwidth misses its range at the low end of the lock window. What is
+not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -91,7 +93,7 @@ minutes on 8 cores; the blocks bench took 24 to 28 minutes of wall time a corner
 | pfd | xschem leaf cell: tri-state detector, outputs two stages deep on both channels, NOR reset | `cells/pfd.sch` |
 | charge_pump | xschem leaf cell: current steering, replica amplifier, dummy buffer with a DC servo, enable on the switch drivers only | `cells/charge_pump.sch` |
 | loop_filter | xschem leaf cell: rppd and MIM, vctrl wire counted in C2 | `cells/loop_filter.sch` |
-| vctrl_monitor | xschem leaf cell: 0.4, 0.5, 0.6, 0.7 and 0.8 V comparators and precharge | `cells/vctrl_monitor.sch` |
+| vctrl_monitor | xschem leaf cell: 0.4, 0.5, 0.6, 0.7 and 0.8 V comparators on a ladder fed from the bandgap's current, and precharge | `cells/vctrl_monitor.sch` |
 | track_integrator | xschem leaf cell: 10 pF hold capacitor, 4.2 nA each way, 0.6 V preset, 0.25 and 0.95 V end comparators | `cells/track_integrator.sch` |
 | amplitude_detector | xschem leaf cell: 350 mV threshold | `cells/amplitude_detector.sch` |
 | bandgap | xschem leaf cell: current-mode reference whose resistor is one unit of the filter's R1 | `cells/bandgap.sch` |
@@ -108,18 +110,22 @@ analog phase path and the controller's RTL in Icarus through d_cosim) is describ
 `model/README.md`.
 
 The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
-main varactor, the track varactor, a unit-element bank and settled trim and tuning benches) was built
-and tried in short runs, but its blocks bench took about an hour a corner and no corner finished, so
-it is not in the loop yet. Its notes are in `doc/failures.md`. Until it lands, vtrack runs to the top
-level but drives no varactor, and the model's track gain is a design value.
+main varactor, a track varactor on followers, a unit-element bank, a 1:4.5 tail mirror, and trim and
+tuning benches that decide on settled runs) runs on the branch `integ`. Its blocks bench meets every
+oscillator row of the specification at slow and fast, where the model gives 2.80 and 2.81 MHz and
+60.4 and 57.8 deg, and its loop bench locks at tt and slow (3.90 and 7.97 ps). But its own Kvco,
+track-span and gm/Id rows miss, its oscillator part takes 34 to 41 minutes of one core a corner, and
+the whole IP's operating point at fast does not converge with it, so it is not in the loop yet. Its notes are in `doc/failures.md`. Until it lands, vtrack runs to the top level but drives
+no varactor, and the model's track gain is a stand-in taken from a slow-corner run of the reworked
+line.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | blocks | tail trim on the amplitude detector at band 16, tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3, then the model fitted to those figures: loop bandwidth and margin at vctrl 0.5 and 0.7 V, cold start through the controller, drift in lock | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, spur_dbc, bw_mhz, pm_deg, lock_us, track_error_ps |
-| loop | band search as the controller runs it, vctrl preset from open-loop runs of the whole IP, the settling run, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw |
-| pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V with errors up to 80 ps, and an enable step | offset_ps, dummy_mv, enable_fc |
+| loop | band search as the controller runs it, vctrl preset from open-loop runs of the whole IP, the settling run with a phase step after the lock figure and the model's response to the same step, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw, model_error_pct |
+| pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V with errors up to 80 ps, fb from the divider's own last two stages, and an enable step | offset_ps, dummy_mv, enable_fc, fb_edge_ps |
 | refs | bandgap and bias over temperature, start-up | icp_r1_v, tail_line_ratio, bg_ok_margin_ns |
 | tracking | track integrator and vctrl monitor | preset_v, end_low_v, end_high_v, slew_mv_per_us, hold_drift_mv, leak_na |
 | tapbuf | one tap buffer from a 50 ohm a side source into a lane load, fed by the bias's own ibuf, 30 mismatch samples | delay_ps, duty_pct |
@@ -133,15 +139,19 @@ in the controller's order and the band from its search.
 A settling run of the whole IP on transistors projects to over an hour a corner, so the loop bench
 uses the two-run form:
 
-1. Band search and preset. Short open-loop runs of the whole IP on transistors run the controller's
-   five successive-approximation trials from band 16 and its sixth trial. Secant steps on vctrl then
-   find 8 GHz within 0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the
+1. Band search and preset. Open-loop runs of the whole IP on transistors (6 ns each) run the
+   controller's five successive-approximation trials from band 16 and its sixth trial. Two 8 ns runs
+   either side of the estimate and secant steps of whole 19 ns runs on vctrl then find 8 GHz within
+   0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the
    pump enabled, so the ten-cycle run starts from the same state. Each corner first solves the whole
    IP at band 16 and vctrl 0.6 V, and every run gets those node voltages as a nodeset.
 2. Settling run. Bandgap, bias, detector, pump, filter and monitor on transistors, with the
    oscillator as a phase integrator on the fitted tuning line and the divider as a clock of the fitted
    rise time. It starts 60 ps out of phase and runs 1.2 us. It gives `phase_error_ps` (the worst of
-   the last 10 reference cycles).
+   the last 10 reference cycles). The reference then steps 60 ps early and the run goes on for
+   0.6 us. The behavioural model, built from this bench's own preset, pump, filter and edge figures,
+   takes the same step from the same start, and `model_error_pct` is the largest difference of the
+   two responses over the step.
 3. Ten reference cycles of the whole IP on transistors. The bench lets go of vctrl half a cycle after
    its anchor edge and checks three cycles in lock (the run fails on a drift over 1 ps a cycle), then
    one reference edge comes 60 ps early. These give `correction_ratio` (the pump charge over that

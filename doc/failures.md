@@ -80,9 +80,10 @@ run uses a ten times larger kick and a tone fit.
 We rebuilt the resonator for the first loop's review: 56/0.13 um pairs in the four gain segments,
 tuning slices with no pair at the outer positions, a split main varactor, a track varactor at the
 centre, a unit-element bank, 15 ns trim trials checked for a settled detector and settled tuning
-walks, with the line solved again at 5.44 mm. The notes below come from short runs of that design.
-Its blocks bench took about an hour a corner on this machine and stopped at slow on an unsettled
-detector, so no corner finished, and the loop and the benches still run the first-cut line above.
+walks, with the line solved again (5.32 mm with the 1:4.5 tail mirror below). On the branch integ,
+where the rework meets main's benches, the blocks bench finishes its oscillator part at tt and fast
+in about 34 minutes of one core's CPU, against the 10 minutes of the plan. The loop bench and the top
+level on main still carry the first-cut line above.
 
 **Bank not monotonic at two carries (rework).** Part of the step error at codes 7 to 8 and 15 to
 16 was the tuning bench reading each code 1 to 2 ns after the switch. The rework uses one unit cell
@@ -122,8 +123,24 @@ the track varactor diluted the bank's share of the line's capacitance. Fix: a 2.
 solved again (5.44 mm); the same start then gave 8.241 GHz, and 7.692 GHz at band 31 and 0.3 V at fast.
 
 **Track varactor short of its range (open).** At slow, band 12, code 30 the line moved +1.01% and
--1.02% from vtrack 0.6 V to 0.2 and 1.0 V, against 1.5% each way. The pieces need about half again
-their area, which adds fixed capacitance at the centre and must be re-balanced against the bank.
+-1.02% from vtrack 0.6 V to 0.2 and 1.0 V, against 1.5% each way. More area buys range, but the
+pieces' loss grows with it: on the same line run the centre amplitude fell about 1% for every 16 uS
+of added conductance at node 8, and a cell that gave +1.8% and -1.75% at slow (381 uS) cost 13% of
+amplitude, which puts the slow trim past the top tail code. Four narrow fingers a piece give about a
+fifth less loss than one wide device for the same swing. The present cell (loss 247 uS at slow,
+vtrack 0.6 V) gives +1.54% and -1.42% at slow (band 12, code 30) and +1.11% and -1.47% at fast (band
+16, code 3), both on the 5.44 mm line. The low side is short at fast because the lowest step sits at
+the threshold voltage, which is highest there, and no piece can have its floor below VSS. The
+blocks bench measured 0.98% at tt (band 13, code 15) and 1.01% at fast (band 14, code 5) with the
+cell before it.
+
+**Track varactor leaked more than the integrator supplies.** With its gates on vtrack and its sources
+at fixed levels, the cell drew 6.5 nA from vtrack at 1.0 V at fast process and 125 C (7.9 nA with the
+line's swing on the gates), against the track integrator's 4.2 nA, so vtrack could not reach the top
+of its range there. The lower pieces sat up to 1.0 V into inversion, and thin-oxide gate current rises
+about twentyfold from 0.5 to 1.0 V. Fix: each piece's source and drain now sit on a small follower of
+vtrack above a floor, so an inverted piece keeps about one follower Vgs across its oxide. The cell now
+draws 1.3 nA there (1.4 nA with the swing) and 0.1 nA at slow.
 
 **Slow start margin at 0.8 of the trimmed current.** gm/Id was 9.1 at slow with 24 um pairs carrying
 all the current. Fix: 56/0.13 um pairs in the four gain segments only; the outer four positions
@@ -139,6 +156,76 @@ each piece at the three corners.
 
 **Track varactor loss.** The first track pieces (2/0.6 um) added 250 to 400 uS across node 8 from
 their channel resistance. Fix: 4/0.3 um pieces of the same area, about half the loss.
+
+**Trim trials spent their time on the comparator.** A 15 ns trial ran the whole line so that the
+detector's comparator could settle, and near its threshold that took up to 30 ns at slow. Fix: each
+trial runs the line only until its envelope settles (4 ns, 8 ns on a second run), and the trial's own
+centre waveform (p8 and n8, whole periods from the last 1.2 ns) is then replayed into the detector
+alone until amp_ok settles (12 ns, 60 ns on a second run). A trial is taken when the line has
+settled, or when it dies away with amp_ok low, since a falling line never raises amp_ok. The trial
+kick is 50 fC, which starts the line under the trip, so every code whose own level lies lower falls
+and is decided by a short probe (1.3 ns). At slow the climb from code 0 to 31 then took 14 probes and 3 full
+trials. The comparator's slow settling at slow no longer stops the bench, because only the small
+replay deck waits for it.
+
+**Replayed waveform forced sub-picosecond steps.** The first replay used the trial's own time points
+as its PWL corners, and ngspice stepped at every corner of the repeated waveform (73,655 points in
+40 ns, 30 s of CPU). Fix: the segment is resampled on an even grid that divides it exactly, with the
+time step at the grid (12 s of CPU for 20 ns at tt).
+
+**A bit switched off settles for 15 to 20 ns.** Switching band 15 to 16 at tt (tail code 14, vctrl
+0.3 V) kicked the bank nodes of bits 0 to 3 to -0.3 V, and the 0.15/4 um pull-ups brought them back
+to VDD over about 15 ns. Meanwhile the line ran up to 80 MHz high, and it came within 1 MHz of its
+value from a fresh start (7.8857 GHz) only 15 to 20 ns after the carry. A bit switching on settles in
+about 1.5 ns. Fix: the tuning bench measures the bank in the ten chains of a symmetric chain
+decomposition of the five bits, where each step switches exactly one bit on, with vctrl swinging
+between 0.3 and 0.9 V at every code, and every point is checked for settling. A band trial of the
+controller lasts far longer than this, so the product is not affected.
+
+**Top tail code short of the detector's trip at slow.** With the 2.0 um bank unit, the 5.44 mm line
+and a 1:4 tail mirror the slow trim climbed to code 31 and read 339.3 mV at the centre (333.8 mV at
+the middle taps), with the comparator inputs at -1.1 mV and amp_ok low, so the controller faults and
+the blocks bench stopped at slow. Fix: a 1:4.5 mirror in the segments and the line solved again at
+5.32 mm. The slow trim then passed at code 30 (365.6 mV, +10.2 mV) and failed at 29 (348.8 mV,
+-1.4 mV), so it settles at code 30 with one code of headroom.
+
+**Replayed comparator disagreed with its inputs.** At slow, code 30, the 12 ns replay ended with the
+comparator inputs at +3.2 mV and amp_ok still low at 0.09 V, slewing up, and the check that a clear
+difference must agree with amp_ok stopped the bench. Fix: that disagreement counts as an unsettled
+detector, so the replay runs again for 60 ns, and only a disagreement there stops the bench.
+
+**Oscillator part of the blocks bench over its CPU budget (open).** The line deck with its real loads
+costs about 9 s of CPU for each simulated nanosecond at a 2.3 ps step, and the oscillator part needs
+about 200 ns of it: 64 settled bank points in ten chains (1,180 s at tt), the trim (403 s at tt, about
+620 s at slow), the Kvco walk and two track starts (198 s), two mode starts at 1.2 ps (204 s) and the
+margin runs (35 s). The whole part took 2,060 s of CPU at tt and 2,066 s at fast (rusage of the
+ngspice runs), and 1,124 s of wall time with two runs at once, against 600 s of CPU and 360 s of wall.
+The cells hold no parallel copies that could be folded, so the rest must come from fewer simulated
+nanoseconds or a cheaper deck.
+
+**Kvco low at vctrl 0.5 V at fast (open).** At the band that holds 8 GHz nearest mid vctrl the
+oscillator gain was 98.3, 109.2 and 121.9 MHz/V at 0.5, 0.6 and 0.7 V at fast (band 14), against
+111.4, 122.3 and 127.9 MHz/V at tt (band 13), so the low end misses 108 MHz/V at fast. With the
+1:4.5 mirror and the track varactor on followers the fast corner gave 94.1, 103.4 and 116.4 MHz/V
+(band 15, code 4), so 0.5 and 0.6 V miss there.
+
+**Loop bench on the reworked line (integration branch).** With vtrack connected to the line the loop
+bench ran at tt and slow: lock 3.90 and 7.97 ps, 31.9949 and 31.9984 cycles a reference cycle, skew
+0.05 and 0.06 ps, power 24.1 and 23.4 mW, and the model's step response within 2.4 and 8.6% of the
+transistor loop's. The correction ratio read 2.83 and 3.25, for the same cause as on the first-cut
+line (see "Loop bench"). At slow the controller's band 6 needs vctrl 0.739 V for 8 GHz, above the
+0.7 V end of the in-lock window, so in the product the track varactor would take it back. The blocks
+bench at slow, with its tuning chains started 4.4 ns before their first settled check, met every
+oscillator row (fmin 7.347, fmax 8.191 GHz, overlap 50.6%, amplitude 358 mV, start gain 1.14), with
+Kvco 129.0, 128.9 and 112.5 MHz/V at 0.5, 0.6 and 0.7 V, track span 1.32%, gm/Id 11.25, and in the
+model 2.80 MHz and 60.4 deg (2,482 s of one core for the oscillator part).
+
+**Whole-IP operating point at fast fails with the reworked line (open).** On the integration branch
+the loop bench's first step, one operating point of the whole IP at tail code 4, band 16 and vctrl
+0.6 V, failed dynamic and true gmin stepping and source stepping at fast, and ngspice fell back to a
+transient operating point, which the bench refuses. Holding vtrack at 0.6 V with a source, or a
+nodeset on vtrack, did not help, and the same deck with main's first-cut line converges, so the
+cause lies in the reworked cells' DC problem at -40 C. Not found yet, so the rework stays off main.
 
 ## Tap buffer
 
