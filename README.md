@@ -33,53 +33,62 @@ not met or not built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-Figures from `signoff run signoff/boomspine.toml` in a clean-clone run of `.ci/run` (SIGNOFF OPEN),
-on transistor schematics with no layout extracted; the source column says where a figure comes from
-the model instead. Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff,
-1.26 V, -40 C, bcs passives).
+Figures on transistor schematics with no layout extracted, unless the source column names the model.
+Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
+passives). "CI" is the clean-clone run of `.ci/run` on commit 7c5a561, stopped after its blocks,
+pump, refs, tracking and logic benches had printed (its blocks bench then failed in the fit's new
+reference runs, see `doc/failures.md`, so its model rows are missing); the other runs are single
+bench runs of the same code, named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | at most 7.85 | 7.593 | 7.360 | 7.727 | schematic, blocks |
-| highest frequency, GHz | at least 8.15 | 8.498 | 8.354 | 8.519 | schematic, blocks |
-| least band overlap, % | at least 20 | 37.9 | 29.3 | 36.7 | schematic, blocks |
-| middle-tap amplitude after trim, mV | at least 300 | 424 | 412 | 430 | schematic, blocks |
-| trimmed tail code | | 14 | 31 | 4 | schematic, blocks |
-| tap ratio | at least 0.7 | 0.847 | 0.852 | 0.833 | schematic, blocks |
-| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks |
-| that code's current over the trimmed current | | 0.791 | 0.784 | 0.775 | schematic, blocks |
-| peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks |
-| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks |
-| reference spur at pump code 3, dBc | at most -42 | -105.3 | -105.5 | -101.3 | schematic, blocks (spur deck) |
-| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks |
-| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks |
-| cold start to lock, us | at most 15 | 12.21 | 13.87 | 12.00 | model, blocks |
-| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.362 | 0.374 | 0.587 | model, blocks |
-| lock phase error, last 10 cycles, ps | at most 10 | 2.86 | 6.56 | 0.89 | schematic, loop (settling run) |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0046 | 32.0064 | 32.0021 | schematic, loop (ten-cycle run) |
-| correction ratio | 0.5 to 1.5 | 1.46 | 2.48 (not met) | 0.54 | schematic, loop (ten-cycle run) |
-| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.172 | schematic, loop (ten-cycle run) |
-| IP power, mW | at most 35 (stretch 25) | 23.4 | | | schematic, loop (ten-cycle run) |
-| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf |
-| tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf |
-| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.93 | 3.63 (not met) | 0.37 | schematic, pump |
-| dummy node against vctrl, mV | at most 3 (own row) | 4.65 (not met) | 4.45 (not met) | 5.13 (not met) | schematic, pump |
-| charge from one pump enable step, fC | at most 5 (own row) | 0.10 | 0.06 | 0.04 | schematic, pump |
-| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs |
-| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs |
-| track integrator slew, mV/us | at most 0.667 (own row) | 0.430 | 0.346 | 0.576 | schematic, tracking |
-| logic bench failures | 0 | 0 | | | model and RTL, logic |
-| outputs unknown after reset | 0 | 0 | | | RTL, logic |
+| lowest frequency, GHz | at most 7.85 | 7.593 | 7.360 | 7.727 | schematic, blocks, CI |
+| highest frequency, GHz | at least 8.15 | 8.498 | 8.354 | 8.519 | schematic, blocks, CI |
+| least band overlap, % | at least 20 | 37.9 | 29.3 | 36.7 | schematic, blocks, CI |
+| middle-tap amplitude after trim, mV | at least 300 | 424 | 412 | 430 | schematic, blocks, CI |
+| trimmed tail code | | 14 | 31 | 4 | schematic, blocks, CI |
+| tap ratio | at least 0.7 | 0.847 | 0.852 | 0.833 | schematic, blocks, CI |
+| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks, CI |
+| peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks, CI |
+| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks, CI |
+| reference spur at pump code 3, dBc | at most -42 | -108.6 | -109.0 | -103.7 | schematic, blocks (spur deck), CI |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks, clean-clone run of 19e4b5d (pump current and Kvco unchanged since) |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, as above |
+| cold start to lock, us | at most 15 | 11.76 | 13.57 | 10.59 | model, fitted parameter sets with measured references (`make model-refit`) |
+| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.411 | 0.484 | model, as above |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.86 | 8.11 | 0.62 | schematic, loop (settling run); tt before the pump rework, slow and fast on this pump |
+| model's step response against the transistor loop's, % of the step | at most 20 | 6.57 | 13.08 | 8.36 | model and schematic, loop, runs as above |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0047 | 32.0069 | 32.0025 | schematic, loop (ten-cycle run), runs as above |
+| correction ratio | 0.5 to 1.5 | 1.44 | 2.57 (not met) | 0.66 | schematic, loop (ten-cycle run), runs as above |
+| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), runs as above |
+| IP power, mW | at most 35 (stretch 25) | 23.4 | | | schematic, loop (ten-cycle run), tt before the pump rework (which adds about 0.5 mW) |
+| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
+| tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
+| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 7.78 (not met) | 14.26 (not met) | 2.09 | schematic, pump (fb from the divider), CI |
+| dummy node against vctrl, mV | at most 3 (own row) | 1.47 | 1.48 | 1.66 | schematic, pump, CI |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.045 | 0.107 | 0.106 | schematic, pump, CI (fast from a single bench run) |
+| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs, CI |
+| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs, CI |
+| vctrl monitor mid level, V | | 0.5985 | 0.5855 | 0.6185 | schematic, tracking, CI |
+| logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
+| outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
-code, where the first loop took them at one point with a pump code picked from Kvco (2.97 MHz and
-59.8 deg at tt then). With the first-cut varactor Kvco is 56 MHz/V at 0.5 V and 179 MHz/V at 0.7 V at
-tt, so the low end misses. The model's fit takes the transistor benches of the same run for the
-tuning, Kvco, pump and filter, and design values for the track varactor (not in the line yet), the
-monitor levels and the track integrator. The jitter estimate and the model's agreement with the
-transistor loop are not built yet, and the logic flow is not run. The whole `.ci/run` took 38
-minutes on 8 cores; the blocks bench took 24 to 28 minutes of wall time a corner and the loop bench about 45
-(its ten-cycle and settling runs about 13 and 14 minutes of one core each at tt). The rows not met and the parts not built are listed in `signoff/pending`.
+code. With the first-cut varactor Kvco is 56 MHz/V at 0.5 V and 179 MHz/V at 0.7 V at tt, so the low
+end misses; the reworked line on the branch `integ` gives 2.80 and 2.81 MHz and 60.4 and 57.8 deg at
+slow and fast. The model's fit takes the transistor benches of the same run for the tuning, Kvco,
+pump, filter, monitor levels, track integrator, references and feedback edge; only the track gain is
+a stand-in while the line has no track varactor. The jitter estimate is not built and the logic flow
+is not run.
+
+CPU of each bench a corner, one core, from the runs above: blocks: the trim 140 to 560 s and the tuning,
+margin and modes 900 to 1,200 s of wall time with two ngspice runs at once, under a loaded CI machine; loop 2,740 to
+3,080 s of CPU and 2,000 to 2,200 s of wall time (settling run 1,200 to 1,300 s, ten-cycle run 650
+to 780 s); pump 470 to 610 s; refs and tracking under a minute each; logic about 3.5 minutes of wall
+time with no corners. The last green clean-clone run of `.ci/run` (19e4b5d) took 38 minutes on 8
+cores; with the heavier pump bench and the pump fault, which reruns the blocks bench at every corner,
+a run now takes about an hour. The rows not met and the parts not built are listed in
+`signoff/pending`.
 
 ## Blocks
 

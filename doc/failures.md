@@ -708,6 +708,14 @@ vtrack set by the fitted tuning, and the drift runs at the same rate for 150 us 
 and never locked (model cold start, fast). The single-device varactor gives 25 MHz/V at 0.5 V at fast,
 so the loop acquires slowly from the rail. Fix in the controller (see "Controller"): the last code
 gets one more trial when both read beyond 0.2 V; the fast cold start now locks at 12.00 us.
+
+**Reference runs missing a cell under sign-off.** The blocks bench's new reference, monitor and
+integrator runs for the fit passed when run by hand, where every netlist in build/cells is included,
+but in a clean-clone CI run all three corners stopped with "unknown subckt" on the track integrator,
+because signoff includes only the cells a bench lists and the blocks bench did not list it. Fix: the
+blocks bench lists track_integrator. A bench run by hand now proves less than one run by
+`signoff sim`, so a new deck is tried through signoff before it is merged.
+
 ## Tracking and references
 
 **The track varactor moves the line the other way.** The controller and the model were built for a
