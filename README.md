@@ -35,10 +35,10 @@ not met or not built stands in `signoff/pending`, which CI prints.
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit 7c5a561, stopped after its blocks,
-pump, refs, tracking and logic benches had printed (its blocks bench then failed in the fit's new
-reference runs, see `doc/failures.md`, so its model rows are missing); the other runs are single
-bench runs of the same code, named in the last column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit ca978fd with an empty HOME, read when
+its blocks, pump, refs, tracking and logic benches had printed and its loop bench was still running
+(so its verdict is not known here); the other runs are single bench runs of the same code, named in
+the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -52,10 +52,10 @@ bench runs of the same code, named in the last column.
 | peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks, CI |
 | fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks, CI |
 | reference spur at pump code 3, dBc | at most -42 | -108.6 | -109.0 | -103.7 | schematic, blocks (spur deck), CI |
-| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks, clean-clone run of 19e4b5d (pump current and Kvco unchanged since) |
-| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, as above |
-| cold start to lock, us | at most 15 | 11.76 | 13.57 | 10.59 | model, fitted parameter sets with measured references (`make model-refit`) |
-| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.411 | 0.484 | model, as above |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks, CI |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
+| cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
+| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.361 | 0.433 | 0.480 | model, blocks, CI |
 | lock phase error, last 10 cycles, ps | at most 10 | 2.86 | 8.11 | 0.62 | schematic, loop (settling run); tt before the pump rework, slow and fast on this pump |
 | model's step response against the transistor loop's, % of the step | at most 20 | 6.57 | 13.08 | 8.36 | model and schematic, loop, runs as above |
 | cycles per reference cycle | 31.99 to 32.01 | 32.0047 | 32.0069 | 32.0025 | schematic, loop (ten-cycle run), runs as above |
@@ -66,7 +66,7 @@ bench runs of the same code, named in the last column.
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
 | pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 7.78 (not met) | 14.26 (not met) | 2.09 | schematic, pump (fb from the divider), CI |
 | dummy node against vctrl, mV | at most 3 (own row) | 1.47 | 1.48 | 1.66 | schematic, pump, CI |
-| charge from one pump enable step, fC | at most 5 (own row) | 0.045 | 0.107 | 0.106 | schematic, pump, CI (fast from a single bench run) |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.045 | 0.107 | 0.106 | schematic, pump, CI |
 | pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs, CI |
 | tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs, CI |
 | vctrl monitor mid level, V | | 0.5985 | 0.5855 | 0.6185 | schematic, tracking, CI |
