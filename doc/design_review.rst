@@ -187,7 +187,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - serious
      - Every ngspice run gets a folder of its own (``benches/ngspice.py``).
      - Two clean-clone runs of ``.ci/run``
-     - partly (one green clean-clone run of 38 minutes; an earlier one, before the last controller change, ended in SIGNOFF FAIL on stale pending rows only)
+     - partly (a green clean-clone run of 38 minutes on 19e4b5d; a later one on 7c5a561 was stopped when its blocks bench failed on a missing cell, and the one on ca978fd had not finished when these notes were written)
    * - L9
      - Enabling or disabling the pump dumped about 0.2 pC onto vctrl, so the ten-cycle transistor
        run never started in lock.
