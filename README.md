@@ -36,9 +36,9 @@ not met or not built stands in `signoff/pending`, which CI prints.
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
 passives). "CI" is the clean-clone run of `.ci/run` on commit ca978fd with an empty HOME, read when
-its blocks, pump, refs, tracking and logic benches had printed and its loop bench was still running
-(so its verdict is not known here); the other runs are single bench runs of the same code, named in
-the last column.
+its spec check had ended (OPEN, 36 of 44 items passed, every failing row on the pending list) and its
+faults were still running, so its last line is not known here; the other runs are named in the last
+column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -56,11 +56,11 @@ the last column.
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
 | cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
 | lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.361 | 0.433 | 0.480 | model, blocks, CI |
-| lock phase error, last 10 cycles, ps | at most 10 | 3.89 | 8.11 | 0.62 | schematic, loop (settling run); tt from CI, slow and fast from single bench runs of this pump |
-| model's step response against the transistor loop's, % of the step | at most 20 | 2.78 | 13.08 | 8.36 | model and schematic, loop, runs as above |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0050 | 32.0069 | 32.0025 | schematic, loop (ten-cycle run), runs as above |
-| correction ratio | 0.5 to 1.5 | 1.59 (not met) | 2.57 (not met) | 0.66 | schematic, loop (ten-cycle run), runs as above |
-| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), runs as above |
+| lock phase error, last 10 cycles, ps | at most 10 | 3.89 | 8.11 | 0.62 | schematic, loop (settling run), CI |
+| model's step response against the transistor loop's, % of the step | at most 20 | 2.78 | 13.08 | 8.36 | model and schematic, loop, CI |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0050 | 32.0069 | 32.0025 | schematic, loop (ten-cycle run), CI |
+| correction ratio | 0.5 to 1.5 | 1.59 (not met) | 2.57 (not met) | 0.66 | schematic, loop (ten-cycle run), CI |
+| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), CI |
 | IP power, mW | at most 35 (stretch 25) | 23.8 | | | schematic, loop (ten-cycle run), CI |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
