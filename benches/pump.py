@@ -21,7 +21,8 @@ VCTRL_POINTS = (0.4, 0.6, 0.8)
 REF_EDGE = 30e-12
 CLOCK_EDGE = 46e-12
 SOURCE_OHMS = 50
-REF_WIRE = 10e-15
+REF_WIRE = 15e-15
+REF_PIN_WIRE = 3e-15
 FB_WIRE = 3e-15
 STEP = 1e-12
 MAX_STEP = 25e-12
@@ -264,6 +265,19 @@ def edge_source(name, node, edges, ramp, level="{vdd}"):
             f"R{name} {name}_src {node} {SOURCE_OHMS}"]
 
 
+def receiver_lines(edges, supply="VDD"):
+    """The reference from the bench's source over the long run into the receiver beside the detector,
+    and the controller's two clock stages on the receiver's clock output."""
+    return [*edge_source("ref", "ref_in", edges, REF_EDGE),
+            f"Cref_wire ref_in 0 {REF_WIRE:.3g}",
+            f"Xreceiver ref_in ref clk {supply} 0 ref_receiver",
+            f"Cref_pin ref 0 {REF_PIN_WIRE:.3g}",
+            "Xclock1 clk clk2 clk2b VDD 0 tspc_divider",
+            "Cwclk2 clk2 0 2f",
+            "Xclock2 clk2 clk4 clk4b VDD 0 tspc_divider",
+            "Cwclk4 clk4 0 5f"]
+
+
 def divider_lines(fbs, delay):
     """The divider's last two stages, clocked at 1 GHz so that fb rises DELAY after each group of four
     clock edges, which is placed at the fb time asked for."""
@@ -336,63 +350,85 @@ def checked_run(text, name, folder):
     return log
 
 
-def divider_delay(folder):
-    """Time from the first of four clock edges to fb's rise, from a short run of the detector's
-    inputs alone with every error zero."""
+def input_delays(folder):
+    """Delays into the detector's pins, from a short run of its inputs alone with every error zero:
+    the divider's from the first of four clock edges to fb, and the receiver's from the source's
+    edge to ref. Also the receiver's supply power."""
     plan = [0.0] * SETTLE_CYCLES
     refs = [ref_time(k) for k in range(len(plan))]
     vdd = ngspice.corner()["vdd"]
+    stop = ref_time(len(plan) - 1) + PERIOD
     text = "\n".join([
-        "* divider delay into the detector",
+        "* delays into the detector",
         *ngspice.header_lines(),
         "Vdd VDD 0 {vdd}",
-        *edge_source("ref", "ref", refs, REF_EDGE),
-        f"Cref_wire ref 0 {REF_WIRE:.3g}",
+        "Vreceiver receiver_supply 0 {vdd}",
+        *receiver_lines(refs, supply="receiver_supply"),
         *divider_lines(refs, 0.0),
         "Xpfd ref fb up upb dn dnb VDD 0 pfd",
         f".ic v(xpfd.qbu)={vdd:.4g} v(xpfd.qbd)={vdd:.4g}",
         divider_start(vdd),
         ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
-        ".save v(fb)",
+        ".save v(ref) v(fb) i(Vreceiver)",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3e} {ref_time(len(plan) - 1) + PERIOD:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata delay.txt v(fb)",
+        f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        "wrdata delay.txt v(ref) v(fb) i(Vreceiver)",
         "quit",
         ".endc",
         ".end",
         "",
     ])
-    checked_run(text, "divider_delay", folder)
-    t, waves = ngspice.read_table(ngspice.rundir(folder, "divider_delay") / "delay.txt", ["fb"])
-    if waves["fb"][0] > 0.1 * vdd:
-        raise ngspice.SimulationError(f"divider_delay: fb starts at {waves['fb'][0]:.3f} V")
-    delay = group_delay(rising_crossings(t, waves["fb"], vdd / 2), refs[2:])
-    if not delay < PERIOD / 4:
-        raise MeasurementError(f"fb rises {delay * 1e12:.0f} ps into its clock group, not on the first edge")
-    return delay
+    checked_run(text, "input_delays", folder)
+    t, waves = ngspice.read_table(ngspice.rundir(folder, "input_delays") / "delay.txt", ["ref", "fb", "supply"])
+    for name in ("ref", "fb"):
+        if waves[name][0] > 0.1 * vdd:
+            raise ngspice.SimulationError(f"input_delays: {name} starts at {waves[name][0]:.3f} V")
+    divider = group_delay(rising_crossings(t, waves["fb"], vdd / 2), refs[2:])
+    if not divider < PERIOD / 4:
+        raise MeasurementError(f"fb rises {divider * 1e12:.0f} ps into its clock group, not on the first edge")
+    reference = group_delay(rising_crossings(t, waves["ref"], vdd / 2), refs[2:])
+    if not reference < PERIOD / 4:
+        raise MeasurementError(f"ref reaches the detector {reference * 1e12:.0f} ps after the source's edge")
+
+    power = supply_power(t, waves["supply"], vdd, refs[2] - PERIOD / 2, refs[-1] + PERIOD / 2)
+    return dict(divider=divider, reference=reference, receiver_power=power)
 
 
-def group_delay(fb_edges, groups):
-    """fb's delay after the start of each clock group, the same for the last groups within 1 ps."""
-    fb_edges = np.asarray(fb_edges, dtype=float)
+def supply_power(t, current, vdd, start, stop):
+    """Mean power that a supply delivers over [start, stop], from ngspice's current through its source,
+    which is negative while the source delivers."""
+    power = -vdd * window_charge(t, current, start, stop) / (stop - start)
+    if not power > 0:
+        raise MeasurementError(f"the supply takes {-power * 1e6:.3g} uW in, so its current is the wrong way round")
+    return power
+
+
+def fb_times(plan, reference_delay):
+    """fb's time at the detector for each cycle: the reference's own time there plus the error asked for."""
+    return [ref_time(k) + reference_delay + error for k, error in enumerate(plan)]
+
+
+def group_delay(edges, groups):
+    """Delay of the one rising edge after the start of each group, the same for every group within 1 ps."""
+    edges = np.asarray(edges, dtype=float)
     delays = []
     for start in groups:
-        after = fb_edges[(fb_edges >= start) & (fb_edges < start + PERIOD)]
+        after = edges[(edges >= start) & (edges < start + PERIOD)]
         if after.size != 1:
-            raise MeasurementError(f"{after.size} fb rises in the group at {start:.4g} s")
+            raise MeasurementError(f"{after.size} rises in the group at {start:.4g} s")
         delays.append(after[0] - start)
     if np.ptp(delays) > 1e-12:
-        raise MeasurementError(f"fb delay moves from {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps")
+        raise MeasurementError(f"delay moves from {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps")
     return float(np.mean(delays))
 
 
-def deck(vctrl, delay, plan=None, parts=None):
+def deck(vctrl, delays, plan=None, parts=None):
     if plan is None:
         plan, parts = schedule()
     refs = [ref_time(k) for k in range(len(plan))]
-    fbs = [ref_time(k) + error for k, error in enumerate(plan)]
-    stop = ref_time(len(plan) - 1) + PERIOD / 2
+    fbs = fb_times(plan, delays["reference"])
+    stop = ref_time(len(plan) - 1) + delays["reference"] + 0.6 * PERIOD
 
     # enable falls and rises a quarter period after the edge before each part
     if "off" in parts:
@@ -413,9 +449,8 @@ def deck(vctrl, delay, plan=None, parts=None):
         f"Vcode1 code1 0 {level[1]}",
         f"Vcode0 code0 0 {level[0]}",
         enable,
-        *edge_source("ref", "ref", refs, REF_EDGE),
-        f"Cref_wire ref 0 {REF_WIRE:.3g}",
-        *divider_lines(fbs, delay),
+        *receiver_lines(refs),
+        *divider_lines(fbs, delays["divider"]),
         "Xpfd ref fb up upb dn dnb VDD 0 pfd",
         "Vicp icp_ref icp_in 0",
         "Xcp up upb dn dnb vctrl code2 code1 code0 icp_in enable VDD 0 charge_pump",
@@ -438,14 +473,16 @@ def deck(vctrl, delay, plan=None, parts=None):
 
 # Analysis of one run
 
-def analyse(t, waves, vctrl, vdd):
+def analyse(t, waves, vctrl, vdd, delays):
     plan, parts = schedule()
     level = vdd / 2
-    nominal = [ref_time(k) for k in range(len(plan))]
+    nominal = [ref_time(k) + delays["reference"] for k in range(len(plan))]
     errors = paired_errors(rising_crossings(t, waves["ref"], level),
                            rising_crossings(t, waves["fb"], level), nominal)
     check_placement(errors, plan)
-    fb_edge = float(np.mean(rise_times(t, waves["fb"], 0.1 * vdd, 0.9 * vdd, after=nominal[SETTLE_CYCLES] - PERIOD / 2)))
+    after = nominal[SETTLE_CYCLES] - PERIOD / 2
+    fb_edge = float(np.mean(rise_times(t, waves["fb"], 0.1 * vdd, 0.9 * vdd, after=after)))
+    ref_edge = float(np.mean(rise_times(t, waves["ref"], 0.1 * vdd, 0.9 * vdd, after=after)))
 
     # charge into the held vctrl per cycle, window centred on the reference edge
     charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2)
@@ -489,7 +526,7 @@ def analyse(t, waves, vctrl, vdd):
     first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
     off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
     on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
-    return dict(offset=offset, icp=slope, fb_edge=fb_edge, wide_icp=wide, overlap=overlap, dummy=dummy,
+    return dict(offset=offset, icp=slope, fb_edge=fb_edge, ref_edge=ref_edge, wide_icp=wide, overlap=overlap, dummy=dummy,
                 icp_ref=float(np.mean(waves["iref"])),
                 off_charge=off_charge, on_charge=on_charge, errors=errors, charge=charge)
 
@@ -507,22 +544,23 @@ def check_placement(errors, plan):
                                f"{plan[worst] * 1e12:+.2f} ps")
 
 
-def run_point(vctrl, delay, folder):
+def run_point(vctrl, delays, folder):
     name = f"pump_{int(round(vctrl * 1000))}mv"
-    checked_run(deck(vctrl, delay), name, folder)
+    checked_run(deck(vctrl, delays), name, folder)
     columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
     t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     vdd = ngspice.corner()["vdd"]
     check_start(waves, vctrl, vdd)
-    return analyse(t, waves, vctrl, vdd)
+    return analyse(t, waves, vctrl, vdd, delays)
 
 
 def check_start(waves, vctrl, vdd):
-    """The run must start idle: detector outputs low and the dummy at vctrl."""
+    """The run must start idle: detector inputs and outputs low and the dummy at vctrl."""
     if waves["up"][0] > 0.1 * vdd or waves["dn"][0] > 0.1 * vdd:
         raise ngspice.SimulationError(f"detector starts with up {waves['up'][0]:.3f} V, dn {waves['dn'][0]:.3f} V")
-    if waves["fb"][0] > 0.1 * vdd:
-        raise ngspice.SimulationError(f"divider starts with fb at {waves['fb'][0]:.3f} V")
+    for name in ("ref", "fb"):
+        if waves[name][0] > 0.1 * vdd:
+            raise ngspice.SimulationError(f"{name} starts at {waves[name][0]:.3f} V")
     if abs(waves["dummy"][0] - vctrl) > 0.02:
         raise ngspice.SimulationError(f"dummy starts at {waves['dummy'][0]:.4f} V against vctrl {vctrl} V")
 
@@ -568,16 +606,16 @@ def static_currents(folder):
     return currents
 
 
-def sweep(vctrl, delay, folder):
+def sweep(vctrl, delays, folder):
     """Charge per cycle at every error of the sweep, from the last two cycles of each step."""
     plan, parts = sweep_schedule()
     name = f"sweep_{int(round(vctrl * 1000))}mv"
-    checked_run(deck(vctrl, delay, plan, parts), name, folder)
+    checked_run(deck(vctrl, delays, plan, parts), name, folder)
     columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
     t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
     vdd = ngspice.corner()["vdd"]
     check_start(waves, vctrl, vdd)
-    nominal = [ref_time(k) for k in range(len(plan))]
+    nominal = [ref_time(k) + delays["reference"] for k in range(len(plan))]
     errors = paired_errors(rising_crossings(t, waves["ref"], vdd / 2), rising_crossings(t, waves["fb"], vdd / 2), nominal)
     check_placement(errors, plan)
     charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2) for when in nominal])
@@ -592,7 +630,7 @@ def linearity_main(vctrl):
         currents = static_currents(folder)
         up = float(np.interp(vctrl, STATIC_POINTS, currents["up"]))
         down = -float(np.interp(vctrl, STATIC_POINTS, currents["down"]))
-        errors, charges = sweep(vctrl, divider_delay(folder), folder)
+        errors, charges = sweep(vctrl, input_delays(folder), folder)
         swept, ratios = linearity(errors, charges, up, down)
     except (ngspice.SimulationError, MeasurementError) as exc:
         raise SystemExit(f"pump linearity: {exc}")
@@ -617,20 +655,23 @@ def linearity_main(vctrl):
 def main():
     folder = ngspice.workdir("pump")
     try:
-        delay = divider_delay(folder)
+        delays = input_delays(folder)
         with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, delay, folder), VCTRL_POINTS)))
+            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, delays, folder), VCTRL_POINTS)))
     except (ngspice.SimulationError, MeasurementError) as exc:
         raise SystemExit(f"pump: {exc}")
 
     for vctrl, result in results.items():
-        note(f"vctrl {vctrl:.1f} V: fb edge {result['fb_edge'] * 1e12:.1f} ps, offset {result['offset'] * 1e12:+.2f} ps, "
+        note(f"vctrl {vctrl:.1f} V: ref edge {result['ref_edge'] * 1e12:.1f} ps, fb edge {result['fb_edge'] * 1e12:.1f} ps, offset {result['offset'] * 1e12:+.2f} ps, "
              f"dummy {result['dummy'] * 1e3:.2f} mV, charge slope {result['icp'] * 1e6:.1f} uA near zero "
              f"and {result['wide_icp'] * 1e6:.1f} uA over +-80 ps, overlap {result['overlap'] * 1e12:.0f} ps, "
              f"enable off {result['off_charge'] * 1e15:+.2f} fC, on {result['on_charge'] * 1e15:+.2f} fC")
     figure("offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
     figure("dummy_mv", max(r["dummy"] for r in results.values()) * 1e3)
     figure("fb_edge_ps", max(r["fb_edge"] for r in results.values()) * 1e12)
+    figure("ref_edge_ps", max(r["ref_edge"] for r in results.values()) * 1e12)
+    figure("receiver_delay_ps", delays["reference"] * 1e12)
+    figure("receiver_uw", delays["receiver_power"] * 1e6)
     figure("overlap_ps", max(r["overlap"] for r in results.values()) * 1e12)
     figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
 

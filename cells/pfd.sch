@@ -252,3 +252,9 @@ C {lab_pin.sym} 2000 1200 2 0 {name=l158 lab=fbx}
 C {lab_pin.sym} 2040 1230 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 2040 1200 0 0 {name=l160 lab=VSS}
 T {2u, sharp edge into the core} 1960 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1400 0 0 {name=MNfbload l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.238p ad=0.238p ps=2.08u pd=2.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 1370 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 180 1400 2 0 {name=l162 lab=fbx}
+C {lab_pin.sym} 220 1430 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 220 1400 0 0 {name=l164 lab=VSS}
+T {0.7u of gate on fbx keeps fb's path 3 ps behind ref's at tt (4.5 at slow, 2.3 at fast), which cancels the rest of the detector and pump: with both paths equal, fb had to come 2 to 5 ps late} 140 1445 0 0 0.2 0.2 {}
