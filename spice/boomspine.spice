@@ -22,9 +22,20 @@ Xtap3 p11 n11 lane3_p lane3_n ibuf3 VDD VSS tap_buffer
 Xfbdiv p8 n8 idiv fb VDD VSS feedback_divider
 Xampdet p8 n8 amp_ok VDD VSS amplitude_detector
 
-* loop
+* reference: the long run from the pad to the receiver beside the detector, so that ref reaches
+* the detector on the same edge as fb
 Cwref ref_in VSS 15f
-Xpfd ref_in fb up upb dn dnb VDD VSS pfd
+Xrefrx ref_in ref refclk VDD VSS ref_receiver
+Cwrefpin ref VSS 3f
+
+* controller clock, ref/4, and 50 um to the controller's clock input
+Xclkdiv1 refclk ref2 ref2b VDD VSS tspc_divider
+Cwref2 ref2 VSS 2f
+Xclkdiv2 ref2 clk clkb VDD VSS tspc_divider
+Cwclk clk VSS 5f
+
+* loop
+Xpfd ref fb up upb dn dnb VDD VSS pfd
 Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
 Xfilter vctrl VSS loop_filter
 Xmonitor vctrl precharge iref low track_low mid track_high high VDD VSS vctrl_monitor

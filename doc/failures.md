@@ -449,6 +449,34 @@ the +3.6 ps that the detector was balanced for. A fix needs both inputs to arriv
 of the same corner (a reference receiver built like the divider's output) and the detector rebalanced
 for equal edges, or an input stage whose decision does not depend on the slope.
 
+**The reference reaches the detector through a receiver, and the detector carries a trim.** Both
+detector pins are now driven the same way. The reference enters a receiver beside the detector whose
+output half is a copy of the divider's last TSPC stage: a 2u/2u NMOS stack, clocked by an inverter
+loaded like a TSPC clock input, pulls a node with the TSPC's keepers and gate loads low, and the TSPC's
+1.5u/3u inverter drives the ref pin through 3 fF, as the divider drives fb. The edges at the pins are
+49.1 and 47.5 ps at tt, 66.7 and 64.9 ps at slow and 37.0 and 35.2 ps at fast (ref and fb, 10 to
+90 %), and the input stages of the two channels then differ by less than 0.2 ps (pump bench). With
+equal edges the detector and pump needed fb 2.3 to 5.2 ps late (+2.29 and +3.22 ps at vctrl 0.4 and
+0.6 V at tt, +2.57 and +5.17 ps at slow), because the old balance rested on fb's slower edge, which
+had made its input stage 3.6 ps slower than ref's at every corner. A 0.7u NMOS gate on fbx, between
+fb's two input inverters, now holds fb's path 3.1 ps behind ref's at tt (4.5 at slow, 2.3 at fast).
+The offset is -0.93 to +0.71 ps at tt, -1.91 to +1.60 ps at slow and +0.71 to +1.48 ps at fast over
+vctrl 0.4 to 0.8 V (pump bench, fb from the divider's last two stages).
+
+Note that the loop now aligns fb with the reference at the detector, which lags the ref_in pin by the
+receiver's delay: 154.5 ps at tt, 213.0 ps at slow and 116.6 ps at fast (pump bench). The lane clocks
+therefore sit that much later against the ref_in pin, and the delay moves by about 100 ps over the
+corners. No row of the specification holds the lane clock's phase against the reference pin, and
+pump_offset is taken at the detector's pins.
+
+**The receiver's delay alternated between cycles.** In the first receiver the controller's first
+clock stage hung on the inverter that drives the copied TSPC stack, and the ref delay alternated
+between 156.3 and 163.0 ps at tt (215.7 and 224.3 ps at slow), because a TSPC clock input loads
+differently in its two states and these alternate at ref/2. With the clock stage moved to its own
+inverter on the same input node it still alternated by 0.2 to 0.3 ps. Fix: the clock stages have a
+buffer of their own (1u/0.5u then 2u/1u) from the receiver's input, and the stack's driver sees fixed
+MOS gate loads in place of the TSPC clock input. Every cycle's delay now agrees within 0.001 ps.
+
 ## References and detector
 
 **Bandgap amplifier latched.** Its tail, mirrored from the core, held a 330 uA state. Fix: the tail
