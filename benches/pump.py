@@ -404,6 +404,15 @@ def supply_power(t, current, vdd, start, stop):
     return power
 
 
+def run_stop(cycles, reference_delay):
+    """End of a run of CYCLES, past the charge window of the last reference edge at the detector.
+
+    The window ends half a period after that edge, so the run goes on a tenth of a period more,
+    which also covers the stop time's rounding in the deck.
+    """
+    return ref_time(cycles - 1) + reference_delay + 0.6 * PERIOD
+
+
 def fb_times(plan, reference_delay):
     """fb's time at the detector for each cycle: the reference's own time there plus the error asked for."""
     return [ref_time(k) + reference_delay + error for k, error in enumerate(plan)]
@@ -428,7 +437,7 @@ def deck(vctrl, delays, plan=None, parts=None):
         plan, parts = schedule()
     refs = [ref_time(k) for k in range(len(plan))]
     fbs = fb_times(plan, delays["reference"])
-    stop = ref_time(len(plan) - 1) + delays["reference"] + 0.6 * PERIOD
+    stop = run_stop(len(plan), delays["reference"])
 
     # enable falls and rises a quarter period after the edge before each part
     if "off" in parts:

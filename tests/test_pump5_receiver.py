@@ -108,3 +108,23 @@ def test_idle_start_passes():
 def test_a_start_away_from_idle_fails(node, value):
     with pytest.raises(pump.ngspice.SimulationError):
         pump.check_start(start_waves(**{node: value}), 0.6, 1.2)
+
+
+# the run covers the last cycle's charge window
+
+@pytest.mark.parametrize("delay", [0.0, 116.6 * PS, 154.5 * PS, 213.0 * PS])
+def test_run_covers_the_last_window(delay):
+    cycles = 49
+    stop = float(f"{pump.run_stop(cycles, delay):.6e}")
+    last = pump.ref_time(cycles - 1) + delay
+    t = np.linspace(0, stop, 20001)
+    pump.window_charge(t, np.ones(t.size), last - pump.PERIOD / 2, last + pump.PERIOD / 2)
+
+
+def test_a_run_that_stops_at_the_window_end_fails():
+    # the stop that lost two runs: half a period after the last edge, rounded to six digits
+    last = pump.ref_time(48) + 154.5317 * PS
+    stop = float(f"{last + pump.PERIOD / 2:.6e}")
+    t = np.linspace(0, stop, 20001)
+    with pytest.raises(MeasurementError):
+        pump.window_charge(t, np.ones(t.size), last - pump.PERIOD / 2, last + pump.PERIOD / 2)
