@@ -14,6 +14,7 @@ import numpy as np
 import measure
 import ngspice
 import osc
+import pump
 
 FREF = 250e6
 NDIV = 32
@@ -422,24 +423,25 @@ def loop():
         raise failures[0]
 
 
-def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=SETTLE_TIME):
+def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
     integrator on the fitted tuning line and the divider as a clock of the fitted rise time.
 
     NODESET holds node voltages under this deck's names. With MOVED set, the reference edges from
-    that one on come STEP_SIZE early, a phase step for the model comparison.
+    that one on come STEP_SIZE early, a phase step for the model comparison. DELAY is the reference
+    receiver's, by which every edge at the ref_in pin comes early so that the detector sees it on time.
     """
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
     phase0 = NDIV * 0.25 - TARGET * first_fb
     if moved is None:
-        reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12:.6e} 30p 30p "
+        reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12 - delay:.6e} 30p 30p "
                      f"{0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})", "Rref ref_src ref_in 50"]
     else:
         edges = [first_fb - PRESET_ERROR + k / FREF for k in range(int(stop * FREF) + 1)]
         edges = [edge for edge in edges if edge < stop]
         edges = [edge - STEP_SIZE if k >= moved else edge for k, edge in enumerate(edges)]
-        reference = continued(reference_source(edges))
+        reference = continued(reference_source([edge - delay for edge in edges]))
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
         *code_sources("tail", 5, tail),
@@ -448,7 +450,16 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=
         "Vprecharge precharge 0 0",
         *reference,
         *REFERENCES,
-        "Xpfd ref_in fb up upb dn dnb VDD 0 pfd",
+
+        # reference receiver and the controller's clock stages, as in the top level
+        "Cwref ref_in 0 15f",
+        "Xrefrx ref_in ref refclk VDD 0 ref_receiver",
+        "Cwrefpin ref 0 3f",
+        "Xclkdiv1 refclk ref2 ref2b VDD 0 tspc_divider",
+        "Cwref2 ref2 0 2f",
+        "Xclkdiv2 ref2 clk clkb VDD 0 tspc_divider",
+        "Cwclk clk 0 5f",
+        "Xpfd ref fb up upb dn dnb VDD 0 pfd",
         "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD 0 charge_pump",
         "Xfilter vctrl 0 loop_filter",
         "Xmonitor vctrl precharge iref low track_low mid track_high high VDD 0 vctrl_monitor",
@@ -464,22 +475,21 @@ def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=
         f"sin(2 * pi * (({TARGET:.6e} * time + v(phase) + {phase0:.6f}) / {NDIV} - 0.25))))",
         "Rdivider fb_src fb 50",
         "Cwire fb 0 3f",
-        "Cwref ref_in 0 15f",
         *[f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())],
 
         ".options method=trap reltol=1e-3",
-        ".save v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
+        ".save v(ref) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         ".control",
         "set num_threads=1",
         f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.3g}",
-        "wrdata wave.dat v(ref_in) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
+        "wrdata wave.dat v(ref) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         "rusage time",
         "quit",
         ".endc",
         ".end",
     ]
     preset = {"vctrl": vctrl, "xfilter.n1": vctrl, "phase": 0.0}
-    return "\n".join(lines) + "\n", ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.n1)", "v(phase)"], preset
+    return "\n".join(lines) + "\n", ["v(ref)", "v(fb)", "v(vctrl)", "v(xfilter.n1)", "v(phase)"], preset
 
 
 def settling_nodes(nodeset):
@@ -499,7 +509,7 @@ def settling_operating_point(vctrl, freq, kvco, rise, tail):
     whole IP's, for .nodeset in the run. Either start is fragile at some corner (plain needs source
     stepping at tt, the whole IP's fails at slow), and the run must never begin from a transient one."""
     for guess in ({}, settling_nodes(operating_point(tail))):
-        deck, _, _ = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=guess)
+        deck, _, _ = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=guess, delay=receiver_delay())
         values = node_voltages(deck, "settling_op")
         if values is not None:
             return {node: value for node, value in values.items() if node not in SETTLING_HELD}
@@ -517,15 +527,16 @@ def settling(vctrl, freq, kvco, rise, tail):
     moved = math.ceil((SETTLE_TIME - first) * FREF)
     stop = first + moved / FREF + STEP_RECORD
     deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail, moved=moved, stop=stop,
-                                          nodeset=settling_operating_point(vctrl, freq, kvco, rise, tail))
+                                          nodeset=settling_operating_point(vctrl, freq, kvco, rise, tail),
+                                          delay=receiver_delay())
     t, v = run_checked(deck, "settling", signals, preset)
     moved_edge = first + moved / FREF - STEP_SIZE
     before = t < moved_edge - 0.5 / FREF
-    errors = measure.phase_error(t[before], v["v(ref_in)"][before], v["v(fb)"][before], vdd / 2)
+    errors = measure.phase_error(t[before], v["v(ref)"][before], v["v(fb)"][before], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    worst = measure.worst_phase_error(t[before], v["v(ref_in)"][before], v["v(fb)"][before], vdd / 2, last=10)
-    return dict(worst=worst, mean=float(np.mean(errors[-10:])), t=t, ref=v["v(ref_in)"], fb=v["v(fb)"],
+    worst = measure.worst_phase_error(t[before], v["v(ref)"][before], v["v(fb)"][before], vdd / 2, last=10)
+    return dict(worst=worst, mean=float(np.mean(errors[-10:])), t=t, ref=v["v(ref)"], fb=v["v(fb)"],
                 first=first, moved=moved_edge, stop=stop)
 
 
@@ -610,11 +621,13 @@ def transistor_cycles(band, preset_run, tail):
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
     plan = reference_plan(steady_feedback(preset_run))
+    delay = receiver_delay()
 
-    save = [f"lane{k}_{s}" for k in range(4) for s in "pn"]
-    t, v = run_top("cycles", band, preset_run["vctrl"], plan["stop"], tail, ref_edges=plan["edges"],
-                   release=plan["release"], save=save)
-    ref, fbv = v["v(ref_in)"], v["v(fb)"]
+    # the detector sees each reference edge one receiver delay after the pin
+    save = [f"lane{k}_{s}" for k in range(4) for s in "pn"] + ["xtop.ref"]
+    t, v = run_top("cycles", band, preset_run["vctrl"], plan["stop"], tail,
+                   ref_edges=[edge - delay for edge in plan["edges"]], release=plan["release"], save=save)
+    ref, fbv = v["v(xtop.ref)"], v["v(fb)"]
     ref_rises = measure.crossings(t, ref, vdd / 2, "rise")
     errors = measure.phase_error(t, ref, fbv, vdd / 2)
     if ref_rises.size != errors.size or ref_rises.size != len(plan["edges"]):
@@ -708,6 +721,16 @@ def once(function):
     wrapper.__name__ = function.__name__
     wrapper.__doc__ = function.__doc__
     return wrapper
+
+
+@once
+def receiver_delay():
+    """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner,
+    from the held bench's short run of the detector's inputs. Reference edges are placed this much
+    early so that they reach the detector where the bench means them to."""
+    delay = pump.input_delays(ngspice.workdir("receiver"))["reference"]
+    note(f"reference receiver delay {delay * 1e12:.1f} ps")
+    return delay
 
 
 @once

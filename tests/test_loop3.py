@@ -89,9 +89,10 @@ def pwl_times(deck):
 
 def test_settling_deck_moves_the_reference_from_one_edge():
     stop = 100 * NS
-    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14, moved=10, stop=stop)
+    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14, moved=10, stop=stop,
+                                         delay=150 * PS)
     edges = pwl_times(deck)
-    grid = 2 * NS - boomspine.PRESET_ERROR + np.arange(edges.size) * 4 * NS
+    grid = 2 * NS - boomspine.PRESET_ERROR - 150 * PS + np.arange(edges.size) * 4 * NS
     np.testing.assert_allclose(edges[:10], grid[:10], rtol=0, atol=1e-3 * PS)
     np.testing.assert_allclose(edges[10:], grid[10:] - boomspine.STEP_SIZE, rtol=0, atol=1e-3 * PS)
     assert edges[-1] <= stop
@@ -102,6 +103,10 @@ def test_settling_deck_moves_the_reference_from_one_edge():
 def test_settling_deck_without_a_step_keeps_the_pulse_reference():
     deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14)
     assert re.search(r"^Vref ref_src 0 pulse\(0 \{vdd\} 1\.925000e-09 30p 30p", deck, re.M)
+    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14, delay=150 * PS)
+    assert re.search(r"^Vref ref_src 0 pulse\(0 \{vdd\} 1\.775000e-09 30p 30p", deck, re.M)
+    assert "Xpfd ref fb up upb dn dnb VDD 0 pfd" in deck
+    assert "Xrefrx ref_in ref refclk VDD 0 ref_receiver" in deck
 
 
 def test_continued_keeps_every_word():
