@@ -54,6 +54,9 @@ SETTLE_STEP = 10e-12
 STEP_SIZE = 60e-12
 STEP_RECORD = 0.6e-6
 PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
+IDLE_HIGH = ["xtop.xpfd.qbu", "xtop.xpfd.qbd", "xtop.xfbdiv.xconv.cn",
+             *[f"xtop.xfbdiv.{outb}" for outb in ("c2gb", "c1gb", "c500mb", "fbb")]]
+IDLE_LOW = [f"xtop.xfbdiv.xtspc{stage}.y" for stage in range(1, 5)]
 HELD_NODES = {"xtop.xfilter.n1"}
 SETTLING_HELD = {"vctrl", "xfilter.n1", "phase"}
 
@@ -129,13 +132,25 @@ def hold_source(vctrl, release=None):
     ]
 
 
+def idle_state():
+    """The chip's idle state before the line starts: detector reset, the converter's second stage
+    parked high by its pull-up, so the first TSPC clock is low, and every TSPC stage holding 0."""
+    vdd = ngspice.corner()["vdd"]
+    return {**{node: vdd for node in IDLE_HIGH}, **{node: 0.0 for node in IDLE_LOW}}
+
+
 def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(), nodeset=None):
     """The whole IP on transistors at the controller's codes, vctrl held by the bench until RELEASE."""
     lines = [f"* {title}"] + ngspice.header_lines() + [ngspice.include(path) for path in SPICE]
-    # Without a full nodeset, start the converter's output low and its input high, as its pull-up parks
-    # them. From mid-rail Newton meets the first TSPC stage as a ring and fails at fast.
-    nodeset = nodeset or {"xtop.xfbdiv.c4g": 0.0, "xtop.xfbdiv.xconv.cn": ngspice.corner()["vdd"]}
+    nodeset = nodeset or {"xtop.xfbdiv.c4g": 0.0}
     lines += [f".nodeset v({node})={value:.6g}" for node, value in sorted(nodeset.items())]
+
+    # The detector's flip-flop nodes and the TSPC stages' y nodes have no DC path while the clocks
+    # stand still, and at fast the converter's pull-up no longer parks its output, so the divider's DC
+    # state hangs on millivolts at the converter's self-biased input. Gmin stepping then folds and the
+    # operating point fails. The operating point is therefore taken from the idle state by .ic, which
+    # ngspice holds only while it solves, and every run checks that it started there.
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(idle_state().items()))]
     lines += [
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
@@ -169,7 +184,8 @@ def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(
         lines.append(f"Ikick{node} xtop.n{node} xtop.p{node} pulse(0 {current * weight:.6g} 10p 1p 1p "
                      f"{osc.KICK_WIDTH - 1e-12:.3g} 1)")
 
-    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", *PRESET_NODES.values(), "xtop.up", "xtop.dn", *save]
+    signals = ["ref_in", "fb", "xtop.p8", "xtop.n8", *PRESET_NODES.values(), "xtop.up", "xtop.dn", *IDLE_HIGH,
+               *IDLE_LOW, *save]
     lines += [
         ".options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5",
         ".save " + " ".join(f"v({s})" for s in signals) + " i(Vdd)",
@@ -221,6 +237,7 @@ def run_top(name, band, vctrl, tstop, tail, **kwargs):
     deck, signals = top_deck(name, band, vctrl, tstop, tail, nodeset=operating_point(tail), **kwargs)
     preset = {node: vctrl for node in PRESET_NODES.values()}
     preset["vtrack"] = VTRACK_PRESET
+    preset.update(idle_state())
     return run_checked(deck, name, signals, preset)
 
 
@@ -246,6 +263,11 @@ def _operating_point(tail):
     values = node_voltages(deck, name)
     if values is None:
         raise ngspice.SimulationError(f"{name}: no operating point at vctrl {VCTRL_MID} V")
+    preset = {"vctrl": VCTRL_MID, "xtop.xfilter.n1": VCTRL_MID, "vtrack": VTRACK_PRESET, **idle_state()}
+    missing = [node for node in preset if node not in values]
+    if missing:
+        raise ngspice.SimulationError(f"{name}: no voltage for " + ", ".join(missing))
+    check_start(name, {node: values[node] for node in preset}, preset)
     values = {node: value for node, value in values.items() if node.startswith("xtop.") and node not in HELD_NODES}
     if len(values) < 100:
         raise ngspice.SimulationError(f"{name}: {len(values)} node voltages printed")
@@ -254,18 +276,20 @@ def _operating_point(tail):
 
 
 def node_voltages(deck, name):
-    """Node voltages from an operating point of DECK, or None when ngspice needed a transient one."""
+    """Node voltages from an operating point of DECK, or None when ngspice needed a transient one.
+
+    The point is the first of a transient one step long, because ngspice holds .ic nodes only in the
+    operating point that starts a transient.
+    """
     deck = re.sub(r"^\.save .*\n", "", deck[:deck.index(".control")], flags=re.M) + "\n".join(
-        [".control", "set num_threads=1", "op", "print all", "quit", ".endc", ".end"]) + "\n"
-    log = ngspice.run(deck, name, ngspice.workdir(name))
+        [".control", "set num_threads=1", f"tran {STEP:.3e} {STEP:.3e}", "set filetype=ascii", "write op.raw",
+         "quit", ".endc", ".end"]) + "\n"
+    folder = ngspice.workdir(name)
+    log = ngspice.run(deck, name, folder)
     if "Transient op" in log:
         return None
-    values = {}
-    for line in log.splitlines():
-        match = re.match(r"^([\w.\[\]]+) = ([-+0-9.eE]+)$", line.strip())
-        if match and "#" not in match.group(1):
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return {node: value for node, value in ngspice.raw_point(ngspice.rundir(folder, name) / "op.raw").items()
+            if "#" not in node}
 
 
 # Open-loop runs, band search and preset

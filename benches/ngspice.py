@@ -132,3 +132,40 @@ def read_table(path, columns):
     if data.shape[1] != 2 * len(columns):
         raise SimulationError(f"{path.name}: {data.shape[1]} columns, expected {2 * len(columns)}")
     return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
+
+
+def raw_point(path, index=0):
+    """Node voltages at point INDEX of an ascii rawfile (ngspice's `write` after `set filetype=ascii`)."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path.name}: no rawfile written")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as exc:
+        raise SimulationError(f"{path.name}: not an ascii rawfile") from exc
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(fields) != 3 for fields in variables):
+        raise SimulationError(f"{path.name}: garbled variable list")
+
+    # each point is its index and the first value on one line, then one value a line
+    numbers = []
+    for line in lines[values_at:]:
+        numbers += line.split()
+    block = count + 1
+    if len(numbers) < block * (index + 1):
+        raise SimulationError(f"{path.name}: no point {index}")
+    point = numbers[block * index:block * (index + 1)]
+    if point[0] != str(index):
+        raise SimulationError(f"{path.name}: point {index} is labelled {point[0]}")
+    try:
+        values = [float(value) for value in point[1:]]
+    except ValueError as exc:
+        raise SimulationError(f"{path.name}: unreadable value in point {index}") from exc
+    found = {}
+    for (_, name, kind), value in zip(variables, values):
+        if kind == "voltage":
+            found[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
+    return found

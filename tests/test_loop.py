@@ -240,7 +240,9 @@ def test_top_deck_holds_vctrl_with_the_pump_on():
     assert "Venable loop_enable 0 {vdd}" in lines
     assert "Vhold hold 0 0.65430" in lines
     assert "Vrelease release 0 dc 1" in lines
-    assert not any(line.startswith(".ic") for line in lines)
+    # the only .ic is the idle state of the detector and divider, held while ngspice solves
+    ic = [line for line in lines if line.startswith(".ic")]
+    assert len(ic) == 1 and "vctrl" not in ic[0] and "xpfd.qbu" in ic[0]
     # the controller's reset pump code, 3
     assert {"Vicp0 icp0 0 {vdd}", "Vicp1 icp1 0 {vdd}", "Vicp2 icp2 0 {0}"} <= set(lines)
     assert {"v(vctrl)", "v(xtop.xfilter.n1)", "v(vtrack)"} <= set(signals)
@@ -268,33 +270,44 @@ def test_settling_deck_first_feedback_edge():
 
 # Operating point for .nodeset
 
-def fake_op_log(count, extra=""):
-    lines = ["vctrl = 5.997389e-01", "xtop.xfilter.n1 = 5.997389e-01", "vdd#branch = -1.75425e-02",
-             "xtop.xbandgap.xq1#collector = 1.0e-01", "fb = 1.200000e+00"]
-    lines += [f"xtop.node{k} = {0.001 * k:.6e}" for k in range(count)]
-    return "\n".join(lines) + "\nNote: Starting dynamic gmin stepping\n" + extra
+def fake_op(monkeypatch, tmp_path, count, log="Note: Dynamic gmin stepping completed\n"):
+    """ngspice replaced by a run that writes an operating point of COUNT inner nodes and the idle state."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(boomspine, "_operating_points", {})
+    values = {"vctrl": 0.5997389, "xtop.xfilter.n1": 0.5997389, "vtrack": 0.6, "fb": 1.2,
+              "n.xtop.xm1.nsg13_lv_nmos#bd": -0.1, **boomspine.idle_state()}
+    values.update({f"xtop.node{k}": 0.001 * k for k in range(count)})
+    names = list(values)
+
+    def run(deck, name, folder):
+        lines = ["Title: * fake", f"No. Variables: {len(names) + 1}", "No. Points: 1", "Variables:",
+                 "\t0\ttime\ttime", *[f"\t{k + 1}\tv({node})\tvoltage" for k, node in enumerate(names)],
+                 "Values:", " 0\t0.0", *[f"\t{values[node]:.9e}" for node in names]]
+        folder = ngspice.rundir(folder, name)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "op.raw").write_text("\n".join(lines) + "\n")
+        return log
+    monkeypatch.setattr(ngspice, "run", run)
 
 
 def test_operating_point_keeps_inner_nodes_only(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(boomspine, "_operating_points", {})
-    monkeypatch.setattr(ngspice, "run", lambda deck, name, folder: fake_op_log(150, "Note: Dynamic gmin stepping completed\n"))
+    fake_op(monkeypatch, tmp_path, 150)
     values = boomspine.operating_point(14)
-    assert len(values) == 150
+    assert len(values) == 150 + len(boomspine.idle_state())
     assert values["xtop.node120"] == pytest.approx(0.12)
-    assert not {"vctrl", "fb", "xtop.xfilter.n1", "vdd#branch", "xtop.xbandgap.xq1#collector"} & set(values)
+    assert not {"vctrl", "fb", "xtop.xfilter.n1", "vtrack", "n.xtop.xm1.nsg13_lv_nmos#bd"} & set(values)
     deck, _ = boomspine.top_deck("open", 12, 0.65, 10 * NS, 14, nodeset=values)
     assert ".nodeset v(xtop.node120)=0.12" in deck.splitlines()
 
 
-@pytest.mark.parametrize("log", [fake_op_log(20), fake_op_log(150, "Warning: Dynamic gmin stepping failed\n"
-                                                                    "Warning: source stepping failed\n"
-                                                                    "Note: Transient op started\n")])
-def test_operating_point_fails_without_a_true_one(monkeypatch, tmp_path, log):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(boomspine, "_operating_points", {})
-    monkeypatch.setattr(ngspice, "run", lambda deck, name, folder: log)
-    with pytest.raises(ngspice.SimulationError):
+@pytest.mark.parametrize("count, log", [(20, "Note: Dynamic gmin stepping completed\n"),
+                                        (150, "Warning: Dynamic gmin stepping failed\n"
+                                              "Warning: source stepping failed\nNote: Transient op started\n")])
+def test_operating_point_fails_without_a_true_one(monkeypatch, tmp_path, count, log):
+    fake_op(monkeypatch, tmp_path, count, log)
+    with pytest.raises(ngspice.SimulationError, match="node voltages printed|no operating point"):
         boomspine.operating_point(14)
 
 
