@@ -663,6 +663,26 @@ the 10 ps run still needs a check against a 5 ps run.
 `.options klu` the whole-IP deck stops on its nodeset ("KLU mode cannot create a new element"), and
 without the nodeset its operating point fails in the bandgap. The loop bench keeps the default solver.
 
+**The whole IP had no operating point at fast with the reworked line.** The loop bench's first deck
+(the whole IP at tail code 4, band 16, vctrl held at 0.6 V) failed dynamic and true gmin stepping and
+source stepping at fast and fell back to a transient operating point, which the bench refuses. With
+the track varactor left out the deck converged, and so it did with the charge pump, the monitor or
+the divider left out instead, while the track varactor's gate resistors alone, with no device in the
+cell, were enough to make it fail. The varactor only tipped a fragile start. Dynamic gmin stepping
+stalled at 2.96e-8 S, and every solution with a shunt of 5e-8 S or more to each node put the divider
+and the detector in another state than the true one: the first TSPC clock at 1.14 V instead of
+0.39 V, every TSPC stage flipped, and the detector's up output at VDD instead of 0.05 V. Cause: at
+fast the converter's pull-up no longer parks its second stage (0.655 V against a self-biased first
+stage at 0.644 V), so the first TSPC clock sits mid-rail and moves by about 0.8 V for each millivolt
+at the converter's input, while the detector's flip-flop nodes and the TSPC stages' y nodes have no
+DC path with the clocks still and are set by leakage, which is least at -40 C. Fix in the bench:
+every whole-IP deck starts from the chip's idle state by .ic (detector reset, the converter's second
+stage at VDD so the first TSPC clock is low, every TSPC stage holding 0). ngspice holds these nodes
+only while it solves the operating point, so the operating point for the nodeset is now the first
+point of a one-step transient, and every run checks the held nodes at its start besides vctrl, the
+filter node and vtrack. The fast deck then converges by dynamic gmin stepping in 15 s. The
+converter's missing park at fast stays open under "Divider chain".
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
