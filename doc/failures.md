@@ -682,6 +682,9 @@ only while it solves the operating point, so the operating point for the nodeset
 point of a one-step transient, and every run checks the held nodes at its start besides vctrl, the
 filter node and vtrack. The fast deck then converges by dynamic gmin stepping in 15 s. The
 converter's missing park at fast stays open under "Divider chain".
+With the first-cut line and the reference receiver the same fast deck was still
+iterating after five minutes, and with the idle start it converged in 14 s, so the idle start serves
+both lines.
 
 ## Controller
 
