@@ -139,10 +139,10 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - Up and down paths of unequal depth left a static offset of 12 to 17 ps that moved with
        vctrl, against 10 ps for the whole lock row.
      - serious
-     - Both detector channels are identical and every output is two stages deep, and the reset is one NOR of the two flip-flop nodes (overlap 125, 173 and 87 ps at tt, slow and fast). With fb from the divider's own last two stages the held bench reads 7.78, 14.26 and 2.09 ps, because the detector's first input inverter is slower on the on-chip fb edge (48, 66 and 36 ps) than on ref's 30 ps; not fixed yet.
+     - Both detector channels are identical and every output is two stages deep, and the reset is one NOR of the two flip-flop nodes (overlap 125, 173 and 87 ps at tt, slow and fast). With fb from the divider's own last two stages the detector's first input inverter was slower on the on-chip fb edge (48, 66 and 36 ps) than on ref's 30 ps bench edge, and the held bench read 7.78, 14.26 and 2.09 ps. A reference receiver beside the detector, a copy of the divider's last TSPC stage, now gives ref the same on-chip edge, and a 0.7u gate load trims fb's path, so the held bench reads 0.93, 1.91 and 1.48 ps.
      - ``pump_offset`` row (bench ``pump``, offsets at vctrl 0.4, 0.6 and 0.8 V, fb from the divider's
-       last two stages, every corner)
-     - yes (row unmet at tt and slow, listed in ``signoff/pending``)
+       last two stages, ref through the receiver, every corner); planted fault ``pfd_dn_path_short``
+     - yes
    * - L3
      - The settling run stopped at 600 ns against R1 C1 of 290 ns, so it could not show a settled
        loop.
@@ -161,7 +161,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - With the tail current in four segments the pairs ran at gm/Id of 9.1 at 0.8 of the trimmed
        current at slow, against 11.7.
      - serious
-     - 56/0.13 um pairs in the four gain segments, tuning slices with no pair at the outer positions and a 1:4.5 tail mirror, with the line solved again, built in the resonator rework on branch ``integ`` (gm/Id 11.25 at slow, short of 11.7, because the track varactor's loss takes the mirror's headroom). Not in the loop yet.
+     - 56/0.13 um pairs in the four gain segments, tuning slices with no pair at the outer positions and a 1:4.75 tail mirror, with the line solved again, built in the resonator rework on branch ``integ`` (gm/Id 11.15 at slow, short of 11.7; a 72 um pair gives 12.2 but shortens the line and the bank's share, so the slow top frequency would fall below 8.15 GHz). Not in the loop yet.
      - ``start_margin`` at slow; ``gm_id`` printed by the blocks bench
      - not yet (resonator rework not in the loop)
    * - L6
@@ -177,7 +177,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - Kvco changed about eight times between 0.45 and 0.75 V of vctrl, and the bench picked the
        pump code from a Kvco the chip cannot measure.
      - serious
-     - A main varactor split into five staggered pieces, built in the resonator rework on branch ``integ`` (Kvco 111 to 128 MHz/V over 0.5 to 0.7 V at tt before the last track varactor change, 94 to 116 MHz/V at fast; bandwidth 2.81 MHz and margin 57.8 deg at fast). Not in the loop yet, so the loop rows still see the single-device varactor. The pump code is the controller's reset code 3 in every bench.
+     - A main varactor split into five staggered pieces, built in the resonator rework on branch ``integ`` (Kvco over 0.5 to 0.7 V of 113 to 128 MHz/V at tt, 124 to 131 at slow and 104 to 114 at fast, so 0.5 and 0.6 V miss at fast; bandwidth 3.01, 3.08 and 3.10 MHz and margin 59.9, 60.3 and 58.4 deg at tt, slow and fast in the model). Not in the loop yet, so the loop rows still see the single-device varactor. The pump code is the controller's reset code 3 in every bench.
      - ``loop_bandwidth`` and ``phase_margin`` as the worse of vctrl 0.5 and 0.7 V with code 3, every
        corner; Kvco at 0.4 to 0.8 V printed by the blocks bench
      - yes (rows unmet with the single-device varactor, listed in ``signoff/pending``)
@@ -187,7 +187,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - serious
      - Every ngspice run gets a folder of its own (``benches/ngspice.py``).
      - Two clean-clone runs of ``.ci/run``
-     - partly (a green clean-clone run of 38 minutes on 19e4b5d; a later one on 7c5a561 was stopped when its blocks bench failed on a missing cell, and the one on ca978fd had not finished when these notes were written)
+     - partly (green clean-clone runs of 38 minutes on 19e4b5d and of 98 minutes on ca978fd; a run on 7c5a561 was stopped when its blocks bench failed on a missing cell)
    * - L9
      - Enabling or disabling the pump dumped about 0.2 pC onto vctrl, so the ten-cycle transistor
        run never started in lock.
@@ -199,7 +199,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - The loop bench could not run at slow (no fb edge within 16 ns) or at fast (no operating
        point), and a fallback dropped ``.ic`` without a word.
      - serious
-     - Wider converter inverters for the slow corner, a nodeset from one whole-IP operating point a corner, a bench hold source in place of .ic, and a check of every run's starting vctrl, filter node and vtrack; a transient operating point fails the run.
+     - Wider converter inverters for the slow corner, a nodeset from one whole-IP operating point a corner, a bench hold source in place of .ic, and a check of every run's starting vctrl, filter node and vtrack; a transient operating point fails the run. Every whole-IP deck now starts from the chip's idle state by .ic (detector reset, divider parked) while ngspice solves the operating point, because at fast the detector's and the TSPC stages' nodes have no DC path and gmin stepping found another state; the fast deck converges in 14 s.
      - ``lock`` at slow and fast; every run checks its starting values
      - yes
    * - L11
