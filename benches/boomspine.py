@@ -33,7 +33,7 @@ SEARCH_RUN = 6e-9
 SEARCH_WINDOW = 2e-9
 PAIR_RUN = 8e-9
 PAIR_WINDOW = 4e-9
-PRESET_RUN = 19e-9
+PRESET_RUN = 24e-9
 PRESET_WINDOW = 6e-9
 PRESET_SPREAD = 0.04
 PRESET_STEPS = 4
@@ -630,9 +630,13 @@ def drift(errors):
 
 
 def steady_feedback(preset_run):
-    """The preset run's feedback edges, when those from a cycle before SETTLED on keep the line's period."""
+    """The preset run's feedback edges, when those from the anchor on keep the line's period.
+
+    At slow the line's frequency still settles until about 12 ns, so a period that begins before
+    SETTLED can be off by a few picoseconds although the ten-cycle run starts later.
+    """
     fb = np.asarray(preset_run["fb"], dtype=float)
-    settled = fb[fb >= SETTLED - 1 / FREF]
+    settled = fb[fb >= SETTLED]
     periods = np.diff(settled)
     if settled.size < 3 or np.max(np.abs(periods * preset_run["freq"] - NDIV)) > FB_PERIOD_SPREAD:
         raise ngspice.SimulationError("feedback edges not steady in the preset run: periods "

@@ -312,12 +312,15 @@ def test_operating_point_fails_without_a_true_one(monkeypatch, tmp_path, count, 
 
 
 def test_steady_feedback():
-    run = dict(freq=8e9 + 0.2e6, fb=np.array([3.707, 7.7106, 11.7106, 15.7106]) * NS)
+    run = dict(freq=8e9 + 0.2e6, fb=np.array([3.707, 7.7106, 11.7106, 15.7106, 19.7106]) * NS)
     np.testing.assert_allclose(boomspine.steady_feedback(run), run["fb"])
-    run["fb"] = np.array([3.707, 7.7106, 11.7106, 15.7126]) * NS
+    # a short period before the anchor, as at slow while the line settles, is not the run's concern
+    run["fb"] = np.array([1.383, 8.1632, 12.1608, 16.1603, 20.1603]) * NS
+    np.testing.assert_allclose(boomspine.steady_feedback(run), run["fb"])
+    run["fb"] = np.array([3.707, 7.7106, 11.7106, 15.7126, 19.7126]) * NS
     with pytest.raises(ngspice.SimulationError):
         boomspine.steady_feedback(run)
-    run["fb"] = np.array([3.707, 7.7106, 11.7106]) * NS
+    run["fb"] = np.array([3.707, 7.7106, 11.7106, 15.7106]) * NS
     with pytest.raises(ngspice.SimulationError):
         boomspine.steady_feedback(run)
 
