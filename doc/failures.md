@@ -686,6 +686,15 @@ With the first-cut line and the reference receiver the same fast deck was still
 iterating after five minutes, and with the idle start it converged in 14 s, so the idle start serves
 both lines.
 
+**With the idle start the slow preset's first counted period fell in the line's settling.** The
+idle start moves the divider's phase, and at slow the feedback edges came at 8.16, 12.16 and
+16.16 ns, so the period from 8.16 ns, still 2 ps short while the line settles, failed the check of
+steady feedback (3.9980 and 3.9998 ns in the clean-clone run on 8018e57, whose loop bench stopped
+there at slow, so that run's lock rows have no slow value). The reference follows the preset's
+feedback edges up to the anchor, so only the edges from the anchor on need to keep the period. Fix:
+the check takes the edges from the anchor on and needs three of them, and the preset run is 24 ns
+long so that three always fit.
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
