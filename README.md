@@ -8,22 +8,24 @@ line to a 250 MHz reference through a divide-by-32 chain, and a SystemVerilog co
 tail current, searches the band and keeps the loop locked.
 
 ```
- ref_in 250 MHz --> PFD --> charge pump --> loop filter --vctrl--+ (runs along the line)
-                     ^                          vctrl monitor    v
-                     |                         +------------------------- swo ----+
-                     |                         | VDD =+= TM2 line, 16 sections =+= VDD |
-  fb 250 MHz <-- tspc /2 x4 <-- cml_to_cmos <-- cml /2 <-- node 8   8 gain segments  |
-                     |           amplitude detector <-- node 8                      |
-                     |                         +---+-------+-------+-------+--------+
-  clk = ref/4 --> controller --> tail, band, icp   node 5  node 7  node 9  node 11
-                     +--> track_up/dn --> track integrator --> vtrack
-                                                 tap0    tap1    tap2    tap3 --> lanes
+ ref_in 250 MHz --> receiver --+--> PFD --> charge pump --> loop filter --vctrl--+ (runs along the line)
+                               |     ^                        vctrl monitor      v
+                      clk=ref/4|     |                 +------------------------- swo ----+
+                               |     |                 | VDD =+= TM2 line, 16 sections =+= VDD |
+                               |  fb 250 MHz <-- tspc /2 x4 <-- cml_to_cmos <-- cml /2 <-- node 8
+                               |                       |   amplitude detector <-- node 8  |
+                               v                       +---+-------+-------+-------+------+
+                         controller --> tail, band, icp    node 5  node 7  node 9  node 11
+                               +--> track_up/dn --> track integrator --> vtrack
+                                                           tap0    tap1    tap2    tap3 --> lanes
   bandgap --> bias: tail DAC following the line's resistance, pump, buffer, divider and track currents
 ```
 
 The loop holds lock on transistors at all three corners. The detector and pump were
 rebuilt so that enabling the pump dumps no charge, both paths have the same depth and the dummy node
-stays within 2 mV of vctrl, the references give a pump current that holds Icp R1 over corners and a
+stays within 2 mV of vctrl. The reference now enters through a receiver beside the detector, a copy of
+the divider's last stage, so both detector pins see on-chip edges of the same corner and the static
+offset stays under 2 ps. The references give a pump current that holds Icp R1 over corners and a
 tail current that follows the line's resistance, the monitor's levels come from the bandgap, and the
 controller and the behavioural loop model are built. The loop bench compares the model's phase-step
 response with the transistor loop's. The line itself is still the first cut: the rework that
@@ -35,10 +37,12 @@ not met or not built stands in `signoff/pending`, which CI prints.
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit ca978fd with an empty HOME, read when
-its spec check had ended (OPEN, 36 of 44 items passed, every failing row on the pending list) and its
-faults were still running, so its last line is not known here; the other runs are named in the last
-column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit 8018e57 with an empty HOME. Its spec
+check ended in ERROR (33 of 44 items passed): the loop bench stopped at slow on its check of steady
+feedback in the preset run, which the idle start had moved into the line's settling (fixed in
+d159af8, see `doc/failures.md`), so the slow loop figures come from a single bench run named in
+their row. "CI ca978fd" is the green clean-clone run before the reference receiver. Other runs are
+named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -51,22 +55,23 @@ column.
 | start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks, CI |
 | peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks, CI |
 | fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks, CI |
-| reference spur at pump code 3, dBc | at most -42 | -108.6 | -109.0 | -103.7 | schematic, blocks (spur deck), CI |
+| reference spur at pump code 3, dBc | at most -42 | -117.6 | -113.9 | -116.5 | schematic, blocks (spur deck), CI |
 | closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks, CI |
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
 | cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
-| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.361 | 0.433 | 0.480 | model, blocks, CI |
-| lock phase error, last 10 cycles, ps | at most 10 | 3.89 | 8.11 | 0.62 | schematic, loop (settling run), CI |
-| model's step response against the transistor loop's, % of the step | at most 20 | 2.78 | 13.08 | 8.36 | model and schematic, loop, CI |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0050 | 32.0069 | 32.0025 | schematic, loop (ten-cycle run), CI |
-| correction ratio | 0.5 to 1.5 | 1.59 (not met) | 2.57 (not met) | 0.66 | schematic, loop (ten-cycle run), CI |
-| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), CI |
-| IP power, mW | at most 35 (stretch 25) | 23.8 | | | schematic, loop (ten-cycle run), CI |
+| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.421 | 0.477 | model, blocks, CI |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | SLOWLOCK | 3.54 | schematic, loop (settling run), CI; slow SLOWRUN |
+| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | SLOWMODEL | 9.28 | model and schematic, loop, CI; slow SLOWRUN |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | SLOWCYC | 32.0017 | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
+| correction ratio | 0.5 to 1.5 | 0.69 | SLOWCORR | 0.42 (not met) | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
+| tap skew, ps | at most 2 | 0.007 | SLOWSKEW | 0.173 | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
+| IP power, mW | at most 35 (stretch 25) | 23.9 | | | schematic, loop (ten-cycle run), CI |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
-| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 7.78 (not met) | 14.26 (not met) | 2.09 | schematic, pump (fb from the divider), CI |
-| dummy node against vctrl, mV | at most 3 (own row) | 1.47 | 1.48 | 1.66 | schematic, pump, CI |
-| charge from one pump enable step, fC | at most 5 (own row) | 0.045 | 0.107 | 0.106 | schematic, pump, CI |
+| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.93 | 1.91 | 1.48 | schematic, pump (fb from the divider, ref through the receiver), CI |
+| dummy node against vctrl, mV | at most 3 (own row) | 1.53 | 1.49 | 1.69 | schematic, pump, CI |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.043 | 0.167 | 0.029 | schematic, pump, CI |
+| reference receiver delay, ref_in pin to detector, ps | | 154.5 | 213.0 | 116.6 | schematic, pump, CI |
 | pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs, CI |
 | tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs, CI |
 | vctrl monitor mid level, V | | 0.5985 | 0.5855 | 0.6185 | schematic, tracking, CI |
@@ -81,14 +86,14 @@ pump, filter, monitor levels, track integrator, references and feedback edge; on
 a stand-in while the line has no track varactor. The jitter estimate is not built and the logic flow
 is not run.
 
-CPU of each bench a corner, one core, from the runs above: blocks: the trim 140 to 560 s and the tuning,
-margin and modes 900 to 1,200 s of wall time with two ngspice runs at once, under a loaded CI machine; loop 2,740 to
-3,080 s of CPU and 2,000 to 2,200 s of wall time (settling run 1,200 to 1,300 s, ten-cycle run 650
-to 780 s); pump 470 to 610 s; refs and tracking under a minute each; logic about 3.5 minutes of wall
-time with no corners. The last green clean-clone run of `.ci/run` (19e4b5d) took 38 minutes on 8
-cores; with the heavier pump bench and the pump fault, which reruns the blocks bench at every corner,
-a run now takes about an hour. The rows not met and the parts not built are listed in
-`signoff/pending`.
+CPU of each bench a corner, from the CI run on 8018e57 unless named: blocks: the trim 190 to 610 s and
+the tuning, margin and modes 930 to 1,250 s of wall time on the first-cut line; loop 4,080 to 4,150 s of CPU and
+3,420 to 3,460 s of wall time (settling run 2,050 to 2,100 s, now with the receiver and its clock
+stages in the deck, ten-cycle run 960 to 970 s); pump 720 to 1,130 s (single runs of the held bench
+with the receiver); refs and tracking under a minute each; logic about 3.5 minutes of wall time with
+no corners. The green clean-clone run on ca978fd took 98 minutes on 8 cores, against the 30 of the
+plan, because the pump fault reruns the blocks bench at every corner and the loop bench's settling
+run is long. The rows not met and the parts not built are listed in `signoff/pending`.
 
 ## Blocks
 
