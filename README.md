@@ -60,11 +60,11 @@ named in the last column.
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
 | cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
 | lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.421 | 0.477 | model, blocks, CI |
-| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | SLOWLOCK | 3.54 | schematic, loop (settling run), CI; slow SLOWRUN |
-| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | SLOWMODEL | 9.28 | model and schematic, loop, CI; slow SLOWRUN |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | SLOWCYC | 32.0017 | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
-| correction ratio | 0.5 to 1.5 | 0.69 | SLOWCORR | 0.42 (not met) | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
-| tap skew, ps | at most 2 | 0.007 | SLOWSKEW | 0.173 | schematic, loop (ten-cycle run), CI; slow SLOWRUN |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | no value (stopped) | 3.54 | schematic, loop (settling run), CI |
+| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | no value (stopped) | 9.28 | model and schematic, loop, CI |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | no value (stopped) | 32.0017 | schematic, loop (ten-cycle run), CI |
+| correction ratio | 0.5 to 1.5 | 0.69 | no value (stopped) | 0.42 (not met) | schematic, loop (ten-cycle run), CI |
+| tap skew, ps | at most 2 | 0.007 | no value (stopped) | 0.173 | schematic, loop (ten-cycle run), CI |
 | IP power, mW | at most 35 (stretch 25) | 23.9 | | | schematic, loop (ten-cycle run), CI |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
