@@ -104,6 +104,7 @@ run is long. The rows not met and the parts not built are listed in `signoff/pen
 | cml_divider | xschem leaf cell: CML divide-by-2, AC-coupled input | `cells/cml_divider.sch` |
 | cml_to_cmos | xschem leaf cell | `cells/cml_to_cmos.sch` |
 | tspc_divider | xschem leaf cell: TSPC divide-by-2 | `cells/tspc_divider.sch` |
+| ref_receiver | xschem leaf cell: reference receiver beside the detector, a copy of the divider's last TSPC output stage, with a separate clock buffer for the controller's ref/4 stages | `cells/ref_receiver.sch` |
 | pfd | xschem leaf cell: tri-state detector, outputs two stages deep on both channels, NOR reset | `cells/pfd.sch` |
 | charge_pump | xschem leaf cell: current steering, replica amplifier, dummy buffer with a DC servo, enable on the switch drivers only | `cells/charge_pump.sch` |
 | loop_filter | xschem leaf cell: rppd and MIM, vctrl wire counted in C2 | `cells/loop_filter.sch` |
@@ -155,13 +156,15 @@ uses the two-run form:
 
 1. Band search and preset. Open-loop runs of the whole IP on transistors (6 ns each) run the
    controller's five successive-approximation trials from band 16 and its sixth trial. Two 8 ns runs
-   either side of the estimate and secant steps of whole 19 ns runs on vctrl then find 8 GHz within
+   either side of the estimate and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
    0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the
    pump enabled, so the ten-cycle run starts from the same state. Each corner first solves the whole
-   IP at band 16 and vctrl 0.6 V, and every run gets those node voltages as a nodeset.
+   IP at band 16 and vctrl 0.6 V from the chip's idle state (detector reset, divider parked, held by
+   .ic while ngspice solves the operating point), and every run gets those node voltages as a nodeset.
 2. Settling run. Bandgap, bias, detector, pump, filter and monitor on transistors, with the
    oscillator as a phase integrator on the fitted tuning line and the divider as a clock of the fitted
-   rise time. It starts 60 ps out of phase and runs 1.2 us. It gives `phase_error_ps` (the worst of
+   rise time, and the reference through the receiver and the controller's clock stages as in the top
+   level. It starts 60 ps out of phase and runs 1.2 us. It gives `phase_error_ps` (the worst of
    the last 10 reference cycles). The reference then steps 60 ps early and the run goes on for
    0.6 us. The behavioural model, built from this bench's own preset, pump, filter and edge figures,
    takes the same step from the same start, and `model_error_pct` is the largest difference of the
@@ -172,8 +175,10 @@ uses the two-run form:
    edge and the nine cycles after it, from the filter's state, over the measured Icp times the error
    t0 measured at that edge), `cycles_per_ref`, `skew_ps` and `power_mw`.
 
-Every run prints its starting vctrl, filter node and vtrack and fails when they are off the preset,
-and a transient operating point fails the run.
+Reference edges are placed one receiver delay early at the ref_in pin, the delay coming from the held
+bench's short run of the detector's inputs at the corner, and every phase error is taken between the
+detector's own ref and fb pins. Every run prints its starting vctrl, filter node, vtrack and idle
+nodes and fails when they are off the preset, and a transient operating point fails the run.
 
 ## Use
 
