@@ -60,11 +60,11 @@ named in the last column.
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
 | cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
 | lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.421 | 0.477 | model, blocks, CI |
-| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | no value (stopped) | 3.54 | schematic, loop (settling run), CI |
-| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | no value (stopped) | 9.28 | model and schematic, loop, CI |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | no value (stopped) | 32.0017 | schematic, loop (ten-cycle run), CI |
-| correction ratio | 0.5 to 1.5 | 0.69 | no value (stopped) | 0.42 (not met) | schematic, loop (ten-cycle run), CI |
-| tap skew, ps | at most 2 | 0.007 | no value (stopped) | 0.173 | schematic, loop (ten-cycle run), CI |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | 3.56 | 3.54 | schematic, loop (settling run), CI; slow: `signoff sim` of the loop bench on d159af8 |
+| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | 17.12 | 9.28 | model and schematic, loop, CI; slow: `signoff sim` of the loop bench on d159af8 |
+| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | 32.0024 | 32.0017 | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
+| correction ratio | 0.5 to 1.5 | 0.69 | 0.71 | 0.42 (not met) | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
+| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
 | IP power, mW | at most 35 (stretch 25) | 23.9 | | | schematic, loop (ten-cycle run), CI |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
@@ -91,7 +91,7 @@ the tuning, margin and modes 930 to 1,250 s of wall time on the first-cut line; 
 3,420 to 3,460 s of wall time (settling run 2,050 to 2,100 s, now with the receiver and its clock
 stages in the deck, ten-cycle run 960 to 970 s); pump 720 to 1,130 s (single runs of the held bench
 with the receiver); refs and tracking under a minute each; logic about 3.5 minutes of wall time with
-no corners. The green clean-clone run on ca978fd took 98 minutes on 8 cores, against the 30 of the
+no corners. The clean-clone runs took 98 minutes (ca978fd, green) and 113 minutes (8018e57) on 8 cores, against the 30 of the
 plan, because the pump fault reruns the blocks bench at every corner and the loop bench's settling
 run is long. The rows not met and the parts not built are listed in `signoff/pending`.
 
