@@ -319,32 +319,6 @@ def fb_rise_time(t, fb, vdd):
     return high - low[low < high][-1]
 
 
-def band_search(frequency_at):
-    """The controller's band search on FREQUENCY_AT(band), the line frequency at vctrl 0.6 V.
-
-    Five successive-approximation trials from band 16 keep a bit when the line at mid vctrl is at
-    or above 8 GHz, where the settled loop would sit at or below mid. A sixth trial keeps the nearer
-    of the two codes either side of 8 GHz. Returns the band and every trial's frequency.
-    """
-    trials, band = {}, 0
-
-    def trial(code):
-        trials[code] = frequency_at(code)
-        if not (isinstance(trials[code], float) and math.isfinite(trials[code]) and trials[code] > 0):
-            raise measure.MeasurementError(f"band {code}: no line frequency ({trials[code]!r})")
-
-    for bit in reversed(range(5)):
-        code = band | 1 << bit
-        trial(code)
-        if trials[code] >= TARGET:
-            band = code
-    pair = [code for code in (band, band + 1) if code < 32]
-    for code in pair:
-        if code not in trials:
-            trial(code)
-    return min(pair, key=lambda code: abs(trials[code] - TARGET)), trials
-
-
 def choose_band(tail):
     trials = {}
 
@@ -353,7 +327,7 @@ def choose_band(tail):
         note(f"band trial {band}: {trials[band] / 1e9:.4f} GHz at vctrl {VCTRL_MID} V")
         return trials[band]
 
-    band, _ = band_search(frequency_at)
+    band, _ = osc.band_search(frequency_at)
     note(f"band {band} from {len(trials)} trials")
     return band, trials[band]
 

@@ -74,6 +74,13 @@ def header_lines():
     return lines
 
 
+def netlist_path(cell):
+    """The netlist file that holds CELL in this run: signoff's, else the cell's own in build/cells."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    return ROOT / "build" / "cells" / f"{cell}.spice"
+
+
 def include(path):
     return f".include {ROOT / path}"
 

@@ -271,6 +271,37 @@ def tuning(tail_code=None, workers=3):
                        for b in range(BAND_CODES)])
 
 
+# Band search
+
+LINE_TARGET = 8e9
+
+
+def band_search(frequency_at):
+    """The controller's band search on FREQUENCY_AT(band), the line frequency at vctrl 0.6 V.
+
+    Five successive-approximation trials from band 16 keep a bit when the line at mid vctrl is at
+    or above 8 GHz, where the settled loop would sit at or below mid. A sixth trial keeps the nearer
+    of the two codes either side of 8 GHz. Returns the band and every trial's frequency.
+    """
+    trials, band = {}, 0
+
+    def trial(code):
+        trials[code] = frequency_at(code)
+        if not (isinstance(trials[code], float) and math.isfinite(trials[code]) and trials[code] > 0):
+            raise measure.MeasurementError(f"band {code}: no line frequency ({trials[code]!r})")
+
+    for bit in reversed(range(5)):
+        code = band | 1 << bit
+        trial(code)
+        if trials[code] >= LINE_TARGET:
+            band = code
+    pair = [code for code in (band, band + 1) if code < 32]
+    for code in pair:
+        if code not in trials:
+            trial(code)
+    return min(pair, key=lambda code: abs(trials[code] - LINE_TARGET)), trials
+
+
 # Mode competition
 
 MODE_BANDS_GHZ = {1: (5.5, 11.0), 2: (11.0, 20.0), 3: (20.0, 30.0)}
@@ -319,6 +350,7 @@ def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge
 # Tail trim
 
 TRIAL_TIME = 3.0e-9
+TRIM_WORKERS = 3
 TRIAL_WINDOW = 0.6e-9
 TRIAL_CHARGE = 25e-15
 PEAK_PROBES = {
@@ -394,6 +426,13 @@ def _printed(log, names):
     return [found[n] for n in names]
 
 
+def climb_codes(lowest=0, highest=TAIL_CODES - 1, step=2):
+    codes = list(range(lowest, highest + 1, step))
+    if codes[-1] != highest:
+        codes.append(highest)
+    return codes
+
+
 def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     """Upward trim: codes lowest, lowest+step, ... until one passes, then the code below it.
 
@@ -403,10 +442,7 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     one step.
     """
     tried = []
-    codes = list(range(lowest, highest + 1, step))
-    if codes[-1] != highest:
-        codes.append(highest)
-    for code in codes:
+    for code in climb_codes(lowest, highest, step):
         tried.append(code)
         if decide_at(code):
             below = code - 1
@@ -418,20 +454,35 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     return None, tried
 
 
-def trim(detector=None, band=16):
+def trim(detector=None, band=16, workers=TRIM_WORKERS):
     """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
 
-    The default is the amplitude_detector cell.
+    The default is the amplitude_detector cell. Trials are independent runs, so the next codes of
+    the climb run side by side with the one being decided, and the controller's order is replayed
+    on their results. A trial that the order never asks for is not counted.
     """
     if detector is None:
         detector = cell_detector
-    trials = {}
+    trials, running = {}, {}
+    climb = climb_codes()
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+
+    def start(code):
+        if code not in running:
+            running[code] = pool.submit(trial, code, band=band)
 
     def decide_at(code):
-        trials[code] = trial(code, band=band)
+        start(code)
+        if code in climb:
+            for ahead in climb[climb.index(code) + 1:climb.index(code) + workers]:
+                start(ahead)
+        trials[code] = running[code].result()
         return detector(trials[code])
 
-    code, tried = trim_order(decide_at)
+    try:
+        code, tried = trim_order(decide_at)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     if code is None:
         top = trials[tried[-1]]
         return dict(tail_code=None, detector=detector.__name__, codes_tried=tried,

@@ -2,16 +2,12 @@
 """Held detector-and-pump bench: static offset, dummy node, enable step and pump current."""
 
 import concurrent.futures
-import os
-import re
 import sys
 
 import numpy as np
 
-try:
-    from . import ngspice
-except ImportError:
-    import ngspice
+import decks
+import ngspice
 
 FREF = 250e6
 PERIOD = 1 / FREF
@@ -215,45 +211,6 @@ def paired_errors(ref_edges, fb_edges, nominal):
 
 # Deck
 
-def subckt_ports(name):
-    """Port names of a cell, read from the netlist that the run uses."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        paths = [os.environ["SIGNOFF_NETLIST"]]
-    else:
-        paths = [ngspice.ROOT / "build" / "cells" / f"{name}.spice"]
-    for path in paths:
-        if not os.path.exists(path):
-            raise ngspice.SimulationError(f"netlist {path} is missing")
-        text = re.sub(r"\n\+", " ", open(path).read())
-        match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
-        if match:
-            return match.group(1).split()
-    raise ngspice.SimulationError(f"no cell {name} in the netlist")
-
-
-def references():
-    """Bandgap and bias, tail code 16, every output but icp_ref loaded like a receiving diode."""
-    lines = ["Xbandgap iref bg_ok VDD 0 bandgap"]
-    nodes = []
-    for port in subckt_ports("bias"):
-        bare = re.sub(r"[\[\]]", "", port)
-        if port == "VDD":
-            nodes.append("VDD")
-        elif port == "VSS":
-            nodes.append("0")
-        elif port in ("iref", "icp_ref"):
-            nodes.append(port)
-        elif port.startswith("tail["):
-            bit = int(re.search(r"\d+", port).group())
-            nodes.append(f"tail{bit}")
-            lines.append(f"Vtail{bit} tail{bit} 0 {{{'vdd' if TAIL_CODE >> bit & 1 else 0}}}")
-        else:
-            nodes.append(bare)
-            lines.append(f"R{bare} {bare} 0 5k")
-    lines.insert(1, "Xbias " + " ".join(nodes) + " bias")
-    return lines
-
-
 def edge_source(name, node, edges, ramp, level="{vdd}"):
     """CMOS-level pulse train rising at EDGES (50% times), high for half a period."""
     points = ["0 0"]
@@ -453,7 +410,7 @@ def deck(vctrl, delays, plan=None, parts=None):
         "* held detector and pump",
         *ngspice.header_lines(),
         "Vdd VDD 0 {vdd}",
-        *references(),
+        *decks.references(TAIL_CODE),
         f"Vcode2 code2 0 {level[2]}",
         f"Vcode1 code1 0 {level[1]}",
         f"Vcode0 code0 0 {level[0]}",
@@ -586,7 +543,7 @@ def static_currents(folder):
             "* pump static currents",
             *ngspice.header_lines(),
             "Vdd VDD 0 {vdd}",
-            *references(),
+            *decks.references(TAIL_CODE),
             f"Vcode2 code2 0 {level[2]}",
             f"Vcode1 code1 0 {level[1]}",
             f"Vcode0 code0 0 {level[0]}",
@@ -684,9 +641,8 @@ def main():
     figure("overlap_ps", max(r["overlap"] for r in results.values()) * 1e12)
     figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
 
-    import boomspine
-    icp = boomspine.pump_current(ICP_CODE)
-    r1, _, _ = boomspine.filter_values()
+    icp = decks.pump_current(ICP_CODE)
+    r1, _, _ = decks.filter_values()
     icp_ref = results[0.6]["icp_ref"]
     figure("icp_ua", icp * 1e6)
     figure("icp_ref_ua", icp_ref * 1e6)

@@ -3,12 +3,9 @@
 
 import numpy as np
 
-try:
-    from . import measure, ngspice, pump
-except ImportError:
-    import measure
-    import ngspice
-    import pump
+import decks
+import measure
+import ngspice
 
 N = 32
 FREF = 250e6
@@ -29,7 +26,7 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
         "",
         "* supply, bandgap and bias",
         "Vdd VDD 0 {vdd}",
-        *pump.references(),
+        *decks.references(16),
         f"Vcode2 code2 0 {level[2]}",
         f"Vcode1 code1 0 {level[1]}",
         f"Vcode0 code0 0 {level[0]}",

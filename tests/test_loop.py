@@ -9,6 +9,7 @@ import pytest
 from waveforms import NS, PS
 
 import boomspine
+import osc
 import measure
 import ngspice
 
@@ -36,7 +37,7 @@ def falling_line(top, step):
 ])
 def test_band_search_keeps_the_nearer_code(top, expected):
     frequency_at, calls = falling_line(top, 30e6)
-    band, trials = boomspine.band_search(frequency_at)
+    band, trials = osc.band_search(frequency_at)
     assert band == expected
     assert calls[0] == 16
     assert len(calls) <= 6
@@ -46,23 +47,23 @@ def test_band_search_keeps_the_nearer_code(top, expected):
 
 def test_band_search_order_from_band_16():
     frequency_at, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
-    boomspine.band_search(frequency_at)
+    osc.band_search(frequency_at)
     # 16 low, 8 high, 12 low, 10 high, 11 low, then the sixth trial finds 10 already measured
     assert calls == [16, 8, 12, 10, 11]
 
 
 def test_band_search_at_the_ends():
     frequency_at, _ = falling_line(TARGET + 40 * 30e6, 30e6)
-    assert boomspine.band_search(frequency_at)[0] == 31
+    assert osc.band_search(frequency_at)[0] == 31
     frequency_at, calls = falling_line(TARGET - 1e6, 30e6)
-    assert boomspine.band_search(frequency_at)[0] == 0
+    assert osc.band_search(frequency_at)[0] == 0
     assert calls == [16, 8, 4, 2, 1, 0]
 
 
 @pytest.mark.parametrize("bad", [math.nan, None, "8e9", -1.0])
 def test_band_search_rejects_a_missing_frequency(bad):
     with pytest.raises(measure.MeasurementError):
-        boomspine.band_search(lambda band: bad)
+        osc.band_search(lambda band: bad)
 
 
 # Preset
