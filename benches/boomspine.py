@@ -11,10 +11,13 @@ import time
 
 import numpy as np
 
+import decks
 import measure
+import model_figures
 import ngspice
 import osc
 import pump
+import spur
 
 FREF = 250e6
 NDIV = 32
@@ -53,6 +56,7 @@ SETTLE_TIME = 1.2e-6
 SETTLE_STEP = 10e-12
 STEP_SIZE = 60e-12
 STEP_RECORD = 0.6e-6
+STEP_LEAD = 20
 PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
 IDLE_HIGH = ["xtop.xpfd.qbu", "xtop.xpfd.qbd", "xtop.xfbdiv.xconv.cn",
              *[f"xtop.xfbdiv.{outb}" for outb in ("c2gb", "c1gb", "c500mb", "fbb")]]
@@ -74,49 +78,7 @@ def note(text):
     print(f"# {text}", file=sys.stderr, flush=True)
 
 
-# Bandgap and bias with the outputs that go elsewhere loaded like the receiving cells' diodes
-REFERENCES = [
-    "Xbandgap iref bg_ok VDD 0 bandgap",
-    "Xbias iref tail4 tail3 tail2 tail1 tail0 i7 i6 i5 i4 i3 i2 i1 i0 icp_ref b3 b2 b1 b0 idiv itrack VDD 0 bias",
-    *[f"R{name} {name} 0 5k" for name in ("i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0", "b3", "b2", "b1", "b0", "idiv")],
-    "Xtrack_load1 itrack itrack track_load 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
-    "Xtrack_load2 track_load track_load 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
-]
-
-
-def code_sources(prefix, width, code):
-    return [f"V{prefix}{bit} {prefix}{bit} 0 {{{'vdd' if code >> bit & 1 else 0}}}"
-            for bit in range(width)]
-
-
 # Top-level deck
-
-def reference_source(edges):
-    """Reference at CMOS levels with 30 ps edges, rising at the given times, through 50 ohm."""
-    if not edges:
-        return ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
-    ramp, half = 30e-12, 0.5 / FREF
-    points = ["0 0"]
-    for edge, following in zip(edges, list(edges[1:]) + [math.inf]):
-        fall = min(edge + half, following - 4 * ramp)
-        points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
-                   f"{fall - ramp / 2:.6e} {{vdd}}", f"{fall + ramp / 2:.6e} 0"]
-    return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
-
-
-def continued(lines, width=100):
-    """Source lines with a long value list broken onto continuation lines."""
-    result = []
-    for line in lines:
-        words, current = line.split(" "), ""
-        for word in words:
-            if current and len(current) + len(word) >= width:
-                result.append(current)
-                current = "+"
-            current = f"{current} {word}" if current else word
-        result.append(current)
-    return result
-
 
 def hold_source(vctrl, release=None):
     """Bench source that holds vctrl through 1 ohm until RELEASE (never when None), then lets go.
@@ -154,13 +116,13 @@ def top_deck(title, band, vctrl, tstop, tail, ref_edges=(), release=None, save=(
     lines += [
         "Vdd VDD 0 {vdd}",
         "Vss VSS 0 0",
-        *code_sources("tail", 5, tail),
-        *code_sources("band", 5, band),
-        *code_sources("icp", 3, PUMP_CODE),
+        *decks.code_sources("tail", 5, tail),
+        *decks.code_sources("band", 5, band),
+        *decks.code_sources("icp", 3, PUMP_CODE),
         "Vprecharge precharge 0 0",
         "Venable loop_enable 0 {vdd}",
         *hold_source(vctrl, release),
-        *reference_source(ref_edges),
+        *decks.reference_source(ref_edges),
 
         # tracking idle, and the integrator's preset held as the controller holds it until lock
         "Vtrack_up track_up 0 0",
@@ -332,24 +294,39 @@ def choose_band(tail):
     return band, trials[band]
 
 
-def preset(band, freq_mid, tail, run=None, pair_run=None):
-    """vctrl for 8 GHz at BAND by secant steps on preset runs, two at a time for the first pair.
-
-    The first pair brackets the estimate from the search trial and the design Kvco, in short runs
-    (PAIR_RUN) that give the frequency only. The secant steps are whole preset runs, and the last
-    one must itself fall within FREQUENCY_TOLERANCE. Returns that run and the local slope of the
-    tuning line there.
-    """
-    if run is None:
-        run = lambda vctrl: open_loop(band, vctrl, PRESET_RUN, tail)  # noqa: E731
-        pair_run = pair_run or (lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
-    pair_run = pair_run or run
+def pair_runs(band, freq_mid, pair_run):
+    """Two short runs either side of the estimate from the search trial, side by side."""
     guess = float(np.clip(VCTRL_MID + (TARGET - freq_mid) / KVCO_NOMINAL, *VCTRL_RANGE))
     pair = [guess - PRESET_SPREAD / 2, guess + PRESET_SPREAD / 2]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(pair_run, pair))
     for result in runs:
         note(f"band {band}: {result['freq'] / 1e9:.5f} GHz at vctrl {result['vctrl']:.4f} V")
+    return runs
+
+
+def pair_line(runs):
+    """The tuning line through the two pair runs: the vctrl for 8 GHz and the slope there."""
+    slope = tuning_slope(*runs[:2])
+    vctrl = runs[0]["vctrl"] + (TARGET - runs[0]["freq"]) / slope
+    if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
+        raise ngspice.SimulationError(f"the pair runs put {TARGET / 1e9:g} GHz at vctrl {vctrl:.3f} V")
+    return vctrl, slope
+
+
+def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
+    """vctrl for 8 GHz at BAND by secant steps on preset runs, two at a time for the first pair.
+
+    The first pair brackets the estimate from the search trial and the design Kvco, in short runs
+    (PAIR_RUN) that give the frequency only, unless RUNS brings them. The secant steps are whole
+    preset runs, and the last one must itself fall within FREQUENCY_TOLERANCE. Returns that run and
+    the local slope of the tuning line there.
+    """
+    if run is None:
+        run = lambda vctrl: open_loop(band, vctrl, PRESET_RUN, tail)  # noqa: E731
+        pair_run = pair_run or (lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
+    pair_run = pair_run or run
+    runs = list(runs) if runs is not None else pair_runs(band, freq_mid, pair_run)
     for _ in range(PRESET_STEPS):
         # whole runs first among equals, since only they can be returned
         nearest = sorted(runs, key=lambda result: (abs(result["freq"] - TARGET), "fb" not in result))
@@ -379,37 +356,70 @@ def tuning_slope(first, second):
     return slope
 
 
-# Loop bench, two runs: the settling run and ten reference cycles on transistors
+# Loop bench: the settling run, the phase-step run and ten reference cycles on transistors
 
 def loop():
     started = time.time()
-    tail = osc.trim()["tail_code"]
-    if tail is None:
-        raise ngspice.SimulationError("no tail code reaches the detector's threshold")
-    note(f"tail code {tail} from the trim at band 16, pump code {PUMP_CODE}")
-    operating_point(tail)
-    band, freq_mid = choose_band(tail)
-    run, kvco = preset(band, freq_mid, tail)
-    note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, "
-         f"local Kvco {kvco / 1e6:.1f} MHz/V, fb 10-90% rise at the detector input {run['rise'] * 1e12:.1f} ps")
-    steady_feedback(run)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as blocks_pool:
+        # short block runs that the runs below and the model comparisons need, while the trim runs
+        delay = blocks_pool.submit(receiver_delay)
+        rise = blocks_pool.submit(divider_rise)
+        tail = osc.trim()["tail_code"]
+        if tail is None:
+            raise ngspice.SimulationError("no tail code reaches the detector's threshold")
+        note(f"tail code {tail} from the trim at band 16, pump code {PUMP_CODE}")
+        operating_point(tail)
+        band, freq_mid = choose_band(tail)
+        pair = pair_runs(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
+        vctrl_line, kvco_line = pair_line(pair)
+        line = dict(vctrl=vctrl_line, freq=TARGET, kvco=kvco_line, rise=rise.result())
+        note(f"tuning line from the pair runs: {TARGET / 1e9:g} GHz at vctrl {vctrl_line:.4f} V, "
+             f"{kvco_line / 1e6:.1f} MHz/V; divider rise {line['rise'] * 1e12:.1f} ps; receiver delay "
+             f"{delay.result() * 1e12:.1f} ps")
 
-    # the two runs are independent, so one's figures are printed even when the other fails
-    failures = []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        cycles = pool.submit(transistor_cycles, band, run, tail)
-        settled = pool.submit(settling, run["vctrl"], run["freq"], kvco, run["rise"], tail)
+    # the settling, phase-step and ten-cycle runs are independent, so they run side by side and one's
+    # figures are printed even when another fails
+    failures, results = [], {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        jobs = {
+            "settling": pool.submit(settling, line, tail),
+            "step": pool.submit(step_run, line, tail),
+            "cycles": pool.submit(preset_and_cycles, band, freq_mid, pair, tail, vctrl_line),
+            "slope": pool.submit(pump.charge_slope, vctrl_line, ngspice.workdir("charge_slope")),
+            "load": pool.submit(vctrl_load, band, tail, vctrl_line),
+        }
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except (ngspice.SimulationError, measure.MeasurementError, pump.MeasurementError, RuntimeError,
+                    ValueError) as exc:
+                note(f"{name}: {exc}")
+                failures.append(exc)
+
+    if "settling" in results:
+        figure("phase_error_ps", results["settling"]["worst"] * 1e12)
+    if "cycles" in results:
+        for name in ("correction_ratio", "cycles_per_ref", "fb_cycles", "skew_ps", "power_mw"):
+            figure(name, results["cycles"][name])
+
+    # the model from this bench's own block runs, against the transistors
+    if not failures:
+        slope, extra = results["slope"], results["load"]
+        icp = 0.5 * (slope["late_a"] + slope["early_a"])
+        r1, c1, c2 = decks.filter_values()
+        dc = 0.5 * (slope["dc_up_a"] + slope["dc_down_a"])
+        note(f"pump charge per ps at the loop's vctrl over its DC current: late {slope['late_a'] / slope['dc_up_a']:.3f}, "
+             f"early {slope['early_a'] / slope['dc_down_a']:.3f}; vctrl carries {extra * 1e12:.3f} pF beside "
+             f"the filter's C2 of {c2 * 1e12:.3f} pF")
+        filter_values = dict(r1_ohm=r1, c1_f=c1, c2_f=c2 + extra)
         try:
-            result = settled.result()
-            figure("phase_error_ps", result["worst"] * 1e12)
-            figure("model_error_pct", model_agreement(run, kvco, pump_current(PUMP_CODE), filter_values(), result,
-                                                      band, tail))
+            settling_error = settling_agreement(line, icp, slope["offset_s"], filter_values, results["settling"],
+                                                results["step"], band, tail)
+            cycles_error, versus_model = cycles_agreement(icp, dc, slope["offset_s"], filter_values,
+                                                          results["cycles"], band, tail)
+            figure("correction_vs_model", versus_model)
+            figure("model_error_pct", max(settling_error, cycles_error))
         except (ngspice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as exc:
-            failures.append(exc)
-        try:
-            for name, value in cycles.result().items():
-                figure(name, value)
-        except (ngspice.SimulationError, measure.MeasurementError) as exc:
             failures.append(exc)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -421,33 +431,44 @@ def loop():
         raise failures[0]
 
 
-def settling_deck(vctrl, freq, kvco, rise, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0):
-    """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
-    integrator on the fitted tuning line and the divider as a clock of the fitted rise time.
+def preset_and_cycles(band, freq_mid, pair, tail, load_vctrl):
+    """The secant preset from the pair runs, then the ten-cycle run from its state."""
+    run, kvco = preset(band, freq_mid, tail, runs=pair)
+    note(f"preset: band {band}, vctrl {run['vctrl']:.4f} V, {run['freq'] / 1e9:.5f} GHz, local Kvco "
+         f"{kvco / 1e6:.1f} MHz/V, fb 10-90% rise at the detector input {run['rise'] * 1e12:.1f} ps")
+    result = transistor_cycles(band, run, tail, load_vctrl)
+    result.update(preset=run, kvco=kvco)
+    return result
 
-    NODESET holds node voltages under this deck's names. With MOVED set, the reference edges from
-    that one on come STEP_SIZE early, a phase step for the model comparison. DELAY is the reference
-    receiver's, by which every edge at the ref_in pin comes early so that the detector sees it on time.
+
+def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0, start_error=PRESET_ERROR):
+    """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
+    integrator on the fitted tuning LINE (vctrl, freq, kvco) and the divider as a clock of its rise time.
+
+    The run starts START_ERROR out of phase. NODESET holds node voltages under this deck's names. With
+    MOVED set, the reference edges from that one on come STEP_SIZE early, a phase step for the model
+    comparison. DELAY is the reference receiver's, by which every edge at the ref_in pin comes early
+    so that the detector sees it on time.
     """
+    vctrl, freq, kvco, rise = line["vctrl"], line["freq"], line["kvco"], line["rise"]
     sharpness = 2 * math.atanh(0.8) / (2 * math.pi * TARGET / NDIV * rise)
     first_fb = 2e-9
     phase0 = NDIV * 0.25 - TARGET * first_fb
     if moved is None:
-        reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - PRESET_ERROR - 15e-12 - delay:.6e} 30p 30p "
+        reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - start_error - 15e-12 - delay:.6e} 30p 30p "
                      f"{0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})", "Rref ref_src ref_in 50"]
     else:
-        edges = [first_fb - PRESET_ERROR + k / FREF for k in range(int(stop * FREF) + 1)]
+        edges = [first_fb - start_error + k / FREF for k in range(int(stop * FREF) + 1)]
         edges = [edge for edge in edges if edge < stop]
         edges = [edge - STEP_SIZE if k >= moved else edge for k, edge in enumerate(edges)]
-        reference = continued(reference_source([edge - delay for edge in edges]))
+        reference = decks.continued(decks.reference_source([edge - delay for edge in edges]))
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
-        *code_sources("tail", 5, tail),
-        *code_sources("icp", 3, PUMP_CODE),
+        *decks.code_sources("icp", 3, PUMP_CODE),
         "Venable loop_enable 0 {vdd}",
         "Vprecharge precharge 0 0",
         *reference,
-        *REFERENCES,
+        *decks.references(tail),
 
         # reference receiver and the controller's clock stages, as in the top level
         "Cwref ref_in 0 15f",
@@ -502,69 +523,127 @@ def settling_nodes(nodeset):
     return found
 
 
-def settling_operating_point(vctrl, freq, kvco, rise, tail):
+def settling_operating_point(line, tail, start_error):
     """The settling deck's node voltages from an operating point of its own, tried plain and then from the
     whole IP's, for .nodeset in the run. Either start is fragile at some corner (plain needs source
     stepping at tt, the whole IP's fails at slow), and the run must never begin from a transient one."""
     for guess in ({}, settling_nodes(operating_point(tail))):
-        deck, _, _ = settling_deck(vctrl, freq, kvco, rise, tail, nodeset=guess, delay=receiver_delay())
-        values = node_voltages(deck, "settling_op")
+        deck, _, _ = settling_deck(line, tail, nodeset=guess, delay=receiver_delay(), start_error=start_error,
+                                   stop=SETTLE_STEP)
+        values = node_voltages(deck, f"settling_op_{start_error * 1e12:.0f}ps")
         if values is not None:
             return {node: value for node, value in values.items() if node not in SETTLING_HELD}
     raise ngspice.SimulationError("settling: no operating point, plain or from the whole IP's")
 
 
-def settling(vctrl, freq, kvco, rise, tail):
-    """The settling run with the phase step after it.
-
-    Returns the worst phase error of the last ten reference cycles before the moved edge (seconds),
-    their mean, and the run's waveforms with the moved edge's time and the first reference edge's.
-    """
+def settling(line, tail):
+    """The settling run: 1.2 us from PRESET_ERROR out of phase. Returns the worst phase error of the
+    last ten reference cycles (seconds) and their mean."""
     vdd = ngspice.corner()["vdd"]
-    first = 2e-9 - PRESET_ERROR
-    moved = math.ceil((SETTLE_TIME - first) * FREF)
-    stop = first + moved / FREF + STEP_RECORD
-    deck, signals, preset = settling_deck(vctrl, freq, kvco, rise, tail, moved=moved, stop=stop,
-                                          nodeset=settling_operating_point(vctrl, freq, kvco, rise, tail),
-                                          delay=receiver_delay())
+    deck, signals, preset = settling_deck(line, tail, stop=SETTLE_TIME, delay=receiver_delay(),
+                                          nodeset=settling_operating_point(line, tail, PRESET_ERROR))
     t, v = run_checked(deck, "settling", signals, preset)
-    moved_edge = first + moved / FREF - STEP_SIZE
-    before = t < moved_edge - 0.5 / FREF
-    errors = measure.phase_error(t[before], v["v(ref)"][before], v["v(fb)"][before], vdd / 2)
+    errors = measure.phase_error(t, v["v(ref)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    worst = measure.worst_phase_error(t[before], v["v(ref)"][before], v["v(fb)"][before], vdd / 2, last=10)
-    return dict(worst=worst, mean=float(np.mean(errors[-10:])), t=t, ref=v["v(ref)"], fb=v["v(fb)"],
-                first=first, moved=moved_edge, stop=stop)
+    worst = measure.worst_phase_error(t, v["v(ref)"], v["v(fb)"], vdd / 2, last=10)
+    return dict(worst=worst, mean=float(np.mean(errors[-10:])))
 
 
-def model_agreement(run, kvco, icp, filter_values, settled, band, tail):
-    """The model's response to the settling run's phase step, from this bench's own figures, against
-    the settling run's: model_error_pct and both responses."""
-    import model_figures
+def step_run(line, tail):
+    """The settling deck started in lock, whose reference steps STEP_SIZE early after STEP_LEAD cycles
+    and is recorded for STEP_RECORD. Returns its waveforms with the moved edge's time and the first
+    reference edge's."""
+    first = 2e-9
+    stop = first + STEP_LEAD / FREF + STEP_RECORD
+    deck, signals, preset = settling_deck(line, tail, moved=STEP_LEAD, stop=stop, delay=receiver_delay(),
+                                          start_error=0.0, nodeset=settling_operating_point(line, tail, 0.0))
+    t, v = run_checked(deck, "step", signals, preset)
+    return dict(t=t, ref=v["v(ref)"], fb=v["v(fb)"], first=first, moved=first + STEP_LEAD / FREF - STEP_SIZE,
+                stop=stop)
+
+
+def settling_agreement(line, icp, offset, filter_values, settled, stepped, band, tail):
+    """The model's response to the phase-step run's step from the same start, against the run's:
+    model_error_pct of the settling deck. The model takes the settling deck's tuning line, the pump's
+    charge per picosecond and vctrl's whole capacitance."""
     import fit
 
     vdd = ngspice.corner()["vdd"]
-    r1, c1, c2 = filter_values
-    params = fit.local(freq_hz=run["freq"], vctrl=run["vctrl"], kvco_hz_per_v=kvco, icp_a=icp,
-                       offset_s=settled["mean"], filter_values=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
-                       fb_rise_s=run["rise"])
-    note(f"model from this bench: {run['freq'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V, {kvco / 1e6:.1f} MHz/V, "
-         f"Icp {icp * 1e6:.1f} uA, R1 {r1:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F, offset "
-         f"{settled['mean'] * 1e12:.2f} ps, fb rise {run['rise'] * 1e12:.0f} ps")
+    params = fit.local(freq_hz=line["freq"], vctrl=line["vctrl"], kvco_hz_per_v=line["kvco"], icp_a=icp,
+                       offset_s=settled["mean"], filter_values=filter_values, vdd=vdd, fb_rise_s=line["rise"])
+    note(f"model of the settling deck: {line['freq'] / 1e9:.5f} GHz at {line['vctrl']:.4f} V, "
+         f"{line['kvco'] / 1e6:.1f} MHz/V, Icp {icp * 1e6:.1f} uA from the charge slope, R1 "
+         f"{filter_values['r1_ohm']:.4g} ohm, C1 {filter_values['c1_f']:.4g} F, C2 with vctrl's load "
+         f"{filter_values['c2_f']:.4g} F, offset {settled['mean'] * 1e12:.2f} ps (held deck {offset * 1e12:.2f} ps)")
     codes = dict(tail=tail, band=band, icp=PUMP_CODE)
 
     # the model's reference rises at whole cycles from zero, the run's from its first edge
-    model = model_figures.held_step(params, codes, PRESET_ERROR, settled["moved"] - settled["first"], -STEP_SIZE,
-                                    settled["stop"] - settled["first"], start_vctrl=run["vctrl"],
-                                    folder=ngspice.workdir("model"))
-    transistor = model_figures.transistor_response(settled["t"], settled["ref"], settled["fb"], vdd / 2,
-                                                   settled["moved"])
+    model = model_figures.held_step(params, codes, 0.0, stepped["moved"] - stepped["first"], -STEP_SIZE,
+                                    stepped["stop"] - stepped["first"], start_vctrl=line["vctrl"],
+                                    folder=ngspice.workdir("model_settling"))
+    transistor = model_figures.transistor_response(stepped["t"], stepped["ref"], stepped["fb"], vdd / 2,
+                                                   stepped["moved"])
     error = model_figures.step_error_pct(model, transistor, STEP_SIZE)
     shown = (-1, 0, 1, 2, 5, 10, 20, 40, 80, 120)
-    note("phase step response, fb minus reference in ps, model / transistors, at cycles "
-         + ", ".join(f"{k}: {value_at(model, k):.1f} / {value_at(transistor, k):.1f}" for k in shown))
+    note("settling deck's phase step, fb minus reference in ps, model / transistors, at cycles "
+         + ", ".join(f"{k}: {value_at(model, k):.1f} / {value_at(transistor, k):.1f}" for k in shown)
+         + f"; largest difference {error:.2f}% of the step")
     return error
+
+
+def cycles_agreement(icp, dc, offset, filter_values, cycles, band, tail):
+    """The model, from this bench's preset and block runs, replaying the ten-cycle run's phase step from
+    its locked state: the largest difference over the ten cycles as a share of the step, and the
+    transistors' correction over the model's (the step less the tenth error, each less its locked
+    error)."""
+    import fit
+
+    vdd = ngspice.corner()["vdd"]
+    run = cycles["preset"]
+    params = fit.local(freq_hz=run["freq"], vctrl=run["vctrl"], kvco_hz_per_v=cycles["kvco"], icp_a=icp,
+                       offset_s=offset, filter_values=filter_values, vdd=vdd, fb_rise_s=run["rise"])
+    note(f"model of the ten-cycle run: {run['freq'] / 1e9:.5f} GHz at {run['vctrl']:.4f} V, "
+         f"{cycles['kvco'] / 1e6:.1f} MHz/V, Icp {icp * 1e6:.1f} uA from the charge slope (DC {dc * 1e6:.1f} uA), "
+         f"offset {offset * 1e12:.2f} ps")
+    codes = dict(tail=tail, band=band, icp=PUMP_CODE)
+    lead = 20
+    model = model_figures.held_step(params, codes, cycles["locked_s"], lead / FREF, -cycles["step_s"],
+                                    (lead + CORRECTION_CYCLES + 12) / FREF, start_vctrl=cycles["vctrl_release"],
+                                    folder=ngspice.workdir("model_cycles"))
+    model_errors = np.asarray(model[1])
+    at_step = int(np.argmin(np.abs(np.asarray(model[0]))))
+    model_locked = float(np.mean(model_errors[at_step - LOCK_CYCLES:at_step]))
+    model_after = model_errors[at_step:at_step + CORRECTION_CYCLES] - model_locked
+    transistor_after = np.asarray(cycles["after_s"])
+    note("ten-cycle step, fb minus reference less the locked error in ps, model / transistors: "
+         + " ".join(f"{m * 1e12:.1f}/{t * 1e12:.1f}" for m, t in zip(model_after, transistor_after)))
+    return step_difference(model_after, transistor_after, STEP_SIZE), correction_over_model(transistor_after,
+                                                                                            model_after)
+
+
+def step_difference(model, transistor, step):
+    """Largest difference of two responses over the same cycles, in percent of the step."""
+    model, transistor = np.asarray(model, dtype=float), np.asarray(transistor, dtype=float)
+    if model.size != transistor.size or model.size < 2:
+        raise measure.MeasurementError(f"responses of {model.size} and {transistor.size} cycles")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasurementError("a response has NaN cycles")
+    if not step > 0:
+        raise measure.MeasurementError("the step must be positive")
+    return float(100 * np.max(np.abs(model - transistor)) / step)
+
+
+def correction_over_model(transistor, model):
+    """The transistors' correction (first error less the last) over the model's, each from responses
+    that start at the step and are taken less their locked error."""
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.size != model.size or transistor.size < 2:
+        raise measure.MeasurementError(f"responses of {transistor.size} and {model.size} cycles")
+    corrected = model[0] - model[-1]
+    if not corrected > 0:
+        raise measure.MeasurementError(f"the model corrects {corrected * 1e12:.2f} ps, not toward lock")
+    return float((transistor[0] - transistor[-1]) / corrected)
 
 
 def value_at(response, cycle):
@@ -579,8 +658,8 @@ def reference_plan(fb, settled=SETTLED, period=1 / FREF, early=PRESET_ERROR):
 
     The reference follows the preset feedback edges up to the first one after SETTLED (the anchor),
     then runs on a 250 MHz grid. The bench releases vctrl half a cycle after the anchor, the loop
-    runs LOCK_CYCLES in lock, the next edge comes EARLY, and ELEVEN more follow so that the last ten
-    reference cycles leave the early edge out.
+    runs LOCK_CYCLES in lock, and from the next edge (the step) on every edge comes EARLY. Twelve
+    edges follow from the step, so that the last ten reference cycles leave the step out.
     """
     fb = np.asarray(fb, dtype=float)
     after = fb[fb >= settled]
@@ -588,10 +667,10 @@ def reference_plan(fb, settled=SETTLED, period=1 / FREF, early=PRESET_ERROR):
         raise ngspice.SimulationError(f"no feedback edge after {settled * 1e9:g} ns in the preset run")
     anchor = after[0]
     edges = list(fb[fb <= anchor]) + [anchor + k * period for k in range(1, LOCK_CYCLES + CORRECTION_CYCLES + 3)]
-    kick = len(edges) - CORRECTION_CYCLES - 2
-    edges[kick] -= early
+    step = len(edges) - CORRECTION_CYCLES - 2
+    edges = edges[:step] + [edge - early for edge in edges[step:]]
     # the trace runs past the last edge by more than half a cycle, or the phase error drops that edge
-    return dict(edges=edges, anchor=anchor, kick=kick, release=anchor + period / 2,
+    return dict(edges=edges, anchor=anchor, step=step, release=anchor + period / 2,
                 stop=edges[-1] + 0.6 * period)
 
 
@@ -618,8 +697,28 @@ def steady_feedback(preset_run):
     return fb
 
 
-def transistor_cycles(band, preset_run, tail):
-    """Ten reference cycles of the whole IP on transistors, started in lock with one early reference edge."""
+def line_cycles(t, line, fb, level_fb, start=0.0):
+    """Line cycles (rising zero crossings of the differential line) between every two rising fb edges
+    from START on."""
+    t, line, fb = measure._waveforms(t, line=line, fb=fb)
+    edges = measure.crossings(t, fb, level_fb, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise measure.MeasurementError(f"{edges.size} fb edges after {start * 1e9:g} ns, need two")
+    rises = measure.crossings(t, line, 0.0, "rise")
+    return np.diff(np.searchsorted(rises, edges))
+
+
+def worst_count(counts, expected=NDIV):
+    """The count farthest from EXPECTED, the first of equals."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise measure.MeasurementError("no fb periods counted")
+    return int(counts[int(np.argmax(np.abs(counts - expected)))])
+
+
+def transistor_cycles(band, preset_run, tail, load_vctrl):
+    """Ten reference cycles of the whole IP on transistors, started in lock, with a phase step."""
     vdd = ngspice.corner()["vdd"]
     period = 1 / FREF
     plan = reference_plan(steady_feedback(preset_run))
@@ -637,165 +736,98 @@ def transistor_cycles(band, preset_run, tail):
                                       f"phase errors, expected {len(plan['edges'])}")
     note("transistor run, feedback minus reference by cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
-    # in lock from the release to the early edge
-    kick = plan["kick"]
-    locked = errors[kick - LOCK_CYCLES - 1:kick]
+    # line cycles between fb edges, from the anchor on
+    ring = v["v(xtop.p8)"] - v["v(xtop.n8)"]
+    counts = line_cycles(t, ring, fbv, vdd / 2, start=plan["anchor"] - period / 4)
+    note("line cycles between fb edges from the anchor on: " + " ".join(str(c) for c in counts))
+
+    # in lock from the release to the step
+    step = plan["step"]
+    locked = errors[step - LOCK_CYCLES - 1:step]
     per_cycle = drift(locked)
-    note(f"before the early edge: errors {' '.join(f'{e * 1e12:.2f}' for e in locked)} ps, "
+    locked_error = float(np.mean(locked))
+    note(f"before the step: errors {' '.join(f'{e * 1e12:.2f}' for e in locked)} ps, "
          f"drift {per_cycle * 1e12:.3f} ps a cycle")
     release_index = int(np.searchsorted(t, plan["release"]))
-    note(f"vctrl at release {v['v(vctrl)'][release_index]:.4f} V, preset {preset_run['vctrl']:.4f} V")
+    vctrl_release = float(v["v(vctrl)"][release_index])
+    note(f"vctrl at release {vctrl_release:.4f} V, preset {preset_run['vctrl']:.4f} V")
     if np.max(np.abs(locked)) > START_ERROR or abs(per_cycle) > DRIFT_LIMIT:
         raise ngspice.SimulationError(
-            f"cycles: not in lock before the early edge (largest error {np.max(np.abs(locked)) * 1e12:.1f} ps, "
+            f"cycles: not in lock before the step (largest error {np.max(np.abs(locked)) * 1e12:.1f} ps, "
             f"drift {per_cycle * 1e12:.2f} ps a cycle)")
 
-    # correction of the early edge, from the filter's charge
-    t0 = errors[kick]
-    note(f"early edge: error t0 = {t0 * 1e12:.1f} ps")
-    begin = ref_rises[kick] - period / 4
+    # correction after the step, from the filter's charge with vctrl's whole capacitance
+    after = errors[step:step + CORRECTION_CYCLES] - locked_error
+    note(f"step: error t0 = {after[0] * 1e12:.1f} ps less the locked {locked_error * 1e12:.2f} ps")
+    begin = ref_rises[step] - period / 4
     window = (begin, begin + CORRECTION_CYCLES * period)
-    baseline = (ref_rises[kick - LOCK_CYCLES] - period / 4, begin)
-    _, c1, c2 = filter_values()
-    icp = pump_current(PUMP_CODE)
-    n1 = v["v(xtop.xfilter.n1)"]
-    for name, span in (("before the early edge", baseline), ("over the window", window)):
-        charge = c1 * np.interp(span, t, n1) + c2 * np.interp(span, t, v["v(vctrl)"])
-        note(f"filter charge {name}: {(charge[1] - charge[0]) * 1e15:.2f} fC in "
-             f"{(span[1] - span[0]) * 1e9:.1f} ns, Icp t0 {icp * t0 * 1e15:.2f} fC")
-    ratio = correction(t, n1, v["v(vctrl)"], c1, c2, icp, t0, window)
-    # Once the bench lets go of vctrl, the loop drifts toward its own static error and takes charge
-    # every cycle, early edge or not. The ratio less that rate is printed to tell the two apart.
-    note(f"correction ratio less the charge rate before the early edge: "
-         f"{correction(t, n1, v['v(vctrl)'], c1, c2, icp, t0, window, baseline=baseline):.3f}")
+    r1, c1, c2 = decks.filter_values()
+    extra = vctrl_load(band, tail, load_vctrl)
+    icp = decks.pump_current(PUMP_CODE, round(preset_run["vctrl"], 3))
+    ratio = correction(t, v["v(xtop.xfilter.n1)"], v["v(vctrl)"], c1, c2 + extra, icp, errors[step:step + CORRECTION_CYCLES],
+                       locked_error, window)
+    note(f"correction: filter charge over Icp {icp * 1e6:.1f} uA (DC at the preset vctrl) times the summed "
+         f"errors, C2 {c2 * 1e12:.3f} pF with {extra * 1e12:.3f} pF of vctrl's load")
 
-    ring = v["v(xtop.p8)"] - v["v(xtop.n8)"]
     last = ref_rises[-CORRECTION_CYCLES - 1]
     lanes = {f"lane{k}": v[f"v(lane{k}_p)"] - v[f"v(lane{k}_n)"] for k in range(4)}
     late = t >= last
     return {
         "correction_ratio": ratio,
         "cycles_per_ref": measure.cycles_per_ref(t, ring, ref, 0.0, vdd / 2, last=CORRECTION_CYCLES),
+        "fb_cycles": worst_count(counts),
         "skew_ps": measure.skew(t, lanes, 0.0, start=last)[0] * 1e12,
         "power_mw": -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - last) * vdd * 1e3,
+        "locked_s": locked_error,
+        "step_s": float(after[0]),
+        "after_s": after.tolist(),
+        "vctrl_release": vctrl_release,
     }
 
 
-def correction(t, n1, vctrl, c1, c2, icp, t0, window, baseline=None):
-    """Charge that the pump put on the filter over WINDOW, from its state, over ICP x T0.
-
-    With BASELINE, a span before the early edge, the filter's charge rate over that span is taken
-    off the window's charge, which leaves out the loop's own drift (leakage and the pulses of its
-    static error) for a diagnosis.
-    """
+def correction(t, n1, vctrl, c1, c2, icp, errors, locked, window):
+    """Charge that reached vctrl over WINDOW, from the filter's state (C1 behind R1 and C2, vctrl's whole
+    capacitance), over ICP times the sum of ERRORS, each less LOCKED. A right pump reads 1, a dead one
+    0 and a reversed one -1."""
     t = np.asarray(t, dtype=float)
-    spans = [window] + ([baseline] if baseline is not None else [])
-    for begin, end in spans:
-        if not t[0] <= begin < end <= t[-1]:
-            raise measure.MeasurementError(f"span ({begin:g}, {end:g}) s is not inside the trace")
-    if baseline is not None and baseline[1] > window[0]:
-        raise measure.MeasurementError("the baseline must end before the window")
-    if not (icp > 0 and t0 != 0 and c1 > 0 and c2 > 0):
-        raise measure.MeasurementError("need positive Icp, C1 and C2 and a non-zero error")
-
-    def charge(span):
-        return float(np.diff(c1 * np.interp(span, t, n1) + c2 * np.interp(span, t, vctrl))[0])
-
-    moved = charge(window)
-    if baseline is not None:
-        moved -= charge(baseline) * (window[1] - window[0]) / (baseline[1] - baseline[0])
-    return moved / (icp * t0)
+    begin, end = window
+    if not t[0] <= begin < end <= t[-1]:
+        raise measure.MeasurementError(f"span ({begin:g}, {end:g}) s is not inside the trace")
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("need the phase errors of the window")
+    if not (icp > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasurementError("need positive Icp, C1 and C2")
+    excess = float(np.sum(errors - locked))
+    if excess == 0:
+        raise measure.MeasurementError("the errors equal the locked error, so there is nothing to correct")
+    charge = float(np.diff(c1 * np.interp(window, t, n1) + c2 * np.interp(window, t, vctrl))[0])
+    return charge / (icp * excess)
 
 
-_block_figures = {}
-_block_figures_lock = threading.Lock()
-
-
-def once(function):
-    """Run FUNCTION once a process for each argument list. Both of the loop bench's runs need the pump
-    current and the filter values, and two runs of one deck at once would share a folder."""
-    def wrapper(*args):
-        with _block_figures_lock:
-            key = (function.__name__, args)
-            if key not in _block_figures:
-                _block_figures[key] = function(*args)
-            return _block_figures[key]
-    wrapper.__name__ = function.__name__
-    wrapper.__doc__ = function.__doc__
-    return wrapper
-
-
-@once
+@decks.once
 def receiver_delay():
     """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner,
     from the held bench's short run of the detector's inputs. Reference edges are placed this much
     early so that they reach the detector where the bench means them to."""
-    delay = pump.input_delays(ngspice.workdir("receiver"))["reference"]
-    note(f"reference receiver delay {delay * 1e12:.1f} ps")
-    return delay
+    return pump.input_delays(ngspice.workdir("receiver"))["reference"]
 
 
-@once
-def filter_values():
-    """R1, C1 and C2 of the loop filter at the corner, from its admittance at 10 kHz, 100 MHz and 2 GHz."""
-    control = []
-    for name, freq in (("ylow", 1e4), ("ymid", 1e8), ("yhigh", 2e9)):
-        control += [f"ac lin 1 {freq:g} {freq:g}", f"let {name}_im = imag(-i(Vprobe)) / (2 * pi * {freq:g})",
-                    f"let {name}_re = real(-i(Vprobe))", f"print {name}_im {name}_re"]
-    deck = "\n".join(["* loop filter admittance"] + ngspice.header_lines() + [
-        "Xfilter node 0 loop_filter",
-        "Vprobe node 0 dc 0.6 ac 1",
-        ".control",
-        "set num_threads=1",
-        *control,
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    log = ngspice.run(deck, "filter", ngspice.workdir("filter"))
-    values = ngspice.measures(log, ["ylow_im", "ymid_re", "yhigh_im"])
-    c2 = values["yhigh_im"]
-    return 1 / values["ymid_re"], values["ylow_im"] - c2, c2
+@decks.once
+def vctrl_load(band, tail, vctrl):
+    """Capacitance on vctrl beside the filter's C2, from an AC run of every block on it."""
+    return model_figures.vctrl_capacitance(band, tail, vctrl, ngspice.workdir("vctrl_load"))
 
 
-@once
-def pump_current(code):
-    """Mean of the pump's up and down currents into vctrl held at 0.6 V."""
-    import pump
-
-    currents = []
-    for up, down in ((1, 0), (0, 1)):
-        deck = "\n".join(["* pump current"] + ngspice.header_lines() + [
-            "Vdd VDD 0 {vdd}",
-            *code_sources("icp", 3, code),
-            *pump.references(),
-            f"Vup up 0 {{{'vdd' if up else 0}}}",
-            f"Vupb upb 0 {{{0 if up else 'vdd'}}}",
-            f"Vdn dn 0 {{{'vdd' if down else 0}}}",
-            f"Vdnb dnb 0 {{{0 if down else 'vdd'}}}",
-            "Venable enable 0 {vdd}",
-            "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref enable VDD 0 charge_pump",
-            "Vvctrl vctrl 0 0.6",
-            ".control",
-            "set num_threads=1",
-            "op",
-            "let ipump = i(Vvctrl)",
-            "print ipump",
-            "quit",
-            ".endc",
-            ".end",
-        ]) + "\n"
-        log = ngspice.run(deck, f"pump_{'up' if up else 'down'}", ngspice.workdir("pump"))
-        currents.append(abs(ngspice.measures(log, ["ipump"])["ipump"]))
-    return sum(currents) / 2
+@decks.once
+def divider_rise():
+    """Rise time of fb from the divider's last two stages into the detector, for the settling deck."""
+    return model_figures.fb_rise(ngspice.workdir("divider_rise"))
 
 
 # Blocks bench
 
 def blocks():
-    import model_figures
-    import spur
-
     started = time.time()
 
     # trim at band 16 on the amplitude detector, upward from code 0
@@ -832,20 +864,26 @@ def blocks():
     figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
     note(f"tuning, margin and modes: {time.time() - started:.0f} s")
 
-    # detector, pump and filter at the controller's pump code, then the model's rows from this run's figures
+    # detector, pump and filter at the controller's pump code
     spur_run = spur.spur(kvco, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
-    model_figures.blocks_rows(model_figures.measure_blocks(
-        trimmed=trimmed, tuning=tuning, offset_s=spur_run["offset_ps"] * 1e-12))
-    note(f"blocks: {time.time() - started:.0f} s")
+    cpu_note("blocks", started)
+
+
+def cpu_note(bench, started):
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    note(f"{bench} bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("blocks", "loop"):
-        raise SystemExit("usage: boomspine.py blocks|loop")
+    benches = {"blocks": blocks, "model": model_figures.model_bench, "loop": loop}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit("usage: boomspine.py " + "|".join(benches))
     try:
-        {"blocks": blocks, "loop": loop}[sys.argv[1]]()
-    except (ngspice.SimulationError, measure.MeasurementError) as exc:
+        benches[sys.argv[1]]()
+    except (ngspice.SimulationError, measure.MeasurementError, pump.MeasurementError) as exc:
         raise SystemExit(f"{sys.argv[1]}: {exc}")
 
 

@@ -74,21 +74,25 @@ def reference_source(edges):
         fall = min(edge + half, following - 4 * ramp)
         points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
                    f"{fall - ramp / 2:.6e} {{vdd}}", f"{fall + ramp / 2:.6e} 0"]
-    return continued(["Vref ref_src 0 pwl(" + " ".join(points) + ")"]) + ["Rref ref_src ref_in 50"]
+    return ["Vref ref_src 0 pwl(" + " ".join(points) + ")", "Rref ref_src ref_in 50"]
 
 
 # Short block runs, each once a process for each argument list
 
 _results = {}
-_results_lock = threading.Lock()
+_locks = {}
+_locks_lock = threading.Lock()
 
 
 def once(function):
     """Run FUNCTION once a process for each argument list. Two runs of one deck at once would share
-    a folder, and several of a bench's runs need the same block figure."""
+    a folder, and several of a bench's runs need the same block figure. Each argument list has a lock
+    of its own, so one long run does not hold up the others."""
     def wrapper(*args):
-        with _results_lock:
-            key = (function.__name__, args)
+        key = (function.__name__, args)
+        with _locks_lock:
+            lock = _locks.setdefault(key, threading.Lock())
+        with lock:
             if key not in _results:
                 _results[key] = function(*args)
             return _results[key]

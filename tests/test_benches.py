@@ -9,6 +9,7 @@ import pytest
 from waveforms import NS, PS, ragged_time, sine
 
 import boomspine
+import decks
 import divider
 import measure
 import ngspice
@@ -488,7 +489,7 @@ def pwl_points(line):
 def test_reference_source_edges():
     period = 1 / boomspine.FREF
     edges = [2.1 * NS, 2.1 * NS + period, 2.1 * NS + 2 * period - 60 * PS, 2.1 * NS + 3 * period]
-    lines = boomspine.reference_source(edges)
+    lines = decks.reference_source(edges)
     assert lines[1] == "Rref ref_src ref_in 50"
     times, levels = pwl_points(lines[0])
     assert times[0] == 0 and levels[0] == 0
@@ -503,17 +504,17 @@ def test_reference_source_edges():
 
 def test_reference_source_late_edges_keep_resolution():
     edges = [600 * NS, 604 * NS - 60 * PS]
-    times, levels = pwl_points(boomspine.reference_source(edges)[0])
+    times, levels = pwl_points(decks.reference_source(edges)[0])
     np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "rise"), edges, rtol=0, atol=0.1 * PS)
 
 
 def test_reference_source_without_edges():
-    assert boomspine.reference_source([]) == ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
+    assert decks.reference_source([]) == ["Vref ref_src 0 0", "Rref ref_src ref_in 50"]
 
 
 def test_reference_source_early_clearing_edge():
     edges = [20 * PS, 1.73 * NS, 5.73 * NS]
-    times, levels = pwl_points(boomspine.reference_source(edges)[0])
+    times, levels = pwl_points(decks.reference_source(edges)[0])
     assert np.all(np.diff(times) > 0)
     np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "rise"), edges, rtol=0, atol=1e-3 * PS)
     np.testing.assert_allclose(measure.crossings(times, levels, 0.5, "fall")[0], 1.73 * NS - 120 * PS,

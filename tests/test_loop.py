@@ -14,6 +14,7 @@ import measure
 import ngspice
 
 TARGET = boomspine.TARGET
+LINE = dict(vctrl=0.6, freq=boomspine.TARGET, kvco=120e6, rise=45e-12)
 PERIOD = 1 / boomspine.FREF
 
 
@@ -119,14 +120,17 @@ def test_reference_plan():
     assert plan["anchor"] == fb[2]
     np.testing.assert_allclose(edges[:3], fb[:3], rtol=0, atol=1e-18)
     assert plan["release"] == pytest.approx(fb[2] + 2 * NS, abs=1e-15)
-    kick = plan["kick"]
-    assert kick == 3 + boomspine.LOCK_CYCLES
-    assert edges[kick] == pytest.approx(fb[2] + (boomspine.LOCK_CYCLES + 1) * 4 * NS - 60 * PS, abs=1e-15)
-    # every other edge after the anchor sits on the 4 ns grid
-    grid = (np.delete(edges, kick)[2:] - fb[2]) / (4 * NS)
-    np.testing.assert_allclose(grid, np.round(grid), rtol=0, atol=1e-6)
-    # the last ten reference cycles leave the early edge out
-    assert len(edges) - kick - 1 == boomspine.CORRECTION_CYCLES + 1
+    step = plan["step"]
+    assert step == 3 + boomspine.LOCK_CYCLES
+    # a phase step: every edge from the step on comes 60 ps early on the 4 ns grid
+    grid = (edges[2:] - fb[2]) / (4 * NS)
+    early = np.arange(edges.size)[2:] >= step
+    np.testing.assert_allclose(grid[~early], np.round(grid[~early]), rtol=0, atol=1e-6)
+    np.testing.assert_allclose((grid[early] * 4 * NS - np.round(grid[early]) * 4 * NS), -60 * PS, rtol=0,
+                               atol=1e-3 * PS)
+    assert edges[step] == pytest.approx(fb[2] + (boomspine.LOCK_CYCLES + 1) * 4 * NS - 60 * PS, abs=1e-15)
+    # the last ten reference cycles leave the step out
+    assert len(edges) - step - 1 == boomspine.CORRECTION_CYCLES + 1
     assert plan["stop"] == pytest.approx(edges[-1] + 2.4 * NS, abs=1e-15)
 
 
@@ -160,41 +164,133 @@ def filter_trace(charge_at, c1=20.6e-12, c2=1.6e-12, r1=14.1e3):
     return t, n1 + 0.6, vctrl + 0.6
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_correction_of_one_pulse(sign):
-    icp, t0 = 260e-6, sign * 60 * PS
-    start = 10 * NS
-    t, n1, vctrl = filter_trace(lambda t: icp * np.clip(t - start, 0, abs(t0)) * sign)
-    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
-    assert ratio == pytest.approx(1.0, rel=1e-3)
+def pump_record(errors, locked, icp, gain=1.0, start=10 * NS, period=4 * NS):
+    """Filter trace of a pump that puts GAIN x ICP x (error - LOCKED) on vctrl at every edge."""
+    def charge_at(t):
+        total = 0 * t
+        for k, error in enumerate(errors):
+            width = gain * (error - locked)
+            total = total + np.sign(width) * icp * np.clip(t - (start + k * period), 0, abs(width))
+        return total
+    return filter_trace(charge_at)
 
 
-def test_correction_of_half_the_charge_and_the_wrong_sign():
-    icp, t0 = 260e-6, 60 * PS
-    start = 10 * NS
-    t, n1, vctrl = filter_trace(lambda t: icp * np.clip(t - start, 0, t0 / 2))
-    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
-    assert ratio == pytest.approx(0.5, rel=1e-3)
-    t, n1, vctrl = filter_trace(lambda t: -icp * np.clip(t - start, 0, t0))
-    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (start - 1 * NS, start + 40 * NS))
-    assert ratio == pytest.approx(-1.0, rel=1e-3)
+ERRORS = np.array([60, 55, 50.5, 46, 42, 38.5, 35, 32, 29.5, 27]) * PS
+LOCKED = 1.5 * PS
+
+
+@pytest.mark.parametrize("gain, expected", [(1.0, 1.0), (0.5, 0.5), (2.0, 2.0), (0.0, 0.0), (-1.0, -1.0)])
+def test_correction_of_a_phase_step(gain, expected):
+    icp = 260e-6
+    t, n1, vctrl = pump_record(ERRORS, LOCKED, icp, gain)
+    window = (10 * NS - 1 * NS, 10 * NS + 39 * NS)
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, ERRORS, LOCKED, window)
+    assert ratio == pytest.approx(expected, abs=2e-3)
+
+
+def test_correction_takes_each_error_less_the_locked_one():
+    icp = 260e-6
+    t, n1, vctrl = pump_record(ERRORS, 0.0, icp)
+    window = (9 * NS, 49 * NS)
+    # the same charge read against a locked error of 10 ps is larger per picosecond
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, ERRORS, 10 * PS, window)
+    assert ratio == pytest.approx(np.sum(ERRORS) / np.sum(ERRORS - 10 * PS), rel=2e-3)
+
+
+def test_correction_needs_the_whole_capacitance():
+    # a C2 taken too small reads the charge low
+    icp = 260e-6
+    t, n1, vctrl = pump_record(ERRORS, LOCKED, icp)
+    window = (9 * NS, 49 * NS)
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.2e-12, icp, ERRORS, LOCKED, window)
+    assert ratio < 0.97
 
 
 def test_correction_counts_only_the_window():
-    icp, t0 = 260e-6, 60 * PS
-    t, n1, vctrl = filter_trace(lambda t: icp * (np.clip(t - 5 * NS, 0, t0) + np.clip(t - 30 * NS, 0, t0 / 4)))
-    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, (4 * NS, 20 * NS))
-    assert ratio == pytest.approx(1.0, rel=1e-3)
+    icp = 260e-6
+    t, n1, vctrl = pump_record(ERRORS, LOCKED, icp)
+    ratio = boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, ERRORS[:5], LOCKED, (9 * NS, 29 * NS))
+    assert ratio == pytest.approx(1.0, abs=2e-3)
 
 
-@pytest.mark.parametrize("window, t0, icp", [((50 * NS, 70 * NS), 60 * PS, 260e-6),
-                                              ((20 * NS, 10 * NS), 60 * PS, 260e-6),
-                                              ((10 * NS, 20 * NS), 0.0, 260e-6),
-                                              ((10 * NS, 20 * NS), 60 * PS, 0.0)])
-def test_correction_rejects_bad_input(window, t0, icp):
+@pytest.mark.parametrize("window, errors, icp", [((50 * NS, 70 * NS), ERRORS, 260e-6),
+                                                  ((20 * NS, 10 * NS), ERRORS, 260e-6),
+                                                  ((10 * NS, 20 * NS), np.full(10, LOCKED), 260e-6),
+                                                  ((10 * NS, 20 * NS), [], 260e-6),
+                                                  ((10 * NS, 20 * NS), [1 * PS, np.nan], 260e-6),
+                                                  ((10 * NS, 20 * NS), ERRORS, 0.0)])
+def test_correction_rejects_bad_input(window, errors, icp):
     t, n1, vctrl = filter_trace(lambda t: 0 * t)
     with pytest.raises(measure.MeasurementError):
-        boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, t0, window)
+        boomspine.correction(t, n1, vctrl, 20.6e-12, 1.6e-12, icp, errors, LOCKED, window)
+
+
+# Line cycles between feedback edges
+
+def divided_record(periods, line_hz=8e9, step=2 * PS):
+    """A line at LINE_HZ and an fb that rises after each count of line cycles in PERIODS."""
+    count = sum(periods) + 4
+    t = np.arange(0, (count + 1) / line_hz, step)
+    line = np.sin(2 * np.pi * line_hz * t - 0.3)
+    rises = np.cumsum([2] + list(periods))
+    edges = (rises + 0.35) / line_hz
+    fb = np.zeros_like(t)
+    for edge in edges:
+        fb = np.where((t >= edge) & (t < edge + 8 / line_hz), 1.2, fb)
+    return t, line, fb
+
+
+def test_line_cycles_between_fb_edges():
+    t, line, fb = divided_record([32, 32, 32, 32])
+    np.testing.assert_array_equal(boomspine.line_cycles(t, line, fb, 0.6), [32, 32, 32, 32])
+
+
+@pytest.mark.parametrize("periods, worst", [([32, 33, 32, 32], 33), ([32, 32, 31, 32], 31),
+                                             ([33, 32, 30], 30), ([30, 32, 33], 30), ([32, 34, 30], 34)])
+def test_line_cycles_show_a_wrong_period(periods, worst):
+    t, line, fb = divided_record(periods)
+    counts = boomspine.line_cycles(t, line, fb, 0.6)
+    np.testing.assert_array_equal(counts, periods)
+    assert boomspine.worst_count(counts) == worst
+
+
+def test_line_cycles_need_two_fb_edges():
+    t, line, fb = divided_record([32])
+    with pytest.raises(measure.MeasurementError):
+        boomspine.line_cycles(t, line, fb, 0.6, start=t[-1] / 2)
+    with pytest.raises(measure.MeasurementError):
+        boomspine.worst_count([])
+    with pytest.raises(measure.MeasurementError):
+        boomspine.line_cycles(t, line[:-3], fb, 0.6)
+
+
+# Ten-cycle comparison with the model
+
+def test_step_difference_in_percent_of_the_step():
+    model = np.array([60, 50, 42]) * PS
+    assert boomspine.step_difference(model, model + np.array([0, 3, -6]) * PS, 60 * PS) == pytest.approx(10.0)
+    assert boomspine.step_difference(model + np.array([0, 3, -6]) * PS, model, 60 * PS) == pytest.approx(10.0)
+    for bad in ([60 * PS], [60 * PS, np.nan, 1 * PS]):
+        with pytest.raises(measure.MeasurementError):
+            boomspine.step_difference(bad, bad, 60 * PS)
+    with pytest.raises(measure.MeasurementError):
+        boomspine.step_difference(model, model[:2], 60 * PS)
+
+
+def test_correction_over_model():
+    model = np.array([60, 55, 50, 45, 40]) * PS
+    assert boomspine.correction_over_model(model, model) == pytest.approx(1.0)
+    # twice the loop gain corrects twice as far in the same cycles
+    fast = np.array([60, 50, 40, 30, 20]) * PS
+    assert boomspine.correction_over_model(fast, model) == pytest.approx(2.0)
+    assert boomspine.correction_over_model(model, fast) == pytest.approx(0.5)
+    # a reversed loop drifts away and reads below zero, a dead one zero
+    assert boomspine.correction_over_model(np.array([60, 62, 64, 66, 68]) * PS, model) == pytest.approx(-0.4)
+    assert boomspine.correction_over_model(np.full(5, 60 * PS), model) == 0
+    with pytest.raises(measure.MeasurementError):
+        boomspine.correction_over_model(model, np.full(5, 60 * PS))
+    with pytest.raises(measure.MeasurementError):
+        boomspine.correction_over_model(model, model[:3])
 
 
 # Starting state
@@ -257,7 +353,7 @@ def test_hold_source_release():
 
 
 def test_settling_deck_first_feedback_edge():
-    deck, _, preset = boomspine.settling_deck(0.6, TARGET + 1e6, 120e6, 45 * PS, 14)
+    deck, _, preset = boomspine.settling_deck(dict(LINE, freq=TARGET + 1e6), 14)
     assert preset == {"vctrl": 0.6, "xfilter.n1": 0.6, "phase": 0.0}
     assert not any(line.startswith(".ic") for line in deck.splitlines())
     assert "Vicp0 icp0 0 {vdd}" in deck
@@ -330,7 +426,7 @@ def test_settling_nodes():
     nodes = boomspine.settling_nodes({"xtop.xbandgap.va": 0.76, "xtop.iref": 0.36, "xtop.xswo.p1": 1.2,
                                       "xtop.dn": 1.2, "xtop.xfbdiv.c4g": 0.0, "fb": 1.2})
     assert nodes == {"xbandgap.va": 0.76, "iref": 0.36, "dn": 1.2}
-    deck, _, _ = boomspine.settling_deck(0.6, TARGET, 120e6, 45 * PS, 14, nodeset={"xbandgap.va": 0.76})
+    deck, _, _ = boomspine.settling_deck(LINE, 14, nodeset={"xbandgap.va": 0.76})
     assert ".nodeset v(xbandgap.va)=0.76" in deck.splitlines()
 
 
@@ -344,7 +440,7 @@ def test_settling_operating_point_tries_plain_then_the_whole_ip(monkeypatch):
         return {"vctrl": 0.6, "xfilter.n1": 0.6, "phase": 0.0, "xbandgap.va": 0.76, "up": 0.0}
     monkeypatch.setattr(boomspine, "node_voltages", node_voltages)
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {"xtop.xbandgap.va": 0.75})
-    values = boomspine.settling_operating_point(0.6, TARGET, 120e6, 45 * PS, 14)
+    values = boomspine.settling_operating_point(LINE, 14, 60 * PS)
     assert tried == [False, True]
     assert values == {"xbandgap.va": 0.76, "up": 0.0}
 
@@ -353,23 +449,32 @@ def test_settling_operating_point_fails_without_one(monkeypatch):
     monkeypatch.setattr(boomspine, "node_voltages", lambda deck, name: None)
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {"xtop.xbandgap.va": 0.75})
     with pytest.raises(ngspice.SimulationError):
-        boomspine.settling_operating_point(0.6, TARGET, 120e6, 45 * PS, 14)
+        boomspine.settling_operating_point(LINE, 14, 60 * PS)
 
 
-def test_loop_prints_one_run_when_the_other_fails(monkeypatch, capsys):
-    calls = []
+def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine.osc, "trim", lambda: {"tail_code": 14})
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {})
     monkeypatch.setattr(boomspine, "choose_band", lambda tail: (15, TARGET - 10e6))
-    monkeypatch.setattr(boomspine, "preset", lambda band, freq, tail: (
-        dict(vctrl=0.68, freq=TARGET, rise=46 * PS, fb=np.array([3.7, 7.7, 11.7, 15.7, 19.7]) * NS), 165e6))
+    monkeypatch.setattr(boomspine, "receiver_delay", lambda: 150 * PS)
+    monkeypatch.setattr(boomspine, "divider_rise", lambda: 45 * PS)
+    monkeypatch.setattr(boomspine, "pair_runs", lambda band, freq, run: [
+        dict(vctrl=0.66, freq=TARGET - 3e6), dict(vctrl=0.70, freq=TARGET + 3e6)])
+    started = []
 
-    def settling(*args):
-        calls.append("settling")
+    def settling(line, tail):
+        started.append(line)
         raise ngspice.SimulationError("settling: no operating point")
     monkeypatch.setattr(boomspine, "settling", settling)
-    monkeypatch.setattr(boomspine, "transistor_cycles", lambda band, run, tail: {"skew_ps": 0.01})
+    monkeypatch.setattr(boomspine, "step_run", lambda line, tail: {})
+    monkeypatch.setattr(boomspine, "preset_and_cycles", lambda band, freq, pair, tail, vctrl: {
+        "correction_ratio": 0.97, "cycles_per_ref": 32.0, "fb_cycles": 32, "skew_ps": 0.01, "power_mw": 23.9})
+    monkeypatch.setattr(boomspine.pump, "charge_slope", lambda vctrl, folder: {}, raising=False)
+    monkeypatch.setattr(boomspine, "vctrl_load", lambda band, tail, vctrl: 0.4e-12)
     with pytest.raises(ngspice.SimulationError, match="settling"):
         boomspine.loop()
-    assert "skew_ps = 0.01" in capsys.readouterr().out
-    assert calls == ["settling"]
+    out = capsys.readouterr().out
+    assert "skew_ps = 0.01" in out and "fb_cycles = 32" in out
+    assert "phase_error_ps" not in out and "model_error_pct" not in out
+    # the settling deck's line runs through the two pair runs
+    assert started[0]["vctrl"] == pytest.approx(0.68) and started[0]["kvco"] == pytest.approx(150e6)

@@ -1,4 +1,4 @@
-"""Known-answer checks of the loop bench's correction baseline, phase step and model comparison."""
+"""Known-answer checks of the settling deck's phase step, the model's replay of it and the preset."""
 
 import re
 
@@ -8,12 +8,14 @@ import pytest
 from waveforms import NS, PS
 
 import boomspine
+import decks
 import measure
 import model_figures
 
 C1, C2, R1 = 22.6e-12, 1.65e-12, 15.8e3
 ICP = 218e-6
 TARGET = boomspine.TARGET
+LINE = dict(vctrl=0.6, freq=TARGET, kvco=120e6, rise=45 * PS)
 
 
 def filter_trace(charge_at, stop=80 * NS, points=80001):
@@ -31,43 +33,6 @@ def filter_trace(charge_at, stop=80 * NS, points=80001):
 def pulse(t, start, width, current):
     """Charge of a current pulse up to time t."""
     return current * np.clip(t - start, 0, width)
-
-
-# Correction with the loop's own drift taken off
-
-@pytest.mark.parametrize("leak", [0.6e-6, -0.6e-6])
-def test_correction_takes_off_a_steady_leak(leak):
-    t0 = 58 * PS
-    t, n1, vctrl = filter_trace(lambda t: leak * t + pulse(t, 30 * NS, t0, ICP))
-    window, baseline = (29 * NS, 69 * NS), (17 * NS, 29 * NS)
-    plain = boomspine.correction(t, n1, vctrl, C1, C2, ICP, t0, window)
-    assert plain == pytest.approx(1 + leak * 40 * NS / (ICP * t0), rel=2e-3)
-    assert abs(plain - 1) > 0.5
-    corrected = boomspine.correction(t, n1, vctrl, C1, C2, ICP, t0, window, baseline=baseline)
-    assert corrected == pytest.approx(1.0, rel=2e-3)
-
-
-def test_correction_baseline_counts_its_own_pulses():
-    # a static offset pulse of 1 ps every 4 ns before and after the early edge
-    t0 = 60 * PS
-    steady = lambda t: sum(pulse(t, 2 * NS + k * 4 * NS, 1 * PS, ICP) for k in range(20))
-    t, n1, vctrl = filter_trace(lambda t: steady(t) + pulse(t, 30.5 * NS, t0 / 2, ICP))
-    ratio = boomspine.correction(t, n1, vctrl, C1, C2, ICP, t0, (29 * NS, 69 * NS), baseline=(17 * NS, 29 * NS))
-    assert ratio == pytest.approx(0.5, rel=2e-3)
-
-
-def test_correction_sign_with_a_baseline():
-    t0 = 60 * PS
-    t, n1, vctrl = filter_trace(lambda t: 0.3e-6 * t - pulse(t, 30 * NS, t0, ICP))
-    ratio = boomspine.correction(t, n1, vctrl, C1, C2, ICP, t0, (29 * NS, 69 * NS), baseline=(17 * NS, 29 * NS))
-    assert ratio == pytest.approx(-1.0, rel=2e-3)
-
-
-@pytest.mark.parametrize("baseline", [(20 * NS, 31 * NS), (-5 * NS, 10 * NS), (29 * NS, 17 * NS)])
-def test_correction_rejects_a_bad_baseline(baseline):
-    t, n1, vctrl = filter_trace(lambda t: pulse(t, 30 * NS, 60 * PS, ICP))
-    with pytest.raises(measure.MeasurementError):
-        boomspine.correction(t, n1, vctrl, C1, C2, ICP, 60 * PS, (29 * NS, 69 * NS), baseline=baseline)
 
 
 # Settling deck with a phase step
@@ -89,7 +54,7 @@ def pwl_times(deck):
 
 def test_settling_deck_moves_the_reference_from_one_edge():
     stop = 100 * NS
-    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14, moved=10, stop=stop,
+    deck, _, _ = boomspine.settling_deck(LINE, 14, moved=10, stop=stop,
                                          delay=150 * PS)
     edges = pwl_times(deck)
     grid = 2 * NS - boomspine.PRESET_ERROR - 150 * PS + np.arange(edges.size) * 4 * NS
@@ -101,9 +66,9 @@ def test_settling_deck_moves_the_reference_from_one_edge():
 
 
 def test_settling_deck_without_a_step_keeps_the_pulse_reference():
-    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14)
+    deck, _, _ = boomspine.settling_deck(LINE, 14)
     assert re.search(r"^Vref ref_src 0 pulse\(0 \{vdd\} 1\.925000e-09 30p 30p", deck, re.M)
-    deck, _, _ = boomspine.settling_deck(0.6, boomspine.TARGET, 120e6, 45 * PS, 14, delay=150 * PS)
+    deck, _, _ = boomspine.settling_deck(LINE, 14, delay=150 * PS)
     assert re.search(r"^Vref ref_src 0 pulse\(0 \{vdd\} 1\.775000e-09 30p 30p", deck, re.M)
     assert "Xpfd ref fb up upb dn dnb VDD 0 pfd" in deck
     assert "Xrefrx ref_in ref refclk VDD 0 ref_receiver" in deck
@@ -111,7 +76,7 @@ def test_settling_deck_without_a_step_keeps_the_pulse_reference():
 
 def test_continued_keeps_every_word():
     line = "Vref ref_src 0 pwl(" + " ".join(f"{k}e-9 0" for k in range(300)) + ")"
-    lines = boomspine.continued([line, "Rref ref_src ref_in 50"], width=80)
+    lines = decks.continued([line, "Rref ref_src ref_in 50"], width=80)
     assert lines[-1] == "Rref ref_src ref_in 50"
     assert all(line.startswith("+ ") for line in lines[1:-1])
     assert " ".join(line.lstrip("+ ") for line in lines[:-1]).split() == line.split()
