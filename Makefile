@@ -14,11 +14,18 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@
 
 # main job: the transistor loop at one corner, printing its lock figures
-loop: netlists
+loop: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py loop
 
 blocks: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py blocks
+
+model-bench: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py model
+
+# the settling and phase-step runs at the bench's 10 ps step and at 5 ps
+step-check: netlists model
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py step-check
 
 pump: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/pump.py
@@ -53,7 +60,7 @@ logic: rtl
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks pump pump-linearity line test clean rtl logic
+.PHONY: all netlists loop blocks model-bench step-check pump pump-linearity line test clean rtl logic
 
 # behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
 MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp

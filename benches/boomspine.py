@@ -441,7 +441,8 @@ def preset_and_cycles(band, freq_mid, pair, tail, load_vctrl):
     return result
 
 
-def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0, start_error=PRESET_ERROR):
+def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0, start_error=PRESET_ERROR,
+                  max_step=SETTLE_STEP):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
     integrator on the fitted tuning LINE (vctrl, freq, kvco) and the divider as a clock of its rise time.
 
@@ -500,7 +501,7 @@ def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=
         ".save v(ref) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 {SETTLE_STEP:.3g}",
+        f"tran 5p {stop:.4e} 0 {max_step:.3g}",
         "wrdata wave.dat v(ref) v(fb) v(vctrl) v(xfilter.n1) v(phase)",
         "rusage time",
         "quit",
@@ -536,13 +537,13 @@ def settling_operating_point(line, tail, start_error):
     raise ngspice.SimulationError("settling: no operating point, plain or from the whole IP's")
 
 
-def settling(line, tail):
+def settling(line, tail, max_step=SETTLE_STEP, name="settling"):
     """The settling run: 1.2 us from PRESET_ERROR out of phase. Returns the worst phase error of the
     last ten reference cycles (seconds) and their mean."""
     vdd = ngspice.corner()["vdd"]
-    deck, signals, preset = settling_deck(line, tail, stop=SETTLE_TIME, delay=receiver_delay(),
+    deck, signals, preset = settling_deck(line, tail, stop=SETTLE_TIME, delay=receiver_delay(), max_step=max_step,
                                           nodeset=settling_operating_point(line, tail, PRESET_ERROR))
-    t, v = run_checked(deck, "settling", signals, preset)
+    t, v = run_checked(deck, name, signals, preset)
     errors = measure.phase_error(t, v["v(ref)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
          + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
@@ -550,15 +551,16 @@ def settling(line, tail):
     return dict(worst=worst, mean=float(np.mean(errors[-10:])))
 
 
-def step_run(line, tail):
+def step_run(line, tail, max_step=SETTLE_STEP, name="step"):
     """The settling deck started in lock, whose reference steps STEP_SIZE early after STEP_LEAD cycles
     and is recorded for STEP_RECORD. Returns its waveforms with the moved edge's time and the first
     reference edge's."""
     first = 2e-9
     stop = first + STEP_LEAD / FREF + STEP_RECORD
     deck, signals, preset = settling_deck(line, tail, moved=STEP_LEAD, stop=stop, delay=receiver_delay(),
-                                          start_error=0.0, nodeset=settling_operating_point(line, tail, 0.0))
-    t, v = run_checked(deck, "step", signals, preset)
+                                          start_error=0.0, nodeset=settling_operating_point(line, tail, 0.0),
+                                          max_step=max_step)
+    t, v = run_checked(deck, name, signals, preset)
     return dict(t=t, ref=v["v(ref)"], fb=v["v(fb)"], first=first, moved=first + STEP_LEAD / FREF - STEP_SIZE,
                 stop=stop)
 
@@ -825,6 +827,34 @@ def divider_rise():
     return model_figures.fb_rise(ngspice.workdir("divider_rise"))
 
 
+def step_check():
+    """The settling and phase-step runs at the bench's 10 ps step and at 5 ps, from one tuning line:
+    the lock figure of each and the largest difference of the two step responses."""
+    started = time.time()
+    tail = osc.trim()["tail_code"]
+    if tail is None:
+        raise ngspice.SimulationError("no tail code reaches the detector's threshold")
+    operating_point(tail)
+    band, freq_mid = choose_band(tail)
+    pair = pair_runs(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
+    vctrl_line, kvco_line = pair_line(pair)
+    line = dict(vctrl=vctrl_line, freq=TARGET, kvco=kvco_line, rise=divider_rise())
+    receiver_delay()
+    steps = {"10ps": SETTLE_STEP, "5ps": SETTLE_STEP / 2}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        settled = {key: pool.submit(settling, line, tail, step, f"settling_{key}") for key, step in steps.items()}
+        stepped = {key: pool.submit(step_run, line, tail, step, f"step_{key}") for key, step in steps.items()}
+        settled = {key: job.result() for key, job in settled.items()}
+        stepped = {key: job.result() for key, job in stepped.items()}
+    vdd = ngspice.corner()["vdd"]
+    responses = {key: model_figures.transistor_response(run["t"], run["ref"], run["fb"], vdd / 2, run["moved"])
+                 for key, run in stepped.items()}
+    for key in steps:
+        figure(f"phase_error_{key}_ps", settled[key]["worst"] * 1e12)
+    figure("step_response_difference_pct", model_figures.step_error_pct(responses["10ps"], responses["5ps"], STEP_SIZE))
+    cpu_note("step check", started)
+
+
 # Blocks bench
 
 def blocks():
@@ -878,7 +908,7 @@ def cpu_note(bench, started):
 
 
 def main():
-    benches = {"blocks": blocks, "model": model_figures.model_bench, "loop": loop}
+    benches = {"blocks": blocks, "model": model_figures.model_bench, "loop": loop, "step-check": step_check}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         raise SystemExit("usage: boomspine.py " + "|".join(benches))
     try:

@@ -13,24 +13,24 @@ CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def test_raw_point_reads_the_first_point():
-    values = ngspice.raw_point(CASES / "integ4_op_rawfile.txt")
+    values = ngspice.raw_point(CASES / "op_rawfile.txt")
     assert values == {"vctrl": 0.6, "xtop.xpfd.qbu": 1.26, "n.xtop.xm1.nsg13_lv_nmos#bd": -0.1}
 
 
 def test_raw_point_reads_a_later_point():
-    values = ngspice.raw_point(CASES / "integ4_op_rawfile.txt", 1)
+    values = ngspice.raw_point(CASES / "op_rawfile.txt", 1)
     assert values["vctrl"] == pytest.approx(0.599)
     assert values["xtop.xpfd.qbu"] == pytest.approx(1.25)
 
 
-@pytest.mark.parametrize("name, index", [("integ4_op_rawfile_garbled.txt", 0), ("integ4_op_rawfile.txt", 2), ("missing.txt", 0)])
+@pytest.mark.parametrize("name, index", [("op_rawfile_garbled.txt", 0), ("op_rawfile.txt", 2), ("missing.txt", 0)])
 def test_raw_point_fails_on_bad_input(name, index):
     with pytest.raises(ngspice.SimulationError):
         ngspice.raw_point(CASES / name, index)
 
 
 def test_raw_point_fails_on_a_value_that_is_not_a_number(tmp_path):
-    text = (CASES / "integ4_op_rawfile.txt").read_text().replace("6.000000000000000e-01", "six", 1)
+    text = (CASES / "op_rawfile.txt").read_text().replace("6.000000000000000e-01", "six", 1)
     (tmp_path / "bad.raw").write_text(text)
     with pytest.raises(ngspice.SimulationError):
         ngspice.raw_point(tmp_path / "bad.raw")
