@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+import time as clock
 
 import numpy as np
 
@@ -464,8 +465,10 @@ def main():
     parser.add_argument("--vdd", type=float, help="override the corner supply (crossing runs)")
     args = parser.parse_args()
     if args.what == "figures":
+        started = clock.time()
         try:
             reference_figures()
+            ngspice.cpu_note("refs", started)
         except (ngspice.SimulationError, ValueError) as error:
             print(f"refs: {error}")
             sys.exit(1)

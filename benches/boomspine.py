@@ -4,7 +4,6 @@
 import concurrent.futures
 import math
 import re
-import resource
 import sys
 import threading
 import time
@@ -422,11 +421,8 @@ def loop():
         except (ngspice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as exc:
             failures.append(exc)
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    note(f"loop bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s; transient runs: "
-         + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
+    note("transient runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
+    ngspice.cpu_note("loop", started)
     if failures:
         raise failures[0]
 
@@ -852,7 +848,7 @@ def step_check():
     for key in steps:
         figure(f"phase_error_{key}_ps", settled[key]["worst"] * 1e12)
     figure("step_response_difference_pct", model_figures.step_error_pct(responses["10ps"], responses["5ps"], STEP_SIZE))
-    cpu_note("step check", started)
+    ngspice.cpu_note("step check", started)
 
 
 # Blocks bench
@@ -897,14 +893,7 @@ def blocks():
     # detector, pump and filter at the controller's pump code
     spur_run = spur.spur(kvco, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
-    cpu_note("blocks", started)
-
-
-def cpu_note(bench, started):
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    note(f"{bench} bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+    ngspice.cpu_note("blocks", started)
 
 
 def main():

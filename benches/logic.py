@@ -7,8 +7,11 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
+
+import ngspice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -565,6 +568,7 @@ def model_cases(scratch):
 
 
 def main():
+    started = time.time()
     scratch = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     scratch.mkdir(parents=True, exist_ok=True)
     try:
@@ -593,6 +597,7 @@ def main():
 
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    ngspice.cpu_note("logic", started)
     return 1 if crashed else 0
 
 

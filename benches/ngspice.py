@@ -3,8 +3,11 @@
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
+import sys
+import time
 
 import numpy as np
 
@@ -176,3 +179,12 @@ def raw_point(path, index=0):
         if kind == "voltage":
             found[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = value
     return found
+
+
+def cpu_note(bench, started):
+    """Print the bench's CPU time (its own and every finished child's) and wall time since STARTED."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# {bench} bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s", file=sys.stderr, flush=True)
+    return cpu

@@ -1,6 +1,7 @@
 """Track integrator and vctrl monitor on the bandgap and bias cells."""
 
 import sys
+import time as clock
 
 import numpy as np
 
@@ -150,6 +151,7 @@ def worst_slew(up, down):
 
 
 def main():
+    started = clock.time()
     folder = ngspice.workdir("tracking")
     current, load, sweep, monitor = dc_figures(folder)
     up, down, leak = current[0:3], -current[3:6], current[6:9]
@@ -175,6 +177,7 @@ def main():
     figures["hold_drift_mv"] = abs(figures["hold_drift_mv"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    ngspice.cpu_note("tracking", started)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,10 @@ Before design work the architecture was reviewed against the requirements alone.
 below is a failing case worked through by hand, with the fix that went into the architecture and the
 test or run that covers it. Findings 1 to 10 come from the first review. The cases marked R2 come
 from a second review of the architecture, also worked by hand. Each R2 case was then checked with the
-shortest simulation that would show it, and the result is given in its row.
+shortest simulation that would show it, and the result is given in its row. Cases L1 to L12 come
+from the review of the first transistor loop, P1 to P5 from the review of the plan revised after it,
+C1 to C14 from the review of the loop at three corners, and D1 to D4 from the review of the plan
+revised after that.
 
 A covering test "exists" only when it runs in CI today. "Not yet" means the part that it needs is not
 built or not in the loop yet, and the item stands in ``signoff/pending``.
@@ -259,3 +262,133 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
        ``integ`` (trim 206 to 467 s of one core a corner; the whole oscillator part 34 to 36 minutes).
      - CPU of each bench printed in the README
      - not yet (resonator rework not in the loop; oscillator CPU over its budget)
+   * - C1
+     - Near lock the pump delivers 1.2 to 1.6 times its DC current per picosecond of error, so a model
+       built on the DC current reads the bandwidth low (4.1 to 5.0 MHz at tt with the reworked line's
+       Kvco, 5.9 MHz at fast).
+     - serious
+     - The model and the bandwidth and margin take the held deck's charge per picosecond at errors of
+       10 to 20 ps of either sign, at the corner and the loop's vctrl. The pump is to be mended so
+       that slope and DC current agree within 8% (see D1).
+     - ``loop_bandwidth`` and ``phase_margin`` (bench ``model``, with ``pump.charge_slope``); the
+       pump bench prints ``slope_late_ratio`` and ``slope_early_ratio``
+     - partly (slope in the model and printed yes, pump mended not yet)
+   * - C2
+     - The tracking rows passed on a track gain measured once on a branch, while the line in the loop
+       has no track varactor.
+     - serious
+     - The fit refuses a stand-in: with no measured track gain the model's track varactor does
+       nothing and the tracking run is not made. The five tracking rows stand in ``signoff/pending``
+       until the line in the loop has a track varactor.
+     - tracking rows (bench ``model``); test that the fit refuses a stand-in
+     - yes (rows pending)
+   * - C3
+     - ``model_error_pct`` compared the model with a settling run built from the same fitted numbers,
+       so a factor-2 slip in the fitted Kvco left the agreement unchanged.
+     - serious
+     - The ten-cycle transistor run takes a phase step and the model, fitted from the same bench's
+       block runs, replays it. The agreement is the worse of that comparison and the settling one.
+     - ``model_agreement`` at every corner; known-answer tests of the comparison
+       (``test_step_difference_in_percent_of_the_step``)
+     - yes
+   * - C4
+     - ``cycles_per_ref`` was fixed by the preset, so a loop with the pump disabled passed, and a
+       divide-by-33 read 32.
+     - serious
+     - Line cycles are counted between every two fb edges of the ten-cycle run and printed as
+       ``fb_cycles``.
+     - ``fb_count`` row (32 in every period); test with one 33-cycle period
+     - yes
+   * - C5
+     - ``correction_ratio`` mixed the pump's correction with the loop's own reaction and the start
+       phase, so a sound pump read 0.42 to 1.77.
+     - serious
+     - The charge onto vctrl after a phase step over the DC current times the summed errors, each
+       less the locked error. A right pump reads 1, a dead one 0, a reversed one below 0.
+     - ``lock_correction`` at every corner; known-answer tests (``test_correction_of_a_phase_step``)
+     - yes
+   * - C6
+     - The tail DAC's level moves with process against the line, so slow trims to code 31 of 31.
+     - serious
+     - Level from iref, slope from a PTAT leg; at most code 27 at slow.
+     - trimmed code printed by ``blocks``; a row of its own at slow
+     - not yet (bias unchanged; code printed only)
+   * - C7
+     - CI took 73 to 113 minutes on 8 cores, and the reworked line would push it past two hours.
+     - serious
+     - Model rows on a short bench ``model``; settling, phase-step and ten-cycle runs side by side;
+       trim trials side by side; every bench's time-out from its budget.
+     - CI time and each bench's CPU a corner in the README
+     - yes (time recorded; the loop bench is still over its budget, see ``signoff/pending``)
+   * - C8
+     - The reworked resonator that the figures quoted was not in the repository.
+     - serious
+     - The rework lands in main's tree with its line solve.
+     - bench ``blocks`` on main
+     - not yet
+   * - C9
+     - In 30 mismatch samples at fast and 1.14 V, Icp R1 ran 0.368 to 0.403 V, 16 samples above the
+       row's 0.385 V.
+     - moderate
+     - Mismatch rows on a short bench ``start`` of the bandgap and bias alone. The bandgap's line
+       regulation and matching are still to be mended.
+     - ``start_icp_r1`` and ``start_up`` with 30 samples at every corner
+     - yes (see ``signoff/pending`` for the samples out of range)
+   * - C10
+     - The bank's pull-ups take 15 to 20 ns to return an off switch's node.
+     - moderate
+     - Pull-ups that settle in about 2 ns; one bias output a segment.
+     - blocks CPU and the tuning bench's settled-point check
+     - not yet (resonator rework)
+   * - C11
+     - Wire loads still model the first-cut line.
+     - moderate
+     - Wire loads from the reworked floorplan.
+     - every row on the next clean-clone run
+     - not yet (resonator rework)
+   * - C12
+     - The pump's dummy node carries 31 pF and the pump draws 1.63 mA.
+     - minor
+     - Dummy capacitance sized by the servo's speed; a power line for each block in the README.
+     - ``power``, ``pump_dummy``
+     - not yet
+   * - C13
+     - The bandwidth and margin took Kvco at band 16, while slow locks at band 9.
+     - moderate
+     - Kvco at the band that the controller's search picks on the line at that corner.
+     - ``loop_bandwidth`` and ``phase_margin`` (bench ``model``)
+     - yes
+   * - C14
+     - The model's C2 was the filter cell's alone, while the pump, monitor and varactors add 0.38 pF
+       on vctrl at tt.
+     - moderate
+     - The model takes vctrl's whole capacitance from an AC run of every block on vctrl at the
+       corner, and so does the ten-cycle run's correction.
+     - ``phase_margin`` (bench ``model`` prints ``vctrl_extra_pf``); ``lock_correction``
+     - yes
+   * - D1
+     - With the slope allowed 15% from the DC current, the bandwidth runs 2.43 to 4.02 MHz.
+     - serious
+     - Slope within 8% of the DC current.
+     - a row of its own on the pump bench; ``loop_bandwidth``
+     - not yet (slope printed, no row)
+   * - D2
+     - Ten cycles after the step the error is still about 0.74 of it, so the responses stay within
+       20% of each other for loop gains of 0.2 to 1.85 times the model's.
+     - serious
+     - The transistors' correction over the ten cycles over the model's, held within 0.8 to 1.25.
+     - ``loop_gain_against_model`` at every corner; known-answer test
+       (``test_correction_over_model``)
+     - yes
+   * - D3
+     - A divide-by-33 was caught only by the run failing.
+     - moderate
+     - The line cycles between fb edges are a printed figure with a row of their own.
+     - ``fb_count``; known-answer test
+     - yes
+   * - D4
+     - 30 mismatch samples of the refs bench at three corners cost about 180 minutes of one core.
+     - moderate
+     - A short bench ``start`` carries the mismatch rows; every bench's time-out follows its budget.
+     - CI time in the README
+     - yes
