@@ -350,7 +350,7 @@ def mode_start(mode, tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID, charge
 # Tail trim
 
 TRIAL_TIME = 3.0e-9
-TRIM_WORKERS = 3
+TRIM_WORKERS = 4
 TRIAL_WINDOW = 0.6e-9
 TRIAL_CHARGE = 25e-15
 PEAK_PROBES = {
