@@ -55,7 +55,8 @@ SETTLE_TIME = 1.2e-6
 SETTLE_STEP = 10e-12
 STEP_SIZE = 60e-12
 STEP_RECORD = 0.6e-6
-STEP_LEAD = 20
+STEP_LEAD = 24
+MODEL_LEAD = 24
 PRESET_NODES = {"vctrl": "vctrl", "filter": "xtop.xfilter.n1", "vtrack": "vtrack"}
 IDLE_HIGH = ["xtop.xpfd.qbu", "xtop.xpfd.qbd", "xtop.xfbdiv.xconv.cn",
              *[f"xtop.xfbdiv.{outb}" for outb in ("c2gb", "c1gb", "c500mb", "fbb")]]
@@ -419,6 +420,7 @@ def loop():
             figure("correction_vs_model", versus_model)
             figure("model_error_pct", max(settling_error, cycles_error))
         except (ngspice.SimulationError, measure.MeasurementError, RuntimeError, ValueError) as exc:
+            note(f"model comparison: {exc}")
             failures.append(exc)
 
     note("transient runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in RUN_CPU))
@@ -605,9 +607,8 @@ def cycles_agreement(icp, dc, offset, filter_values, cycles, band, tail):
          f"{cycles['kvco'] / 1e6:.1f} MHz/V, Icp {icp * 1e6:.1f} uA from the charge slope (DC {dc * 1e6:.1f} uA), "
          f"offset {offset * 1e12:.2f} ps")
     codes = dict(tail=tail, band=band, icp=PUMP_CODE)
-    lead = 20
-    model = model_figures.held_step(params, codes, cycles["locked_s"], lead / FREF, -cycles["step_s"],
-                                    (lead + CORRECTION_CYCLES + 12) / FREF, start_vctrl=cycles["vctrl_release"],
+    model = model_figures.held_step(params, codes, cycles["locked_s"], MODEL_LEAD / FREF, -cycles["step_s"],
+                                    (MODEL_LEAD + CORRECTION_CYCLES + 12) / FREF, start_vctrl=cycles["vctrl_release"],
                                     folder=ngspice.workdir("model_cycles"))
     model_errors = np.asarray(model[1])
     at_step = int(np.argmin(np.abs(np.asarray(model[0]))))
@@ -734,7 +735,9 @@ def transistor_cycles(band, preset_run, tail, load_vctrl):
                                       f"phase errors, expected {len(plan['edges'])}")
     note("transistor run, feedback minus reference by cycle, ps: " + " ".join(f"{e * 1e12:.1f}" for e in errors))
 
-    # line cycles between fb edges, from the anchor on
+    # Line cycles between fb edges, from the anchor on. The mean over the fb periods that answer the
+    # last ten reference edges is the lock frequency: counted against the reference itself, the phase
+    # step's catch-up would read as a frequency error of about 0.02 cycles a reference cycle.
     ring = v["v(xtop.p8)"] - v["v(xtop.n8)"]
     counts = line_cycles(t, ring, fbv, vdd / 2, start=plan["anchor"] - period / 4)
     note("line cycles between fb edges from the anchor on: " + " ".join(str(c) for c in counts))
@@ -772,7 +775,7 @@ def transistor_cycles(band, preset_run, tail, load_vctrl):
     late = t >= last
     return {
         "correction_ratio": ratio,
-        "cycles_per_ref": measure.cycles_per_ref(t, ring, ref, 0.0, vdd / 2, last=CORRECTION_CYCLES),
+        "cycles_per_ref": float(np.mean(counts[-CORRECTION_CYCLES:])),
         "fb_cycles": worst_count(counts),
         "skew_ps": measure.skew(t, lanes, 0.0, start=last)[0] * 1e12,
         "power_mw": -np.trapezoid(v["i(Vdd)"][late], t[late]) / (t[-1] - last) * vdd * 1e3,
@@ -902,7 +905,8 @@ def main():
         raise SystemExit("usage: boomspine.py " + "|".join(benches))
     try:
         benches[sys.argv[1]]()
-    except (ngspice.SimulationError, measure.MeasurementError, pump.MeasurementError) as exc:
+    except (ngspice.SimulationError, measure.MeasurementError, pump.MeasurementError,
+            model_figures.behavioural.ModelError) as exc:
         raise SystemExit(f"{sys.argv[1]}: {exc}")
 
 
