@@ -1,27 +1,30 @@
 #!/usr/bin/env python3
-"""Figures of the behavioural loop: cold start to lock, loop bandwidth and margin, the phase-step
-comparison with the transistor settling run, and tracking of a line drift in lock."""
+"""The model bench (the transistor figures the behavioural loop needs, its fit and the model's rows),
+and the model's phase-step response for the loop bench."""
 
+import concurrent.futures
 import json
 import math
 import pathlib
+import re
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
 
 import behavioural  # noqa: E402
+import decks  # noqa: E402
 import fit  # noqa: E402
 import loop as loop_model  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
+import osc  # noqa: E402
+import pump  # noqa: E402
 
 PUMP_CODE = 3
 LOCK_WINDOW_V = (0.5, 0.7)
-STEP_DELAY = 1.5e-6
-STEP_RECORD = 1.2e-6
-STEP_SIZE = 60e-12
 COLD_START_STOP = 20e-6
 DRIFT = 0.003
 DRIFT_TIME = 150e-6
@@ -73,16 +76,6 @@ def lock_us(params, folder):
     note(f"cold start: lock at {time_us:.2f} us, {codes}")
     figure("lock_us", time_us)
     return result, time_us
-
-
-def model_step(params, folder, lock_time_us, step_s=STEP_SIZE):
-    """Phase-error response of the model to a reference step after lock: (time from the step, error)."""
-    at = lock_time_us * 1e-6 + STEP_DELAY
-    scenario = dict(ref_step=dict(time=at, seconds=step_s))
-    result = behavioural.run(params, scenario, folder=folder, name="model_step", stop=at + STEP_RECORD)
-    note(f"model step: {result['seconds']:.0f} s")
-    first_moved = (math.floor(at * params["fref_hz"]) + 1) / params["fref_hz"]
-    return response_by_cycle(result["t"], result["phase_error_s"], first_moved, params["fref_hz"])
 
 
 def held_step(params, codes, start_error_s, moved_edge_s, step_s, stop, cycles=None, folder=None,
@@ -171,8 +164,11 @@ def tracking(params, folder, cold):
     start: the codes the controller chose in the cold start are held, vctrl sits at mid with vtrack
     where the fitted tuning puts the line on target, and the controller's in-lock track rule drives
     the track integrator. The drift runs at 0.2% in 100 us for 150 us, so that vctrl leaves the
-    window even where Kvco is high, and the line slows, which pushes vctrl up.
+    window even where Kvco is high, and the line slows, which pushes vctrl up. A set without a
+    measured track gain (fit.no_track) is refused.
     """
+    if not (params.get("track") or {}).get("measured"):
+        raise behavioural.ModelError("tracking: the parameter set has no measured track gain")
     state = locked_state(params, cold)
     drift = -DRIFT
     note(f"tracking: band {state['codes']['band']}, tail {state['codes']['tail']}, pump code {state['codes']['icp']}, "
@@ -259,6 +255,21 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 # Transistor figures for the fit
 
 CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
+CURVE_RUNS = ((0.45, 0.5, 0.55), (0.75, 0.7, 0.65))
+SEARCH_VCTRL = 0.6
+BANK_VCTRL = (0.3, 0.9)
+TARGET_HZ = 8e9
+SETTLE_DWELL = 1.5e-9
+SETTLE_TOLERANCE = 1e6
+# The pump's output capacitance rises above about 10 MHz (0.23 pF at 3 MHz, 0.36 pF at 2 GHz at
+# tt), so vctrl's load is read at the loop's bandwidth rather than where R1 isolates C1.
+VCTRL_AC_HZ = 3e6
+FILTER_MATCH = 0.02
+PUMP_IDLE_A = 1e-6
+WORKERS = 4
+# A third trim trial side by side would run ahead past the passing code at tt and fast, which costs
+# a trial's CPU for little wall time.
+TRIM_WORKERS = 2
 
 
 def detector_threshold(trial_amplitudes_v, tail_code):
@@ -283,48 +294,170 @@ def local_kvco(curve):
     return result
 
 
-def measure_blocks(band=16, trimmed=None, tuning=None, offset_s=None, track_hz=None):
-    """Transistor figures at the run's corner: trim, tuning table, one band's curve, pump and filter.
+def loop_vctrl(curve, target=TARGET_HZ):
+    """vctrl at which the line is at TARGET, by linear interpolation of the curve's (vctrl, f) points."""
+    try:
+        points = sorted((float(vctrl), float(freq)) for vctrl, freq in dict(curve).items())
+    except (TypeError, ValueError) as exc:
+        raise measure.MeasurementError(f"curve: {exc}") from None
+    if len(points) < 2 or not np.all(np.isfinite(points)):
+        raise measure.MeasurementError("curve: need two or more finite (vctrl, f) points")
+    vctrl, freq = np.array(points).T
+    if np.any(np.diff(freq) <= 0):
+        raise measure.MeasurementError("curve: the frequency must rise with vctrl")
+    if not freq[0] <= target <= freq[-1]:
+        raise measure.MeasurementError(f"curve: no {target / 1e9:g} GHz between {vctrl[0]:g} and {vctrl[-1]:g} V "
+                                       f"({freq[0] / 1e9:.5f} to {freq[-1] / 1e9:.5f} GHz)")
+    return float(np.interp(target, freq, vctrl))
 
-    A bench that has already run the trim (osc.trim), the tuning (osc.tuning) or the spur deck passes
-    their results, and only the rest runs here. The track varactor's frequencies at vtrack 0.2, 0.6
-    and 1.0 V come in as track_hz where a bench measures them. The monitor, track integrator,
-    reference and divider figures come from short runs of their own (measure_references).
+
+def settling_drift(t, v, ends, window=osc.MEASURE):
+    """Frequency in the window that ends at each of ENDS less that in the window before it."""
+    t, v = measure._waveforms(t, v=v)
+    drift = []
+    for end in ends:
+        last = (t >= end - window) & (t <= end)
+        before = (t >= end - 2 * window) & (t <= end - window)
+        if np.count_nonzero(last) < 10 or np.count_nonzero(before) < 10:
+            raise measure.MeasurementError(f"no samples in the two windows before {end * 1e9:.3f} ns")
+        drift.append(osc.frequency_of(t[last], v[last], t[last][0])
+                     - osc.frequency_of(t[before], v[before], t[before][0]))
+    return drift
+
+
+def settled(folder, name, band, tail_code, levels, dwell=SETTLE_DWELL):
+    """Line frequency and amplitude in BAND at each vctrl of LEVELS, from one run: {vctrl: row}.
+
+    The run holds the first level for its start and one dwell more, because the amplitude, and the
+    frequency with it, settles in about 4 ns after the start. vctrl steps within a band settle in
+    about a nanosecond, but a band change upsets the bank's switch nodes for much longer, so every
+    run stays in one band. A point whose frequency still moves by SETTLE_TOLERANCE between its
+    last two windows fails the run.
     """
-    import boomspine
-    import osc
-    import spur
+    vdd = ngspice.corner()["vdd"]
+    cases = [(levels[0], band)] + [(level, band) for level in levels]
+    rows, _ = osc._sequence(folder, name, cases, vdd, tail_code, dwell=dwell)
+    t, wave = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
+    ends = [osc.START_TIME + dwell * index for index in range(1, len(cases))]
+    for level, drift in zip(levels, settling_drift(t, wave["centre"], ends)):
+        if abs(drift) > SETTLE_TOLERANCE:
+            raise measure.MeasurementError(f"{name}: band {band} at {level:g} V still moves {drift / 1e6:+.2f} MHz "
+                                           f"in {osc.MEASURE * 1e9:.2f} ns")
+    return {round(row["vctrl"], 3): row for row in rows[1:]}
+
+
+def line_has_track_varactor():
+    """Whether the line in the loop (spice/swo.spice) has a vtrack port."""
+    text = re.sub(r"\n\+", " ", (ngspice.ROOT / "spice" / "swo.spice").read_text())
+    match = re.search(r"^\.subckt\s+swo\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise ngspice.SimulationError("spice/swo.spice: no swo cell")
+    return "vtrack" in match.group(1).lower().split()
+
+
+def pump_slope(charge):
+    """The model's Icp (the mean of the late and early charge per second of error), the static offset
+    and each slope over the DC current of its sign, from pump.charge_slope()."""
+    keys = ("late_a", "early_a", "dc_up_a", "dc_down_a", "offset_s")
+    if not isinstance(charge, dict) or any(key not in charge for key in keys):
+        raise measure.MeasurementError("charge slope: need " + ", ".join(keys))
+    values = {}
+    for key in keys:
+        value = charge[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasurementError(f"charge slope: {key} is not a finite number ({value!r})")
+        values[key] = float(value)
+    for key in keys[:4]:
+        if not values[key] > 0:
+            raise measure.MeasurementError(f"charge slope: {key} must be positive, got {values[key]:.4g}")
+    return dict(icp_a=0.5 * (values["late_a"] + values["early_a"]), offset_s=values["offset_s"],
+                late_ratio=values["late_a"] / values["dc_up_a"], early_ratio=values["early_a"] / values["dc_down_a"])
+
+
+def filter_capacitance(r1, c1, c2, freq):
+    """Im(Y)/omega of the loop filter at FREQ: C2 beside R1 in series with C1."""
+    omega = 2 * math.pi * freq
+    return c2 + c1 / (1 + (omega * r1 * c1) ** 2)
+
+
+def extra_capacitance(values, filter_values, freq):
+    """vctrl's capacitance beyond the filter's from the AC run's values in F: c_total at the probe,
+    and c_line, c_pump, c_monitor and c_filter behind their ammeters. The filter must read what its
+    own R1, C1 and C2 (decks.filter_values) give at FREQ."""
+    blocks = ("c_line", "c_pump", "c_monitor", "c_filter")
+    found = {}
+    for name in ("c_total", *blocks):
+        value = values.get(name) if isinstance(values, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasurementError(f"vctrl load: {name} is not a finite number ({value!r})")
+        found[name] = float(value)
+    if len(filter_values) != 3 or not all(isinstance(value, (int, float)) and value > 0 for value in filter_values):
+        raise measure.MeasurementError(f"vctrl load: need the filter's R1, C1 and C2, got {filter_values!r}")
+    for name in blocks:
+        if not found[name] > 0:
+            raise measure.MeasurementError(f"vctrl load: {name} is {found[name]:.4g} F")
+    if abs(sum(found[name] for name in blocks) - found["c_total"]) > 1e-3 * found["c_total"]:
+        raise measure.MeasurementError("vctrl load: the blocks' currents do not add up to the probe's")
+    expected = filter_capacitance(*filter_values, freq)
+    if abs(found["c_filter"] - expected) > FILTER_MATCH * expected:
+        raise measure.MeasurementError(f"vctrl load: the filter reads {found['c_filter'] * 1e12:.4f} pF at "
+                                       f"{freq / 1e6:g} MHz, its own run gives {expected * 1e12:.4f} pF")
+    return found["c_total"] - found["c_filter"]
+
+
+def vctrl_capacitance(band, tail_code, vctrl, folder):
+    """Capacitance on vctrl beyond the loop filter's, in F, from an AC run at the operating point.
+
+    vctrl carries the line at BAND and TAIL_CODE with its loads as osc builds it, the pump enabled and
+    idle at code 3 on the bias's icp_ref, the monitor on the bandgap's iref with precharge off, and
+    the filter. Each block sits behind an ammeter of its own, so the run gives every share, and the
+    filter's share is checked against its own R1, C1 and C2. The model's C2 is the filter's C2 plus
+    the value returned.
+    """
+    import bias_bench
 
     vdd = ngspice.corner()["vdd"]
-    trimmed = trimmed or osc.trim()
-    amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
-    note(f"trim: code {trimmed['tail_code']}, trials {amplitudes}")
-    code = trimmed["tail_code"]
-    threshold = detector_threshold(amplitudes, code)
+    circuit, _ = osc._circuit(vctrl, band, tail_code, vdd)
+    line, dropped = [], set()
+    for text in circuit:
+        word = text.split()[0]
+        if word in ("Vtune", "Rtune", "Xicp_ref_load") or word.startswith("Ikick"):
+            dropped.add(word if not word.startswith("Ikick") else "Ikick")
+            continue
+        if word == "Xswo":
+            text = " ".join("vctrl_line" if port == "vctrl" else port for port in text.split())
+        line.append(text)
+    if dropped != {"Vtune", "Rtune", "Xicp_ref_load", "Ikick"} or not any(text.startswith("Xswo ") for text in line):
+        raise ngspice.SimulationError("vctrl load: the line deck no longer has the parts this run replaces")
 
-    tuning = tuning or osc.tuning(tail_code=code, workers=1)
-    table = [(row["f_low_ghz"] * 1e9, row["f_high_ghz"] * 1e9) for row in tuning["table"]]
-    band_amplitudes = [(row["band"], 0.5 * (row["amplitude_low_v"] + row["amplitude_high_v"]))
-                       for row in tuning["table"]]
-
-    cases = [(vctrl, band) for vctrl in CURVE_POINTS]
-    rows, _ = osc._sequence(ngspice.workdir("model_curve"), "curve", cases, vdd, code, dwell=2 * osc.DWELL)
-    curve = {round(row["vctrl"], 3): row["f_ghz"] * 1e9 for row in rows}
-    note("band %d curve: " % band + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
-    kvco = local_kvco(curve)
-
-    icp = boomspine.pump_current(PUMP_CODE)
-    r1, c1, c2 = boomspine.filter_values()
-    offset = spur.spur(kvco[0.6], code=PUMP_CODE)["offset_ps"] * 1e-12 if offset_s is None else offset_s
-    note(f"pump {icp * 1e6:.1f} uA, offset {offset * 1e12:.2f} ps, filter {r1:.4g} ohm {c1:.4g} F {c2:.4g} F")
-    measured = dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in fit.SHAPE_KNOTS},
-                kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
-                icp_a=icp, offset_s=offset, filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2), vdd=vdd,
-                detector_threshold_v=threshold)
-    if track_hz:
-        measured["track_hz"] = track_hz
-    measured.update(measure_references())
-    return measured
+    body = [*line,
+            "Vline vctrl vctrl_line 0",
+            *decks.code_sources("icp", 3, PUMP_CODE),
+            "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}", "Venable enable 0 {vdd}",
+            "Vpump vctrl vctrl_pump 0",
+            "Xpump up upb dn dnb vctrl_pump icp2 icp1 icp0 icp_ref enable vdd 0 charge_pump",
+            "Vprecharge precharge 0 0",
+            "Vmonitor vctrl vctrl_monitor 0",
+            "Xmonitor vctrl_monitor precharge iref low track_low mid track_high high vdd 0 vctrl_monitor",
+            "Vfilter vctrl vctrl_filter 0",
+            "Xfilter vctrl_filter 0 loop_filter",
+            f"Vprobe vctrl 0 dc {vctrl:.4f} ac 1",
+            ".control", "set num_threads=1", "op", "let pump_dc = i(Vpump)", "print pump_dc",
+            f"ac lin 1 {VCTRL_AC_HZ:g} {VCTRL_AC_HZ:g}", f"let omega = 2 * pi * {VCTRL_AC_HZ:g}",
+            "let c_total = imag(-i(Vprobe)) / omega", "let c_line = imag(i(Vline)) / omega",
+            "let c_pump = imag(i(Vpump)) / omega", "let c_monitor = imag(i(Vmonitor)) / omega",
+            "let c_filter = imag(i(Vfilter)) / omega",
+            "print c_total c_line c_pump c_monitor c_filter", "quit", ".endc"]
+    cells = [*osc.CELL_NETLISTS, "charge_pump", "vctrl_monitor", "loop_filter"]
+    log = ngspice.run(bias_bench.deck("blocks on vctrl, AC", cells, "\n".join(body)), "vctrl_load", folder)
+    values = ngspice.measures(log, ["pump_dc", "c_total", "c_line", "c_pump", "c_monitor", "c_filter"])
+    if not abs(values["pump_dc"]) < PUMP_IDLE_A:
+        raise ngspice.SimulationError(f"vctrl load: the idle pump draws {values['pump_dc'] * 1e6:.3f} uA")
+    extra = extra_capacitance(values, decks.filter_values(), VCTRL_AC_HZ)
+    note(f"vctrl load at {VCTRL_AC_HZ / 1e6:g} MHz, band {band}, tail {tail_code}, {vctrl:.4f} V: line "
+         f"{values['c_line'] * 1e12:.4f} pF, pump {values['c_pump'] * 1e12:.4f} pF, monitor "
+         f"{values['c_monitor'] * 1e12:.4f} pF; idle pump {values['pump_dc'] * 1e9:+.2f} nA")
+    return extra
 
 
 # Reference, monitor, integrator and divider figures for the fit
@@ -435,34 +568,140 @@ def measure_references(folder=None):
     return result
 
 
-def blocks_rows(measured):
-    """The blocks bench's model rows from its own transistor figures (see fit.fit for the keys):
-    bw_mhz and pm_deg at the worse end of 0.5 to 0.7 V with the pump at code 3, lock_us, and the
-    tracking figures."""
-    params = fit.fit(measured, corner=ngspice.corner()["name"])
-    params["source"] = f"transistor benches of this run at {params['corner']}"
-    note(f"model parameters from the transistor benches; design values for: {', '.join(params['design_values'])}")
-    kvco = {v: params["kvco_hz_per_v"][f"{v:.1f}"] for v in LOCK_WINDOW_V}
-    loop_figures(kvco, params["icp_a"], **{key: params["filter"][name]
-                                           for key, name in (("r1", "r1_ohm"), ("c1", "c1_f"), ("c2", "c2_f"))})
-    model_figures(params)
-    return params
+# Model bench
+
+NO_TRACK = "the line in the loop has no track varactor (spice/swo.spice has no vtrack port)"
+NO_TRACK_SET = (f"no measured track gain, because {NO_TRACK}; the logic bench's drift case needs one, so the "
+                "parameter sets in tests/cases stay as they were fitted")
+
+
+def measure_model():
+    """The transistor figures that the fit needs at the run's corner, printed as they come.
+
+    The trim and the band search run in the controller's order. Each search trial runs its band at
+    0.6 V for the decision and goes on to 0.3 and 0.9 V, so the bank table holds every band the
+    controller visits, and fit.bank_table fills the others. The chosen band's curve takes those
+    three points and six more from two runs side by side. The pump's charge per picosecond
+    and vctrl's load follow at the vctrl where the curve crosses 8 GHz, and the short block runs go
+    alongside.
+    """
+    if line_has_track_varactor():
+        raise ngspice.SimulationError("the line has a track varactor, and this bench does not measure its gain yet")
+    folder = ngspice.workdir("model_line")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        filter_job = pool.submit(decks.filter_values)
+        references_job = pool.submit(measure_references, ngspice.workdir("model_references"))
+
+        # trim
+        trimmed = osc.trim(workers=TRIM_WORKERS)
+        amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
+        note("trim: centre amplitude by tail code " + ", ".join(f"{code} {value * 1e3:.0f} mV"
+                                                                for code, value in sorted(amplitudes.items())))
+        tail = trimmed["tail_code"]
+        if tail is None:
+            raise ngspice.SimulationError("no tail code reaches the detector's threshold")
+        figure("tail_code", tail)
+
+        # band search, and the bank table on the way
+        bank = {}
+
+        def frequency_at(band):
+            bank[band] = settled(folder, f"search_b{band:02d}", band, tail, (SEARCH_VCTRL, *BANK_VCTRL))
+            freq = bank[band][SEARCH_VCTRL]["f_ghz"] * 1e9
+            note(f"band trial {band}: {freq / 1e9:.5f} GHz at vctrl {SEARCH_VCTRL} V")
+            return freq
+
+        band, _ = osc.band_search(frequency_at)
+        figure("band", band)
+
+        # the chosen band's curve, with its search run's points
+        runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels)
+                for index, levels in enumerate(CURVE_RUNS)]
+        curve = {vctrl: row["f_ghz"] * 1e9 for vctrl, row in bank[band].items()}
+        for run in runs:
+            curve.update({vctrl: row["f_ghz"] * 1e9 for vctrl, row in run.result().items()})
+        if sorted(curve) != sorted(CURVE_POINTS):
+            raise ngspice.SimulationError(f"band {band} curve: points at {sorted(curve)} V")
+        note(f"band {band} curve: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
+        kvco = local_kvco(curve)
+        figure("kvco_low_mhz_per_v", kvco[0.5] / 1e6)
+        figure("kvco_high_mhz_per_v", kvco[0.7] / 1e6)
+        vctrl = loop_vctrl(curve)
+        note(f"the line is at {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.4f} V in band {band}")
+
+        # pump and vctrl's load at the loop's vctrl
+        slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"))
+        load_job = pool.submit(vctrl_capacitance, band, tail, vctrl, ngspice.workdir("model_vctrl_load"))
+
+        table = {code: tuple(rows[level]["f_ghz"] * 1e9 for level in BANK_VCTRL) for code, rows in sorted(bank.items())}
+        band_amplitudes = [(code, float(np.mean([rows[level]["amplitude_v"] for level in BANK_VCTRL])))
+                           for code, rows in sorted(bank.items())]
+        note("bank table: " + "; ".join(f"band {code} {low / 1e9:.5f} to {high / 1e9:.5f} GHz"
+                                        for code, (low, high) in table.items()))
+
+        slope = pump_slope(slope_job.result())
+        note(f"pump at {vctrl:.4f} V: Icp {slope['icp_a'] * 1e6:.2f} uA from the charge slope, offset "
+             f"{slope['offset_s'] * 1e12:+.2f} ps")
+        figure("slope_late_ratio", slope["late_ratio"])
+        figure("slope_early_ratio", slope["early_ratio"])
+        extra = load_job.result()
+        figure("vctrl_extra_pf", extra * 1e12)
+        r1, c1, c2 = filter_job.result()
+        references = references_job.result()
+
+    note(f"filter: R1 {r1:.5g} ohm, C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF, and {extra * 1e12:.4f} pF more "
+         "on vctrl in the model's C2")
+    measured = dict(tuning_table=table, curve_band=band, curve_hz={v: curve[v] for v in fit.SHAPE_KNOTS},
+                    kvco_hz_per_v=kvco, trim=sorted(amplitudes.items()), band_amplitudes=band_amplitudes,
+                    icp_a=slope["icp_a"], offset_s=slope["offset_s"], filter=dict(r1_ohm=r1, c1_f=c1, c2_f=c2 + extra),
+                    vdd=ngspice.corner()["vdd"], detector_threshold_v=detector_threshold(amplitudes, tail),
+                    tail_code=tail, loop_vctrl_v=vctrl, filter_c2_f=c2, vctrl_extra_f=extra)
+    measured.update(references)
+    return measured
+
+
+def model_bench():
+    """Bench model: the transistor figures, the fit, then bw_mhz and pm_deg at both ends of the in-lock
+    window and lock_us from a cold start through the controller."""
+    started = time.time()
+    try:
+        measured = measure_model()
+        params = fit.fit(measured, corner=ngspice.corner()["name"])
+        params["source"] = f"transistor runs of this bench at {params['corner']}"
+        note("model fitted; design values for: " + (", ".join(params["design_values"]) or "none"))
+        values = params["filter"]
+        loop_figures({vctrl: measured["kvco_hz_per_v"][vctrl] for vctrl in LOCK_WINDOW_V}, params["icp_a"],
+                     r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"])
+        cold, _ = lock_us(params, ngspice.workdir("model"))
+        if cold is not None and int(cold["band"][-1]) != measured["curve_band"]:
+            note(f"the model's controller chose band {int(cold['band'][-1])}, the search on transistors band "
+                 f"{measured['curve_band']}")
+        note(f"tracking: not run, because {NO_TRACK}, so the model's track gain is zero")
+    except (fit.FitError, behavioural.ModelError) as exc:
+        raise ngspice.SimulationError(f"model: {exc}") from exc
+    finally:
+        ngspice.cpu_note("model", started)
 
 
 def model_figures(params, folder=None):
-    """lock_us and the tracking figures from one parameter set."""
+    """lock_us, and the tracking figures where the set has a measured track gain."""
     folder = pathlib.Path(folder or ngspice.workdir("model"))
     cold, _ = lock_us(params, folder)
+    if not (params.get("track") or {}).get("measured"):
+        note("tracking: not run, because the parameter set has no measured track gain")
+        return
     if cold is None:
         note("tracking: not run, because the cold start did not lock")
         return
     tracking(params, folder, cold)
 
 
-def write_params(path, measured=None, how="make model-params (benches/model_figures.py --fit)"):
-    """Fit the run's corner from its transistor benches and write the set with a header."""
+def write_params(path, measured, how="make model-params (benches/model_figures.py --fit)"):
+    """Fit the run's corner and write the set with a header, for the logic bench, whose drift case
+    needs a measured track gain."""
+    if "track_hz" not in measured:
+        raise fit.FitError(NO_TRACK_SET)
     corner = ngspice.corner()["name"]
-    measured = measured or measure_blocks()
     if "monitor_v" not in measured:
         measured.update(measure_references())
     try:
@@ -494,19 +733,21 @@ def refit_params(path):
 
 
 def main():
-    usage = ("usage: model_figures.py --fit OUT.json | --refit SET.json | PARAMS.json | --corner\n"
-             "  --fit writes the corner's fitted parameter set; --refit fits a written set again with fresh\n"
-             "  reference runs; PARAMS.json runs the model figures on a set;\n"
-             "  --corner fits the corner from its transistor benches and runs the model figures")
+    usage = ("usage: model_figures.py --corner | --fit OUT.json | --refit SET.json | PARAMS.json\n"
+             "  --corner runs the model bench at the run's corner; --fit writes the corner's fitted parameter\n"
+             "  set; --refit fits a written set again with fresh reference runs; PARAMS.json runs the model\n"
+             "  figures on a set")
     try:
+        if len(sys.argv) == 2 and sys.argv[1] == "--corner":
+            model_bench()
+            return
         if len(sys.argv) == 3 and sys.argv[1] == "--fit":
-            write_params(sys.argv[2])
+            if not line_has_track_varactor():
+                raise fit.FitError(NO_TRACK_SET)
+            write_params(sys.argv[2], measure_model())
             return
         if len(sys.argv) == 3 and sys.argv[1] == "--refit":
             refit_params(sys.argv[2])
-            return
-        if len(sys.argv) == 2 and sys.argv[1] == "--corner":
-            blocks_rows(measure_blocks())
             return
         if len(sys.argv) == 2 and not sys.argv[1].startswith("-"):
             params = json.loads(pathlib.Path(sys.argv[1]).read_text())
@@ -514,7 +755,8 @@ def main():
             raise SystemExit(usage)
         note(f"parameters from {params.get('source', 'an unnamed source')}")
         model_figures(params)
-    except (OSError, ValueError, behavioural.ModelError, fit.FitError, ngspice.SimulationError) as exc:
+    except (OSError, ValueError, behavioural.ModelError, fit.FitError, ngspice.SimulationError,
+            measure.MeasurementError, pump.MeasurementError) as exc:
         raise SystemExit(f"model: {exc}")
 
 

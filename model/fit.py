@@ -21,10 +21,6 @@ DESIGN = dict(
     fb_rise_s=46e-12,
     detector_threshold_v=0.35,
 )
-# The track varactor lowers the line frequency as vtrack rises. Until the blocks bench passes its
-# frequencies, the stand-in is the resonator rework's short run at slow, band 12 (7.9438, 7.8646 and
-# 7.7847 GHz at vtrack 0.2, 0.6 and 1.0 V).
-DESIGN_TRACK = (0.01007, 0.0, -0.01016)
 
 
 class FitError(ValueError):
@@ -47,20 +43,71 @@ def _point(points, vctrl, name):
     raise FitError(f"{name}: no point at {vctrl:g} V")
 
 
+def bank_table(table):
+    """Line frequencies at vctrl 0.3 and 0.9 V in every band, from a full or a partial tuning table.
+
+    A full table is a list of 32 rows of (f at 0.3 V, f at 0.9 V) in Hz. A partial table maps two or
+    more band codes (numbers or text) to such rows. The bank adds capacitance in proportion to its
+    code, so 1/f^2 is a straight line in the code at either end of vctrl. We fill the missing bands
+    between two measured ones by linear interpolation of 1/f^2, and those beyond the outermost
+    measured bands along the straight line fitted to all of them, moved to pass through the
+    outermost band. The first-cut bank's steps at its larger bits differ from that line by up to
+    half a step, which is why the model bench measures every band the controller's search visits.
+    """
+    if isinstance(table, dict):
+        rows = {}
+        for key, row in table.items():
+            try:
+                band = int(key)
+            except (TypeError, ValueError):
+                raise FitError(f"tuning table: {key!r} is not a band code") from None
+            if isinstance(key, bool) or str(band) != str(key).strip() or not 0 <= band < BANDS:
+                raise FitError(f"tuning table: {key!r} is not a band code")
+            if band in rows:
+                raise FitError(f"tuning table: band {band} given twice")
+            rows[band] = row
+        if len(rows) < 2:
+            raise FitError(f"partial tuning table: need two or more bands, got {sorted(rows)}")
+    elif isinstance(table, (list, tuple)):
+        if len(table) != BANDS:
+            raise FitError(f"tuning table: {len(table)} rows, need {BANDS}")
+        rows = dict(enumerate(table))
+    else:
+        raise FitError("tuning table: need a list of 32 rows or a partial table by band")
+
+    codes = np.array(sorted(rows))
+    bands = np.arange(BANDS)
+    ends = []
+    for column, name in enumerate(("low", "high")):
+        measured = []
+        for band in codes:
+            row = rows[band]
+            if not isinstance(row, (list, tuple)) or len(row) != 2:
+                raise FitError(f"tuning table: band {band} needs the frequencies at 0.3 and 0.9 V")
+            measured.append(_finite(f"band {band} {name}", row[column], True))
+        inverse_square = 1 / np.square(measured)
+        slope = np.polyfit(codes, inverse_square, 1)[0]
+        filled = np.interp(bands, codes, inverse_square)
+        below, above = bands < codes[0], bands > codes[-1]
+        filled[below] = inverse_square[0] + slope * (bands[below] - codes[0])
+        filled[above] = inverse_square[-1] + slope * (bands[above] - codes[-1])
+        if np.any(filled <= 0):
+            raise FitError(f"tuning table: the bands at {name} vctrl extrapolate to no frequency")
+        ends.append(1 / np.sqrt(filled))
+    return ends
+
+
 def tuning_shape(table, curve_hz, kvco_hz_per_v, band=16):
     """Band frequencies, spans and the shared shape from the tuning table and one band's curve.
 
-    table: 32 rows of (f at 0.3 V, f at 0.9 V) in Hz. curve_hz: {vctrl: f} at 0.3, 0.5, 0.6, 0.7
-    and 0.9 V in BAND, from one run. kvco_hz_per_v: {vctrl: local Kvco} at 0.5, 0.6 and 0.7 V.
+    table: the tuning table of bank_table(). curve_hz: {vctrl: f} at 0.3, 0.5, 0.6, 0.7 and 0.9 V
+    in BAND, from one run. kvco_hz_per_v: {vctrl: local Kvco} at 0.5, 0.6 and 0.7 V.
 
     The curve sets the shape on its own span, and the table sets each band's centre and span. The two
     come from separate runs, whose frequencies can differ by the settling of the line after a band
     change, so neither is mixed into the other.
     """
-    if len(table) != BANDS:
-        raise FitError(f"tuning table: {len(table)} rows, need {BANDS}")
-    low = np.array([_finite(f"band {b} low", row[0], True) for b, row in enumerate(table)])
-    high = np.array([_finite(f"band {b} high", row[1], True) for b, row in enumerate(table)])
+    low, high = bank_table(table)
     span = high - low
     if np.any(span <= 0):
         raise FitError("tuning table: the frequency must rise with vctrl in every band")
@@ -91,7 +138,13 @@ def track_shape(track_hz):
     values = [_point(track_hz, v, "track varactor") for v in TRACK_KNOTS]
     if not (values[0] < values[1] < values[2] or values[0] > values[1] > values[2]):
         raise FitError("track varactor: the frequency must move one way through 0.2, 0.6 and 1.0 V")
-    return dict(knots_v=list(TRACK_KNOTS), relative=[f / values[1] - 1 for f in values])
+    return dict(knots_v=list(TRACK_KNOTS), relative=[f / values[1] - 1 for f in values], measured=True)
+
+
+def no_track():
+    """Zero track gain, marked as not measured. This is true of a line without a track varactor, and
+    a tracking run refuses such a set."""
+    return dict(knots_v=list(TRACK_KNOTS), relative=[0.0] * len(TRACK_KNOTS), measured=False)
 
 
 def amplitude_table(trials, band_amplitudes=None, band=16):
@@ -118,10 +171,13 @@ def amplitude_table(trials, band_amplitudes=None, band=16):
 def fit(measured, corner="tt"):
     """Parameter set for model/behavioural.py from one corner's transistor figures.
 
-    measured keys: tuning_table (32 rows of f at 0.3 and 0.9 V), curve_band, curve_hz and
-    kvco_hz_per_v ({vctrl: value} at 0.5, 0.6, 0.7 in band curve_band), trim ((code, amplitude)
-    pairs), icp_a, offset_s, filter (r1_ohm, c1_f, c2_f), vdd; optionally band_amplitudes, track_hz
-    ({vtrack: f} at 0.2, 0.6, 1.0) and any key of DESIGN, whose design values stand in otherwise.
+    measured keys: tuning_table (32 rows of f at 0.3 and 0.9 V, or a partial table by band code,
+    see bank_table), curve_band, curve_hz and kvco_hz_per_v ({vctrl: value} at 0.5, 0.6, 0.7 in
+    band curve_band), trim ((code, amplitude) pairs), icp_a, offset_s, filter (r1_ohm, c1_f, c2_f),
+    vdd; optionally band_amplitudes, track_hz ({vtrack: f} at 0.2, 0.6, 1.0) and any key of DESIGN,
+    whose design values stand in otherwise.
+
+    Without track_hz the set has zero track gain, marked with track["measured"] false (see no_track).
     """
     required = ["tuning_table", "curve_band", "curve_hz", "kvco_hz_per_v", "trim", "icp_a", "offset_s",
                 "filter", "vdd"]
@@ -134,11 +190,7 @@ def fit(measured, corner="tt"):
                                band=int(measured["curve_band"])))
     params["kvco_hz_per_v"] = {f"{v:.1f}": _point(measured["kvco_hz_per_v"], v, "Kvco") for v in (0.5, 0.6, 0.7)}
     design = []
-    if "track_hz" in measured:
-        params["track"] = track_shape(measured["track_hz"])
-    else:
-        params["track"] = dict(knots_v=list(TRACK_KNOTS), relative=list(DESIGN_TRACK))
-        design.append("track")
+    params["track"] = track_shape(measured["track_hz"]) if "track_hz" in measured else no_track()
     params["amplitude"] = amplitude_table(measured["trim"], measured.get("band_amplitudes"))
     params["icp_a"] = _finite("icp_a", measured["icp_a"], True)
     params["offset_s"] = _finite("offset_s", measured["offset_s"])
@@ -179,7 +231,7 @@ def local(freq_hz, vctrl, kvco_hz_per_v, icp_a, offset_s, filter_values, vdd, fb
 
     Every band gets the same straight tuning line through (vctrl, freq_hz), since a run with held
     codes uses one band only. Nothing reads amp_ok without the controller, so the amplitude table is
-    a flat placeholder at the threshold.
+    a flat placeholder at the threshold. The track gain is zero, since vtrack is held in such a run.
     """
     kvco = _finite("kvco_hz_per_v", kvco_hz_per_v, True)
     centre = _finite("freq_hz", freq_hz, True) - kvco * (_finite("vctrl", vctrl) - 0.6)
@@ -190,12 +242,12 @@ def local(freq_hz, vctrl, kvco_hz_per_v, icp_a, offset_s, filter_values, vdd, fb
                              values=[(knot - 0.6) * kvco / span for knot in SHAPE_KNOTS],
                              slopes_per_v=[kvco / span] * len(SHAPE_KNOTS)),
                   kvco_hz_per_v={f"{vctrl:.3f}": kvco},
-                  track=dict(knots_v=list(TRACK_KNOTS), relative=list(DESIGN_TRACK)),
+                  track=no_track(),
                   icp_a=_finite("icp_a", icp_a, True), offset_s=_finite("offset_s", offset_s),
                   filter={key: _finite(f"filter {key}", filter_values[key], True)
                           for key in ("r1_ohm", "c1_f", "c2_f")})
     params.update({key: value for key, value in DESIGN.items()})
     params["fb_rise_s"] = _finite("fb_rise_s", fb_rise_s, True)
     params["amplitude"] = dict(tail_codes=[0, 31], centre_v=[DESIGN["detector_threshold_v"]] * 2, band_slope=0.0)
-    params["design_values"] = ["track", "amplitude"] + [key for key in DESIGN if key != "fb_rise_s"]
+    params["design_values"] = ["amplitude"] + [key for key in DESIGN if key != "fb_rise_s"]
     return params

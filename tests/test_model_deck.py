@@ -46,6 +46,15 @@ def test_open_loop_frequency(params, oscillator, tmp_path, vctrl, band, vtrack, 
     assert divided * 32 == pytest.approx(line_ghz * 1e9, rel=2e-5)
 
 
+@pytest.mark.parametrize("vtrack", [0.2, 1.0])
+def test_zero_track_gain_ignores_vtrack(oscillator, tmp_path, vtrack):
+    case = json.loads((ROOT / "tests" / "cases" / "model_measured_design.json").read_text())
+    del case["track_hz"]
+    deck = behavioural.oscillator_deck(fit.fit(case), 0.6, 16, vtrack, oscillator=oscillator)
+    divided = ngspice.measures(ngspice.run(deck, "oscillator", tmp_path), ["divided"])["divided"]
+    assert divided * 32 == pytest.approx(8.0e9, rel=2e-5)
+
+
 @pytest.mark.parametrize("error_ps", [-100.0, -20.0, 20.0, 100.0])
 def test_detector_mean_current(params, tmp_path, error_ps):
     # fb late by error_ps less the static offset (-3.9 ps) gives Icp * that time * fref

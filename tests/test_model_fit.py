@@ -11,10 +11,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
+import behavioural  # noqa: E402
 import fit  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import model_figures  # noqa: E402
+import ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -89,13 +91,129 @@ def test_design_values_are_listed():
     assert "bg_ok_s" in params["design_values"]
 
 
-def test_design_track_when_the_varactor_is_not_measured():
+def test_no_track_gain_without_a_measured_varactor(tmp_path):
     case = measured_case()
     del case["track_hz"]
     params = fit.fit(case)
-    assert params["track"]["relative"] == list(fit.DESIGN_TRACK)
-    assert "track" in params["design_values"]
-    assert "track" not in fit.fit(measured_case())["design_values"]
+    assert params["track"]["relative"] == [0.0, 0.0, 0.0]
+    assert params["track"]["measured"] is False
+    assert "track" not in params["design_values"]
+    measured = fit.fit(measured_case())["track"]
+    assert measured["measured"] is True
+    assert measured["relative"] == pytest.approx([-0.015, 0.0, 0.016], rel=1e-9)
+
+
+def test_tracking_refuses_a_set_without_a_measured_track_gain(tmp_path, monkeypatch):
+    cold = dict(lock=np.ones(3), tail=np.full(3, 13), band=np.full(3, 17), icp=np.full(3, 3))
+    case = measured_case()
+    del case["track_hz"]
+    stand_in = json.loads((CASES / "model_params_tt.json").read_text())
+    for params in (fit.fit(case), stand_in, {key: value for key, value in stand_in.items() if key != "track"}):
+        with pytest.raises(behavioural.ModelError):
+            model_figures.tracking(params, tmp_path, cold)
+
+    # a measured set gets past the check to the locked start
+    class Reached(Exception):
+        pass
+
+    def locked_state(params, cold):
+        raise Reached
+
+    monkeypatch.setattr(model_figures, "locked_state", locked_state)
+    with pytest.raises(Reached):
+        model_figures.tracking(fit.fit(measured_case()), tmp_path, cold)
+
+
+# Partial bank table
+
+def inverse_square_bank(top=8.4e9, step=0.01):
+    """A bank whose 1/f^2 rises by STEP of band 0's with every code, 1% higher in f at 0.9 V."""
+    low = [top / math.sqrt(1 + step * band) for band in range(32)]
+    return [(freq, 1.01 * freq) for freq in low]
+
+
+def test_partial_table_interpolates_one_over_f_squared():
+    full = inverse_square_bank()
+    low, high = fit.bank_table({str(band): full[band] for band in (31, 0, 16, 8, 24)})
+    assert low == pytest.approx([row[0] for row in full], rel=1e-12)
+    assert high == pytest.approx([row[1] for row in full], rel=1e-12)
+    # a straight line in f would read band 4 4.5 MHz high
+    assert 0.5 * (full[0][0] + full[8][0]) - low[4] == pytest.approx(4.55e6, rel=0.01)
+
+
+def test_partial_table_extends_the_line_beyond_its_bands():
+    full = inverse_square_bank()
+    low, high = fit.bank_table({band: full[band] for band in (16, 8, 12, 14, 15)})
+    assert low == pytest.approx([row[0] for row in full], rel=1e-12)
+    assert high == pytest.approx([row[1] for row in full], rel=1e-12)
+
+
+def test_partial_table_keeps_each_measured_band():
+    full = inverse_square_bank()
+    partial = {band: full[band] for band in (0, 8, 16, 24, 31)}
+    partial[8] = (2 * full[8][0], 2 * full[8][1])
+    low, high = fit.bank_table(partial)
+    assert low[8] == pytest.approx(2 * full[8][0], rel=1e-12)
+    assert high[8] == pytest.approx(2 * full[8][1], rel=1e-12)
+    # band 4 sits half-way in 1/f^2 between band 0 and the doubled band 8, band 12 between it and 16
+    assert low[4] == pytest.approx((0.5 / full[0][0] ** 2 + 0.5 / (2 * full[8][0]) ** 2) ** -0.5, rel=1e-12)
+    assert low[12] == pytest.approx((0.5 / (2 * full[8][0]) ** 2 + 0.5 / full[16][0] ** 2) ** -0.5, rel=1e-12)
+    assert low[20] == pytest.approx(full[20][0], rel=1e-12)
+
+
+def test_partial_table_extends_along_the_line_of_all_its_bands():
+    full = inverse_square_bank()
+    bands = (8, 12, 16)
+    partial = {band: full[band] for band in bands}
+    partial[12] = (2 * full[12][0], 2 * full[12][1])
+    low, _ = fit.bank_table(partial)
+    inverse = [1 / partial[band][0] ** 2 for band in bands]
+    slope = np.polyfit(bands, inverse, 1)[0]
+    # the least-squares slope through 8, 12 and 16 is that of 8 and 16 alone
+    assert slope == pytest.approx((inverse[2] - inverse[0]) / 8, rel=1e-9)
+    assert low[0] == pytest.approx((inverse[0] - 8 * slope) ** -0.5, rel=1e-12)
+    assert low[31] == pytest.approx((inverse[2] + 15 * slope) ** -0.5, rel=1e-12)
+    assert low[0] == pytest.approx(full[0][0], rel=1e-12)
+    assert low[10] == pytest.approx((0.5 * inverse[0] + 0.5 * inverse[1]) ** -0.5, rel=1e-12)
+
+
+def test_partial_and_full_tables_fit_alike():
+    case = measured_case()
+    full = fit.fit(case)
+    case["tuning_table"] = {str(band): row for band, row in enumerate(case["tuning_table"])}
+    assert fit.fit(case)["band_hz"] == pytest.approx(full["band_hz"], rel=1e-12)
+    case["tuning_table"] = {band: case["tuning_table"][str(band)] for band in (16, 20)}
+    partial = fit.fit(case)
+    assert partial["band_hz"][16] == pytest.approx(full["band_hz"][16], rel=1e-12)
+    assert partial["span_hz"][20] == pytest.approx(full["span_hz"][20], rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: [table.pop(band) for band in (0, 8, 16, 24)],
+    lambda table: table.clear(),
+    lambda table: table.__setitem__("x", (8e9, 8.1e9)),
+    lambda table: table.__setitem__(32, (8e9, 8.1e9)),
+    lambda table: table.__setitem__("-1", (8e9, 8.1e9)),
+    lambda table: table.__setitem__("8.5", (8e9, 8.1e9)),
+    lambda table: table.__setitem__("16", (8e9, 8.1e9)),
+    lambda table: table.__setitem__(8, (8.2e9,)),
+    lambda table: table.__setitem__(8, (8.2e9, float("nan"))),
+    lambda table: table.__setitem__(8, (-8.2e9, 8.3e9)),
+    lambda table: table.__setitem__(8, ("8.2e9", 8.3e9)),
+    lambda table: table.__setitem__(8, (8.3e9, 8.2e9)),
+])
+def test_garbled_partial_table_fails(change):
+    table = {band: row for band, row in enumerate(inverse_square_bank()) if band in (0, 8, 16, 24, 31)}
+    change(table)
+    with pytest.raises(fit.FitError):
+        fit.tuning_shape(table, {"0.3": 7.97e9, "0.5": 7.988e9, "0.6": 8.0e9, "0.7": 8.012e9, "0.9": 8.03e9},
+                         {"0.5": 120e6, "0.6": 120e6, "0.7": 120e6})
+
+
+def test_tuning_table_of_another_kind_fails():
+    for table in ("8e9", None, 8e9):
+        with pytest.raises(fit.FitError):
+            fit.bank_table(table)
 
 
 @pytest.mark.parametrize("key", ["tuning_table", "curve_hz", "kvco_hz_per_v", "trim", "icp_a", "offset_s", "filter"])
@@ -361,3 +479,199 @@ def test_entry_point_fails_on_a_bad_parameter_file(tmp_path, content):
                           capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode != 0
     assert "lock_us" not in done.stdout
+
+
+# Model bench figures
+
+def test_loop_vctrl_interpolates_the_curve():
+    curve = {"0.9": 8.05e9, "0.6": 7.99e9, "0.3": 7.96e9, "0.7": 8.01e9, "0.5": 7.98e9}
+    # 8 GHz lies half-way from 7.99 GHz at 0.6 V to 8.01 GHz at 0.7 V
+    assert model_figures.loop_vctrl(curve) == pytest.approx(0.65, abs=1e-12)
+    assert model_figures.loop_vctrl(curve, target=8.04e9) == pytest.approx(0.85, abs=1e-12)
+
+
+@pytest.mark.parametrize("curve", [
+    {0.3: 8.01e9, 0.6: 8.03e9, 0.9: 8.05e9},
+    {0.3: 7.91e9, 0.6: 7.93e9, 0.9: 7.95e9},
+    {0.3: 8.05e9, 0.6: 8.0e9, 0.9: 7.96e9},
+    {0.3: 7.96e9, 0.6: 8.02e9, 0.9: 8.01e9},
+    {0.3: 7.96e9, 0.6: float("nan"), 0.9: 8.05e9},
+    {0.6: 8.0e9},
+    {0.3: 7.96e9, 0.9: "8.05 GHz"},
+])
+def test_loop_vctrl_fails_off_the_curve(curve):
+    with pytest.raises(measure.MeasurementError):
+        model_figures.loop_vctrl(curve)
+
+
+def slope_case(**change):
+    return dict(dict(late_a=250e-6, early_a=270e-6, dc_up_a=260e-6, dc_down_a=300e-6, offset_s=-1.2e-12), **change)
+
+
+def test_pump_slope_takes_each_sign_over_its_own_current():
+    slope = model_figures.pump_slope(slope_case())
+    assert slope["icp_a"] == pytest.approx(260e-6, rel=1e-12)
+    assert slope["late_ratio"] == pytest.approx(250 / 260, rel=1e-12)
+    assert slope["early_ratio"] == pytest.approx(0.9, rel=1e-12)
+    assert slope["offset_s"] == -1.2e-12
+    swapped = model_figures.pump_slope(slope_case(late_a=270e-6, early_a=250e-6))
+    assert swapped["late_ratio"] == pytest.approx(270 / 260, rel=1e-12)
+    assert swapped["early_ratio"] == pytest.approx(250 / 300, rel=1e-12)
+
+
+@pytest.mark.parametrize("charge", [
+    None,
+    {key: value for key, value in slope_case().items() if key != "early_a"},
+    slope_case(early_a=-270e-6),
+    slope_case(dc_up_a=0.0),
+    slope_case(late_a=float("nan")),
+    slope_case(offset_s=float("inf")),
+    slope_case(late_a="250u"),
+    slope_case(dc_down_a=True),
+])
+def test_pump_slope_fails_on_a_garbled_run(charge):
+    with pytest.raises(measure.MeasurementError):
+        model_figures.pump_slope(charge)
+
+
+FILTER = (14.1e3, 20.6e-12, 1.6e-12)
+
+
+def test_filter_capacitance_between_its_limits():
+    # at 3 MHz omega R1 C1 is 5.475, so C1 adds 20.6 pF / (1 + 5.475^2)
+    assert model_figures.filter_capacitance(*FILTER, 3e6) == pytest.approx(1.6e-12 + 20.6e-12 / 30.98, rel=1e-3)
+    assert model_figures.filter_capacitance(*FILTER, 1e3) == pytest.approx(22.2e-12, rel=1e-4)
+    assert model_figures.filter_capacitance(*FILTER, 2e9) == pytest.approx(1.6e-12, rel=1e-4)
+
+
+def load_case(**change):
+    filter_c = model_figures.filter_capacitance(*FILTER, 3e6)
+    values = dict(c_line=0.10e-12, c_pump=0.22e-12, c_monitor=0.06e-12, c_filter=filter_c)
+    values["c_total"] = sum(values.values())
+    values.update(change)
+    return values
+
+
+def test_extra_capacitance_of_the_blocks_on_vctrl():
+    assert model_figures.extra_capacitance(load_case(), FILTER, 3e6) == pytest.approx(0.38e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, filter_values", [
+    (load_case(c_filter=2 * model_figures.filter_capacitance(*FILTER, 3e6)), FILTER),
+    (load_case(), (14.1e3, 20.6e-12, 3.2e-12)),
+    (load_case(), (14.1e3, 20.6e-12)),
+    (load_case(c_total=load_case()["c_total"] + 0.22e-12), FILTER),
+    (load_case(c_pump=-0.22e-12), FILTER),
+    (load_case(c_monitor=float("nan")), FILTER),
+    ({key: value for key, value in load_case().items() if key != "c_line"}, FILTER),
+    (None, FILTER),
+])
+def test_extra_capacitance_fails_on_a_garbled_run(values, filter_values):
+    with pytest.raises(measure.MeasurementError):
+        model_figures.extra_capacitance(values, filter_values, 3e6)
+
+
+def chirp(changes, stop=5e-9, step=0.5e-12, start_hz=8e9):
+    """Sine whose frequency steps at the given (time, new frequency) points, phase continuous."""
+    t = np.arange(0, stop, step)
+    freq = np.full(t.size, start_hz)
+    for at, value in changes:
+        freq[t >= at] = value
+    return t, np.sin(2 * np.pi * np.cumsum(freq) * step)
+
+
+def test_settling_drift_reads_a_step_between_its_windows():
+    # the last window reads 2 MHz above the one before it, in either direction
+    t, v = chirp([(4e-9 - 0.45e-9, 8.002e9)])
+    assert model_figures.settling_drift(t, v, [4e-9]) == pytest.approx([2e6], abs=0.1e6)
+    t, v = chirp([(4e-9 - 0.45e-9, 7.998e9)])
+    assert model_figures.settling_drift(t, v, [4e-9]) == pytest.approx([-2e6], abs=0.1e6)
+    t, v = chirp([(2e-9, 8.002e9)])
+    assert model_figures.settling_drift(t, v, [3e-9, 4.5e-9]) == pytest.approx([0, 0], abs=0.1e6)
+    with pytest.raises(measure.MeasurementError):
+        model_figures.settling_drift(t, v, [0.5e-9])
+
+
+def test_settled_drops_the_start_and_refuses_a_moving_point(tmp_path, monkeypatch):
+    monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    dwell = model_figures.SETTLE_DWELL
+    ends = [model_figures.osc.START_TIME + dwell * k for k in range(4)]
+
+    def sequence(folder, name, cases, vdd, tail_code, dwell):
+        run = ngspice.rundir(folder, name)
+        run.mkdir(parents=True)
+        np.savetxt(run / f"{name}.txt", np.column_stack([t, v]))
+        return [dict(vctrl=vctrl, band=band, f_ghz=8.0 + 0.01 * k, amplitude_v=0.4)
+                for k, (vctrl, band) in enumerate(cases)], "bias"
+
+    monkeypatch.setattr(model_figures.osc, "_sequence", sequence)
+    t, v = chirp([(ends[0] + 0.2e-9, 8.01e9), (ends[1] + 0.2e-9, 7.99e9), (ends[2] + 0.2e-9, 8.02e9)], stop=ends[3])
+    rows = model_figures.settled(tmp_path, "steady", 13, 14, (0.6, 0.3, 0.9))
+    assert sorted(rows) == [0.3, 0.6, 0.9]
+    assert rows[0.6]["f_ghz"] == pytest.approx(8.01)
+    assert rows[0.9]["f_ghz"] == pytest.approx(8.03)
+
+    # the 0.3 V point still moves 2 MHz in its last window
+    t, v = chirp([(ends[2] - 0.45e-9, 8.002e9)], stop=ends[3])
+    with pytest.raises(measure.MeasurementError):
+        model_figures.settled(tmp_path, "moving", 13, 14, (0.6, 0.3, 0.9))
+
+
+def test_the_line_in_the_loop_has_no_track_varactor(tmp_path, monkeypatch):
+    assert model_figures.line_has_track_varactor() is False
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt swo p8 n8 vctrl\n+ vtrack VDD VSS\n.ends\n")
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    assert model_figures.line_has_track_varactor() is True
+    (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt other p8 n8\n.ends\n")
+    with pytest.raises(ngspice.SimulationError):
+        model_figures.line_has_track_varactor()
+
+
+def test_no_parameter_set_is_written_without_a_track_gain(tmp_path):
+    import subprocess
+
+    path = tmp_path / "set.json"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), "--fit", str(path)],
+                          capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    assert done.returncode != 0
+    assert "no measured track gain" in done.stderr
+    assert not path.exists()
+    case = measured_case()
+    del case["track_hz"]
+    with pytest.raises(fit.FitError):
+        model_figures.write_params(path, case)
+    assert not path.exists()
+
+
+def test_vctrl_load_deck_puts_every_block_on_vctrl(monkeypatch):
+    monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(model_figures.decks, "filter_values", lambda: FILTER)
+    values = load_case()
+    decks_seen = []
+
+    def run(deck, name, folder, timeout=None):
+        decks_seen.append(deck)
+        return "\n".join([f"pump_dc = {pump_dc:.6e}"] + [f"{key} = {value:.9e}" for key, value in values.items()])
+
+    monkeypatch.setattr(model_figures.ngspice, "run", run)
+    pump_dc = -3e-11
+    assert model_figures.vctrl_capacitance(15, 14, 0.6, "unused") == pytest.approx(0.38e-12, rel=1e-6)
+    lines = decks_seen[0].splitlines()
+    swo = next(line for line in lines if line.startswith("Xswo "))
+    assert " vctrl_line " in swo and " vctrl " not in swo
+    assert "Xpump up upb dn dnb vctrl_pump icp2 icp1 icp0 icp_ref enable vdd 0 charge_pump" in lines
+    assert "Xmonitor vctrl_monitor precharge iref low track_low mid track_high high vdd 0 vctrl_monitor" in lines
+    assert "Xfilter vctrl_filter 0 loop_filter" in lines
+    assert "Vprobe vctrl 0 dc 0.6000 ac 1" in lines
+    assert not [line for line in lines if line.split()[:1] in (["Vtune"], ["Rtune"], ["Xicp_ref_load"])]
+    assert not [line for line in lines if line.startswith("Ikick")]
+    # band 15 is 01111, and the pump sits at code 3
+    assert "Vband4 band4 0 0.0" in lines and "Vband3 band3 0 1.2" in lines
+    assert "Vicp1 icp1 0 {vdd}" in lines and "Vicp2 icp2 0 {0}" in lines
+
+    pump_dc = 5e-6
+    with pytest.raises(ngspice.SimulationError):
+        model_figures.vctrl_capacitance(15, 14, 0.6, "unused")

@@ -52,15 +52,17 @@ def test_bad_track_frequencies_fail(points):
         fit.track_shape(points)
 
 
-def test_design_track_follows_the_measured_sign():
+def test_unmeasured_and_held_sets_have_zero_track_gain():
     case = measured_case()
     del case["track_hz"]
     params = fit.fit(case)
-    assert params["track"]["relative"] == list(fit.DESIGN_TRACK)
-    assert params["track"]["relative"][0] > 0 > params["track"]["relative"][2]
-    assert "track" in params["design_values"]
+    assert params["track"] == dict(knots_v=[0.2, 0.6, 1.0], relative=[0.0, 0.0, 0.0], measured=False)
     local = fit.local(8e9, 0.6, 120e6, 260e-6, 0.0, dict(r1_ohm=14.1e3, c1_f=20.6e-12, c2_f=1.6e-12), 1.2, 46e-12)
-    assert local["track"]["relative"] == list(fit.DESIGN_TRACK)
+    assert local["track"] == params["track"]
+    assert "track" not in local["design_values"]
+    assert not hasattr(fit, "DESIGN_TRACK")
+    with pytest.raises(logic.LogicError):
+        logic.track_sign(params)
 
 
 # Measured references in the fit
@@ -220,3 +222,15 @@ def test_refit_refuses_a_set_of_another_corner(tmp_path, monkeypatch):
     path.write_text("{not json")
     with pytest.raises(ValueError):
         model_figures.refit_params(path)
+
+
+def test_refit_refuses_a_set_without_a_measured_track_gain(tmp_path, monkeypatch):
+    # the written sets carry a track gain from the reworked line, which their measured figures lack
+    monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    path = tmp_path / "set.json"
+    text = (CASES / "model_params_tt.json").read_text()
+    path.write_text(text)
+    with pytest.raises(fit.FitError, match="track gain"):
+        model_figures.refit_params(path)
+    assert path.read_text() == text
