@@ -33,20 +33,21 @@ adc_bridge adds up to a time step of jitter.
 | Key | Meaning |
 |---|---|
 | fref_hz, ndiv, vdd | reference frequency, divide ratio and supply |
-| band_hz, span_hz | 32 band centres (where the shape is zero) and spans (0.3 to 0.9 V), from the tuning table |
+| band_hz, span_hz | 32 band centres (where the shape is zero) and spans (0.3 to 0.9 V), from the bands that the search ran, with the others filled by interpolation of 1/f^2 in the band code |
 | shape | knots_v, values and slopes_per_v of the shared tuning shape, as a share of the span, from one band's curve |
 | kvco_hz_per_v | local Kvco at 0.5, 0.6 and 0.7 V, for the linear loop |
-| track | knots_v and relative frequency shift at vtrack 0.2, 0.6 and 1.0 V |
-| icp_a, offset_s | pump current at code 3, and the static offset (fb edge minus reference edge in lock) |
-| filter | r1_ohm, c1_f, c2_f of the loop_filter cell |
+| track | knots_v and relative frequency shift at vtrack 0.2, 0.6 and 1.0 V, and measured; with no measured track varactor the shift is zero and measured is false |
+| icp_a, offset_s | pump charge per second of error at code 3 (the held deck's slope at 10 to 20 ps of either sign), and the static offset (fb edge minus reference edge in lock) |
+| filter | r1_ohm, c1_f of the loop_filter cell, and c2_f, the cell's C2 plus every other block's capacitance on vctrl |
 | amplitude | tail_codes and centre_v of the trim trials at band 16, and band_slope (share a band code) |
 | detector_threshold_v | centre amplitude at which amp_ok rises |
 | monitor_v, track_ends_v | comparator levels on vctrl (low, track_low, mid, track_high, high) and on vtrack |
 | track_current_a, track_cap_f | track integrator current and hold capacitor (4.2 nA and 10 pF in the track_integrator cell) |
 | precharge_v, bg_ok_s, fb_rise_s | precharge level, time at which the references report settled, fb rise time |
 
-`make model-params CORNER=tt` writes the set of one corner to `tests/cases/model_params_tt.json`,
-with a `generated` field that names the target and the design values it used.
+The sets in `tests/cases/model_params_*.json` were written earlier by `make model-params`, with a
+track gain taken from a run of the reworked line, and serve the logic testbench only. Until the line
+has a track varactor, `make model-params` refuses to write a new set.
 
 ## Scenario hooks
 
@@ -76,14 +77,17 @@ result = behavioural.run(params, dict(drift=[(14e-6, 0.0), (114e-6, -0.002)]),
 
 ## Figures
 
-`benches/model_figures.py` prints the model's rows: `bw_mhz` and `pm_deg` from `loop.py` at the worse
-end of 0.5 to 0.7 V, `lock_us` from a cold start through the controller, and `track_error_ps`,
-`track_slips`, `track_lock_held` and `track_left_window` from a line drift at 0.2% in 100 us for
-150 us. The drift and the way back take about 230 us, so the tracking run starts locked: the codes
-the controller chose in the cold start are held, vctrl sits at mid with vtrack where the fitted
-tuning puts the line on target, and a copy of the controller's in-lock track rule (set when vctrl
-leaves 0.5 to 0.7 V, cleared when it crosses mid) drives the track integrator. `model_error_pct`
-compares the model's response to a moved reference edge, with the codes of the transistor settling
-run held, against that run.
+The bench `model` (`benches/boomspine.py model`, which runs `model_figures.model_bench()`) measures
+on transistors what the model needs at its corner: the trim, the controller's band search on the
+line, the chosen band's curve and Kvco at 0.5 and 0.7 V, the pump's charge slope at the vctrl where
+that band is at 8 GHz, vctrl's whole capacitance from an AC run of the line, pump, monitor and filter,
+and the monitor, integrator and reference levels. It prints `bw_mhz` and `pm_deg` from `loop.py` at
+the worse end of 0.5 to 0.7 V and `lock_us` from a cold start through the controller.
+
+The tracking run (`track_error_ps`, `track_slips`, `track_lock_held`, `track_left_window` and
+`track_back`, a line drift at 0.2% in 100 us for 150 us) needs a measured track gain. The line in the
+loop has no track varactor yet, so the fit gives a zero track gain marked unmeasured and the run is
+not made. The loop bench's `model_error_pct` compares the model, with the codes held, against the
+transistor settling deck's phase step and against the ten-cycle transistor run's.
 
 A 20 us cold start takes about 40 s of one core, and the tracking run about 2 minutes.
