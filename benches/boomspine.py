@@ -38,6 +38,7 @@ PAIR_WINDOW = 4e-9
 PRESET_RUN = 24e-9
 PRESET_WINDOW = 6e-9
 PRESET_SPREAD = 0.04
+PAIR_ROUNDS = 2
 PRESET_STEPS = 4
 VCTRL_RANGE = (0.3, 0.9)
 FREQUENCY_TOLERANCE = 0.5e6
@@ -306,12 +307,30 @@ def pair_runs(band, freq_mid, pair_run):
 
 
 def pair_line(runs):
-    """The tuning line through the two pair runs: the vctrl for 8 GHz and the slope there."""
-    slope = tuning_slope(*runs[:2])
-    vctrl = runs[0]["vctrl"] + (TARGET - runs[0]["freq"]) / slope
+    """The tuning line through the last two pair runs: the vctrl for 8 GHz and the slope there."""
+    slope = tuning_slope(*runs[-2:])
+    vctrl = runs[-2]["vctrl"] + (TARGET - runs[-2]["freq"]) / slope
     if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
         raise ngspice.SimulationError(f"the pair runs put {TARGET / 1e9:g} GHz at vctrl {vctrl:.3f} V")
     return vctrl, slope
+
+
+def local_pair(band, freq_mid, pair_run, rounds=PAIR_ROUNDS):
+    """Short pair runs until 8 GHz lies between the last two, so that the settling deck's tuning line
+    is the local one. The line curves (at fast its slope rises by a third from 0.69 to 0.73 V), and a
+    pair that only extrapolates to 8 GHz gives the settling run the wrong loop gain."""
+    runs = pair_runs(band, freq_mid, pair_run)
+    for _ in range(rounds):
+        vctrl, _ = pair_line(runs)
+        low, high = sorted(run["vctrl"] for run in runs[-2:])
+        if low <= vctrl <= high:
+            return runs, pair_line(runs)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            more = list(pool.map(pair_run, [vctrl - PRESET_SPREAD / 2, vctrl + PRESET_SPREAD / 2]))
+        for result in more:
+            note(f"band {band}: {result['freq'] / 1e9:.5f} GHz at vctrl {result['vctrl']:.4f} V")
+        runs += more
+    return runs, pair_line(runs)
 
 
 def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
@@ -370,8 +389,8 @@ def loop():
         note(f"tail code {tail} from the trim at band 16, pump code {PUMP_CODE}")
         operating_point(tail)
         band, freq_mid = choose_band(tail)
-        pair = pair_runs(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
-        vctrl_line, kvco_line = pair_line(pair)
+        pair, (vctrl_line, kvco_line) = local_pair(band, freq_mid,
+                                                   lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
         line = dict(vctrl=vctrl_line, freq=TARGET, kvco=kvco_line, rise=rise.result())
         note(f"tuning line from the pair runs: {TARGET / 1e9:g} GHz at vctrl {vctrl_line:.4f} V, "
              f"{kvco_line / 1e6:.1f} MHz/V; divider rise {line['rise'] * 1e12:.1f} ps; receiver delay "
@@ -835,8 +854,7 @@ def step_check():
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
     operating_point(tail)
     band, freq_mid = choose_band(tail)
-    pair = pair_runs(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
-    vctrl_line, kvco_line = pair_line(pair)
+    _, (vctrl_line, kvco_line) = local_pair(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
     line = dict(vctrl=vctrl_line, freq=TARGET, kvco=kvco_line, rise=divider_rise())
     receiver_delay()
     steps = {"10ps": SETTLE_STEP, "5ps": SETTLE_STEP / 2}

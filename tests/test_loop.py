@@ -460,6 +460,7 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine, "divider_rise", lambda: 45 * PS)
     monkeypatch.setattr(boomspine, "pair_runs", lambda band, freq, run: [
         dict(vctrl=0.66, freq=TARGET - 3e6), dict(vctrl=0.70, freq=TARGET + 3e6)])
+    monkeypatch.setattr(boomspine, "open_loop", lambda *args: pytest.fail("no pair run beyond the first"))
     started = []
 
     def settling(line, tail):
@@ -478,3 +479,38 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     assert "phase_error_ps" not in out and "model_error_pct" not in out
     # the settling deck's line runs through the two pair runs
     assert started[0]["vctrl"] == pytest.approx(0.68) and started[0]["kvco"] == pytest.approx(150e6)
+
+
+# Local pair for the settling deck's tuning line
+
+def curved_line(vctrl):
+    """A tuning line whose slope rises from 100 MHz/V at 0.6 V by 500 MHz/V a volt."""
+    return TARGET + 100e6 * (vctrl - 0.72) + 250e6 * ((vctrl - 0.6) ** 2 - 0.12 ** 2)
+
+
+def test_local_pair_runs_again_when_8_ghz_lies_outside(monkeypatch):
+    asked = []
+
+    def pair_run(vctrl):
+        asked.append(round(vctrl, 6))
+        return dict(vctrl=vctrl, freq=curved_line(vctrl))
+    # the search trial at 0.6 V and the design Kvco put the first pair at 0.66 and 0.70 V
+    freq_mid = TARGET - 120e6 * 0.08
+    runs, (vctrl, slope) = boomspine.local_pair(9, freq_mid, pair_run)
+    assert asked[:2] == [0.66, 0.70] and len(asked) == 4
+    low, high = sorted(run["vctrl"] for run in runs[-2:])
+    assert low <= vctrl <= high
+    assert vctrl == pytest.approx(0.72, abs=2e-3)
+    # the local slope at 0.72 V, not the first pair's 140 MHz/V
+    assert slope == pytest.approx(100e6 + 500e6 * 0.12, rel=0.02)
+
+
+def test_local_pair_keeps_a_bracketing_first_pair():
+    asked = []
+
+    def pair_run(vctrl):
+        asked.append(vctrl)
+        return dict(vctrl=vctrl, freq=TARGET + 150e6 * (vctrl - 0.67))
+    runs, (vctrl, slope) = boomspine.local_pair(9, TARGET - 120e6 * 0.07, pair_run)
+    assert len(asked) == 2
+    assert vctrl == pytest.approx(0.67) and slope == pytest.approx(150e6)
