@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Held detector-and-pump bench: static offset, dummy node, enable step and pump current."""
+"""Held detector-and-pump bench: static offset, charge slope, dummy node, enable step and pump current."""
 
-import concurrent.futures
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -22,18 +23,23 @@ REF_PIN_WIRE = 3e-15
 FB_WIRE = 3e-15
 STEP = 1e-12
 MAX_STEP = 25e-12
-SETTLE_CYCLES = 6
-SEARCH_ERRORS = (-12e-12, 0.0, 12e-12)
-SEARCH_CYCLES = 4
+DELAY_CYCLES = 6
+SETTLE_CYCLES = 2
+SEARCH_ERRORS = (-10e-12, -20e-12, 0.0, 10e-12, 20e-12)
+SEARCH_CYCLES = 1
+SLOPE_CYCLES = 2
+OFFSET_SPAN = 10e-12
 DUMMY_ERROR = 80e-12
-DUMMY_CYCLES = 8
-ENABLE_CYCLES = 5
+LATE_CYCLES = 2
+EARLY_CYCLES = 4
+OFF_CYCLES = 3
+ENABLE_CYCLES = 2
 PULSE_TAIL = 60e-12
-WORKERS = 2
 PLACEMENT_TOLERANCE = 3e-12
 SWEEP_ERRORS = tuple(step * 20e-12 for step in range(-4, 5))
 SWEEP_CYCLES = 4
 STATIC_POINTS = (0.4, 0.6, 0.8)
+STATIC_STATES = {"up": (1, 0, 1), "down": (0, 1, 1), "idle": (0, 0, 1), "disabled": (0, 0, 0)}
 
 
 class MeasurementError(ValueError):
@@ -118,6 +124,42 @@ def linearity(errors, charges, up_current, down_current):
     net = np.delete(charges - charges[base], base)
     current = np.where(shift > 0, up_current, down_current)
     return np.delete(errors, base), net / (current * shift)
+
+
+def sign_slopes(errors, charges):
+    """Least-squares charge per cycle against the error, for late and for early fb, in C/s.
+
+    Each sign is fitted over the step nearest zero, which must lie within 5 ps of it, and at least
+    two steps of its own sign, so a search at 0, +-10 and +-20 ps gives two fits of three points.
+    """
+    errors = _series("errors", errors)
+    charges = _series("charges", charges, errors.size)
+    base = int(np.argmin(np.abs(errors)))
+    if abs(errors[base]) > 5e-12:
+        raise MeasurementError(f"no step within 5 ps of zero error (nearest {errors[base] * 1e12:.2f} ps)")
+    if np.any(np.diff(np.sort(errors)) < 1e-12):
+        raise MeasurementError("errors: two steps at the same error")
+    others = np.delete(np.arange(errors.size), base)
+    shift = errors[others] - errors[base]
+
+    slopes = []
+    for sign, name in ((1, "late"), (-1, "early")):
+        own = others[sign * shift > 0]
+        if own.size < 2:
+            raise MeasurementError(f"{name} fb: {own.size} steps besides the one at zero, need two")
+        chosen = np.concatenate([[base], own])
+        slopes.append(float(np.polyfit(errors[chosen], charges[chosen], 1)[0]))
+    return tuple(slopes)
+
+
+def farthest_from_one(ratios):
+    """The ratio farthest from 1 either way."""
+    if ratios is None or isinstance(ratios, (str, bytes)):
+        raise MeasurementError("ratios: missing")
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasurementError(f"ratios: need finite values, got {ratios}")
+    return float(ratios[np.argmax(np.abs(ratios - 1))])
 
 
 def pulse_windows(t, up, dn, level, tail=PULSE_TAIL):
@@ -266,7 +308,12 @@ def divider_start(vdd):
 def schedule():
     """Phase error of every reference edge, and the edges of each part of the run.
 
-    The pump is disabled through the part "off" and enabled everywhere else.
+    The pump is disabled through the part "off" and enabled everywhere else. Each enable step is
+    judged on the cycle it falls in and the next one, so "off" holds a settled disabled cycle between
+    its two steps, and the search step at zero serves as the settled enabled state. The search moves
+    by at most 20 ps a step, so that one cycle settles it, before the 80 ps steps for the dummy node.
+    The early steps come last and get the longer part, because the dummy node's largest excursion
+    builds up over them and is still growing in their fourth cycle at the slow corner.
     """
     plan, parts = [], {}
 
@@ -275,13 +322,21 @@ def schedule():
         plan.extend([error] * count)
 
     add("settle", SETTLE_CYCLES, 0.0)
+    add("off", OFF_CYCLES, 0.0)
+    add("on", ENABLE_CYCLES - 1, 0.0)
     for k, error in enumerate(SEARCH_ERRORS):
         add(f"search{k}", SEARCH_CYCLES, error)
-    add("late", DUMMY_CYCLES, DUMMY_ERROR)
-    add("early", DUMMY_CYCLES, -DUMMY_ERROR)
-    add("before", ENABLE_CYCLES, 0.0)
-    add("off", ENABLE_CYCLES, 0.0)
-    add("on", ENABLE_CYCLES, 0.0)
+    add("late", LATE_CYCLES, DUMMY_ERROR)
+    add("early", EARLY_CYCLES, -DUMMY_ERROR)
+    return plan, parts
+
+
+def slope_schedule():
+    """Settling cycles and the search alone with SLOPE_CYCLES a step, pump enabled throughout."""
+    plan, parts = [0.0] * SETTLE_CYCLES, {"settle": list(range(SETTLE_CYCLES))}
+    for k, error in enumerate(SEARCH_ERRORS):
+        parts[f"search{k}"] = list(range(len(plan), len(plan) + SLOPE_CYCLES))
+        plan.extend([error] * SLOPE_CYCLES)
     return plan, parts
 
 
@@ -311,7 +366,7 @@ def input_delays(folder):
     """Delays into the detector's pins, from a short run of its inputs alone with every error zero:
     the divider's from the first of four clock edges to fb, and the receiver's from the source's
     edge to ref. Also the receiver's supply power."""
-    plan = [0.0] * SETTLE_CYCLES
+    plan = [0.0] * DELAY_CYCLES
     refs = [ref_time(k) for k in range(len(plan))]
     vdd = ngspice.corner()["vdd"]
     stop = ref_time(len(plan) - 1) + PERIOD
@@ -439,85 +494,121 @@ def deck(vctrl, delays, plan=None, parts=None):
 
 # Analysis of one run
 
-def analyse(t, waves, vctrl, vdd, delays):
-    plan, parts = schedule()
+COLUMNS = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
+
+
+def held_run(vctrl, delays, plan, parts, name, folder):
+    """Run the held deck and read it back, failing unless it starts idle."""
+    checked_run(deck(vctrl, delays, plan, parts), name, folder)
+    t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", COLUMNS)
+    check_start(waves, vctrl, ngspice.corner()["vdd"])
+    return t, waves
+
+
+def cycle_charges(t, waves, plan, delays, vdd):
+    """Reference times at the detector, the measured error of every cycle, checked against the plan,
+    and the charge into the held vctrl in a window of one period centred on each reference edge."""
     level = vdd / 2
     nominal = [ref_time(k) + delays["reference"] for k in range(len(plan))]
     errors = paired_errors(rising_crossings(t, waves["ref"], level),
                            rising_crossings(t, waves["fb"], level), nominal)
     check_placement(errors, plan)
+    charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2)
+                       for when in nominal])
+
+    # every cycle but the first must show the detector's own reset pulse on both outputs
+    up_edges = rising_crossings(t, waves["up"], level)
+    dn_edges = rising_crossings(t, waves["dn"], level)
+    for when in nominal[1:]:
+        for name, edges in (("up", up_edges), ("dn", dn_edges)):
+            if not np.any(np.abs(edges - when) < PERIOD / 4):
+                raise MeasurementError(f"no {name} pulse at the edge at {when * 1e9:.2f} ns")
+    return nominal, errors, charge
+
+
+def search_steps(errors, charge, parts):
+    """Mean measured error and charge of every search step, in the order of SEARCH_ERRORS."""
+    steps = [parts[f"search{k}"] for k in range(len(SEARCH_ERRORS))]
+    return np.array([np.mean(errors[s]) for s in steps]), np.array([np.mean(charge[s]) for s in steps])
+
+
+def search_offset(step_errors, step_charges):
+    """Zero-charge error and slope from the search steps within OFFSET_SPAN of zero."""
+    near = np.abs(np.array(SEARCH_ERRORS)) <= OFFSET_SPAN
+    return zero_charge_error(np.asarray(step_errors)[near], np.asarray(step_charges)[near])
+
+
+def analyse(t, waves, vctrl, vdd, delays):
+    plan, parts = schedule()
+    level = vdd / 2
+    nominal, errors, charge = cycle_charges(t, waves, plan, delays, vdd)
     after = nominal[SETTLE_CYCLES] - PERIOD / 2
     fb_edge = float(np.mean(rise_times(t, waves["fb"], 0.1 * vdd, 0.9 * vdd, after=after)))
     ref_edge = float(np.mean(rise_times(t, waves["ref"], 0.1 * vdd, 0.9 * vdd, after=after)))
 
-    # charge into the held vctrl per cycle, window centred on the reference edge
-    charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2)
-                       for when in nominal])
-
-    # every analysed cycle must show the detector's own reset pulse on both outputs
-    up_edges = rising_crossings(t, waves["up"], level)
-    dn_edges = rising_crossings(t, waves["dn"], level)
-    for k in range(SETTLE_CYCLES, len(plan)):
-        when = nominal[k]
-        for name, edges in (("up", up_edges), ("dn", dn_edges)):
-            if not np.any(np.abs(edges - when) < PERIOD / 4):
-                raise MeasurementError(f"no {name} pulse at the edge at {when * 1e9:.2f} ns")
-
-    # static offset from the last cycles of each search step
-    search_errors, search_charges = [], []
-    for k in range(len(SEARCH_ERRORS)):
-        last = parts[f"search{k}"][-2:]
-        search_errors.append(np.mean(errors[last]))
-        search_charges.append(np.mean(charge[last]))
-    offset, slope = zero_charge_error(search_errors, search_charges)
+    # static offset near zero, charge slope of each sign out to 20 ps
+    step_errors, step_charges = search_steps(errors, charge, parts)
+    offset, slope = search_offset(step_errors, step_charges)
+    late, early = sign_slopes(step_errors, step_charges)
 
     # linearity: the slope between the 80 ps steps must agree with the one near zero
     wide = (np.mean(charge[parts["late"][-2:]]) - np.mean(charge[parts["early"][-2:]])) / \
         (np.mean(errors[parts["late"][-2:]]) - np.mean(errors[parts["early"][-2:]]))
 
     # detector pulse width with the edges together, which is the reset overlap
-    zero = [nominal[k] for k in parts["search1"]]
+    zero_step = parts[f"search{SEARCH_ERRORS.index(0.0)}"]
+    zero = [nominal[k] for k in zero_step]
     overlap = np.mean(np.concatenate([pulse_widths(t, waves["up"], level, zero),
                                       pulse_widths(t, waves["dn"], level, zero)]))
 
-    # dummy node during every pulse of the enabled cycles after settling
+    # dummy node during every pulse from the search to the end, the pump enabled throughout
     start = nominal[parts["search0"][0]] - PERIOD / 2
-    stop = nominal[parts["before"][-1]] + PERIOD / 2
+    stop = nominal[-1] + PERIOD / 2
     windows = [w for w in pulse_windows(t, waves["up"], waves["dn"], level) if start < w[0] < stop]
     dummy = pulse_excursion(t, waves["dummy"], np.full(t.size, vctrl), windows)
 
-    # enable steps: charge beyond what the same cycles carry in their settled state
-    enabled = np.mean(charge[parts["before"][-3:]])
-    disabled = np.mean(charge[parts["off"][-2:]])
-    first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
-    off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
-    on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
-    return dict(offset=offset, icp=slope, fb_edge=fb_edge, ref_edge=ref_edge, wide_icp=wide, overlap=overlap, dummy=dummy,
-                icp_ref=float(np.mean(waves["iref"])),
+    off_charge, on_charge = enable_charges(charge, parts)
+    return dict(offset=offset, icp=slope, late=late, early=early, fb_edge=fb_edge, ref_edge=ref_edge,
+                wide_icp=wide, overlap=overlap, dummy=dummy, icp_ref=float(np.mean(waves["iref"])),
                 off_charge=off_charge, on_charge=on_charge, errors=errors, charge=charge)
 
 
+def enable_charges(charge, parts):
+    """Charge of the enable's off and on steps beyond what the same cycles carry settled.
+
+    Each step is summed over the cycle it falls in and the next ENABLE_CYCLES - 1, against the search
+    step at zero for the enabled state and the off cycles clear of both steps for the disabled one.
+    """
+    charge = _series("charge", charge)
+    clean = parts["off"][ENABLE_CYCLES - 1:-1]
+    if not clean:
+        raise MeasurementError("the pump is off for no cycle clear of both enable steps")
+    enabled = np.mean(charge[parts[f"search{SEARCH_ERRORS.index(0.0)}"]])
+    disabled = np.mean(charge[clean])
+    first_off, first_on = parts["off"][0] - 1, parts["on"][0] - 1
+    off_charge = np.sum(charge[first_off:first_off + ENABLE_CYCLES]) - enabled - (ENABLE_CYCLES - 1) * disabled
+    on_charge = np.sum(charge[first_on:first_on + ENABLE_CYCLES]) - disabled - (ENABLE_CYCLES - 1) * enabled
+    return float(off_charge), float(on_charge)
+
+
 def check_placement(errors, plan):
-    """Every settled cycle's measured error must be the one asked for, or the divider has slipped."""
+    """Every cycle's measured error but the first's must be the one asked for, or the divider has
+    slipped. The first cycle starts from the operating point, and the bench uses none of its figures."""
     errors = np.asarray(errors, dtype=float)
     plan = np.asarray(plan, dtype=float)
     if errors.size != plan.size:
         raise MeasurementError(f"{errors.size} measured errors against {plan.size} cycles")
-    miss = np.abs(errors - plan)[2:]
+    miss = np.abs(errors - plan)[1:]
     if np.any(miss > PLACEMENT_TOLERANCE):
-        worst = 2 + int(np.argmax(miss))
+        worst = 1 + int(np.argmax(miss))
         raise MeasurementError(f"cycle {worst}: fb at {errors[worst] * 1e12:+.2f} ps, asked "
                                f"{plan[worst] * 1e12:+.2f} ps")
 
 
 def run_point(vctrl, delays, folder):
-    name = f"pump_{int(round(vctrl * 1000))}mv"
-    checked_run(deck(vctrl, delays), name, folder)
-    columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
-    t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
-    vdd = ngspice.corner()["vdd"]
-    check_start(waves, vctrl, vdd)
-    return analyse(t, waves, vctrl, vdd, delays)
+    plan, parts = schedule()
+    t, waves = held_run(vctrl, delays, plan, parts, f"pump_{int(round(vctrl * 1000))}mv", folder)
+    return analyse(t, waves, vctrl, ngspice.corner()["vdd"], delays)
 
 
 def check_start(waves, vctrl, vdd):
@@ -531,14 +622,17 @@ def check_start(waves, vctrl, vdd):
         raise ngspice.SimulationError(f"dummy starts at {waves['dummy'][0]:.4f} V against vctrl {vctrl} V")
 
 
-def static_currents(folder):
-    """DC currents into vctrl held at STATIC_POINTS: up alone, down alone, idle enabled, idle disabled."""
-    states = {"up": (1, 0, 1), "down": (0, 1, 1), "idle": (0, 0, 1), "disabled": (0, 0, 0)}
+def static_currents(folder, points=STATIC_POINTS, states=tuple(STATIC_STATES)):
+    """DC currents into vctrl held at each of POINTS, which are evenly spaced, for each of STATES:
+    up alone, down alone, idle enabled, idle disabled."""
     level = ["{vdd}" if ICP_CODE >> bit & 1 else "0" for bit in range(3)]
-    low, high = min(STATIC_POINTS), max(STATIC_POINTS)
-    step = (high - low) / (len(STATIC_POINTS) - 1)
+    low, high = min(points), max(points)
+    step = (high - low) / (len(points) - 1) if len(points) > 1 else 0.1
+    label = "_".join(f"{round(point * 1000)}" for point in points)
     currents = {}
-    for name, (up, down, enable) in states.items():
+    for name in states:
+        up, down, enable = STATIC_STATES[name]
+        run = f"static_{name}_{label}"
         text = "\n".join([
             "* pump static currents",
             *ngspice.header_lines(),
@@ -553,40 +647,70 @@ def static_currents(folder):
             f"Vdn dn 0 {'{vdd}' if down else 0}",
             f"Vdnb dnb 0 {0 if down else '{vdd}'}",
             "Xcp up upb dn dnb vctrl code2 code1 code0 icp_ref enable VDD 0 charge_pump",
-            f"Vhold vctrl 0 {low}",
+            f"Vhold vctrl 0 {low:.6g}",
             ".control",
             "set num_threads=1",
-            f"dc Vhold {low} {high + step / 2:.4f} {step:.4f}",
+            f"dc Vhold {low:.6g} {high + step / 2 if len(points) > 1 else high:.6g} {step:.6g}",
             "wrdata static.txt -i(Vhold)",
             "quit",
             ".endc",
             ".end",
             "",
         ])
-        ngspice.run(text, f"static_{name}", folder)
-        vctrl, values = ngspice.read_table(ngspice.rundir(folder, f"static_{name}") / "static.txt", ["i"])
-        if not np.allclose(vctrl, STATIC_POINTS, atol=1e-6):
-            raise ngspice.SimulationError(f"static_{name}: swept {vctrl} V, expected {STATIC_POINTS}")
+        ngspice.run(text, run, folder)
+        vctrl, values = ngspice.read_table(ngspice.rundir(folder, run) / "static.txt", ["i"])
+        if vctrl.size != len(points) or not np.allclose(vctrl, sorted(points), atol=1e-6):
+            raise ngspice.SimulationError(f"{run}: swept {vctrl} V, expected {sorted(points)}")
         # current into the held vctrl, positive when the pump raises it
         currents[name] = -values["i"]
     return currents
 
 
+def dc_currents(currents):
+    """Up current into vctrl and down current out of it, both positive, from static_currents()."""
+    if not isinstance(currents, dict) or "up" not in currents or "down" not in currents:
+        raise MeasurementError("static currents: need both up and down")
+    if any(isinstance(currents[name], (str, bytes)) for name in ("up", "down")):
+        raise MeasurementError("static currents: text where numbers belong")
+    try:
+        up, down = (np.atleast_1d(np.asarray(currents[name], dtype=float)) for name in ("up", "down"))
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"static currents: {exc}") from None
+    if up.ndim != 1 or up.shape != down.shape or not np.all(np.isfinite(np.concatenate([up, down]))):
+        raise MeasurementError(f"static currents: up {currents['up']}, down {currents['down']}")
+    down = -down
+    if not (np.all(up > 0) and np.all(down > 0)):
+        raise MeasurementError(f"static currents the wrong way round: up {up * 1e6} uA into vctrl, "
+                               f"down {down * 1e6} uA out of it")
+    return up, down
+
+
 def sweep(vctrl, delays, folder):
     """Charge per cycle at every error of the sweep, from the last two cycles of each step."""
     plan, parts = sweep_schedule()
-    name = f"sweep_{int(round(vctrl * 1000))}mv"
-    checked_run(deck(vctrl, delays, plan, parts), name, folder)
-    columns = ["ref", "fb", "up", "dn", "dummy", "ipump", "iref"]
-    t, waves = ngspice.read_table(ngspice.rundir(folder, name) / "wave.txt", columns)
-    vdd = ngspice.corner()["vdd"]
-    check_start(waves, vctrl, vdd)
-    nominal = [ref_time(k) + delays["reference"] for k in range(len(plan))]
-    errors = paired_errors(rising_crossings(t, waves["ref"], vdd / 2), rising_crossings(t, waves["fb"], vdd / 2), nominal)
-    check_placement(errors, plan)
-    charge = np.array([window_charge(t, waves["ipump"], when - PERIOD / 2, when + PERIOD / 2) for when in nominal])
+    t, waves = held_run(vctrl, delays, plan, parts, f"sweep_{int(round(vctrl * 1000))}mv", folder)
+    _, errors, charge = cycle_charges(t, waves, plan, delays, ngspice.corner()["vdd"])
     steps = [parts[f"step{k}"][-2:] for k in range(len(SWEEP_ERRORS))]
     return np.array([np.mean(errors[s]) for s in steps]), np.array([np.mean(charge[s]) for s in steps])
+
+
+def charge_slope(vctrl, folder, delays=None):
+    """Charge per second of error of each sign near lock, the DC currents and the static offset, all
+    with vctrl held at VCTRL, from a short run of the search alone.
+
+    late_a and early_a are the fits of sign_slopes(), dc_up_a and dc_down_a the DC currents into and
+    out of vctrl (both positive) and offset_s the zero-charge error, all from runs in FOLDER.
+    """
+    if delays is None:
+        delays = input_delays(folder)
+    up, down = dc_currents(static_currents(folder, (vctrl,), ("up", "down")))
+    plan, parts = slope_schedule()
+    t, waves = held_run(vctrl, delays, plan, parts, f"slope_{round(vctrl * 1000)}mv", folder)
+    _, errors, charge = cycle_charges(t, waves, plan, delays, ngspice.corner()["vdd"])
+    step_errors, step_charges = search_steps(errors, charge, parts)
+    offset, _ = search_offset(step_errors, step_charges)
+    late, early = sign_slopes(step_errors, step_charges)
+    return dict(late_a=late, early_a=early, dc_up_a=float(up[0]), dc_down_a=float(down[0]), offset_s=offset)
 
 
 def linearity_main(vctrl):
@@ -619,11 +743,24 @@ def linearity_main(vctrl):
 
 
 def main():
+    started = time.time()
+    try:
+        bench()
+    finally:
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        note(f"pump bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+
+
+def bench():
     folder = ngspice.workdir("pump")
     try:
         delays = input_delays(folder)
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = dict(zip(VCTRL_POINTS, pool.map(lambda v: run_point(v, delays, folder), VCTRL_POINTS)))
+        up, down = dc_currents(static_currents(folder, VCTRL_POINTS, ("up", "down")))
+        # The points run one at a time, because side by side on a shared host each run takes about a
+        # quarter more CPU time.
+        results = {vctrl: run_point(vctrl, delays, folder) for vctrl in VCTRL_POINTS}
     except (ngspice.SimulationError, MeasurementError) as exc:
         raise SystemExit(f"pump: {exc}")
 
@@ -632,6 +769,15 @@ def main():
              f"dummy {result['dummy'] * 1e3:.2f} mV, charge slope {result['icp'] * 1e6:.1f} uA near zero "
              f"and {result['wide_icp'] * 1e6:.1f} uA over +-80 ps, overlap {result['overlap'] * 1e12:.0f} ps, "
              f"enable off {result['off_charge'] * 1e15:+.2f} fC, on {result['on_charge'] * 1e15:+.2f} fC")
+
+    # charge per ps out to 20 ps over the DC current of the same sign
+    late_ratios = [results[v]["late"] / current for v, current in zip(VCTRL_POINTS, up)]
+    early_ratios = [results[v]["early"] / current for v, current in zip(VCTRL_POINTS, down)]
+    note("slope over DC current: " + ", ".join(
+        f"{v:.1f} V late {results[v]['late'] * 1e6:.1f}/{u * 1e6:.1f} uA = {late:.3f}, "
+        f"early {results[v]['early'] * 1e6:.1f}/{d * 1e6:.1f} uA = {early:.3f}"
+        for v, u, d, late, early in zip(VCTRL_POINTS, up, down, late_ratios, early_ratios)))
+
     figure("offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
     figure("dummy_mv", max(r["dummy"] for r in results.values()) * 1e3)
     figure("fb_edge_ps", max(r["fb_edge"] for r in results.values()) * 1e12)
@@ -640,6 +786,8 @@ def main():
     figure("receiver_uw", delays["receiver_power"] * 1e6)
     figure("overlap_ps", max(r["overlap"] for r in results.values()) * 1e12)
     figure("enable_fc", max(max(abs(r["off_charge"]), abs(r["on_charge"])) for r in results.values()) * 1e15)
+    figure("slope_late_ratio", farthest_from_one(late_ratios))
+    figure("slope_early_ratio", farthest_from_one(early_ratios))
 
     icp = decks.pump_current(ICP_CODE)
     r1, _, _ = decks.filter_values()

@@ -82,13 +82,13 @@ def test_group_delay_with_a_missing_extra_or_moving_edge_fails(edges):
 
 # placement of every fb edge
 
-def test_placement_accepts_small_misses():
+def test_placement_accepts_small_misses_and_any_first_cycle():
     plan = [0.0, 0.0, 12 * PS, -80 * PS]
-    pump.check_placement([9 * PS, -9 * PS, 13 * PS, -81.5 * PS], plan)
+    pump.check_placement([9 * PS, -2.5 * PS, 13 * PS, -81.5 * PS], plan)
 
 
 @pytest.mark.parametrize("errors", [[0.0, 0.0, 12 * PS, -76 * PS], [0.0, 0.0, -12 * PS, -80 * PS],
-                                    [0.0, 0.0, 12 * PS]])
+                                    [0.0, 0.0, 12 * PS], [0.0, -3.5 * PS, 12 * PS, -80 * PS]])
 def test_placement_misses_fail(errors):
     with pytest.raises(MeasurementError):
         pump.check_placement(errors, [0.0, 0.0, 12 * PS, -80 * PS])
