@@ -615,8 +615,10 @@ with the filter's values gives 0.63 at 120 MHz/V and 0.54 at 165 MHz/V. The rest
 slow each down pulse after the early edge took about twice the linear charge, so the window summed to
 zero. With the repaired pump the ratio reads 1.46 at tt and 0.54 at fast (clean-clone CI run).
 
-**The correction ratio reads high at slow (open).** With the repaired pump the same run reads 2.48 at
-slow (clean-clone CI run, band 9, vctrl 0.634 V). The cause is not found yet.
+**The correction ratio reads high at slow.** With the repaired pump the same run reads 2.48 at
+slow (clean-clone CI run, band 9, vctrl 0.634 V). The cause is in the next notes but one: the figure
+mixed the loop's own drift and start phase with the pump's correction. It is now defined on a phase
+step (see "The correction ratio mixed the loop's reaction with the pump's").
 
 **The loop swung at slow with the first-cut pump.** After the new bandgap and bias were merged, and
 before the repaired pump, the settling run at slow (band 9, vctrl 0.6408 V, 156.5 MHz/V, rise 62 ps,
@@ -647,7 +649,7 @@ The fix belongs to the pump (its dummy servo and the static error at slow). With
 errors after the early edge still run to -11.3 ps, so the loop's static error at slow with the
 divider's own 62 ps feedback edge is still near -10 ps.
 
-**The loop bench costs about twice its CPU budget (open).** At tt the whole bench took 3077 s of
+**The loop bench costs about twice its CPU budget (open, see the note on the side-by-side runs).** At tt the whole bench took 3077 s of
 CPU and 2205 s of wall time, and at slow 2738 s and 2003 s, against 20 minutes of one core and 15
 minutes of wall time. The settling run, now 1.8 us long so that the model comparison can follow the
 lock figure, took 1280 s at tt and 1112 s at slow, and the ten-cycle run 779 s and 655 s. Each of the
@@ -694,6 +696,47 @@ there at slow, so that run's lock rows have no slow value). The reference follow
 feedback edges up to the anchor, so only the edges from the anchor on need to keep the period. Fix:
 the check takes the edges from the anchor on and needs three of them, and the preset run is 24 ns
 long so that three always fit.
+
+**The correction ratio mixed the loop's reaction with the pump's.** Over one early edge and the
+nine cycles after it, the charge over Icp t0 read 0.42 to 2.57 for sound pumps, because fb moves
+during the window and the loop walks from the preset's phase to its own static error once vctrl is
+let go. The ten-cycle run now takes a phase step after three cycles in lock (every edge from then on
+comes 60 ps early), and the ratio is the charge that reaches vctrl over the ten cycles that follow,
+from the filter's state with vctrl's whole capacitance, over the DC current times the sum of the
+errors at the detector's pins, each less the locked error. A right pump reads 1. The single loop runs
+before the clean-clone run read 1.315 at tt, 1.359 at slow and 1.259 at fast, which is the pump's
+charge slope (1.29 to 1.37 times its DC current at the loop's vctrl in the same runs).
+
+**The lock frequency read the phase step's catch-up.** With the phase step, the first tt run
+(`signoff sim` of the loop bench) counted 32.0255 line cycles a reference cycle over the last ten,
+outside 31.99 to 32.01, because the loop pulls the line ahead to win back 30 ps in those cycles. Line
+cycles counted against the reference cannot tell that from a wrong frequency, and they read 32 for a
+divide-by-33 that the preset starts at 8 GHz. Fix: the figure is the mean of the line cycles counted
+between the fb edges that answer the last ten reference edges (32 in every period at every corner),
+and every period from the anchor on is printed as `fb_cycles` with a row of its own.
+
+**The first loop run with the model's replay lost its figures.** The model replays a phase step from
+a start 20 cycles before it, and its response must hold 20 cycles before the step, so the first
+sample fell a rounding error before the run and the replay stopped ("the run does not cover the
+step") after 37 minutes of transistor runs, whose figures then counted for nothing. Fix: the settling
+deck's step run and the model start 24 cycles before the step. The ten-cycle comparison was then run
+on that run's saved waveforms: 2.86% of the step and a correction over the model's of 0.956.
+
+**The settling deck's tuning line came from a pair that only extrapolated to 8 GHz.** The settling,
+phase-step and ten-cycle runs now start side by side after the two short pair runs, so the settling
+deck takes its tuning line from the pair. At fast the pair at 0.673 and 0.713 V put 8 GHz at 0.7312 V
+with 108.6 MHz/V, while the preset's whole runs found 0.7271 V and 145.8 MHz/V there. Fix: more
+short pairs run around the estimate until 8 GHz lies between the last two, at most two more rounds.
+
+**The side-by-side loop bench is still over its time (open).** In single runs (`signoff sim`, host
+shared with other runs) the bench took 4,850, 4,912 and 4,835 s of one core and 37 to 40 minutes of
+wall time at tt, slow and fast. The serial path is the trim (2.7 minutes at tt with four trials side
+by side), the whole-IP band search (five or six 6 ns runs of about 85 s each), the pair runs and the
+1.2 us settling run (1,377 to 1,490 s at its fixed 10 ps step, about 10 ms a time point for the 350
+devices of its deck). A 100 ns piece of the settling deck at tt took 105 s, 97 s with abstol 1e-9 and
+vntol 1e-5, and 85 s without the controller's two clock stages on the receiver, so neither is worth
+its cost in fidelity. The phase-step run (850 to 950 s) and the ten-cycle run (960 to 1,010 s) run
+beside the settling run.
 
 ## Controller
 
@@ -769,6 +812,13 @@ and never locked (model cold start, fast). The single-device varactor gives 25 M
 so the loop acquires slowly from the rail. Fix in the controller (see "Controller"): the last code
 gets one more trial when both read beyond 0.2 V; the fast cold start now locks at 12.00 us.
 
+**The model's controller picks another band than the transistor search at fast (open).** In single
+runs of the bench model at fast the search on transistors (frequency at vctrl 0.6 V) picks band 19,
+and the model's cold start through the controller locks at band 20 with vctrl at 0.81 V. In the
+model, band 19's closed-loop trial starts with vctrl still on the low rail after band 18 and reads
+below mid after its 0.8 us, so the bit is kept. The controller's extra trial covers a rail at the
+last code only. The lock time at fast is for band 20.
+
 **Reference runs missing a cell under sign-off.** The blocks bench's new reference, monitor and
 integrator runs for the fit passed when run by hand, where every netlist in build/cells is included,
 but in a clean-clone CI run all three corners stopped with "unknown subckt" on the track integrator,
@@ -812,3 +862,21 @@ rppd unit. A first copy without the cascode ran 2 to 7% high over the corners, b
 at slow and 15 to 26 mV high at fast (tracking bench's sweep). The rest is the bandgap's own process
 spread: iref times one R1 unit reads 0.2829 V at tt, 0.2774 V at slow and 0.2897 V at fast, and moves
 only about 0.5% over temperature at one process, so a few millivolts would need a trim.
+
+**Icp R1 spreads past its row under mismatch (open).** Thirty mismatch samples of the bench `start`
+(bandgap and bias alone from a 10 ns supply ramp, 1.5 us) read Icp R1 from 0.3517 to 0.3793 V at tt,
+0.3468 to 0.3745 V at slow (one sample below 0.348 V) and 0.3618 to 0.3903 V at fast (five above
+0.385 V), and every sample started. The sample sigma (7.4 to 7.9 mV) is icp_ref's 2.1%, which is the
+bandgap's own 2.2%, and R1 adds 0.25%. At fast the plain run also moves from 0.3757 V at 1.26 V to
+0.3849 V at 1.14 V, where tt moves 1.3 mV. The fix belongs to the bandgap: better matching of its
+core and better line regulation.
+
+## Pump
+
+**The pump delivers 1.3 to 1.4 times its DC current per picosecond near lock (open).** The held
+bench's search at 0, +-10 and +-20 ps reads the charge slope over the DC current at 1.27 to 1.43 over
+vctrl 0.4 to 0.8 V and the three corners (single runs of the shortened pump bench), and the bench
+model's short held deck reads 1.30 to 1.38 at the loop's vctrl. The switch nodes are still settling
+when a short pulse ends. With that slope the model's bandwidth at tt reads 5.76 MHz at vctrl 0.7 V,
+over the 4 MHz limit, where the DC current gave about 4.4 MHz. The pump is to be mended so that the
+two agree within 8%.
