@@ -878,5 +878,6 @@ bench's search at 0, +-10 and +-20 ps reads the charge slope over the DC current
 vctrl 0.4 to 0.8 V and the three corners (single runs of the shortened pump bench), and the bench
 model's short held deck reads 1.30 to 1.38 at the loop's vctrl. The switch nodes are still settling
 when a short pulse ends. With that slope the model's bandwidth at tt reads 5.76 MHz at vctrl 0.7 V,
-over the 4 MHz limit, where the DC current gave about 4.4 MHz. The pump is to be mended so that the
+over the 4 MHz limit, where the DC current (262 uA) would give 4.62 MHz by model/loop.py with the same
+Kvco and filter. The pump is to be mended so that the
 two agree within 8%.
