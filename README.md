@@ -21,17 +21,18 @@ tail current, searches the band and keeps the loop locked.
   bandgap --> bias: tail DAC following the line's resistance, pump, buffer, divider and track currents
 ```
 
-The loop holds lock on transistors at all three corners. The detector and pump were
-rebuilt so that enabling the pump dumps no charge, both paths have the same depth and the dummy node
-stays within 2 mV of vctrl. The reference now enters through a receiver beside the detector, a copy of
-the divider's last stage, so both detector pins see on-chip edges of the same corner and the static
-offset stays under 2 ps. The references give a pump current that holds Icp R1 over corners and a
-tail current that follows the line's resistance, the monitor's levels come from the bandgap, and the
-controller and the behavioural loop model are built. The loop bench compares the model's phase-step
-response with the transistor loop's. The line itself is still the first cut: the rework that
-flattens Kvco and adds the track varactor runs on the integration branch but is not in the loop yet
-(see "Blocks"), so the loop bandwidth misses its range at the low end of the lock window. What is
-not met or not built stands in `signoff/pending`, which CI prints.
+The loop holds lock on transistors at all three corners. The detector and pump are built so that
+enabling the pump dumps no charge, both paths have the same depth and the dummy node stays within
+2 mV of vctrl, and the reference enters through a receiver beside the detector, a copy of the
+divider's last stage, so the static offset stays under 2 ps. The references give a pump current that
+holds Icp R1 over corners and a tail current that follows the line's resistance, and the controller
+and the behavioural loop model are built. Three transistor benches judge the loop: `model` fits the
+model to the line, pump and filter at the corner and gives the bandwidth, margin and lock time,
+`loop` runs the settling run, a phase-step run and ten reference cycles of the whole IP side by side,
+and `pump` holds the detector and pump. The line itself is still the first cut, whose varactor makes
+Kvco triple across the lock window, and the pump delivers about 1.3 times its DC current per
+picosecond near lock, so the loop bandwidth and margin miss their range. What is not met or not
+built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
@@ -125,60 +126,70 @@ analog phase path and the controller's RTL in Icarus through d_cosim) is describ
 `model/README.md`.
 
 The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
-main varactor, a track varactor on followers, a unit-element bank, a 1:4.5 tail mirror, and trim and
-tuning benches that decide on settled runs) runs on the branch `integ`. Its blocks bench meets every
-oscillator row of the specification at slow and fast, where the model gives 2.80 and 2.81 MHz and
-60.4 and 57.8 deg, and its loop bench locks at tt and slow (3.90 and 7.97 ps). But its own Kvco,
-track-span and gm/Id rows miss, its oscillator part takes 34 to 41 minutes of one core a corner, and
-the whole IP's operating point at fast does not converge with it, so it is not in the loop yet. Its notes are in `doc/failures.md`. Until it lands, vtrack runs to the top level but drives
-no varactor, and the model's track gain is a stand-in taken from a slow-corner run of the reworked
-line.
+main varactor, a track varactor on followers, a unit-element bank, a 1:4.75 tail mirror) was built on
+an integration branch that did not land, and main keeps only an older state of it (commit c353857)
+and its notes in `doc/failures.md`. Until the rework is in the loop, vtrack runs to the top level but
+drives no varactor, the model's fit refuses a stand-in track gain, and the tracking rows stand in the
+pending list.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| blocks | tail trim on the amplitude detector at band 16, tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3, then the model fitted to those figures: loop bandwidth and margin at vctrl 0.5 and 0.7 V, cold start through the controller, drift in lock | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, spur_dbc, bw_mhz, pm_deg, lock_us, track_error_ps |
-| loop | band search as the controller runs it, vctrl preset from open-loop runs of the whole IP, the settling run with a phase step after the lock figure and the model's response to the same step, ten reference cycles of the whole IP on transistors | phase_error_ps, cycles_per_ref, correction_ratio, skew_ps, power_mw, model_error_pct |
-| pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V with errors up to 80 ps, fb from the divider's own last two stages, and an enable step | offset_ps, dummy_mv, enable_fc, fb_edge_ps |
+| loop | trim, band search as the controller runs it and vctrl preset on the whole IP, then the settling run, the phase-step run and ten reference cycles of the whole IP side by side, and the model's replay of both steps | phase_error_ps, cycles_per_ref, fb_cycles, correction_ratio, correction_vs_model, skew_ps, power_mw, model_error_pct |
+| blocks | tail trim on the amplitude detector at band 16, tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3 | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, peak_trim_v, mode2_ratio, spur_dbc |
+| model | trim, the controller's band search on the line, that band's curve and Kvco at vctrl 0.5 and 0.7 V, the pump's charge slope at the loop's vctrl, vctrl's whole capacitance, reference levels, then the model: loop bandwidth and margin at both ends of the lock window and a cold start through the controller | bw_mhz, pm_deg, lock_us, slope_late_ratio, slope_early_ratio, vctrl_extra_pf |
+| pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V, ref through the receiver and fb from the divider's own last two stages, errors of 0, +-10, +-20 and +-80 ps, and an enable step | offset_ps, dummy_mv, enable_fc, slope_late_ratio, slope_early_ratio |
 | refs | bandgap and bias over temperature, start-up | icp_r1_v, tail_line_ratio, bg_ok_margin_ns |
+| start | bandgap and bias alone from a supply ramp at the corner's temperature, 30 mismatch samples | icp_r1_v, started |
 | tracking | track integrator and vctrl monitor | preset_v, end_low_v, end_high_v, slew_mv_per_us, hold_drift_mv, leak_na |
 | tapbuf | one tap buffer from a 50 ohm a side source into a lane load, fed by the bias's own ibuf, 30 mismatch samples | delay_ps, duty_pct |
 | logic | reset test in Icarus, a plant testbench of 26 cases, and 13 cases of the controller closed around the model through d_cosim | failures, reset_unknowns |
 
 Every bench uses the controller's codes: pump code 3 (its reset value), the tail code from the trim
-in the controller's order and the band from its search.
+in the controller's order and the band from its search. Each bench measures what it needs in its
+own run, and the benches share no results. Trim trials are independent runs, so several run side by
+side and the controller's order is replayed on their results.
 
 ### The loop bench
 
 A settling run of the whole IP on transistors projects to over an hour a corner, so the loop bench
-uses the two-run form:
+uses the two-run form of the specification, with a phase-step run beside it:
 
 1. Band search and preset. Open-loop runs of the whole IP on transistors (6 ns each) run the
-   controller's five successive-approximation trials from band 16 and its sixth trial. Two 8 ns runs
-   either side of the estimate and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
-   0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the
-   pump enabled, so the ten-cycle run starts from the same state. Each corner first solves the whole
-   IP at band 16 and vctrl 0.6 V from the chip's idle state (detector reset, divider parked, held by
-   .ic while ngspice solves the operating point), and every run gets those node voltages as a nodeset.
+   controller's five successive-approximation trials from band 16 and its sixth trial. Short 8 ns
+   pair runs either side of the estimate are repeated until 8 GHz lies between the last two, which
+   gives the local tuning line, and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
+   0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the pump enabled, so the
+   ten-cycle run starts from the same state. Each corner first solves the whole IP at band 16 and
+   vctrl 0.6 V from the chip's idle state (detector reset, divider parked, held by .ic while ngspice
+   solves the operating point), and every run gets those node voltages as a nodeset.
 2. Settling run. Bandgap, bias, detector, pump, filter and monitor on transistors, with the
-   oscillator as a phase integrator on the fitted tuning line and the divider as a clock of the fitted
-   rise time, and the reference through the receiver and the controller's clock stages as in the top
-   level. It starts 60 ps out of phase and runs 1.2 us. It gives `phase_error_ps` (the worst of
-   the last 10 reference cycles). The reference then steps 60 ps early and the run goes on for
-   0.6 us. The behavioural model, built from this bench's own preset, pump, filter and edge figures,
-   takes the same step from the same start, and `model_error_pct` is the largest difference of the
-   two responses over the step.
-3. Ten reference cycles of the whole IP on transistors. The bench lets go of vctrl half a cycle after
+   oscillator as a phase integrator on the pair runs' tuning line and the divider as a clock of the
+   divider's measured rise time, and the reference through the receiver and the controller's clock
+   stages as in the top level. It starts 60 ps out of phase and runs 1.2 us at a fixed 10 ps step,
+   and gives `phase_error_ps` (the worst of the last 10 reference cycles).
+3. Phase-step run. The same deck starts in lock, and after 24 cycles the reference steps 60 ps early
+   for 0.6 us. The model, with this deck's tuning line, the pump's charge slope and vctrl's whole
+   capacitance, replays the same step from the same start.
+4. Ten reference cycles of the whole IP on transistors. The bench lets go of vctrl half a cycle after
    its anchor edge and checks three cycles in lock (the run fails on a drift over 1 ps a cycle), then
-   one reference edge comes 60 ps early. These give `correction_ratio` (the pump charge over that
-   edge and the nine cycles after it, from the filter's state, over the measured Icp times the error
-   t0 measured at that edge), `cycles_per_ref`, `skew_ps` and `power_mw`.
+   every reference edge comes 60 ps early. `correction_ratio` is the charge that reaches vctrl over
+   the ten cycles that follow, from the filter's state with vctrl's whole capacitance, over the DC
+   current times the sum of the errors at the detector's pins, each less the locked error, so a right
+   pump reads 1. The line cycles between every two fb edges from the anchor on give `fb_cycles` (the
+   count farthest from 32) and `cycles_per_ref` (the mean over the fb periods that answer the last ten
+   reference edges). The run also gives `skew_ps` and `power_mw`. The model, fitted from this bench's
+   preset runs, the pump's charge slope at the loop's vctrl and vctrl's whole capacitance, replays
+   the step from the locked state, and `correction_vs_model` is the transistors' correction over the
+   ten cycles (the step less the tenth error) over the model's.
 
-Reference edges are placed one receiver delay early at the ref_in pin, the delay coming from the held
-bench's short run of the detector's inputs at the corner, and every phase error is taken between the
-detector's own ref and fb pins. Every run prints its starting vctrl, filter node, vtrack and idle
-nodes and fails when they are off the preset, and a transient operating point fails the run.
+`model_error_pct` is the worse of the two comparisons, the largest difference of the model's response
+from the transistors' as a share of the step. Reference edges are placed one receiver delay early at
+the ref_in pin, the delay coming from the held bench's short run of the detector's inputs at the
+corner, and every phase error is taken between the detector's own ref and fb pins. Every run prints
+its starting vctrl, filter node, vtrack and idle nodes and fails when they are off the preset, and a
+transient operating point fails the run.
 
 ## Use
 
@@ -195,8 +206,10 @@ python3 -m pip install -r requirements.txt && make loop    # main job: the typic
 bash .ci/run                                               # tests: pytest, signoff run, pending list
 ```
 
-`make loop CORNER=slow` runs another corner, `make blocks` the block bench, `make pump` the held
-detector-and-pump bench, `make logic` the controller's synthesis check and logic bench, and `make line`
-the line sizing. `make model-params CORNER=tt` writes the fitted parameter set that the logic bench
-reads from `tests/cases/`. Design failures and their fixes are kept in `doc/failures.md`, and the review of the architecture in
+`make loop CORNER=slow` runs another corner, `make blocks` the block bench, `make model-bench` the
+model's bench, `make pump` the held detector-and-pump bench, `make step-check` the settling and
+phase-step runs at the bench's 10 ps step against 5 ps, `make logic` the controller's synthesis
+check and logic bench, and `make line` the line sizing. The logic bench reads fitted parameter sets
+from `tests/cases/`, written earlier by `make model-params`, which refuses to write a new set while
+the line has no track varactor. Design failures and their fixes are kept in `doc/failures.md`, and the review of the architecture in
 `doc/design_review.rst`.
