@@ -38,12 +38,10 @@ built stands in `signoff/pending`, which CI prints.
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit 8018e57 with an empty HOME. Its spec
-check ended in ERROR (33 of 44 items passed): the loop bench stopped at slow on its check of steady
-feedback in the preset run, which the idle start had moved into the line's settling (fixed in
-d159af8, see `doc/failures.md`), so the slow loop figures come from a single bench run named in
-their row. "CI ca978fd" is the green clean-clone run before the reference receiver. Other runs are
-named in the last column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit 229bfa8 with an empty HOME, whose
+`signoff run` ended SIGNOFF OPEN (spec 36 of 48 items, faults 2 of 3) with every failing item on the
+pending list. Other runs are named
+in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -56,45 +54,66 @@ named in the last column.
 | start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks, CI |
 | peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks, CI |
 | fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks, CI |
-| reference spur at pump code 3, dBc | at most -42 | -117.6 | -113.9 | -116.5 | schematic, blocks (spur deck), CI |
-| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.60 (not met) | 2.35 (not met) | 1.02 (not met) | model, blocks, CI |
-| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 54.6 (not met) | 59.8 | 39.8 (not met) | model, blocks, CI |
-| cold start to lock, us | at most 15 | 11.76 | 13.57 | 11.43 | model, blocks, CI |
-| lane clock phase error while tracking a 0.2% drift, ps | at most 1 (own row) | 0.359 | 0.421 | 0.477 | model, blocks, CI |
-| lock phase error, last 10 cycles, ps | at most 10 | 2.77 | 3.56 | 3.54 | schematic, loop (settling run), CI; slow: `signoff sim` of the loop bench on d159af8 |
-| model's step response against the transistor loop's, % of the step | at most 20 | 8.21 | 17.12 | 9.28 | model and schematic, loop, CI; slow: `signoff sim` of the loop bench on d159af8 |
-| cycles per reference cycle | 31.99 to 32.01 | 32.0023 | 32.0024 | 32.0017 | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
-| correction ratio | 0.5 to 1.5 | 0.69 | 0.71 | 0.42 (not met) | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
-| tap skew, ps | at most 2 | 0.007 | 0.247 | 0.173 | schematic, loop (ten-cycle run), CI; slow: `signoff sim` of the loop bench on d159af8 |
-| IP power, mW | at most 35 (stretch 25) | 23.9 | | | schematic, loop (ten-cycle run), CI |
-| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.313 to 0.327 over the three corners | | | schematic, tapbuf, clean-clone run of 19e4b5d (unchanged since) |
-| tap-buffer duty, % (30 samples) | 47 to 53 | 49.04 to 51.02 over the three corners | | | schematic, tapbuf, as above |
-| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.93 | 1.91 | 1.48 | schematic, pump (fb from the divider, ref through the receiver), CI |
-| dummy node against vctrl, mV | at most 3 (own row) | 1.53 | 1.49 | 1.69 | schematic, pump, CI |
-| charge from one pump enable step, fC | at most 5 (own row) | 0.043 | 0.167 | 0.029 | schematic, pump, CI |
-| reference receiver delay, ref_in pin to detector, ps | | 154.5 | 213.0 | 116.6 | schematic, pump, CI |
+| reference spur at pump code 3, dBc | at most -42 | -117.6 | -113.8 | -116.9 | schematic, blocks (spur deck), CI |
+| band chosen by the controller's search on the line | | 15 | 9 | 19 | schematic, model, CI |
+| Kvco at vctrl 0.5 and 0.7 V, MHz/V | | 57 and 179 | 104 and 145 | 27 and 125 | schematic, model, CI |
+| pump charge per ps near lock over its DC current, late and early | | 1.30 and 1.32 | 1.30 and 1.38 | 1.35 and 1.38 | schematic, model (held deck at the loop's vctrl), CI |
+| vctrl's capacitance beside the filter's C2, pF | | 0.389 | 0.385 | 0.389 | schematic, model (AC run at 3 MHz), CI |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 5.76 (not met) | 4.57 (not met) | 1.34 (not met) | model, model bench, CI |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 51.9 (not met) | 53.7 (not met) | 44.8 (not met) | model, model bench, CI |
+| cold start to lock, us | at most 15 | 12.79 | 13.57 | 10.59 | model, model bench, CI |
+| tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
+| lock phase error, last 10 cycles, ps | at most 10 | 2.84 | 3.58 | 3.60 | schematic, loop (settling run), CI |
+| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.08 | 5.08 | 11.58 | model and schematic, loop, CI |
+| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.949 | 0.860 | 1.109 | model and schematic, loop (ten-cycle run), CI |
+| cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
+| line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
+| correction ratio after the phase step | 0.5 to 1.5 | 1.315 | 1.359 | 1.254 | schematic, loop (ten-cycle run), CI |
+| tap skew, ps | at most 2 | 0.008 | 0.248 | 0.170 | schematic, loop (ten-cycle run), CI |
+| IP power, mW | at most 35 (stretch 25) | 23.9 | 22.9 | 27.4 | schematic, loop (ten-cycle run), CI; judged at tt |
+| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.316 | 0.327 | 0.313 | schematic, tapbuf, CI |
+| tap-buffer duty, % (30 samples) | 47 to 53 | 49.16 to 51.00 | 49.04 to 50.95 | 49.15 to 51.02 | schematic, tapbuf, CI |
+| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.92 | 1.83 | 1.49 | schematic, pump, CI |
+| dummy node against vctrl, mV | at most 3 (own row) | 1.46 | 1.42 | 1.62 | schematic, pump, CI |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.065 | 0.078 | 0.070 | schematic, pump, CI |
+| pump charge per ps over its DC current, late and early, farthest from 1 over vctrl | | 1.31 and 1.36 | 1.30 and 1.39 | 1.39 and 1.43 | schematic, pump, CI |
 | pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs, CI |
+| pump reference times R1 in 30 mismatch samples, V | 0.348 to 0.385 (own row) | 0.352 to 0.379 | 0.347 to 0.375 (not met) | 0.362 to 0.390 (not met) | schematic, start, CI |
+| references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, CI |
 | tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs, CI |
-| vctrl monitor mid level, V | | 0.5985 | 0.5855 | 0.6185 | schematic, tracking, CI |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
-code. With the first-cut varactor Kvco is 56 MHz/V at 0.5 V and 179 MHz/V at 0.7 V at tt, so the low
-end misses; the reworked line on the branch `integ` gives 2.80 and 2.81 MHz and 60.4 and 57.8 deg at
-slow and fast. The model's fit takes the transistor benches of the same run for the tuning, Kvco,
-pump, filter, monitor levels, track integrator, references and feedback edge; only the track gain is
-a stand-in while the line has no track varactor. The jitter estimate is not built and the logic flow
-is not run.
+code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut
+varactor Kvco runs from 57 to 179 MHz/V across the window at tt, and the pump gives about 1.3 times
+its DC current per picosecond, so the bandwidth runs over 4 MHz at the top of the window and the
+margin falls under 55 deg. The model's fit takes every figure from transistor runs of the same bench
+and lists no design value. The jitter estimate is not built and the logic flow is not run.
 
-CPU of each bench a corner, from the CI run on 8018e57 unless named: blocks: the trim 190 to 610 s and
-the tuning, margin and modes 930 to 1,250 s of wall time on the first-cut line; loop 4,080 to 4,150 s of CPU and
-3,420 to 3,460 s of wall time (settling run 2,050 to 2,100 s, now with the receiver and its clock
-stages in the deck, ten-cycle run 960 to 970 s); pump 720 to 1,130 s (single runs of the held bench
-with the receiver); refs and tracking under a minute each; logic about 3.5 minutes of wall time with
-no corners. The clean-clone runs took 98 minutes (ca978fd, green) and 113 minutes (8018e57) on 8 cores, against the 30 of the
-plan, because the pump fault reruns the blocks bench at every corner and the loop bench's settling
-run is long. The rows not met and the parts not built are listed in `signoff/pending`.
+The clean-clone run took 76 minutes on 8 cores, 60 for the rows and 15 for the faults, against the 50
+that the plan's budgets give and the 30 it aims at. A `make step-check` run shared the host for the
+run's last 34 minutes, and a first one run at the lowest priority, which used under two minutes of
+CPU, before that. CPU and wall time of each bench a corner in that run:
+
+| Bench | tt | slow | fast | Budget, one core |
+|---|---|---|---|---|
+| loop | 4,685 s, wall 3,157 s | 4,785 s, wall 3,196 s | 4,356 s, wall 2,482 s | 45 min, 30 of wall time |
+| blocks | 1,796 s | 1,782 s | 1,619 s | 30 min |
+| model | 981 s | 1,151 s | 841 s | 15 min |
+| pump | 322 s | 306 s | 366 s | 6 min |
+| refs, tracking | 9 s and 35 s | 10 s and 32 s | 9 s and 34 s | 2 min |
+| start | about 7 to 9 s a sample | | | 10 s a sample |
+| logic | 209 s with no corners | | | 4 min |
+
+The loop bench's serial path is the trim, the whole-IP band search (five or six 6 ns runs of about
+85 s), the short pair runs and the 1.2 us settling run at its fixed 10 ps step (about 10 ms a time
+point, 1,380 to 1,490 s), with the phase-step run (850 to 950 s) and the ten-cycle run (960 to
+1,010 s) beside it. The faults rerun the bench model (sink diode), the pump bench (detector) and the
+logic bench. The planted detector fault read 18.2, 27.1 and 13.4 ps of offset at tt, slow and fast,
+and the planted controller fault was caught; the sink-diode fault read 1.92, 1.25 and 0.90 MHz but
+cannot be judged while loop_bandwidth misses without it.
+
 
 ## Blocks
 
