@@ -106,10 +106,12 @@ CPU, before that. CPU and wall time of each bench a corner in that run:
 | start | about 7 to 9 s a sample | | | 10 s a sample |
 | logic | 209 s with no corners | | | 4 min |
 
-The loop bench's serial path is the trim, the whole-IP band search (five or six 6 ns runs of about
-85 s), the short pair runs and the 1.2 us settling run at its fixed 10 ps step (about 10 ms a time
-point, 1,380 to 1,490 s), with the phase-step run (850 to 950 s) and the ten-cycle run (960 to
-1,010 s) beside it. The faults rerun the bench model (sink diode), the pump bench (detector) and the
+The loop bench's serial path is the trim, the whole-IP band search (five or six 6 ns runs of 100 to
+150 s each on the loaded host), the short pair runs and the 1.2 us settling run at its fixed 10 ps
+step (1,250 to 1,940 s), with the phase-step run (860 to 1,290 s) and the ten-cycle run (830 to
+1,360 s) beside it. In single runs on a quieter host the settling run took 1,380 to 1,490 s, about
+10 ms a time point. The start bench's time a sample is from single runs (`signoff sim`) before CI.
+The faults rerun the bench model (sink diode), the pump bench (detector) and the
 logic bench. The planted detector fault read 18.2, 27.1 and 13.4 ps of offset at tt, slow and fast,
 and the planted controller fault was caught; the sink-diode fault read 1.92, 1.25 and 0.90 MHz but
 cannot be judged while loop_bandwidth misses without it.
