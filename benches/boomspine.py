@@ -554,12 +554,13 @@ def settling_operating_point(line, tail, start_error):
     raise ngspice.SimulationError("settling: no operating point, plain or from the whole IP's")
 
 
-def settling(line, tail, max_step=SETTLE_STEP, name="settling"):
+def settling(line, tail, max_step=SETTLE_STEP, name="settling", nodeset=None):
     """The settling run: 1.2 us from PRESET_ERROR out of phase. Returns the worst phase error of the
     last ten reference cycles (seconds) and their mean."""
     vdd = ngspice.corner()["vdd"]
+    nodeset = nodeset if nodeset is not None else settling_operating_point(line, tail, PRESET_ERROR)
     deck, signals, preset = settling_deck(line, tail, stop=SETTLE_TIME, delay=receiver_delay(), max_step=max_step,
-                                          nodeset=settling_operating_point(line, tail, PRESET_ERROR))
+                                          nodeset=nodeset)
     t, v = run_checked(deck, name, signals, preset)
     errors = measure.phase_error(t, v["v(ref)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
@@ -568,15 +569,15 @@ def settling(line, tail, max_step=SETTLE_STEP, name="settling"):
     return dict(worst=worst, mean=float(np.mean(errors[-10:])))
 
 
-def step_run(line, tail, max_step=SETTLE_STEP, name="step"):
+def step_run(line, tail, max_step=SETTLE_STEP, name="step", nodeset=None):
     """The settling deck started in lock, whose reference steps STEP_SIZE early after STEP_LEAD cycles
     and is recorded for STEP_RECORD. Returns its waveforms with the moved edge's time and the first
     reference edge's."""
     first = 2e-9
     stop = first + STEP_LEAD / FREF + STEP_RECORD
+    nodeset = nodeset if nodeset is not None else settling_operating_point(line, tail, 0.0)
     deck, signals, preset = settling_deck(line, tail, moved=STEP_LEAD, stop=stop, delay=receiver_delay(),
-                                          start_error=0.0, nodeset=settling_operating_point(line, tail, 0.0),
-                                          max_step=max_step)
+                                          start_error=0.0, nodeset=nodeset, max_step=max_step)
     t, v = run_checked(deck, name, signals, preset)
     return dict(t=t, ref=v["v(ref)"], fb=v["v(fb)"], first=first, moved=first + STEP_LEAD / FREF - STEP_SIZE,
                 stop=stop)
@@ -857,10 +858,15 @@ def step_check():
     _, (vctrl_line, kvco_line) = local_pair(band, freq_mid, lambda vctrl: open_loop(band, vctrl, PAIR_RUN, tail))
     line = dict(vctrl=vctrl_line, freq=TARGET, kvco=kvco_line, rise=divider_rise())
     receiver_delay()
+
+    # both steps start from one operating point of each start, since two solves under one name would
+    # share a folder
+    starts = {error: settling_operating_point(line, tail, error) for error in (PRESET_ERROR, 0.0)}
     steps = {"10ps": SETTLE_STEP, "5ps": SETTLE_STEP / 2}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        settled = {key: pool.submit(settling, line, tail, step, f"settling_{key}") for key, step in steps.items()}
-        stepped = {key: pool.submit(step_run, line, tail, step, f"step_{key}") for key, step in steps.items()}
+        settled = {key: pool.submit(settling, line, tail, step, f"settling_{key}", starts[PRESET_ERROR])
+                   for key, step in steps.items()}
+        stepped = {key: pool.submit(step_run, line, tail, step, f"step_{key}", starts[0.0]) for key, step in steps.items()}
         settled = {key: job.result() for key, job in settled.items()}
         stepped = {key: job.result() for key, job in stepped.items()}
     vdd = ngspice.corner()["vdd"]

@@ -738,6 +738,11 @@ vntol 1e-5, and 85 s without the controller's two clock stages on the receiver, 
 its cost in fidelity. The phase-step run (850 to 950 s) and the ten-cycle run (960 to 1,010 s) run
 beside the settling run.
 
+**The first `make step-check` run stopped on a shared folder.** Its settling runs at 10 and 5 ps each
+solved the settling deck's operating point under one run name, so the second found the first's
+folder (FileExistsError after 41 minutes at tt, with only the 10 ps phase-step run done). Fix: the
+step check solves each start's operating point once and hands it to both runs.
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
