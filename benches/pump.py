@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Held detector-and-pump bench: static offset, charge slope, dummy node, enable step and pump current."""
 
-import resource
 import sys
 import time
 
@@ -747,10 +746,7 @@ def main():
     try:
         bench()
     finally:
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-        note(f"pump bench: CPU {cpu:.0f} s, wall {time.time() - started:.0f} s")
+        ngspice.cpu_note("pump", started)
 
 
 def bench():
