@@ -212,6 +212,18 @@ corner, and every phase error is taken between the detector's own ref and fb pin
 its starting vctrl, filter node, vtrack and idle nodes and fails when they are off the preset, and a
 transient operating point fails the run.
 
+### Step size of the settling deck
+
+The settling deck runs at a fixed 10 ps largest step. At tt, with the tuning line of the clean-clone
+run's loop bench (0.6721 V, 169.0 MHz/V, fb rise 45.2 ps, tail code 14), the settling run read a lock
+figure of 2.84 ps at 10 ps and 2.44 ps at 5 ps, and the phase-step runs at the two steps differed by
+at most 0.41% of the 60 ps step (0.68 ps before each response's level is taken off). The 10 ps figure
+is the higher of the two, so the step does not flatter the lock row. These runs were made by the
+functions that `make step-check` calls, started from that line instead of the target's own trim,
+search and pair runs, because the target's first run stopped on a shared folder (fixed since, see
+`doc/failures.md`) and a whole second run did not fit the session. The 5 ps settling run took 1,920 s
+of one core against 990 s at 10 ps.
+
 ## Use
 
 The project needs the sign-off command `signoff`, the IHP SG13G2 kit under `$PDK_ROOT`, ngspice,
