@@ -65,7 +65,7 @@ IDLE_LOW = [f"xtop.xfbdiv.xtspc{stage}.y" for stage in range(1, 5)]
 HELD_NODES = {"xtop.xfilter.n1"}
 SETTLING_HELD = {"vctrl", "xfilter.n1", "phase"}
 
-# analysis time of every transient run, in the order they finish
+# CPU time of every transient run, in the order they finish
 RUN_CPU = []
 
 SPICE = ["spice/swo.spice", "spice/feedback_divider.spice", "spice/boomspine.spice"]
@@ -170,13 +170,12 @@ def run_checked(deck, name, signals, preset):
     folder = ngspice.workdir(name)
     started = time.time()
     log = ngspice.run(deck, name, folder)
-    analysis = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    seconds = float(analysis.group(1)) if analysis else math.nan
-    RUN_CPU.append((name, seconds))
-    note(f"{name}: CPU {seconds:.0f} s, wall {time.time() - started:.0f} s")
     if "Transient op started" in log:
         raise ngspice.SimulationError(f"{name}: the operating point failed and ngspice fell back to a "
                                       "transient one, which drops the preset")
+    seconds = ngspice.cpu_seconds(folder, name)
+    RUN_CPU.append((name, seconds))
+    note(f"{name}: CPU {seconds:.0f} s, wall {time.time() - started:.0f} s")
     t, v = ngspice.read_table(ngspice.rundir(folder, name) / "wave.dat", signals)
     check_start(name, {node: v[f"v({node})"][0] for node in preset}, preset)
     return t, v

@@ -7,6 +7,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -88,11 +89,15 @@ def include(path):
     return f".include {ROOT / path}"
 
 
+CPU_SECONDS = {}
+
+
 def run(deck, name, folder, timeout=None):
     """Write DECK as NAME.sp in FOLDER/NAME, run ngspice in batch there, return the log text.
 
     Every run gets a folder of its own, because ngspice reads .spiceinit from its working folder
-    as it starts, and a run that shares one can read another's half-written files.
+    as it starts, and a run that shares one can read another's half-written files. The run's own
+    CPU time is kept for cpu_seconds(), since ngspice's "Total analysis time" is elapsed time.
     """
     folder = rundir(folder, name)
     if folder.exists():
@@ -101,18 +106,51 @@ def run(deck, name, folder, timeout=None):
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    try:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice timed out") from exc
-    log = proc.stdout + proc.stderr
+    returncode, log, seconds = _ngspice(folder, name, env, timeout)
+    CPU_SECONDS[str(folder)] = seconds
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"^\s*error|fatal|could not find|timestep too small|aborted", line, re.I)]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({proc.returncode}): " + "; ".join(bad[:5]))
+    if returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({returncode}): " + "; ".join(bad[:5]))
     return log
+
+
+def _ngspice(folder, name, env, timeout):
+    """One batch run, reaped by wait4 so that its own CPU time is known; returns the exit code, the
+    log (stdout then stderr) and the CPU seconds."""
+    out_path, err_path = folder / "stdout.txt", folder / "stderr.txt"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env, stdout=out, stderr=err)
+        expired = []
+
+        def stop():
+            expired.append(True)
+            proc.kill()
+
+        timer = threading.Timer(timeout, stop) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
+    if expired:
+        raise SimulationError(f"{name}: ngspice timed out")
+    return proc.returncode, log, usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds(folder, name):
+    """CPU time of the last run of NAME under FOLDER."""
+    key = str(rundir(folder, name))
+    if key not in CPU_SECONDS:
+        raise SimulationError(f"{name}: no CPU time recorded")
+    return CPU_SECONDS[key]
 
 
 def rundir(folder, name):

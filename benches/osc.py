@@ -454,30 +454,62 @@ def trim_order(decide_at, lowest=0, highest=TAIL_CODES - 1, step=2):
     return None, tried
 
 
+def expected_pass(points):
+    """The code at which the detector's input is expected to cross zero, by a straight line through the
+    last two decided (code, detector_mv) points of the climb; None while it does not rise toward zero."""
+    if len(points) < 2:
+        return None
+    (first, low), (second, high) = sorted(points)[-2:]
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise measure.MeasurementError("trim: a trial's detector input is NaN")
+    if high >= 0 or high <= low:
+        return None
+    return second + (second - first) * -high / (high - low)
+
+
 def trim(detector=None, band=16, workers=TRIM_WORKERS):
     """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
 
-    The default is the amplitude_detector cell. Trials are independent runs, so the next codes of
-    the climb run side by side with the one being decided, and the controller's order is replayed
-    on their results. A trial that the order never asks for is not counted.
+    The default is the amplitude_detector cell. Trials are independent runs, so the climb's next
+    codes run side by side with the one being decided, and the controller's order is replayed on
+    their results. A trial that the order never asks for is not counted. Trials are started ahead
+    only up to one step past the code where the detector's input is expected to cross zero, with
+    the code below that one, because at tt and fast a blind look-ahead ran three trials past the
+    trimmed code.
     """
     if detector is None:
         detector = cell_detector
     trials, running = {}, {}
     climb = climb_codes()
+    step = climb[1] - climb[0]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
 
     def start(code):
         if code not in running:
             running[code] = pool.submit(trial, code, band=band)
 
+    def look_ahead(code):
+        points = [(c, trials[c]["detector_mv"]) for c in climb if c in trials and "detector_mv" in trials[c]]
+        crossing = expected_pass(points)
+        window = climb[climb.index(code) + 1:climb.index(code) + workers]
+        if crossing is not None:
+            window = [ahead for ahead in window if ahead <= crossing + step]
+            passing = next((c for c in window if c >= crossing), None)
+            if passing is not None and passing - 1 > code and passing - 1 not in climb:
+                window.append(passing - 1)
+        for ahead in window:
+            start(ahead)
+
     def decide_at(code):
         start(code)
-        if code in climb:
-            for ahead in climb[climb.index(code) + 1:climb.index(code) + workers]:
+        if code in climb and not trials:
+            for ahead in climb[1:workers]:
                 start(ahead)
         trials[code] = running[code].result()
-        return detector(trials[code])
+        passed = detector(trials[code])
+        if code in climb and not passed:
+            look_ahead(code)
+        return passed
 
     try:
         code, tried = trim_order(decide_at)

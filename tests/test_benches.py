@@ -220,6 +220,54 @@ def test_trim_order_empty_range():
         osc.trim_order(decide_at, lowest=10, highest=4)
 
 
+# Trim look-ahead
+
+def test_expected_pass_on_a_rising_line():
+    assert osc.expected_pass([(8, -42.0), (10, -26.0)]) == pytest.approx(13.25)
+    # order of the points does not matter, the last two codes do
+    assert osc.expected_pass([(10, -26.0), (2, -70.0), (8, -42.0)]) == pytest.approx(13.25)
+
+
+def test_expected_pass_unknown_while_flat_falling_or_short():
+    assert osc.expected_pass([]) is None
+    assert osc.expected_pass([(4, -60.0)]) is None
+    assert osc.expected_pass([(4, -60.0), (6, -60.0)]) is None
+    assert osc.expected_pass([(4, -50.0), (6, -60.0)]) is None
+    assert osc.expected_pass([(4, -10.0), (6, 5.0)]) is None
+
+
+def test_expected_pass_nan_fails():
+    with pytest.raises(MeasurementError):
+        osc.expected_pass([(4, -60.0), (6, math.nan)])
+
+
+def fake_trials(monkeypatch, crossing):
+    """osc.trial replaced by a detector input that rises 8 mV a code and crosses zero at CROSSING."""
+    started = []
+
+    def trial(code, band=16, **_):
+        started.append(code)
+        return dict(tail_code=code, band=band, tail_source="bias", amplitude_v=0.03 * code,
+                    amplitudes={k: 0.03 * code for k in ("tap5", "tap7", "centre", "tap9", "tap11")},
+                    peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing))
+
+    monkeypatch.setattr(osc, "trial", trial)
+    return started
+
+
+@pytest.mark.parametrize("crossing, chosen", [(13.4, 14), (3.6, 4), (30.5, 31), (12.5, 13)])
+def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch, crossing, chosen):
+    started = fake_trials(monkeypatch, crossing)
+    result = osc.trim(workers=4)
+    assert result["tail_code"] == chosen
+    decide_at, asked = threshold(math.ceil(crossing))
+    assert result["codes_tried"] == osc.trim_order(decide_at)[1]
+    # the first four climb codes start blind; after that nothing runs beyond one step past the crossing
+    wasted = [code for code in started if code not in result["codes_tried"]]
+    assert all(code <= max(6, crossing + 2) for code in wasted)
+    assert len(wasted) <= 3
+
+
 # Detectors
 
 @pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector"])
@@ -521,3 +569,22 @@ def test_reference_source_early_clearing_edge():
                                rtol=0, atol=1e-3 * PS)
 
 
+
+
+# ngspice runs
+
+RESISTOR_DECK = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nset num_threads=1\nop\nprint v(b)\nquit\n.endc\n.end\n"
+
+
+def test_run_keeps_its_own_cpu_time(tmp_path):
+    log = ngspice.run(RESISTOR_DECK, "divider", tmp_path)
+    assert re.search(r"v\(b\) = 7\.50*e-01", log)
+    assert 0 <= ngspice.cpu_seconds(tmp_path, "divider") < 5
+    with pytest.raises(ngspice.SimulationError, match="no CPU time"):
+        ngspice.cpu_seconds(tmp_path, "other")
+
+
+def test_run_time_out_fails(tmp_path):
+    deck = RESISTOR_DECK.replace("op\nprint v(b)", "tran 1p 20u")
+    with pytest.raises(ngspice.SimulationError, match="timed out"):
+        ngspice.run(deck, "long", tmp_path, timeout=1)
