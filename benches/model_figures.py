@@ -267,9 +267,6 @@ VCTRL_AC_HZ = 3e6
 FILTER_MATCH = 0.02
 PUMP_IDLE_A = 1e-6
 WORKERS = 4
-# A third trim trial side by side would run ahead past the passing code at tt and fast, which costs
-# a trial's CPU for little wall time.
-TRIM_WORKERS = 2
 
 
 def detector_threshold(trial_amplitudes_v, tail_code):
@@ -593,7 +590,7 @@ def measure_model():
         references_job = pool.submit(measure_references, ngspice.workdir("model_references"))
 
         # trim
-        trimmed = osc.trim(workers=TRIM_WORKERS)
+        trimmed = osc.trim()
         amplitudes = {int(code): mv / 1e3 for code, mv in trimmed["trial_amplitudes_mv"].items()}
         note("trim: centre amplitude by tail code " + ", ".join(f"{code} {value * 1e3:.0f} mV"
                                                                 for code, value in sorted(amplitudes.items())))
