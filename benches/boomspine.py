@@ -783,7 +783,7 @@ def transistor_cycles(band, preset_run, tail, load_vctrl):
     window = (begin, begin + CORRECTION_CYCLES * period)
     r1, c1, c2 = decks.filter_values()
     extra = vctrl_load(band, tail, load_vctrl)
-    icp = decks.pump_current(PUMP_CODE, round(preset_run["vctrl"], 3))
+    icp = pump.dc_current(round(preset_run["vctrl"], 3), ngspice.workdir("pump_dc"))
     ratio = correction(t, v["v(xtop.xfilter.n1)"], v["v(vctrl)"], c1, c2 + extra, icp, errors[step:step + CORRECTION_CYCLES],
                        locked_error, window)
     note(f"correction: filter charge over Icp {icp * 1e6:.1f} uA (DC at the preset vctrl) times the summed "

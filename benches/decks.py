@@ -7,7 +7,6 @@ import threading
 import ngspice
 
 FREF = 250e6
-VCTRL_MID = 0.6
 ITRACK_LOAD = ["Xtrack_load1 itrack itrack track_load 0 sg13_lv_nmos w=1u l=2u ng=1 m=40",
                "Xtrack_load2 track_load track_load 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=40"]
 
@@ -122,34 +121,3 @@ def filter_values():
     values = ngspice.measures(log, ["ylow_im", "ymid_re", "yhigh_im"])
     c2 = values["yhigh_im"]
     return 1 / values["ymid_re"], values["ylow_im"] - c2, c2
-
-
-@once
-def pump_current(code, vctrl=VCTRL_MID):
-    """Mean of the pump's DC up and down currents into a held vctrl."""
-    currents = []
-    for up, down in ((1, 0), (0, 1)):
-        name = f"pump_{'up' if up else 'down'}_{vctrl * 1e3:.0f}mv"
-        deck = "\n".join(["* pump current"] + ngspice.header_lines() + [
-            "Vdd VDD 0 {vdd}",
-            *code_sources("icp", 3, code),
-            *references(16),
-            f"Vup up 0 {{{'vdd' if up else 0}}}",
-            f"Vupb upb 0 {{{0 if up else 'vdd'}}}",
-            f"Vdn dn 0 {{{'vdd' if down else 0}}}",
-            f"Vdnb dnb 0 {{{0 if down else 'vdd'}}}",
-            "Venable enable 0 {vdd}",
-            "Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref enable VDD 0 charge_pump",
-            f"Vvctrl vctrl 0 {vctrl:.4f}",
-            ".control",
-            "set num_threads=1",
-            "op",
-            "let ipump = i(Vvctrl)",
-            "print ipump",
-            "quit",
-            ".endc",
-            ".end",
-        ]) + "\n"
-        log = ngspice.run(deck, name, ngspice.workdir("pump_dc"))
-        currents.append(abs(ngspice.measures(log, ["ipump"])["ipump"]))
-    return sum(currents) / 2

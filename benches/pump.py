@@ -684,6 +684,12 @@ def dc_currents(currents):
     return up, down
 
 
+def dc_current(vctrl, folder):
+    """Mean of the DC up and down currents with vctrl held at VCTRL, from static_currents()."""
+    up, down = dc_currents(static_currents(folder, (vctrl,), ("up", "down")))
+    return float(up[0] + down[0]) / 2
+
+
 def sweep(vctrl, delays, folder):
     """Charge per cycle at every error of the sweep, from the last two cycles of each step."""
     plan, parts = sweep_schedule()
@@ -785,7 +791,8 @@ def bench():
     figure("slope_late_ratio", farthest_from_one(late_ratios))
     figure("slope_early_ratio", farthest_from_one(early_ratios))
 
-    icp = decks.pump_current(ICP_CODE)
+    mid = VCTRL_POINTS.index(0.6)
+    icp = float(up[mid] + down[mid]) / 2
     r1, _, _ = decks.filter_values()
     icp_ref = results[0.6]["icp_ref"]
     figure("icp_ua", icp * 1e6)

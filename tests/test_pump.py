@@ -194,3 +194,22 @@ def test_pulse_widths_missing_pulse_fails():
     v = trapezoid(t, [1 * NS], 100 * PS)
     with pytest.raises(MeasurementError):
         pump.pulse_widths(t, v, 0.6, [0.9 * NS, 4.9 * NS])
+
+
+def test_dc_current_is_the_mean_of_up_and_down(monkeypatch, tmp_path):
+    asked = []
+
+    def static(folder, points, states):
+        asked.append((points, states))
+        return {"up": np.array([250e-6]), "down": np.array([-270e-6])}
+
+    monkeypatch.setattr(pump, "static_currents", static)
+    assert pump.dc_current(0.672, tmp_path) == pytest.approx(260e-6)
+    assert asked == [((0.672,), ("up", "down"))]
+
+
+def test_dc_current_fails_on_a_reversed_pump(monkeypatch, tmp_path):
+    monkeypatch.setattr(pump, "static_currents",
+                        lambda folder, points, states: {"up": np.array([-250e-6]), "down": np.array([270e-6])})
+    with pytest.raises(pump.MeasurementError):
+        pump.dc_current(0.6, tmp_path)
