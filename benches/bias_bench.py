@@ -319,6 +319,7 @@ def cold_start(steps=((1.0e-6, 16), (1.2e-6, 8), (1.4e-6, 31), (1.6e-6, 0)), sto
 LINE_TC = 3.8e-3
 R1_DEVICE = "rppd w=1u l=54.6u m=1 b=0"
 TRACK_CODE = 16
+FULL_CODE = 31
 
 
 def line_resistance(temp):
@@ -361,21 +362,34 @@ def settle_time(time, wave, start=0.0, tolerance=0.01):
     return time[part][outside[-1]] - start if len(outside) else 0.0
 
 
+def code_levels(code, vdd):
+    """Gate levels of tail[0] to tail[4] for a tail code."""
+    if not isinstance(code, int) or not 0 <= code < 32 or not vdd > 0:
+        raise ValueError(f"code_levels: no tail code {code!r} at {vdd!r} V")
+    return [vdd if code >> b & 1 else 0 for b in range(5)]
+
+
 def references_dc(temps=(-40, 27, 125), folder=None):
-    """Bandgap and bias at tail code 16 at each of TEMPS, with the filter's R1 device under 1 V beside them."""
+    """Bandgap and bias at tail code 16 at each of TEMPS, with the filter's R1 device under 1 V beside them.
+
+    itail[0] at full scale (code 31) comes back as "tail_full", one value a temperature.
+    """
     folder = folder or ngspice.workdir("references_dc")
     vdd = ngspice.corner()["vdd"]
-    codes = [f"Vcode{b} t{b} 0 {vdd if TRACK_CODE >> b & 1 else 0}" for b in range(5)]
+    codes = [f"Vcode{b} t{b} 0 {level}" for b, level in enumerate(code_levels(TRACK_CODE, vdd))]
     probes = ([f"i(Vt{k})" for k in range(8)] + ["i(Vc)"] + [f"i(Vb{k})" for k in range(4)] +
               ["i(Vd)", "i(Vtr)", "i(Vr1)", "v(ok)"])
     body = ["Vdd vdd 0 {vdd}", "Xbg iref ok vdd 0 bandgap", bias_instance(), *codes, *receivers(),
             "Vr1 r1 0 1", f"XR1 r1 0 0 {R1_DEVICE}", ".control", "set num_threads=1"]
     for temp in temps:
         body += [f"set temp={temp}", "op", "print " + " ".join(probes)]
+        body += [f"alter Vcode{b} dc = {level}" for b, level in enumerate(code_levels(FULL_CODE, vdd))]
+        body += ["op", "let tail_full = i(Vt0)", "print tail_full"]
+        body += [f"alter Vcode{b} dc = {level}" for b, level in enumerate(code_levels(TRACK_CODE, vdd))]
     body.append(".endc")
     log = ngspice.run(deck("bandgap and bias over temperature", ["bias", "bandgap"], "\n".join(body)),
                       "references_dc", folder)
-    data = {name: np.array(printed(log, name.lower())) for name in probes}
+    data = {name: np.array(printed(log, name.lower())) for name in [*probes, "tail_full"]}
     for name, values in data.items():
         if len(values) != len(temps):
             raise ngspice.SimulationError(f"references_dc: {name} has {len(values)} points")
@@ -419,18 +433,23 @@ def reference_figures():
     data = references_dc(temps)
     at = temps.index(int(corner_temp))
     tails = data["i(Vt0)"]
+    full = data["tail_full"]
     ibufs = np.array([data[f"i(Vb{k})"][at] for k in range(4)])
     r1 = 1 / data["i(Vr1)"][at]
     for k, temp in enumerate(temps):
-        print(f"{temp:4} C: itail0 code 16 {tails[k]*1e6:.2f} uA, icp_ref {data['i(Vc)'][k]*1e6:.2f} uA, "
+        print(f"{temp:4} C: itail0 code 16 {tails[k]*1e6:.2f} uA, code 31 {full[k]*1e6:.2f} uA, "
+              f"icp_ref {data['i(Vc)'][k]*1e6:.2f} uA, "
               f"ibuf0 {data['i(Vb0)'][k]*1e6:.2f} uA, idiv {data['i(Vd)'][k]*1e6:.2f} uA, "
               f"itrack {data['i(Vtr)'][k]*1e6:.3f} uA, R1 {1/data['i(Vr1)'][k]/1e3:.3f} kohm")
+    print(f"tail DAC full scale (code 31) at 27 C: {full[temps.index(27)]*1e6:.2f} uA a segment, "
+          f"{8*full[temps.index(27)]*1e3:.3f} mA for the line")
     settle, t_ok = references_start()
     for name, value in settle.items():
         print(f"{name} settled to 1% at {value*1e9:.0f} ns")
     figures = dict(icp_ref_ua=data["i(Vc)"][at] * 1e6, r1_kohm=r1 / 1e3, icp_r1_v=data["i(Vc)"][at] * r1,
                    ibuf_min_ua=ibufs.min() * 1e6, ibuf_max_ua=ibufs.max() * 1e6,
                    idiv_ua=data["i(Vd)"][at] * 1e6, itrack_ua=data["i(Vtr)"][at] * 1e6,
+                   tail_full_ua=full[temps.index(27)] * 1e6,
                    tail_tc_ppm=tail_tc_ppm(temps, tails), tail_line_ratio=line_ratio(temps, tails),
                    bg_ok_ns=t_ok * 1e9, settle_ns=max(settle.values()) * 1e9,
                    bg_ok_margin_ns=(t_ok - max(settle.values())) * 1e9)

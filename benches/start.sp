@@ -64,6 +64,7 @@ let iref_end = -1
 let r1_current = -1
 let ok_low = -1
 let supply = -1
+let iref_at_ok = -1
 meas tran icp_end find icp at=1.5u
 meas tran icp_high max icp from=1u to=1.5u
 meas tran icp_low min icp from=1u to=1.5u
@@ -72,9 +73,13 @@ meas tran r1_current find i(vr1) at=1.5u
 meas tran ok_low min v(bg_ok) from=1u to=1.5u
 meas tran supply find v(vdd) at=1.5u
 
+* iref where bg_ok first rises through half the supply after the ramp
+let ok_over_half = v(bg_ok) - 0.5 * v(vdd)
+meas tran iref_at_ok find iref_sense when ok_over_half=0 rise=1 from=10n
+
 * ngspice reads < and > as redirection, so comparisons use eq, le and gt
 let missed = (icp_end eq -1) + (icp_high eq -1) + (icp_low eq -1) + (iref_end eq -1)
-let missed = missed + (r1_current eq -1) + (ok_low eq -1) + (supply eq -1)
+let missed = missed + (r1_current eq -1) + (ok_low eq -1) + (supply eq -1) + (iref_at_ok eq -1)
 if missed gt 0
   echo "start: $&missed measures found nothing, no figures"
 else
@@ -87,11 +92,13 @@ else
   let icp_ref_ua = icp_end / 1u
   let iref_ua = iref_end / 1u
   let r1_kohm = r1_ohm / 1k
+  let ok_fraction = iref_at_ok / iref_end
   echo "icp_r1_v = $&icp_r1_v"
   echo "started = $&started"
   echo "icp_ref_ua = $&icp_ref_ua"
   echo "iref_ua = $&iref_ua"
   echo "r1_kohm = $&r1_kohm"
+  echo "ok_fraction = $&ok_fraction"
 end
 .endc
 

@@ -310,9 +310,12 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
    * - C6
      - The tail DAC's level moves with process against the line, so slow trims to code 31 of 31.
      - serious
-     - Level from iref, slope from a PTAT leg; at most code 27 at slow.
-     - trimmed code printed by ``blocks``; a row of its own at slow
-     - not yet (bias unchanged; code printed only)
+     - Level from iref, slope from a PTAT leg; at most code 27 at slow. The DAC's unit is now a
+       weak-inversion PTAT core over a 1 um rppd like the bandgap's, less a share of iref, so it
+       keeps its ratio to iref over process and rises with the line's resistance.
+     - trimmed code printed by ``blocks``; full-scale current printed by ``refs``
+       (``tail_full_ua``); the headroom row comes with the reworked line
+     - partly (slow trims to code 30 of 31 in single runs, not yet 27)
    * - C7
      - CI took 73 to 113 minutes on 8 cores, and the reworked line would push it past two hours.
      - serious
@@ -331,10 +334,12 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - In 30 mismatch samples at fast and 1.14 V, Icp R1 ran 0.368 to 0.403 V, 16 samples above the
        row's 0.385 V.
      - moderate
-     - Mismatch rows on a short bench ``start`` of the bandgap and bias alone. The bandgap's line
-       regulation and matching are still to be mended.
-     - ``start_icp_r1`` and ``start_up`` with 30 samples at every corner
-     - yes (see ``signoff/pending`` for the samples out of range)
+     - Mismatch rows on a short bench ``start`` of the bandgap and bias alone. The bandgap's
+       amplifier has 64 um2 inputs, loads at the mirror's current density and a tail copied from the
+       core, its mirrors are 256 um2, and R2 is 7.5 units of R1, so iref spreads by 0.7% and every
+       sample holds at 1.14 and 1.26 V.
+     - ``start_icp_r1`` at 1.14 and 1.26 V, ``start_up`` and ``bg_ok_level``, 30 samples at every corner
+     - yes
    * - C10
      - The bank's pull-ups take 15 to 20 ns to return an off switch's node.
      - moderate

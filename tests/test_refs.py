@@ -8,7 +8,7 @@ import pytest
 import waveforms  # noqa: F401  (puts benches on the path)
 
 import ngspice
-from bias_bench import line_ratio, line_resistance, settle_time, tail_tc_ppm
+from bias_bench import code_levels, line_ratio, line_resistance, settle_time, tail_tc_ppm
 from tracking import crossing, segment_figures, worst_slew
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -37,6 +37,24 @@ def test_tail_tc_rejects_bad_input():
         tail_tc_ppm(TEMPS, [1e-6, 2e-6])
     with pytest.raises(ValueError):
         tail_tc_ppm(TEMPS, [1e-6, float("nan"), 2e-6])
+
+
+# Tail code levels
+
+def test_code_levels_bit_order():
+    assert code_levels(16, 1.2) == [0, 0, 0, 0, 1.2]
+    assert code_levels(1, 1.2) == [1.2, 0, 0, 0, 0]
+    assert code_levels(31, 1.14) == [1.14] * 5
+    assert code_levels(0, 1.26) == [0] * 5
+    assert code_levels(6, 1.2) == [0, 1.2, 1.2, 0, 0]
+
+
+def test_code_levels_rejects_bad_input():
+    for code in (-1, 32, 16.0, None):
+        with pytest.raises(ValueError):
+            code_levels(code, 1.2)
+    with pytest.raises(ValueError):
+        code_levels(16, 0)
 
 
 def test_line_ratio_is_one_when_the_tail_follows_the_line():

@@ -77,10 +77,12 @@ in the last column.
 | dummy node against vctrl, mV | at most 3 (own row) | 1.46 | 1.42 | 1.62 | schematic, pump, CI |
 | charge from one pump enable step, fC | at most 5 (own row) | 0.065 | 0.078 | 0.070 | schematic, pump, CI |
 | pump charge per ps over its DC current, late and early, farthest from 1 over vctrl | | 1.31 and 1.36 | 1.30 and 1.39 | 1.39 and 1.43 | schematic, pump, CI |
-| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.365 | 0.361 | 0.376 | schematic, refs, CI |
-| pump reference times R1 in 30 mismatch samples, V | 0.348 to 0.385 (own row) | 0.352 to 0.379 | 0.347 to 0.375 (not met) | 0.362 to 0.390 (not met) | schematic, start, CI |
-| references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, CI |
-| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 0.994 | 1.033 | 0.961 | schematic, refs, CI |
+| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.364 | 0.361 | 0.369 | schematic, refs, signoff sim |
+| pump reference times R1 in 30 mismatch samples at 1.14 and 1.26 V, V | 0.348 to 0.385 (own row) | 0.355 to 0.376 | 0.353 to 0.374 | 0.358 to 0.381 | schematic, start, signoff sim |
+| references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, signoff sim |
+| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9999 to 1.0000 | 1.0002 to 1.0007 | 1.0002 to 1.0005 | schematic, start, signoff sim |
+| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 1.005 | 1.069 | 0.957 | schematic, refs, signoff sim |
+| tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, signoff sim |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
 
@@ -162,7 +164,7 @@ pending list.
 | model | trim, the controller's band search on the line, that band's curve and Kvco at vctrl 0.5 and 0.7 V, the pump's charge slope at the loop's vctrl, vctrl's whole capacitance, reference levels, then the model: loop bandwidth and margin at both ends of the lock window and a cold start through the controller | bw_mhz, pm_deg, lock_us, slope_late_ratio, slope_early_ratio, vctrl_extra_pf |
 | pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V, ref through the receiver and fb from the divider's own last two stages, errors of 0, +-10, +-20 and +-80 ps, and an enable step | offset_ps, dummy_mv, enable_fc, slope_late_ratio, slope_early_ratio |
 | refs | bandgap and bias over temperature, start-up | icp_r1_v, tail_line_ratio, bg_ok_margin_ns |
-| start | bandgap and bias alone from a supply ramp at the corner's temperature, 30 mismatch samples | icp_r1_v, started |
+| start | bandgap and bias alone from a supply ramp at the corner's temperature, 30 mismatch samples | icp_r1_v, started, ok_fraction |
 | tracking | track integrator and vctrl monitor | preset_v, end_low_v, end_high_v, slew_mv_per_us, hold_drift_mv, leak_na |
 | tapbuf | one tap buffer from a 50 ohm a side source into a lane load, fed by the bias's own ibuf, 30 mismatch samples | delay_ps, duty_pct |
 | logic | reset test in Icarus, a plant testbench of 26 cases, and 13 cases of the controller closed around the model through d_cosim | failures, reset_unknowns |
