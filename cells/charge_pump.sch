@@ -576,10 +576,10 @@ C {sg13g2_pr/rppd.sym} 1760 2600 0 0 {name=RV w=1u l=3.9u model=rppd body=VSS sp
 C {lab_pin.sym} 1760 2570 0 0 {name=l371 lab=cv}
 C {lab_pin.sym} 1760 2630 0 0 {name=l372 lab=dummy}
 T {1 kohm Miller zero} 1700 2645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 2600 0 0 {name=CD model=cap_cmim w=58.5u l=58.5u m=6 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 2600 0 0 {name=CD model=cap_cmim w=58.5u l=58.5u m=4 spiceprefix=X}
 C {lab_pin.sym} 2020 2570 0 0 {name=l373 lab=dummy}
 C {lab_pin.sym} 2020 2630 0 0 {name=l374 lab=VSS}
-T {31 pF, a 21 fC pulse (80 ps at 260 uA) steps the node 0.7 mV} 1960 2645 0 0 0.2 0.2 {}
+T {20 pF. An 80 ps pulse at the fast corner's 320 uA steps the node 1.3 mV, and the fast stage takes it back within about a reference cycle, so the steps barely pile up} 1960 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2800 0 0 {name=MVCO l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 2770 0 0 {name=l9002 lab=o1}
 C {lab_pin.sym} 180 2800 2 0 {name=l9003 lab=vcn}

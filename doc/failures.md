@@ -899,11 +899,18 @@ current's sigma at 5.1% at tt (3.4% before).
 
 ## Pump
 
-**The pump delivers 1.3 to 1.4 times its DC current per picosecond near lock (open).** The held
-bench's search at 0, +-10 and +-20 ps reads the charge slope over the DC current at 1.27 to 1.43 over
-vctrl 0.4 to 0.8 V and the three corners (single runs of the shortened pump bench), and the bench
-model's short held deck reads 1.30 to 1.38 at the loop's vctrl. The switch nodes are still settling
-when a short pulse ends. With that slope the model's bandwidth at tt reads 5.76 MHz at vctrl 0.7 V,
-over the 4 MHz limit, where the DC current (262 uA) would give 4.62 MHz by model/loop.py with the same
-Kvco and filter. The pump is to be mended so that the
-two agree within 8%.
+**The pump delivered 1.3 to 1.4 times its DC current per picosecond near lock.** The held
+bench's search at 0, +-10 and +-20 ps read the charge slope over the DC current at 1.27 to 1.43 over
+vctrl 0.4 to 0.8 V and the three corners. The pump itself was not the cause: driven by ideal pulses
+that end together it gave 0.98 to 1.01, and its switch nodes settle within about 200 ps. The cause was
+the detector. Its reset NOR hung on qbu and qbd and kicked the flip-flop that fired later while that
+node was still falling, and the 125 ps overlap ended the pulses before the later output had reached
+the rail, so the difference in pulse width grew 1.39 times as fast as the phase error at tt. Fix: the
+reset is a NAND of small buffered copies of qbu and qbd followed by three inverters (overlap 223, 313
+and 162 ps at tt, slow and fast), with 1.5/3u output stages to flatten the offset over vctrl and
+1.3u on fbx to centre it. The pump bench now reads 0.98 to 1.05 (own rows, within 8%), with the
+offset at most 2.34 ps (slow), in single `signoff sim` runs. With the slope gone, the pump's own
+switching charge showed up as an offset that moves with vctrl (+4 to +10 ps with ideal drive), which
+the softer output stages hold to a 0.75 ps spread at tt. The dummy node's capacitor went from 31 to
+20.6 pF (about C1), since an 80 ps pulse moves it by about 1 mV and the fast stage restores it within
+a reference cycle.
