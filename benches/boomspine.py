@@ -289,7 +289,12 @@ def choose_band(tail):
         note(f"band trial {band}: {trials[band] / 1e9:.4f} GHz at vctrl {VCTRL_MID} V")
         return trials[band]
 
-    band, _ = osc.band_search(frequency_at)
+    def frequency_near(band, vctrl):
+        freq = open_loop(band, vctrl, SEARCH_RUN, tail)["freq"]
+        note(f"band {band}: {freq / 1e9:.4f} GHz at vctrl {vctrl} V, for where the loop would settle")
+        return freq
+
+    band, _ = osc.band_search(frequency_at, frequency_near)
     note(f"band {band} from {len(trials)} trials")
     return band, trials[band]
 

@@ -608,7 +608,12 @@ def measure_model():
             note(f"band trial {band}: {freq / 1e9:.5f} GHz at vctrl {SEARCH_VCTRL} V")
             return freq
 
-        band, _ = osc.band_search(frequency_at)
+        def frequency_near(band, vctrl):
+            row = settled(folder, f"class_b{band:02d}_{round(vctrl * 1000)}", band, tail, (vctrl,))[vctrl]
+            note(f"band {band}: {row['f_ghz']:.5f} GHz at vctrl {vctrl} V, for where the loop would settle")
+            return row["f_ghz"] * 1e9
+
+        band, _ = osc.band_search(frequency_at, frequency_near)
         figure("band", band)
 
         # the chosen band's curve, with its search run's points

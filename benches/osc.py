@@ -276,30 +276,68 @@ def tuning(tail_code=None, workers=3):
 LINE_TARGET = 8e9
 
 
-def band_search(frequency_at):
+MONITOR_LEVELS = (0.4, 0.5, 0.6, 0.7, 0.8)
+
+
+def settle_class(frequency_near, code, freq_mid, levels=MONITOR_LEVELS):
+    """Where the settled loop leaves vctrl in band CODE, as the controller reads it from the monitor's
+    comparators: 0 within one step of mid, 1 within two, 2 beyond. FREQ_MID is the line frequency
+    at mid; FREQUENCY_NEAR(code, vctrl) gives it at the comparator levels on the side that vctrl
+    settles on, nearest first."""
+    low, track_low, mid, track_high, high = levels
+    if freq_mid >= LINE_TARGET:
+        for step, level in enumerate((track_low, low)):
+            if _frequency(frequency_near(code, level), code) <= LINE_TARGET:
+                return step
+    else:
+        for step, level in enumerate((track_high, high)):
+            if _frequency(frequency_near(code, level), code) >= LINE_TARGET:
+                return step
+    return 2
+
+
+def _frequency(value, code):
+    if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+        raise measure.MeasurementError(f"band {code}: no line frequency ({value!r})")
+    return value
+
+
+def band_search(frequency_at, frequency_near):
     """The controller's band search on FREQUENCY_AT(band), the line frequency at vctrl 0.6 V.
 
     Five successive-approximation trials from band 16 keep a bit when the line at mid vctrl is at
-    or above 8 GHz, where the settled loop would sit at or below mid. A sixth trial keeps the nearer
-    of the two codes either side of 8 GHz. Returns the band and every trial's frequency.
+    or above 8 GHz, where the settled loop would sit at or below mid. The fifth trial's code and its
+    neighbour across 8 GHz are then compared as the controller does, by how far from mid the
+    settled loop leaves vctrl in comparator steps (settle_class, from FREQUENCY_NEAR(band, vctrl)),
+    and a tie keeps the neighbour. Nearness in frequency at mid is not the same thing, since Kvco at
+    fast falls to a third at low vctrl, where a band just above 8 GHz at mid never reaches it.
+    Returns the band and every trial's frequency at mid.
     """
-    trials, band = {}, 0
+    trials, band, code = {}, 0, 0
 
     def trial(code):
-        trials[code] = frequency_at(code)
-        if not (isinstance(trials[code], float) and math.isfinite(trials[code]) and trials[code] > 0):
-            raise measure.MeasurementError(f"band {code}: no line frequency ({trials[code]!r})")
+        trials[code] = _frequency(frequency_at(code), code)
 
     for bit in reversed(range(5)):
         code = band | 1 << bit
         trial(code)
         if trials[code] >= LINE_TARGET:
             band = code
-    pair = [code for code in (band, band + 1) if code < 32]
-    for code in pair:
-        if code not in trials:
-            trial(code)
-    return min(pair, key=lambda code: abs(trials[code] - LINE_TARGET)), trials
+    last = code
+    other = band + 1 if band == last else band
+    if other > 31:
+        if settle_class(frequency_near, last, trials[last]) == 2:
+            raise ngspice.SimulationError(f"band search: band {last} leaves vctrl beyond two comparator "
+                                          "steps from mid, where the controller raises its band fault")
+        return last, trials
+    if other not in trials:
+        trial(other)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        last_class, other_class = pool.map(lambda c: settle_class(frequency_near, c, trials[c]), (last, other))
+    if min(last_class, other_class) == 2:
+        raise ngspice.SimulationError(f"band search: bands {last} and {other} both leave vctrl beyond two "
+                                      "comparator steps from mid, where the controller raises its band fault")
+    return (last if last_class < other_class else other), trials
 
 
 # Mode competition

@@ -20,51 +20,92 @@ PERIOD = 1 / boomspine.FREF
 
 # Band search
 
-def falling_line(top, step):
-    """Line frequency at vctrl 0.6 V that falls by STEP a band code from TOP at code 0."""
+def falling_line(top, step, kvco=150e6):
+    """Line frequency at vctrl 0.6 V that falls by STEP a band code from TOP at code 0, and rises by
+    KVCO with vctrl."""
     calls = []
 
     def frequency_at(band):
         calls.append(band)
         return float(top - step * band)
-    return frequency_at, calls
+
+    def frequency_near(band, vctrl):
+        calls.append((band, vctrl))
+        return float(top - step * band + kvco * (vctrl - 0.6))
+    return frequency_at, frequency_near, calls
 
 
 @pytest.mark.parametrize("top, expected", [
-    (TARGET + 10.4 * 30e6, 10),     # 8 GHz 0.4 step below code 10: code 10 is nearer
-    (TARGET + 10.6 * 30e6, 11),     # 0.4 step above code 11: code 11 is nearer
+    (TARGET + 10.4 * 30e6, 10),     # 8 GHz at 0.52 V in code 10 (one step) and 0.72 V in code 11 (two)
+    (TARGET + 10.6 * 30e6, 11),     # 0.48 V in code 10 (two steps) and 0.68 V in code 11 (one)
     (TARGET + 23.2 * 30e6, 23),
     (TARGET + 23.8 * 30e6, 24),
 ])
-def test_band_search_keeps_the_nearer_code(top, expected):
-    frequency_at, calls = falling_line(top, 30e6)
-    band, trials = osc.band_search(frequency_at)
+def test_band_search_keeps_the_code_that_settles_nearer_mid(top, expected):
+    frequency_at, frequency_near, calls = falling_line(top, 30e6)
+    band, trials = osc.band_search(frequency_at, frequency_near)
     assert band == expected
     assert calls[0] == 16
-    assert len(calls) <= 6
-    assert len(set(calls)) == len(calls)
-    assert set(trials) == set(calls)
+    codes = [call for call in calls if not isinstance(call, tuple)]
+    assert len(codes) <= 6
+    assert len(set(codes)) == len(codes)
+    assert set(trials) == set(codes)
 
 
 def test_band_search_order_from_band_16():
-    frequency_at, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
-    osc.band_search(frequency_at)
-    # 16 low, 8 high, 12 low, 10 high, 11 low, then the sixth trial finds 10 already measured
-    assert calls == [16, 8, 12, 10, 11]
+    frequency_at, frequency_near, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
+    osc.band_search(frequency_at, frequency_near)
+    # 16 low, 8 high, 12 low, 10 high, 11 low; then 11 and its neighbour 10 at the track levels
+    assert calls[:5] == [16, 8, 12, 10, 11]
+    assert sorted(calls[5:]) == [(10, 0.5), (11, 0.7), (11, 0.8)]
+
+
+def test_band_search_ties_keep_the_neighbour():
+    # 8 GHz at 0.55 V in code 10 and at 0.65 V in code 11: both one step, so the neighbour (10) stays
+    frequency_at, frequency_near, _ = falling_line(TARGET + 10.5 * 30e6, 30e6, kvco=300e6)
+    assert osc.band_search(frequency_at, frequency_near)[0] == 10
+
+
+def test_band_search_passes_over_a_band_that_never_reaches_8_ghz():
+    # as at fast: code 18 is nearer 8 GHz at mid, but its tuning flattens below mid and stays above
+    # 8 GHz, so the loop would rail; code 19 settles within one step of mid
+    table = {16: 8.0598e9, 24: 7.8783e9, 20: 7.9653e9, 18: 8.0113e9, 19: 7.9871e9}
+
+    def frequency_near(band, vctrl):
+        return {18: {0.5: 8.0089e9, 0.4: 8.0081e9}, 19: {0.7: 8.0019e9, 0.8: 8.01e9}}[band][vctrl]
+
+    band, _ = osc.band_search(lambda band: table[band], frequency_near)
+    assert band == 19
+
+
+def test_band_search_fails_when_both_codes_rail():
+    table = {16: 8.0598e9, 24: 7.8783e9, 20: 7.9653e9, 18: 8.0113e9, 19: 7.9871e9}
+
+    def frequency_near(band, vctrl):
+        return {18: 8.0081e9, 19: 7.99e9}[band]
+
+    with pytest.raises(ngspice.SimulationError, match="band fault"):
+        osc.band_search(lambda band: table[band], frequency_near)
 
 
 def test_band_search_at_the_ends():
-    frequency_at, _ = falling_line(TARGET + 40 * 30e6, 30e6)
-    assert osc.band_search(frequency_at)[0] == 31
-    frequency_at, calls = falling_line(TARGET - 1e6, 30e6)
-    assert osc.band_search(frequency_at)[0] == 0
-    assert calls == [16, 8, 4, 2, 1, 0]
+    frequency_at, frequency_near, _ = falling_line(TARGET + 40 * 30e6, 30e6)
+    with pytest.raises(ngspice.SimulationError, match="band fault"):
+        osc.band_search(frequency_at, frequency_near)
+    frequency_at, frequency_near, _ = falling_line(TARGET + 31.3 * 30e6, 30e6)
+    assert osc.band_search(frequency_at, frequency_near)[0] == 31
+    frequency_at, frequency_near, calls = falling_line(TARGET - 1e6, 30e6)
+    assert osc.band_search(frequency_at, frequency_near)[0] == 0
+    assert calls[:6] == [16, 8, 4, 2, 1, 0]
 
 
 @pytest.mark.parametrize("bad", [math.nan, None, "8e9", -1.0])
 def test_band_search_rejects_a_missing_frequency(bad):
     with pytest.raises(measure.MeasurementError):
-        osc.band_search(lambda band: bad)
+        osc.band_search(lambda band: bad, lambda band, vctrl: 8e9)
+    table = {16: 8.0598e9, 24: 7.8783e9, 20: 7.9653e9, 18: 8.0113e9, 19: 7.9871e9}
+    with pytest.raises(measure.MeasurementError):
+        osc.band_search(lambda band: table[band], lambda band, vctrl: bad)
 
 
 # Preset

@@ -743,6 +743,27 @@ solved the settling deck's operating point under one run name, so the second fou
 folder (FileExistsError after 41 minutes at tt, with only the 10 ps phase-step run done). Fix: the
 step check solves each start's operating point once and hands it to both runs.
 
+**The bench's band search kept a band that never reaches 8 GHz.** With the new bias the fast corner
+trims to tail code 5, and the whole-IP trials read 8.0113 GHz in band 18 and 7.9871 GHz in band 19 at
+vctrl 0.6 V. The bench kept the band nearer 8 GHz at mid, 18, whose tuning flattens below mid (about
+20 MHz/V) and stays above 8 GHz, so the pair runs put 8 GHz at vctrl 0.100 V and the loop bench
+stopped at fast (clean-clone run on 0c999cb). The controller does not compare frequencies. It keeps
+the fifth trial's code or its neighbour by how far from mid the settled loop leaves vctrl, counted
+in the monitor's comparator steps, and keeps the neighbour on a tie; in band 18 vctrl would rail, so
+it keeps 19. Fix: osc.band_search() now reads each of the two codes at the comparator levels on the
+side that vctrl settles on (0.5 and 0.4 V, or 0.7 and 0.8 V) and applies the controller's rule, and
+it fails the run where both codes would rail, as the controller raises its band fault there.
+
+**The model's controller at fast picks a band that needs vctrl above the monitor's high level.** The
+controller's band search is closed-loop, reading the mid comparator 0.8 us into each trial. At fast
+the first-cut line gives 27 MHz/V at low vctrl, and with the pump's gain now equal to its DC current
+the loop's bandwidth there is 1.06 MHz, so vctrl has not settled when it is read. The model's cold
+start keeps band 20, which needs vctrl 0.821 V for 8 GHz, above the monitor's high level of 0.8165 V
+at fast, and the controller raises a fault at 8 us instead of asserting lock (bench model, clean-clone
+run on 0c999cb; tt and slow lock at 12.83 and 13.63 us). Before the detector was mended the same
+band locked at 0.810 V under a high level of about 0.822 V. The reworked line's flat Kvco is the fix,
+and lock_time stands in the pending list until then.
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
