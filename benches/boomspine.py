@@ -64,6 +64,7 @@ IDLE_HIGH = ["xtop.xpfd.qbu", "xtop.xpfd.qbd", "xtop.xfbdiv.xconv.cn",
 IDLE_LOW = [f"xtop.xfbdiv.xtspc{stage}.y" for stage in range(1, 5)]
 HELD_NODES = {"xtop.xfilter.n1"}
 SETTLING_HELD = {"vctrl", "xfilter.n1", "phase"}
+VCTRL_WALK = 0.05
 
 # CPU time of every transient run, in the order they finish
 RUN_CPU = []
@@ -548,14 +549,34 @@ def settling_nodes(nodeset):
 def settling_operating_point(line, tail, start_error):
     """The settling deck's node voltages from an operating point of its own, tried plain and then from the
     whole IP's, for .nodeset in the run. Either start is fragile at some corner (plain needs source
-    stepping at tt, the whole IP's fails at slow), and the run must never begin from a transient one."""
-    for guess in ({}, settling_nodes(operating_point(tail))):
-        deck, _, _ = settling_deck(line, tail, nodeset=guess, delay=receiver_delay(), start_error=start_error,
-                                   stop=SETTLE_STEP)
-        values = node_voltages(deck, f"settling_op_{start_error * 1e12:.0f}ps")
+    stepping at tt, the whole IP's fails at slow), and the run must never begin from a transient one.
+    Where both fail, vctrl is walked from mid to the line's in steps of VCTRL_WALK, each point solved
+    from the one before, because the whole IP's point at mid is too far from 0.74 V at fast."""
+    whole = settling_nodes(operating_point(tail))
+    for guess in ({}, whole):
+        values = _settling_point(line, tail, start_error, guess)
         if values is not None:
-            return {node: value for node, value in values.items() if node not in SETTLING_HELD}
-    raise ngspice.SimulationError("settling: no operating point, plain or from the whole IP's")
+            return values
+    count = max(1, math.ceil(abs(line["vctrl"] - VCTRL_MID) / VCTRL_WALK))
+    guess = whole
+    for step in range(1, count + 1):
+        vctrl = VCTRL_MID + (line["vctrl"] - VCTRL_MID) * step / count
+        guess = _settling_point(dict(line, vctrl=vctrl), tail, start_error, guess, f"_walk{step}")
+        if guess is None:
+            break
+    if guess is not None:
+        return guess
+    raise ngspice.SimulationError("settling: no operating point, plain, from the whole IP's or by a walk "
+                                  f"of vctrl from {VCTRL_MID} V")
+
+
+def _settling_point(line, tail, start_error, guess, suffix=""):
+    deck, _, _ = settling_deck(line, tail, nodeset=guess, delay=receiver_delay(), start_error=start_error,
+                               stop=SETTLE_STEP)
+    values = node_voltages(deck, f"settling_op_{start_error * 1e12:.0f}ps{suffix}")
+    if values is None:
+        return None
+    return {node: value for node, value in values.items() if node not in SETTLING_HELD}
 
 
 def settling(line, tail, max_step=SETTLE_STEP, name="settling", nodeset=None):
