@@ -323,8 +323,8 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - Model rows on a short bench ``model``; settling, phase-step and ten-cycle runs side by side;
        trim trials side by side; every bench's time-out from its budget.
      - CI time and each bench's CPU a corner in the README
-     - yes (recorded: 76 minutes in the clean-clone run on 229bfa8; the loop bench is still over its
-       budget, see ``signoff/pending``)
+     - yes (recorded: 76 minutes in the clean-clone run on 229bfa8 and 94 on 9a13445; the loop
+       bench is still over its budget, see ``signoff/pending``)
    * - C8
      - The reworked resonator that the figures quoted was not in the repository.
      - serious

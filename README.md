@@ -21,103 +21,111 @@ tail current, searches the band and keeps the loop locked.
   bandgap --> bias: tail DAC following the line's resistance, pump, buffer, divider and track currents
 ```
 
-The loop holds lock on transistors at all three corners. The detector and pump are built so that
+The loop holds lock on transistors at tt and slow in the clean-clone run below, and at fast its
+ten-cycle run holds lock while its settling run did not start there (mended since, see
+`doc/failures.md`). The detector and pump are built so that
 enabling the pump dumps no charge, both paths have the same depth and the dummy node stays within
 2 mV of vctrl, and the reference enters through a receiver beside the detector, a copy of the
-divider's last stage, so the static offset stays under 2 ps. The references give a pump current that
-holds Icp R1 over corners and a tail current that follows the line's resistance, and the controller
+divider's last stage, so the static offset stays within 2.4 ps. The references give a pump current
+that holds Icp R1 over corners, supply and mismatch, and a tail current that follows the line's resistance, and the controller
 and the behavioural loop model are built. Three transistor benches judge the loop: `model` fits the
 model to the line, pump and filter at the corner and gives the bandwidth, margin and lock time,
 `loop` runs the settling run, a phase-step run and ten reference cycles of the whole IP side by side,
-and `pump` holds the detector and pump. The line itself is still the first cut, whose varactor makes
-Kvco triple across the lock window, and the pump delivers about 1.3 times its DC current per
-picosecond near lock, so the loop bandwidth and margin miss their range. What is not met or not
+and `pump` holds the detector and pump, whose charge per picosecond near lock is within 5% of its DC
+current. The line itself is still the first cut, whose varactor makes Kvco triple across the lock
+window, so the loop bandwidth and margin miss their range at tt and fast. What is not met or not
 built stands in `signoff/pending`, which CI prints.
 
 ## Results
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit 229bfa8 with an empty HOME, whose
-`signoff run` ended SIGNOFF OPEN (spec 36 of 48 items, faults 2 of 3) with every failing item on the
-pending list. Other runs are named
-in the last column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit 9a13445 with an empty HOME, whose `signoff run`
+ended SIGNOFF FAIL: the spec check erred on the fast loop bench, every other failing
+row was on the pending list, and the faults check was open (the detector and controller faults
+caught, the sink-diode fault pending). Its fast loop bench stopped on the settling deck's operating point,
+which is mended on main but was not rerun in a whole bench, so the loop's fast column is from that
+run's ten-cycle run where it printed. Other runs are named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| lowest frequency, GHz | at most 7.85 | 7.593 | 7.360 | 7.727 | schematic, blocks, CI |
-| highest frequency, GHz | at least 8.15 | 8.498 | 8.354 | 8.519 | schematic, blocks, CI |
-| least band overlap, % | at least 20 | 37.9 | 29.3 | 36.7 | schematic, blocks, CI |
-| middle-tap amplitude after trim, mV | at least 300 | 424 | 412 | 430 | schematic, blocks, CI |
-| trimmed tail code | | 14 | 31 | 4 | schematic, blocks, CI |
-| tap ratio | at least 0.7 | 0.847 | 0.852 | 0.833 | schematic, blocks, CI |
-| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.105 | 1.476 | schematic, blocks, CI |
-| peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.337 | 1.472 | schematic, blocks, CI |
-| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 362 | 833 | schematic, blocks, CI |
-| reference spur at pump code 3, dBc | at most -42 | -117.6 | -113.8 | -116.9 | schematic, blocks (spur deck), CI |
-| band chosen by the controller's search on the line | | 15 | 9 | 19 | schematic, model, CI |
-| Kvco at vctrl 0.5 and 0.7 V, MHz/V | | 57 and 179 | 104 and 145 | 27 and 125 | schematic, model, CI |
-| pump charge per ps near lock over its DC current, late and early | | 1.30 and 1.32 | 1.30 and 1.38 | 1.35 and 1.38 | schematic, model (held deck at the loop's vctrl), CI |
-| vctrl's capacitance beside the filter's C2, pF | | 0.389 | 0.385 | 0.389 | schematic, model (AC run at 3 MHz), CI |
-| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 5.76 (not met) | 4.57 (not met) | 1.34 (not met) | model, model bench, CI |
-| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 51.9 (not met) | 53.7 (not met) | 44.8 (not met) | model, model bench, CI |
-| cold start to lock, us | at most 15 | 12.79 | 13.57 | 10.59 | model, model bench, CI |
+| lowest frequency, GHz | at most 7.85 | 7.594 | 7.361 | 7.726 | schematic, blocks, CI |
+| highest frequency, GHz | at least 8.15 | 8.498 | 8.357 | 8.516 | schematic, blocks, CI |
+| least band overlap, % | at least 20 | 37.7 | 29.0 | 37.7 | schematic, blocks, CI |
+| middle-tap amplitude after trim, mV | at least 300 | 424 | 422 | 411 | schematic, blocks, CI |
+| trimmed tail code | | 14 | 30 | 5 | schematic, blocks, CI |
+| tap ratio | at least 0.7 | 0.847 | 0.852 | 0.832 | schematic, blocks, CI |
+| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.135 | 1.465 | schematic, blocks, CI |
+| peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.341 | 1.489 | schematic, blocks, CI |
+| fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 398 | 832 | schematic, blocks, CI |
+| reference spur at pump code 3, dBc | at most -42 | -98.6 | -97.1 | -106.7 | schematic, blocks (spur deck), CI |
+| band chosen by the controller's search on the line | | 16 | 9 | 19 | schematic, model, CI |
+| Kvco at vctrl 0.5 and 0.7 V, MHz/V | | 57 and 177 | 104 and 144 | 27 and 122 | schematic, model, CI |
+| pump charge per ps near lock over its DC current, late and early | | 1.007 and 1.010 | 1.002 and 1.047 | 1.012 and 1.006 | schematic, model (held deck at the loop's vctrl), CI |
+| vctrl's capacitance beside the filter's C2, pF | | 0.417 | 0.385 | 0.395 | schematic, model (AC run at 3 MHz), CI |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.66 (not met) | 2.66 | 1.06 (not met) | model, model bench, CI |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.4 | 39.5 (not met) | model, model bench, CI |
+| cold start to lock, us | at most 15 | 12.83 | 13.63 | no lock in 20 (not met) | model, model bench, CI |
 | tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
-| lock phase error, last 10 cycles, ps | at most 10 | 2.84 | 3.58 | 3.60 | schematic, loop (settling run), CI |
-| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.08 | 5.08 | 11.58 | model and schematic, loop, CI |
-| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.949 | 0.860 | 1.109 | model and schematic, loop (ten-cycle run), CI |
-| cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
-| line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
-| correction ratio after the phase step | 0.5 to 1.5 | 1.315 | 1.359 | 1.254 | schematic, loop (ten-cycle run), CI |
-| tap skew, ps | at most 2 | 0.008 | 0.248 | 0.170 | schematic, loop (ten-cycle run), CI |
-| IP power, mW | at most 35 (stretch 25) | 23.9 | 22.9 | 27.4 | schematic, loop (ten-cycle run), CI; judged at tt |
-| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.316 | 0.327 | 0.313 | schematic, tapbuf, CI |
-| tap-buffer duty, % (30 samples) | 47 to 53 | 49.16 to 51.00 | 49.04 to 50.95 | 49.15 to 51.02 | schematic, tapbuf, CI |
-| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.92 | 1.83 | 1.49 | schematic, pump, CI |
-| dummy node against vctrl, mV | at most 3 (own row) | 1.46 | 1.42 | 1.62 | schematic, pump, CI |
-| charge from one pump enable step, fC | at most 5 (own row) | 0.065 | 0.078 | 0.070 | schematic, pump, CI |
-| pump charge per ps over its DC current, late and early, farthest from 1 over vctrl | | 1.31 and 1.36 | 1.30 and 1.39 | 1.39 and 1.43 | schematic, pump, CI |
-| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.364 | 0.361 | 0.369 | schematic, refs, signoff sim |
-| pump reference times R1 in 30 mismatch samples at 1.14 and 1.26 V, V | 0.348 to 0.385 (own row) | 0.355 to 0.376 | 0.353 to 0.374 | 0.358 to 0.381 | schematic, start, signoff sim |
-| references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, signoff sim |
-| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9999 to 1.0000 | 1.0002 to 1.0007 | 1.0002 to 1.0005 | schematic, start, signoff sim |
-| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 1.005 | 1.069 | 0.957 | schematic, refs, signoff sim |
-| tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, signoff sim |
+| lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | not run | schematic, loop (settling run), CI |
+| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | not run | model and schematic, loop, CI |
+| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.976 | 1.094 | not run | model and schematic, loop (ten-cycle run), CI |
+| cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |
+| line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |
+| correction ratio after the phase step | 0.5 to 1.5 | 1.163 | 1.198 | 1.122 (printed in the log only) | schematic, loop (ten-cycle run), CI |
+| tap skew, ps | at most 2 | 0.007 | 0.251 | 0.163 (printed in the log only) | schematic, loop (ten-cycle run), CI |
+| IP power, mW | at most 35 (stretch 25) | 23.8 | 23.0 | 27.0 | schematic, loop (ten-cycle run), CI; judged at tt |
+| tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.238 | 0.236 | 0.245 | schematic, tapbuf, CI |
+| tap-buffer duty, % (30 samples) | 47 to 53 | 49.19 to 50.48 | 49.12 to 50.59 | 49.20 to 50.49 | schematic, tapbuf, CI |
+| pump static offset, worst of vctrl 0.4, 0.6, 0.8 V, ps | at most 3 (own row) | 0.86 | 2.34 | 0.98 | schematic, pump, CI |
+| dummy node against vctrl, mV | at most 3 (own row) | 1.52 | 1.46 | 1.84 | schematic, pump, CI |
+| charge from one pump enable step, fC | at most 5 (own row) | 0.056 | 0.118 | 0.047 | schematic, pump, CI |
+| pump charge per ps over its DC current, late and early, farthest from 1 over vctrl | 0.92 to 1.08 (own rows) | 1.016 and 1.014 | 1.015 and 1.053 | 1.028 and 1.010 | schematic, pump, CI |
+| pump reference times R1, V | 0.348 to 0.385 (own row) | 0.364 | 0.361 | 0.369 | schematic, refs, CI |
+| pump reference times R1 in 30 mismatch samples at 1.14 and 1.26 V, V | 0.348 to 0.385 (own row) | 0.355 to 0.376 | 0.353 to 0.374 | 0.358 to 0.381 | schematic, start, CI |
+| references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, CI |
+| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9999 to 1.0000 | 1.0002 to 1.0007 | 1.0002 to 1.0005 | schematic, start, CI |
+| tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 1.005 | 1.069 | 0.957 | schematic, refs, CI |
+| tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, CI |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
 code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut
-varactor Kvco runs from 57 to 179 MHz/V across the window at tt, and the pump gives about 1.3 times
-its DC current per picosecond, so the bandwidth runs over 4 MHz at the top of the window and the
-margin falls under 55 deg. The model's fit takes every figure from transistor runs of the same bench
+varactor Kvco runs from 57 to 177 MHz/V across the window at tt and from 27 to 122 MHz/V at fast, so
+with the pump's gain now equal to its DC current the bandwidth at the bottom of the window falls to
+1.66 MHz at tt and 1.06 MHz at fast, with the margin under 55 deg there. Slow (104 to 144 MHz/V)
+meets both. At fast the model's controller, whose band search reads vctrl 0.8 us into each trial,
+keeps band 20, whose 8 GHz point lies above the monitor's high level, so its cold start never locks
+(see `doc/failures.md`). The model's fit takes every figure from transistor runs of the same bench
 and lists no design value. The jitter estimate is not built and the logic flow is not run.
 
-The clean-clone run took 76 minutes on 8 cores, 60 for the rows and 15 for the faults, against the 50
-that the plan's budgets give and the 30 it aims at. A `make step-check` run shared the host for the
-run's last 34 minutes, and a first one run at the lowest priority, which used under two minutes of
-CPU, before that. CPU and wall time of each bench a corner in that run:
+The clean-clone run on 9a13445 spent 66 minutes on the rows and 27 on the faults, 94 in all
+on 8 cores, against the 50 that the plan's budgets give and the 30 it aims at, and the fast loop
+bench stopped before its settling run (see `doc/failures.md`), so a whole run would take longer. The
+first clean-clone run of the session, on 0c999cb, spent 57 minutes on the rows with the fast loop
+bench stopping after its pair runs, and was stopped in its faults. CPU of each bench a corner in the
+run on 9a13445 (each ngspice run's own CPU time is read by wait4, since the analysis time that
+ngspice logs is elapsed time):
 
 | Bench | tt | slow | fast | Budget, one core |
 |---|---|---|---|---|
-| loop | 4,685 s, wall 3,157 s | 4,785 s, wall 3,196 s | 4,356 s, wall 2,482 s | 45 min, 30 of wall time |
-| blocks | 1,796 s | 1,782 s | 1,619 s | 30 min |
-| model | 981 s | 1,151 s | 841 s | 15 min |
-| pump | 322 s | 306 s | 366 s | 6 min |
-| refs, tracking | 9 s and 35 s | 10 s and 32 s | 9 s and 34 s | 2 min |
-| start | about 7 to 9 s a sample | | | 10 s a sample |
-| logic | 209 s with no corners | | | 4 min |
+| loop | 4,872 s, wall 3,310 s | 5,148 s, wall 3,415 s | 3,046 s until it stopped | 45 min, 30 of wall time |
+| blocks | 1,453 s | 1,641 s | 1,377 s | 30 min |
+| model | 892 s | 1,179 s | 835 s | 15 min |
+| pump | 354 s | 326 s | 400 s | 6 min |
+| refs, tracking | 12 s and 29 s | 11 s and 28 s | 11 s and 32 s | 2 min |
+| start | about 9.4 s a sample, 90 samples a corner (30 at the corner's supply, 30 at each of 1.14 and 1.26 V) | | | 10 s a sample |
+| logic | 186 s with no corners | | | 4 min |
 
-The loop bench's serial path is the trim, the whole-IP band search (five or six 6 ns runs of 100 to
-150 s each on the loaded host), the short pair runs and the 1.2 us settling run at its fixed 10 ps
-step (1,250 to 1,940 s), with the phase-step run (860 to 1,290 s) and the ten-cycle run (830 to
-1,360 s) beside it. In single runs on a quieter host the settling run took 1,380 to 1,490 s, about
-10 ms a time point. The start bench's time a sample is from single runs (`signoff sim`) before CI.
-The faults rerun the bench model (sink diode), the pump bench (detector) and the
-logic bench. The planted detector fault read 18.2, 27.1 and 13.4 ps of offset at tt, slow and fast,
-and the planted controller fault was caught; the sink-diode fault read 1.92, 1.25 and 0.90 MHz but
-cannot be judged while loop_bandwidth misses without it.
-
+The loop bench's serial path is the trim, the whole-IP band search (five 6 ns runs and two to four
+more at the monitor's levels, 70 to 110 s of CPU each), the short pair runs and the 1.2 us settling
+run at its fixed 10 ps step (1,449 and 1,519 s of CPU at tt and slow), with the phase-step run (838
+and 865 s) and the ten-cycle run (1,022 and 985 s) beside it. The trim now starts trials ahead only
+up to one step past the code where the detector's input is expected to cross zero, which saves three
+trials at tt and two at fast in each of the three benches that trim. The faults rerun the bench model
+(sink diode), the pump bench (detector) and the logic bench. The planted detector and controller faults were caught, and the sink-diode fault cannot be judged
+while loop_bandwidth misses without it.
 
 ## Blocks
 
@@ -129,14 +137,14 @@ cannot be judged while loop_bandwidth misses without it.
 | cml_to_cmos | xschem leaf cell | `cells/cml_to_cmos.sch` |
 | tspc_divider | xschem leaf cell: TSPC divide-by-2 | `cells/tspc_divider.sch` |
 | ref_receiver | xschem leaf cell: reference receiver beside the detector, a copy of the divider's last TSPC output stage, with a separate clock buffer for the controller's ref/4 stages | `cells/ref_receiver.sch` |
-| pfd | xschem leaf cell: tri-state detector, outputs two stages deep on both channels, NOR reset | `cells/pfd.sch` |
+| pfd | xschem leaf cell: tri-state detector, outputs two stages deep on both channels, reset from a NAND of buffered flip-flop copies and three inverters of overlap | `cells/pfd.sch` |
 | charge_pump | xschem leaf cell: current steering, replica amplifier, dummy buffer with a DC servo, enable on the switch drivers only | `cells/charge_pump.sch` |
 | loop_filter | xschem leaf cell: rppd and MIM, vctrl wire counted in C2 | `cells/loop_filter.sch` |
 | vctrl_monitor | xschem leaf cell: 0.4, 0.5, 0.6, 0.7 and 0.8 V comparators on a ladder fed from the bandgap's current, and precharge | `cells/vctrl_monitor.sch` |
 | track_integrator | xschem leaf cell: 10 pF hold capacitor, 4.2 nA each way, 0.6 V preset, 0.25 and 0.95 V end comparators | `cells/track_integrator.sch` |
 | amplitude_detector | xschem leaf cell: 350 mV threshold | `cells/amplitude_detector.sch` |
 | bandgap | xschem leaf cell: current-mode reference whose resistor is one unit of the filter's R1 | `cells/bandgap.sch` |
-| bias | xschem leaf cell: tail DAC following the line's resistance, pump, buffer, divider and track currents | `cells/bias.sch` |
+| bias | xschem leaf cell: tail DAC whose unit is a PTAT current over rppd less a share of iref, so it follows iref over process and the line's resistance over temperature; pump, buffer, divider and track currents | `cells/bias.sch` |
 | swo | hand-written SPICE: 16-section ladder of the line, eight segments | `spice/swo.spice` |
 | feedback_divider | hand-written SPICE: cml /2, cml_to_cmos, four tspc /2 | `spice/feedback_divider.spice` |
 | boomspine | hand-written SPICE: the top level | `spice/boomspine.spice` |
@@ -180,7 +188,9 @@ A settling run of the whole IP on transistors projects to over an hour a corner,
 uses the two-run form of the specification, with a phase-step run beside it:
 
 1. Band search and preset. Open-loop runs of the whole IP on transistors (6 ns each) run the
-   controller's five successive-approximation trials from band 16 and its sixth trial. Short 8 ns
+   controller's five successive-approximation trials from band 16 and its sixth trial, and the fifth
+   trial's code and its neighbour are read at the monitor's levels on the side where vctrl would
+   settle, so that the bench keeps the one that settles nearer mid, as the controller does. Short 8 ns
    pair runs either side of the estimate are repeated until 8 GHz lies between the last two, which
    gives the local tuning line, and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
    0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the pump enabled, so the

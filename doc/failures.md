@@ -754,6 +754,16 @@ it keeps 19. Fix: osc.band_search() now reads each of the two codes at the compa
 side that vctrl settles on (0.5 and 0.4 V, or 0.7 and 0.8 V) and applies the controller's rule, and
 it fails the run where both codes would rail, as the controller raises its band fault there.
 
+**The settling deck found no operating point at fast with vctrl at 0.74 V.** With band 19 kept by the
+corrected search, the fast corner's tuning line puts 8 GHz at vctrl 0.7398 V, and both starts of the
+settling deck's operating point failed every stepping method there (plain, and from the whole IP's
+point at vctrl 0.6 V), so the loop bench stopped at fast in the clean-clone run on 9a13445 after its
+ten-cycle run had printed (correction 1.122, 32 cycles in every fb period, skew 0.163 ps, 27.0 mW).
+The same deck solved at 0.67 V. Fix: where both starts fail, vctrl is walked from 0.6 V to the line's
+in 50 mV steps, each point solved from the one before. At fast both the 60 ps and the in-lock starts
+now solve, and a 20 ns run of the deck starts on its preset; the whole loop bench was not rerun
+before the session ended.
+
 **The model's controller at fast picks a band that needs vctrl above the monitor's high level.** The
 controller's band search is closed-loop, reading the mid comparator 0.8 us into each trial. At fast
 the first-cut line gives 27 MHz/V at low vctrl, and with the pump's gain now equal to its DC current
