@@ -45,7 +45,8 @@ ended SIGNOFF FAIL: the spec check erred on the fast loop bench, every other fai
 row was on the pending list, and the faults check was open (the detector and controller faults
 caught, the sink-diode fault pending). Its fast loop bench stopped on the settling deck's operating point,
 which is mended on main but was not rerun in a whole bench, so the loop's fast column is from that
-run's ten-cycle run where it printed. Other runs are named in the last column.
+run's ten-cycle run where it printed, and from the settling and phase-step runs alone at fast on
+5712b2e with the CI run's tuning line (vctrl 0.7398 V, 160.8 MHz/V, tail code 5, band 19). Other runs are named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -67,8 +68,8 @@ run's ten-cycle run where it printed. Other runs are named in the last column.
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.4 | 39.5 (not met) | model, model bench, CI |
 | cold start to lock, us | at most 15 | 12.83 | 13.63 | no lock in 20 (not met) | model, model bench, CI |
 | tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
-| lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | not run | schematic, loop (settling run), CI |
-| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | not run | model and schematic, loop, CI |
+| lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | 1.69 (settling run alone on 5712b2e) | schematic, loop (settling run), CI |
+| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | 7.43, settling comparison only (phase-step run alone on 5712b2e) | model and schematic, loop, CI |
 | transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.976 | 1.094 | not run | model and schematic, loop (ten-cycle run), CI |
 | cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |
 | line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |

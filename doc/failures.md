@@ -761,8 +761,9 @@ point at vctrl 0.6 V), so the loop bench stopped at fast in the clean-clone run 
 ten-cycle run had printed (correction 1.122, 32 cycles in every fb period, skew 0.163 ps, 27.0 mW).
 The same deck solved at 0.67 V. Fix: where both starts fail, vctrl is walked from 0.6 V to the line's
 in 50 mV steps, each point solved from the one before. At fast both the 60 ps and the in-lock starts
-now solve, and a 20 ns run of the deck starts on its preset; the whole loop bench was not rerun
-before the session ended.
+now solve, and the settling and phase-step runs alone at fast on 5712b2e, with the clean-clone run's
+tuning line, read a lock figure of 1.69 ps and a settling comparison of 7.43% of the step; the whole
+loop bench was not rerun.
 
 **The model's controller at fast picks a band that needs vctrl above the monitor's high level.** The
 controller's band search is closed-loop, reading the mid comparator 0.8 us into each trial. At fast
