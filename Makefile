@@ -39,7 +39,10 @@ line: netlists
 
 test: netlists
 	python3 -m pytest -q tests
-	signoff run signoff/boomspine.toml
+	# Nine slots, so that the three loop corners start with the first wave: signoff counts each bench
+	# at a corner as one slot in the order of the rows, and with eight the fast loop bench, whose
+	# 1.2 us settling run is the critical path, waited about 17 minutes for a slot.
+	signoff run -j 9 signoff/boomspine.toml
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 

@@ -52,7 +52,9 @@ xr1 r1 0 0 rppd w=1u l=54.6u m=1 b=0
 .control
 set num_threads=1
 
-tran 0.5n 1.5u
+* a 2 ns largest step: against 0.5 ns it moved Icp R1 by at most 2 uV and ok_fraction by at most
+* 0.0003 over 30 samples at fast and 1.14 V, for a third of the CPU (README, bench times)
+tran 2n 1.5u
 let icp = (v(icp_ref) - v(icp_in)) / 100
 let iref_sense = (v(bg_iref) - v(iref)) / 100
 
