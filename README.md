@@ -21,9 +21,7 @@ tail current, searches the band and keeps the loop locked.
   bandgap --> bias: tail DAC following the line's resistance, pump, buffer, divider and track currents
 ```
 
-The loop holds lock on transistors at tt and slow in the clean-clone run below, and at fast its
-ten-cycle run holds lock while its settling run did not start there (mended since, see
-`doc/failures.md`). The detector and pump are built so that
+The loop holds lock on transistors at tt, slow and fast in the clean-clone run below. The detector and pump are built so that
 enabling the pump dumps no charge, both paths have the same depth and the dummy node stays within
 2 mV of vctrl, and the reference enters through a receiver beside the detector, a copy of the
 divider's last stage, so the static offset stays within 2.4 ps. The references give a pump current
@@ -40,13 +38,10 @@ built stands in `signoff/pending`, which CI prints.
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit 9a13445 with an empty HOME, whose `signoff run`
-ended SIGNOFF FAIL: the spec check erred on the fast loop bench, every other failing
-row was on the pending list, and the faults check was open (the detector and controller faults
-caught, the sink-diode fault pending). Its fast loop bench stopped on the settling deck's operating point,
-which is mended on main but was not rerun in a whole bench, so the loop's fast column is from that
-run's ten-cycle run where it printed, and from the settling and phase-step runs alone at fast on
-5712b2e with the CI run's tuning line (vctrl 0.7398 V, 160.8 MHz/V, tail code 5, band 19). Other runs are named in the last column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit 35f4919 with an empty HOME, whose `signoff run`
+ended SIGNOFF OPEN: every failing row and fault is on the pending list (the detector and controller
+faults were caught, and the sink-diode fault cannot be judged while loop_bandwidth misses). That clone
+had no `../shared` beside it, so signoff's lock check printed N/A there. Other runs are named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -68,13 +63,13 @@ run's ten-cycle run where it printed, and from the settling and phase-step runs 
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.4 | 39.5 (not met) | model, model bench, CI |
 | cold start to lock, us | at most 15 | 12.83 | 13.63 | no lock in 20 (not met) | model, model bench, CI |
 | tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
-| lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | 1.69 (settling run alone on 5712b2e) | schematic, loop (settling run), CI |
-| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | 7.43, settling comparison only (phase-step run alone on 5712b2e) | model and schematic, loop, CI |
-| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.976 | 1.094 | not run | model and schematic, loop (ten-cycle run), CI |
-| cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |
-| line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 (printed in the log only) | schematic, loop (ten-cycle run), CI |
-| correction ratio after the phase step | 0.5 to 1.5 | 1.163 | 1.198 | 1.122 (printed in the log only) | schematic, loop (ten-cycle run), CI |
-| tap skew, ps | at most 2 | 0.007 | 0.251 | 0.163 (printed in the log only) | schematic, loop (ten-cycle run), CI |
+| lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | 1.69 | schematic, loop (settling run), CI |
+| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | 10.05 | model and schematic, loop, CI |
+| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.976 | 1.094 | 1.299 (not met) | model and schematic, loop (ten-cycle run), CI |
+| cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
+| line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
+| correction ratio after the phase step | 0.5 to 1.5 | 1.163 | 1.198 | 1.122 | schematic, loop (ten-cycle run), CI |
+| tap skew, ps | at most 2 | 0.007 | 0.251 | 0.163 | schematic, loop (ten-cycle run), CI |
 | IP power, mW | at most 35 (stretch 25) | 23.8 | 23.0 | 27.0 | schematic, loop (ten-cycle run), CI; judged at tt |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.238 | 0.236 | 0.245 | schematic, tapbuf, CI |
 | tap-buffer duty, % (30 samples) | 47 to 53 | 49.19 to 50.48 | 49.12 to 50.59 | 49.20 to 50.49 | schematic, tapbuf, CI |
@@ -85,7 +80,7 @@ run's ten-cycle run where it printed, and from the settling and phase-step runs 
 | pump reference times R1, V | 0.348 to 0.385 (own row) | 0.364 | 0.361 | 0.369 | schematic, refs, CI |
 | pump reference times R1 in 30 mismatch samples at 1.14 and 1.26 V, V | 0.348 to 0.385 (own row) | 0.355 to 0.376 | 0.353 to 0.374 | 0.358 to 0.381 | schematic, start, CI |
 | references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, CI |
-| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9999 to 1.0000 | 1.0002 to 1.0007 | 1.0002 to 1.0005 | schematic, start, CI |
+| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9998 to 1.0002 | 1.0001 to 1.0008 | 0.9994 to 1.0007 | schematic, start, CI |
 | tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 1.005 | 1.069 | 0.957 | schematic, refs, CI |
 | tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, CI |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
@@ -99,33 +94,38 @@ with the pump's gain now equal to its DC current the bandwidth at the bottom of 
 meets both. At fast the model's controller, whose band search reads vctrl 0.8 us into each trial,
 keeps band 20, whose 8 GHz point lies above the monitor's high level, so its cold start never locks
 (see `doc/failures.md`). The model's fit takes every figure from transistor runs of the same bench
-and lists no design value. The jitter estimate is not built and the logic flow is not run.
+and lists no design value. At fast the ten-cycle run's transistors correct 1.30 times as much as the
+model, because the step drives vctrl 45 mV up the first-cut line's steep tuning curve (Kvco from 154
+to about 190 MHz/V) while the model replays it on the straight local line. The jitter estimate is not
+built and the logic flow is not run.
 
-The clean-clone run on 9a13445 spent 66 minutes on the rows and 27 on the faults, 94 in all
-on 8 cores, against the 50 that the plan's budgets give and the 30 it aims at, and the fast loop
-bench stopped before its settling run (see `doc/failures.md`), so a whole run would take longer. The
-first clean-clone run of the session, on 0c999cb, spent 57 minutes on the rows with the fast loop
-bench stopping after its pair runs, and was stopped in its faults. CPU of each bench a corner in the
-run on 9a13445 (each ngspice run's own CPU time is read by wait4, since the analysis time that
-ngspice logs is elapsed time):
+The clean-clone run on 35f4919 took 71.5 minutes on 8 cores (58 for the rows and 13 for the
+faults) and 491 minutes of CPU, against the 50 that the plan's budgets give and the 30 it aims at.
+The run on 9a13445 had taken 94, with its fast loop bench stopping early. Two changes gave most of
+the difference. signoff now runs with nine slots, so that the three loop corners start at once
+(with eight, the fast loop bench waited 17 minutes for one), and the start bench's deck steps at
+2 ns instead of 0.5 ns (Icp R1 moved by at most 1 uV in the 180 samples of the run). CPU of each
+bench a corner in the run on 35f4919 (each ngspice run's own CPU time is read by wait4, since the
+analysis time that ngspice logs is elapsed time):
 
 | Bench | tt | slow | fast | Budget, one core |
 |---|---|---|---|---|
-| loop | 4,872 s, wall 3,310 s | 5,148 s, wall 3,415 s | 3,046 s until it stopped | 45 min, 30 of wall time |
-| blocks | 1,453 s | 1,641 s | 1,377 s | 30 min |
-| model | 892 s | 1,179 s | 835 s | 15 min |
-| pump | 354 s | 326 s | 400 s | 6 min |
-| refs, tracking | 12 s and 29 s | 11 s and 28 s | 11 s and 32 s | 2 min |
-| start | about 9.4 s a sample, 90 samples a corner (30 at the corner's supply, 30 at each of 1.14 and 1.26 V) | | | 10 s a sample |
-| logic | 186 s with no corners | | | 4 min |
+| loop | 4,686 s, wall 3,397 s | 4,973 s, wall 3,476 s | 4,986 s, wall 3,503 s | 45 min, 30 of wall time |
+| blocks | 1,513 s | 1,763 s | 1,426 s | 30 min |
+| model | 934 s | 1,220 s | 867 s | 15 min |
+| pump | 331 s | 311 s | 350 s | 6 min |
+| refs, tracking | 14 s and 37 s | 14 s and 38 s | 14 s and 45 s | 2 min |
+| start | about 3 s a sample, 90 samples a corner (30 at the corner's supply, 30 at each of 1.14 and 1.26 V) | | | 10 s a sample |
+| logic | 251 s with no corners | | | 4 min |
 
 The loop bench's serial path is the trim, the whole-IP band search (five 6 ns runs and two to four
-more at the monitor's levels, 70 to 110 s of CPU each), the short pair runs and the 1.2 us settling
-run at its fixed 10 ps step (1,449 and 1,519 s of CPU at tt and slow), with the phase-step run (838
-and 865 s) and the ten-cycle run (1,022 and 985 s) beside it. The trim now starts trials ahead only
-up to one step past the code where the detector's input is expected to cross zero, which saves three
-trials at tt and two at fast in each of the three benches that trim. The faults rerun the bench model
-(sink diode), the pump bench (detector) and the logic bench. The planted detector and controller faults were caught, and the sink-diode fault cannot be judged
+more at the monitor's levels, 64 to 89 s of CPU each), the short pair runs and the 1.2 us settling
+run at its fixed 10 ps step (1,374 to 1,441 s of CPU), with the phase-step run (752 to 813 s) and the
+ten-cycle run (904 to 957 s) beside it. These three transistor runs alone take 3,100 to 3,200 s of
+CPU a corner, more than the bench's budget, so the loop bench cannot meet its budget without a
+cheaper settling deck or a change to the runs the plan sets (see `signoff/pending`). The faults rerun
+the bench model (sink diode, 863 to 1,144 s a corner), the pump bench (detector) and the logic bench.
+The planted detector and controller faults were caught, and the sink-diode fault cannot be judged
 while loop_bandwidth misses without it.
 
 ## Blocks

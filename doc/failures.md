@@ -775,6 +775,29 @@ run on 0c999cb; tt and slow lock at 12.83 and 13.63 us). Before the detector was
 band locked at 0.810 V under a high level of about 0.822 V. The reworked line's flat Kvco is the fix,
 and lock_time stands in the pending list until then.
 
+**The ten-cycle comparison at fast read 1.30 (open).** In the clean-clone run on 8361255, and again
+in the loop bench alone at fast on the same code, the transistors corrected 26.0 ps of the 60 ps step
+over ten cycles against the model's 20.1 ps, so `correction_vs_model` read 1.299 against 1.25 (tt
+0.976, slow 1.094). The run's own line waveform shows why. After the step, vctrl climbs from 0.742
+to 0.787 V within ten cycles (the proportional kicks pile up on C2 faster than R1 lets them go), and
+across that swing the first-cut line's gain rises from 154 to about 190 MHz/V (8.00025 to 8.00861
+GHz). The model replays the step on the preset's local Kvco of 153.7 MHz/V. The settling deck, whose
+line is that same straight fit, agrees with the model within 7.5% of the step at fast. The row stands
+in the pending list until the reworked line's flatter Kvco is in the loop.
+
+**The fast loop bench waited for a slot.** signoff starts the benches at each corner in the order of
+the rows, one slot each, so with eight slots the blocks and model benches took six and the fast loop
+bench started only when the first model bench ended, 17 minutes in. That bench then set the end of
+the rows (74 minutes on 8361255). `make test` now gives signoff nine slots, so all three loop corners
+start at once. The loop, model and blocks benches run two to five ngspice processes each, so the
+load is about the machine's eight cores either way. The rows then took 58 minutes in the clean-clone
+run on 35f4919, and the whole run 71.5.
+
+**The start bench stepped at 0.5 ns.** Its 1.5 us deck took about 9.4 s a sample, and the 90 samples
+a corner cost 14 minutes of one core against the plan's 5. With a 2 ns largest step, 30 samples at
+fast and 1.14 V moved Icp R1 by at most 2 uV and ok_fraction by at most 0.0003 (`signoff sim` of the
+bench at both steps on 8361255), for a third of the CPU.
+
 ## Controller
 
 **Synthesis found no controller.** `read_slang` elaborates every module that nothing instantiates
