@@ -736,7 +736,11 @@ by side), the whole-IP band search (five or six 6 ns runs of about 85 s each), t
 devices of its deck). A 100 ns piece of the settling deck at tt took 105 s, 97 s with abstol 1e-9 and
 vntol 1e-5, and 85 s without the controller's two clock stages on the receiver, so neither is worth
 its cost in fidelity. The phase-step run (850 to 950 s) and the ten-cycle run (960 to 1,010 s) run
-beside the settling run.
+beside the settling run. A later split of the deck's cost, on a 40 ns piece of the tt settling deck
+from the clean-clone run on 35f4919 (49 s of CPU, 4,155 time points), gave 38 s without the
+monitor, 45 s without the two clock stages and 44 s with the bandgap and bias left out, so the
+detector, pump and receiver carry about 60% of each time point and no block can leave the deck to
+bring the bench within its budget. These runs were diagnostics only and are not part of any bench.
 
 **The first `make step-check` run stopped on a shared folder.** Its settling runs at 10 and 5 ps each
 solved the settling deck's operating point under one run name, so the second found the first's
