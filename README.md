@@ -100,7 +100,8 @@ to about 190 MHz/V) while the model replays it on the straight local line. The j
 built and the logic flow is not run.
 
 The clean-clone run on 35f4919 took 71.5 minutes on 8 cores (58 for the rows and 13 for the
-faults) and 491 minutes of CPU, against the 50 that the plan's budgets give and the 30 it aims at.
+faults, with about two minutes of unrelated ngspice runs on the host near its start) and 491 minutes
+of CPU, against the 50 that the plan's budgets give and the 30 it aims at.
 The run on 9a13445 had taken 94, with its fast loop bench stopping early. Two changes gave most of
 the difference. signoff now runs with nine slots, so that the three loop corners start at once
 (with eight, the fast loop bench waited 17 minutes for one), and the start bench's deck steps at
@@ -160,7 +161,8 @@ analog phase path and the controller's RTL in Icarus through d_cosim) is describ
 The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
 main varactor, a track varactor on followers, a unit-element bank, a 1:4.75 tail mirror) was built on
 an integration branch that did not land, and main keeps only an older state of it (commit c353857)
-and its notes in `doc/failures.md`. Until the rework is in the loop, vtrack runs to the top level but
+and its notes in `doc/failures.md`, with the figures of a later port onto the present benches that is
+not on main either. Until the rework is in the loop, vtrack runs to the top level but
 drives no varactor, the model's fit refuses a stand-in track gain, and the tracking rows stand in the
 pending list.
 

@@ -227,6 +227,26 @@ transient operating point, which the bench refuses. Holding vtrack at 0.6 V with
 nodeset on vtrack, did not help, and the same deck with main's first-cut line converges, so the
 cause lies in the reworked cells' DC problem at -40 C. Not found yet, so the rework stays off main.
 
+**Port onto main's present benches (not on main).** The c353857 cells were carried onto the
+benches and references of 35f4919, with 68/0.13 um pairs, a 1:5 tail mirror for the PTAT tail DAC, a
+2.1 um bank unit, the main varactor's second piece 0.30 V below the line on its 65 kohm ladder, the
+track varactor 1.22 times larger on followers of vtrack, and the line re-solved at 5.08 mm. c353857
+had neither the replay trim nor the bank chains, so both were rebuilt from the notes above. In single
+runs of the blocks bench every oscillator row was met at tt and slow, the slow trim landed at code 25
+(tt 12), and gm/Id at slow read 12.02. The model bench at tt gave 2.65 MHz, 56.4 deg and a lock at
+11.60 us. What still misses:
+- Kvco 107.2 MHz/V at 0.5 V at tt and 107.7 at 0.7 V at slow, against 108. The flat part of the
+  curve sits about 0.1 V lower at slow, because the pieces' steps follow VDD less Vth.
+- The track varactor's span, +0.73/-1.44% at tt and +1.06/-1.28% at slow. The followers' floor taps
+  put the second piece's step above 0.6 V, so only one piece moves the line below mid.
+- tracking_back in the model at tt. The real varactor adds about 2 pF to vtrack (12.22 pF), so the
+  integrator slews 0.34 mV/us, which moves the line 0.10 MHz/us against the drift's 0.16.
+- The solve lands about 1% long (band 16 at 7.918 GHz at 0.6 V at tt), so the controller picks band
+  13 at tt and 7 at slow.
+The blocks bench took 4,891 and 5,319 s of one core at tt and slow and the model bench 1,903 s at tt.
+Fast, the loop bench and the other benches were not run on it, so the whole-IP operating point at
+fast is untried. The port's code is not on main.
+
 ## Tap buffer
 
 **Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
