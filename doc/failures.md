@@ -244,8 +244,13 @@ runs of the blocks bench every oscillator row was met at tt and slow, the slow t
 - The solve lands about 1% long (band 16 at 7.918 GHz at 0.6 V at tt), so the controller picks band
   13 at tt and 7 at slow.
 The blocks bench took 4,891 and 5,319 s of one core at tt and slow and the model bench 1,903 s at tt.
-Fast, the loop bench and the other benches were not run on it, so the whole-IP operating point at
-fast is untried. The port's code is not on main.
+At fast the blocks bench trimmed to code 5 (401 mV, peak device voltage 1.486 V against 1.5) and
+stopped in its bank chains, because at band 27 and 0.9 V the line had not settled 27.5 ns in (365.9
+then 372.9 mV, 7.77217 then 7.77429 GHz), so its rows have no figures there. Its band-search trials
+put the tuning at about 88 and 106 MHz/V between 0.4, 0.5 and 0.6 V in band 13 at fast, so the low
+end of the window stays short there. The whole IP's operating point at fast, which failed on the
+integration branch, converged at tail codes 3, 4, 5 and 8 on the port. The loop bench and the other
+benches were not run on it. The port's code is not on main.
 
 ## Tap buffer
 
