@@ -316,7 +316,8 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
        keeps its ratio to iref over process and rises with the line's resistance.
      - trimmed code printed by ``blocks``; full-scale current printed by ``refs``
        (``tail_full_ua``); the headroom row comes with the reworked line
-     - partly (slow trims to code 30 of 31 in single runs, not yet 27)
+     - partly (main's first-cut line trims to code 30 of 31 at slow; the rework on branch
+       ``rework-loop`` trimmed to 25 before its track varactor grew and to 28 after, against 27)
    * - C7
      - CI took 73 to 113 minutes on 8 cores, and the reworked line would push it past two hours.
      - serious
@@ -330,7 +331,8 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - serious
      - The rework lands in main's tree with its line solve.
      - bench ``blocks`` on main
-     - not yet
+     - not yet (on branch ``rework-loop``, whose clean-clone CI run took longer than a landing
+       allows; its figures are in the README)
    * - C9
      - In 30 mismatch samples at fast and 1.14 V, Icp R1 ran 0.368 to 0.403 V, 16 samples above the
        row's 0.385 V.
@@ -346,13 +348,16 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - moderate
      - Pull-ups that settle in about 2 ns; one bias output a segment.
      - blocks CPU and the tuning bench's settled-point check
-     - not yet (resonator rework)
+     - not yet (a timed pull-up settled in 1 ns but made the line deck 42% slower, so it was not
+       taken; the chains switch bits on only; on branch ``rework-loop`` the two outputs of a segment
+       meet at a 0 V source instead of 1 ohm)
    * - C11
      - Wire loads still model the first-cut line.
      - moderate
      - Wire loads from the reworked floorplan.
      - every row on the next clean-clone run
-     - not yet (resonator rework)
+     - not yet on main (on branch ``rework-loop``: bias runs of 0.91 and 0.30 mm to the segments and
+       tap buffers, a 4.55 mm vctrl wire with C2's plate grown to keep 1.6 pF, for the 4.85 mm line)
    * - C12
      - The pump's dummy node carries 31 pF and the pump draws 1.63 mA.
      - minor

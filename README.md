@@ -158,13 +158,46 @@ model is `model/loop.py`, and the behavioural loop (a Verilog-A oscillator compi
 analog phase path and the controller's RTL in Icarus through d_cosim) is described in
 `model/README.md`.
 
-The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
-main varactor, a track varactor on followers, a unit-element bank, a 1:4.75 tail mirror) was built on
-an integration branch that did not land, and main keeps only an older state of it (commit c353857)
-and its notes in `doc/failures.md`, with the figures of a later port onto the present benches that is
-not on main either. Until the rework is in the loop, vtrack runs to the top level but
-drives no varactor, the model's fit refuses a stand-in track gain, and the tracking rows stand in the
-pending list.
+The loop still runs the first-cut line. The resonator rework (68/0.13 um pairs in four gain
+segments, tuning slices, a split main varactor, a track varactor on followers, a unit-element bank,
+a 1:5 tail mirror) is on branch `rework-loop` of this repository, with its track varactor and
+integrator resized, its line re-solved at 4.85 mm, its wire loads taken from that floorplan and its
+benches mended (see `doc/failures.md`). A clean-clone run of `.ci/run` on that branch (commit 1c25835,
+HOME empty) took 120 minutes on 8 cores (88.5 for the rows, 31 for the faults, about 770 minutes of CPU, with
+a blocks bench of the branch beside it for the last 36), the whole of what a landing allows, so the rework is not on
+main. Until it is, vtrack runs to the top level but drives no varactor, the model's fit refuses a
+stand-in track gain, and the tracking rows stand in the pending list. Figures of that run on
+schematics, with the blocks bench at tt from a single `signoff sim` run of the branch's later commit
+f8e5f2f (two ngspice runs at a time, beside the clean-clone run's last 36 minutes), because every
+bank chain at tt stopped in its first steps in the clean-clone run and now runs again with a finer
+first step:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| lowest and highest frequency, GHz | at most 7.85, at least 8.15 | 7.647 and 8.437 | 7.426 and 8.329 | 7.736 and 8.412 |
+| least band overlap, % | at least 20 | 53.8 | 44.9 | 60.2 |
+| middle-tap amplitude after trim, mV | at least 300 | 378 | 361 | 392 |
+| trimmed tail code | at most 27 at slow (own row) | 14 | 28 (not met) | 6 |
+| start gain, gm/Id of a pair device | at least 1, at least 11.7 at slow (own row) | 1.383, 15.7 | 1.159, 11.75 | 1.526, 20.2 |
+| peak device voltage over the trim, V | at most 1.5 | 1.388 | 1.315 | 1.455 |
+| band chosen by the controller's search | | 16 | 10 | 18 |
+| Kvco at vctrl 0.5, 0.6 and 0.7 V, MHz/V | 108 to 132 (own rows) | 102.1, 124.1, 119.6 | not printed (the bench stopped) | 78.5, 115.5, 122.6 |
+| smaller move from vtrack 0.6 V to 0.2 and 1.0 V, % | at least 1.5 (own row) | 1.71 | not printed | 1.497 (not met) |
+| loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 2.76 | not printed | 2.39 (not met) |
+| phase margin, worse end, deg | at least 55 | 56.9 | not printed | 54.2 (not met) |
+| cold start to lock, us | at most 15 | 11.81 | not printed | 10.83 |
+| tracking: phase change ps, slips, lock held, left the window, back | 1, 0, 1, 1, 1 | 0.42, 0, 1, 0, 0 (not met) | not printed | 0.39, 0, 1, 1, 1 |
+| lock phase error, ps | at most 10 | 2.87 | 4.18 | 1.10 |
+| correction ratio after the phase step | 0.5 to 1.5 | 1.200 | 1.177 | 1.150 |
+| transistors' correction over the model's | 0.8 to 1.25 (own row) | 0.616 (not met) | 0.640 (not met) | 0.758 (not met) |
+| model's step response against the transistors', % of the step | at most 20 | 10.3 | 11.9 | 8.6 |
+| cycles per reference cycle, and the worst fb count | 32 | 32, 32 | 32, 32 | 32, 32 |
+| tap skew, ps, and IP power, mW | at most 2, at most 35 | 0.025, 24.9 | 0.051, 24.1 | 0.016, 28.0 |
+| CPU of the blocks, model and loop benches, s | 1,800, 900, 2,700 | 3,611, 2,567, 6,209 | 3,579, 2,307, 6,578 | 3,383, 2,363, 5,960 |
+
+The model bench stopped at slow on its own lead-in point (mended on the branch since), the tracking
+run's fixed drift no longer pushes vctrl out of the window at tt with the larger track gain, and the
+ten-cycle run's correction is about two thirds of the model's at every corner (not explained yet).
 
 ## Benches
 

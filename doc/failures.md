@@ -252,6 +252,110 @@ end of the window stays short there. The whole IP's operating point at fast, whi
 integration branch, converged at tail codes 3, 4, 5 and 8 on the port. The loop bench and the other
 benches were not run on it. The port's code is not on main.
 
+## The reworked line in the loop, on branch rework-loop (not on main)
+
+The port above was carried on as branch `rework-loop` of this repository: the track varactor and
+integrator resized, the line re-solved, the bank chains and the model bench's Kvco reading mended,
+and the wire loads taken from the new floorplan. A clean-clone run of `.ci/run` on it (commit
+1c25835, HOME empty) took 120 minutes on 8 cores (88.5 for the rows and 31 for the faults, with a blocks bench of
+the branch running beside it for its last 36 minutes) and about 770 minutes of CPU, the whole of what
+a landing allows, so the branch is not on main. That run ended SIGNOFF FAIL, since its new misses
+were not on its pending list. Its figures below come from that run, on
+schematics, unless a note names another run.
+
+**The branch costs more CPU than a landing allows.** In that run the blocks bench took 3,579 and 3,383 s of one core at slow
+and fast, the model bench 2,567, 2,307 and 2,363 s at tt, slow and fast (and each again under the
+sink-diode fault), and the loop bench 6,209, 6,578 and 5,960 s, against 1,800, 900 and 2,700 s in
+the plan. The line deck costs about 12 s
+of CPU a simulated nanosecond at a 2 ps step. Every bench that trims runs nine to seventeen
+trials of 2 to 4 ns of line (at slow the codes up to 18 die away), the blocks bench reads 64 settled points in 202.5
+ns of chains, and the model bench walks the five search bands to 0.3 and 0.9 V for its bank table
+(70 ns). With nine signoff slots the host ran at a load of 15 to 21 for the first hour, so every
+ngspice run took about twice its CPU time in wall time and the loop bench's serial path (trim, band
+search, pair and preset runs, then the ten-cycle run) stretched from 57 to 87 to 89 minutes.
+
+**The loop bench's preset paid for a third whole run.** The first loop bench on the reworked line
+(tt, on the cells of the port) found 8 GHz in band 12 at vctrl 0.553 V and met every loop row (lock
+2.66 ps, correction 1.208, model error 8.04% of the step, transistors over model 0.904, skew
+0.025 ps, 24.4 mW), but its preset took three 24 ns whole-IP runs. The pair runs (8 ns) put 8 GHz
+at 0.5379 V, and the whole run there read 7.99815 GHz, because a whole run reads the line about
+1.9 MHz lower than a short one at the same vctrl. The secant then took its slope from that whole run
+and a short run (239 MHz/V instead of about 121), stepped only half way, and needed a third run. Fix
+(on the branch): a lone whole run steps on the slope of the short runs, and two whole runs on their
+own. That run took 6,160 s of CPU and 57.5 minutes of wall time.
+
+**The model bench's Kvco was read on starts.** With the settled walk's 1 ns windows the model bench
+still gave 96.8 and 131.5 MHz/V at 0.5 and 0.7 V at tt, where the blocks bench's walk gave 107.2 and
+115.9. Each curve run began at 0.45 or 0.75 V, and a start still creeps down by about 1 MHz after
+5 ns, so the first point of each run read high and the two slopes came out 10% low and 13% high.
+Fix (on the branch): each curve run leads in at 0.4 or 0.8 V, and the track span takes its 0.6 V
+point from a track start of the same length as the other two. In the clean-clone run the lead-in
+was still checked for settling with the fine tolerance, and at slow it moved 0.35 MHz between its
+windows at 5 ns (against 0.3), so the slow model bench stopped; the lead-in is now neither read nor
+checked.
+
+**The line solve's correction needs the solve's own prediction.** The solve takes its cells at one
+amplitude and its loads small-signal, and the port's 5.08 mm line read band 16 at 7.918 GHz. The new
+track varactor moved the solve's own prediction for that length to 7.876 GHz, against 7.782 GHz on
+the bench, so `model/line.py --measured F` now solves for 8 GHz times the ratio of the two (8.097
+GHz). The line is 4.85 mm, and band 16 reads 7.9982 GHz at vctrl 0.6 V at tt (tail code 13, single
+start). The controller's search then picks band 16 at tt, 10 at slow and 18 at fast.
+
+**The track varactor covers its range but costs the slow trim a code.** Pieces of 16.5, 8.5, 5, 8.75
+and 12 um (about 1.9 times the area) on floor taps at 0.48 to 0.8 VDD, with 110 kohm gate resistors
+and 0.22 pF on each channel node, move the line by 1.71% (smaller side) at tt and 1.497% at fast in
+the model bench, against 1.5. An inverted piece has a Q of about 10 at 8 GHz in the kit's model, so
+the loss grows with the move: the slow trim now lands at code 28 (code 27 read +1.6 mV at the
+comparator with amp_ok low), one over the own row's 27. A 15 um piece 0 also missed code 27 in
+single trials and gave 1.46% at fast. The track integrator now gives 5.6 nA into 7.5 pF plus the
+varactor's 4 pF (0.475, 0.390 and 0.603 mV/us at tt, slow and fast in the tracking bench). Its
+current follows the rppd sheet and its capacitor is MIM, so the slew spreads 1.55 times over the
+corners.
+
+**The ten-cycle run corrects about two thirds of what the model does (open).** After the 60 ps
+step the transistors' correction over the ten cycles was 0.616, 0.640 and 0.758 of the model's at
+tt, slow and fast (own row 0.8 to 1.25), while the correction ratio (1.20, 1.18 and 1.15) and the
+settling-run comparison (10.3, 11.9 and 8.6% of the step) were met. The first run at tt, in band 12
+at 0.553 V, had read 0.904. The cause was not looked for.
+
+**The tracking run's drift no longer leaves the window at tt.** The model's tracking run drifts the
+line by a fixed -0.30% over 150 us. With the larger track gain at tt, vctrl went from 0.597 to only
+0.697 V, so it never left the window and the rows tracking_window and tracking_back read 0, while at
+fast it left and came back. The drift needs to be sized from the measured gains so that vctrl
+crosses the window's edge at every corner.
+
+**Bank pull-ups that settle in 1 ns cost 42% of the line deck's time (not taken).** A timed strong
+pull-up for every bit (two 0.3/0.13 um PMOS in series from VDD, the lower gated by the bit through a
+0.15/12 um inverter, so it conducts for about 3 ns after the bit turns off) returned an off switch's
+node within 1.0, 1.38 and 0.63 ns at tt, slow and fast with the off-state loss unchanged (127 against
+128 uS a segment). Plain pull-ups could not: 0.15/1 um settled in 3.75 ns with 113 uS more loss a
+side, 0.15/0.3 um in 1.1 ns with 467 uS. But the timed pull-ups add about 240 instances to the line,
+and a 2 ns line deck at tt took 48.7 s of CPU against 34.3 s. The benches switch bits on only (the
+chains) or start fresh (band trials), so they never wait for an off node.
+
+**A wider Kvco stagger met tt and slow and stopped the slow bank chains (second Kvco attempt, not
+taken).** Moving width from the middle pieces to the ends (0.33, 0.18, 0.45, 0.74 and 1.66 um for
+the piece on the line, the pieces 0.2, 0.3 and 0.5 V below it, and the one on the follower) gave
+111.3, 116.4 and 114.5 MHz/V at 0.5, 0.6 and 0.7 V at tt (band 13), 128.3, 120.9 and 111.7 at slow
+(band 7), and 103.0, 106.5 and 114.2 at fast (band 13), so fast still missed at 0.5 and 0.6 V. With
+those widths the bank chain deck at slow stopped 20 fs in ("timestep too small" on the bandgap's okb
+node), and the larger MIMs of the last two pieces stretched their gate bias's settling after a vctrl
+step from about 2 to 4 ns, longer than the chains' 2.5 ns vctrl dwell. The port's widths stayed.
+
+**Every bank chain at tt stopped 25 fs in.** In the clean-clone run every chain deck at tt stopped
+at its first steps on the bandgap's okb node ("timestep too small"), while slow and fast ran. The
+same deck runs when the output step, which sets only ngspice's first step, is a tenth of the 2.5 ps
+largest step. Fix (on the branch): a walk that ngspice gives up on within its first picosecond runs
+again with that first step. In a single blocks bench at tt on f8e5f2f every chain needed it, and
+every blocks row was met (7.647 to 8.437 GHz, least overlap 53.8%, 378 mV, start gain 1.383, peak
+1.388 V, mode 2 at 832, spur -100.5 dBc, tail code 14) in 3,611 s of CPU.
+
+**Line-only decks stepped at 2 ps while the whole-IP runs stepped at 2.5 ps.** Both now step at
+2.5 ps on the branch, 50 steps a cycle at 8 GHz, which reads the line 0.13% low instead of 0.08%
+(3.8 MHz at 8 GHz) and cuts every line run by about a fifth. `make blocks-settling` compares two
+blocks runs row by row against a tenth of each margin; no 2 ps run of the same cells was made, so
+that comparison is still open.
+
 ## Tap buffer
 
 **Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
