@@ -317,12 +317,11 @@ step the transistors' correction over the ten cycles was 0.616, 0.640 and 0.758 
 tt, slow and fast (own row 0.8 to 1.25), while the correction ratio (1.20, 1.18 and 1.15) and the
 settling-run comparison (10.3, 11.9 and 8.6% of the step) were met. The first run at tt, in band 12
 at 0.553 V, had read 0.904. At tt the transistors' error after the tenth cycle was 50.2 ps against
-the model's 44.0, and the two agreed at the step (60.1 ps), so the pump's charge is right and the
-line answers vctrl more slowly than the static Kvco of the model. A likely cause, not yet checked by a
-run: the main varactor's AC-coupled pieces take their gate bias through 110 kohm, so a fast move of
-vctrl first drags the gates along and the full Kvco only appears after the bias settles (about 2 to
-4 ns for a step, per the cell's notes), which a small-signal run of the line's frequency against a
-vctrl sine at 10 to 100 MHz would show.
+the model's 44.0, and the two agreed at the step (60.1 ps). With the correction ratio met, the pump's
+charge is right, so over these ten cycles the line answers vctrl more weakly than the model's static
+Kvco. The cause was not found. A run of the line's frequency against a small vctrl sine at 10 to
+100 MHz would show whether the main varactor's bias network (gates biased through 110 kohm, the
+largest piece on a follower of vctrl) is the cause.
 
 **The tracking run's drift no longer leaves the window at tt.** The model's tracking run drifts the
 line by a fixed -0.30% over 150 us. With the larger track gain at tt, vctrl went from 0.597 to only
