@@ -181,22 +181,23 @@ first step:
 | start gain, gm/Id of a pair device | at least 1, at least 11.7 at slow (own row) | 1.383, 15.7 | 1.159, 11.75 | 1.526, 20.2 |
 | peak device voltage over the trim, V | at most 1.5 | 1.388 | 1.315 | 1.455 |
 | band chosen by the controller's search | | 16 | 10 | 18 |
-| Kvco at vctrl 0.5, 0.6 and 0.7 V, MHz/V | 108 to 132 (own rows) | 102.1, 124.1, 119.6 | not printed (the bench stopped) | 78.5, 115.5, 122.6 |
-| smaller move from vtrack 0.6 V to 0.2 and 1.0 V, % | at least 1.5 (own row) | 1.71 | not printed | 1.497 (not met) |
-| loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 2.76 | not printed | 2.39 (not met) |
-| phase margin, worse end, deg | at least 55 | 56.9 | not printed | 54.2 (not met) |
-| cold start to lock, us | at most 15 | 11.81 | not printed | 10.83 |
-| tracking: phase change ps, slips, lock held, left the window, back | 1, 0, 1, 1, 1 | 0.42, 0, 1, 0, 0 (not met) | not printed | 0.39, 0, 1, 1, 1 |
+| Kvco at vctrl 0.5, 0.6 and 0.7 V, MHz/V | 108 to 132 (own rows) | 102.1 (not met), 124.1, 119.6 | 119.8, 126.6, 111.0 | 78.5 (not met), 115.5, 122.6 |
+| smaller move from vtrack 0.6 V to 0.2 and 1.0 V, % | at least 1.5 (own row) | 1.71 | 1.70 | 1.497 (not met) |
+| loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 2.76 | 2.84 | 2.39 (not met) |
+| phase margin, worse end, deg | at least 55 | 56.9 | 57.0 | 54.2 (not met) |
+| cold start to lock, us | at most 15 | 11.81 | 13.43 | 10.83 |
+| tracking: phase change ps, slips, lock held, left the window, back | 1, 0, 1, 1, 1 | 0.42, 0, 1, 0, 0 (not met) | 0.47, 0, 1, 0, 0 (not met) | 0.39, 0, 1, 1, 1 |
 | lock phase error, ps | at most 10 | 2.87 | 4.18 | 1.10 |
 | correction ratio after the phase step | 0.5 to 1.5 | 1.200 | 1.177 | 1.150 |
 | transistors' correction over the model's | 0.8 to 1.25 (own row) | 0.616 (not met) | 0.640 (not met) | 0.758 (not met) |
 | model's step response against the transistors', % of the step | at most 20 | 10.3 | 11.9 | 8.6 |
 | cycles per reference cycle, and the worst fb count | 32 | 32, 32 | 32, 32 | 32, 32 |
 | tap skew, ps, and IP power, mW | at most 2, at most 35 | 0.025, 24.9 | 0.051, 24.1 | 0.016, 28.0 |
-| CPU of the blocks, model and loop benches, s | 1,800, 900, 2,700 | 3,611, 2,567, 6,209 | 3,579, 2,307, 6,578 | 3,383, 2,363, 5,960 |
+| CPU of the blocks, model and loop benches, s | 1,800, 900, 2,700 | 3,611, 2,567, 6,209 | 3,579, 3,024, 6,578 | 3,383, 2,363, 5,960 |
 
-The model bench stopped at slow on its own lead-in point (mended on the branch since), the tracking
-run's fixed drift no longer pushes vctrl out of the window at tt with the larger track gain, and the
+The model bench stopped at slow on its own lead-in point in that run, so its slow column comes from a
+single `signoff sim` run of the branch's HEAD 42c5f1e (CPU 3,024 s) after the mend. The tracking
+run's fixed drift no longer pushes vctrl out of the window at tt and slow with the larger track gain, and the
 ten-cycle run's correction is about two thirds of the model's at every corner (not explained yet).
 
 ## Benches

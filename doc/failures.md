@@ -292,7 +292,9 @@ Fix (on the branch): each curve run leads in at 0.4 or 0.8 V, and the track span
 point from a track start of the same length as the other two. In the clean-clone run the lead-in
 was still checked for settling with the fine tolerance, and at slow it moved 0.35 MHz between its
 windows at 5 ns (against 0.3), so the slow model bench stopped; the lead-in is now neither read nor
-checked.
+checked. A single model bench at slow on the mended branch (42c5f1e) then read Kvco 119.8, 126.6 and
+111.0 MHz/V at 0.5, 0.6 and 0.7 V in band 10, a track span of 1.70%, 2.84 MHz and 57.0 deg at the
+worse end and a lock at 13.43 us, with 3,024 s of CPU.
 
 **The line solve's correction needs the solve's own prediction.** The solve takes its cells at one
 amplitude and its loads small-signal, and the port's 5.08 mm line read band 16 at 7.918 GHz. The new
@@ -325,8 +327,8 @@ largest piece on a follower of vctrl) is the cause.
 
 **The tracking run's drift no longer leaves the window at tt.** The model's tracking run drifts the
 line by a fixed -0.30% over 150 us. With the larger track gain at tt, vctrl went from 0.597 to only
-0.697 V, so it never left the window and the rows tracking_window and tracking_back read 0, while at
-fast it left and came back. The drift needs to be sized from the measured gains so that vctrl
+0.697 V (0.584 to 0.683 V at slow), so it never left the window and the rows tracking_window and
+tracking_back read 0, while at fast it left and came back. The drift needs to be sized from the measured gains so that vctrl
 crosses the window's edge at every corner.
 
 **Bank pull-ups that settle in 1 ns cost 42% of the line deck's time (not taken).** A timed strong
