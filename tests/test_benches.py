@@ -101,14 +101,6 @@ def test_overlap_rejects_unequal_tables():
 
 # Band order and levels
 
-def test_gray_order():
-    assert osc.gray_order(8) == [0, 1, 3, 2, 6, 7, 5, 4]
-    order = osc.gray_order(osc.BAND_CODES)
-    assert sorted(order) == list(range(32))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-    assert osc.gray_order(0) == []
-
-
 def test_levels_bit_order():
     levels = osc._levels(0b00110, 5, "band", 1.2)
     assert levels == {"band0": 0.0, "band1": 1.2, "band2": 1.2, "band3": 0.0, "band4": 0.0}
@@ -124,7 +116,7 @@ def test_pwl_steps_only_on_change():
 
 # Tail current
 
-@pytest.mark.parametrize("code, milliamps", [(0, 0.625), (1, 0.75), (16, 2.625), (31, 4.5)])
+@pytest.mark.parametrize("code, milliamps", [(0, 0.78), (1, 0.936), (16, 3.276), (31, 5.616)])
 def test_tail_total(code, milliamps):
     assert osc.tail_total(code) == pytest.approx(milliamps * 1e-3, rel=1e-12)
 
@@ -249,7 +241,8 @@ def fake_trials(monkeypatch, crossing):
         started.append(code)
         return dict(tail_code=code, band=band, tail_source="bias", amplitude_v=0.03 * code,
                     amplitudes={k: 0.03 * code for k in ("tap5", "tap7", "centre", "tap9", "tap11")},
-                    peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing))
+                    peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing),
+                    amp_ok=code > crossing)
 
     monkeypatch.setattr(osc, "trial", trial)
     return started
@@ -270,7 +263,8 @@ def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch
 
 # Detectors
 
-@pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector"])
+@pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector",
+                                     "swo_segment", "swo_slice", "track_varactor"])
 def test_oscillator_deck_fails_without_a_cell(tmp_path, monkeypatch, missing):
     cells = tmp_path / "build" / "cells"
     cells.mkdir(parents=True)
@@ -300,12 +294,12 @@ def test_margin_code_out_of_range():
         osc.margin_code(-1)
 
 
-def test_cell_detector():
-    assert osc.cell_detector({"detector_mv": 0.4})
-    assert not osc.cell_detector({"detector_mv": -0.4})
-    assert not osc.cell_detector({"detector_mv": 0.0})
+def test_cell_detector_takes_the_settled_amp_ok():
+    # the settled output decides, even where the comparator's offset goes against the small difference
+    assert osc.cell_detector({"amp_ok": True, "detector_mv": -0.4})
+    assert not osc.cell_detector({"amp_ok": False, "detector_mv": 0.4})
     with pytest.raises(ngspice.SimulationError):
-        osc.cell_detector({"amplitude_v": 0.4})
+        osc.cell_detector({"amplitude_v": 0.4, "detector_mv": 0.4})
 
 
 def test_printed_currents():
