@@ -154,36 +154,36 @@ C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=RG4n w=0.5u l=80u model=rhigh body=VSS
 C {lab_pin.sym} 800 370 0 0 {name=l79 lab=vtrack}
 C {lab_pin.sym} 800 430 0 0 {name=l80 lab=gate4n}
 T {gate bias} 750 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MF0 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MF0 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 980 370 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 980 430 0 0 {name=l82 lab=chan0}
 C {lab_pin.sym} 940 400 0 0 {name=l83 lab=vtrack}
 C {lab_pin.sym} 980 400 0 0 {name=l84 lab=VSS}
-T {0.5/4u follower of vtrack near 1 uA: about 0.15 V of overdrive, so a piece it holds stays well inverted} 910 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1120 400 0 0 {name=RS0 w=0.5u l=146u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5/8u follower of vtrack near 1 uA: about 0.25 V of overdrive, so a piece it holds keeps most of its inversion capacitance with about 0.7 V across its oxide} 910 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1120 400 0 0 {name=RS0 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 370 0 0 {name=l85 lab=chan0}
 C {lab_pin.sym} 1120 430 0 0 {name=l86 lab=VSS}
-T {400 kohm load, 0.5 to 1.5 uA over the range of the channel} 1070 450 0 0 0.15 0.15 {}
+T {200 kohm load, 0.5 to 3 uA over the range of the channel} 1070 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 400 0 0 {name=CS0 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 0 {name=l87 lab=chan0}
 C {lab_pin.sym} 1280 430 0 0 {name=l88 lab=VSS}
 T {24 fF: holds the channel against the 16 GHz common mode} 1230 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=MF1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 400 0 0 {name=MF1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 1460 370 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1460 430 0 0 {name=l90 lab=chan1}
 C {lab_pin.sym} 1420 400 0 0 {name=l91 lab=vtrack}
 C {lab_pin.sym} 1460 400 0 0 {name=l92 lab=VSS}
 T {follower of vtrack} 1390 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MT1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MT1 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 1620 370 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1620 430 0 0 {name=l94 lab=chan1}
 C {lab_pin.sym} 1580 400 0 0 {name=l95 lab=tap1}
 C {lab_pin.sym} 1620 400 0 0 {name=l96 lab=VSS}
-T {0.5/4u, matches MF1: holds the channel a Vgs below tap1 while vtrack is lower} 1550 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1760 400 0 0 {name=RS1 w=0.5u l=146u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5/8u, matches MF1: holds the channel a Vgs below tap1 while vtrack is lower} 1550 450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1760 400 0 0 {name=RS1 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 370 0 0 {name=l97 lab=chan1}
 C {lab_pin.sym} 1760 430 0 0 {name=l98 lab=VSS}
 T {follower load} 1710 450 0 0 0.15 0.15 {}
@@ -191,21 +191,21 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CS1 model=cap_cmim w=4u l=4u m=1 spic
 C {lab_pin.sym} 0 570 0 0 {name=l99 lab=chan1}
 C {lab_pin.sym} 0 630 0 0 {name=l100 lab=VSS}
 T {channel decoupling} -50 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 600 0 0 {name=MF2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 600 0 0 {name=MF2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 180 570 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 180 630 0 0 {name=l102 lab=chan2}
 C {lab_pin.sym} 140 600 0 0 {name=l103 lab=vtrack}
 C {lab_pin.sym} 180 600 0 0 {name=l104 lab=VSS}
 T {follower of vtrack} 110 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MT2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MT2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 340 570 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 340 630 0 0 {name=l106 lab=chan2}
 C {lab_pin.sym} 300 600 0 0 {name=l107 lab=tap2}
 C {lab_pin.sym} 340 600 0 0 {name=l108 lab=VSS}
 T {floor follower} 270 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 480 600 0 0 {name=RS2 w=0.5u l=146u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 480 600 0 0 {name=RS2 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 570 0 0 {name=l109 lab=chan2}
 C {lab_pin.sym} 480 630 0 0 {name=l110 lab=VSS}
 T {follower load} 430 650 0 0 0.15 0.15 {}
@@ -213,21 +213,21 @@ C {sg13g2_pr/cap_cmim.sym} 640 600 0 0 {name=CS2 model=cap_cmim w=4u l=4u m=1 sp
 C {lab_pin.sym} 640 570 0 0 {name=l111 lab=chan2}
 C {lab_pin.sym} 640 630 0 0 {name=l112 lab=VSS}
 T {channel decoupling} 590 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MF3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MF3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 820 570 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 820 630 0 0 {name=l114 lab=chan3}
 C {lab_pin.sym} 780 600 0 0 {name=l115 lab=vtrack}
 C {lab_pin.sym} 820 600 0 0 {name=l116 lab=VSS}
 T {follower of vtrack} 750 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MT3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MT3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 980 570 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 980 630 0 0 {name=l118 lab=chan3}
 C {lab_pin.sym} 940 600 0 0 {name=l119 lab=tap3}
 C {lab_pin.sym} 980 600 0 0 {name=l120 lab=VSS}
 T {floor follower} 910 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1120 600 0 0 {name=RS3 w=0.5u l=146u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1120 600 0 0 {name=RS3 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 570 0 0 {name=l121 lab=chan3}
 C {lab_pin.sym} 1120 630 0 0 {name=l122 lab=VSS}
 T {follower load} 1070 650 0 0 0.15 0.15 {}
@@ -235,21 +235,21 @@ C {sg13g2_pr/cap_cmim.sym} 1280 600 0 0 {name=CS3 model=cap_cmim w=4u l=4u m=1 s
 C {lab_pin.sym} 1280 570 0 0 {name=l123 lab=chan3}
 C {lab_pin.sym} 1280 630 0 0 {name=l124 lab=VSS}
 T {channel decoupling} 1230 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MF4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MF4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 1460 570 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 1460 630 0 0 {name=l126 lab=chan4}
 C {lab_pin.sym} 1420 600 0 0 {name=l127 lab=vtrack}
 C {lab_pin.sym} 1460 600 0 0 {name=l128 lab=VSS}
 T {follower of vtrack} 1390 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MT4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MT4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u rfmode=0
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps rfmode=@rfmode"}
 C {lab_pin.sym} 1620 570 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1620 630 0 0 {name=l130 lab=chan4}
 C {lab_pin.sym} 1580 600 0 0 {name=l131 lab=tap4}
 C {lab_pin.sym} 1620 600 0 0 {name=l132 lab=VSS}
 T {floor follower} 1550 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1760 600 0 0 {name=RS4 w=0.5u l=146u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1760 600 0 0 {name=RS4 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 570 0 0 {name=l133 lab=chan4}
 C {lab_pin.sym} 1760 630 0 0 {name=l134 lab=VSS}
 T {follower load} 1710 650 0 0 0.15 0.15 {}
@@ -257,26 +257,26 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CS4 model=cap_cmim w=4u l=4u m=1 spic
 C {lab_pin.sym} 0 770 0 0 {name=l135 lab=chan4}
 C {lab_pin.sym} 0 830 0 0 {name=l136 lab=VSS}
 T {channel decoupling} -50 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 160 800 0 0 {name=RL4 w=0.5u l=40u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 160 800 0 0 {name=RL4 w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 770 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 160 830 0 0 {name=l138 lab=tap4}
-T {10 of 60 units of 11 kohm: tap4 at 0.83 VDD, 1.8 uA in all} 110 850 0 0 0.15 0.15 {}
+T {5 of 60 units of 11 kohm: tap4 at 0.92 VDD, 1.8 uA in all} 110 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 320 800 0 0 {name=RL3 w=0.5u l=24u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 770 0 0 {name=l139 lab=tap4}
 C {lab_pin.sym} 320 830 0 0 {name=l140 lab=tap3}
-T {6 units, 0.12 V at 1.2 V: tap3 at 0.73 VDD} 270 850 0 0 0.15 0.15 {}
+T {6 units, 0.12 V at 1.2 V: tap3 at 0.82 VDD} 270 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 480 800 0 0 {name=RL2 w=0.5u l=24u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 770 0 0 {name=l141 lab=tap3}
 C {lab_pin.sym} 480 830 0 0 {name=l142 lab=tap2}
-T {tap2 at 0.63 VDD} 430 850 0 0 0.15 0.15 {}
+T {tap2 at 0.72 VDD} 430 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 640 800 0 0 {name=RL1 w=0.5u l=24u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 770 0 0 {name=l143 lab=tap2}
 C {lab_pin.sym} 640 830 0 0 {name=l144 lab=tap1}
-T {tap1 at 0.53 VDD, so piece 1 steps near 0.52 V as on fixed levels} 590 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=RL0 w=0.5u l=128u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {tap1 at 0.62 VDD, a follower's overdrive above piece 1's step near 0.52 V} 590 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=RL0 w=0.5u l=148u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 770 0 0 {name=l145 lab=tap1}
 C {lab_pin.sym} 800 830 0 0 {name=l146 lab=VSS}
-T {32 units to VSS} 750 850 0 0 0.15 0.15 {}
+T {37 units to VSS} 750 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=Wp model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 960 770 0 0 {name=l147 lab=line_p}
 C {lab_pin.sym} 960 830 0 0 {name=l148 lab=VSS}
