@@ -132,7 +132,9 @@ while loop_bandwidth misses without it.
 
 | Block | Kind | Source |
 |---|---|---|
-| swo_segment | xschem leaf cell: cross-coupled pair, tail mirror, varactor pair, bank slice | `cells/swo_segment.sch` |
+| swo_segment | xschem leaf cell: gain segment with a 68/0.13 um cross-coupled pair and a 1:5 tail mirror, the main varactor split into five pieces (one on the line, three with gates on a 65 kohm ladder 0.2, 0.3 and 0.5 V below it, one on a follower of vctrl) and the bank slice | `cells/swo_segment.sch` |
+| swo_slice | xschem leaf cell: tuning slice with no pair, one varactor piece on the line and the bank slice | `cells/swo_slice.sch` |
+| track_varactor | xschem leaf cell: five piece pairs on vtrack at the centre node, each channel on the higher of a follower of vtrack and a follower of its own floor tap | `cells/track_varactor.sch` |
 | tap_buffer | xschem leaf cell: CML lane buffer, 3 mA | `cells/tap_buffer.sch` |
 | cml_divider | xschem leaf cell: CML divide-by-2, AC-coupled input | `cells/cml_divider.sch` |
 | cml_to_cmos | xschem leaf cell | `cells/cml_to_cmos.sch` |
@@ -146,7 +148,7 @@ while loop_bandwidth misses without it.
 | amplitude_detector | xschem leaf cell: 350 mV threshold | `cells/amplitude_detector.sch` |
 | bandgap | xschem leaf cell: current-mode reference whose resistor is one unit of the filter's R1 | `cells/bandgap.sch` |
 | bias | xschem leaf cell: tail DAC whose unit is a PTAT current over rppd less a share of iref, so it follows iref over process and the line's resistance over temperature; pump, buffer, divider and track currents | `cells/bias.sch` |
-| swo | hand-written SPICE: 16-section ladder of the line, eight segments | `spice/swo.spice` |
+| swo | hand-written SPICE: 16-section ladder of the line, four gain segments at nodes 5 to 11, four tuning slices outside them, the track varactor at node 8 | `spice/swo.spice` |
 | feedback_divider | hand-written SPICE: cml /2, cml_to_cmos, four tspc /2 | `spice/feedback_divider.spice` |
 | boomspine | hand-written SPICE: the top level | `spice/boomspine.spice` |
 | controller | SystemVerilog: start-up, trim, band search, lock detection, tracking, registers (see `rtl/README.md`) | `rtl/` |
@@ -157,19 +159,17 @@ model is `model/loop.py`, and the behavioural loop (a Verilog-A oscillator compi
 analog phase path and the controller's RTL in Icarus through d_cosim) is described in
 `model/README.md`.
 
-The loop still runs the first-cut line. A rework of the resonator (wider pairs, tuning slices, a split
-main varactor, a track varactor on followers, a unit-element bank, a 1:4.75 tail mirror) was built on
-an integration branch that did not land, and main keeps only an older state of it (commit c353857)
-and its notes in `doc/failures.md`. Until the rework is in the loop, vtrack runs to the top level but
-drives no varactor, the model's fit refuses a stand-in track gain, and the tracking rows stand in the
-pending list.
+The line is the resonator rework (commit c353857 and the notes of the integration branch that
+followed it, see `doc/failures.md`), brought onto the present references: its bank is one 2.1 um MIM
+unit cell repeated 2^k times for bit k, the tail mirror is 1:5 on the PTAT tail DAC, and vtrack
+drives the track varactor at node 8 from the track integrator.
 
 ## Benches
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | loop | trim, band search as the controller runs it and vctrl preset on the whole IP, then the settling run, the phase-step run and ten reference cycles of the whole IP side by side, and the model's replay of both steps | phase_error_ps, cycles_per_ref, fb_cycles, correction_ratio, correction_vs_model, skew_ps, power_mw, model_error_pct |
-| blocks | tail trim on the amplitude detector at band 16, tuning over 32 codes at vctrl 0.3 and 0.9 V, start margin through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3 | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, peak_trim_v, mode2_ratio, spur_dbc |
+| blocks | tail trim at band 16, each trial's centre waveform replayed into the amplitude detector alone, settled tuning over 32 codes at vctrl 0.3 and 0.9 V in the bank's ten symmetric chains, the controller's band search on settled starts, a settled Kvco walk and track starts at that band, start margin and gm/Id through the bias at the code below 0.8 of the trimmed current, mode-2 start, spur deck at pump code 3 | fmin_ghz, fmax_ghz, overlap_pct, amp_mid_mv, tap_ratio, start_gain, peak_trim_v, mode2_ratio, spur_dbc, tail_code, kvco_low_mhz_per_v, kvco_mhz_per_v, kvco_high_mhz_per_v, track_span_pct, gm_id |
 | model | trim, the controller's band search on the line, that band's curve and Kvco at vctrl 0.5 and 0.7 V, the pump's charge slope at the loop's vctrl, vctrl's whole capacitance, reference levels, then the model: loop bandwidth and margin at both ends of the lock window and a cold start through the controller | bw_mhz, pm_deg, lock_us, slope_late_ratio, slope_early_ratio, vctrl_extra_pf |
 | pump | detector and pump held at vctrl 0.4, 0.6 and 0.8 V, ref through the receiver and fb from the divider's own last two stages, errors of 0, +-10, +-20 and +-80 ps, and an enable step | offset_ps, dummy_mv, enable_fc, slope_late_ratio, slope_early_ratio |
 | refs | bandgap and bias over temperature, start-up | icp_r1_v, tail_line_ratio, bg_ok_margin_ns |
