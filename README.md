@@ -32,9 +32,11 @@ and the behavioural loop model are built. Three transistor benches judge the loo
 model to the line, pump and filter at the corner and gives the bandwidth, margin and lock time,
 `loop` runs the settling run, a phase-step run and ten reference cycles of the whole IP side by side,
 and `pump` holds the detector and pump, whose charge per picosecond near lock is within 5% of its DC
-current. The line itself is still the first cut, whose varactor makes Kvco triple across the lock
-window, so the loop bandwidth and margin miss their range at tt and fast. What is not met or not
-built stands in `signoff/pending`, which CI prints.
+current. The line is now the resonator rework, whose split varactor holds Kvco within 11% of
+120 MHz/V over the lock window at tt and slow, with a track varactor on vtrack at the centre. The
+loop, model and pump figures in the table below are still those of the first-cut line, and the
+reworked line's own figures follow it. What is not met or not built stands in `signoff/pending`,
+which CI prints.
 
 ## Results
 
@@ -90,6 +92,28 @@ run's ten-cycle run where it printed, and from the settling and phase-step runs 
 | tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, CI |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
+
+The reworked line (this tree) was run in the blocks bench alone at tt and slow, one `signoff sim`
+run each on schematics. Fast and every other bench are not run on it yet, so the rows above that
+come from those benches are the first-cut line's.
+
+| Figure | Limit | tt | slow |
+|---|---|---|---|
+| lowest frequency, GHz | at most 7.85 | 7.556 | 7.339 |
+| highest frequency, GHz | at least 8.15 | 8.356 | 8.256 |
+| least band overlap, % | at least 20 | 56.0 | 47.4 |
+| middle-tap amplitude after trim, mV | at least 300 | 367 | 351 |
+| trimmed tail code (tail current, mA) | at most 27 at slow (own row) | 12 (2.69) | 25 (5.38) |
+| tap ratio | at least 0.7 | 0.811 | 0.815 |
+| start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.363 | 1.172 |
+| gm/Id of a pair device at that code | at least 11.7 at slow (own row) | 16.4 | 12.0 |
+| peak device voltage over the trim, V | at most 1.5 | 1.384 | 1.319 |
+| fundamental over mode 2 after a mode-2 start | at least 10 | 835 | 481 |
+| reference spur at pump code 3, dBc | at most -42 | -100.0 | -99.3 |
+| band chosen by the controller's search | | 13 | 7 |
+| Kvco at vctrl 0.5, 0.6 and 0.7 V, MHz/V | 108 to 132 (own rows) | 107.2 (not met), 121.6, 115.9 | 124.2, 123.9, 107.7 (not met) |
+| line's move from vtrack 0.6 V to 0.2 and 1.0 V, % | at least 1.5 each way (own row) | +0.73 and -1.44 (not met) | +1.06 and -1.28 (not met) |
+| blocks bench CPU and wall time, s | | 4,891 and 2,013 | 5,319 and 2,247 |
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
 code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut

@@ -227,6 +227,45 @@ transient operating point, which the bench refuses. Holding vtrack at 0.6 V with
 nodeset on vtrack, did not help, and the same deck with main's first-cut line converges, so the
 cause lies in the reworked cells' DC problem at -40 C. Not found yet, so the rework stays off main.
 
+## Resonator rework on the present references
+
+The rework came onto main's tree from c353857 with the later changes that these notes describe, and
+with a 1:5 tail mirror for the PTAT tail DAC. The figures below are from single `signoff sim` runs of
+the blocks bench at tt and slow.
+
+**The rework's benches on main were older than its notes.** At c353857 the trim ran 15 ns trials on
+the line's own detector and the tuning walked the bank in Gray order with 3 to 5 ns dwells, while the
+notes above describe replayed trials and symmetric chains, which were on the integration branch. Fix:
+both rebuilt from the notes. Each trial runs the line 4 ns (8 ns on a second run) and replays its last
+whole periods into the detector alone for 12 ns (60 ns on a second run), and the bank is read in the
+ten symmetric chains of its five bits, with vctrl at 0.3 and 0.9 V at every code. The band for the
+Kvco walk and the track starts is now the controller's search on settled starts, not the band
+nearest mid. The bench took 4,891 s of CPU and 2,013 s of wall time at tt and 5,319 and 2,247 s at
+slow, with at most three ngspice runs at once.
+
+**The line solved 1% long.** `model/line.py` solved 5.08 mm from the reworked cells at band 16 and
+vctrl 0.6 V, but the bench's settled start read band 16 at 7.9183 GHz at 0.6 V at tt, so the
+controller's search ends at band 13 (7.9912 GHz at 0.6 V, 8.0033 GHz at 0.7 V), and at band 7 at
+slow. The range still covers the rows (7.556 to 8.356 GHz at tt, 7.339 to 8.256 GHz at slow). The
+cells and loads carry about 81% of the line's capacitance, so a line about 1.7% shorter would put band 16 on
+8 GHz at tt. Not fixed yet: the solve takes the cells at one amplitude and the loads small-signal,
+and which of them is short was not found.
+
+**Track varactor short of its range, mostly below mid (open).** With vctrl at 0.6 V the line moved
++0.73% and -1.44% from vtrack 0.6 V to 0.2 and 1.0 V at tt (band 13), and +1.06% and -1.28% at slow
+(band 7), against 1.5% each way. The floor taps put piece 1's step above 0.6 V, so below mid only
+piece 0 moves the line. The whole swing is 2.17% at tt and 2.34% at slow, so even with the taps about
+0.1 V lower the cell needs about 1.4 times its area, and its loss comes on top of a slow trim that
+now sits at code 25. The followers hold the current out of vtrack's source at 0.28 nA at tt and 0.18 nA at
+slow.
+
+**Kvco just outside 10% at the ends of the lock window (open).** The settled walk read 107.2, 121.6
+and 115.9 MHz/V at vctrl 0.5, 0.6 and 0.7 V at tt (band 13), and 124.2, 123.9 and 107.7 MHz/V at slow
+(band 7), so 0.5 V at tt and 0.7 V at slow miss 108 MHz/V by 0.8 and 0.3 MHz/V. The flat part of the
+curve sits about 0.1 V lower at slow (104.8 and 85.8 MHz/V at 0.4 and 0.8 V there, 84.0 and 99.8 at
+tt), because the pieces' steps follow VDD less Vth. Piece 2 was moved from 0.35 to 0.30 V below the
+line for the fast corner's low end, which was not run.
+
 ## Tap buffer
 
 **Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
