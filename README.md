@@ -93,9 +93,11 @@ run's ten-cycle run where it printed, and from the settling and phase-step runs 
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
 
-The reworked line (this tree) was run in the blocks bench alone at tt and slow, one `signoff sim`
-run each on schematics. Fast and every other bench are not run on it yet, so the rows above that
-come from those benches are the first-cut line's.
+The reworked line (this tree) was run in the blocks bench at tt and slow and in the model bench at
+tt, one `signoff sim` run each on schematics. Fast and the other benches are not run on it yet, so
+the rows above that come from those benches are the first-cut line's. The model bench's own curve
+gives Kvco 97.1 and 131.1 MHz/V at 0.5 and 0.7 V, where the blocks bench's walk, read in 1 ns windows
+to 0.3 MHz, gives 107.2 and 115.9.
 
 | Figure | Limit | tt | slow |
 |---|---|---|---|
@@ -113,7 +115,12 @@ come from those benches are the first-cut line's.
 | band chosen by the controller's search | | 13 | 7 |
 | Kvco at vctrl 0.5, 0.6 and 0.7 V, MHz/V | 108 to 132 (own rows) | 107.2 (not met), 121.6, 115.9 | 124.2, 123.9, 107.7 (not met) |
 | line's move from vtrack 0.6 V to 0.2 and 1.0 V, % | at least 1.5 each way (own row) | +0.73 and -1.44 (not met) | +1.06 and -1.28 (not met) |
+| loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz (model bench) | 2.5 to 4 | 2.65 | not run |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg (model bench) | at least 55 | 56.4 | not run |
+| cold start to lock, us (model bench) | at most 15 | 11.60 | not run |
+| tracking: phase change, slips, lock held, left the window, back (model bench) | 1 ps, 0, 1, 1, 1 | 0.37, 0, 1, 1, 0 (not met) | not run |
 | blocks bench CPU and wall time, s | | 4,891 and 2,013 | 5,319 and 2,247 |
+| model bench CPU and wall time, s | | 1,903 and 1,269 | not run |
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
 code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut

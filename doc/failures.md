@@ -266,6 +266,16 @@ curve sits about 0.1 V lower at slow (104.8 and 85.8 MHz/V at 0.4 and 0.8 V ther
 tt), because the pieces' steps follow VDD less Vth. Piece 2 was moved from 0.35 to 0.30 V below the
 line for the fast corner's low end, which was not run.
 
+**Track loop slower than the drift (open).** In the bench model at tt, fitted to the reworked line
+(track varactor about 290 MHz/V above mid), the drift of 0.2% in 100 us moved vctrl from 0.597 to
+0.759 V, the controller held track_dn from 0.7 V on, and vctrl was not back inside 0.5 to 0.7 V
+when the run ended (`track_back` 0, lock held, no slip, 0.37 ps of phase change). The integrator's
+4.2 nA on vtrack's 12.22 pF slews 0.34 mV/us, about 0.1 MHz/us of line, against the drift's
+0.16 MHz/us. The hold capacitance read 10.18 pF with the earlier 12 um2 stand-in on vtrack; the real
+cell adds about 2 pF because its gates reach the line through 8x coupling MIMs behind 220 kohm. Not
+fixed: the integrator needs about 0.55 mV/us on the real load, still under the 0.667 mV/us of
+`track_rate`.
+
 ## Tap buffer
 
 **Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
