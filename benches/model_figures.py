@@ -307,18 +307,21 @@ def loop_vctrl(curve, target=TARGET_HZ):
     return float(np.interp(target, freq, vctrl))
 
 
-def settled(folder, name, band, tail_code, levels):
+def settled(folder, name, band, tail_code, levels, fine=False):
     """Line frequency and amplitude in BAND at each vctrl of LEVELS, from one settled walk: {vctrl: row}.
 
     vctrl steps of 0.1 V or less are held for osc.KVCO_DWELL and larger ones for osc.DWELL_VCTRL. A
     band change upsets the bank's switch nodes for much longer, so every walk stays in one band, and
     a point whose frequency still moves by SETTLE_TOLERANCE between its last two windows fails it.
+    FINE reads each point as the Kvco walk does (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ), because a
+    0.5 ns window carries about 1 MHz of error, a tenth of the step over 0.1 V.
     """
     vdd = ngspice.corner()["vdd"]
     dwells = [osc.KVCO_DWELL if abs(after - before) <= 0.1 + 1e-9 else osc.DWELL_VCTRL
               for before, after in zip(levels, levels[1:])]
+    window, tolerance = (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ) if fine else (osc.WALK_WINDOW, SETTLE_TOLERANCE / 1e6)
     rows = osc.walk(folder, name, [(level, band) for level in levels], vdd, tail_code, dwells,
-                    tolerance_mhz=SETTLE_TOLERANCE / 1e6)
+                    window=window, tolerance_mhz=tolerance)
     return {round(row["vctrl"], 3): row for row in rows}
 
 
@@ -594,7 +597,7 @@ def measure_model():
         figure("band", band)
 
         # the chosen band's curve, with its search run's points
-        runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels)
+        runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels, True)
                 for index, levels in enumerate(CURVE_RUNS)]
         curve = {vctrl: row["f_ghz"] * 1e9 for vctrl, row in bank[band].items()}
         for run in runs:
@@ -604,6 +607,7 @@ def measure_model():
         note(f"band {band} curve: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
         kvco = local_kvco(curve)
         figure("kvco_low_mhz_per_v", kvco[0.5] / 1e6)
+        figure("kvco_mid_mhz_per_v", kvco[0.6] / 1e6)
         figure("kvco_high_mhz_per_v", kvco[0.7] / 1e6)
         vctrl = loop_vctrl(curve)
         note(f"the line is at {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.4f} V in band {band}")
@@ -647,6 +651,7 @@ def measure_model():
         measured["track_hz"] = track
         note(f"track varactor at band {band}, vctrl {SEARCH_VCTRL} V: "
              + ", ".join(f"{v} V {f / 1e9:.5f} GHz" for v, f in sorted(track.items())))
+        figure("track_span_pct", osc.track_span(track))
     return measured
 
 

@@ -125,11 +125,12 @@ Xsnub14c snub14p snub14n cap_cmim w=2.6u l=2.6u
 Xsnub14n snub14n n14 VSS rppd w=2u l=2.1u
 
 * Tail currents sit in the four gain segments, two bias outputs each. Mode 1 then has more gain than
-* any higher mode, and the current goes where the line swings most.
-Rjoin_itail1 itail1 itail0 1
-Rjoin_itail3 itail3 itail2 1
-Rjoin_itail5 itail5 itail4 1
-Rjoin_itail7 itail7 itail6 1
+* any higher mode, and the current goes where the line swings most. Each pair of outputs meets at
+* its segment as one node; a 0 V source stands for the metal, so the join adds no pole.
+Vjoin_itail1 itail1 itail0 0
+Vjoin_itail3 itail3 itail2 0
+Vjoin_itail5 itail5 itail4 0
+Vjoin_itail7 itail7 itail6 0
 
 * Bits 2 to 4 sit evenly at every position. Bit 1 sits at 1 7 9 15 and bit 0 at 3 5 11 13, groups
 * whose 2 sin^2(pi x/l) weights sum to four, so each low bit is worth exactly its binary share.

@@ -585,8 +585,8 @@ def test_settled_holds_each_step_and_keys_the_rows_by_vctrl(tmp_path, monkeypatc
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     asked = {}
 
-    def walk(folder, name, cases, vdd, tail_code, dwells, tolerance_mhz):
-        asked.update(cases=cases, dwells=dwells, tolerance_mhz=tolerance_mhz, tail_code=tail_code)
+    def walk(folder, name, cases, vdd, tail_code, dwells, window, tolerance_mhz):
+        asked.update(cases=cases, dwells=dwells, window=window, tolerance_mhz=tolerance_mhz, tail_code=tail_code)
         return [dict(vctrl=vctrl, band=band, f_ghz=8.0 + 0.01 * k, amplitude_v=0.4)
                 for k, (vctrl, band) in enumerate(cases)]
 
@@ -598,11 +598,17 @@ def test_settled_holds_each_step_and_keys_the_rows_by_vctrl(tmp_path, monkeypatc
     assert asked["cases"] == [(0.6, 13), (0.3, 13), (0.9, 13)]
     assert asked["dwells"] == [model_figures.osc.DWELL_VCTRL] * 2
     assert asked["tolerance_mhz"] == pytest.approx(1.0)
+    assert asked["window"] == pytest.approx(0.5e-9)
     assert asked["tail_code"] == 14
 
     # steps of 50 mV are held for the shorter dwell
     model_figures.settled(tmp_path, "curve", 13, 14, (0.45, 0.5, 0.55))
     assert asked["dwells"] == [model_figures.osc.KVCO_DWELL] * 2
+
+    # the Kvco curve is read in the walk's 1 ns windows to 0.3 MHz
+    model_figures.settled(tmp_path, "curve", 13, 14, (0.45, 0.5, 0.55), fine=True)
+    assert asked["window"] == pytest.approx(1e-9)
+    assert asked["tolerance_mhz"] == pytest.approx(0.3)
 
 
 def test_the_line_in_the_loop_has_a_track_varactor(tmp_path, monkeypatch):
