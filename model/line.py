@@ -215,9 +215,9 @@ def propagation(line, length, gd, cd, c_fixed, omega, g_fixed=0.0):
     return gamma if gamma.imag >= 0 else -gamma
 
 
-def solve_length(line, gd, cd, c_fixed, g_fixed):
-    """Length at which beta * l = pi at F_OSC, by bisection."""
-    omega = 2 * math.pi * F_OSC
+def solve_length(line, gd, cd, c_fixed, g_fixed, aim=F_OSC):
+    """Length at which beta * l = pi at AIM (F_OSC unless the line was measured off), by bisection."""
+    omega = 2 * math.pi * aim
     low, high = 1e-3, 20e-3
     for _ in range(100):
         mid = (low + high) / 2
@@ -226,6 +226,22 @@ def solve_length(line, gd, cd, c_fixed, g_fixed):
         else:
             low = mid
     return (low + high) / 2
+
+
+def aim_frequency(argv):
+    """The frequency to solve for. `--measured F_GHZ` gives the line's frequency that the blocks bench
+    read at band 16 and vctrl 0.6 V at tt on the length now in swo.spice, solved for F_OSC; the solve
+    then aims off by the same ratio, because its cells are taken at one amplitude and its loads small-signal.
+    """
+    if "--measured" not in argv:
+        return F_OSC
+    try:
+        measured = float(argv[argv.index("--measured") + 1]) * 1e9
+    except (IndexError, ValueError):
+        raise SystemExit("line.py: --measured needs the frequency in GHz") from None
+    if not 0.8 * F_OSC < measured < 1.2 * F_OSC:
+        raise SystemExit(f"line.py: {measured / 1e9:g} GHz is not near {F_OSC / 1e9:g} GHz")
+    return F_OSC * F_OSC / measured
 
 
 def main():
@@ -257,7 +273,10 @@ def main():
         print(f"{name} input: {g * 1e6:.1f} uS, {c * 1e15:.1f} fF")
     print(f"fixed loads, weighted: {c_fixed * 1e15:.1f} fF, {g_fixed * 1e6:.0f} uS")
 
-    length = solve_length(line, gd, cd, c_fixed, g_fixed)
+    aim = aim_frequency(sys.argv)
+    if aim != F_OSC:
+        print(f"solving for {aim / 1e9:.5f} GHz, so that the line lands on {F_OSC / 1e9:g} GHz")
+    length = solve_length(line, gd, cd, c_fixed, g_fixed, aim)
     omega = 2 * math.pi * F_OSC
     wavelength = 2 * length
     print(f"line length = {length * 1e3:.2f} mm, loading {(CELLS * cd + c_fixed) / (line['c'] * length) * 100:.0f}% "
