@@ -354,9 +354,7 @@ def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
     for _ in range(PRESET_STEPS):
         # whole runs first among equals, since only they can be returned
         nearest = sorted(runs, key=lambda result: (abs(result["freq"] - TARGET), "fb" not in result))
-        # a whole run can repeat a short run's vctrl, which gives no slope
-        other = [result for result in nearest[1:] if abs(result["vctrl"] - nearest[0]["vctrl"]) >= 1e-4]
-        slope = tuning_slope(nearest[0], other[0] if other else nearest[1])
+        slope = step_slope(nearest)
         whole = [result for result in nearest if "fb" in result]
         if whole and abs(whole[0]["freq"] - TARGET) < FREQUENCY_TOLERANCE:
             other = [result for result in runs if abs(result["vctrl"] - whole[0]["vctrl"]) >= 1e-4]
@@ -369,6 +367,26 @@ def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
         note(f"band {band}: {runs[-1]['freq'] / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
     raise ngspice.SimulationError(f"band {band}: no vctrl within {FREQUENCY_TOLERANCE / 1e6:g} MHz of "
                                   f"{TARGET / 1e9:g} GHz after {PRESET_STEPS} steps")
+
+
+def step_slope(nearest):
+    """Slope for the next secant step, from the run nearest 8 GHz and the nearest of its own length.
+
+    A whole run reads the line lower than a short one at the same vctrl (1.9 MHz at tt on the
+    reworked line), so a slope across the two lengths is wrong by about that much over the vctrl
+    between them. A lone whole run takes the slope of the two nearest short runs instead.
+    """
+    first = nearest[0]
+    # a whole run can repeat a short run's vctrl, which gives no slope
+    apart = [result for result in nearest[1:] if abs(result["vctrl"] - first["vctrl"]) >= 1e-4]
+    same = [result for result in apart if ("fb" in result) == ("fb" in first)]
+    if same:
+        return tuning_slope(first, same[0])
+    short = [result for result in nearest if "fb" not in result]
+    short_apart = [result for result in short[1:] if abs(result["vctrl"] - short[0]["vctrl"]) >= 1e-4] if short else []
+    if short_apart:
+        return tuning_slope(short[0], short_apart[0])
+    return tuning_slope(first, apart[0] if apart else nearest[1])
 
 
 def tuning_slope(first, second):
