@@ -255,7 +255,9 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 # Transistor figures for the fit
 
 CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
-CURVE_RUNS = ((0.45, 0.5, 0.55), (0.75, 0.7, 0.65))
+# Each curve run leads in at a level of its own: a start still creeps down by about 1 MHz after 5 ns,
+# which read Kvco 10% low at 0.5 V and 13% high at 0.7 V at tt, so no curve point is a start.
+CURVE_RUNS = ((0.4, 0.45, 0.5, 0.55), (0.8, 0.75, 0.7, 0.65))
 SEARCH_VCTRL = 0.6
 BANK_VCTRL = (0.3, 0.9)
 TARGET_HZ = 8e9
@@ -600,8 +602,8 @@ def measure_model():
         runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels, True)
                 for index, levels in enumerate(CURVE_RUNS)]
         curve = {vctrl: row["f_ghz"] * 1e9 for vctrl, row in bank[band].items()}
-        for run in runs:
-            curve.update({vctrl: row["f_ghz"] * 1e9 for vctrl, row in run.result().items()})
+        for run, levels in zip(runs, CURVE_RUNS):
+            curve.update({vctrl: row["f_ghz"] * 1e9 for vctrl, row in run.result().items() if vctrl != levels[0]})
         if sorted(curve) != sorted(CURVE_POINTS):
             raise ngspice.SimulationError(f"band {band} curve: points at {sorted(curve)} V")
         note(f"band {band} curve: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
@@ -618,7 +620,7 @@ def measure_model():
         track_jobs = {}
         if line_has_track_varactor():
             track_jobs = {vtrack: pool.submit(osc.track_run, vtrack, band, tail, SEARCH_VCTRL)
-                          for vtrack in osc.TRACK_POINTS}
+                          for vtrack in (*osc.TRACK_POINTS, osc.VTRACK_PRESET)}
 
         table = {code: tuple(rows[level]["f_ghz"] * 1e9 for level in BANK_VCTRL) for code, rows in sorted(bank.items())}
         band_amplitudes = [(code, float(np.mean([rows[level]["amplitude_v"] for level in BANK_VCTRL])))
@@ -646,8 +648,7 @@ def measure_model():
                     tail_code=tail, loop_vctrl_v=vctrl, filter_c2_f=c2, vctrl_extra_f=extra)
     measured.update(references)
     if track:
-        # the line at vtrack's preset is the search trial's point at 0.6 V, from a start of its own as well
-        track[osc.VTRACK_PRESET] = curve[SEARCH_VCTRL]
+        # every track point is a start of the same length, so the span carries no start's creep
         measured["track_hz"] = track
         note(f"track varactor at band {band}, vctrl {SEARCH_VCTRL} V: "
              + ", ".join(f"{v} V {f / 1e9:.5f} GHz" for v, f in sorted(track.items())))
