@@ -931,54 +931,32 @@ def blocks():
     figure("tap_ratio", trimmed["tap_ratio"])
     note(f"trim: {time.time() - started:.0f} s")
 
-    # bank chains beside the controller's band search, then Kvco and the track varactor at that band
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        tuning_job = pool.submit(osc.tuning, tail_code=code)
-        band, search, levels = osc.controller_band(code)
-        note("band search: " + ", ".join(f"band {b} {f / 1e9:.5f} GHz at {v} V" for (b, v), f in sorted(levels.items())))
-        figure("band", band)
-        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as inner:
-            kvco_job = inner.submit(osc.kvco_walk, code, band)
-            track_jobs = {vtrack: inner.submit(osc.track_run, vtrack, band, code) for vtrack in osc.TRACK_POINTS}
-            walked = kvco_job.result()
-            track = {vtrack: job.result() for vtrack, job in track_jobs.items()}
-        tuning = tuning_job.result()
+    # bank chains, with the start margin and the second mode beside them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(lambda: (osc.start_margin(code, trimmed["tail_ma"]), osc.mode2_start()))
+        tuning = osc.tuning(tail_code=code)
+        margin, modes = side.result()
     figure("fmin_ghz", tuning["fmin_ghz"])
     figure("fmax_ghz", tuning["fmax_ghz"])
     figure("overlap_pct", tuning["overlap_pct"])
     figure("step_ratio", tuning["step_ratio"])
     for row in tuning["table"]:
         note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
-    note(f"band {band} walk: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in walked["points"]))
-    kvco_table = walked["kvco_hz_per_v"]
-    note(f"Kvco at band {band}: " + ", ".join(f"{value / 1e6:.1f} MHz/V at {at} V" for at, value in kvco_table.items()))
-    kvco = kvco_table[VCTRL_MID]
-    figure("kvco_low_mhz_per_v", kvco_table[0.5] / 1e6)
-    figure("kvco_mhz_per_v", kvco / 1e6)
-    figure("kvco_high_mhz_per_v", kvco_table[0.7] / 1e6)
-    figure("kvco_spread_pct", 100 * max(abs(kvco_table[v] / KVCO_NOMINAL - 1) for v in (0.5, 0.6, 0.7)))
-    f_track = {vtrack: row["f_ghz"] * 1e9 for vtrack, row in track.items()}
-    f_track[VTRACK_PRESET] = dict(walked["points"])[VCTRL_MID]
-    note("track varactor at vctrl 0.6 V: " + ", ".join(f"{v} V {f / 1e9:.5f} GHz" for v, f in sorted(f_track.items()))
-         + f"; largest current out of the vtrack source {max(row['leakage_a'] for row in track.values()) * 1e9:.3g} nA")
-    figure("f_track_low_ghz", f_track[0.2] / 1e9)
-    figure("f_track_high_ghz", f_track[1.0] / 1e9)
-    figure("track_span_pct", osc.track_span(f_track))
-    note(f"tuning, band search, Kvco and track: {time.time() - started:.0f} s")
-
-    # start margin through the bias, and the second mode
-    margin = osc.start_margin(code, trimmed["tail_ma"])
     figure("start_gain", margin["start_gain"])
     figure("start_fraction", margin["start_fraction"])
     figure("gm_id", margin["gm_id"])
     note(f"start margin at tail code {margin['margin_code']}, {margin['tail_ma']:.3f} mA")
-    modes = osc.mode2_start()
     figure("mode2_wins", modes["mode2_wins"])
     figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
-    note(f"margin and modes: {time.time() - started:.0f} s")
+    note(f"tuning, margin and modes: {time.time() - started:.0f} s")
 
-    # detector, pump and filter at the controller's pump code
-    spur_run = spur.spur(kvco, code=PUMP_CODE)
+    # detector, pump and filter at the controller's pump code. The band search and the Kvco walk
+    # belong to the model bench, so the spur's phase integrator takes the steepest chord of the bank
+    # table. On the reworked line that chord sat 5 to 7% below the walk's largest local Kvco at tt
+    # and slow, about 0.6 dB of spur.
+    chord = tuning["chord_hz_per_v"]
+    note(f"spur deck Kvco: {chord / 1e6:.1f} MHz/V, the steepest chord from {osc.BANK_VCTRL[0]} to {osc.BANK_VCTRL[1]} V")
+    spur_run = spur.spur(chord, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
     ngspice.cpu_note("blocks", started)
 

@@ -182,6 +182,18 @@ def envelope(t, v, start, stop=None):
 # Tuning
 
 EDGE = 20e-12
+BANK_VCTRL = (0.3, 0.9)
+
+# Chain settings. After bit 4 switches on the centre amplitude dips to about half and takes 3.2 ns
+# to recover at fast, and after a vctrl step the varactors' bias ladder leaves a tail of about 1.4 ns,
+# so each bit and the vctrl step get a dwell of their own. The start keeps its 5 ns because the
+# frequency still creeps by 3 MHz in 0.5 ns at 3.5 ns into a slow start, while the trim's larger
+# kick brings the amplitude up sooner. REFERENCE_WALK is the earlier uniform walk, kept for the
+# settling comparison.
+TUNING_WALK = dict(folder="osc_tuning", start=5.0e-9, kick=50e-15, dwell_vctrl=2.5e-9,
+                   dwell_bits=(2.0e-9, 2.5e-9, 2.5e-9, 3.0e-9, 4.0e-9))
+REFERENCE_WALK = dict(folder="osc_tuning_reference", start=5.0e-9, kick=25e-15, dwell_vctrl=4.5e-9,
+                      dwell_bits=(3.0e-9,) * 5)
 
 
 def _pwl(name, node, values, times):
@@ -209,26 +221,33 @@ def overlap(table_low, table_high):
     return worst, where
 
 
-def tuning(tail_code=None, workers=3):
+def tuning(tail_code=None, workers=3, settings=None):
     """Settled frequency at every band code at vctrl 0.3 and 0.9 V, from the bank's symmetric chains.
 
     A bit that switches off kicks its switch nodes below VSS, and the weak pull-ups take 15 to 20 ns
     to bring them back, while a bit that switches on settles in about 1.5 ns. So the five bits are
     walked in the ten chains of a symmetric chain decomposition, each a fresh start whose every step
     switches exactly one bit on, with vctrl swinging between 0.3 and 0.9 V at every code. Every point
-    must pass settled_point. TAIL_CODE is the trimmed code; without it the trim runs first.
+    must pass settled_point. TAIL_CODE is the trimmed code; without it the trim runs first. SETTINGS
+    (TUNING_WALK by default) sets the start, the kick and the dwells.
     """
+    settings = TUNING_WALK if settings is None else settings
     vdd = ngspice.corner()["vdd"]
     tail_code = trim()["tail_code"] if tail_code is None else tail_code
-    folder = ngspice.workdir("osc_tuning")
+    folder = ngspice.workdir(settings["folder"])
     chains = sorted(symmetric_chains(5), key=len, reverse=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = []
         for index, chain in enumerate(chains):
-            cases, dwells = chain_cases(chain)
-            jobs.append(pool.submit(walk, folder, f"chain{index}", cases, vdd, tail_code, dwells))
+            cases, dwells = chain_cases(chain, dwell_bits=settings["dwell_bits"], dwell_vctrl=settings["dwell_vctrl"])
+            jobs.append(pool.submit(walk, folder, f"chain{index}", cases, vdd, tail_code, dwells,
+                                    start=settings["start"], charge=settings["kick"]))
         rows = [row for job in jobs for row in job.result()]
+    return tuning_table(rows, tail_code)
 
+
+def tuning_table(rows, tail_code):
+    """Range, least overlap and least step of the bank from the chains' settled points."""
     def pick(vctrl, band):
         found = [r for r in rows if r["vctrl"] == vctrl and r["band"] == band]
         if len(found) != 1:
@@ -242,16 +261,28 @@ def tuning(tail_code=None, workers=3):
     ratio_high, step_high = step_ratio(high)
     return dict(fmin_ghz=min(low + high), fmax_ghz=max(low + high), overlap_pct=100 * share, overlap_code=where,
                 step_ratio=min(ratio_low, ratio_high), step_code=step_low if ratio_low <= ratio_high else step_high,
-                tail_code=tail_code,
+                tail_code=tail_code, chord_hz_per_v=chord_slope(low, high),
                 table=[dict(band=b, f_low_ghz=low[b], f_high_ghz=high[b],
                             amplitude_low_v=pick(BANK_VCTRL[0], b)["amplitude_v"],
                             amplitude_high_v=pick(BANK_VCTRL[1], b)["amplitude_v"])
                        for b in range(BAND_CODES)])
 
 
+def chord_slope(low, high, levels=BANK_VCTRL):
+    """Steepest chord of the line's tuning, (f at the high level - f at the low level) over the levels'
+    difference, in Hz/V over every band; LOW and HIGH are in GHz."""
+    if len(low) != len(high) or not low:
+        raise ValueError("chord slope needs two equal tables")
+    if not np.all(np.isfinite(np.concatenate([low, high]))):
+        raise ValueError("chord slope: a frequency is missing")
+    slopes = [(f_high - f_low) * 1e9 / (levels[1] - levels[0]) for f_low, f_high in zip(low, high)]
+    if min(slopes) <= 0:
+        raise ValueError("chord slope: the line does not rise with vctrl in every band")
+    return max(slopes)
+
+
 # Settled walks
 
-BANK_VCTRL = (0.3, 0.9)
 WALK_START = 5.0e-9
 DWELL_BIT = 3.0e-9
 DWELL_VCTRL = 4.5e-9
@@ -284,19 +315,26 @@ def symmetric_chains(bits):
     return chains
 
 
-def chain_cases(chain, levels=BANK_VCTRL):
+def chain_cases(chain, levels=BANK_VCTRL, dwell_bits=(DWELL_BIT,) * 5, dwell_vctrl=DWELL_VCTRL):
     """(vctrl, band) cases for one chain and the dwell before each case after the first: both vctrl
-    levels at every code, snaking so that each bit switches on with vctrl held."""
+    levels at every code, snaking so that each bit switches on with vctrl held. A bit step dwells
+    DWELL_BITS[bit], a vctrl step DWELL_VCTRL."""
+    if len(dwell_bits) != 5:
+        raise ValueError("chain cases need one dwell for each of the five bits")
     cases, dwells = [], []
     for index, code in enumerate(chain):
         order = levels if index % 2 == 0 else levels[::-1]
         for level in order:
             if cases:
-                dwells.append(DWELL_BIT if cases[-1][0] == level else DWELL_VCTRL)
+                before_level, before_code = cases[-1]
+                if before_level != level:
+                    dwells.append(dwell_vctrl)
+                else:
+                    changed = before_code ^ code
+                    if before_code & ~code or bin(changed).count("1") != 1:
+                        raise ValueError(f"chain step {before_code} to {code} does not switch exactly one bit on")
+                    dwells.append(dwell_bits[changed.bit_length() - 1])
             cases.append((level, code))
-    for (before, after), dwell in zip(zip(cases, cases[1:]), dwells):
-        if dwell == DWELL_BIT and (before[1] & ~after[1] or bin(after[1] ^ before[1]).count("1") != 1):
-            raise ValueError(f"chain step {before[1]} to {after[1]} does not switch exactly one bit on")
     return cases, dwells
 
 
@@ -322,9 +360,9 @@ def settled_point(t, v, end, window, tolerance_mhz, share=SETTLED_SHARE):
 
 
 def walk(folder, name, cases, vdd, tail_code, dwells, window=WALK_WINDOW, tolerance_mhz=SETTLED_MHZ,
-         vtrack=VTRACK_PRESET, start=WALK_START):
-    """One transient through (vctrl, band) cases: a start on the first, then each case held for its
-    dwell. Every case is read in its last window and checked for settling."""
+         vtrack=VTRACK_PRESET, start=WALK_START, charge=KICK_CHARGE):
+    """One transient through (vctrl, band) cases: a start from a kick of CHARGE on the first, then each
+    case held for its dwell. Every case is read in its last window and checked for settling."""
     if len(dwells) != len(cases) - 1:
         raise ValueError("walk: one dwell for each case after the first")
     ends = [start]
@@ -332,7 +370,7 @@ def walk(folder, name, cases, vdd, tail_code, dwells, window=WALK_WINDOW, tolera
         if dwell < 2 * window:
             raise ValueError("walk: a dwell shorter than the two windows of its settled check")
         ends.append(ends[-1] + dwell)
-    circuit, _ = _circuit(cases[0][0], cases[0][1], tail_code, vdd, vtrack=vtrack)
+    circuit, _ = _circuit(cases[0][0], cases[0][1], tail_code, vdd, charge=charge, vtrack=vtrack)
     circuit = [line for line in circuit if not line.startswith(("Vband", "Vtune"))]
     circuit.append(_pwl("tune", "tune", [case[0] for case in cases], ends[:-1]))
     for bit in range(5):
@@ -555,6 +593,7 @@ TRIAL_WINDOW = 0.6e-9
 TRIAL_CHARGE = 25e-15
 TRIM_KICK = 50e-15
 LINE_TIMES = (4e-9, 8e-9)
+LINE_SHORT = 2e-9
 LINE_SETTLED = 0.01
 REPLAY_SEGMENT = 1.2e-9
 REPLAY_GRID = 2.5e-12
@@ -717,19 +756,26 @@ def line_run(tail_code, band=16, vctrl=VCTRL_MID, name=None, stop=LINE_TIMES[0],
                 name=name, **peak_voltage(s))
 
 
-def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None):
+def trial(tail_code, band=16, vctrl=VCTRL_MID, name=None, short=False):
     """One trim trial: the line from a kick until its envelope settles, then its own centre waveform
     replayed into the detector alone until amp_ok settles.
 
     A trial is taken when the line has settled, when it falls with amp_ok low (its level only drops
     further) or when it rises with amp_ok high. Otherwise the line runs again for longer, and a line
-    that is still undecided then stops the bench.
+    that is still undecided then stops the bench. With SHORT the line first runs only LINE_SHORT,
+    which is taken only when it falls with amp_ok low; any other outcome goes on as without it.
     """
     name = name or f"trial_t{tail_code:02d}_b{band:02d}"
-    for attempt, stop in enumerate(LINE_TIMES):
-        result = line_run(tail_code, band, vctrl, f"{name}_{attempt}", stop)
+    times = [(LINE_SHORT, "short")] if short else []
+    times += list(zip(LINE_TIMES, range(len(LINE_TIMES))))
+    for stop, label in times:
+        result = line_run(tail_code, band, vctrl, f"{name}_{label}", stop)
         amp_ok, difference = replay(*result["waves"], result["name"], result["folder"])
-        if result["trend"] == "settled" or (result["trend"] == "falling") != amp_ok:
+        if label == "short":
+            taken = result["trend"] == "falling" and not amp_ok
+        else:
+            taken = result["trend"] == "settled" or (result["trend"] == "falling") != amp_ok
+        if taken:
             result.update(amp_ok=amp_ok, detector_mv=difference)
             del result["waves"]
             return result
@@ -790,7 +836,7 @@ def expected_pass(points):
     return second + (second - first) * -high / (high - low)
 
 
-def trim(detector=None, band=16, workers=TRIM_WORKERS, trials=None):
+def trim(detector=None, band=16, workers=TRIM_WORKERS, trials=None, short=True):
     """Tail trim at band 16 with DETECTOR(trial result) -> amp_ok.
 
     The default is the amplitude_detector cell. Trials are independent runs, so the climb's next
@@ -807,10 +853,12 @@ def trim(detector=None, band=16, workers=TRIM_WORKERS, trials=None):
     climb = climb_codes()
     step = climb[1] - climb[0]
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers)
+    alive = []
 
+    # Lines at the bottom codes die away within 2 ns, so trials start short until one does not fall.
     def start(code):
         if code not in running:
-            running[code] = pool.submit(trial, code, band=band)
+            running[code] = pool.submit(trial, code, band=band, short=short and not alive)
 
     def look_ahead(code):
         points = [(c, trials[c]["detector_mv"]) for c in climb if c in trials and "detector_mv" in trials[c]]
@@ -830,6 +878,8 @@ def trim(detector=None, band=16, workers=TRIM_WORKERS, trials=None):
             for ahead in climb[1:workers]:
                 start(ahead)
         trials[code] = running[code].result()
+        if trials[code]["trend"] != "falling":
+            alive.append(code)
         passed = detector(trials[code])
         if code in climb and not passed:
             look_ahead(code)
@@ -968,3 +1018,121 @@ def mode2_start(tail_code=TRIM_CODE_FIRST, band=16, vctrl=VCTRL_MID):
         wins |= ratio < 1
     result["mode2_wins"] = int(wins)
     return result
+
+
+# Settling comparison
+
+LIMITS = (ngspice.ROOT / "signoff" / "boomspine.limits.toml", ngspice.ROOT / "signoff" / "boomspine.toml")
+SETTLING_SHARE = 0.1
+
+
+def row_limits(paths=LIMITS):
+    """(min, max) of every spec row by row name and by figure, from the specification's limits and the
+    project's own rows."""
+    import tomllib
+    limits = {}
+    specs = [spec for path in paths for spec in tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])]
+    for spec in specs:
+        bounds = (spec.get("min"), spec.get("max"))
+        if bounds == (None, None):
+            continue
+        limits[spec["name"]] = bounds
+        limits[spec["figure"]] = bounds
+    return limits
+
+
+def margin(value, bounds):
+    """Distance of VALUE inside its nearest limit; negative outside."""
+    if not (isinstance(value, float) and math.isfinite(value)):
+        raise measure.MeasurementError(f"margin: value is not finite ({value!r})")
+    low, high = bounds
+    sides = [value - low] if low is not None else []
+    sides += [high - value] if high is not None else []
+    if not sides:
+        raise ValueError("margin: a row without limits")
+    return min(sides)
+
+
+def settling_shifts(old, new, limits, share=SETTLING_SHARE, only=None):
+    """Old and new figures against the old one's margin: a row per figure of OLD that has limits.
+
+    A figure missing from NEW, one whose old value already misses its limit (no margin to share)
+    or one that moved by more than SHARE of that margin fails; ONLY, when given, names the figures
+    to compare.
+    """
+    rows, failed = [], []
+    for name, before in old.items():
+        if name not in limits or (only is not None and name not in only):
+            continue
+        if name not in new:
+            raise measure.MeasurementError(f"settling: {name} is missing from the new run")
+        room = margin(before, limits[name])
+        after = new[name]
+        moved = after - before if math.isfinite(after) else math.nan
+        ok = room > 0 and abs(moved) <= share * room
+        rows.append(dict(name=name, old=before, new=after, shift=moved, margin=room, ok=ok))
+        if not ok:
+            failed.append(name)
+    if not rows:
+        raise measure.MeasurementError("settling: no figure with limits to compare")
+    return rows, failed
+
+
+def run_values(folder):
+    """Row values of a finished signoff run: {row: value} from its spec/values.csv."""
+    import csv
+    path = pathlib.Path(folder) / "spec" / "values.csv"
+    if not path.exists():
+        raise measure.MeasurementError(f"settling: no values in {path}")
+    values = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            values[row["row"]] = float(row["value"])
+    if not values:
+        raise measure.MeasurementError(f"settling: {path} holds no rows")
+    return values
+
+
+def _print_shifts(rows, failed, title):
+    print(title)
+    print("| figure | old | new | shift | margin | shift over margin |")
+    print("|---|---|---|---|---|---|")
+    for row in rows:
+        print(f"| {row['name']} | {row['old']:.5g} | {row['new']:.5g} | {row['shift']:+.3g} | {row['margin']:.4g} | "
+              f"{abs(row['shift']) / row['margin']:.3f} |")
+    print("within a tenth of every margin" if not failed else "not within a tenth of its margin: "
+          + ", ".join(failed))
+    return 1 if failed else 0
+
+
+def settling_rerun(tail_code=None):
+    """The reference walk and the tuning walk on the same cells at the run's corner, compared."""
+    tail_code = trim()["tail_code"] if tail_code is None else tail_code
+    if tail_code is None:
+        raise measure.MeasurementError("settling: no tail code reaches the detector's threshold")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        old, new = pool.map(lambda settings: tuning(tail_code, settings=settings), (REFERENCE_WALK, TUNING_WALK))
+    names = ("fmin_ghz", "fmax_ghz", "overlap_pct")
+    limits = {name: bounds for name, bounds in row_limits().items() if name in {f"blocks.{n}" for n in names}}
+    rows, failed = settling_shifts({f"blocks.{n}": old[n] for n in names}, {f"blocks.{n}": new[n] for n in names},
+                                   limits)
+    return _print_shifts(rows, failed, f"tuning walks at {ngspice.corner()['name']}, tail code {tail_code}, "
+                                       f"step ratio {old['step_ratio']:.3f} then {new['step_ratio']:.3f}")
+
+
+def main(argv):
+    if len(argv) >= 3 and argv[0] == "settling":
+        rows, failed = settling_shifts(run_values(argv[1]), run_values(argv[2]), row_limits(),
+                                       only=set(argv[3:]) or None)
+        return _print_shifts(rows, failed, f"blocks runs {argv[1]} then {argv[2]}")
+    if len(argv) in (1, 2) and argv[0] == "settling-rerun":
+        return settling_rerun(int(argv[1]) if len(argv) == 2 else None)
+    raise SystemExit("usage: osc.py settling OLD_RUN NEW_RUN [ROW...] | osc.py settling-rerun [TAIL_CODE]")
+
+
+if __name__ == "__main__":
+    import sys
+    try:
+        raise SystemExit(main(sys.argv[1:]))
+    except (ngspice.SimulationError, measure.MeasurementError) as exc:
+        raise SystemExit(f"settling: {exc}")

@@ -234,23 +234,26 @@ def test_expected_pass_nan_fails():
 
 
 def fake_trials(monkeypatch, crossing):
-    """osc.trial replaced by a detector input that rises 8 mV a code and crosses zero at CROSSING."""
-    started = []
+    """osc.trial replaced by a detector input that rises 8 mV a code and crosses zero at CROSSING,
+    with lines that fall below CROSSING - 3."""
+    started, shorts = [], []
 
-    def trial(code, band=16, **_):
+    def trial(code, band=16, short=False, **_):
         started.append(code)
+        shorts.append(short)
         return dict(tail_code=code, band=band, tail_source="bias", amplitude_v=0.03 * code,
+                    trend="falling" if code < crossing - 3 else "settled",
                     amplitudes={k: 0.03 * code for k in ("tap5", "tap7", "centre", "tap9", "tap11")},
                     peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing),
                     amp_ok=code > crossing)
 
     monkeypatch.setattr(osc, "trial", trial)
-    return started
+    return started, shorts
 
 
 @pytest.mark.parametrize("crossing, chosen", [(13.4, 14), (3.6, 4), (30.5, 31), (12.5, 13)])
 def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch, crossing, chosen):
-    started = fake_trials(monkeypatch, crossing)
+    started, _ = fake_trials(monkeypatch, crossing)
     result = osc.trim(workers=4)
     assert result["tail_code"] == chosen
     decide_at, asked = threshold(math.ceil(crossing))
@@ -259,6 +262,18 @@ def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch
     wasted = [code for code in started if code not in result["codes_tried"]]
     assert all(code <= max(6, crossing + 2) for code in wasted)
     assert len(wasted) <= 3
+
+
+def test_trim_starts_short_trials_only_until_a_line_does_not_fall(monkeypatch):
+    started, shorts = fake_trials(monkeypatch, 13.4)
+    result = osc.trim(workers=1)
+    assert result["tail_code"] == 14
+    # codes 0 to 10 fall; 12 is the first that does not, so 14 and 13 run without the short attempt
+    assert dict(zip(started, shorts)) == {0: True, 2: True, 4: True, 6: True, 8: True, 10: True, 12: True,
+                                          14: False, 13: False}
+    started, shorts = fake_trials(monkeypatch, 13.4)
+    osc.trim(workers=1, short=False)
+    assert not any(shorts)
 
 
 # Detectors

@@ -16,6 +16,7 @@ import ngspice  # noqa: E402
 import osc  # noqa: E402
 
 NS = 1e-9
+CASES = ROOT / "tests" / "cases"
 T = np.arange(0, 8 * NS, 1e-12)
 
 
@@ -91,10 +92,117 @@ def test_chain_cases_snake_so_bits_switch_with_vctrl_held():
     assert dwells == [osc.DWELL_VCTRL, osc.DWELL_BIT, osc.DWELL_VCTRL, osc.DWELL_BIT, osc.DWELL_VCTRL]
 
 
+def test_chain_cases_give_each_bit_its_own_dwell():
+    bits = (1 * NS, 2 * NS, 3 * NS, 4 * NS, 5 * NS)
+    cases, dwells = osc.chain_cases([0, 1, 3, 11, 27], dwell_bits=bits, dwell_vctrl=0.7 * NS)
+    assert [case[1] for case in cases] == [0, 0, 1, 1, 3, 3, 11, 11, 27, 27]
+    assert dwells == [0.7 * NS, 1 * NS, 0.7 * NS, 2 * NS, 0.7 * NS, 4 * NS, 0.7 * NS, 5 * NS, 0.7 * NS]
+    with pytest.raises(ValueError):
+        osc.chain_cases([0, 1], dwell_bits=bits[:4])
+
+
+def test_tuning_walk_dwells_cover_two_windows_and_bit_4_is_the_longest():
+    for settings in (osc.TUNING_WALK, osc.REFERENCE_WALK):
+        assert min(settings["dwell_bits"]) >= 2 * osc.WALK_WINDOW
+        assert settings["dwell_vctrl"] >= 2 * osc.WALK_WINDOW
+        assert settings["start"] >= 2 * osc.WALK_WINDOW
+    assert osc.TUNING_WALK["dwell_bits"][4] == max(osc.TUNING_WALK["dwell_bits"])
+    assert osc.TUNING_WALK["folder"] != osc.REFERENCE_WALK["folder"]
+
+
 @pytest.mark.parametrize("chain", [[7, 5], [1, 7], [1, 2]])
 def test_chain_cases_refuse_a_step_that_is_not_one_bit_on(chain):
     with pytest.raises(ValueError):
         osc.chain_cases(chain)
+
+
+# Bank table and the settling comparison
+
+def rows_of(low, high):
+    return ([dict(vctrl=0.3, band=b, f_ghz=f, amplitude_v=0.4) for b, f in enumerate(low)]
+            + [dict(vctrl=0.9, band=b, f_ghz=f, amplitude_v=0.41) for b, f in enumerate(high)])
+
+
+def test_chord_slope_takes_the_steepest_band_either_way_round():
+    low = [8.30, 8.20, 8.10]
+    high = [8.36, 8.29, 8.13]
+    assert osc.chord_slope(low, high) == pytest.approx(0.09e9 / 0.6, rel=1e-9)
+    assert osc.chord_slope(low[::-1], high[::-1]) == pytest.approx(0.09e9 / 0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [([8.3, 8.2], [8.2, 8.3]), ([8.3], [8.4, 8.5]), ([], []),
+                                       ([8.3, float("nan")], [8.4, 8.3])])
+def test_chord_slope_falling_garbled_or_missing_fails(low, high):
+    with pytest.raises(ValueError):
+        osc.chord_slope(low, high)
+
+
+def test_tuning_table_from_chain_rows():
+    low = list(8.3 - 0.025 * np.arange(32))
+    high = [f + 0.06 for f in low]
+    high[31] = low[31] + 0.03
+    table = osc.tuning_table(rows_of(low, high), 12)
+    assert table["fmin_ghz"] == pytest.approx(low[31])
+    assert table["fmax_ghz"] == pytest.approx(high[0])
+    assert table["chord_hz_per_v"] == pytest.approx(0.06e9 / 0.6, rel=1e-6)
+    assert table["overlap_code"] == 30 and table["tail_code"] == 12
+    assert table["table"][5]["amplitude_high_v"] == 0.41
+
+
+def test_tuning_table_with_a_point_missing_or_doubled_fails():
+    low = list(8.3 - 0.025 * np.arange(32))
+    rows = rows_of(low, [f + 0.06 for f in low])
+    with pytest.raises(measure.MeasurementError):
+        osc.tuning_table(rows[1:], 12)
+    with pytest.raises(measure.MeasurementError):
+        osc.tuning_table(rows + rows[:1], 12)
+
+
+@pytest.mark.parametrize("value, bounds, expected", [(7.55, (None, 7.85), 0.30), (8.35, (8.15, None), 0.20),
+                                                     (110.0, (108, 132), 2.0), (130.0, (108, 132), 2.0),
+                                                     (107.0, (108, 132), -1.0)])
+def test_margin_to_the_nearer_limit(value, bounds, expected):
+    assert osc.margin(value, bounds) == pytest.approx(expected)
+
+
+def test_margin_without_limits_or_value_fails():
+    with pytest.raises(ValueError):
+        osc.margin(1.0, (None, None))
+    with pytest.raises(measure.MeasurementError):
+        osc.margin(float("nan"), (0, 1))
+
+
+def test_settling_shifts_against_a_tenth_of_the_margin():
+    limits = osc.row_limits([CASES / "settling_limits.toml"])
+    assert limits["freq_low"] == (None, 7.85) and limits["blocks.overlap_pct"] == (20, None)
+    assert "jitter" not in limits
+    old, new = osc.run_values(CASES / "settling_old"), osc.run_values(CASES / "settling_new")
+    rows, failed = osc.settling_shifts(old, new, limits, only={"freq_low", "freq_high", "band_overlap", "amplitude"})
+    found = {row["name"]: row for row in rows}
+    # freq_low 10 MHz of 300, freq_high 20 of 200 (exactly a tenth), overlap 3 of 35, amplitude 10 of 70
+    assert found["freq_low"]["ok"] and found["band_overlap"]["ok"]
+    assert found["freq_high"]["shift"] == pytest.approx(-0.02) and found["freq_high"]["margin"] == pytest.approx(0.2)
+    assert failed == ["amplitude"]
+    rows, failed = osc.settling_shifts(new, old, limits, only={"freq_low", "band_overlap"})
+    assert failed == []
+
+
+def test_settling_shifts_fail_on_a_missing_figure_or_no_margin():
+    limits = osc.row_limits([CASES / "settling_limits.toml"])
+    old, new = osc.run_values(CASES / "settling_old"), osc.run_values(CASES / "settling_new")
+    with pytest.raises(measure.MeasurementError):
+        osc.settling_shifts(old, new, limits)
+    rows, failed = osc.settling_shifts(old, dict(old), limits, only={"kvco_low"})
+    assert failed == ["kvco_low"]
+    with pytest.raises(measure.MeasurementError):
+        osc.settling_shifts(old, new, limits, only={"tap_ratio"})
+
+
+def test_run_values_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        osc.run_values(CASES / "settling_garbled")
+    with pytest.raises(measure.MeasurementError):
+        osc.run_values(tmp_path)
 
 
 # Bank steps, Kvco and the track varactor
@@ -231,6 +339,22 @@ def test_trial_taken_at_once(monkeypatch, trend, amp_ok):
     assert result["detector_mv"] == (5.0 if amp_ok else -5.0)
     assert runs == [osc.LINE_TIMES[0]]
     assert "waves" not in result
+
+
+def test_short_trial_taken_only_when_the_line_falls_with_amp_ok_low(monkeypatch):
+    runs = fake_trial_runs(monkeypatch, ["falling"], [(False, -30.0)])
+    result = osc.trial(2, short=True)
+    assert runs == [osc.LINE_SHORT] and result["amp_ok"] is False and result["detector_mv"] == -30.0
+    assert osc.LINE_SHORT < osc.LINE_TIMES[0]
+
+
+@pytest.mark.parametrize("trend, amp_ok", [("settled", False), ("settled", True), ("rising", True),
+                                           ("falling", True)])
+def test_short_trial_otherwise_runs_the_full_line(monkeypatch, trend, amp_ok):
+    runs = fake_trial_runs(monkeypatch, [trend, "settled"], [(amp_ok, 1.0), (False, -4.0)])
+    result = osc.trial(12, short=True)
+    assert runs == [osc.LINE_SHORT, osc.LINE_TIMES[0]]
+    assert result["amp_ok"] is False and result["detector_mv"] == -4.0
 
 
 @pytest.mark.parametrize("trend, amp_ok", [("falling", True), ("rising", False)])
