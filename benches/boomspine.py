@@ -958,6 +958,11 @@ def blocks():
     note(f"spur deck Kvco: {chord / 1e6:.1f} MHz/V, the steepest chord from {osc.BANK_VCTRL[0]} to {osc.BANK_VCTRL[1]} V")
     spur_run = spur.spur(chord, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
+    groups = {}
+    for folder, seconds in ngspice.CPU_SECONDS.items():
+        group = folder.rsplit("/", 2)[-2]
+        groups[group] = groups.get(group, 0.0) + seconds
+    note("ngspice CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in sorted(groups.items())))
     ngspice.cpu_note("blocks", started)
 
 
