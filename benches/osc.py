@@ -187,7 +187,7 @@ BANK_VCTRL = (0.3, 0.9)
 # Chain settings. After bit 4 switches on the centre amplitude dips to about half and takes 3.2 ns
 # to recover at fast, and after a vctrl step the varactors' bias ladder leaves a tail of about 1.4 ns,
 # so each bit and the vctrl step get a dwell of their own. The start keeps its 5 ns because the
-# frequency still creeps by 3 MHz in 0.5 ns at 3.5 ns into a slow start, while the trim's larger
+# frequency still moves by 3 MHz in 0.5 ns at 3.5 ns into a slow start, while the trim's larger
 # kick brings the amplitude up sooner. REFERENCE_WALK is the earlier uniform walk, kept for the
 # settling comparison.
 TUNING_WALK = dict(folder="osc_tuning", start=5.0e-9, kick=50e-15, dwell_vctrl=2.5e-9,

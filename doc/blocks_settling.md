@@ -26,7 +26,7 @@ The dwells come from the chains of the earlier runs at tt, slow and fast, read a
 0.1 ns. A vctrl step passed the check 1.3 to 1.8 ns after the step. The frequency then still crept
 by about 1 MHz/ns at 0.3 V with a time constant of about 1.4 ns, which is the main varactor's bias
 ladder following vctrl, so a read at 2.5 ns sits 0.6 to 1.2 MHz from the earlier read at 4.5 ns.
-Bit steps passed after 1.5 ns (bit 0) up to 2.5 ns (bit 3). Note that a slow start still creeps by
+Bit steps passed after 1.5 ns (bit 0) up to 2.5 ns (bit 3). Note that a slow start still moves by
 about 3 MHz in 0.5 ns at 3.5 ns even with the larger kick, so the start keeps its 5 ns.
 
 ## Fast corner
