@@ -36,8 +36,9 @@ VCTRL_MID = 0.6
 VTRACK_R = 10e3
 VTRACK_PRESET = 0.6
 
-# Time step: at least 50 a cycle up to 8.5 GHz, and 50 a cycle of mode 2 in its own runs
-STEP = 2.0e-12
+# Time step: 50 a cycle at 8 GHz, as in the loop bench's whole-IP runs, and 50 a cycle of mode 2 in its
+# own runs. Trapezoidal steps read the line low by (omega h)^2/12, 0.13% here against 0.08% at 2 ps.
+STEP = 2.5e-12
 STEP_MODE2 = 1.2e-12
 KICK_WIDTH = 5e-12
 KICK_CHARGE = 25e-15
@@ -186,11 +187,12 @@ BANK_VCTRL = (0.3, 0.9)
 
 # Chain settings. After bit 4 switches on the centre amplitude dips to about half and takes 3.2 ns
 # to recover at fast, and after a vctrl step the varactors' bias ladder leaves a tail of about 1.4 ns,
-# so each bit and the vctrl step get a dwell of their own. The start keeps its 5 ns because the
+# so each bit and the vctrl step get a dwell of their own. The start runs 6 ns because at slow the
+# start of band 24 at 0.3 V held still for 2 ns and then moved 2.4 MHz near 4.5 ns, and the
 # frequency still moves by 3 MHz in 0.5 ns at 3.5 ns into a slow start, while the trim's larger
 # kick brings the amplitude up sooner. REFERENCE_WALK is the earlier uniform walk, kept for the
 # settling comparison.
-TUNING_WALK = dict(folder="osc_tuning", start=5.0e-9, kick=50e-15, dwell_vctrl=2.5e-9,
+TUNING_WALK = dict(folder="osc_tuning", start=6.0e-9, kick=50e-15, dwell_vctrl=2.5e-9,
                    dwell_bits=(2.0e-9, 2.5e-9, 2.5e-9, 3.0e-9, 4.0e-9))
 REFERENCE_WALK = dict(folder="osc_tuning_reference", start=5.0e-9, kick=25e-15, dwell_vctrl=4.5e-9,
                       dwell_bits=(3.0e-9,) * 5)

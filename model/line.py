@@ -228,20 +228,47 @@ def solve_length(line, gd, cd, c_fixed, g_fixed, aim=F_OSC):
     return (low + high) / 2
 
 
-def aim_frequency(argv):
-    """The frequency to solve for. `--measured F_GHZ` gives the line's frequency that the blocks bench
-    read at band 16 and vctrl 0.6 V at tt on the length now in swo.spice, solved for F_OSC; the solve
-    then aims off by the same ratio, because its cells are taken at one amplitude and its loads small-signal.
-    """
+def measured_frequency(argv):
+    """`--measured F_GHZ`: the line's frequency that the blocks bench read at band 16 and vctrl 0.6 V
+    at tt on the length now in swo.spice, or None."""
     if "--measured" not in argv:
-        return F_OSC
+        return None
     try:
         measured = float(argv[argv.index("--measured") + 1]) * 1e9
     except (IndexError, ValueError):
         raise SystemExit("line.py: --measured needs the frequency in GHz") from None
     if not 0.8 * F_OSC < measured < 1.2 * F_OSC:
         raise SystemExit(f"line.py: {measured / 1e9:g} GHz is not near {F_OSC / 1e9:g} GHz")
-    return F_OSC * F_OSC / measured
+    return measured
+
+
+def swo_length(text, line):
+    """Length of the line in the swo deck TEXT, from its first section's inductance."""
+    match = re.search(r"^Lp1\s+\S+\s+\S+\s+([0-9.]+)p\s*$", text, re.M)
+    if not match:
+        raise ValueError("swo deck: no section inductance Lp1")
+    return float(match.group(1)) * 1e-12 * 2 * SECTIONS / line["l"]
+
+
+def resonance(line, length, gd, cd, c_fixed, g_fixed):
+    """Frequency at which beta * l = pi for LENGTH, by bisection."""
+    low, high = 0.5 * F_OSC, 2 * F_OSC
+    for _ in range(100):
+        mid = (low + high) / 2
+        if propagation(line, length, gd, cd, c_fixed, 2 * math.pi * mid, g_fixed).imag * length > math.pi:
+            high = mid
+        else:
+            low = mid
+    return (low + high) / 2
+
+
+def aim_frequency(predicted, measured):
+    """The frequency to solve for: F_OSC, moved by the ratio of what the solve predicts for the present
+    length to what the bench read there, because the solve takes its cells at one amplitude and its
+    loads small-signal."""
+    if measured is None:
+        return F_OSC
+    return F_OSC * predicted / measured
 
 
 def main():
@@ -273,7 +300,15 @@ def main():
         print(f"{name} input: {g * 1e6:.1f} uS, {c * 1e15:.1f} fF")
     print(f"fixed loads, weighted: {c_fixed * 1e15:.1f} fF, {g_fixed * 1e6:.0f} uS")
 
-    aim = aim_frequency(sys.argv)
+    measured = measured_frequency(sys.argv)
+    swo_path = pathlib.Path(__file__).resolve().parent.parent / "spice" / "swo.spice"
+    predicted = None
+    if measured is not None:
+        present = swo_length(swo_path.read_text(), line)
+        predicted = resonance(line, present, gd, cd, c_fixed, g_fixed)
+        print(f"present line {present * 1e3:.3f} mm: the solve predicts {predicted / 1e9:.5f} GHz, "
+              f"the bench read {measured / 1e9:.5f} GHz")
+    aim = aim_frequency(predicted, measured)
     if aim != F_OSC:
         print(f"solving for {aim / 1e9:.5f} GHz, so that the line lands on {F_OSC / 1e9:g} GHz")
     length = solve_length(line, gd, cd, c_fixed, g_fixed, aim)
