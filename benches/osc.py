@@ -4,6 +4,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
 import threading
 
 import numpy as np
@@ -160,8 +161,17 @@ def _deck(title, circuit, control):
                       ".endc", ".end", ""])
 
 
-def _tran(stop, step=STEP):
-    return f"tran {step:.3g} {stop:.4g} 0 {step:.3g}"
+def _tran(stop, step=STEP, first=None):
+    return f"tran {first or step:.3g} {stop:.4g} 0 {step:.3g}"
+
+
+START_FAILURE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def failed_at_start(message):
+    """Whether ngspice gave up on its very first steps (under a picosecond into the run)."""
+    match = START_FAILURE.search(message)
+    return bool(match) and float(match.group(1)) < 1e-12
 
 
 # Waveform figures
@@ -378,7 +388,17 @@ def walk(folder, name, cases, vdd, tail_code, dwells, window=WALK_WINDOW, tolera
     for bit in range(5):
         circuit.append(_pwl(f"band{bit}", f"band{bit}", [vdd * (case[1] >> bit & 1) for case in cases], ends[:-1]))
     control = [_tran(ends[-1]), f"wrdata {name}.txt v(p8,n8)"]
-    ngspice.run(_deck(f"swo walk {name}", circuit, control), name, folder, timeout=3600)
+    try:
+        ngspice.run(_deck(f"swo walk {name}", circuit, control), name, folder, timeout=3600)
+    except ngspice.SimulationError as exc:
+        # At tt on the 4.85 mm line every bank chain stopped 25 fs in on the bandgap's okb node, with
+        # ngspice's first step taken from the 2.5 ps output step. The same deck runs when the output
+        # step (which sets only the first step) is a tenth of the largest step.
+        if not failed_at_start(str(exc)):
+            raise
+        name = f"{name}_start"
+        control = [_tran(ends[-1], first=STEP / 10), f"wrdata {name}.txt v(p8,n8)"]
+        ngspice.run(_deck(f"swo walk {name}", circuit, control), name, folder, timeout=3600)
     t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
     results = []
     for (vctrl, band), end in zip(cases, ends):

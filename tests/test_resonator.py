@@ -408,3 +408,53 @@ def test_swo_sections_rewrite_every_element_and_the_title():
     assert new.count("90.50p") == 32 and new.count("{0.4500*line_r}") == 32 and new.count("{38.250f*line_c}") == 30
     with pytest.raises(ValueError):
         line.swo_sections("* empty\n.subckt swo a b\n.ends\n", dict(l=1e-12, r=1.0, c=1e-15), 5e-3)
+
+
+# A walk whose first steps fail
+
+def test_failed_at_start_reads_the_time_of_the_failure():
+    assert osc.failed_at_start('doAnalyses: TRAN:  Timestep too small; time = 2.5e-14, timestep = 3.125e-24: '
+                               'trouble with node "xbandgap.okb"')
+    assert not osc.failed_at_start("doAnalyses: TRAN:  Timestep too small; time = 3.1e-09, timestep = 1e-21")
+    assert not osc.failed_at_start("Error: unknown subckt: swo_segment")
+    assert not osc.failed_at_start("")
+
+
+def fake_walk_runs(monkeypatch, tmp_path, failures):
+    """ngspice runs that raise FAILURES in turn and then write a steady 8 GHz line."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr(osc, "_has_cell", lambda name: True)
+    decks = []
+
+    def run(deck, name, folder, timeout=None):
+        decks.append((name, [line for line in deck.splitlines() if line.startswith("tran")][0]))
+        if len(decks) <= len(failures):
+            raise ngspice.SimulationError(failures[len(decks) - 1])
+        t = np.arange(0, 7e-9, 2.5e-12)
+        target = ngspice.rundir(folder, name)
+        target.mkdir(parents=True, exist_ok=True)
+        np.savetxt(target / f"{name}.txt", np.column_stack([t, 0.35 * np.sin(2 * np.pi * 8e9 * t)]))
+        return ""
+
+    monkeypatch.setattr(osc.ngspice, "run", run)
+    return decks
+
+
+def test_walk_reruns_a_start_failure_with_a_finer_first_step(monkeypatch, tmp_path):
+    decks = fake_walk_runs(monkeypatch, tmp_path, ["TRAN:  Timestep too small; time = 2.5e-14, timestep = 3e-24"])
+    rows = osc.walk(tmp_path, "chain0", [(0.3, 0)], 1.2, 14, [], start=6e-9)
+    assert [name for name, _ in decks] == ["chain0", "chain0_start"]
+    assert decks[0][1] == "tran 2.5e-12 6e-09 0 2.5e-12"
+    assert decks[1][1] == "tran 2.5e-13 6e-09 0 2.5e-12"
+    assert rows[0]["f_ghz"] == pytest.approx(8.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("failure", ["TRAN:  Timestep too small; time = 4.1e-09, timestep = 3e-24",
+                                     "no operating point"])
+def test_walk_stops_on_any_other_failure(monkeypatch, tmp_path, failure):
+    decks = fake_walk_runs(monkeypatch, tmp_path, [failure])
+    with pytest.raises(ngspice.SimulationError):
+        osc.walk(tmp_path, "chain0", [(0.3, 0)], 1.2, 14, [], start=6e-9)
+    assert len(decks) == 1

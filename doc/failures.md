@@ -276,6 +276,71 @@ cell adds about 2 pF because its gates reach the line through 8x coupling MIMs b
 fixed: the integrator needs about 0.55 mV/us on the real load, still under the 0.667 mV/us of
 `track_rate`.
 
+## The reworked line in the loop
+
+**The loop bench's preset paid for a third whole run.** The first loop bench on the reworked line
+(tt, on the cells of 53dfc6f) found 8 GHz in band 12 at vctrl 0.553 V and met every loop row (lock
+2.66 ps, correction 1.208, model error 8.04% of the step, transistors over model 0.904, skew
+0.025 ps, 24.4 mW), but its preset took three 24 ns whole-IP runs. The pair runs (8 ns) put 8 GHz
+at 0.5379 V, and the whole run there read 7.99815 GHz, because a whole run reads the line about
+1.9 MHz lower than a short one at the same vctrl. The secant then took its slope from that whole run
+and a short run (239 MHz/V instead of about 121), stepped only half way, and needed a third run. Fix:
+a lone whole run steps on the slope of the short runs, and two whole runs on their own. The bench
+took 6,160 s of CPU and 57.5 minutes of wall time (first-cut line: 4,686 s and 57 minutes in CI).
+
+**The model bench's Kvco was read on starts.** With the settled walk's 1 ns windows the model bench
+still gave 96.8 and 131.5 MHz/V at 0.5 and 0.7 V at tt, where the blocks bench's walk gave 107.2 and
+115.9. Each curve run began at 0.45 or 0.75 V, and a start still creeps down by about 1 MHz after
+5 ns, so the first point of each run read high and the two slopes came out 10% low and 13% high.
+Fix: each curve run leads in at 0.4 or 0.8 V and drops that point, and the track span takes its 0.6 V
+point from a track start of the same length as the other two.
+
+**The line solve's correction needs the solve's own prediction.** The first re-solve took the bench's
+reading on the old length as if the solve had predicted 8 GHz there, but the new track varactor had
+already moved the solve's own prediction to 7.876 GHz, so it aimed 1.8% too high and gave 4.72 mm.
+Fix: `model/line.py --measured F` computes what the solve predicts for the length in `swo.spice` and
+aims off by the ratio of the two (7.876 against 7.782 GHz at tt, so it solves for 8.097 GHz). The
+line is now 4.85 mm, and band 16 reads 7.9982 GHz at vctrl 0.6 V at tt (tail code 13).
+
+**The track varactor covers its range but costs the slow trim a code.** Pieces of 16.5, 8.5, 5, 8.75
+and 12 um (about 1.9 times the area) on floor taps at 0.48 to 0.8 VDD, with 110 kohm gate resistors
+and 0.22 pF on each channel node, move the line +1.75/-2.07% at tt (band 13, code 12), +2.27/-1.71%
+at slow (band 7, code 25) and +1.54/-2.27% at fast (band 13, code 5) in single track starts on the
+5.08 mm line. An inverted piece has a Q of about 10 at 8 GHz in the kit's model, so the loss grows
+with the move: at the same tail code the centre amplitude fell from 386 to 348 mV at tt and from 408
+to 368 mV at slow, and single trials at slow put the trim at code 28 (code 27 read +1.6 mV at the
+comparator with amp_ok low). A 15 um piece 0 also missed code 27 and gave 1.46% at fast. The track
+integrator now gives 5.6 nA into 7.5 pF plus the varactor's 4 pF: 0.475, 0.390 and 0.603 mV/us at
+tt, slow and fast in the tracking bench. The current follows the rppd sheet and the hold capacitor
+is MIM, so the slew spreads 1.55 times over the corners against the 1.21 that 0.55 to 0.667 mV/us
+would allow; fast was set near the row.
+
+**Bank pull-ups that settle in 1 ns cost 42% of the line deck's time (not taken).** A timed strong
+pull-up for every bit (two 0.3/0.13 um PMOS in series from VDD, the lower gated by the bit through a
+0.15/12 um inverter, so it conducts for about 3 ns after the bit turns off) returned an off switch's
+node within 1.0, 1.38 and 0.63 ns at tt, slow and fast with the off-state loss unchanged (127 against
+128 uS a segment). Plain pull-ups could not: 0.15/1 um settled in 3.75 ns with 113 uS more loss a
+side, 0.15/0.3 um in 1.1 ns with 467 uS. But the timed pull-ups add about 240 instances to the line,
+and a 2 ns line deck at tt took 48.7 s of CPU against 34.3 s. The benches switch bits on only (the
+chains) or start fresh (band trials), so they never wait for an off node, and the controller's band
+trials take 0.8 us. The 4 um pull-ups stay; C10's pull-up part is open.
+
+**A wider Kvco stagger met tt and slow and broke the slow start (second Kvco attempt, not taken).**
+Moving width from the middle pieces to the ends (pieces 0.33, 0.18, 0.45, 0.74 and 1.66 um for the
+gate on the line and 0.2, 0.3 and 0.5 V below it and on the follower) gave 111.3, 116.4 and 114.5
+MHz/V at 0.5, 0.6 and 0.7 V at tt (band 13), 128.3, 120.9 and 111.7 at slow (band 7), and 103.0, 106.5
+and 114.2 at fast (band 13), so fast still missed at 0.5 and 0.6 V. With those widths the bank chain
+deck at slow stopped at its first step ("timestep too small" at 20 fs on the bandgap's okb node),
+and it ran with the earlier widths and every other cell the same, so the widths were left out. The
+larger MIMs of pieces 3 and 4 also stretched the gate bias's settling after a vctrl step from about
+2 to 4 ns, longer than the bank chains' 2.5 ns vctrl dwell.
+
+**Line-only decks stepped at 2 ps while the whole-IP runs stepped at 2.5 ps.** Both now step at
+2.5 ps, 50 steps a cycle at 8 GHz, which reads the line 0.13% low instead of 0.08% (3.8 MHz at 8 GHz).
+The line costs about 12 s of CPU a simulated nanosecond at 2 ps, so this cuts every line run by
+about a fifth. `make blocks-settling` compares two blocks runs row by row against a tenth of each
+margin.
+
 ## Tap buffer
 
 **Tail starved at slow.** A 16/0.13 um pair needed 0.8 to 0.9 V of Vgs with its gates at VDD, so the
