@@ -316,14 +316,15 @@ def settled(folder, name, band, tail_code, levels, fine=False):
     band change upsets the bank's switch nodes for much longer, so every walk stays in one band, and
     a point whose frequency still moves by SETTLE_TOLERANCE between its last two windows fails it.
     FINE reads each point as the Kvco walk does (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ), because a
-    0.5 ns window carries about 1 MHz of error, a tenth of the step over 0.1 V.
+    0.5 ns window carries about 1 MHz of error, a tenth of the step over 0.1 V, and takes the first
+    level as a lead-in that is neither read nor returned.
     """
     vdd = ngspice.corner()["vdd"]
     dwells = [osc.KVCO_DWELL if abs(after - before) <= 0.1 + 1e-9 else osc.DWELL_VCTRL
               for before, after in zip(levels, levels[1:])]
     window, tolerance = (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ) if fine else (osc.WALK_WINDOW, SETTLE_TOLERANCE / 1e6)
     rows = osc.walk(folder, name, [(level, band) for level in levels], vdd, tail_code, dwells,
-                    window=window, tolerance_mhz=tolerance)
+                    window=window, tolerance_mhz=tolerance, lead_in=fine)
     return {round(row["vctrl"], 3): row for row in rows}
 
 
@@ -602,8 +603,8 @@ def measure_model():
         runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels, True)
                 for index, levels in enumerate(CURVE_RUNS)]
         curve = {vctrl: row["f_ghz"] * 1e9 for vctrl, row in bank[band].items()}
-        for run, levels in zip(runs, CURVE_RUNS):
-            curve.update({vctrl: row["f_ghz"] * 1e9 for vctrl, row in run.result().items() if vctrl != levels[0]})
+        for run in runs:
+            curve.update({vctrl: row["f_ghz"] * 1e9 for vctrl, row in run.result().items()})
         if sorted(curve) != sorted(CURVE_POINTS):
             raise ngspice.SimulationError(f"band {band} curve: points at {sorted(curve)} V")
         note(f"band {band} curve: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))

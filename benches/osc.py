@@ -372,9 +372,10 @@ def settled_point(t, v, end, window, tolerance_mhz, share=SETTLED_SHARE):
 
 
 def walk(folder, name, cases, vdd, tail_code, dwells, window=WALK_WINDOW, tolerance_mhz=SETTLED_MHZ,
-         vtrack=VTRACK_PRESET, start=WALK_START, charge=KICK_CHARGE):
+         vtrack=VTRACK_PRESET, start=WALK_START, charge=KICK_CHARGE, lead_in=False):
     """One transient through (vctrl, band) cases: a start from a kick of CHARGE on the first, then each
-    case held for its dwell. Every case is read in its last window and checked for settling."""
+    case held for its dwell. Every case is read in its last window and checked for settling; with
+    LEAD_IN the first case only gets the line going and is neither read nor returned."""
     if len(dwells) != len(cases) - 1:
         raise ValueError("walk: one dwell for each case after the first")
     ends = [start]
@@ -401,7 +402,9 @@ def walk(folder, name, cases, vdd, tail_code, dwells, window=WALK_WINDOW, tolera
         ngspice.run(_deck(f"swo walk {name}", circuit, control), name, folder, timeout=3600)
     t, s = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
     results = []
-    for (vctrl, band), end in zip(cases, ends):
+    for index, ((vctrl, band), end) in enumerate(zip(cases, ends)):
+        if lead_in and index == 0:
+            continue
         try:
             f, a = settled_point(t, s["centre"], end, window, tolerance_mhz)
         except measure.MeasurementError as exc:

@@ -585,10 +585,11 @@ def test_settled_holds_each_step_and_keys_the_rows_by_vctrl(tmp_path, monkeypatc
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     asked = {}
 
-    def walk(folder, name, cases, vdd, tail_code, dwells, window, tolerance_mhz):
-        asked.update(cases=cases, dwells=dwells, window=window, tolerance_mhz=tolerance_mhz, tail_code=tail_code)
+    def walk(folder, name, cases, vdd, tail_code, dwells, window, tolerance_mhz, lead_in):
+        asked.update(cases=cases, dwells=dwells, window=window, tolerance_mhz=tolerance_mhz, tail_code=tail_code,
+                     lead_in=lead_in)
         return [dict(vctrl=vctrl, band=band, f_ghz=8.0 + 0.01 * k, amplitude_v=0.4)
-                for k, (vctrl, band) in enumerate(cases)]
+                for k, (vctrl, band) in enumerate(cases) if not (lead_in and k == 0)]
 
     monkeypatch.setattr(model_figures.osc, "walk", walk)
     rows = model_figures.settled(tmp_path, "steady", 13, 14, (0.6, 0.3, 0.9))
@@ -606,9 +607,11 @@ def test_settled_holds_each_step_and_keys_the_rows_by_vctrl(tmp_path, monkeypatc
     assert asked["dwells"] == [model_figures.osc.KVCO_DWELL] * 2
 
     # the Kvco curve is read in the walk's 1 ns windows to 0.3 MHz
-    model_figures.settled(tmp_path, "curve", 13, 14, (0.45, 0.5, 0.55), fine=True)
+    rows = model_figures.settled(tmp_path, "curve", 13, 14, (0.4, 0.45, 0.5, 0.55), fine=True)
     assert asked["window"] == pytest.approx(1e-9)
     assert asked["tolerance_mhz"] == pytest.approx(0.3)
+    # the first level only leads in
+    assert asked["lead_in"] and sorted(rows) == [0.45, 0.5, 0.55]
 
 
 def test_the_line_in_the_loop_has_a_track_varactor(tmp_path, monkeypatch):

@@ -458,3 +458,11 @@ def test_walk_stops_on_any_other_failure(monkeypatch, tmp_path, failure):
     with pytest.raises(ngspice.SimulationError):
         osc.walk(tmp_path, "chain0", [(0.3, 0)], 1.2, 14, [], start=6e-9)
     assert len(decks) == 1
+
+
+def test_walk_does_not_read_its_lead_in(monkeypatch, tmp_path):
+    fake_walk_runs(monkeypatch, tmp_path, [])
+    rows = osc.walk(tmp_path, "curve", [(0.4, 13), (0.45, 13)], 1.2, 14, [3e-9], start=3e-9, lead_in=True)
+    assert [row["vctrl"] for row in rows] == [0.45]
+    rows = osc.walk(tmp_path, "curve", [(0.4, 13), (0.45, 13)], 1.2, 14, [3e-9], start=3e-9)
+    assert [row["vctrl"] for row in rows] == [0.4, 0.45]
