@@ -160,7 +160,8 @@ analog phase path and the controller's RTL in Icarus through d_cosim) is describ
 
 The loop still runs the first-cut line. The resonator rework (68/0.13 um pairs in four gain
 segments, tuning slices, a split main varactor, a track varactor on followers, a unit-element bank,
-a 1:5 tail mirror) is on branch `rework-loop` of this repository, with its track varactor and
+a 1:5 tail mirror) is on branch `rework-loop`, kept in main's history by merge a9d9d02 without its
+tree, with its track varactor and
 integrator resized, its line re-solved at 4.85 mm, its wire loads taken from that floorplan and its
 benches mended (see `doc/failures.md`). A clean-clone run of `.ci/run` on that branch (commit 1c25835,
 HOME empty) took 120 minutes on 8 cores (88.5 for the rows, 31 for the faults, about 770 minutes of CPU, with

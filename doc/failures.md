@@ -254,7 +254,8 @@ benches were not run on it. The port's code is not on main.
 
 ## The reworked line in the loop, on branch rework-loop (not on main)
 
-The port above was carried on as branch `rework-loop` of this repository: the track varactor and
+The port above was carried on as branch `rework-loop`, which merge a9d9d02 keeps in main's history
+without its tree: the track varactor and
 integrator resized, the line re-solved, the bank chains and the model bench's Kvco reading mended,
 and the wire loads taken from the new floorplan. A clean-clone run of `.ci/run` on it (commit
 1c25835, HOME empty) took 120 minutes on 8 cores (88.5 for the rows and 31 for the faults, with a blocks bench of
@@ -272,7 +273,7 @@ trials of 2 to 4 ns of line (at slow the codes up to 18 die away), the blocks be
 ns of chains, and the model bench walks the five search bands to 0.3 and 0.9 V for its bank table
 (70 ns). With nine signoff slots the host ran at a load of 15 to 21 for the first hour, so every
 ngspice run took about twice its CPU time in wall time and the loop bench's serial path (trim, band
-search, pair and preset runs, then the ten-cycle run) stretched from 57 to 87 to 89 minutes.
+search, pair and preset runs, then the ten-cycle run) stretched from 57 to 86 to 89 minutes.
 
 **The loop bench's preset paid for a third whole run.** The first loop bench on the reworked line
 (tt, on the cells of the port) found 8 GHz in band 12 at vctrl 0.553 V and met every loop row (lock
