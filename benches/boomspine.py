@@ -909,9 +909,9 @@ def blocks():
     started = time.time()
 
     # trim at band 16 on the amplitude detector, upward from code 0
-    first = osc.first_trial_peak()
-    figure("peak_code16_v", first["peak_device_v"])
     trimmed = osc.trim()
+    first = osc.first_trial_peak(trial_runs=trimmed["trial_runs"])
+    figure("peak_code16_v", first["peak_device_v"])
     note(f"trim: codes {trimmed['codes_tried']}, detector {trimmed['detector']}, "
          f"centre {trimmed['amp_centre_mv']:.0f} mV, search peak {trimmed['peak_device_v_search']:.3f} V")
     figure("peak_trim_v", trimmed["peak_device_v_search"])
@@ -933,7 +933,7 @@ def blocks():
     figure("kvco_mhz_per_v", kvco / 1e6)
     for row in tuning["table"]:
         note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
-    margin = osc.start_margin(tail_code=code)
+    margin = osc.start_margin(tail_code=code, trial_runs=trimmed["trial_runs"])
     figure("start_gain", margin["start_gain"])
     figure("start_fraction", margin["start_fraction"])
     note(f"start margin at tail code {margin['margin_code']}, {margin['tail_ma']:.3f} mA")
@@ -945,6 +945,7 @@ def blocks():
     # detector, pump and filter at the controller's pump code
     spur_run = spur.spur(kvco, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
+    ngspice.cpu_runs_note()
     ngspice.cpu_note("blocks", started)
 
 

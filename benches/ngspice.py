@@ -153,6 +153,28 @@ def cpu_seconds(folder, name):
     return CPU_SECONDS[key]
 
 
+def cpu_by_group(seconds=None):
+    """CPU seconds of the recorded runs by the folder that holds their run folders: {group: (runs, seconds)}."""
+    seconds = CPU_SECONDS if seconds is None else seconds
+    groups = {}
+    for path, value in seconds.items():
+        group = pathlib.Path(path).parent.name
+        if not group:
+            raise SimulationError(f"{path}: a run folder outside any group")
+        runs, total = groups.get(group, (0, 0.0))
+        groups[group] = (runs + 1, total + value)
+    return groups
+
+
+def cpu_runs_note():
+    """Print every recorded run's CPU time, then each group's total, largest first."""
+    for path, value in sorted(CPU_SECONDS.items(), key=lambda item: -item[1]):
+        folder = pathlib.Path(path)
+        print(f"# run {folder.parent.name}/{folder.name}: CPU {value:.1f} s", file=sys.stderr, flush=True)
+    for group, (runs, total) in sorted(cpu_by_group().items(), key=lambda item: -item[1][1]):
+        print(f"# group {group}: {runs} runs, CPU {total:.1f} s", file=sys.stderr, flush=True)
+
+
 def rundir(folder, name):
     """The folder that run() gives the deck NAME under FOLDER."""
     return pathlib.Path(folder) / name

@@ -553,9 +553,13 @@ def trim(detector=None, band=16, workers=TRIM_WORKERS):
         code, tried = trim_order(decide_at)
     finally:
         pool.shutdown(wait=True, cancel_futures=True)
+
+    # every finished trial, look-ahead ones too, for reuse later in the same bench run
+    runs = {c: job.result() for c, job in running.items()
+            if job.done() and not job.cancelled() and job.exception() is None}
     if code is None:
         top = trials[tried[-1]]
-        return dict(tail_code=None, detector=detector.__name__, codes_tried=tried,
+        return dict(tail_code=None, detector=detector.__name__, codes_tried=tried, trial_runs=runs,
                     trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
                     amp_centre_mv=1e3 * top["amplitude_v"],
                     amp_mid_mv=1e3 * min(top["amplitudes"]["tap7"], top["amplitudes"]["tap9"]),
@@ -563,7 +567,7 @@ def trim(detector=None, band=16, workers=TRIM_WORKERS):
                     peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
     final = trials[code]
     return dict(tail_code=code, tail_ma=final["tail_ma"], tail_source=final["tail_source"],
-                detector=detector.__name__, codes_tried=tried,
+                detector=detector.__name__, codes_tried=tried, trial_runs=runs,
                 trial_amplitudes_mv={c: 1e3 * trials[c]["amplitude_v"] for c in tried},
                 amp_centre_mv=1e3 * final["amplitude_v"],
                 amp_mid_mv=1e3 * min(final["amplitudes"]["tap7"], final["amplitudes"]["tap9"]),
@@ -573,9 +577,22 @@ def trim(detector=None, band=16, workers=TRIM_WORKERS):
                 peak_device_v_search=max(trials[c]["peak_device_v"] for c in tried))
 
 
-def first_trial_peak(tail_code=TRIM_CODE_FIRST):
+def reused_trial(trial_runs, tail_code, name, band=16, vctrl=VCTRL_MID):
+    """The trial at TAIL_CODE from TRIAL_RUNS, a trim's trials in this bench run, else a new run.
+
+    The trim runs band 16 at mid vctrl only, so other points always get a run of their own.
+    """
+    if trial_runs and tail_code in trial_runs and (band, vctrl) == (16, VCTRL_MID):
+        found = trial_runs[tail_code]
+        if found["tail_code"] != tail_code or found["band"] != band:
+            raise ngspice.SimulationError(f"trial for code {tail_code} is filed under the wrong code or band")
+        return found
+    return trial(tail_code, band=band, vctrl=vctrl, name=name)
+
+
+def first_trial_peak(tail_code=TRIM_CODE_FIRST, trial_runs=None):
     """Peak voltages of a successive-approximation trim's first trial (code 16, band 16)."""
-    result = trial(tail_code, name=f"first_trial_t{tail_code:02d}")
+    result = reused_trial(trial_runs, tail_code, f"first_trial_t{tail_code:02d}")
     return dict(tail_code=tail_code, tail_ma=result["tail_ma"], amplitude_mv=1e3 * result["amplitude_v"],
                 peak_line_v=result["peak_line_v"], peak_device_v=result["peak_device_v"],
                 within_oxide_limit=result["peak_device_v"] <= OXIDE_LIMIT)
@@ -613,18 +630,21 @@ def margin_code(code, fraction=0.8):
     return max(below)
 
 
-def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID):
+def start_margin(tail_code=None, fraction=0.8, band=16, vctrl=VCTRL_MID, trial_runs=None):
     """Cell gain over total loss at the tail code just below FRACTION of the trimmed current.
 
     One run has the bias at that code and grows at rate (gain - loss); the other has the tails off
     and decays at the loss rate alone. The gain over the loss is then 1 + growth / decay.
+    TRIAL_RUNS are the trim's trials from the same bench run, whose tail currents are reused.
     """
     vdd = ngspice.corner()["vdd"]
     folder = ngspice.workdir("osc_margin")
-    tail_code = trim()["tail_code"] if tail_code is None else tail_code
+    if tail_code is None:
+        trimmed_run = trim()
+        tail_code, trial_runs = trimmed_run["tail_code"], trimmed_run["trial_runs"]
     code = margin_code(tail_code, fraction)
-    trimmed = trial(tail_code, band=band, vctrl=vctrl, name=f"margin_trim_t{tail_code:02d}")
-    reduced = trial(code, band=band, vctrl=vctrl, name=f"margin_below_t{code:02d}")
+    trimmed = reused_trial(trial_runs, tail_code, f"margin_trim_t{tail_code:02d}", band, vctrl)
+    reduced = reused_trial(trial_runs, code, f"margin_below_t{code:02d}", band, vctrl)
     rates = {}
     # The passive line starts ten times higher, so the divider's own free-running pull stays small beside it.
     for label, scale, charge, window in (("on", None, MARGIN_CHARGE, (0.6e-9, MARGIN_TIME)),

@@ -588,3 +588,81 @@ def test_run_time_out_fails(tmp_path):
     deck = RESISTOR_DECK.replace("op\nprint v(b)", "tran 1p 20u")
     with pytest.raises(ngspice.SimulationError, match="timed out"):
         ngspice.run(deck, "long", tmp_path, timeout=1)
+
+
+def test_cpu_by_group_sums_each_folder():
+    seconds = {"/runs/osc_trim/trial_t02_b16": 40.0, "/runs/osc_tuning/v3": 300.0,
+               "/runs/osc_trim/trial_t04_b16": 45.5, "/runs/spur/spur": 7.0}
+    assert ngspice.cpu_by_group(seconds) == {"osc_trim": (2, 85.5), "osc_tuning": (1, 300.0), "spur": (1, 7.0)}
+    assert ngspice.cpu_by_group({}) == {}
+
+
+def test_cpu_by_group_rejects_a_bare_folder():
+    with pytest.raises(ngspice.SimulationError, match="outside any group"):
+        ngspice.cpu_by_group({"/": 3.0})
+
+
+# Trials reused within one bench run
+
+def test_trim_hands_back_every_finished_trial(monkeypatch):
+    started = fake_trials(monkeypatch, 13.4)
+    result = osc.trim(workers=4)
+    assert sorted(result["trial_runs"]) == sorted(set(started))
+    assert set(result["codes_tried"]) <= set(result["trial_runs"])
+    assert all(run["tail_code"] == code for code, run in result["trial_runs"].items())
+
+
+def trial_record(code, band=16):
+    return dict(tail_code=code, band=band, tail_source="bias", amplitude_v=0.4, tail_ma=2.0 + code / 8,
+                amplitudes={}, peak_line_v=1.0, peak_device_v=1.2 + code / 100)
+
+
+@pytest.fixture
+def counted_trials(monkeypatch):
+    calls = []
+
+    def trial(code, band=16, vctrl=osc.VCTRL_MID, name=None, **_):
+        calls.append((code, band, vctrl, name))
+        return trial_record(code, band)
+
+    monkeypatch.setattr(osc, "trial", trial)
+    return calls
+
+
+def test_first_trial_peak_reuses_the_trims_code_16(counted_trials):
+    runs = {14: trial_record(14), 16: trial_record(16)}
+    assert osc.first_trial_peak(trial_runs=runs)["peak_device_v"] == pytest.approx(1.36)
+    assert counted_trials == []
+    assert osc.first_trial_peak(trial_runs={14: trial_record(14)})["peak_device_v"] == pytest.approx(1.36)
+    assert counted_trials == [(16, 16, osc.VCTRL_MID, "first_trial_t16")]
+
+
+def test_reused_trial_only_at_the_trims_own_point(counted_trials):
+    runs = {10: trial_record(10)}
+    assert osc.reused_trial(runs, 10, "x") is runs[10]
+    osc.reused_trial(runs, 10, "y", band=20)
+    osc.reused_trial(runs, 10, "z", vctrl=0.3)
+    osc.reused_trial(None, 10, "w")
+    assert counted_trials == [(10, 20, osc.VCTRL_MID, "y"), (10, 16, 0.3, "z"), (10, 16, osc.VCTRL_MID, "w")]
+
+
+def test_reused_trial_filed_under_another_code_fails(counted_trials):
+    with pytest.raises(ngspice.SimulationError, match="wrong code or band"):
+        osc.reused_trial({10: trial_record(12)}, 10, "x")
+    with pytest.raises(ngspice.SimulationError, match="wrong code or band"):
+        osc.reused_trial({10: trial_record(10, band=20)}, 10, "x")
+
+
+class MarginRunsStarted(Exception):
+    pass
+
+
+@pytest.mark.parametrize("codes, runs_needed", [((14, 10), []), ((14,), [10]), ((), [14, 10])])
+def test_start_margin_reuses_the_trims_trials(monkeypatch, counted_trials, codes, runs_needed):
+    def run(*_, **__):
+        raise MarginRunsStarted
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(MarginRunsStarted):
+        osc.start_margin(tail_code=14, trial_runs={code: trial_record(code) for code in codes})
+    assert [call[0] for call in counted_trials] == runs_needed
