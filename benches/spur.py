@@ -54,7 +54,7 @@ def deck(kvco_hz_per_v, vmid=VMID, code=ICP_CODE, settle=SETTLE, cycles=WINDOW):
         ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7",
         ".control",
         "set num_threads=1",
-        f"tran 2p {stop:.6g} 0 10p",
+        f"tran 2p {stop:.6g} 0 25p",
         f"meas tran vavg avg v(vctrl) from={settle:.6g} to={stop:.6g}",
         f"meas tran iavg avg i(vdd) from={settle:.6g} to={stop:.6g}",
         "wrdata spur.txt v(vctrl) v(ref) v(fb) v(up) v(dn)",
