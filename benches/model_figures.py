@@ -26,6 +26,7 @@ import pump  # noqa: E402
 PUMP_CODE = 3
 LOCK_WINDOW_V = (0.5, 0.7)
 COLD_START_STOP = 20e-6
+LOCK_TAIL = 20e-9
 DRIFT = 0.003
 DRIFT_TIME = 150e-6
 TRACK_RECOVERY = 80e-6
@@ -56,14 +57,16 @@ def loop_figures(kvco_by_vctrl, icp, r1, c1, c2):
 
 # Model runs
 
-def lock_us(params, folder):
+def lock_us(params, folder, stop_after_lock=None):
     """Cold start to lock (limit 15 us), printed with the codes the controller chose; returns the run.
 
     A cold start that never locks prints the run's length, which the lock time exceeds, and
-    returns None, so the transistor figures of the same bench still stand.
+    returns None, so the transistor figures of the same bench still stand. With STOP_AFTER_LOCK set,
+    the run ends that long after lock is first asserted, and the codes are those it ended with.
     """
-    result = behavioural.run(params, {}, folder=folder, name="cold_start", stop=COLD_START_STOP)
-    note(f"cold_start: {result['seconds']:.0f} s for {COLD_START_STOP * 1e6:.1f} us")
+    scenario = {} if stop_after_lock is None else dict(stop_after_lock=stop_after_lock)
+    result = behavioural.run(params, scenario, folder=folder, name="cold_start", stop=COLD_START_STOP)
+    note(f"cold_start: {result['seconds']:.0f} s for {result['t'][-1] * 1e6:.2f} us")
     last = -1
     codes = (f"tail {result['tail'][last]}, band {result['band'][last]}, pump code {result['icp'][last]}, "
              f"vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
@@ -674,7 +677,7 @@ def model_bench():
         values = params["filter"]
         loop_figures({vctrl: measured["kvco_hz_per_v"][vctrl] for vctrl in LOCK_WINDOW_V}, params["icp_a"],
                      r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"])
-        cold, _ = lock_us(params, ngspice.workdir("model"))
+        cold, _ = lock_us(params, ngspice.workdir("model"), stop_after_lock=LOCK_TAIL)
         if cold is not None and int(cold["band"][-1]) != measured["curve_band"]:
             note(f"the model's controller chose band {int(cold['band'][-1])}, the search on transistors band "
                  f"{measured['curve_band']}")

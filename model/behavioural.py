@@ -281,12 +281,15 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
     check(params)
     scenario = dict(scenario or {})
     unknown = set(scenario) - {"target_hz", "shift", "drift", "amp_low_from", "slip", "vtrack_force",
-                               "ref_step", "start", "codes", "track_rule", "addr"}
+                               "ref_step", "start", "codes", "track_rule", "addr", "stop_after_lock"}
     if unknown:
         raise ModelError("unknown scenario hooks: " + ", ".join(sorted(unknown)))
     controller = pathlib.Path(controller or CONTROLLER).resolve()
     oscillator = pathlib.Path(oscillator or OSCILLATOR).resolve()
     codes = scenario.get("codes")
+    after_lock = scenario.get("stop_after_lock")
+    if after_lock is not None and (codes or not float(after_lock) >= 2 * output_step):
+        raise ModelError("stop_after_lock needs the controller's own lock and at least two output steps")
     for path in (oscillator,) if codes else (controller, oscillator):
         if not path.exists():
             raise ModelError(f"{path} is missing: run make model")
@@ -433,6 +436,13 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
             f"Aoutputs [{' '.join(outputs)}] [{' '.join(o[:-2] for o in outputs)}] logic_dac",
             f".model logic_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={DAC_EDGE:.3g} t_fall={DAC_EDGE:.3g})",
         ]
+        if after_lock is not None:
+            lines += [
+                "* lock, late by the time the run goes on after it",
+                "Alock_late lock_d lock_late_d lock_late",
+                f".model lock_late d_buffer(rise_delay={float(after_lock):.4g} fall_delay=1e-12)",
+                "Alock_stop [lock_late_d] [lock_stop] logic_dac",
+            ]
 
     saved = " ".join(f"v({name})" for name in SIGNALS)
     lines += [
@@ -440,10 +450,11 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
         f".ic v(vctrl)={start['vctrl']:g} v(n1)={start.get('n1', start['vctrl']):g} v(vtrack)={start['vtrack']:g} "
         f"v(phase)={start['phase']:g} v(count)={start.get('count', 0):g} v(amp)=0",
         OPTIONS + " interp",
-        f".save {saved}",
+        f".save {saved}" + (" v(lock_stop)" if after_lock is not None else ""),
         ".control",
         f"pre_osdi {oscillator}",
         "set num_threads=1",
+        *(["stop when v(lock_stop) > 0.5"] if after_lock is not None else []),
         f"tran {output_step:.4g} {stop:.6g} 0 {step:.4g} uic",
         "rusage totiter traniter tranpoints trantime",
         f"wrdata wave.dat {saved}",

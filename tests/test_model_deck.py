@@ -112,6 +112,31 @@ def test_deck_hooks(params, oscillator, tmp_path):
         behavioural.deck(params, dict(slip=dict(time=1e-6, cycles=2)), controller=controller, oscillator=oscillator)
 
 
+def test_stop_after_lock(params, oscillator, tmp_path):
+    controller = tmp_path / "controller.vvp"
+    controller.write_text("")
+    text = behavioural.deck(params, dict(stop_after_lock=20e-9), controller=controller, oscillator=oscillator)
+    lines = text.splitlines()
+    assert "Alock_late lock_d lock_late_d lock_late" in lines
+    assert ".model lock_late d_buffer(rise_delay=2e-08 fall_delay=1e-12)" in lines
+    assert "Alock_stop [lock_late_d] [lock_stop] logic_dac" in lines
+    assert lines.index("stop when v(lock_stop) > 0.5") + 1 == next(
+        k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert next(line for line in lines if line.startswith(".save")).endswith(" v(lock_stop)")
+    assert "lock_stop" not in next(line for line in lines if line.startswith("wrdata"))
+
+    # a plain cold start runs to its end
+    plain = behavioural.deck(params, controller=controller, oscillator=oscillator)
+    assert "lock_stop" not in plain and "stop when" not in plain
+
+    # held codes have no controller lock, and a tail under two output steps can miss the lock sample
+    with pytest.raises(behavioural.ModelError):
+        behavioural.deck(params, dict(stop_after_lock=20e-9, codes=dict(band=16, tail=14, icp=3)),
+                         controller=controller, oscillator=oscillator)
+    with pytest.raises(behavioural.ModelError):
+        behavioural.deck(params, dict(stop_after_lock=1.5e-9), controller=controller, oscillator=oscillator)
+
+
 def test_closed_loop_step_matches_the_linear_loop(oscillator, tmp_path):
     import loop
     import model_figures
