@@ -264,6 +264,8 @@ BANK_VCTRL = (0.3, 0.9)
 TARGET_HZ = 8e9
 SETTLE_DWELL = 1.5e-9
 SETTLE_TOLERANCE = 1e6
+# One cycle a search step, as in the pump bench's own search, because one cycle settles a 20 ps step
+SLOPE_CYCLES = 1
 # The pump's output capacitance rises above about 10 MHz (0.23 pF at 3 MHz, 0.36 pF at 2 GHz at
 # tt), so vctrl's load is read at the loop's bandwidth rather than where R1 isolates C1.
 VCTRL_AC_HZ = 3e6
@@ -635,7 +637,7 @@ def measure_model():
         note(f"the line is at {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.4f} V in band {band}")
 
         # pump and vctrl's load at the loop's vctrl
-        slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"))
+        slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"), cycles=SLOPE_CYCLES)
         load_job = pool.submit(vctrl_capacitance, band, tail, vctrl, ngspice.workdir("model_vctrl_load"))
 
         table = {code: tuple(rows[level]["f_ghz"] * 1e9 for level in BANK_VCTRL) for code, rows in sorted(bank.items())}

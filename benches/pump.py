@@ -330,12 +330,14 @@ def schedule():
     return plan, parts
 
 
-def slope_schedule():
-    """Settling cycles and the search alone with SLOPE_CYCLES a step, pump enabled throughout."""
+def slope_schedule(cycles=SLOPE_CYCLES):
+    """Settling cycles and the search alone with CYCLES a step, pump enabled throughout."""
+    if cycles < 1:
+        raise ValueError(f"slope schedule: {cycles} cycles a step")
     plan, parts = [0.0] * SETTLE_CYCLES, {"settle": list(range(SETTLE_CYCLES))}
     for k, error in enumerate(SEARCH_ERRORS):
-        parts[f"search{k}"] = list(range(len(plan), len(plan) + SLOPE_CYCLES))
-        plan.extend([error] * SLOPE_CYCLES)
+        parts[f"search{k}"] = list(range(len(plan), len(plan) + cycles))
+        plan.extend([error] * cycles)
     return plan, parts
 
 
@@ -699,9 +701,9 @@ def sweep(vctrl, delays, folder):
     return np.array([np.mean(errors[s]) for s in steps]), np.array([np.mean(charge[s]) for s in steps])
 
 
-def charge_slope(vctrl, folder, delays=None):
+def charge_slope(vctrl, folder, delays=None, cycles=SLOPE_CYCLES):
     """Charge per second of error of each sign near lock, the DC currents and the static offset, all
-    with vctrl held at VCTRL, from a short run of the search alone.
+    with vctrl held at VCTRL, from a short run of the search alone with CYCLES a step.
 
     late_a and early_a are the fits of sign_slopes(), dc_up_a and dc_down_a the DC currents into and
     out of vctrl (both positive) and offset_s the zero-charge error, all from runs in FOLDER.
@@ -709,7 +711,7 @@ def charge_slope(vctrl, folder, delays=None):
     if delays is None:
         delays = input_delays(folder)
     up, down = dc_currents(static_currents(folder, (vctrl,), ("up", "down")))
-    plan, parts = slope_schedule()
+    plan, parts = slope_schedule(cycles)
     t, waves = held_run(vctrl, delays, plan, parts, f"slope_{round(vctrl * 1000)}mv", folder)
     _, errors, charge = cycle_charges(t, waves, plan, delays, ngspice.corner()["vdd"])
     step_errors, step_charges = search_steps(errors, charge, parts)

@@ -179,6 +179,21 @@ def test_every_search_step_holds_its_error(build, cycles):
     assert sorted(pump.SEARCH_ERRORS) == pytest.approx(np.array([-20, -10, 0, 10, 20]) * PS, abs=1e-18)
 
 
+@pytest.mark.parametrize("cycles", [1, 3])
+def test_slope_schedule_takes_its_cycles_a_step(cycles):
+    plan, parts = pump.slope_schedule(cycles)
+    assert len(plan) == pump.SETTLE_CYCLES + cycles * len(pump.SEARCH_ERRORS)
+    assert parts["settle"] == list(range(pump.SETTLE_CYCLES))
+    for k, error in enumerate(pump.SEARCH_ERRORS):
+        assert parts[f"search{k}"] == list(range(pump.SETTLE_CYCLES + k * cycles, pump.SETTLE_CYCLES + (k + 1) * cycles))
+        assert asked(plan, parts, f"search{k}") == [error] * cycles
+
+
+def test_slope_schedule_refuses_no_cycles():
+    with pytest.raises(ValueError):
+        pump.slope_schedule(0)
+
+
 def test_search_moves_at_most_20_ps_a_step():
     plan, parts = pump.schedule()
     search = [k for k in range(len(plan)) if any(k in parts[f"search{j}"] for j in range(len(pump.SEARCH_ERRORS)))]
