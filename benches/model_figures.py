@@ -258,7 +258,7 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 # Transistor figures for the fit
 
 CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
-CURVE_RUNS = ((0.45, 0.5, 0.55), (0.75, 0.7, 0.65))
+CURVE_RUNS = ((0.45, 0.5, 0.55, 0.65, 0.7, 0.75),)
 SEARCH_VCTRL = 0.6
 BANK_VCTRL = (0.3, 0.9)
 TARGET_HZ = 8e9
@@ -583,7 +583,8 @@ def measure_model():
     The trim and the band search run in the controller's order. Each search trial runs its band at
     0.6 V for the decision and goes on to 0.3 and 0.9 V, so the bank table holds every band the
     controller visits, and fit.bank_table fills the others. The chosen band's curve takes those
-    three points and six more from two runs side by side. The pump's charge per picosecond
+    three points and six more from one run, which costs less than two runs that each wait out
+    the line's start. The pump's charge per picosecond
     and vctrl's load follow at the vctrl where the curve crosses 8 GHz, and the short block runs go
     alongside.
     """
