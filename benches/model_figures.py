@@ -26,6 +26,7 @@ import pump  # noqa: E402
 PUMP_CODE = 3
 LOCK_WINDOW_V = (0.5, 0.7)
 COLD_START_STOP = 20e-6
+LOCK_TAIL = 20e-9
 DRIFT = 0.003
 DRIFT_TIME = 150e-6
 TRACK_RECOVERY = 80e-6
@@ -56,14 +57,16 @@ def loop_figures(kvco_by_vctrl, icp, r1, c1, c2):
 
 # Model runs
 
-def lock_us(params, folder):
+def lock_us(params, folder, stop_after_lock=None):
     """Cold start to lock (limit 15 us), printed with the codes the controller chose; returns the run.
 
     A cold start that never locks prints the run's length, which the lock time exceeds, and
-    returns None, so the transistor figures of the same bench still stand.
+    returns None, so the transistor figures of the same bench still stand. With STOP_AFTER_LOCK set,
+    the run ends that long after lock is first asserted, and the codes are those it ended with.
     """
-    result = behavioural.run(params, {}, folder=folder, name="cold_start", stop=COLD_START_STOP)
-    note(f"cold_start: {result['seconds']:.0f} s for {COLD_START_STOP * 1e6:.1f} us")
+    scenario = {} if stop_after_lock is None else dict(stop_after_lock=stop_after_lock)
+    result = behavioural.run(params, scenario, folder=folder, name="cold_start", stop=COLD_START_STOP)
+    note(f"cold_start: {result['seconds']:.0f} s for {result['t'][-1] * 1e6:.2f} us")
     last = -1
     codes = (f"tail {result['tail'][last]}, band {result['band'][last]}, pump code {result['icp'][last]}, "
              f"vctrl {result['vctrl'][last]:.3f} V, fault {result['fault'][last]:.0f}")
@@ -255,12 +258,14 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 # Transistor figures for the fit
 
 CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
-CURVE_RUNS = ((0.45, 0.5, 0.55), (0.75, 0.7, 0.65))
+CURVE_RUNS = ((0.45, 0.5, 0.55, 0.65, 0.7, 0.75),)
 SEARCH_VCTRL = 0.6
 BANK_VCTRL = (0.3, 0.9)
 TARGET_HZ = 8e9
 SETTLE_DWELL = 1.5e-9
 SETTLE_TOLERANCE = 1e6
+# One cycle a search step, as in the pump bench's own search, because one cycle settles a 20 ps step
+SLOPE_CYCLES = 1
 # The pump's output capacitance rises above about 10 MHz (0.23 pF at 3 MHz, 0.36 pF at 2 GHz at
 # tt), so vctrl's load is read at the loop's bandwidth rather than where R1 isolates C1.
 VCTRL_AC_HZ = 3e6
@@ -461,7 +466,7 @@ def vctrl_capacitance(band, tail_code, vctrl, folder):
 
 REFERENCE_STOP = 1.2e-6
 FB_CLOCK_HZ = 1e9
-FB_STOP = 10e-9
+FB_STOP = 6e-9
 TRACK_AC_HZ = 1e6
 
 
@@ -578,7 +583,8 @@ def measure_model():
     The trim and the band search run in the controller's order. Each search trial runs its band at
     0.6 V for the decision and goes on to 0.3 and 0.9 V, so the bank table holds every band the
     controller visits, and fit.bank_table fills the others. The chosen band's curve takes those
-    three points and six more from two runs side by side. The pump's charge per picosecond
+    three points and six more from one run, which costs less than two runs that each wait out
+    the line's start. The pump's charge per picosecond
     and vctrl's load follow at the vctrl where the curve crosses 8 GHz, and the short block runs go
     alongside.
     """
@@ -632,7 +638,7 @@ def measure_model():
         note(f"the line is at {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.4f} V in band {band}")
 
         # pump and vctrl's load at the loop's vctrl
-        slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"))
+        slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"), cycles=SLOPE_CYCLES)
         load_job = pool.submit(vctrl_capacitance, band, tail, vctrl, ngspice.workdir("model_vctrl_load"))
 
         table = {code: tuple(rows[level]["f_ghz"] * 1e9 for level in BANK_VCTRL) for code, rows in sorted(bank.items())}
@@ -674,7 +680,7 @@ def model_bench():
         values = params["filter"]
         loop_figures({vctrl: measured["kvco_hz_per_v"][vctrl] for vctrl in LOCK_WINDOW_V}, params["icp_a"],
                      r1=values["r1_ohm"], c1=values["c1_f"], c2=values["c2_f"])
-        cold, _ = lock_us(params, ngspice.workdir("model"))
+        cold, _ = lock_us(params, ngspice.workdir("model"), stop_after_lock=LOCK_TAIL)
         if cold is not None and int(cold["band"][-1]) != measured["curve_band"]:
             note(f"the model's controller chose band {int(cold['band'][-1])}, the search on transistors band "
                  f"{measured['curve_band']}")
@@ -682,7 +688,20 @@ def model_bench():
     except (fit.FitError, behavioural.ModelError) as exc:
         raise ngspice.SimulationError(f"model: {exc}") from exc
     finally:
+        run_cpu_note()
         ngspice.cpu_note("model", started)
+
+
+def run_cpu_note():
+    """Every ngspice run's own CPU time, by folder under the bench's run folder, largest first."""
+    base = ngspice.workdir()
+    runs = []
+    for folder, seconds in ngspice.CPU_SECONDS.items():
+        path = pathlib.Path(folder)
+        runs.append((str(path.relative_to(base)) if path.is_relative_to(base) else path.name, seconds))
+    runs.sort(key=lambda run: -run[1])
+    note(f"ngspice runs: {len(runs)}, CPU {sum(seconds for _, seconds in runs):.0f} s: "
+         + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs))
 
 
 def model_figures(params, folder=None):
