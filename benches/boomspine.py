@@ -31,10 +31,10 @@ LANE_WIRE = 20e-15
 # loop bench
 PUMP_CODE = 3
 STEP = 2.5e-12
-SEARCH_RUN = 6e-9
-SEARCH_WINDOW = 2e-9
-PAIR_RUN = 8e-9
-PAIR_WINDOW = 4e-9
+SEARCH_RUN = 4e-9
+SEARCH_WINDOW = 1e-9
+PAIR_RUN = 6e-9
+PAIR_WINDOW = 2e-9
 PRESET_RUN = 24e-9
 PRESET_WINDOW = 6e-9
 PRESET_SPREAD = 0.04
@@ -260,9 +260,11 @@ def node_voltages(deck, name):
 def open_loop(band, vctrl, tstop, tail):
     """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
 
-    The line's amplitude, and with it the frequency, settles in about 4 ns, so the search trials and
-    the first preset pair read the frequency after that and end early. Only the last preset run must
-    reach the settled feedback edges that the ten-cycle run starts from.
+    The search trials read the line from 3 to 4 ns and the pair runs from 4 to 6 ns. The amplitude
+    still settles then, but at tt and slow the frequency read from 3 to 4 ns was within 0.2 MHz of
+    the reading from 4 to 6 ns, and at tt the reading from 4 to 6 ns was within 0.06 MHz of that
+    from 18 to 24 ns. Only the last preset run must reach the settled feedback edges that the
+    ten-cycle run starts from.
     """
     t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
     line = v["v(xtop.p8)"] - v["v(xtop.n8)"]

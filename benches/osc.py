@@ -284,16 +284,19 @@ def settle_class(frequency_near, code, freq_mid, levels=MONITOR_LEVELS):
     comparators: 0 within one step of mid, 1 within two, 2 beyond. FREQ_MID is the line frequency
     at mid; FREQUENCY_NEAR(code, vctrl) gives it at the comparator levels on the side that vctrl
     settles on, nearest first."""
+    for step in range(2):
+        if settles_within(frequency_near, code, freq_mid, step, levels):
+            return step
+    return 2
+
+
+def settles_within(frequency_near, code, freq_mid, step, levels=MONITOR_LEVELS):
+    """Whether the loop in band CODE settles within STEP + 1 comparator steps of mid, from one run at
+    that level on the side that vctrl settles on."""
     low, track_low, mid, track_high, high = levels
     if freq_mid >= LINE_TARGET:
-        for step, level in enumerate((track_low, low)):
-            if _frequency(frequency_near(code, level), code) <= LINE_TARGET:
-                return step
-    else:
-        for step, level in enumerate((track_high, high)):
-            if _frequency(frequency_near(code, level), code) >= LINE_TARGET:
-                return step
-    return 2
+        return _frequency(frequency_near(code, (track_low, low)[step]), code) <= LINE_TARGET
+    return _frequency(frequency_near(code, (track_high, high)[step]), code) >= LINE_TARGET
 
 
 def _frequency(value, code):
@@ -332,8 +335,18 @@ def band_search(frequency_at, frequency_near):
         return last, trials
     if other not in trials:
         trial(other)
+
+    # Both codes are read one comparator level at a time, side by side. A code within one step of
+    # mid decides the choice, so the level beyond it is run only when neither code is.
+    classes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        last_class, other_class = pool.map(lambda c: settle_class(frequency_near, c, trials[c]), (last, other))
+        for step in range(2):
+            asking = [c for c in (last, other) if c not in classes]
+            within = list(pool.map(lambda c: settles_within(frequency_near, c, trials[c], step), asking))
+            classes.update({c: step for c, inside in zip(asking, within) if inside})
+            if classes:
+                break
+    last_class, other_class = classes.get(last, 2), classes.get(other, 2)
     if min(last_class, other_class) == 2:
         raise ngspice.SimulationError(f"band search: bands {last} and {other} both leave vctrl beyond two "
                                       "comparator steps from mid, where the controller raises its band fault")

@@ -55,9 +55,49 @@ def test_band_search_keeps_the_code_that_settles_nearer_mid(top, expected):
 def test_band_search_order_from_band_16():
     frequency_at, frequency_near, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
     osc.band_search(frequency_at, frequency_near)
-    # 16 low, 8 high, 12 low, 10 high, 11 low; then 11 and its neighbour 10 at the track levels
+    # 16 low, 8 high, 12 low, 10 high, 11 low; then 11 and its neighbour 10 at the track levels, where
+    # 10 settles within one step, so 11 is not read at 0.8 V
     assert calls[:5] == [16, 8, 12, 10, 11]
-    assert sorted(calls[5:]) == [(10, 0.5), (11, 0.7), (11, 0.8)]
+    assert sorted(calls[5:]) == [(10, 0.5), (11, 0.7)]
+
+
+def test_band_search_reads_the_outer_levels_when_neither_code_is_within_one_step():
+    # 8 GHz at 0.45 V in code 10 and at 0.75 V in code 11: both two steps out, so the neighbour stays
+    frequency_at, frequency_near, calls = falling_line(TARGET + 10.5 * 30e6, 30e6, kvco=100e6)
+    assert osc.band_search(frequency_at, frequency_near)[0] == 10
+    assert sorted(calls[5:]) == [(10, 0.4), (10, 0.5), (11, 0.7), (11, 0.8)]
+
+
+def full_class_choice(frequency_at, frequency_near):
+    """The search's choice with both codes' classes read in full, to hold the level-at-a-time reading to."""
+    trials = {}
+    band, code = 0, 0
+    for bit in reversed(range(5)):
+        code = band | 1 << bit
+        trials[code] = frequency_at(code)
+        if trials[code] >= TARGET:
+            band = code
+    last = code
+    other = band + 1 if band == last else band
+    if other > 31:
+        return last
+    trials.setdefault(other, frequency_at(other))
+    last_class, other_class = (osc.settle_class(frequency_near, c, trials[c]) for c in (last, other))
+    if min(last_class, other_class) == 2:
+        return None
+    return last if last_class < other_class else other
+
+
+@pytest.mark.parametrize("kvco", [40e6, 100e6, 160e6, 300e6])
+@pytest.mark.parametrize("offset", [0.05, 0.2, 0.35, 0.5, 0.65, 0.8, 0.95])
+def test_band_search_chooses_as_the_full_classes_do(kvco, offset):
+    frequency_at, frequency_near, _ = falling_line(TARGET + (10 + offset) * 30e6, 30e6, kvco=kvco)
+    expected = full_class_choice(frequency_at, frequency_near)
+    if expected is None:
+        with pytest.raises(ngspice.SimulationError, match="band fault"):
+            osc.band_search(frequency_at, frequency_near)
+    else:
+        assert osc.band_search(frequency_at, frequency_near)[0] == expected
 
 
 def test_band_search_ties_keep_the_neighbour():

@@ -225,10 +225,12 @@ side and the controller's order is replayed on their results.
 A settling run of the whole IP on transistors projects to over an hour a corner, so the loop bench
 uses the two-run form of the specification, with a phase-step run beside it:
 
-1. Band search and preset. Open-loop runs of the whole IP on transistors (6 ns each) run the
+1. Band search and preset. Open-loop runs of the whole IP on transistors (4 ns each) run the
    controller's five successive-approximation trials from band 16 and its sixth trial, and the fifth
    trial's code and its neighbour are read at the monitor's levels on the side where vctrl would
-   settle, so that the bench keeps the one that settles nearer mid, as the controller does. Short 8 ns
+   settle, so that the bench keeps the one that settles nearer mid, as the controller does. The
+   levels are read one at a time for both codes, and the outer level only when neither code settles
+   within one comparator step of mid, because such a code already decides the choice. Short 6 ns
    pair runs either side of the estimate are repeated until 8 GHz lies between the last two, which
    gives the local tuning line, and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
    0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the pump enabled, so the
