@@ -261,10 +261,10 @@ def open_loop(band, vctrl, tstop, tail):
     """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
 
     The search trials read the line from 3 to 4 ns and the pair runs from 4 to 6 ns. The amplitude
-    still settles then, but at tt and slow the frequency read from 3 to 4 ns was within 0.2 MHz of
-    the reading from 4 to 6 ns, and at tt the reading from 4 to 6 ns was within 0.06 MHz of that
-    from 18 to 24 ns. Only the last preset run must reach the settled feedback edges that the
-    ten-cycle run starts from.
+    still settles then, but the 6 ns trials of a search at tt and at slow, read again from 3 to 4 ns,
+    moved by at most 0.18 MHz, and a tt preset run read from 4 to 6 ns was within 0.06 MHz of its
+    reading from 18 to 24 ns. Only the last preset run must reach the settled feedback edges that
+    the ten-cycle run starts from.
     """
     t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
     line = v["v(xtop.p8)"] - v["v(xtop.n8)"]
@@ -411,7 +411,7 @@ def loop():
             "settling": pool.submit(settling, line, tail),
             "step": pool.submit(step_run, line, tail),
             "cycles": pool.submit(preset_and_cycles, band, freq_mid, pair, tail, vctrl_line),
-            "slope": pool.submit(pump.charge_slope, vctrl_line, ngspice.workdir("charge_slope")),
+            "slope": pool.submit(pump.charge_slope, vctrl_line, ngspice.workdir("charge_slope"), detector_delays()),
             "load": pool.submit(vctrl_load, band, tail, vctrl_line),
         }
         for name, job in jobs.items():
@@ -854,11 +854,16 @@ def correction(t, n1, vctrl, c1, c2, icp, errors, locked, window):
 
 
 @decks.once
+def detector_delays():
+    """Delays into the detector's pins at the corner, from the held bench's short run of its inputs."""
+    return pump.input_delays(ngspice.workdir("receiver"))
+
+
 def receiver_delay():
-    """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner,
-    from the held bench's short run of the detector's inputs. Reference edges are placed this much
-    early so that they reach the detector where the bench means them to."""
-    return pump.input_delays(ngspice.workdir("receiver"))["reference"]
+    """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner.
+    Reference edges are placed this much early so that they reach the detector where the bench means
+    them to."""
+    return detector_delays()["reference"]
 
 
 @decks.once

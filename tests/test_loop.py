@@ -537,7 +537,8 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine.osc, "trim", lambda: {"tail_code": 14})
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {})
     monkeypatch.setattr(boomspine, "choose_band", lambda tail: (15, TARGET - 10e6))
-    monkeypatch.setattr(boomspine, "receiver_delay", lambda: 150 * PS)
+    delays = {"reference": 150 * PS, "divider": 60 * PS, "receiver_power": 50e-6}
+    monkeypatch.setattr(boomspine, "detector_delays", lambda: delays)
     monkeypatch.setattr(boomspine, "divider_rise", lambda: 45 * PS)
     monkeypatch.setattr(boomspine, "pair_runs", lambda band, freq, run: [
         dict(vctrl=0.66, freq=TARGET - 3e6), dict(vctrl=0.70, freq=TARGET + 3e6)])
@@ -551,11 +552,20 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine, "step_run", lambda line, tail: {})
     monkeypatch.setattr(boomspine, "preset_and_cycles", lambda band, freq, pair, tail, vctrl: {
         "correction_ratio": 0.97, "cycles_per_ref": 32.0, "fb_cycles": 32, "skew_ps": 0.01, "power_mw": 23.9})
-    monkeypatch.setattr(boomspine.pump, "charge_slope", lambda vctrl, folder: {}, raising=False)
+    slope_delays = []
+
+    def charge_slope(vctrl, folder, delays=None):
+        slope_delays.append(delays)
+        return {}
+    monkeypatch.setattr(boomspine.pump, "charge_slope", charge_slope, raising=False)
     monkeypatch.setattr(boomspine, "vctrl_load", lambda band, tail, vctrl: 0.4e-12)
     with pytest.raises(ngspice.SimulationError, match="settling"):
         boomspine.loop()
-    out = capsys.readouterr().out
+    printed = capsys.readouterr()
+    out = printed.out
+    # the charge slope takes the delays that the receiver's run measured, not a run of its own
+    assert slope_delays == [delays]
+    assert "receiver delay 150.0 ps" in printed.err
     assert "skew_ps = 0.01" in out and "fb_cycles = 32" in out
     assert "phase_error_ps" not in out and "model_error_pct" not in out
     # the settling deck's line runs through the two pair runs
