@@ -33,8 +33,8 @@ PUMP_CODE = 3
 STEP = 2.5e-12
 SEARCH_RUN = 4e-9
 SEARCH_WINDOW = 1e-9
-PAIR_RUN = 6e-9
-PAIR_WINDOW = 2e-9
+PAIR_RUN = 8e-9
+PAIR_WINDOW = 4e-9
 PRESET_RUN = 24e-9
 PRESET_WINDOW = 6e-9
 PRESET_SPREAD = 0.04
@@ -260,11 +260,12 @@ def node_voltages(deck, name):
 def open_loop(band, vctrl, tstop, tail):
     """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
 
-    The search trials read the line from 3 to 4 ns and the pair runs from 4 to 6 ns. The amplitude
-    still settles then, but the 6 ns trials of a search at tt and at slow, read again from 3 to 4 ns,
-    moved by at most 0.18 MHz, and a tt preset run read from 4 to 6 ns was within 0.06 MHz of its
-    reading from 18 to 24 ns. Only the last preset run must reach the settled feedback edges that
-    the ten-cycle run starts from.
+    The search trials read the line from 3 to 4 ns and the pair runs from 4 to 8 ns. The amplitude
+    still settles then, but the 6 ns trials of a search at each corner, read again from 3 to 4 ns,
+    moved by at most 0.18 MHz at tt and slow and 0.7 MHz at fast. The pair runs keep their length
+    because the preset's local Kvco is a slope between a pair run and a whole run about 10 mV
+    apart, so any difference of their readings goes straight into it. Only the last preset run must
+    reach the settled feedback edges that the ten-cycle run starts from.
     """
     t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
     line = v["v(xtop.p8)"] - v["v(xtop.n8)"]

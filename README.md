@@ -230,7 +230,7 @@ uses the two-run form of the specification, with a phase-step run beside it:
    trial's code and its neighbour are read at the monitor's levels on the side where vctrl would
    settle, so that the bench keeps the one that settles nearer mid, as the controller does. The
    levels are read one at a time for both codes, and the outer level only when neither code settles
-   within one comparator step of mid, because such a code already decides the choice. Short 6 ns
+   within one comparator step of mid, because such a code already decides the choice. Short 8 ns
    pair runs either side of the estimate are repeated until 8 GHz lies between the last two, which
    gives the local tuning line, and secant steps of whole 24 ns runs on vctrl then find 8 GHz within
    0.5 MHz. In these runs vctrl is held through 1 ohm by a bench source with the pump enabled, so the
