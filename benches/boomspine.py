@@ -31,8 +31,8 @@ LANE_WIRE = 20e-15
 # loop bench
 PUMP_CODE = 3
 STEP = 2.5e-12
-SEARCH_RUN = 6e-9
-SEARCH_WINDOW = 2e-9
+SEARCH_RUN = 4e-9
+SEARCH_WINDOW = 1e-9
 PAIR_RUN = 8e-9
 PAIR_WINDOW = 4e-9
 PRESET_RUN = 24e-9
@@ -260,8 +260,11 @@ def node_voltages(deck, name):
 def open_loop(band, vctrl, tstop, tail):
     """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
 
-    The line's amplitude, and with it the frequency, settles in about 4 ns, so the search trials and
-    the first preset pair read the frequency after that and end early. Only the last preset run must
+    The search trials read the line from 3 to 4 ns and the pair runs from 4 to 8 ns. The amplitude
+    still settles then, but the 6 ns trials of a search at each corner, read again from 3 to 4 ns,
+    moved by at most 0.18 MHz at tt and slow and 0.7 MHz at fast. The pair runs keep their length
+    because the preset's local Kvco is a slope between a pair run and a whole run about 10 mV
+    apart, so any difference of their readings goes straight into it. Only the last preset run must
     reach the settled feedback edges that the ten-cycle run starts from.
     """
     t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
@@ -409,7 +412,7 @@ def loop():
             "settling": pool.submit(settling, line, tail),
             "step": pool.submit(step_run, line, tail),
             "cycles": pool.submit(preset_and_cycles, band, freq_mid, pair, tail, vctrl_line),
-            "slope": pool.submit(pump.charge_slope, vctrl_line, ngspice.workdir("charge_slope")),
+            "slope": pool.submit(pump.charge_slope, vctrl_line, ngspice.workdir("charge_slope"), detector_delays()),
             "load": pool.submit(vctrl_load, band, tail, vctrl_line),
         }
         for name, job in jobs.items():
@@ -852,11 +855,16 @@ def correction(t, n1, vctrl, c1, c2, icp, errors, locked, window):
 
 
 @decks.once
+def detector_delays():
+    """Delays into the detector's pins at the corner, from the held bench's short run of its inputs."""
+    return pump.input_delays(ngspice.workdir("receiver"))
+
+
 def receiver_delay():
-    """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner,
-    from the held bench's short run of the detector's inputs. Reference edges are placed this much
-    early so that they reach the detector where the bench means them to."""
-    return pump.input_delays(ngspice.workdir("receiver"))["reference"]
+    """The reference receiver's delay from the ref_in pin's edge to the detector's ref pin at the corner.
+    Reference edges are placed this much early so that they reach the detector where the bench means
+    them to."""
+    return detector_delays()["reference"]
 
 
 @decks.once

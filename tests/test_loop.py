@@ -55,9 +55,49 @@ def test_band_search_keeps_the_code_that_settles_nearer_mid(top, expected):
 def test_band_search_order_from_band_16():
     frequency_at, frequency_near, calls = falling_line(TARGET + 10.4 * 30e6, 30e6)
     osc.band_search(frequency_at, frequency_near)
-    # 16 low, 8 high, 12 low, 10 high, 11 low; then 11 and its neighbour 10 at the track levels
+    # 16 low, 8 high, 12 low, 10 high, 11 low; then 11 and its neighbour 10 at the track levels, where
+    # 10 settles within one step, so 11 is not read at 0.8 V
     assert calls[:5] == [16, 8, 12, 10, 11]
-    assert sorted(calls[5:]) == [(10, 0.5), (11, 0.7), (11, 0.8)]
+    assert sorted(calls[5:]) == [(10, 0.5), (11, 0.7)]
+
+
+def test_band_search_reads_the_outer_levels_when_neither_code_is_within_one_step():
+    # 8 GHz at 0.45 V in code 10 and at 0.75 V in code 11: both two steps out, so the neighbour stays
+    frequency_at, frequency_near, calls = falling_line(TARGET + 10.5 * 30e6, 30e6, kvco=100e6)
+    assert osc.band_search(frequency_at, frequency_near)[0] == 10
+    assert sorted(calls[5:]) == [(10, 0.4), (10, 0.5), (11, 0.7), (11, 0.8)]
+
+
+def full_class_choice(frequency_at, frequency_near):
+    """The search's choice with both codes' classes read in full, to hold the level-at-a-time reading to."""
+    trials = {}
+    band, code = 0, 0
+    for bit in reversed(range(5)):
+        code = band | 1 << bit
+        trials[code] = frequency_at(code)
+        if trials[code] >= TARGET:
+            band = code
+    last = code
+    other = band + 1 if band == last else band
+    if other > 31:
+        return last
+    trials.setdefault(other, frequency_at(other))
+    last_class, other_class = (osc.settle_class(frequency_near, c, trials[c]) for c in (last, other))
+    if min(last_class, other_class) == 2:
+        return None
+    return last if last_class < other_class else other
+
+
+@pytest.mark.parametrize("kvco", [40e6, 100e6, 160e6, 300e6])
+@pytest.mark.parametrize("offset", [0.05, 0.2, 0.35, 0.5, 0.65, 0.8, 0.95])
+def test_band_search_chooses_as_the_full_classes_do(kvco, offset):
+    frequency_at, frequency_near, _ = falling_line(TARGET + (10 + offset) * 30e6, 30e6, kvco=kvco)
+    expected = full_class_choice(frequency_at, frequency_near)
+    if expected is None:
+        with pytest.raises(ngspice.SimulationError, match="band fault"):
+            osc.band_search(frequency_at, frequency_near)
+    else:
+        assert osc.band_search(frequency_at, frequency_near)[0] == expected
 
 
 def test_band_search_ties_keep_the_neighbour():
@@ -497,7 +537,8 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine.osc, "trim", lambda: {"tail_code": 14})
     monkeypatch.setattr(boomspine, "operating_point", lambda tail: {})
     monkeypatch.setattr(boomspine, "choose_band", lambda tail: (15, TARGET - 10e6))
-    monkeypatch.setattr(boomspine, "receiver_delay", lambda: 150 * PS)
+    delays = {"reference": 150 * PS, "divider": 60 * PS, "receiver_power": 50e-6}
+    monkeypatch.setattr(boomspine, "detector_delays", lambda: delays)
     monkeypatch.setattr(boomspine, "divider_rise", lambda: 45 * PS)
     monkeypatch.setattr(boomspine, "pair_runs", lambda band, freq, run: [
         dict(vctrl=0.66, freq=TARGET - 3e6), dict(vctrl=0.70, freq=TARGET + 3e6)])
@@ -511,11 +552,20 @@ def test_loop_prints_the_runs_that_finish(monkeypatch, capsys):
     monkeypatch.setattr(boomspine, "step_run", lambda line, tail: {})
     monkeypatch.setattr(boomspine, "preset_and_cycles", lambda band, freq, pair, tail, vctrl: {
         "correction_ratio": 0.97, "cycles_per_ref": 32.0, "fb_cycles": 32, "skew_ps": 0.01, "power_mw": 23.9})
-    monkeypatch.setattr(boomspine.pump, "charge_slope", lambda vctrl, folder: {}, raising=False)
+    slope_delays = []
+
+    def charge_slope(vctrl, folder, delays=None):
+        slope_delays.append(delays)
+        return {}
+    monkeypatch.setattr(boomspine.pump, "charge_slope", charge_slope, raising=False)
     monkeypatch.setattr(boomspine, "vctrl_load", lambda band, tail, vctrl: 0.4e-12)
     with pytest.raises(ngspice.SimulationError, match="settling"):
         boomspine.loop()
-    out = capsys.readouterr().out
+    printed = capsys.readouterr()
+    out = printed.out
+    # the charge slope takes the delays that the receiver's run measured, not a run of its own
+    assert slope_delays == [delays]
+    assert "receiver delay 150.0 ps" in printed.err
     assert "skew_ps = 0.01" in out and "fb_cycles = 32" in out
     assert "phase_error_ps" not in out and "model_error_pct" not in out
     # the settling deck's line runs through the two pair runs
