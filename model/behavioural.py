@@ -294,6 +294,11 @@ def deck(params, scenario=None, stop=20e-6, step=200e-12, output_step=1e-9, cont
         if not path.exists():
             raise ModelError(f"{path} is missing: run make model")
 
+    # ngspice lowercases sim_args, and Icarus then waits for a file that is not there without a word
+    if not codes and str(controller) != str(controller).lower():
+        raise ModelError(f"{controller}: d_cosim would read the path lowercased; build the model in a folder "
+                         "whose path has no capital letters")
+
     vdd, fref = params["vdd"], params["fref_hz"]
     levels = params["monitor_v"]
     flt = params["filter"]

@@ -89,6 +89,18 @@ def test_deck_refuses_a_broken_parameter_set(params, oscillator, tmp_path):
         behavioural.deck(params, controller=tmp_path / "missing.vvp", oscillator=oscillator)
 
 
+def test_deck_refuses_a_controller_path_with_capitals(params, oscillator, tmp_path):
+    folder = tmp_path / "Build"
+    folder.mkdir()
+    controller = folder / "controller.vvp"
+    controller.write_text("")
+    with pytest.raises(behavioural.ModelError, match="lowercased"):
+        behavioural.deck(params, controller=controller, oscillator=oscillator)
+    lower = tmp_path / "controller.vvp"
+    lower.write_text("")
+    assert "d_cosim" in behavioural.deck(params, controller=lower, oscillator=oscillator)
+
+
 def test_deck_hooks(params, oscillator, tmp_path):
     controller = tmp_path / "controller.vvp"
     controller.write_text("")
