@@ -324,8 +324,10 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - Model rows on a short bench ``model``; settling, phase-step and ten-cycle runs side by side;
        trim trials side by side; every bench's time-out from its budget.
      - CI time and each bench's CPU a corner in the README
-     - yes (recorded: 76 minutes in the clean-clone run on 229bfa8, 94 on 9a13445 and 71.5 on
-       35f4919; the loop bench is still over its budget, see ``signoff/pending``)
+     - yes (recorded: 41.6 minutes in the clean-clone run on 68f1c7e with other benches beside it,
+       within the plan's 50; 76 on 229bfa8, 94 on 9a13445 and 71.5 on 35f4919 on a slower, shared
+       host; the loop bench's wall time and the 30 minutes that CI aims at are still open, see
+       ``signoff/pending``)
    * - C8
      - The reworked resonator that the figures quoted was not in the repository.
      - serious
@@ -393,7 +395,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - The transistors' correction over the ten cycles over the model's, held within 0.8 to 1.25.
      - ``loop_gain_against_model`` at every corner; known-answer test
        (``test_correction_over_model``)
-     - yes (0.976 and 1.094 at tt and slow; 1.299 at fast, pending, because the step drives vctrl
+     - yes (0.977 and 1.086 at tt and slow; 1.256 at fast, pending, because the step drives vctrl
        45 mV up the first-cut line's steep Kvco, 154 to about 190 MHz/V, which the model's straight
        local line does not follow)
    * - D3

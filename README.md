@@ -38,10 +38,10 @@ built stands in `signoff/pending`, which CI prints.
 
 Figures on transistor schematics with no layout extracted, unless the source column names the model.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives) and fast (ff, 1.26 V, -40 C, bcs
-passives). "CI" is the clean-clone run of `.ci/run` on commit 35f4919 with an empty HOME, whose `signoff run`
-ended SIGNOFF OPEN: every failing row and fault is on the pending list (the detector and controller
-faults were caught, and the sink-diode fault cannot be judged while loop_bandwidth misses). That clone
-had no `../shared` beside it, so signoff's lock check printed N/A there. Other runs are named in the last column.
+passives). "CI" is the clean-clone run of `.ci/run` on commit 68f1c7e with an empty HOME and the
+locked files beside it, whose `signoff run` ended SIGNOFF OPEN: every failing row and fault is on
+the pending list (the detector and controller faults were caught, and the sink-diode fault cannot be
+judged while loop_bandwidth misses). Other runs are named in the last column.
 
 | Figure | Limit | tt | slow | fast | Source and run |
 |---|---|---|---|---|---|
@@ -54,21 +54,21 @@ had no `../shared` beside it, so signoff's lock check printed N/A there. Other r
 | start gain at the tail code below 0.8 of the trimmed current | at least 1 | 1.300 | 1.135 | 1.465 | schematic, blocks, CI |
 | peak device voltage over the trim, V | at most 1.5 | 1.408 | 1.341 | 1.489 | schematic, blocks, CI |
 | fundamental over mode 2 after a mode-2 start | at least 10 | 840 | 398 | 832 | schematic, blocks, CI |
-| reference spur at pump code 3, dBc | at most -42 | -98.6 | -97.1 | -106.7 | schematic, blocks (spur deck), CI |
+| reference spur at pump code 3, dBc | at most -42 | -98.6 | -96.3 | -107.4 | schematic, blocks (spur deck), CI |
 | band chosen by the controller's search on the line | | 16 | 9 | 19 | schematic, model, CI |
-| Kvco at vctrl 0.5 and 0.7 V, MHz/V | | 57 and 177 | 104 and 144 | 27 and 122 | schematic, model, CI |
-| pump charge per ps near lock over its DC current, late and early | | 1.007 and 1.010 | 1.002 and 1.047 | 1.012 and 1.006 | schematic, model (held deck at the loop's vctrl), CI |
+| Kvco at vctrl 0.5 and 0.7 V, MHz/V | | 57 and 179 | 104 and 148 | 27 and 124 | schematic, model, CI |
+| pump charge per ps near lock over its DC current, late and early | | 1.007 and 1.011 | 0.992 and 1.050 | 1.013 and 1.010 | schematic, model (held deck at the loop's vctrl), CI |
 | vctrl's capacitance beside the filter's C2, pF | | 0.417 | 0.385 | 0.395 | schematic, model (AC run at 3 MHz), CI |
-| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.66 (not met) | 2.66 | 1.06 (not met) | model, model bench, CI |
-| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.4 | 39.5 (not met) | model, model bench, CI |
+| closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.66 (not met) | 2.65 | 1.06 (not met) | model, model bench, CI |
+| phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.2 | 39.5 (not met) | model, model bench, CI |
 | cold start to lock, us | at most 15 | 12.83 | 13.63 | no lock in 20 (not met) | model, model bench, CI |
 | tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
 | lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | 1.69 | schematic, loop (settling run), CI |
-| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.97 | 17.33 | 10.05 | model and schematic, loop, CI |
-| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.976 | 1.094 | 1.299 (not met) | model and schematic, loop (ten-cycle run), CI |
+| model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.93 | 17.34 | 8.80 | model and schematic, loop, CI |
+| transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.977 | 1.086 | 1.256 (not met) | model and schematic, loop (ten-cycle run), CI |
 | cycles per reference cycle (line cycles between the fb edges of the last ten) | 31.99 to 32.01 | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
 | line cycles between fb edges, the count farthest from 32 | 32 (own row) | 32 | 32 | 32 | schematic, loop (ten-cycle run), CI |
-| correction ratio after the phase step | 0.5 to 1.5 | 1.163 | 1.198 | 1.122 | schematic, loop (ten-cycle run), CI |
+| correction ratio after the phase step | 0.5 to 1.5 | 1.162 | 1.198 | 1.124 | schematic, loop (ten-cycle run), CI |
 | tap skew, ps | at most 2 | 0.007 | 0.251 | 0.163 | schematic, loop (ten-cycle run), CI |
 | IP power, mW | at most 35 (stretch 25) | 23.8 | 23.0 | 27.0 | schematic, loop (ten-cycle run), CI; judged at tt |
 | tap-buffer delay sigma, ps (30 samples) | at most 0.4 | 0.238 | 0.236 | 0.245 | schematic, tapbuf, CI |
@@ -88,46 +88,49 @@ had no `../shared` beside it, so signoff's lock check printed N/A there. Other r
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
 code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut
-varactor Kvco runs from 57 to 177 MHz/V across the window at tt and from 27 to 122 MHz/V at fast, so
+varactor Kvco runs from 57 to 179 MHz/V across the window at tt and from 27 to 124 MHz/V at fast, so
 with the pump's gain now equal to its DC current the bandwidth at the bottom of the window falls to
-1.66 MHz at tt and 1.06 MHz at fast, with the margin under 55 deg there. Slow (104 to 144 MHz/V)
+1.66 MHz at tt and 1.06 MHz at fast, with the margin under 55 deg there. Slow (104 to 148 MHz/V)
 meets both. At fast the model's controller, whose band search reads vctrl 0.8 us into each trial,
 keeps band 20, whose 8 GHz point lies above the monitor's high level, so its cold start never locks
 (see `doc/failures.md`). The model's fit takes every figure from transistor runs of the same bench
-and lists no design value. At fast the ten-cycle run's transistors correct 1.30 times as much as the
+and lists no design value. At fast the ten-cycle run's transistors correct 1.26 times as much as the
 model, because the step drives vctrl 45 mV up the first-cut line's steep tuning curve (Kvco from 154
 to about 190 MHz/V) while the model replays it on the straight local line. The jitter estimate is not
 built and the logic flow is not run.
 
-The clean-clone run on 35f4919 took 71.5 minutes on 8 cores (58 for the rows and 13 for the
-faults, with about two minutes of unrelated ngspice runs on the host near its start) and 491 minutes
-of CPU, against the 50 that the plan's budgets give and the 30 it aims at.
-The run on 9a13445 had taken 94, with its fast loop bench stopping early. Two changes gave most of
-the difference. signoff now runs with nine slots, so that the three loop corners start at once
-(with eight, the fast loop bench waited 17 minutes for one), and the start bench's deck steps at
-2 ns instead of 0.5 ns (Icp R1 moved by at most 1 uV in the 180 samples of the run). CPU of each
-bench a corner in the run on 35f4919 (each ngspice run's own CPU time is read by wait4, since the
-analysis time that ngspice logs is elapsed time):
+The clean-clone run on 68f1c7e took 41.6 minutes on 8 cores (35 for the rows and 6.3 for the
+faults, 225 minutes of CPU), within the 50 that the plan's budgets give but not the 30 it aims at.
+A loop, blocks and model bench of the reworked line at tt ran beside it for most of that time, so
+its wall times are long. The run on f196d30 had no other work beside it and took 29.5 minutes,
+but its slow loop and model benches stopped early on a 6 ns fb rise run, since taken back (see
+`doc/failures.md`). Its loop benches at tt and fast took 1,375 and 1,431 s of wall time. The
+earlier run on 35f4919 took 71.5 minutes with 491 minutes of CPU. Most of the difference is the host:
+the same decks take about half the CPU on this machine that the earlier runs recorded on a shared
+one, so a bench's figures below hold for this machine only. The rest is the cuts of the loop bench's
+band search, the blocks bench's reused trim trials and shorter spur deck and the model bench's
+shorter cold start, charge slope and curve runs, each measured at tt. CPU of each bench a corner in
+the run on 68f1c7e (each ngspice run's own CPU time is read by wait4, since the analysis time that
+ngspice logs is elapsed time):
 
 | Bench | tt | slow | fast | Budget, one core |
 |---|---|---|---|---|
-| loop | 4,686 s, wall 3,397 s | 4,973 s, wall 3,476 s | 4,986 s, wall 3,503 s | 45 min, 30 of wall time |
-| blocks | 1,513 s | 1,763 s | 1,426 s | 30 min |
-| model | 934 s | 1,220 s | 867 s | 15 min |
-| pump | 331 s | 311 s | 350 s | 6 min |
-| refs, tracking | 14 s and 37 s | 14 s and 38 s | 14 s and 45 s | 2 min |
-| start | about 3 s a sample, 90 samples a corner (30 at the corner's supply, 30 at each of 1.14 and 1.26 V) | | | 10 s a sample |
-| logic | 251 s with no corners | | | 4 min |
+| loop | 2,115 s, wall 2,025 s | 2,219 s, wall 2,095 s | 2,178 s, wall 2,090 s | 45 min, 30 of wall time |
+| blocks | 640 s | 732 s | 602 s | 30 min |
+| model | 434 s | 554 s | 387 s | 15 min |
+| pump | 173 s | 164 s | 185 s | 6 min |
+| refs, tracking | 6 s and 17 s | 6 s and 15 s | 6 s and 19 s | 2 min |
+| start | not printed by the deck (about 3 s a sample in the run on 35f4919), 90 samples a corner | | | 10 s a sample |
+| logic | 147 s with no corners | | | 4 min |
 
-The loop bench's serial path is the trim, the whole-IP band search (five 6 ns runs and two to four
-more at the monitor's levels, 64 to 89 s of CPU each), the short pair runs and the 1.2 us settling
-run at its fixed 10 ps step (1,374 to 1,441 s of CPU), with the phase-step run (752 to 813 s) and the
-ten-cycle run (904 to 957 s) beside it. These three transistor runs alone take 3,100 to 3,200 s of
-CPU a corner, more than the bench's budget, so the loop bench cannot meet its budget without a
-cheaper settling deck or a change to the runs the plan sets (see `signoff/pending`). The faults rerun
-the bench model (sink diode, 863 to 1,144 s a corner), the pump bench (detector) and the logic bench.
-The planted detector and controller faults were caught, and the sink-diode fault cannot be judged
-while loop_bandwidth misses without it.
+The loop bench's serial path is the trim, the whole-IP band search (five 4 ns trials and one or two
+more at the monitor's levels, 26 to 37 s of CPU each), the short pair runs and the 1.2 us settling
+run at its fixed 10 ps step (552 to 619 s of CPU), with the phase-step run (353 to 385 s) and the
+preset and ten-cycle run (391 to 427 s) beside it. Its wall time went over the 30 minutes of the plan
+in this run with the other benches beside it, and stayed within it in the run on f196d30 at tt and
+fast. The faults rerun the bench model (sink diode, 390 to 546 s a corner), the pump bench
+(detector, 171 to 183 s) and the logic bench (158 s). The planted detector and controller faults
+were caught, and the sink-diode fault cannot be judged while loop_bandwidth misses without it.
 
 ## Blocks
 

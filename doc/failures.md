@@ -1110,3 +1110,64 @@ switching charge showed up as an offset that moves with vctrl (+4 to +10 ps with
 the softer output stages hold to a 0.75 ps spread at tt. The dummy node's capacitor went from 31 to
 20.6 pF (about C1), since an 80 ps pulse moves it by about 1 mV and the fast stage restores it within
 a reference cycle.
+
+## Bench time
+
+**CI's time came mostly from the host.** On the machine of this landing's clean-clone runs the same
+decks take about half the CPU that the earlier runs recorded. The pump bench took 138 s alone and
+157 to 175 s in CI, against 311 to 350 s in the run on 35f4919, and a 200 ns piece of the tt settling
+deck took 90 s, against about 210 s for the same length in the earlier split of its cost. The
+earlier runs shared their host with other work (loads of 15 to 21 on 8 cores), so CPU figures from
+different sessions are not comparable, and each bench's budget is judged on the run of the commit
+that lands. Beside that, each bench was cut at tt, with every change measured on its own against
+the bench's own figures before it:
+- Loop bench: the band search reads a band's outer comparator level only when the inner one leaves
+  the choice open (one run fewer at tt and slow), and its trials run 4 ns and read the last 1 ns,
+  which moved the stored 6 ns trials by at most 0.16, 0.18 and 0.70 MHz at tt, slow and fast against
+  the nearest decision's 4.9, 3.4 and 5.6 MHz. The search took 171 s of CPU at tt instead of 267 s,
+  and the cycles figures moved by less than a tenth of their margins (correction_vs_model 0.9761 to
+  0.9770, whose model side moves by 0.017 for a 0.2 mV shift of the release voltage alone). The
+  charge-slope job reuses the receiver run's detector delays.
+- Blocks bench: the first-trial peak and the start margin reuse the trim's own trials, and the spur
+  deck settles 100 ns at a 25 ps largest step (the pump bench's) instead of 200 ns at 10 ps (spur
+  -98.625 to -98.645 dBc). 574 s of CPU at tt became about 507 s.
+- Model bench: the cold start stops 20 ns after lock is first asserted (lock at 12.833 us either
+  way), the pump's charge slope takes one cycle a search step as the pump bench's own search does,
+  and the chosen band's six curve points come from one run (Kvco at 0.7 V moved 1.0%, bandwidth by
+  0.0005 MHz and margin by 0.004 deg). 433 s of CPU at tt became 393 s under the same load.
+
+**fb's rise time from a 6 ns run stopped at slow.** The model bench read fb's rise from a 6 ns run
+instead of 10 ns after a tt run showed the same 44.975 ps edge. In the clean-clone run on f196d30 the
+6 ns run stopped at slow with "Timestep too small" at its last point, so the loop and model benches
+gave no figures there. Fix: back to 10 ns, which had passed at every corner.
+
+**Levers measured and not taken.**
+- A step pacer in the settling deck (an isolated node whose gated sine holds the step near 10 ps in
+  windows around every reference edge, with a 200 ps largest step between them) cut a 200 ns piece
+  of the tt settling and phase-step runs from 90 and 92 s to 67 and 65 s. It halved the time points,
+  but the points it removed were the cheap ones between edges. It moved the lock figure from 3.64 to
+  3.94 ps and the step response by 0.68% of the step, more than a tenth of model_error_pct's margin at
+  slow (0.27%), so the deck keeps its fixed 10 ps step.
+- The model bench's line deck for the loop bench's search read band 15 at 8.00008 GHz where the whole
+  IP reads 7.99040 GHz at tt, which flips the controller's decision, so the loop bench keeps its
+  whole-IP trials.
+- Folding devices with m: the reworked line's whole IP (commit 42c5f1e) has 768 MOSFET instances (sum
+  of m 2,222) and no two are parallel and identical, even with sizes ignored, since bank bits, mirror
+  fingers and tap buffers already carry m and the bank's copies sit on different line nodes.
+- Ten line sections instead of 16 on the reworked line (same total L, C and R, cells at the nearest
+  nodes): the same CPU within the spread of repeat runs (14.68 against 14.59 s for a 3 ns run at tt;
+  the bare line is about 1.5% of a line run), while the frequency rose 1.63% and the centre amplitude
+  fell 4.1%, and only nodes 3 to 7 would lie in the middle half of the line.
+- The tuning chains and trim trials of the blocks bench and the trim of the model bench were not
+  shortened: at the end of every dwell and every 3 ns trial the frequency and the detector's input are
+  still moving, and at tt code 14 passes at +5.3 mV but would fail at 2.5 ns.
+
+**The behavioural cold start hung in a folder with capital letters.** ngspice lowercases d_cosim's
+sim_args, so Icarus looked for a controller file that was not there and waited without a word, with
+no time-out of its own. The model deck now refuses such a path.
+
+**mode2_ratio is a floor, not a reading of mode 2.** In both mode-2 starts the largest tone in the
+11 to 20 GHz band sits at its lower edge (11.0 to 11.2 GHz) at every stop time tried, which is the
+fundamental's window leakage, not mode 2 at 16 GHz. The true ratio is therefore at least the printed
+one (about 840 at tt), so the row stays met, but the figure says nothing about mode 2 below that
+floor.
