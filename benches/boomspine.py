@@ -54,6 +54,11 @@ START_ERROR = 5e-12
 DRIFT_LIMIT = 1e-12
 SETTLE_TIME = 1.2e-6
 SETTLE_STEP = 10e-12
+PACE_PERIODS = 7.5
+PACE_LEAD = 60e-12
+PACE_RAMP = 10e-12
+PACE_RISING = 500e-12
+PACE_FALLING = 250e-12
 STEP_SIZE = 60e-12
 STEP_RECORD = 0.6e-6
 STEP_LEAD = 24
@@ -463,8 +468,30 @@ def preset_and_cycles(band, freq_mid, pair, tail, load_vctrl):
     return result
 
 
+def step_pacer(rising, delay, stop, pace):
+    """Lines that hold the time step near PACE around every reference edge and let it grow between.
+
+    The deck has no fast node between the edges, but the largest step is one number for the whole
+    run, and a large one jumps the detector's edges. An isolated node carries a sine of 7.5 PACE
+    period gated on around each rising and falling reference edge, so the step control keeps about
+    PACE there. The gate's own corners are breakpoints, which cut the step before a window opens.
+    """
+    points = ["0 0"]
+    for edge in rising:
+        for start, end in ((edge - PACE_LEAD, edge + delay + PACE_RISING), (edge + 0.5 / FREF - PACE_LEAD,
+                                                                           edge + 0.5 / FREF + delay + PACE_FALLING)):
+            if start >= stop:
+                break
+            points += [f"{start:.6e} 0", f"{start + PACE_RAMP:.6e} 1", f"{end:.6e} 1", f"{end + PACE_RAMP:.6e} 0"]
+    return decks.continued([f"Vpace_gate pace_gate 0 pwl({' '.join(points)})"]) + [
+        "Rpace_gate pace_gate 0 1meg",
+        f"Bpace pace 0 V = v(pace_gate) * sin(2 * pi * time / {PACE_PERIODS * pace:.4e})",
+        "Cpace pace 0 1p",
+    ]
+
+
 def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=0.0, start_error=PRESET_ERROR,
-                  max_step=SETTLE_STEP):
+                  max_step=SETTLE_STEP, pace=None):
     """Pump, detector, filter, monitor and references on transistors, with the line as an excess-phase
     integrator on the fitted tuning LINE (vctrl, freq, kvco) and the divider as a clock of its rise time.
 
@@ -480,11 +507,14 @@ def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=
     if moved is None:
         reference = [f"Vref ref_src 0 pulse(0 {{vdd}} {first_fb - start_error - 15e-12 - delay:.6e} 30p 30p "
                      f"{0.5 / FREF - 30e-12:.6e} {1 / FREF:.6e})", "Rref ref_src ref_in 50"]
+        rising = [first_fb - start_error - delay + k / FREF for k in range(int(stop * FREF) + 2)]
     else:
         edges = [first_fb - start_error + k / FREF for k in range(int(stop * FREF) + 1)]
         edges = [edge for edge in edges if edge < stop]
         edges = [edge - STEP_SIZE if k >= moved else edge for k, edge in enumerate(edges)]
         reference = decks.continued(decks.reference_source([edge - delay for edge in edges]))
+        rising = [edge - delay for edge in edges]
+    pacer = [] if pace is None else step_pacer([edge for edge in rising if edge < stop], delay, stop, pace)
     lines = ["* settling run"] + ngspice.header_lines() + [
         "Vdd VDD 0 {vdd}",
         *decks.code_sources("icp", 3, PUMP_CODE),
@@ -517,6 +547,7 @@ def settling_deck(line, tail, nodeset=None, moved=None, stop=SETTLE_TIME, delay=
         f"sin(2 * pi * (({TARGET:.6e} * time + v(phase) + {phase0:.6f}) / {NDIV} - 0.25))))",
         "Rdivider fb_src fb 50",
         "Cwire fb 0 3f",
+        *pacer,
         *[f".nodeset v({node})={value:.6g}" for node, value in sorted((nodeset or {}).items())],
 
         ".options method=trap reltol=1e-3",
@@ -579,13 +610,13 @@ def _settling_point(line, tail, start_error, guess, suffix=""):
     return {node: value for node, value in values.items() if node not in SETTLING_HELD}
 
 
-def settling(line, tail, max_step=SETTLE_STEP, name="settling", nodeset=None):
+def settling(line, tail, max_step=SETTLE_STEP, name="settling", nodeset=None, pace=None):
     """The settling run: 1.2 us from PRESET_ERROR out of phase. Returns the worst phase error of the
     last ten reference cycles (seconds) and their mean."""
     vdd = ngspice.corner()["vdd"]
     nodeset = nodeset if nodeset is not None else settling_operating_point(line, tail, PRESET_ERROR)
     deck, signals, preset = settling_deck(line, tail, stop=SETTLE_TIME, delay=receiver_delay(), max_step=max_step,
-                                          nodeset=nodeset)
+                                          nodeset=nodeset, pace=pace)
     t, v = run_checked(deck, name, signals, preset)
     errors = measure.phase_error(t, v["v(ref)"], v["v(fb)"], vdd / 2)
     note("settling run, feedback minus reference every tenth cycle, ps: "
@@ -594,7 +625,7 @@ def settling(line, tail, max_step=SETTLE_STEP, name="settling", nodeset=None):
     return dict(worst=worst, mean=float(np.mean(errors[-10:])))
 
 
-def step_run(line, tail, max_step=SETTLE_STEP, name="step", nodeset=None):
+def step_run(line, tail, max_step=SETTLE_STEP, name="step", nodeset=None, pace=None):
     """The settling deck started in lock, whose reference steps STEP_SIZE early after STEP_LEAD cycles
     and is recorded for STEP_RECORD. Returns its waveforms with the moved edge's time and the first
     reference edge's."""
@@ -602,7 +633,7 @@ def step_run(line, tail, max_step=SETTLE_STEP, name="step", nodeset=None):
     stop = first + STEP_LEAD / FREF + STEP_RECORD
     nodeset = nodeset if nodeset is not None else settling_operating_point(line, tail, 0.0)
     deck, signals, preset = settling_deck(line, tail, moved=STEP_LEAD, stop=stop, delay=receiver_delay(),
-                                          start_error=0.0, nodeset=nodeset, max_step=max_step)
+                                          start_error=0.0, nodeset=nodeset, max_step=max_step, pace=pace)
     t, v = run_checked(deck, name, signals, preset)
     return dict(t=t, ref=v["v(ref)"], fb=v["v(fb)"], first=first, moved=first + STEP_LEAD / FREF - STEP_SIZE,
                 stop=stop)
