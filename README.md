@@ -204,6 +204,14 @@ single `signoff sim` run of the branch's HEAD 42c5f1e (CPU 3,024 s) after the me
 run's fixed drift no longer pushes vctrl out of the window at tt and slow with the larger track gain, and the
 ten-cycle run's correction is about two thirds of the model's at every corner (not explained yet).
 
+The rework was then carried onto main's present benches (branch rework-ci, commit b23153c, kept in
+main's history without its tree), and a clean-clone run of `.ci/run` on it with nothing else on the
+host took 52.7 minutes on 8 cores and 353 minutes of CPU. Every figure above came back at every
+corner (tracking at tt read 0.41 ps). Bench CPU a corner in that run: blocks 1,495 to 1,602 s, model
+1,073 to 1,280 s (and 868 to 1,062 s again under the sink-diode fault), loop 2,602 to 2,822 s with
+2,406 to 2,447 s of wall time. That is over the plan's 50 minutes, so main keeps the first-cut line
+until the rework's benches are cut further.
+
 ## Benches
 
 | Bench | What it runs | Figures |

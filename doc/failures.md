@@ -1171,3 +1171,20 @@ no time-out of its own. The model deck now refuses such a path.
 fundamental's window leakage, not mode 2 at 16 GHz. The true ratio is therefore at least the printed
 one (about 840 at tt), so the row stays met, but the figure says nothing about mode 2 below that
 floor.
+
+**The reworked line on main's benches took 52.7 minutes of CI.** The rework (commit 42c5f1e) was
+carried onto main's present benches on branch rework-ci (b23153c). Where main's cuts clash with what
+the reworked line needs, the rework's way stayed: the model bench's curve runs each lead in at a
+level of their own, and the loop bench's search trials stay 6 ns long and read the last 2 ns, since
+the 4 ns trials were checked on the first-cut line only. Its clean-clone run (empty HOME, nothing else
+on the host) took 52.7 minutes on 8 cores, 40.8 for the rows and 11.6 for the faults, and 353 minutes
+of CPU, so it stays off main while main's own run keeps within the plan's 50. Bench CPU a corner:
+blocks 1,495 to 1,602 s, model 1,073 to 1,280 s and again 868 to 1,062 s under the sink-diode fault,
+loop 2,602 to 2,822 s with 2,406 to 2,447 s of wall time. Every figure of the branch came back at
+every corner (tracking 0.41 against 0.42 ps at tt), and the run ended SIGNOFF FAIL only because four
+pending rows (lock_time and the tracking, slips and lock rows) have nothing left failing under them on
+that line. In a tt run of its benches the blocks bench spent 932 s on its bank chains, of which about
+52 s went to first attempts that stop at their start and run again with a tenth of the first step,
+the model bench 313 s on its five search walks and 244 s on its trim, and the three benches each
+spent about 240 s on the same trim. The rows are bounded by the loop bench's wall time and the faults
+by the model bench's rerun, so the next cuts are the loop bench's serial search and the model bench.
