@@ -20,6 +20,17 @@ loop: netlists model
 blocks: netlists
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py blocks
 
+# the earlier and the present bank walks at one corner (TAIL_CODE skips the trim), or with OLD and
+# NEW two finished blocks runs, each figure's shift against a tenth of its row's margin
+SETTLING_ROWS := freq_low freq_high band_overlap amplitude tap_ratio start_margin ref_spur trim_peak_voltage \
+	mode2_start trim_headroom pair_gm_id
+blocks-settling: netlists
+ifdef OLD
+	python3 benches/osc.py settling $(OLD) $(NEW) $(SETTLING_ROWS)
+else
+	BOOMSPINE_CORNER=$(CORNER) python3 benches/osc.py settling-rerun $(TAIL_CODE)
+endif
+
 model-bench: netlists model
 	BOOMSPINE_CORNER=$(CORNER) python3 benches/boomspine.py model
 
@@ -63,7 +74,7 @@ logic: rtl
 clean:
 	rm -rf build
 
-.PHONY: all netlists loop blocks model-bench step-check pump pump-linearity line test clean rtl logic
+.PHONY: all netlists loop blocks blocks-settling model-bench step-check pump pump-linearity line test clean rtl logic
 
 # behavioural loop: oscillator from Verilog-A, controller from its RTL through Icarus
 MODEL_PARTS := build/model/oscillator.osdi build/model/controller.vvp

@@ -31,8 +31,8 @@ LANE_WIRE = 20e-15
 # loop bench
 PUMP_CODE = 3
 STEP = 2.5e-12
-SEARCH_RUN = 4e-9
-SEARCH_WINDOW = 1e-9
+SEARCH_RUN = 6e-9
+SEARCH_WINDOW = 2e-9
 PAIR_RUN = 8e-9
 PAIR_WINDOW = 4e-9
 PRESET_RUN = 24e-9
@@ -260,11 +260,8 @@ def node_voltages(deck, name):
 def open_loop(band, vctrl, tstop, tail):
     """Line frequency with vctrl held at VCTRL, and for a preset run the feedback edges and rise time.
 
-    The search trials read the line from 3 to 4 ns and the pair runs from 4 to 8 ns. The amplitude
-    still settles then, but the 6 ns trials of a search at each corner, read again from 3 to 4 ns,
-    moved by at most 0.18 MHz at tt and slow and 0.7 MHz at fast. The pair runs keep their length
-    because the preset's local Kvco is a slope between a pair run and a whole run about 10 mV
-    apart, so any difference of their readings goes straight into it. Only the last preset run must
+    The line's amplitude, and with it the frequency, settles in about 4 ns, so the search trials and
+    the first preset pair read the frequency after that and end early. Only the last preset run must
     reach the settled feedback edges that the ten-cycle run starts from.
     """
     t, v = run_top(f"open_b{band}_{vctrl * 1e4:.0f}_{tstop * 1e9:.0f}", band, vctrl, tstop, tail)
@@ -357,9 +354,7 @@ def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
     for _ in range(PRESET_STEPS):
         # whole runs first among equals, since only they can be returned
         nearest = sorted(runs, key=lambda result: (abs(result["freq"] - TARGET), "fb" not in result))
-        # a whole run can repeat a short run's vctrl, which gives no slope
-        other = [result for result in nearest[1:] if abs(result["vctrl"] - nearest[0]["vctrl"]) >= 1e-4]
-        slope = tuning_slope(nearest[0], other[0] if other else nearest[1])
+        slope = step_slope(nearest)
         whole = [result for result in nearest if "fb" in result]
         if whole and abs(whole[0]["freq"] - TARGET) < FREQUENCY_TOLERANCE:
             other = [result for result in runs if abs(result["vctrl"] - whole[0]["vctrl"]) >= 1e-4]
@@ -372,6 +367,26 @@ def preset(band, freq_mid, tail, run=None, pair_run=None, runs=None):
         note(f"band {band}: {runs[-1]['freq'] / 1e9:.5f} GHz at vctrl {vctrl:.4f} V")
     raise ngspice.SimulationError(f"band {band}: no vctrl within {FREQUENCY_TOLERANCE / 1e6:g} MHz of "
                                   f"{TARGET / 1e9:g} GHz after {PRESET_STEPS} steps")
+
+
+def step_slope(nearest):
+    """Slope for the next secant step, from the run nearest 8 GHz and the nearest of its own length.
+
+    A whole run reads the line lower than a short one at the same vctrl (1.9 MHz at tt on the
+    reworked line), so a slope across the two lengths is wrong by about that much over the vctrl
+    between them. A lone whole run takes the slope of the two nearest short runs instead.
+    """
+    first = nearest[0]
+    # a whole run can repeat a short run's vctrl, which gives no slope
+    apart = [result for result in nearest[1:] if abs(result["vctrl"] - first["vctrl"]) >= 1e-4]
+    same = [result for result in apart if ("fb" in result) == ("fb" in first)]
+    if same:
+        return tuning_slope(first, same[0])
+    short = [result for result in nearest if "fb" not in result]
+    short_apart = [result for result in short[1:] if abs(result["vctrl"] - short[0]["vctrl"]) >= 1e-4] if short else []
+    if short_apart:
+        return tuning_slope(short[0], short_apart[0])
+    return tuning_slope(first, apart[0] if apart else nearest[1])
 
 
 def tuning_slope(first, second):
@@ -917,41 +932,54 @@ def blocks():
     started = time.time()
 
     # trim at band 16 on the amplitude detector, upward from code 0
-    trimmed = osc.trim()
-    first = osc.first_trial_peak(trial_runs=trimmed["trial_runs"])
-    figure("peak_code16_v", first["peak_device_v"])
-    note(f"trim: codes {trimmed['codes_tried']}, detector {trimmed['detector']}, "
+    trials = {}
+    trimmed = osc.trim(trials=trials)
+    note(f"trim: codes {trimmed['codes_tried']} (run {trimmed['codes_run']}), detector {trimmed['detector']}, "
          f"centre {trimmed['amp_centre_mv']:.0f} mV, search peak {trimmed['peak_device_v_search']:.3f} V")
+    for code in trimmed["codes_tried"]:
+        row = trials[code]
+        note(f"trial at code {code}: centre {row['amplitude_v'] * 1e3:.1f} mV after {row['line_ns']:.0f} ns "
+             f"({row['trend']}), comparator inputs {row['detector_mv']:+.1f} mV, amp_ok {int(row['amp_ok'])}, "
+             f"tail {row['tail_ma']:.3f} mA")
     figure("peak_trim_v", trimmed["peak_device_v_search"])
+    first = osc.first_trial_peak(trials=trimmed["trial_runs"])
+    figure("peak_code16_v", first["peak_device_v"])
     if trimmed["tail_code"] is None:
         figure("amp_mid_mv", trimmed["amp_mid_mv"])
         raise ngspice.SimulationError("no tail code reaches the detector's threshold")
     code = trimmed["tail_code"]
     figure("tail_code", code)
+    figure("tail_ma", trimmed["tail_ma"])
     figure("amp_mid_mv", trimmed["amp_mid_mv"])
     figure("tap_ratio", trimmed["tap_ratio"])
     note(f"trim: {time.time() - started:.0f} s")
 
-    # tuning, start margin and the second mode
-    tuning = osc.tuning(tail_code=code)
+    # bank chains, with the start margin and the second mode beside them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(lambda: (osc.start_margin(code, trimmed["tail_ma"]), osc.mode2_start()))
+        tuning = osc.tuning(tail_code=code)
+        margin, modes = side.result()
     figure("fmin_ghz", tuning["fmin_ghz"])
     figure("fmax_ghz", tuning["fmax_ghz"])
     figure("overlap_pct", tuning["overlap_pct"])
-    kvco = tuning["kvco_mhz_per_v"] * 1e6
-    figure("kvco_mhz_per_v", kvco / 1e6)
+    figure("step_ratio", tuning["step_ratio"])
     for row in tuning["table"]:
         note(f"band {row['band']:2d}: {row['f_low_ghz']:.4f} to {row['f_high_ghz']:.4f} GHz")
-    margin = osc.start_margin(tail_code=code, trial_runs=trimmed["trial_runs"])
     figure("start_gain", margin["start_gain"])
     figure("start_fraction", margin["start_fraction"])
+    figure("gm_id", margin["gm_id"])
     note(f"start margin at tail code {margin['margin_code']}, {margin['tail_ma']:.3f} mA")
-    modes = osc.mode2_start()
     figure("mode2_wins", modes["mode2_wins"])
     figure("mode2_ratio", min(value for key, value in modes.items() if key.endswith("_fundamental_over_mode2")))
     note(f"tuning, margin and modes: {time.time() - started:.0f} s")
 
-    # detector, pump and filter at the controller's pump code
-    spur_run = spur.spur(kvco, code=PUMP_CODE)
+    # detector, pump and filter at the controller's pump code. The band search and the Kvco walk
+    # belong to the model bench, so the spur's phase integrator takes the steepest chord of the bank
+    # table. On the reworked line that chord sat 5 to 7% below the walk's largest local Kvco at tt
+    # and slow, about 0.6 dB of spur.
+    chord = tuning["chord_hz_per_v"]
+    note(f"spur deck Kvco: {chord / 1e6:.1f} MHz/V, the steepest chord from {osc.BANK_VCTRL[0]} to {osc.BANK_VCTRL[1]} V")
+    spur_run = spur.spur(chord, code=PUMP_CODE)
     figure("spur_dbc", spur_run["spur_dbc"])
     ngspice.cpu_runs_note()
     ngspice.cpu_note("blocks", started)

@@ -258,11 +258,12 @@ def track_summary(t, error, vctrl, lock, track_up, track_dn, start, fref):
 # Transistor figures for the fit
 
 CURVE_POINTS = (0.3, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.9)
-CURVE_RUNS = ((0.45, 0.5, 0.55, 0.65, 0.7, 0.75),)
+# Each curve run leads in at a level of its own: a start still creeps down by about 1 MHz after 5 ns,
+# which read Kvco 10% low at 0.5 V and 13% high at 0.7 V at tt, so no curve point is a start.
+CURVE_RUNS = ((0.4, 0.45, 0.5, 0.55), (0.8, 0.75, 0.7, 0.65))
 SEARCH_VCTRL = 0.6
 BANK_VCTRL = (0.3, 0.9)
 TARGET_HZ = 8e9
-SETTLE_DWELL = 1.5e-9
 SETTLE_TOLERANCE = 1e6
 # One cycle a search step, as in the pump bench's own search, because one cycle settles a 20 ps step
 SLOPE_CYCLES = 1
@@ -313,39 +314,23 @@ def loop_vctrl(curve, target=TARGET_HZ):
     return float(np.interp(target, freq, vctrl))
 
 
-def settling_drift(t, v, ends, window=osc.MEASURE):
-    """Frequency in the window that ends at each of ENDS less that in the window before it."""
-    t, v = measure._waveforms(t, v=v)
-    drift = []
-    for end in ends:
-        last = (t >= end - window) & (t <= end)
-        before = (t >= end - 2 * window) & (t <= end - window)
-        if np.count_nonzero(last) < 10 or np.count_nonzero(before) < 10:
-            raise measure.MeasurementError(f"no samples in the two windows before {end * 1e9:.3f} ns")
-        drift.append(osc.frequency_of(t[last], v[last], t[last][0])
-                     - osc.frequency_of(t[before], v[before], t[before][0]))
-    return drift
+def settled(folder, name, band, tail_code, levels, fine=False):
+    """Line frequency and amplitude in BAND at each vctrl of LEVELS, from one settled walk: {vctrl: row}.
 
-
-def settled(folder, name, band, tail_code, levels, dwell=SETTLE_DWELL):
-    """Line frequency and amplitude in BAND at each vctrl of LEVELS, from one run: {vctrl: row}.
-
-    The run holds the first level for its start and one dwell more, because the amplitude, and the
-    frequency with it, settles in about 4 ns after the start. vctrl steps within a band settle in
-    about a nanosecond, but a band change upsets the bank's switch nodes for much longer, so every
-    run stays in one band. A point whose frequency still moves by SETTLE_TOLERANCE between its
-    last two windows fails the run.
+    vctrl steps of 0.1 V or less are held for osc.KVCO_DWELL and larger ones for osc.DWELL_VCTRL. A
+    band change upsets the bank's switch nodes for much longer, so every walk stays in one band, and
+    a point whose frequency still moves by SETTLE_TOLERANCE between its last two windows fails it.
+    FINE reads each point as the Kvco walk does (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ), because a
+    0.5 ns window carries about 1 MHz of error, a tenth of the step over 0.1 V, and takes the first
+    level as a lead-in that is neither read nor returned.
     """
     vdd = ngspice.corner()["vdd"]
-    cases = [(levels[0], band)] + [(level, band) for level in levels]
-    rows, _ = osc._sequence(folder, name, cases, vdd, tail_code, dwell=dwell)
-    t, wave = ngspice.read_table(ngspice.rundir(folder, name) / f"{name}.txt", ["centre"])
-    ends = [osc.START_TIME + dwell * index for index in range(1, len(cases))]
-    for level, drift in zip(levels, settling_drift(t, wave["centre"], ends)):
-        if abs(drift) > SETTLE_TOLERANCE:
-            raise measure.MeasurementError(f"{name}: band {band} at {level:g} V still moves {drift / 1e6:+.2f} MHz "
-                                           f"in {osc.MEASURE * 1e9:.2f} ns")
-    return {round(row["vctrl"], 3): row for row in rows[1:]}
+    dwells = [osc.KVCO_DWELL if abs(after - before) <= 0.1 + 1e-9 else osc.DWELL_VCTRL
+              for before, after in zip(levels, levels[1:])]
+    window, tolerance = (osc.KVCO_WINDOW, osc.KVCO_SETTLED_MHZ) if fine else (osc.WALK_WINDOW, SETTLE_TOLERANCE / 1e6)
+    rows = osc.walk(folder, name, [(level, band) for level in levels], vdd, tail_code, dwells,
+                    window=window, tolerance_mhz=tolerance, lead_in=fine)
+    return {round(row["vctrl"], 3): row for row in rows}
 
 
 def line_has_track_varactor():
@@ -526,7 +511,7 @@ def preset_levels(folder):
             "alter Vpre dc = 0", "alter Vpc dc = 0", "alter Rac = 1",
             f"ac lin 1 {TRACK_AC_HZ:g} {TRACK_AC_HZ:g}",
             f"let ctrack = imag(-i(Vac)) / (2 * pi * {TRACK_AC_HZ:g})", "print ctrack", ".endc"]
-    cells = ["bandgap", "bias", "track_integrator", "vctrl_monitor", "loop_filter"]
+    cells = ["bandgap", "bias", "track_integrator", "vctrl_monitor", "loop_filter", tracking.VARACTOR]
     log = ngspice.run(bias_bench.deck("presets and the hold capacitance", cells, "\n".join(body)), "presets", folder)
     values = ngspice.measures(log, ["precharge_level", "preset_level", "ok_level", "ctrack"])
     if values["ok_level"] < 0.9 * vdd:
@@ -583,13 +568,10 @@ def measure_model():
     The trim and the band search run in the controller's order. Each search trial runs its band at
     0.6 V for the decision and goes on to 0.3 and 0.9 V, so the bank table holds every band the
     controller visits, and fit.bank_table fills the others. The chosen band's curve takes those
-    three points and six more from one run, which costs less than two runs that each wait out
-    the line's start. The pump's charge per picosecond
+    three points and six more from two runs side by side. The pump's charge per picosecond
     and vctrl's load follow at the vctrl where the curve crosses 8 GHz, and the short block runs go
     alongside.
     """
-    if line_has_track_varactor():
-        raise ngspice.SimulationError("the line has a track varactor, and this bench does not measure its gain yet")
     folder = ngspice.workdir("model_line")
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         filter_job = pool.submit(decks.filter_values)
@@ -623,7 +605,7 @@ def measure_model():
         figure("band", band)
 
         # the chosen band's curve, with its search run's points
-        runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels)
+        runs = [pool.submit(settled, folder, f"curve{index}_b{band:02d}", band, tail, levels, True)
                 for index, levels in enumerate(CURVE_RUNS)]
         curve = {vctrl: row["f_ghz"] * 1e9 for vctrl, row in bank[band].items()}
         for run in runs:
@@ -633,13 +615,18 @@ def measure_model():
         note(f"band {band} curve: " + ", ".join(f"{v:g} V {f / 1e9:.5f} GHz" for v, f in sorted(curve.items())))
         kvco = local_kvco(curve)
         figure("kvco_low_mhz_per_v", kvco[0.5] / 1e6)
+        figure("kvco_mid_mhz_per_v", kvco[0.6] / 1e6)
         figure("kvco_high_mhz_per_v", kvco[0.7] / 1e6)
         vctrl = loop_vctrl(curve)
         note(f"the line is at {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.4f} V in band {band}")
 
-        # pump and vctrl's load at the loop's vctrl
+        # pump and vctrl's load at the loop's vctrl, and the track varactor at the chosen band
         slope_job = pool.submit(pump.charge_slope, vctrl, ngspice.workdir("model_charge_slope"), cycles=SLOPE_CYCLES)
         load_job = pool.submit(vctrl_capacitance, band, tail, vctrl, ngspice.workdir("model_vctrl_load"))
+        track_jobs = {}
+        if line_has_track_varactor():
+            track_jobs = {vtrack: pool.submit(osc.track_run, vtrack, band, tail, SEARCH_VCTRL)
+                          for vtrack in (*osc.TRACK_POINTS, osc.VTRACK_PRESET)}
 
         table = {code: tuple(rows[level]["f_ghz"] * 1e9 for level in BANK_VCTRL) for code, rows in sorted(bank.items())}
         band_amplitudes = [(code, float(np.mean([rows[level]["amplitude_v"] for level in BANK_VCTRL])))
@@ -656,6 +643,7 @@ def measure_model():
         figure("vctrl_extra_pf", extra * 1e12)
         r1, c1, c2 = filter_job.result()
         references = references_job.result()
+        track = {vtrack: job.result()["f_ghz"] * 1e9 for vtrack, job in track_jobs.items()}
 
     note(f"filter: R1 {r1:.5g} ohm, C1 {c1 * 1e12:.4f} pF, C2 {c2 * 1e12:.4f} pF, and {extra * 1e12:.4f} pF more "
          "on vctrl in the model's C2")
@@ -665,6 +653,12 @@ def measure_model():
                     vdd=ngspice.corner()["vdd"], detector_threshold_v=detector_threshold(amplitudes, tail),
                     tail_code=tail, loop_vctrl_v=vctrl, filter_c2_f=c2, vctrl_extra_f=extra)
     measured.update(references)
+    if track:
+        # every track point is a start of the same length, so the span carries no start's creep
+        measured["track_hz"] = track
+        note(f"track varactor at band {band}, vctrl {SEARCH_VCTRL} V: "
+             + ", ".join(f"{v} V {f / 1e9:.5f} GHz" for v, f in sorted(track.items())))
+        figure("track_span_pct", osc.track_span(track))
     return measured
 
 
@@ -684,7 +678,12 @@ def model_bench():
         if cold is not None and int(cold["band"][-1]) != measured["curve_band"]:
             note(f"the model's controller chose band {int(cold['band'][-1])}, the search on transistors band "
                  f"{measured['curve_band']}")
-        note(f"tracking: not run, because {NO_TRACK}, so the model's track gain is zero")
+        if not (params.get("track") or {}).get("measured"):
+            note(f"tracking: not run, because {NO_TRACK}, so the model's track gain is zero")
+        elif cold is None:
+            note("tracking: not run, because the cold start did not lock")
+        else:
+            tracking(params, ngspice.workdir("model"), cold)
     except (fit.FitError, behavioural.ModelError) as exc:
         raise ngspice.SimulationError(f"model: {exc}") from exc
     finally:

@@ -91,6 +91,9 @@ def include(path):
 
 CPU_SECONDS = {}
 
+# BOOMSPINE_RUNS caps the ngspice processes that one bench keeps running at once, for a shared host
+_RUNS = threading.BoundedSemaphore(int(os.environ["BOOMSPINE_RUNS"])) if os.environ.get("BOOMSPINE_RUNS") else None
+
 
 def run(deck, name, folder, timeout=None):
     """Write DECK as NAME.sp in FOLDER/NAME, run ngspice in batch there, return the log text.
@@ -106,7 +109,11 @@ def run(deck, name, folder, timeout=None):
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-    returncode, log, seconds = _ngspice(folder, name, env, timeout)
+    if _RUNS is None:
+        returncode, log, seconds = _ngspice(folder, name, env, timeout)
+    else:
+        with _RUNS:
+            returncode, log, seconds = _ngspice(folder, name, env, timeout)
     CPU_SECONDS[str(folder)] = seconds
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()

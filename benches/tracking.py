@@ -21,11 +21,13 @@ def references():
             *[line for line in receivers() if not line.startswith(("Vtr ", "XLtr", "XLmon", "Cwmon"))]]
 
 
+VARACTOR = "track_varactor"
+
+
 def varactor_load():
-    """Track varactor gates on vtrack, 12 um2 with source and drain at VSS, for its gate current at the worst bias."""
-    return ["Vvar vtrack vgate 0",
-            "XVp 0 vgate 0 0 sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u",
-            "XVn 0 vgate 0 0 sg13_lv_nmos w=20u l=0.3u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u"]
+    """The line's track varactor on vtrack, its line nodes at the line's DC level (VDD), behind an
+    ammeter for its current."""
+    return ["Vvar vtrack vtrack_var 0", f"Xvar vdd vdd vtrack_var vdd 0 {VARACTOR}"]
 
 
 def logic(name, points):
@@ -73,7 +75,7 @@ def dc_figures(folder, track_sweeps=((0.15, 1.05),), monitor_sweep=(0.3, 0.9)):
         body += [f"dc Vtr {low} {high} 0.001", f"wrdata track_sweep_{index}.txt v(end_low) v(end_high)"]
     body += [f"dc Vct {monitor_sweep[0]} {monitor_sweep[1]} 0.001",
              "wrdata monitor_sweep.txt " + " ".join(f"v({name})" for name in MONITOR_OUTPUTS), ".endc"]
-    log = ngspice.run(deck("track integrator and monitor, forced", ["bandgap", "bias", "track_integrator", "vctrl_monitor"],
+    log = ngspice.run(deck("track integrator and monitor, forced", ["bandgap", "bias", "track_integrator", "vctrl_monitor", VARACTOR],
                            "\n".join(body)), "tracking_dc", folder)
     load = np.array(printed(log, "i(vvar)"))
     current = np.array(printed(log, "i(vtr)")) + load
@@ -111,7 +113,7 @@ def tran_figures(folder):
             "let v0 = v(vtrack)[0]", "let ok0 = v(bg_ok)[0]", "print v0 ok0",
             "linearize v(vtrack) v(vctrl)", "wrdata tracking_tran.txt v(vtrack) v(vctrl)", ".endc"]
     log = ngspice.run(deck("track integrator preset, hold and slew", ["bandgap", "bias", "track_integrator",
-                                                                      "vctrl_monitor", "loop_filter"], "\n".join(body)),
+                                                                      "vctrl_monitor", "loop_filter", VARACTOR], "\n".join(body)),
                       "tracking_tran", folder)
     start, ok = printed(log, "v0")[0], printed(log, "ok0")[0]
     if start > 0.3 or ok < 0.9 * ngspice.corner()["vdd"]:

@@ -37,24 +37,24 @@ C {lab_pin.sym} 620 430 0 0 {name=l14 lab=c1}
 C {lab_pin.sym} 580 400 2 0 {name=l15 lab=itrack}
 C {lab_pin.sym} 620 400 0 0 {name=l16 lab=VSS}
 T {cascode, holds MN1's drain at MN0's} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1 l=4u w=1u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP1 l=4u w=1u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 370 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 820 430 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 780 400 2 0 {name=l19 lab=pg}
 C {lab_pin.sym} 820 400 0 0 {name=l20 lab=VDD}
-T {24 units, so one unit carries 4.2 nA} 840 340 0 0 0.2 0.2 {}
+T {18 units, so one unit carries 5.6 nA} 840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=MPU l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 370 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 1020 430 0 0 {name=l22 lab=yu}
 C {lab_pin.sym} 980 400 2 0 {name=l23 lab=pg}
 C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=VDD}
-T {up current, 4.2 nA: 0.42 mV/us on 10 pF, and under 0.667 mV/us with the fast corner's rppd and MIM up to 125 C} 1040 340 0 0 0.2 0.2 {}
+T {up current, 5.6 nA: about 0.48 mV/us on vtrack's 11.8 pF at tt. The fast corner's rppd and MIM put it near 0.61 mV/us, so it cannot be much larger under the 0.667 of track_rate} 1040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 400 0 0 {name=MPD l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 370 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 1220 430 0 0 {name=l26 lab=nd}
 C {lab_pin.sym} 1180 400 2 0 {name=l27 lab=pg}
 C {lab_pin.sym} 1220 400 0 0 {name=l28 lab=VDD}
-T {4.2 nA for the down mirror} 1240 340 0 0 0.2 0.2 {}
+T {5.6 nA for the down mirror} 1240 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MNDC l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1420 370 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 1420 430 0 0 {name=l30 lab=nds}
@@ -66,13 +66,13 @@ C {lab_pin.sym} 1620 370 0 0 {name=l33 lab=nds}
 C {lab_pin.sym} 1620 430 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1580 400 2 0 {name=l35 lab=nds}
 C {lab_pin.sym} 1620 400 0 0 {name=l36 lab=VSS}
-T {down mirror diode, 0.5/16 um: a 1/4 um device leaks 5 nA at Vgs = 0 at ff and 125 C, so it could not be biased at 4.2 nA} 1640 340 0 0 0.2 0.2 {}
+T {down mirror diode, 0.5/16 um: a 1/4 um device leaks 5 nA at Vgs = 0 at ff and 125 C, so it could not be biased at 5.6 nA} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNS l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1820 370 0 0 {name=l37 lab=xs}
 C {lab_pin.sym} 1820 430 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1780 400 2 0 {name=l39 lab=nds}
 C {lab_pin.sym} 1820 400 0 0 {name=l40 lab=VSS}
-T {down current, 4.2 nA} 1840 340 0 0 0.2 0.2 {}
+T {down current, 5.6 nA} 1840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNSC l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 570 0 0 {name=l41 lab=xd}
 C {lab_pin.sym} 20 630 0 0 {name=l42 lab=xs}
@@ -127,10 +127,10 @@ C {lab_pin.sym} 1620 630 0 0 {name=l74 lab=dnb}
 C {lab_pin.sym} 1580 600 2 0 {name=l75 lab=track_dn}
 C {lab_pin.sym} 1620 600 0 0 {name=l76 lab=VDD}
 T {inverter} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CH model=cap_cmim w=40.8u l=40.8u m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=CH model=cap_cmim w=40.8u l=40.8u m=3 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l77 lab=vtrack}
 C {lab_pin.sym} 1800 630 0 0 {name=l78 lab=VSS}
-T {hold capacitor, 10 pF in four plates} 1840 540 0 0 0.2 0.2 {}
+T {hold capacitor, 7.5 pF in three plates: the track varactor adds about 4 pF of its own} 1840 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN2 l=2u w=1u ng=1 m=160 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 770 0 0 {name=l79 lab=c2}
 C {lab_pin.sym} 20 830 0 0 {name=l80 lab=VSS}

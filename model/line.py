@@ -14,6 +14,7 @@ import cmath
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -41,14 +42,17 @@ CELLS = 8
 
 TC1 = 3.8e-3
 
-# Bias outputs feeding each segment's tail, nodes 1 to 15 (swo puts the gain in the centre four)
-TAIL_SHARE = {1: 0.0, 3: 0.0, 5: 2.0, 7: 2.0, 9: 2.0, 11: 2.0, 13: 0.0, 15: 0.0}
+# Bias outputs feeding each gain segment's tail, and its tail mirror; the slices at 1, 3, 13 and 15 carry no pair
+TAIL_SHARE = {5: 2.0, 7: 2.0, 9: 2.0, 11: 2.0}
+MIRROR = 5
+SLICE_NODES = (1, 3, 13, 15)
 
 # Trimmed tail current of the whole line at typical and the centre amplitude it gives, from the trim bench
 I_TRIM = 2.28e-3
 A_TRIM = 0.35
 
-# Loads outside the cells on the 16-section ladder: tap buffers at 5 7 9 11, divider and detector at 8
+# Loads outside the cells on the 16-section ladder: tap buffers at 5 7 9 11, divider, detector and
+# track varactor at 8
 TAP_NODES = (5, 7, 9, 11)
 CENTRE = 8
 SNUBBER_NODES = (2, 14)
@@ -111,26 +115,28 @@ def weights(node):
     return 2 * math.sin(math.pi * node / SECTIONS) ** 2
 
 
-def _segment_lines(node, itail, drive_p, drive_n):
-    return [f"Vp{node} p{node} 0 {drive_p}",
-            f"Vn{node} n{node} 0 {drive_n}",
-            f"Itail{node} vdd itail{node} {itail:.6g}",
-            f"X{node} p{node} n{node} vctrl itail{node} band4 0 0 0 0 vdd 0 swo_segment"]
+def _segment_lines(node, itail_total, drive_p, drive_n):
+    """Band 16 (bit 4 on) at vctrl 0.6 V: a gain segment fed like swo feeds it, or a slice."""
+    lines = [f"Vp{node} p{node} 0 {drive_p}", f"Vn{node} n{node} 0 {drive_n}"]
+    if node in SLICE_NODES:
+        return lines + [f"X{node} p{node} n{node} vctrl band4 0 0 0 0 vdd 0 swo_slice"]
+    itail = itail_total / CELLS / MIRROR * TAIL_SHARE[node]
+    return lines + [f"Itail{node} vdd itail{node} {itail:.6g}",
+                    f"X{node} p{node} n{node} vctrl itail{node} band4 0 0 0 0 vdd 0 swo_segment"]
 
 
 def _bench(title, lines, control):
     return "\n".join([f"* {title}", *ngspice.header_lines(),
-                      "Vctrl vctrl 0 0.6", "Vband4 band4 0 {vdd}", "Vsupply vdd 0 {vdd}", *lines,
+                      "Vctrl vctrl 0 0.6", "Vtrack vtrack 0 0.6", "Vband4 band4 0 {vdd}", "Vsupply vdd 0 {vdd}", *lines,
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
 def measure_cell_small(itail_total):
-    """Small-signal g_d and c_d at F_OSC of the segments at nodes 1, 3, 5 and 7, each at its tail share."""
+    """Small-signal g_d and c_d at F_OSC of the slices at nodes 1 and 3 and the segments at 5 and 7."""
     nodes = (1, 3, 5, 7)
     lines, control = [], [f"ac lin 1 {F_OSC:g} {F_OSC:g}"]
     for node in nodes:
-        lines += _segment_lines(node, itail_total / CELLS / 4 * TAIL_SHARE[node],
-                                "dc {vdd} ac 0.5", "dc {vdd} ac 0.5 180")
+        lines += _segment_lines(node, itail_total, "dc {vdd} ac 0.5", "dc {vdd} ac 0.5 180")
         control += [f"let y{node} = (i(Vn{node}) - i(Vp{node})) / 2",
                     f"let gd{node} = -real(y{node})",
                     f"let cd{node} = imag(y{node}) / (2 * pi * {F_OSC:g})",
@@ -147,17 +153,17 @@ def weighted(cells, index):
 
 
 def measure_cell_large(itail_total, centre_amplitude):
-    """Describing-function g_d and c_d of the segment at each odd node's amplitude and tail current.
+    """Describing-function g_d and c_d of the cell at each odd node's amplitude and tail current.
 
-    One transient drives four segments, one per mirror pair of positions, with a differential sine
-    at F_OSC and reads the fundamental of each segment's line current.
+    One transient drives two slices and two segments, one per mirror pair of positions, with a
+    differential sine at F_OSC and reads the fundamental of each cell's line current.
     """
     nodes = (1, 3, 5, 7)
     cycles, step = 12, 1 / F_OSC / 100
     lines = []
     for node in nodes:
         half = centre_amplitude / 2 * math.sin(math.pi * node / SECTIONS)
-        lines += _segment_lines(node, itail_total / CELLS / 4 * TAIL_SHARE[node],
+        lines += _segment_lines(node, itail_total,
                                 f"dc {{vdd}} sin({{vdd}} {half:.5g} {F_OSC:g})",
                                 f"dc {{vdd}} sin({{vdd}} {-half:.5g} {F_OSC:g})")
     control = [f"tran {step:.4g} {cycles / F_OSC:.4g} 0 {step:.4g}",
@@ -179,11 +185,13 @@ def measure_cell_large(itail_total, centre_amplitude):
 
 
 def measure_loads():
-    """Differential conductance and capacitance at F_OSC of a tap buffer, the divider and the detector."""
+    """Differential conductance and capacitance at F_OSC of a tap buffer, the divider, the detector and
+    the track varactor at its 0.6 V preset."""
     lines = ["Ibuffer vdd ibuffer 100u", "Idivider vdd idivider 100u"]
     cells = {"tap": "tap{n}_p tap{n}_n lane_p lane_n ibuffer vdd 0 tap_buffer",
              "divider": "divider{n}_p divider{n}_n divided_p divided_n idivider vdd 0 cml_divider",
-             "detector": "detector{n}_p detector{n}_n amp_ok vdd 0 amplitude_detector"}
+             "detector": "detector{n}_p detector{n}_n amp_ok vdd 0 amplitude_detector",
+             "track": "track{n}_p track{n}_n vtrack vdd 0 track_varactor"}
     for name, card in cells.items():
         lines += [f"V{name}p {name}0_p 0 dc {{vdd}} ac 0.5", f"V{name}n {name}0_n 0 dc {{vdd}} ac 0.5 180",
                   f"X{name} " + card.format(n=0)]
@@ -207,9 +215,9 @@ def propagation(line, length, gd, cd, c_fixed, omega, g_fixed=0.0):
     return gamma if gamma.imag >= 0 else -gamma
 
 
-def solve_length(line, gd, cd, c_fixed, g_fixed):
-    """Length at which beta * l = pi at F_OSC, by bisection."""
-    omega = 2 * math.pi * F_OSC
+def solve_length(line, gd, cd, c_fixed, g_fixed, aim=F_OSC):
+    """Length at which beta * l = pi at AIM (F_OSC unless the line was measured off), by bisection."""
+    omega = 2 * math.pi * aim
     low, high = 1e-3, 20e-3
     for _ in range(100):
         mid = (low + high) / 2
@@ -218,6 +226,49 @@ def solve_length(line, gd, cd, c_fixed, g_fixed):
         else:
             low = mid
     return (low + high) / 2
+
+
+def measured_frequency(argv):
+    """`--measured F_GHZ`: the line's frequency that the blocks bench read at band 16 and vctrl 0.6 V
+    at tt on the length now in swo.spice, or None."""
+    if "--measured" not in argv:
+        return None
+    try:
+        measured = float(argv[argv.index("--measured") + 1]) * 1e9
+    except (IndexError, ValueError):
+        raise SystemExit("line.py: --measured needs the frequency in GHz") from None
+    if not 0.8 * F_OSC < measured < 1.2 * F_OSC:
+        raise SystemExit(f"line.py: {measured / 1e9:g} GHz is not near {F_OSC / 1e9:g} GHz")
+    return measured
+
+
+def swo_length(text, line):
+    """Length of the line in the swo deck TEXT, from its first section's inductance."""
+    match = re.search(r"^Lp1\s+\S+\s+\S+\s+([0-9.]+)p\s*$", text, re.M)
+    if not match:
+        raise ValueError("swo deck: no section inductance Lp1")
+    return float(match.group(1)) * 1e-12 * 2 * SECTIONS / line["l"]
+
+
+def resonance(line, length, gd, cd, c_fixed, g_fixed):
+    """Frequency at which beta * l = pi for LENGTH, by bisection."""
+    low, high = 0.5 * F_OSC, 2 * F_OSC
+    for _ in range(100):
+        mid = (low + high) / 2
+        if propagation(line, length, gd, cd, c_fixed, 2 * math.pi * mid, g_fixed).imag * length > math.pi:
+            high = mid
+        else:
+            low = mid
+    return (low + high) / 2
+
+
+def aim_frequency(predicted, measured):
+    """The frequency to solve for: F_OSC, moved by the ratio of what the solve predicts for the present
+    length to what the bench read there, because the solve takes its cells at one amplitude and its
+    loads small-signal."""
+    if measured is None:
+        return F_OSC
+    return F_OSC * predicted / measured
 
 
 def main():
@@ -236,12 +287,12 @@ def main():
     print(f"cells at {I_TRIM * 1e3:.3g} mA total, small signal, weighted: g_d = {gd_small * 1e3:.3f} mS, "
           f"c_d = {cd_small * 1e15:.1f} fF; at 0.8 of it: g_d = {gd_start * 1e3:.3f} mS")
     for node, (g, c) in cells.items():
-        print(f"cell at node {node} and {SECTIONS - node}, {TAIL_SHARE[node] * I_TRIM / CELLS * 1e3:.3f} mA, "
+        print(f"cell at node {node} and {SECTIONS - node}, {TAIL_SHARE.get(node, 0.0) * I_TRIM / CELLS * 1e3:.3f} mA, "
               f"{A_TRIM * math.sin(math.pi * node / SECTIONS) * 1e3:.0f} mV: "
               f"g_d = {g * 1e3:.3f} mS, c_d = {c * 1e15:.1f} fF")
     print(f"cells at {A_TRIM * 1e3:.0f} mV centre amplitude, weighted: g_d = {gd * 1e3:.3f} mS, c_d = {cd * 1e15:.1f} fF")
     loads = measure_loads()
-    fixed = [(loads["tap"], node) for node in TAP_NODES] + [(loads["divider"], CENTRE), (loads["detector"], CENTRE)]
+    fixed = [(loads["tap"], node) for node in TAP_NODES] + [(loads[name], CENTRE) for name in ("divider", "detector", "track")]
     fixed += [((0.0, SNUBBER_C), node) for node in SNUBBER_NODES]
     c_fixed = sum(c * weights(node) for (g, c), node in fixed)
     g_fixed = sum(g * weights(node) for (g, c), node in fixed)
@@ -249,7 +300,18 @@ def main():
         print(f"{name} input: {g * 1e6:.1f} uS, {c * 1e15:.1f} fF")
     print(f"fixed loads, weighted: {c_fixed * 1e15:.1f} fF, {g_fixed * 1e6:.0f} uS")
 
-    length = solve_length(line, gd, cd, c_fixed, g_fixed)
+    measured = measured_frequency(sys.argv)
+    swo_path = pathlib.Path(__file__).resolve().parent.parent / "spice" / "swo.spice"
+    predicted = None
+    if measured is not None:
+        present = swo_length(swo_path.read_text(), line)
+        predicted = resonance(line, present, gd, cd, c_fixed, g_fixed)
+        print(f"present line {present * 1e3:.3f} mm: the solve predicts {predicted / 1e9:.5f} GHz, "
+              f"the bench read {measured / 1e9:.5f} GHz")
+    aim = aim_frequency(predicted, measured)
+    if aim != F_OSC:
+        print(f"solving for {aim / 1e9:.5f} GHz, so that the line lands on {F_OSC / 1e9:g} GHz")
+    length = solve_length(line, gd, cd, c_fixed, g_fixed, aim)
     omega = 2 * math.pi * F_OSC
     wavelength = 2 * length
     print(f"line length = {length * 1e3:.2f} mm, loading {(CELLS * cd + c_fixed) / (line['c'] * length) * 100:.0f}% "
@@ -274,9 +336,39 @@ def main():
     print("per section (differential): "
           f"L = {line['l'] * section * 1e12:.2f} pH, C = {line['c'] * section * 1e15:.3f} fF, "
           f"R = {line['r'] * section:.4f} ohm")
+    per_conductor = dict(l=line["l"] * section / 2, r=line["r"] * section / 2, c=2 * line["c"] * section)
     print("per conductor in swo: "
-          f"L = {line['l'] * section / 2 * 1e12:.2f} pH, R = {line['r'] * section / 2:.4f} ohm, "
-          f"C to shield = {2 * line['c'] * section * 1e15:.3f} fF")
+          f"L = {per_conductor['l'] * 1e12:.2f} pH, R = {per_conductor['r']:.4f} ohm, "
+          f"C to shield = {per_conductor['c'] * 1e15:.3f} fF")
+    if "--swo" in sys.argv:
+        path = pathlib.Path(__file__).resolve().parent.parent / "spice" / "swo.spice"
+        path.write_text(swo_sections(path.read_text(), per_conductor, length))
+        print(f"wrote the line's sections into {path}")
+
+
+def swo_sections(text, per_conductor, length):
+    """The swo deck TEXT with every line section and strip capacitor set to PER_CONDUCTOR (l, r, c
+    in H, ohm and F) and its second title line naming the values and LENGTH."""
+    l_ph, r_ohm, c_ff = per_conductor["l"] * 1e12, per_conductor["r"], per_conductor["c"] * 1e15
+    lines, changed = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"R[pn]\d+", words[0]) and len(words) == 5:
+            line = f"{words[0]} {words[1]} {words[2]} {{{r_ohm:.4f}*line_r}} {words[4]}"
+            changed += 1
+        elif words and re.fullmatch(r"L[pn]\d+", words[0]) and len(words) == 4:
+            line = f"{words[0]} {words[1]} {words[2]} {l_ph:.2f}p"
+            changed += 1
+        elif words and re.fullmatch(r"C[pn]\d+", words[0]) and len(words) == 4:
+            line = f"{words[0]} {words[1]} {words[2]} {{{c_ff:.3f}f*line_c}}"
+            changed += 1
+        elif line.startswith("* Line values per conductor and section"):
+            line = (f"* Line values per conductor and section come from model/line.py's run: {l_ph:.2f} pH, "
+                    f"{r_ohm:.4f} ohm at 27 C, {c_ff:.3f} fF to the shield ({length * 1e3:.2f} mm line)")
+        lines.append(line)
+    if changed != 6 * SECTIONS - 2:
+        raise ValueError(f"swo deck: {changed} line elements, expected {6 * SECTIONS - 2}")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

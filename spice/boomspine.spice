@@ -11,7 +11,7 @@ Xbias iref tail4 tail3 tail2 tail1 tail0 itail7 itail6 itail5 itail4 itail3 itai
 + icp_ref ibuf3 ibuf2 ibuf1 ibuf0 idiv itrack VDD VSS bias
 
 * resonator and lane taps at nodes 5, 7, 9, 11
-Xswo p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl itail0 itail1 itail2 itail3 itail4 itail5 itail6 itail7
+Xswo p5 n5 p7 n7 p9 n9 p11 n11 p8 n8 vctrl vtrack itail0 itail1 itail2 itail3 itail4 itail5 itail6 itail7
 + band0 band1 band2 band3 band4 VDD VSS swo
 Xtap0 p5 n5 lane0_p lane0_n ibuf0 VDD VSS tap_buffer
 Xtap1 p7 n7 lane1_p lane1_n ibuf1 VDD VSS tap_buffer
@@ -40,7 +40,7 @@ Xpump up upb dn dnb vctrl icp2 icp1 icp0 icp_ref loop_enable VDD VSS charge_pump
 Xfilter vctrl VSS loop_filter
 Xmonitor vctrl precharge iref low track_low mid track_high high VDD VSS vctrl_monitor
 
-* drift tracking, with 200 um of vtrack wire to node 8
+* drift tracking: vtrack runs 200 um to the line's track varactor at node 8
 Xtrack track_up track_dn track_preset vtrack itrack end_low end_high VDD VSS track_integrator
 Cwvtrack vtrack VSS 20f
 

@@ -101,14 +101,6 @@ def test_overlap_rejects_unequal_tables():
 
 # Band order and levels
 
-def test_gray_order():
-    assert osc.gray_order(8) == [0, 1, 3, 2, 6, 7, 5, 4]
-    order = osc.gray_order(osc.BAND_CODES)
-    assert sorted(order) == list(range(32))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-    assert osc.gray_order(0) == []
-
-
 def test_levels_bit_order():
     levels = osc._levels(0b00110, 5, "band", 1.2)
     assert levels == {"band0": 0.0, "band1": 1.2, "band2": 1.2, "band3": 0.0, "band4": 0.0}
@@ -124,7 +116,7 @@ def test_pwl_steps_only_on_change():
 
 # Tail current
 
-@pytest.mark.parametrize("code, milliamps", [(0, 0.625), (1, 0.75), (16, 2.625), (31, 4.5)])
+@pytest.mark.parametrize("code, milliamps", [(0, 0.78), (1, 0.936), (16, 3.276), (31, 5.616)])
 def test_tail_total(code, milliamps):
     assert osc.tail_total(code) == pytest.approx(milliamps * 1e-3, rel=1e-12)
 
@@ -242,22 +234,26 @@ def test_expected_pass_nan_fails():
 
 
 def fake_trials(monkeypatch, crossing):
-    """osc.trial replaced by a detector input that rises 8 mV a code and crosses zero at CROSSING."""
-    started = []
+    """osc.trial replaced by a detector input that rises 8 mV a code and crosses zero at CROSSING,
+    with lines that fall below CROSSING - 3."""
+    started, shorts = [], []
 
-    def trial(code, band=16, **_):
+    def trial(code, band=16, short=False, **_):
         started.append(code)
+        shorts.append(short)
         return dict(tail_code=code, band=band, tail_source="bias", amplitude_v=0.03 * code,
+                    trend="falling" if code < crossing - 3 else "settled",
                     amplitudes={k: 0.03 * code for k in ("tap5", "tap7", "centre", "tap9", "tap11")},
-                    peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing))
+                    peak_line_v=1.0, peak_device_v=1.1, tail_ma=0.1 * code, detector_mv=8.0 * (code - crossing),
+                    amp_ok=code > crossing)
 
     monkeypatch.setattr(osc, "trial", trial)
-    return started
+    return started, shorts
 
 
 @pytest.mark.parametrize("crossing, chosen", [(13.4, 14), (3.6, 4), (30.5, 31), (12.5, 13)])
 def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch, crossing, chosen):
-    started = fake_trials(monkeypatch, crossing)
+    started, _ = fake_trials(monkeypatch, crossing)
     result = osc.trim(workers=4)
     assert result["tail_code"] == chosen
     decide_at, asked = threshold(math.ceil(crossing))
@@ -268,9 +264,22 @@ def test_trim_look_ahead_keeps_the_order_and_stops_past_the_crossing(monkeypatch
     assert len(wasted) <= 3
 
 
+def test_trim_starts_short_trials_only_until_a_line_does_not_fall(monkeypatch):
+    started, shorts = fake_trials(monkeypatch, 13.4)
+    result = osc.trim(workers=1)
+    assert result["tail_code"] == 14
+    # codes 0 to 10 fall; 12 is the first that does not, so 14 and 13 run without the short attempt
+    assert dict(zip(started, shorts)) == {0: True, 2: True, 4: True, 6: True, 8: True, 10: True, 12: True,
+                                          14: False, 13: False}
+    started, shorts = fake_trials(monkeypatch, 13.4)
+    osc.trim(workers=1, short=False)
+    assert not any(shorts)
+
+
 # Detectors
 
-@pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector"])
+@pytest.mark.parametrize("missing", ["bias", "bandgap", "tap_buffer", "cml_divider", "amplitude_detector",
+                                     "swo_segment", "swo_slice", "track_varactor"])
 def test_oscillator_deck_fails_without_a_cell(tmp_path, monkeypatch, missing):
     cells = tmp_path / "build" / "cells"
     cells.mkdir(parents=True)
@@ -300,12 +309,12 @@ def test_margin_code_out_of_range():
         osc.margin_code(-1)
 
 
-def test_cell_detector():
-    assert osc.cell_detector({"detector_mv": 0.4})
-    assert not osc.cell_detector({"detector_mv": -0.4})
-    assert not osc.cell_detector({"detector_mv": 0.0})
+def test_cell_detector_takes_the_settled_amp_ok():
+    # the settled output decides, even where the comparator's offset goes against the small difference
+    assert osc.cell_detector({"amp_ok": True, "detector_mv": -0.4})
+    assert not osc.cell_detector({"amp_ok": False, "detector_mv": 0.4})
     with pytest.raises(ngspice.SimulationError):
-        osc.cell_detector({"amplitude_v": 0.4})
+        osc.cell_detector({"amplitude_v": 0.4, "detector_mv": 0.4})
 
 
 def test_printed_currents():
@@ -605,7 +614,7 @@ def test_cpu_by_group_rejects_a_bare_folder():
 # Trials reused within one bench run
 
 def test_trim_hands_back_every_finished_trial(monkeypatch):
-    started = fake_trials(monkeypatch, 13.4)
+    started, _ = fake_trials(monkeypatch, 13.4)
     result = osc.trim(workers=4)
     assert sorted(result["trial_runs"]) == sorted(set(started))
     assert set(result["codes_tried"]) <= set(result["trial_runs"])
@@ -622,47 +631,39 @@ def counted_trials(monkeypatch):
     calls = []
 
     def trial(code, band=16, vctrl=osc.VCTRL_MID, name=None, **_):
-        calls.append((code, band, vctrl, name))
+        calls.append(("trial", code, name))
         return trial_record(code, band)
 
+    def line_run(code, band=16, vctrl=osc.VCTRL_MID, name=None, **_):
+        calls.append(("line", code, name))
+        return dict(trial_record(code, band), peak_device_v=1.5)
+
     monkeypatch.setattr(osc, "trial", trial)
+    monkeypatch.setattr(osc, "line_run", line_run)
     return calls
 
 
 def test_first_trial_peak_reuses_the_trims_code_16(counted_trials):
     runs = {14: trial_record(14), 16: trial_record(16)}
-    assert osc.first_trial_peak(trial_runs=runs)["peak_device_v"] == pytest.approx(1.36)
+    assert osc.first_trial_peak(trials=runs)["peak_device_v"] == pytest.approx(1.36)
     assert counted_trials == []
-    assert osc.first_trial_peak(trial_runs={14: trial_record(14)})["peak_device_v"] == pytest.approx(1.36)
-    assert counted_trials == [(16, 16, osc.VCTRL_MID, "first_trial_t16")]
-
-
-def test_reused_trial_only_at_the_trims_own_point(counted_trials):
-    runs = {10: trial_record(10)}
-    assert osc.reused_trial(runs, 10, "x") is runs[10]
-    osc.reused_trial(runs, 10, "y", band=20)
-    osc.reused_trial(runs, 10, "z", vctrl=0.3)
-    osc.reused_trial(None, 10, "w")
-    assert counted_trials == [(10, 20, osc.VCTRL_MID, "y"), (10, 16, 0.3, "z"), (10, 16, osc.VCTRL_MID, "w")]
-
-
-def test_reused_trial_filed_under_another_code_fails(counted_trials):
-    with pytest.raises(ngspice.SimulationError, match="wrong code or band"):
-        osc.reused_trial({10: trial_record(12)}, 10, "x")
-    with pytest.raises(ngspice.SimulationError, match="wrong code or band"):
-        osc.reused_trial({10: trial_record(10, band=20)}, 10, "x")
+    assert osc.first_trial_peak(trials={14: trial_record(14)})["peak_device_v"] == pytest.approx(1.5)
+    assert counted_trials == [("line", 16, "first_trial_t16")]
 
 
 class MarginRunsStarted(Exception):
     pass
 
 
-@pytest.mark.parametrize("codes, runs_needed", [((14, 10), []), ((14,), [10]), ((), [14, 10])])
-def test_start_margin_reuses_the_trims_trials(monkeypatch, counted_trials, codes, runs_needed):
-    def run(*_, **__):
+def test_start_margin_starts_no_trial(monkeypatch, counted_trials):
+    names = []
+
+    def run(deck, name, *_, **__):
+        names.append(name)
         raise MarginRunsStarted
 
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(MarginRunsStarted):
-        osc.start_margin(tail_code=14, trial_runs={code: trial_record(code) for code in codes})
-    assert [call[0] for call in counted_trials] == runs_needed
+        osc.start_margin(14, 2.6, workers=1)
+    assert sorted(names) == ["margin_off", "margin_on"]
+    assert counted_trials == []

@@ -149,3 +149,36 @@ def test_preset_whole_run_on_a_short_run_vctrl():
     result, slope = boomspine.preset(9, TARGET - 7.2e6, 31, run=run, pair_run=pair_run)
     assert whole == [pytest.approx(0.64, abs=1e-9)]
     assert slope == pytest.approx(150e6, rel=1e-6)
+
+
+def test_preset_steps_a_lone_whole_run_on_the_short_runs_slope():
+    whole = []
+
+    def pair_run(vctrl):
+        return dict(vctrl=vctrl, freq=TARGET + 120e6 * (vctrl - 0.54))
+
+    def run(vctrl):
+        # whole runs read the line 1.9 MHz lower than short runs
+        whole.append(vctrl)
+        return dict(vctrl=vctrl, freq=TARGET - 1.9e6 + 120e6 * (vctrl - 0.54), fb=[1.0], rise=45 * PS)
+
+    result, slope = boomspine.preset(9, TARGET - 7.2e6, 31, run=run, pair_run=pair_run)
+    # one whole run at the short runs' 8 GHz point, then one step of 1.9 MHz over 120 MHz/V
+    assert len(whole) == 2
+    assert whole[1] == pytest.approx(0.54 + 1.9e6 / 120e6, abs=1e-6)
+    assert abs(result["freq"] - TARGET) < boomspine.FREQUENCY_TOLERANCE
+
+
+def test_step_slope_keeps_to_one_run_length():
+    short_low = dict(vctrl=0.50, freq=TARGET - 4.8e6)
+    short_high = dict(vctrl=0.56, freq=TARGET + 2.4e6)
+    whole_a = dict(vctrl=0.54, freq=TARGET - 1.9e6, fb=[1.0])
+    whole_b = dict(vctrl=0.55, freq=TARGET - 0.7e6, fb=[1.0])
+    # a lone whole run: the short runs' 120 MHz/V, not the 179 MHz/V across the lengths
+    assert boomspine.step_slope([whole_a, short_high, short_low]) == pytest.approx(120e6, rel=1e-6)
+    # two whole runs: their own slope, in either order of the short runs
+    assert boomspine.step_slope([whole_b, whole_a, short_high, short_low]) == pytest.approx(120e6, rel=1e-6)
+    assert boomspine.step_slope([whole_b, short_low, whole_a, short_high]) == pytest.approx(120e6, rel=1e-6)
+    # a falling pair is refused
+    with pytest.raises(boomspine.ngspice.SimulationError):
+        boomspine.step_slope([whole_a, dict(vctrl=0.50, freq=TARGET + 1e6), dict(vctrl=0.56, freq=TARGET - 1e6)])

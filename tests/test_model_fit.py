@@ -580,49 +580,47 @@ def chirp(changes, stop=5e-9, step=0.5e-12, start_hz=8e9):
     return t, np.sin(2 * np.pi * np.cumsum(freq) * step)
 
 
-def test_settling_drift_reads_a_step_between_its_windows():
-    # the last window reads 2 MHz above the one before it, in either direction
-    t, v = chirp([(4e-9 - 0.45e-9, 8.002e9)])
-    assert model_figures.settling_drift(t, v, [4e-9]) == pytest.approx([2e6], abs=0.1e6)
-    t, v = chirp([(4e-9 - 0.45e-9, 7.998e9)])
-    assert model_figures.settling_drift(t, v, [4e-9]) == pytest.approx([-2e6], abs=0.1e6)
-    t, v = chirp([(2e-9, 8.002e9)])
-    assert model_figures.settling_drift(t, v, [3e-9, 4.5e-9]) == pytest.approx([0, 0], abs=0.1e6)
-    with pytest.raises(measure.MeasurementError):
-        model_figures.settling_drift(t, v, [0.5e-9])
-
-
-def test_settled_drops_the_start_and_refuses_a_moving_point(tmp_path, monkeypatch):
+def test_settled_holds_each_step_and_keys_the_rows_by_vctrl(tmp_path, monkeypatch):
     monkeypatch.setenv("BOOMSPINE_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    dwell = model_figures.SETTLE_DWELL
-    ends = [model_figures.osc.START_TIME + dwell * k for k in range(4)]
+    asked = {}
 
-    def sequence(folder, name, cases, vdd, tail_code, dwell):
-        run = ngspice.rundir(folder, name)
-        run.mkdir(parents=True)
-        np.savetxt(run / f"{name}.txt", np.column_stack([t, v]))
+    def walk(folder, name, cases, vdd, tail_code, dwells, window, tolerance_mhz, lead_in):
+        asked.update(cases=cases, dwells=dwells, window=window, tolerance_mhz=tolerance_mhz, tail_code=tail_code,
+                     lead_in=lead_in)
         return [dict(vctrl=vctrl, band=band, f_ghz=8.0 + 0.01 * k, amplitude_v=0.4)
-                for k, (vctrl, band) in enumerate(cases)], "bias"
+                for k, (vctrl, band) in enumerate(cases) if not (lead_in and k == 0)]
 
-    monkeypatch.setattr(model_figures.osc, "_sequence", sequence)
-    t, v = chirp([(ends[0] + 0.2e-9, 8.01e9), (ends[1] + 0.2e-9, 7.99e9), (ends[2] + 0.2e-9, 8.02e9)], stop=ends[3])
+    monkeypatch.setattr(model_figures.osc, "walk", walk)
     rows = model_figures.settled(tmp_path, "steady", 13, 14, (0.6, 0.3, 0.9))
     assert sorted(rows) == [0.3, 0.6, 0.9]
-    assert rows[0.6]["f_ghz"] == pytest.approx(8.01)
-    assert rows[0.9]["f_ghz"] == pytest.approx(8.03)
+    assert rows[0.6]["f_ghz"] == pytest.approx(8.0)
+    assert rows[0.9]["f_ghz"] == pytest.approx(8.02)
+    assert asked["cases"] == [(0.6, 13), (0.3, 13), (0.9, 13)]
+    assert asked["dwells"] == [model_figures.osc.DWELL_VCTRL] * 2
+    assert asked["tolerance_mhz"] == pytest.approx(1.0)
+    assert asked["window"] == pytest.approx(0.5e-9)
+    assert asked["tail_code"] == 14
 
-    # the 0.3 V point still moves 2 MHz in its last window
-    t, v = chirp([(ends[2] - 0.45e-9, 8.002e9)], stop=ends[3])
-    with pytest.raises(measure.MeasurementError):
-        model_figures.settled(tmp_path, "moving", 13, 14, (0.6, 0.3, 0.9))
+    # steps of 50 mV are held for the shorter dwell
+    model_figures.settled(tmp_path, "curve", 13, 14, (0.45, 0.5, 0.55))
+    assert asked["dwells"] == [model_figures.osc.KVCO_DWELL] * 2
+
+    # the Kvco curve is read in the walk's 1 ns windows to 0.3 MHz
+    rows = model_figures.settled(tmp_path, "curve", 13, 14, (0.4, 0.45, 0.5, 0.55), fine=True)
+    assert asked["window"] == pytest.approx(1e-9)
+    assert asked["tolerance_mhz"] == pytest.approx(0.3)
+    # the first level only leads in
+    assert asked["lead_in"] and sorted(rows) == [0.45, 0.5, 0.55]
 
 
-def test_the_line_in_the_loop_has_no_track_varactor(tmp_path, monkeypatch):
-    assert model_figures.line_has_track_varactor() is False
+def test_the_line_in_the_loop_has_a_track_varactor(tmp_path, monkeypatch):
+    assert model_figures.line_has_track_varactor() is True
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt swo p8 n8 vctrl\n+ vtrack VDD VSS\n.ends\n")
+    (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt swo p8 n8 vctrl\n+ VDD VSS\n.ends\n")
     monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    assert model_figures.line_has_track_varactor() is False
+    (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt swo p8 n8 vctrl\n+ vtrack VDD VSS\n.ends\n")
     assert model_figures.line_has_track_varactor() is True
     (tmp_path / "spice" / "swo.spice").write_text("* line\n.subckt other p8 n8\n.ends\n")
     with pytest.raises(ngspice.SimulationError):
@@ -630,14 +628,7 @@ def test_the_line_in_the_loop_has_no_track_varactor(tmp_path, monkeypatch):
 
 
 def test_no_parameter_set_is_written_without_a_track_gain(tmp_path):
-    import subprocess
-
     path = tmp_path / "set.json"
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "model_figures.py"), "--fit", str(path)],
-                          capture_output=True, text=True, cwd=tmp_path, timeout=60)
-    assert done.returncode != 0
-    assert "no measured track gain" in done.stderr
-    assert not path.exists()
     case = measured_case()
     del case["track_hz"]
     with pytest.raises(fit.FitError):

@@ -46,8 +46,8 @@ adc_bridge adds up to a time step of jitter.
 | precharge_v, bg_ok_s, fb_rise_s | precharge level, time at which the references report settled, fb rise time |
 
 The sets in `tests/cases/model_params_*.json` were written earlier by `make model-params`, with a
-track gain taken from a run of the reworked line, and serve the logic testbench only. Until the line
-has a track varactor, `make model-params` refuses to write a new set.
+track gain taken from a run of an older state of the reworked line, and serve the logic testbench
+only. `make model-params` refuses to write a set whose line has no track varactor.
 
 ## Scenario hooks
 
@@ -85,9 +85,10 @@ and the monitor, integrator and reference levels. It prints `bw_mhz` and `pm_deg
 the worse end of 0.5 to 0.7 V and `lock_us` from a cold start through the controller.
 
 The tracking run (`track_error_ps`, `track_slips`, `track_lock_held`, `track_left_window` and
-`track_back`, a line drift at 0.2% in 100 us for 150 us) needs a measured track gain. The line in the
-loop has no track varactor yet, so the fit gives a zero track gain marked unmeasured and the run is
-not made. The loop bench's `model_error_pct` compares the model, with the codes held, against the
+`track_back`, a line drift at 0.2% in 100 us for 150 us) needs a measured track gain. The bench takes
+it from settled starts of the line at vtrack 0.2 and 1.0 V in the band of the controller's search,
+with the search trial at 0.6 V as the middle point, and makes the run once the cold start locks. A
+line without a track varactor gives a zero track gain marked unmeasured, and the run is not made. The loop bench's `model_error_pct` compares the model, with the codes held, against the
 transistor settling deck's phase step and against the ten-cycle transistor run's.
 
 A 20 us cold start takes about 40 s of one core, and the tracking run about 2 minutes.
