@@ -451,7 +451,7 @@ def vctrl_capacitance(band, tail_code, vctrl, folder):
 
 REFERENCE_STOP = 1.2e-6
 FB_CLOCK_HZ = 1e9
-FB_STOP = 6e-9
+FB_STOP = 10e-9
 TRACK_AC_HZ = 1e6
 
 
