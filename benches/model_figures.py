@@ -688,20 +688,8 @@ def model_bench():
     except (fit.FitError, behavioural.ModelError) as exc:
         raise ngspice.SimulationError(f"model: {exc}") from exc
     finally:
-        run_cpu_note()
+        ngspice.cpu_runs_note()
         ngspice.cpu_note("model", started)
-
-
-def run_cpu_note():
-    """Every ngspice run's own CPU time, by folder under the bench's run folder, largest first."""
-    base = ngspice.workdir()
-    runs = []
-    for folder, seconds in ngspice.CPU_SECONDS.items():
-        path = pathlib.Path(folder)
-        runs.append((str(path.relative_to(base)) if path.is_relative_to(base) else path.name, seconds))
-    runs.sort(key=lambda run: -run[1])
-    note(f"ngspice runs: {len(runs)}, CPU {sum(seconds for _, seconds in runs):.0f} s: "
-         + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in runs))
 
 
 def model_figures(params, folder=None):
