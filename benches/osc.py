@@ -416,7 +416,9 @@ def cell_detector(result):
     """amp_ok from the amplitude_detector cell's comparator inputs (peak detector above its replica).
 
     The cell's own output needs about 10 ns to slew after its inputs settle, far longer than a
-    trial here, so the trial reads the sign its comparator will resolve.
+    trial here, so the trial reads the sign of its comparator's inputs over the trial's last
+    TRIAL_WINDOW. The peak detector has not settled by then, and the controller reads amp_ok about
+    176 ns after a code change, so the settled cell can pass at a lower code than this reading.
     """
     if "detector_mv" not in result:
         raise ngspice.SimulationError("trial ran without the amplitude_detector cell")

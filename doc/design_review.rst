@@ -54,7 +54,7 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - A window exit in lock steps the band by one code with the loop closed. R2 case 2 shows that
        this step still moves the lane clock, so the step itself must become a slow ramp.
      - Logic testbench case with vctrl leaving the window; model ramp run (make target)
-     - partly (logic bench case ``model_drift`` and the model's ``tracking`` rows; the track varactor is not in the line yet)
+     - partly (logic bench case ``model_drift`` yes; ``tracking`` rows not run; trimmed at -40 C and run at 125 C with frozen codes, the first-cut line, which has no track varactor, fails: its band misses 8 GHz)
    * - 5
      - With a flat tail reference the centre amplitude falls from 350 mV at 27 C to 255 mV at
        125 C.

@@ -5,7 +5,9 @@ oscillator is a standing-wave line on TopMetal2, shorted at both ends and run pa
 and the line is also the clock distribution: each lane's CML tap buffer takes the clock straight off
 the resonator, so every lane sees the same phase without a buffered tree. A charge-pump PLL locks the
 line to a 250 MHz reference through a divide-by-32 chain, and a SystemVerilog controller trims the
-tail current, searches the band and keeps the loop locked.
+tail current, searches the band and then holds both codes in lock. The line on main has no track
+varactor yet, so a die that heats or cools after calibration can drift out of its band's reach, which
+ends in a loss of lock and a recalibration that interrupts the lane clocks.
 
 ```
  ref_in 250 MHz --> receiver --+--> PFD --> charge pump --> loop filter --vctrl--+ (runs along the line)
@@ -62,7 +64,7 @@ judged while loop_bandwidth misses). Other runs are named in the last column.
 | closed-loop bandwidth, worse of vctrl 0.5 and 0.7 V, MHz | 2.5 to 4 | 1.66 (not met) | 2.65 | 1.06 (not met) | model, model bench, CI |
 | phase margin, worse of vctrl 0.5 and 0.7 V, deg | at least 55 | 52.9 (not met) | 56.2 | 39.5 (not met) | model, model bench, CI |
 | cold start to lock, us | at most 15 | 12.83 | 13.63 | no lock in 20 (not met) | model, model bench, CI |
-| tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, see `signoff/pending` |
+| tracking a line drift in lock | five rows of its own | not run | not run | not run | the line has no track varactor, so a die that heats or cools after calibration can drift out of its band's reach and lose lock, see `signoff/pending` |
 | lock phase error, last 10 cycles, ps | at most 10 | 3.69 | 4.20 | 1.69 | schematic, loop (settling run), CI |
 | model's step response against the transistors', worse of the two runs, % of the step | at most 20 | 8.93 | 17.34 | 8.80 | model and schematic, loop, CI |
 | transistors' correction over the model's, ten cycles after the step | 0.8 to 1.25 (own row) | 0.977 | 1.086 | 1.256 (not met) | model and schematic, loop (ten-cycle run), CI |
@@ -80,11 +82,18 @@ judged while loop_bandwidth misses). Other runs are named in the last column.
 | pump reference times R1, V | 0.348 to 0.385 (own row) | 0.364 | 0.361 | 0.369 | schematic, refs, CI |
 | pump reference times R1 in 30 mismatch samples at 1.14 and 1.26 V, V | 0.348 to 0.385 (own row) | 0.355 to 0.376 | 0.353 to 0.374 | 0.358 to 0.381 | schematic, start, CI |
 | references started, of 30 mismatch samples | all (own row) | 30 | 30 | 30 | schematic, start, CI |
-| iref when bg_ok rises over its final value, 30 mismatch samples | at least 0.8 (own row) | 0.9998 to 1.0002 | 1.0001 to 1.0008 | 0.9994 to 1.0007 | schematic, start, CI |
+| iref when bg_ok rises over its final value after a 10 ns supply ramp, 30 mismatch samples | at least 0.8 (own row) | 0.9998 to 1.0002 | 1.0001 to 1.0008 | 0.9994 to 1.0007 | schematic, start, CI; on a slow supply ramp bg_ok can rise well before iref reaches 0.8 of its final value, and it does at slow on a 100 us ramp (not a bench) |
 | tail current rise over line resistance rise, -40 to 125 C | at least 0.857 (own row) | 1.005 | 1.069 | 0.957 | schematic, refs, CI |
 | tail DAC full scale (code 31) at 27 C, uA a segment | printed | 141.0 | 114.0 | 172.4 | schematic, refs, CI |
 | logic bench failures | 0 | 0 | | | model and RTL, logic, CI |
 | outputs unknown after reset | 0 | 0 | | | RTL, logic, CI |
+
+The trimmed tail code and the amplitude after trim come from the blocks bench's 3 ns trim trials,
+which take amp_ok as the sign of the detector's comparator inputs over a trial's last 0.6 ns, before
+the detector has settled. The controller reads amp_ok about 176 ns after each code change, so it can
+stop at a lower code than the bench, with less amplitude, and the figures taken at the bench's
+trimmed code (start gain, peak device voltage, power and the loop runs) describe a higher code than
+the controller may pick.
 
 The bandwidth and margin are taken at both ends of the in-lock vctrl range with the controller's pump
 code, the pump's measured charge per picosecond and vctrl's whole capacitance. With the first-cut

@@ -1089,9 +1089,33 @@ the tail rises with the line's resistance (ratio 1.005, 1.069 and 0.957 at tt, s
 Code 16 reads 82.6, 67.5 and 99.9 uA at 27 C, and slow trims to code 30 (fast to 6, tt stays at 14).
 Code 27 at slow would need 6 to 9% more current at 125 C: the bit mirrors lose 5.4% to drain voltage
 at slow and the PTAT mirrors about 3%, and the detector trips at 400 to 430 mV of centre amplitude.
+That reading comes from the blocks bench's 3 ns trim trials, which take the sign of the detector's
+comparator inputs before the detector has settled. The controller reads amp_ok about 176 ns after
+each code change, so the settled detector can pass at a lower code with less amplitude, and the
+trimmed codes in these notes may be higher than the ones the controller picks.
 Two costs came with it. The bias's outputs now settle in 313 to 595 ns (141 to 204 before), which
 leaves 96 ns between the last of them settling and bg_ok at tt (refs bench, single runs), and a scratch run of 30 mismatch draws puts the code-16
 current's sigma at 5.1% at tt (3.4% before).
+
+**Lock is lost when the die heats after calibration (open).** Band and tail stay frozen in lock, and
+the first-cut line on main has no track varactor, so nothing takes up a drift of the line. In a
+scratch run of the top level's schematic with the loop open and vctrl held (bandgap, bias, line,
+lane taps, divider, detector, filter and monitor from the top level's own instance lines), the
+controller's own trim and band search at slow process, 1.14 V and -40 C, followed by a run at 125 C
+with those codes, left a band that reaches 8 GHz at no vctrl the pump can hold. The fb count fails,
+lock is lost and the controller recalibrates from the trim, which interrupts the lane clocks.
+Calibrated at tt and heated to 125 C, or at fast and cooled to -40 C, the band reaches 8 GHz only
+with vctrl above the 0.8 V top of the window in which the controller acquires, where the pump
+still holds it. Fix: a track varactor
+in the line, which the reworked line has and main does not; no run of the reworked line under this
+drift has been made.
+
+**bg_ok is no supply check.** bg_ok follows the bandgap's own current and does not look at the
+supply, and the start bench's rows come from a 10 ns supply ramp. In a scratch run of the bandgap,
+bias and monitor from a supply ramped over 100 us, bg_ok rose at slow with iref well below 0.8 of its
+final value, and at tt and fast with the supply still far below 1.14 V, so a controller released
+from reset then would trim on a ramping supply. Fix: rst_n stays low until VDD is within 1.14 to
+1.26 V, and the cold start to lock is counted from that release (Controller, section Sequence).
 
 ## Pump
 

@@ -1,9 +1,10 @@
 # Controller
 
-The controller starts the line, trims its tail current, picks its band and then keeps the loop locked
-without touching the lane clocks. It runs on clk = ref/4 (62.5 MHz), apart from a 9-bit Gray counter
-on fb that we read on the falling edge of ref, half a reference cycle away from the fb edges in lock.
-Every analog comparator (vctrl monitor, vtrack ends, amp_ok, bg_ok) passes a two-flop synchroniser
+The controller starts the line, trims its tail current, picks its band and then holds both codes
+in lock, so that it never steps the lane clocks (section In lock says what this leaves to a line with
+no track varactor). It runs on clk = ref/4 (62.5 MHz), apart from a 9-bit Gray counter on fb that
+we read on the falling edge of ref, half a reference cycle away from the fb edges in lock. Every
+analog comparator (vctrl monitor, vtrack ends, amp_ok, bg_ok) passes a two-flop synchroniser
 first.
 
 | File | Contents |
@@ -15,6 +16,10 @@ first.
 | `controller_cosim.sv` | one input and one output vector for d_cosim (simulation only) |
 
 ## Sequence
+
+rst_n must stay low until VDD is within 1.14 to 1.26 V, because bg_ok follows the bandgap's own
+current and is no supply check: on a slow supply ramp it can rise while the supply is still far below
+its range. The cold start to lock is counted from that release.
 
 After reset the sequencer waits for bg_ok with vctrl and vtrack precharged to 0.6 V and the loop
 open. The tail trim runs at band 16 and climbs from code 0 in steps of two until amp_ok is seen, then
@@ -55,14 +60,19 @@ calibration with the fault bits and amp_low cleared.
 ## In lock
 
 Band and tail codes stay frozen in lock, because a step of either moves the lane clocks by tens to
-hundreds of picoseconds. Drift goes to the track varactor instead. That varactor lowers the line
-frequency as vtrack rises (at slow, band 12, the line reads 7.944, 7.865 and 7.785 GHz at vtrack 0.2,
-0.6 and 1.0 V). So when vctrl rises above 0.7 V, which means the line has slowed, we assert track_dn
-until vctrl falls below mid, and when it falls below 0.5 V we assert track_up until it rises above
-mid. The track output toward an end that vtrack has reached is held low, and reaching
+hundreds of picoseconds. Drift is meant to go to a track varactor instead, which lowers the line
+frequency as vtrack rises. So when vctrl rises above 0.7 V, which means the line has slowed, we assert
+track_dn until vctrl falls below mid, and when it falls below 0.5 V we assert track_up until it rises
+above mid. The track output toward an end that vtrack has reached is held low, and reaching
 either end sets its fault bit without dropping lock. A low amp_ok sets amp_low and changes nothing
 else. Only a count error is loss of lock, either a clk cycle without exactly four fb edges or a
 window without 256: it increments the loss counter and restarts the calibration from the trim.
+
+The line on main has no track varactor yet (the reworked line has one, and it is not on main), so
+track_up and track_dn move vtrack alone and nothing takes up the drift. A die that heats or cools
+after calibration can then drift out of its band's reach, which ends in a count error, a loss of lock
+and a recalibration from the trim that interrupts the lane clocks. The design failure notes, section
+Tracking and references, give the case.
 
 ## Timing
 
