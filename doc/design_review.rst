@@ -324,10 +324,10 @@ built or not in the loop yet, and the item stands in ``signoff/pending``.
      - Model rows on a short bench ``model``; settling, phase-step and ten-cycle runs side by side;
        trim trials side by side; every bench's time-out from its budget.
      - CI time and each bench's CPU a corner in the README
-     - yes (recorded: 41.6 minutes in the clean-clone run on 68f1c7e with other benches beside it,
-       within the plan's 50; 76 on 229bfa8, 94 on 9a13445 and 71.5 on 35f4919 on a slower, shared
-       host; the loop bench's wall time and the 30 minutes that CI aims at are still open, see
-       ``signoff/pending``)
+     - yes (recorded: 30.5 minutes in the clean-clone run on 4260246 with nothing beside it and
+       41.6 on 68f1c7e with other benches beside it, both within the plan's 50; 76 on 229bfa8, 94
+       on 9a13445 and 71.5 on 35f4919 on a slower, shared host; the 30 minutes that CI aims at and
+       the start bench's unprinted time are still open, see ``signoff/pending``)
    * - C8
      - The reworked resonator that the figures quoted was not in the repository.
      - serious

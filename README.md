@@ -108,6 +108,14 @@ model, because the step drives vctrl 45 mV up the first-cut line's steep tuning 
 to about 190 MHz/V) while the model replays it on the straight local line. The jitter estimate is not
 built and the logic flow is not run.
 
+The latest clean-clone run of `.ci/run`, on 4260246 (the circuits and benches of 68f1c7e, with
+documents changed), had nothing else on the host and took 30.5 minutes on 8 cores (24.8 for the rows
+and 5.5 for the faults, 212 minutes of CPU): within the plan's 50 and still over the 30 that CI aims
+at. It gave every figure of the results table to the digits shown there. Bench CPU a corner in that
+run: loop 2,041 to 2,156 s with 1,420 to 1,484 s of wall time, blocks 590 to 718 s, model 386 to
+544 s, pump 144 to 163 s, refs 6 to 7 s, tracking 16 to 21 s and logic 150 s, each within its
+budget below; the start bench prints no time.
+
 The clean-clone run on 68f1c7e took 41.6 minutes on 8 cores (35 for the rows and 6.3 for the
 faults, 225 minutes of CPU), within the 50 that the plan's budgets give but not the 30 it aims at.
 A loop, blocks and model bench of the reworked line at tt ran beside it for most of that time, so
