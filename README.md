@@ -109,7 +109,7 @@ to about 190 MHz/V) while the model replays it on the straight local line. The j
 built and the logic flow is not run.
 
 The latest clean-clone run of `.ci/run`, on 4260246 (the circuits and benches of 68f1c7e, with
-documents changed), had nothing else on the host and took 30.5 minutes on 8 cores (24.8 for the rows
+the model bench's CPU printer and documents changed), had nothing else on the host and took 30.5 minutes on 8 cores (24.8 for the rows
 and 5.5 for the faults, 212 minutes of CPU): within the plan's 50 and still over the 30 that CI aims
 at. It gave every figure of the results table to the digits shown there. Bench CPU a corner in that
 run: loop 2,041 to 2,156 s with 1,420 to 1,484 s of wall time, blocks 590 to 718 s, model 386 to

@@ -1106,9 +1106,8 @@ with those codes, left a band that reaches 8 GHz at no vctrl the pump can hold. 
 lock is lost and the controller recalibrates from the trim, which interrupts the lane clocks.
 Calibrated at tt and heated to 125 C, or at fast and cooled to -40 C, the band reaches 8 GHz only
 with vctrl above the 0.8 V top of the window in which the controller acquires, where the pump
-still holds it. Fix: a track varactor
-in the line, which the reworked line has and main does not; no run of the reworked line under this
-drift has been made.
+still holds it. Fix: a track varactor in the line, which the reworked line has and main does not; no
+run of the reworked line under this drift has been made.
 
 **bg_ok is no supply check.** bg_ok follows the bandgap's own current and does not look at the
 supply, and the start bench's rows come from a 10 ns supply ramp. In a scratch run of the bandgap,
